@@ -1,0 +1,46 @@
+// Chain decks at injected threshold shifts
+#pragma once
+
+#include "kit/kit.hpp"
+#include "pool/pool.hpp"
+
+#include <string>
+#include <vector>
+
+namespace shiftlens {
+
+struct ShiftPoint {
+    double n_mv = 0.0;  // dVtn
+    double p_mv = 0.0;  // dVtp
+};
+
+// ngspice tolerance settings that the tolerance study compares
+struct Tolerance {
+    std::string name;
+    std::string options;  // an .option line, empty for ngspice's defaults
+};
+Tolerance tolerance(const std::string& name);  // default, tight
+std::vector<std::string> tolerance_names();
+
+// A chain of identical stages. The measured span runs from the input of stage `first`
+// over `span` stages; the stages before it shape the input slew and the ones after it load it.
+struct ChainShape {
+    int stages = 8;
+    int first = 3;
+    int span = 4;
+};
+
+// The .spiceinit of every run on a kit: one thread, and the kit's OSDI files loaded the way its
+// own .spiceinit loads them
+std::string kit_spiceinit(const Kit& kit);
+
+// One deck sweeping the points in one ngspice process by alterparam and reset
+Job chain_job(const Kit& kit, const MonitorCell& cell, const std::string& corner,
+              const std::vector<ShiftPoint>& points, const Tolerance& tolerance, const std::string& name,
+              const ChainShape& shape = {});
+
+// Stage delay in ps from one point's measurements: the mean of the rising and falling spans
+// over the span's stage count
+double stage_delay_ps(const PointValues& values, const ChainShape& shape = {});
+
+}  // namespace shiftlens

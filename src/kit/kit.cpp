@@ -1,0 +1,292 @@
+// Kit descriptions
+#include "source_dir.hpp"
+#include "kit/kit.hpp"
+
+#include "netlist/netlist.hpp"
+
+#include <fmt/format.h>
+#include <fmt/ranges.h>
+#include <toml++/toml.hpp>
+
+#include <algorithm>
+#include <cctype>
+#include <cstdlib>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace shiftlens {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string lower(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(),
+                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    return text;
+}
+
+// Typed access to the TOML tree, with errors that name the key and the file
+class Reader {
+public:
+    explicit Reader(fs::path file) : file_(std::move(file)) {}
+
+    [[noreturn]] void fail(const std::string& message) const {
+        throw KitError(fmt::format("{}: {}", file_.string(), message));
+    }
+
+    toml::node_view<const toml::node> require(const toml::table& table, const std::string& key,
+                                              const std::string& where) const {
+        const auto node = table[key];
+        if (!node) fail(fmt::format("missing key '{}'", where + key));
+        return node;
+    }
+
+    std::string string(const toml::table& table, const std::string& key, const std::string& where = "") const {
+        const auto node = require(table, key, where);
+        if (!node.is_string()) fail(fmt::format("key '{}' must be a string", where + key));
+        return *node.value<std::string>();
+    }
+
+    double number(const toml::table& table, const std::string& key, const std::string& where = "") const {
+        const auto node = require(table, key, where);
+        if (!node.is_number()) fail(fmt::format("key '{}' must be a number", where + key));
+        return *node.value<double>();
+    }
+
+    bool boolean(const toml::table& table, const std::string& key, const std::string& where = "") const {
+        const auto node = require(table, key, where);
+        if (!node.is_boolean()) fail(fmt::format("key '{}' must be true or false", where + key));
+        return *node.value<bool>();
+    }
+
+    const toml::table& table(const toml::table& table, const std::string& key, const std::string& where = "") const {
+        const auto* found = require(table, key, where).as_table();
+        if (!found) fail(fmt::format("key '{}' must be a table", where + key));
+        return *found;
+    }
+
+    std::vector<std::string> strings(const toml::table& table, const std::string& key,
+                                     const std::string& where = "") const {
+        const auto* array = require(table, key, where).as_array();
+        if (!array) fail(fmt::format("key '{}' must be an array of strings", where + key));
+        std::vector<std::string> items;
+        for (const auto& item : *array) {
+            if (!item.is_string()) fail(fmt::format("key '{}' must be an array of strings", where + key));
+            items.push_back(*item.value<std::string>());
+        }
+        return items;
+    }
+
+    Tie tie(const toml::node& node, const std::string& key) const {
+        const auto value = node.value<std::string>();
+        if (node.is_string() && *value == "vdd") return Tie::Vdd;
+        if (node.is_string() && *value == "gnd") return Tie::Gnd;
+        fail(fmt::format("key '{}' must be \"vdd\" or \"gnd\"", key));
+    }
+
+    std::map<std::string, Tie> ties(const toml::table& table, const std::string& key,
+                                    const std::string& where = "") const {
+        std::map<std::string, Tie> pins;
+        for (const auto& [pin, node] : this->table(table, key, where))
+            pins[std::string(pin.str())] = tie(node, where + key + "." + std::string(pin.str()));
+        return pins;
+    }
+
+private:
+    fs::path file_;
+};
+
+fs::path existing_file(const fs::path& root, const std::string& relative, const std::string& key,
+                       const fs::path& kit_file) {
+    const fs::path path = root / relative;
+    if (!fs::is_regular_file(path))
+        throw KitError(fmt::format("{}: file {} given by '{}' does not exist", kit_file.string(), path.string(), key));
+    return path;
+}
+
+// Collects the names of every ".lib NAME" section of a model library
+std::set<std::string> library_sections(const fs::path& file) {
+    std::ifstream stream(file);
+    if (!stream) throw KitError(fmt::format("cannot read model library {}", file.string()));
+    std::set<std::string> sections;
+    for (std::string line; std::getline(stream, line);) {
+        std::istringstream words(line);
+        std::string keyword, name, extra;
+        if (!(words >> keyword >> name) || lower(keyword) != ".lib") continue;
+        if (words >> extra) continue;  // a ".lib FILE SECTION" call, not a section
+        sections.insert(lower(name));
+    }
+    return sections;
+}
+
+bool has_port(const Subckt& subckt, const std::string& pin) {
+    const std::string key = lower(pin);
+    return std::any_of(subckt.ports.begin(), subckt.ports.end(),
+                       [&](const std::string& port) { return lower(port) == key; });
+}
+
+void check_cell(const MonitorCell& cell, const Kit& kit, const SubcktLibrary& library, const fs::path& kit_file) {
+    if (!library.has(cell.subckt))
+        throw KitError(fmt::format("{}: cell {} names subcircuit {}, which is not in {}", kit_file.string(), cell.name,
+                                   cell.subckt, kit.cell_spice.string()));
+    const Subckt& subckt = library.get(cell.subckt);
+    auto require_port = [&](const std::string& pin, const char* role) {
+        if (!has_port(subckt, pin))
+            throw KitError(fmt::format("{}: cell {} has no {} pin {} (ports of {}: {})", kit_file.string(), cell.name,
+                                       role, pin, subckt.name, fmt::join(subckt.ports, " ")));
+    };
+
+    // Check every named pin
+    require_port(cell.ring_pin, "ring");
+    require_port(cell.output_pin, "output");
+    for (const auto& [pin, tie] : cell.ties) require_port(pin, "tied");
+    for (const auto& [pin, tie] : kit.supplies) require_port(pin, "supply");
+    if (cell.ties.count(cell.ring_pin) != 0)
+        throw KitError(fmt::format("{}: cell {} ties its ring pin {}", kit_file.string(), cell.name, cell.ring_pin));
+
+    // Check that every input is driven
+    for (const auto& port : subckt.ports) {
+        const std::string key = lower(port);
+        const bool covered = key == lower(cell.ring_pin) || key == lower(cell.output_pin) ||
+                             std::any_of(cell.ties.begin(), cell.ties.end(),
+                                         [&](const auto& tie) { return lower(tie.first) == key; }) ||
+                             std::any_of(kit.supplies.begin(), kit.supplies.end(),
+                                         [&](const auto& supply) { return lower(supply.first) == key; });
+        if (!covered)
+            throw KitError(fmt::format("{}: input {} of cell {} is neither the ring pin nor tied", kit_file.string(),
+                                       port, cell.name));
+    }
+}
+
+}  // namespace
+
+const MonitorCell& Kit::cell(const std::string& wanted) const {
+    const std::string key = lower(wanted);
+    for (const auto& entry : cells)
+        if (lower(entry.name) == key || lower(entry.subckt) == key) return entry;
+    throw KitError(fmt::format("kit {} has no cell {}", name, wanted));
+}
+
+const Corner& Kit::corner(const std::string& wanted) const {
+    const auto found = corners.find(wanted);
+    if (found == corners.end()) throw KitError(fmt::format("kit {} has no corner {}", name, wanted));
+    return found->second;
+}
+
+Kit load_kit(const std::string& name, const fs::path& kits_dir, const std::optional<fs::path>& pdk_root) {
+    const fs::path file = kits_dir / (name + ".toml");
+    if (!fs::is_regular_file(file))
+        throw KitError(fmt::format("kit {} is not described: {} does not exist", name, file.string()));
+
+    // Parse the file
+    toml::table root;
+    try {
+        root = toml::parse_file(file.string());
+    } catch (const toml::parse_error& error) {
+        throw KitError(fmt::format("{}:{}:{}: {}", file.string(), error.source().begin.line,
+                                   error.source().begin.column, error.description()));
+    }
+    const Reader reader(file);
+
+    // Read the top-level keys
+    Kit kit;
+    kit.name = reader.string(root, "name");
+    if (kit.name != name) reader.fail(fmt::format("name is '{}' but the file describes kit {}", kit.name, name));
+    kit.signoff_kit = reader.string(root, "signoff_kit");
+    const std::string cell_spice = reader.string(root, "cell_spice");
+    kit.inverter = reader.string(root, "inverter");
+    kit.enable = reader.string(root, "enable");
+
+    const auto& models = reader.table(root, "models");
+    const std::string model_lib = reader.string(models, "lib", "models.");
+    const auto osdi = reader.strings(models, "osdi", "models.");
+    kit.spiceinit = reader.strings(models, "spiceinit", "models.");
+
+    // Read the corners
+    const auto& corners = reader.table(root, "corners");
+    for (const auto& [key, node] : corners) {
+        const std::string corner_name(key.str());
+        const auto* table = node.as_table();
+        if (!table) reader.fail(fmt::format("key 'corners.{}' must be a table", corner_name));
+        const std::string where = "corners." + corner_name + ".";
+        kit.corners[corner_name] = Corner{reader.string(*table, "section", where), reader.number(*table, "temp", where),
+                                          reader.number(*table, "vdd", where)};
+    }
+    for (const char* required : {"tt", "ss", "ff"})
+        if (kit.corners.count(required) == 0) reader.fail(fmt::format("missing key 'corners.{}'", required));
+
+    // Read supplies and transistor models
+    kit.supplies = reader.ties(root, "supplies");
+    if (kit.supplies.empty()) reader.fail("key 'supplies' lists no pin");
+    const auto& transistors = reader.table(root, "transistors");
+    kit.nmos = reader.strings(transistors, "nmos", "transistors.");
+    kit.pmos = reader.strings(transistors, "pmos", "transistors.");
+    if (kit.nmos.empty() || kit.pmos.empty()) reader.fail("keys 'transistors.nmos' and 'transistors.pmos' must not be empty");
+
+    // Read the cells
+    const auto* cells = reader.require(root, "cell", "").as_array();
+    if (!cells || cells->empty()) reader.fail("key 'cell' must be a non-empty array of tables ([[cell]])");
+    for (std::size_t index = 0; index < cells->size(); ++index) {
+        const auto* table = (*cells)[index].as_table();
+        const std::string where = fmt::format("cell[{}].", index);
+        if (!table) reader.fail(fmt::format("'{}' must be a table", where));
+        MonitorCell cell;
+        cell.name = reader.string(*table, "name", where);
+        cell.subckt = reader.string(*table, "subckt", where);
+        cell.ring_pin = reader.string(*table, "ring", where);
+        cell.output_pin = reader.string(*table, "output", where);
+        cell.inverting = reader.boolean(*table, "inverting", where);
+        cell.ties = reader.ties(*table, "ties", where);
+        kit.cells.push_back(std::move(cell));
+    }
+
+    // Resolve the PDK root
+    if (pdk_root) {
+        kit.pdk_root = *pdk_root;
+    } else {
+        const char* environment = std::getenv("PDK_ROOT");
+        if (!environment || !*environment)
+            throw KitError(fmt::format("kit {}: PDK_ROOT is not set and no PDK root was given", name));
+        kit.pdk_root = environment;
+    }
+
+    // Check the files of the kit
+    kit.model_lib = existing_file(kit.pdk_root, model_lib, "models.lib", file);
+    kit.cell_spice = existing_file(kit.pdk_root, cell_spice, "cell_spice", file);
+    for (const auto& entry : osdi) kit.osdi.push_back(existing_file(kit.pdk_root, entry, "models.osdi", file));
+
+    const auto sections = library_sections(kit.model_lib);
+    for (const auto& [corner_name, corner] : kit.corners)
+        if (sections.count(lower(corner.section)) == 0)
+            throw KitError(fmt::format("{}: section '{}' of corner {} is not a .lib section of {}", file.string(),
+                                       corner.section, corner_name, kit.model_lib.string()));
+
+    // Check the cells against the kit netlist
+    SubcktLibrary library;
+    try {
+        library = SubcktLibrary::read(kit.cell_spice);
+    } catch (const NetlistError& error) {
+        throw KitError(fmt::format("kit {}: {}", name, error.what()));
+    }
+    std::set<std::string> short_names;
+    for (const auto& cell : kit.cells) {
+        if (!short_names.insert(cell.name).second)
+            reader.fail(fmt::format("cell {} is listed twice", cell.name));
+        check_cell(cell, kit, library, file);
+    }
+    if (short_names.count(kit.inverter) == 0)
+        reader.fail(fmt::format("inverter names cell {}, which is not in the cell list", kit.inverter));
+    if (short_names.count(kit.enable) == 0)
+        reader.fail(fmt::format("enable names cell {}, which is not in the cell list", kit.enable));
+    return kit;
+}
+
+fs::path default_kits_dir() {
+    const char* configured = std::getenv("SHIFTLENS_KITS");
+    if (configured && *configured) return configured;
+    return source_dir() / "kits";
+}
+
+}  // namespace shiftlens

@@ -1,0 +1,63 @@
+// Kit descriptions
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace shiftlens {
+
+struct KitError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// A net that a cell pin is tied to in a deck
+enum class Tie { Vdd, Gnd };
+
+struct MonitorCell {
+    std::string name;        // short name used in tables and reports (nand4_1)
+    std::string subckt;      // the kit's subcircuit name
+    std::string ring_pin;    // the input that carries the ring
+    std::string output_pin;
+    bool inverting = true;
+    std::map<std::string, Tie> ties;  // every other input
+};
+
+struct Corner {
+    std::string section;  // model library section
+    double temp = 25.0;   // degC
+    double vdd = 0.0;     // V
+};
+
+struct Kit {
+    std::string name;
+    std::string signoff_kit;                      // the kit's name for signoff (sky130hd)
+    std::filesystem::path pdk_root;
+    std::filesystem::path model_lib;              // absolute
+    std::map<std::string, Corner> corners;        // tt, ss, ff
+    std::filesystem::path cell_spice;             // absolute
+    std::map<std::string, Tie> supplies;          // supply and body pins of the cells
+    std::vector<std::string> nmos;                // transistor subcircuits counted as nMOS
+    std::vector<std::string> pmos;
+    std::vector<std::filesystem::path> osdi;      // absolute, loaded before the deck is read
+    std::vector<std::string> spiceinit;           // further .spiceinit lines
+    std::string inverter;                         // short name of the kit's inv_1 entry in cells
+    std::string enable;                           // short name of the kit's nand2_1 entry, the ring enable
+    std::vector<MonitorCell> cells;
+
+    const MonitorCell& cell(const std::string& name) const;  // by short name or subckt name
+    const Corner& corner(const std::string& name) const;
+};
+
+// Reads kits_dir/NAME.toml. Paths in it are relative to $PDK_ROOT, or to pdk_root where given.
+// Every missing file, section or field is a KitError naming what was looked for and where.
+Kit load_kit(const std::string& name, const std::filesystem::path& kits_dir,
+             const std::optional<std::filesystem::path>& pdk_root = std::nullopt);
+
+// The kits/ folder of the source tree, or $SHIFTLENS_KITS where set
+std::filesystem::path default_kits_dir();
+
+}  // namespace shiftlens

@@ -1,0 +1,325 @@
+// shift-lens command line
+#include "deck/chain.hpp"
+#include "kit/kit.hpp"
+#include "pool/pool.hpp"
+#include "source_dir.hpp"
+#include "study/characterise.hpp"
+#include "study/delays.hpp"
+#include "study/estimate.hpp"
+#include "study/recovery.hpp"
+#include "study/table.hpp"
+#include "study/tolerance.hpp"
+
+#include <CLI/CLI.hpp>
+#include <fmt/format.h>
+
+#include <ctime>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <set>
+#include <sstream>
+
+using namespace shiftlens;
+namespace fs = std::filesystem;
+
+namespace {
+
+struct Common {
+    std::string kit;
+    std::string corner = "tt";
+    int jobs = 0;
+    std::string results;
+    std::string cache;
+    bool no_cache = false;
+    std::string work = "build/runs";
+};
+
+void add_common(CLI::App* command, Common& common, bool needs_kit = true) {
+    auto kit = command->add_option("--kit", common.kit, "kit name (kits/NAME.toml)");
+    if (needs_kit) kit->required();
+    command->add_option("--corner", common.corner, "corner")->capture_default_str();
+    command->add_option("--jobs", common.jobs, "ngspice runs at once (default: the number of cores)");
+    command->add_option("--results", common.results, "folder of delay tables (default: the source tree's results/)");
+    command->add_option("--cache", common.cache, "cache folder (default: $SHIFTLENS_CACHE or build/cache)");
+    command->add_flag("--no-cache", common.no_cache, "run every deck again and store nothing");
+    command->add_option("--work", common.work, "run folders")->capture_default_str();
+}
+
+Pool make_pool(const Common& common) {
+    PoolOptions options;
+    options.jobs = common.jobs;
+    options.cache_dir = common.cache;
+    options.work_dir = common.work;
+    options.use_cache = !common.no_cache;
+    options.progress = &std::cerr;
+    return Pool(options);
+}
+
+fs::path results_dir(const Common& common) {
+    return common.results.empty() ? default_results_dir() : fs::path(common.results);
+}
+
+std::vector<std::string> split_list(const std::string& text) {
+    std::vector<std::string> items;
+    std::istringstream in(text);
+    std::string item;
+    while (std::getline(in, item, ','))
+        if (!item.empty()) items.push_back(item);
+    return items;
+}
+
+std::string today() {
+    std::time_t now = std::time(nullptr);
+    char text[32];
+    std::strftime(text, sizeof text, "%Y-%m-%d", std::gmtime(&now));
+    return text;
+}
+
+std::string run_name(const std::string& given, const Pool& pool) {
+    std::string version = pool.version();
+    auto start = version.find("ngspice-");
+    std::string short_version = start == std::string::npos ? "ngspice" : version.substr(start, version.find(' ', start) - start);
+    std::string name = given.empty() ? "run of " + today() : given;
+    return name + " (" + short_version + ")";
+}
+
+// The CI sample's cell on each kit
+std::string sample_cell(const std::string& kit) { return kit == "sg13g2" ? "nor3_1" : "nand4_1"; }
+
+const std::vector<std::string> first_pair = {"nand4_1", "nor3_1"};
+
+int characterise_command(const Common& common, const std::string& cells_text, std::string tolerance_name,
+                         const std::string& run) {
+    Kit kit = load_kit(common.kit, default_kits_dir());
+    if (tolerance_name.empty()) tolerance_name = read_settings(default_results_dir(), kit.name).tolerance;
+    Pool pool = make_pool(common);
+    auto cells = cells_text.empty() ? first_pair : split_list(cells_text);
+    auto tables = characterise(kit, cells, common.corner, tolerance(tolerance_name), run_name(run, pool), pool);
+    for (const auto& table : tables) {
+        fs::path file = table_path(results_dir(common), kit.name, common.corner, table.cell);
+        write_table(file, table);
+        Surface surface = table.fit();
+        std::cout << fmt::format("{}: {} points, zero-shift stage delay {:.4f} ps, off-grid residual {:.4f} ps, "
+                                 "written to {}\n",
+                                 table.cell, table.rows.size(), table.at(0, 0).stage_ps, offgrid_residual_ps(table, 1),
+                                 file.string());
+    }
+    return 0;
+}
+
+int chip_command(const Common& common, const std::string& cells_text, double dvtn, double dvtp, int stages,
+                 const std::string& die, const std::string& output, std::string tolerance_name) {
+    Kit kit = load_kit(common.kit, default_kits_dir());
+    if (tolerance_name.empty()) tolerance_name = read_settings(default_results_dir(), kit.name).tolerance;
+    Pool pool = make_pool(common);
+    auto cells = cells_text.empty() ? first_pair : split_list(cells_text);
+    std::vector<Job> jobs;
+    for (const auto& name : cells) {
+        std::string deck = fmt::format("{}/{}/{}/{}/chip-n{:g}-p{:g}", kit.name, common.corner, name, tolerance_name,
+                                       dvtn, dvtp);
+        jobs.push_back(chain_job(kit, kit.cell(name), common.corner, {{dvtn, dvtp}}, tolerance(tolerance_name), deck));
+    }
+    auto results = pool.run(jobs);
+    std::vector<PathDelay> delays;
+    for (size_t k = 0; k < cells.size(); ++k)
+        delays.push_back({die, kit.cell(cells[k]).name, stages, stages * stage_delay_ps(results[k].values().at(0))});
+    write_delays(output, delays,
+                 {fmt::format("simulated die on {} at {}: dVtn {:g} mV, dVtp {:g} mV, tolerance {}, chain paths",
+                              kit.name, common.corner, dvtn, dvtp, tolerance_name),
+                  "written by shift-lens chip"});
+    std::cout << "wrote " << output << "\n";
+    return 0;
+}
+
+int estimate_command(const Common& common, const std::string& input, const std::string& typical_mode,
+                     const std::string& output, int max_iterations) {
+    Kit kit = load_kit(common.kit, default_kits_dir());
+    SolveOptions options = default_solve_options();
+    options.max_iterations = max_iterations;
+    EstimateSet set = estimate_dies(kit, common.corner, results_dir(common), read_delays(input),
+                                    typical_from_name(typical_mode), options);
+    std::string text = estimate_csv(set, "shift-lens estimate on " + kit.name + " at " + common.corner + " from " + input);
+    if (output.empty())
+        std::cout << text;
+    else
+        std::ofstream(output) << text;
+    if (set.missing) std::cerr << set.missing << " of " << set.dies.size() << " dies have no estimate\n";
+    return set.missing ? 1 : 0;
+}
+
+int tolerance_command(const Common& common, const std::string& run) {
+    Kit kit = load_kit(common.kit, default_kits_dir());
+    Pool pool = make_pool(common);
+    std::string name = run_name(run, pool);
+    std::vector<ToleranceFigures> rows;
+    std::vector<std::vector<DelayTable>> all;
+    for (const auto& setting : tolerance_names()) {
+        double seconds = 0;
+        auto tables = characterise(kit, first_pair, common.corner, tolerance(setting), name, pool, &seconds);
+        rows.push_back(tolerance_figures(tables, seconds));
+        all.push_back(tables);
+        std::cerr << fmt::format("{}: condition {:.3f}, bound {:.4f} mV, {:.0f} s\n", setting, rows.back().condition,
+                                 rows.back().bound_mv, seconds);
+    }
+    size_t chosen = cheapest_within(rows);
+    fs::path results = results_dir(common);
+    for (const auto& table : all[chosen]) write_table(table_path(results, kit.name, common.corner, table.cell), table);
+    write_settings(results, kit.name, {rows[chosen].tolerance, rows[chosen].bound_mv, name});
+    fs::path report = source_dir() / "reports" / ("tolerance-" + kit.name + ".md");
+    fs::create_directories(report.parent_path());
+    std::ofstream(report) << tolerance_report(kit.name, rows, chosen, name);
+    std::cout << tolerance_report(kit.name, rows, chosen, name);
+    return 0;
+}
+
+int recovery_command(const Common& common, bool sample, const std::string& output) {
+    Kit kit = load_kit(common.kit, default_kits_dir());
+    if (const char* corner = std::getenv("SIGNOFF_CORNER"); corner && std::string(corner) != common.corner)
+        throw std::invalid_argument(std::string("the recovery bench runs at ") + common.corner + ", not at " + corner);
+    fs::path results = results_dir(common);
+    KitSettings settings = read_settings(results, kit.name);
+    std::vector<DelayTable> tables;
+    for (const auto& cell : first_pair)
+        tables.push_back(read_table(table_path(results, kit.name, common.corner, kit.cell(cell).name)));
+    auto chips = table_chips(tables);
+
+    double sample_mv = 0.0;
+    bool sample_ok = true;
+    Recovery committed = recover(tables, {});
+    if (sample) {
+        Pool pool = make_pool(common);
+        std::string cell = sample_cell(kit.name);
+        size_t index = cell == first_pair[0] ? 0 : 1;
+        auto result = pool.run({sample_job(kit, kit.cell(cell), common.corner, tolerance(settings.tolerance))});
+        auto fresh = sample_stage_delays(result.at(0));
+        auto points = sample_points();
+        for (size_t k = 0; k < points.size(); ++k) {
+            double stored = tables[index].at(points[k].n_mv, points[k].p_mv).stage_ps;
+            double mv = difference_in_mv(fresh[k] - stored, committed.condition, committed.s_norm);
+            sample_mv = std::max(sample_mv, mv);
+            std::cout << fmt::format("sample {} at ({:g}, {:g}) mV: fresh {:.6f} ps, committed {:.6f} ps, {:.4f} mV\n", cell,
+                                     points[k].n_mv, points[k].p_mv, fresh[k], stored, mv);
+            Chip chip{points[k], "sample", {}};
+            for (size_t t = 0; t < tables.size(); ++t)
+                chip.stage_ps.push_back(t == index ? fresh[k] : tables[t].at(points[k].n_mv, points[k].p_mv).stage_ps);
+            chips.push_back(chip);
+        }
+        sample_ok = sample_mv <= settings.noise_bound_mv;
+    }
+
+    Recovery recovery = recover(tables, chips);
+    std::ofstream file;
+    if (!output.empty()) file.open(output);
+    for (const auto& point : recovery.points) {
+        std::string line = fmt::format("{:8} ({:6.1f}, {:6.1f}) mV: ", point.chip.kind, point.chip.truth.n_mv,
+                                       point.chip.truth.p_mv);
+        if (point.estimate.ok)
+            line += fmt::format("estimate ({:9.4f}, {:9.4f}) mV, error {:.4f} mV, {} iterations", point.estimate.shift(0),
+                                point.estimate.shift(1), point.error_mv, point.estimate.iterations);
+        else
+            line += "no estimate: " + point.estimate.reason;
+        std::cout << line << "\n";
+        if (file) file << line << "\n";
+    }
+    const auto& worst = recovery.points[recovery.worst];
+    std::cout << fmt::format("recovery on {}: pair ({}, {}), {}-stage chain paths, tolerance {}, tables of {}\n", kit.name,
+                             recovery.cells[0], recovery.cells[1], path_stages, settings.tolerance, tables[0].run);
+    std::cout << fmt::format("worst at ({:g}, {:g}) mV ({})\n", worst.chip.truth.n_mv, worst.chip.truth.p_mv, worst.chip.kind);
+    std::cout << fmt::format("condition_number = {:.4f}\n", recovery.condition);
+    std::cout << fmt::format("points_without_estimate = {}\n", recovery.failed);
+    if (sample) std::cout << fmt::format("sample_difference_mv = {:.6f}\n", sample_mv);
+    std::cout << fmt::format("noise_bound_mv = {:.6f}\n", settings.noise_bound_mv);
+    std::cout << fmt::format("max_error_mv = {:.6f}\n", recovery.worst_mv);
+    bool pass = recovery.failed == 0 && recovery.worst_mv <= 2.0 && sample_ok;
+    if (!sample_ok)
+        std::cout << fmt::format("FAIL: a fresh sample value differs from its committed one by {:.4f} mV, over the "
+                                 "noise bound of {:.4f} mV\n",
+                                 sample_mv, settings.noise_bound_mv);
+    std::cout << (pass ? "recovery gate: PASS\n" : "recovery gate: FAIL\n");
+    return pass ? 0 : 1;
+}
+
+int tables_command(const Common& common) {
+    Kit kit = load_kit(common.kit, default_kits_dir());
+    Pool pool = make_pool(common);
+    int stale = 0;
+    for (const auto& cell : first_pair) {
+        DelayTable table = read_table(table_path(results_dir(common), kit.name, common.corner, kit.cell(cell).name));
+        for (const auto& check : check_table_decks(kit, table, pool)) {
+            std::cout << (check.same() ? "same  " : "STALE ") << check.deck << "\n";
+            if (!check.same()) ++stale;
+        }
+    }
+    if (stale) std::cout << stale << " decks differ from the ones that made the committed tables\n";
+    return stale ? 1 : 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    CLI::App app{"shift-lens: threshold shifts of a die from path delays"};
+    app.require_subcommand(1);
+    Common common;
+
+    std::string cells, tolerance_name, run, output, die = "die1", input, typical = "simulated";
+    double dvtn = 0, dvtp = 0;
+    int stages = path_stages, max_iterations = 50;
+    bool sample = false;
+
+    auto characterise = app.add_subcommand("characterise", "simulate the grid and off-grid points and write delay tables");
+    add_common(characterise, common);
+    characterise->add_option("--cells", cells, "comma-separated cells (default: nand4_1,nor3_1)");
+    characterise->add_option("--tolerance", tolerance_name, "default or tight (default: the study's choice)");
+    characterise->add_option("--run", run, "names the run in the tables");
+
+    auto chip = app.add_subcommand("chip", "simulate a die at given shifts and write its path delays");
+    add_common(chip, common);
+    chip->add_option("--cells", cells, "comma-separated cells (default: nand4_1,nor3_1)");
+    chip->add_option("--dvtn", dvtn, "nMOS threshold shift, mV")->required();
+    chip->add_option("--dvtp", dvtp, "pMOS threshold shift, mV")->required();
+    chip->add_option("--stages", stages, "monitor cells in each path")->capture_default_str();
+    chip->add_option("--die", die, "die name")->capture_default_str();
+    chip->add_option("--tolerance", tolerance_name, "default or tight (default: the study's choice)");
+    chip->add_option("-o,--output", output, "CSV of path delays")->required();
+
+    auto estimate = app.add_subcommand("estimate", "estimate each die's shifts from its path delays");
+    add_common(estimate, common);
+    estimate->add_option("delays", input, "CSV of path delays")->required();
+    estimate->add_option("--typical", typical,
+                         "zero-shift delay: simulated (absolute shifts) or die-average (shifts relative to the dies' mean)")
+        ->capture_default_str();
+    estimate->add_option("--iterations", max_iterations, "Levenberg-Marquardt iteration count")->capture_default_str();
+    estimate->add_option("-o,--output", output, "CSV of estimates (default: standard output)");
+
+    auto tolerance_study = app.add_subcommand("tolerance", "choose ngspice tolerances by the recovery-noise bound");
+    add_common(tolerance_study, common);
+    tolerance_study->add_option("--run", run, "names the run in the tables and report");
+
+    auto recovery = app.add_subcommand("recovery", "noise-free recovery gate on the committed tables");
+    add_common(recovery, common);
+    recovery->add_flag("--sample", sample, "simulate the CI sample afresh and compare it with the tables");
+    recovery->add_option("-o,--output", output, "also write the per-point lines here");
+
+    auto tables = app.add_subcommand("tables", "render the decks of the committed tables and compare their keys");
+    add_common(tables, common);
+
+    try {
+        app.parse(argc, argv);
+    } catch (const CLI::ParseError& problem) {
+        return app.exit(problem);
+    }
+
+    try {
+        if (*characterise) return characterise_command(common, cells, tolerance_name, run);
+        if (*chip) return chip_command(common, cells, dvtn, dvtp, stages, die, output, tolerance_name);
+        if (*estimate) return estimate_command(common, input, typical, output, max_iterations);
+        if (*tolerance_study) return tolerance_command(common, run);
+        if (*recovery) return recovery_command(common, sample, output);
+        if (*tables) return tables_command(common);
+    } catch (const std::exception& problem) {
+        std::cerr << "shift-lens: " << problem.what() << "\n";
+        return 2;
+    }
+    return 2;
+}

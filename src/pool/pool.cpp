@@ -1,0 +1,323 @@
+// ngspice job pool and result cache
+#include "pool/pool.hpp"
+
+#include "pool/hash.hpp"
+
+#include <fcntl.h>
+#include <spawn.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <atomic>
+#include <chrono>
+#include <cstdlib>
+#include <cstring>
+#include <fstream>
+#include <iostream>
+#include <mutex>
+#include <nlohmann/json.hpp>
+#include <regex>
+#include <sstream>
+#include <thread>
+
+extern char** environ;
+
+namespace shiftlens {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string read_file(const fs::path& file) {
+    std::ifstream in(file, std::ios::binary);
+    std::ostringstream text;
+    if (in) text << in.rdbuf();
+    return text.str();
+}
+
+void write_file(const fs::path& file, const std::string& text) {
+    std::ofstream out(file, std::ios::binary | std::ios::trunc);
+    out << text;
+    if (!out) throw JobError("cannot write " + file.string());
+}
+
+std::string tail(const std::string& log, int lines) {
+    size_t position = log.size();
+    int count = 0;
+    while (position > 0) {
+        size_t previous = log.rfind('\n', position - 1);
+        if (previous == std::string::npos) return log;
+        if (previous + 1 < position && ++count > lines) return log.substr(previous + 1);
+        position = previous;
+    }
+    return log;
+}
+
+// Runs a program in a folder with its output in a log; returns the exit status, or -1
+int spawn(const std::vector<std::string>& arguments, const fs::path& folder, const fs::path& log,
+          const std::vector<std::string>& environment_overrides) {
+    std::vector<std::string> environment;
+    for (char** entry = environ; *entry; ++entry) {
+        std::string item(*entry);
+        bool replaced = false;
+        for (const auto& override_item : environment_overrides)
+            if (item.compare(0, override_item.find('=') + 1, override_item, 0, override_item.find('=') + 1) == 0)
+                replaced = true;
+        if (!replaced) environment.push_back(item);
+    }
+    for (const auto& item : environment_overrides) environment.push_back(item);
+
+    std::vector<char*> argv, envp;
+    for (const auto& item : arguments) argv.push_back(const_cast<char*>(item.c_str()));
+    argv.push_back(nullptr);
+    for (const auto& item : environment) envp.push_back(const_cast<char*>(item.c_str()));
+    envp.push_back(nullptr);
+
+    posix_spawn_file_actions_t actions;
+    posix_spawn_file_actions_init(&actions);
+    posix_spawn_file_actions_addchdir_np(&actions, folder.c_str());
+    posix_spawn_file_actions_addopen(&actions, 1, log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    posix_spawn_file_actions_adddup2(&actions, 1, 2);
+    posix_spawn_file_actions_addopen(&actions, 0, "/dev/null", O_RDONLY, 0);
+
+    pid_t pid = 0;
+    int failed = posix_spawnp(&pid, argv[0], &actions, nullptr, argv.data(), envp.data());
+    posix_spawn_file_actions_destroy(&actions);
+    if (failed != 0) return -1;
+    int status = 0;
+    while (waitpid(pid, &status, 0) < 0)
+        if (errno != EINTR) return -1;
+    if (WIFEXITED(status)) return WEXITSTATUS(status);
+    return 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
+}
+
+}  // namespace
+
+const std::vector<PointValues>& JobResult::values() const {
+    if (!ok) throw JobError(error);
+    return points;
+}
+
+bool parse_output(const Job& job, const std::string& log, std::vector<PointValues>& points, std::string& error) {
+    static const std::regex marker(R"(^@@point\s+(\d+)\s*$)");
+    static const std::regex measure(R"(^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$))");
+    static const std::regex error_line(R"((^|\s)(error|fatal)\b)", std::regex::icase);
+    static const std::regex ignored_line(R"(ignored!|can't find model|failed!|unknown (parameter|subckt|model))",
+                                         std::regex::icase);
+
+    points.assign(static_cast<size_t>(job.points), {});
+    int current = -1;
+    std::istringstream lines(log);
+    std::string line;
+    int number = 0;
+    while (std::getline(lines, line)) {
+        ++number;
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        std::smatch match;
+        if (std::regex_search(line, error_line) || std::regex_search(line, ignored_line)) {
+            error = "line " + std::to_string(number) + " of the log: " + line;
+            return false;
+        }
+        if (std::regex_match(line, match, marker)) {
+            current = std::stoi(match[1]);
+            if (current >= job.points) {
+                error = "the log names point " + std::to_string(current) + " of " + std::to_string(job.points);
+                return false;
+            }
+            continue;
+        }
+        if (current >= 0 && std::regex_search(line, match, measure)) {
+            std::string name = match[1];
+            for (auto& c : name) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+            for (const auto& wanted : job.measures)
+                if (name == wanted) {
+                    try {
+                        points[static_cast<size_t>(current)][name] = std::stod(match[2]);
+                    } catch (const std::exception&) {
+                        error = "unreadable value for " + name + ": " + line;
+                        return false;
+                    }
+                }
+        }
+    }
+    for (size_t k = 0; k < points.size(); ++k)
+        for (const auto& wanted : job.measures)
+            if (!points[k].count(wanted)) {
+                error = "measurement " + wanted + " is unset at point " + std::to_string(k);
+                return false;
+            }
+    return true;
+}
+
+std::string ngspice_version(const std::string& ngspice) {
+    fs::path folder = fs::temp_directory_path() / ("shift-lens-version-" + std::to_string(getpid()));
+    fs::create_directories(folder);
+    fs::path log = folder / "version.log";
+    int status = spawn({ngspice, "-v"}, folder, log, {});
+    std::string text = read_file(log);
+    fs::remove_all(folder);
+    if (status != 0 || text.find("ngspice") == std::string::npos)
+        throw JobError("cannot run '" + ngspice + " -v' (exit " + std::to_string(status) + "): " + tail(text, 5));
+    return text;
+}
+
+fs::path default_cache_dir() {
+    if (const char* folder = std::getenv("SHIFTLENS_CACHE"); folder && *folder) return folder;
+    return fs::path("build") / "cache";
+}
+
+Pool::Pool(PoolOptions options) : options_(std::move(options)) {
+    if (options_.jobs <= 0) options_.jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    if (options_.cache_dir.empty()) options_.cache_dir = default_cache_dir();
+    if (options_.work_dir.empty()) options_.work_dir = fs::path("build") / "runs";
+    version_ = ngspice_version(options_.ngspice);
+}
+
+std::string Pool::key(const Job& job) {
+    FileHasher hasher;
+    return cache_key(job.deck, job.spiceinit, version_, hasher);
+}
+
+fs::path Pool::entry(const std::string& key) const {
+    return options_.cache_dir / key.substr(0, 2) / (key + ".json");
+}
+
+bool Pool::load_cached(const std::string& key, JobResult& result) const {
+    fs::path file = entry(key);
+    if (!fs::is_regular_file(file)) return false;
+    try {
+        auto data = nlohmann::json::parse(read_file(file));
+        if (data.at("key") != key) return false;
+        result.points.clear();
+        for (const auto& point : data.at("points")) result.points.push_back(point.get<PointValues>());
+        result.seconds = data.value("seconds", 0.0);
+        return true;
+    } catch (const std::exception&) {
+        return false;
+    }
+}
+
+void Pool::store(const JobResult& result) const {
+    fs::path file = entry(result.key);
+    fs::create_directories(file.parent_path());
+    nlohmann::json data;
+    data["key"] = result.key;
+    data["name"] = result.name;
+    data["points"] = result.points;
+    data["seconds"] = result.seconds;
+    // write under a temporary name and rename, so an interrupted run leaves no half entry
+    fs::path temporary = file;
+    temporary += ".tmp" + std::to_string(getpid()) + "-" +
+                 std::to_string(std::hash<std::thread::id>()(std::this_thread::get_id()));
+    write_file(temporary, data.dump(1));
+    fs::rename(temporary, file);
+}
+
+JobResult Pool::run_one(const Job& job, const std::string& key, const fs::path& relative_folder) {
+    const fs::path folder = fs::absolute(relative_folder);
+    JobResult result;
+    result.name = job.name;
+    result.key = key;
+
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    write_file(folder / "deck.sp", job.deck);
+    write_file(folder / ".spiceinit", job.spiceinit);
+    fs::path log = folder / "run.log";
+
+    auto start = std::chrono::steady_clock::now();
+    int status = spawn({options_.ngspice, "-b", "deck.sp"}, folder, log,
+                       {"SPICE_USERINIT_DIR=" + folder.string(), "OMP_NUM_THREADS=1"});
+    result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    std::string text = read_file(log);
+    std::string why;
+    if (status != 0)
+        why = status < 0 ? "ngspice could not be started" : "ngspice exited with status " + std::to_string(status);
+    else if (!parse_output(job, text, result.points, why))
+        ;
+    else {
+        result.ok = true;
+        return result;
+    }
+
+    // keep the failed log beside the run folders
+    fs::path kept = options_.work_dir / "failed";
+    fs::create_directories(kept);
+    std::string base = job.name;
+    for (auto& c : base)
+        if (c == '/' || c == ' ') c = '_';
+    if (fs::exists(log)) fs::copy_file(log, kept / (base + ".log"), fs::copy_options::overwrite_existing);
+    fs::copy_file(folder / "deck.sp", kept / (base + ".sp"), fs::copy_options::overwrite_existing);
+    result.error = "deck " + job.name + " failed: " + why + " (log kept as " + (kept / (base + ".log")).string() +
+                   ")\n--- tail of its log ---\n" + tail(text, 12);
+    result.points.clear();
+    return result;
+}
+
+std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
+    std::vector<JobResult> results(jobs.size());
+    std::vector<std::string> keys(jobs.size());
+    FileHasher hasher;
+    for (size_t k = 0; k < jobs.size(); ++k) {
+        try {
+            keys[k] = cache_key(jobs[k].deck, jobs[k].spiceinit, version_, hasher);
+        } catch (const CacheKeyError& problem) {
+            results[k].name = jobs[k].name;
+            results[k].error = "deck " + jobs[k].name + " cannot be keyed: " + problem.what();
+        }
+    }
+
+    std::mutex lock;
+    size_t done = 0, cached = 0, failed = 0;
+    auto report = [&](const JobResult& result) {
+        std::lock_guard<std::mutex> guard(lock);
+        ++done;
+        if (result.cached) ++cached;
+        if (!result.ok) ++failed;
+        if (options_.progress)
+            *options_.progress << "pool: " << done << "/" << jobs.size() << " done, " << cached << " cached, " << failed
+                               << " failed (" << result.name << (result.ok ? "" : ", FAILED") << ")" << std::endl;
+    };
+
+    // serve what the cache holds
+    std::vector<size_t> queue;
+    for (size_t k = 0; k < jobs.size(); ++k) {
+        if (keys[k].empty()) {
+            report(results[k]);
+            continue;
+        }
+        results[k].name = jobs[k].name;
+        results[k].key = keys[k];
+        if (options_.use_cache && load_cached(keys[k], results[k])) {
+            results[k].ok = true;
+            results[k].cached = true;
+            report(results[k]);
+        } else {
+            queue.push_back(k);
+        }
+    }
+
+    // run the rest, one run folder a worker
+    std::atomic<size_t> next{0};
+    auto worker = [&](int index) {
+        fs::path folder = options_.work_dir / ("worker-" + std::to_string(index));
+        for (size_t slot = next++; slot < queue.size(); slot = next++) {
+            size_t k = queue[slot];
+            try {
+                results[k] = run_one(jobs[k], keys[k], folder);
+                if (results[k].ok && options_.use_cache) store(results[k]);
+            } catch (const std::exception& problem) {
+                results[k].ok = false;
+                results[k].error = "deck " + jobs[k].name + " failed: " + problem.what();
+            }
+            report(results[k]);
+        }
+    };
+    int count = std::min<int>(options_.jobs, static_cast<int>(queue.size()));
+    std::vector<std::thread> workers;
+    for (int index = 0; index < count; ++index) workers.emplace_back(worker, index);
+    for (auto& thread : workers) thread.join();
+    return results;
+}
+
+}  // namespace shiftlens

@@ -1,0 +1,47 @@
+// Characterisation of monitor cells over the shift grid
+#pragma once
+
+#include "deck/chain.hpp"
+#include "kit/kit.hpp"
+#include "pool/pool.hpp"
+#include "study/table.hpp"
+
+#include <string>
+#include <vector>
+
+namespace shiftlens {
+
+// Decks of one cell's table: one a grid row of fixed dVtp, and one for the off-grid points.
+// Names read kit/corner/cell/tolerance/chunk, so a table's decks can be rendered again.
+std::vector<Job> table_jobs(const Kit& kit, const MonitorCell& cell, const std::string& corner,
+                            const Tolerance& tolerance);
+Job job_by_name(const Kit& kit, const std::string& name);
+
+// Runs the decks of every cell and assembles their tables. A failed deck fails the cell, naming
+// the deck and the tail of its log.
+std::vector<DelayTable> characterise(const Kit& kit, const std::vector<std::string>& cells, const std::string& corner,
+                                     const Tolerance& tolerance, const std::string& run, Pool& pool,
+                                     double* seconds = nullptr);
+
+// The decks of the CI sample for one cell, and their stage delays
+Job sample_job(const Kit& kit, const MonitorCell& cell, const std::string& corner, const Tolerance& tolerance);
+std::vector<double> sample_stage_delays(const JobResult& result);
+
+// Renders every deck a table names and compares its key with the one recorded
+struct TableCheck {
+    std::string deck;
+    std::string recorded;
+    std::string rendered;
+    bool same() const { return recorded == rendered; }
+};
+std::vector<TableCheck> check_table_decks(const Kit& kit, const DelayTable& table, Pool& pool);
+
+// Settings that the tolerance study chose, from results/settings.toml
+struct KitSettings {
+    std::string tolerance;
+    double noise_bound_mv = 0.0;
+    std::string run;
+};
+KitSettings read_settings(const std::filesystem::path& results, const std::string& kit);
+
+}  // namespace shiftlens

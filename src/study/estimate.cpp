@@ -1,0 +1,90 @@
+// Shift estimates of dies from their path delays
+#include "study/estimate.hpp"
+
+#include "study/recovery.hpp"
+#include "study/table.hpp"
+
+#include <fmt/format.h>
+
+#include <algorithm>
+#include <map>
+#include <sstream>
+
+namespace shiftlens {
+
+Typical typical_from_name(const std::string& name) {
+    if (name == "simulated") return Typical::Simulated;
+    if (name == "die-average") return Typical::DieAverage;
+    throw std::invalid_argument("the zero-shift delay is 'simulated' or 'die-average', not '" + name + "'");
+}
+
+EstimateSet estimate_dies(const Kit& kit, const std::string& corner, const std::filesystem::path& results,
+                          const std::vector<PathDelay>& delays, Typical typical, const SolveOptions& options) {
+    EstimateSet set;
+    set.typical = typical;
+
+    // dies and paths in the file's order
+    std::vector<std::string> dies;
+    std::map<std::string, std::map<std::string, PathDelay>> by_die;
+    for (const auto& row : delays) {
+        if (!by_die.count(row.die)) dies.push_back(row.die);
+        if (std::find(set.paths.begin(), set.paths.end(), row.path) == set.paths.end()) set.paths.push_back(row.path);
+        by_die[row.die][row.path] = row;
+    }
+    for (const auto& die : dies)
+        for (const auto& path : set.paths)
+            if (!by_die[die].count(path)) throw DelayFileError("die " + die + " lacks path " + path);
+    if (typical == Typical::DieAverage && dies.size() < 2)
+        throw DelayFileError("a die average needs more than one die: with one, every shift would read zero");
+
+    std::vector<PathModel> models;
+    Eigen::VectorXd typical_ps(set.paths.size());
+    for (size_t k = 0; k < set.paths.size(); ++k) {
+        const std::string& path = set.paths[k];
+        DelayTable table = read_table(table_path(results, kit.name, corner, kit.cell(path).name));
+        int stages = by_die[dies.front()][path].stages;
+        double sum = 0;
+        for (const auto& die : dies) {
+            if (by_die[die][path].stages != stages)
+                throw DelayFileError("path " + path + " has different stage counts on different dies");
+            sum += by_die[die][path].delay_ps;
+        }
+        models.push_back(path_model(table, stages));
+        typical_ps(k) = typical == Typical::Simulated ? stages * table.at(0, 0).stage_ps : sum / dies.size();
+    }
+
+    for (const auto& die : dies) {
+        Eigen::VectorXd measured(set.paths.size());
+        for (size_t k = 0; k < set.paths.size(); ++k) measured(k) = by_die[die][set.paths[k]].delay_ps;
+        DieEstimate result{die, solve_shifts(models, measured, typical_ps, options)};
+        if (!result.estimate.ok) ++set.missing;
+        set.dies.push_back(result);
+    }
+    return set;
+}
+
+std::string estimate_csv(const EstimateSet& set, const std::string& header_comment) {
+    std::ostringstream out;
+    out << "# " << header_comment << "\n";
+    if (set.typical == Typical::DieAverage)
+        out << "# relative shifts: each die against the average of these dies, whose own shift is not known\n";
+    out << "die,dvtn_mv,dvtp_mv,first_order_dvtn_mv,first_order_dvtp_mv,iterations,condition";
+    for (const auto& path : set.paths) out << ",residual_" << path << "_ps";
+    out << ",status\n";
+    auto field = [](const Eigen::VectorXd& values, Eigen::Index index, bool shown) {
+        return shown && values.size() > index ? fmt::format("{:.4f}", values(index)) : std::string();
+    };
+    for (const auto& die : set.dies) {
+        const Estimate& e = die.estimate;
+        out << die.die << "," << field(e.shift, 0, e.ok) << "," << field(e.shift, 1, e.ok) << ","
+            << field(e.first_order, 0, true) << "," << field(e.first_order, 1, true) << "," << e.iterations << ","
+            << fmt::format("{:.4f}", e.condition);
+        for (size_t k = 0; k < set.paths.size(); ++k) out << "," << field(e.residual, static_cast<Eigen::Index>(k), true);
+        std::string status = e.ok ? "ok" : "no estimate: " + e.reason;
+        std::replace(status.begin(), status.end(), ',', ';');
+        out << "," << status << "\n";
+    }
+    return out.str();
+}
+
+}  // namespace shiftlens

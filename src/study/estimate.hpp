@@ -1,0 +1,36 @@
+// Shift estimates of dies from their path delays
+#pragma once
+
+#include "kit/kit.hpp"
+#include "study/delays.hpp"
+#include "surface/solve.hpp"
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace shiftlens {
+
+// Where each path's zero-shift delay comes from. A die average removes the shift that the dies
+// share, so its estimates are relative to that average and it needs more than one die.
+enum class Typical { Simulated, DieAverage };
+Typical typical_from_name(const std::string& name);  // simulated, die-average
+
+struct DieEstimate {
+    std::string die;
+    Estimate estimate;
+};
+
+struct EstimateSet {
+    std::vector<std::string> paths;
+    Typical typical = Typical::Simulated;
+    std::vector<DieEstimate> dies;
+    int missing = 0;  // dies with no estimate
+};
+
+EstimateSet estimate_dies(const Kit& kit, const std::string& corner, const std::filesystem::path& results,
+                          const std::vector<PathDelay>& delays, Typical typical, const SolveOptions& options);
+
+std::string estimate_csv(const EstimateSet& set, const std::string& header_comment);
+
+}  // namespace shiftlens

@@ -1,0 +1,197 @@
+// Committed tables of simulated stage delays
+#include "source_dir.hpp"
+#include "study/table.hpp"
+
+#include <fmt/format.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+
+namespace shiftlens {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+const char* columns = "kind,dvtn_mv,dvtp_mv,span_rise_ps,span_fall_ps,out_rise_ps,out_fall_ps,stage_ps";
+
+std::vector<std::string> split(const std::string& line, char separator) {
+    std::vector<std::string> fields;
+    std::string field;
+    std::istringstream in(line);
+    while (std::getline(in, field, separator)) fields.push_back(field);
+    if (!line.empty() && line.back() == separator) fields.push_back("");
+    return fields;
+}
+
+double number(const std::string& text, const std::string& where) {
+    size_t used = 0;
+    double value = 0.0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != text.size() || !std::isfinite(value))
+        throw TableError(where + ": '" + text + "' is not a number");
+    return value;
+}
+
+bool same(double a, double b) { return std::abs(a - b) < 1e-9; }
+
+}  // namespace
+
+std::vector<ShiftPoint> fit_grid() {
+    std::vector<ShiftPoint> points;
+    for (int p = -60; p <= 60; p += 20)
+        for (int n = -60; n <= 60; n += 20) points.push_back({double(n), double(p)});
+    return points;
+}
+
+std::vector<ShiftPoint> sweep_grid() {
+    std::vector<ShiftPoint> points;
+    for (int p = -40; p <= 40; p += 20)
+        for (int n = -40; n <= 40; n += 20) points.push_back({double(n), double(p)});
+    return points;
+}
+
+std::vector<ShiftPoint> offgrid_points() {
+    return {{-30, 10}, {10, 30}, {30, -30}, {-10, -30}, {25, 15}, {-15, 25}, {35, 35}, {-35, -5}};
+}
+
+std::vector<ShiftPoint> sample_points() {
+    std::vector<ShiftPoint> points;
+    for (int p = -40; p <= 40; p += 40)
+        for (int n = -40; n <= 40; n += 40) points.push_back({double(n), double(p)});
+    auto off = offgrid_points();
+    points.push_back(off[0]);
+    points.push_back(off[1]);
+    return points;
+}
+
+const TableRow& DelayTable::at(double n_mv, double p_mv) const {
+    for (const auto& row : rows)
+        if (same(row.n_mv, n_mv) && same(row.p_mv, p_mv)) return row;
+    throw TableError(fmt::format("the table of {} on {} at {} has no point at dVtn {} mV, dVtp {} mV", cell, kit, corner,
+                                 n_mv, p_mv));
+}
+
+bool DelayTable::has(double n_mv, double p_mv) const {
+    for (const auto& row : rows)
+        if (same(row.n_mv, n_mv) && same(row.p_mv, p_mv)) return true;
+    return false;
+}
+
+Eigen::MatrixXd DelayTable::points(const std::string& kind) const {
+    std::vector<const TableRow*> chosen;
+    for (const auto& row : rows)
+        if (row.kind == kind) chosen.push_back(&row);
+    Eigen::MatrixXd out(chosen.size(), 2);
+    for (size_t k = 0; k < chosen.size(); ++k) out.row(k) << chosen[k]->n_mv, chosen[k]->p_mv;
+    return out;
+}
+
+Eigen::VectorXd DelayTable::stage_delays(const std::string& kind) const {
+    std::vector<double> values;
+    for (const auto& row : rows)
+        if (row.kind == kind) values.push_back(row.stage_ps);
+    return Eigen::Map<Eigen::VectorXd>(values.data(), static_cast<Eigen::Index>(values.size()));
+}
+
+Surface DelayTable::fit() const {
+    for (const auto& point : fit_grid())
+        if (!has(point.n_mv, point.p_mv))
+            throw TableError(fmt::format("the table of {} on {} lacks the grid point ({}, {}) mV", cell, kit, point.n_mv,
+                                         point.p_mv));
+    Eigen::VectorXd half(2);
+    half << half_range_mv, half_range_mv;
+    return Surface::fit(points("grid"), stage_delays("grid"), half);
+}
+
+fs::path table_path(const fs::path& results, const std::string& kit, const std::string& corner,
+                    const std::string& cell) {
+    return results / kit / corner / (cell + ".csv");
+}
+
+fs::path default_results_dir() {
+    if (const char* folder = std::getenv("SHIFTLENS_RESULTS"); folder && *folder) return folder;
+    return source_dir() / "results";
+}
+
+DelayTable read_table(const fs::path& file) {
+    std::ifstream in(file);
+    if (!in) throw TableError("no delay table at " + file.string());
+    DelayTable table;
+    std::string line;
+    int number_of_line = 0;
+    bool header = false;
+    while (std::getline(in, line)) {
+        ++number_of_line;
+        std::string where = file.string() + ":" + std::to_string(number_of_line);
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        if (line.empty()) continue;
+        if (line[0] == '#') {
+            std::istringstream words(line.substr(1));
+            std::string key;
+            words >> key;
+            std::string rest;
+            std::getline(words, rest);
+            if (!rest.empty() && rest[0] == ' ') rest.erase(0, 1);
+            if (key == "kit:") table.kit = rest;
+            else if (key == "corner:") table.corner = rest;
+            else if (key == "cell:") table.cell = rest;
+            else if (key == "tolerance:") table.tolerance = rest;
+            else if (key == "run:") table.run = rest;
+            else if (key == "deck:") {
+                auto fields = split(rest, ' ');
+                if (fields.size() != 2 || fields[1].size() != 64)
+                    throw TableError(where + ": a deck line needs a name and a SHA-256 key");
+                table.decks.emplace_back(fields[0], fields[1]);
+            }
+            continue;
+        }
+        if (!header) {
+            if (line != columns) throw TableError(where + ": expected the header " + std::string(columns));
+            header = true;
+            continue;
+        }
+        auto fields = split(line, ',');
+        if (fields.size() != 8) throw TableError(where + ": expected 8 fields, found " + std::to_string(fields.size()));
+        if (fields[0] != "grid" && fields[0] != "offgrid")
+            throw TableError(where + ": unknown kind '" + fields[0] + "'");
+        TableRow row;
+        row.kind = fields[0];
+        row.n_mv = number(fields[1], where);
+        row.p_mv = number(fields[2], where);
+        row.span_rise_ps = number(fields[3], where);
+        row.span_fall_ps = number(fields[4], where);
+        row.out_rise_ps = number(fields[5], where);
+        row.out_fall_ps = number(fields[6], where);
+        row.stage_ps = number(fields[7], where);
+        if (row.stage_ps <= 0) throw TableError(where + ": a stage delay must be positive");
+        table.rows.push_back(row);
+    }
+    if (!header) throw TableError(file.string() + " has no header line");
+    if (table.rows.empty()) throw TableError(file.string() + " has no rows");
+    if (table.kit.empty() || table.cell.empty() || table.corner.empty() || table.run.empty())
+        throw TableError(file.string() + " does not name its kit, corner, cell and run");
+    return table;
+}
+
+void write_table(const fs::path& file, const DelayTable& table) {
+    fs::create_directories(file.parent_path());
+    std::ofstream out(file, std::ios::trunc);
+    out << "# Stage delays from ngspice chain decks, written by shift-lens characterise\n";
+    out << "# kit: " << table.kit << "\n# corner: " << table.corner << "\n# cell: " << table.cell << "\n";
+    out << "# tolerance: " << table.tolerance << "\n# run: " << table.run << "\n";
+    for (const auto& [name, key] : table.decks) out << "# deck: " << name << " " << key << "\n";
+    out << columns << "\n";
+    for (const auto& row : table.rows)
+        out << fmt::format("{},{:g},{:g},{:.4f},{:.4f},{:.4f},{:.4f},{:.6f}\n", row.kind, row.n_mv, row.p_mv,
+                           row.span_rise_ps, row.span_fall_ps, row.out_rise_ps, row.out_fall_ps, row.stage_ps);
+    if (!out) throw TableError("cannot write " + file.string());
+}
+
+}  // namespace shiftlens

@@ -1,0 +1,63 @@
+// Committed tables of simulated stage delays
+#pragma once
+
+#include "deck/chain.hpp"
+#include "surface/surface.hpp"
+
+#include <filesystem>
+#include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace shiftlens {
+
+struct TableError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// Sweep half-range that normalises the threshold columns of S
+constexpr double half_range_mv = 40.0;
+// Fit points reach past the sweep so that no recovered point lies on the fitted range's edge
+constexpr double fitted_range_mv = 60.0;
+
+std::vector<ShiftPoint> fit_grid();        // 7 x 7, -60 to 60 mV in 20 mV steps
+std::vector<ShiftPoint> sweep_grid();      // 5 x 5, -40 to 40 mV in 20 mV steps
+std::vector<ShiftPoint> offgrid_points();  // 8 fixed points that no fit sees
+std::vector<ShiftPoint> sample_points();   // CI sample: 3 x 3 grid and two off-grid points
+
+struct TableRow {
+    std::string kind;  // grid, offgrid
+    double n_mv = 0.0;
+    double p_mv = 0.0;
+    double span_rise_ps = 0.0;
+    double span_fall_ps = 0.0;
+    double out_rise_ps = 0.0;   // rising output edge of the first measured stage
+    double out_fall_ps = 0.0;
+    double stage_ps = 0.0;
+};
+
+struct DelayTable {
+    std::string kit;
+    std::string corner;
+    std::string cell;       // short name
+    std::string tolerance;
+    std::string run;        // names the run that made it
+    std::vector<std::pair<std::string, std::string>> decks;  // deck name, cache key
+    std::vector<TableRow> rows;
+
+    const TableRow& at(double n_mv, double p_mv) const;  // TableError when absent
+    bool has(double n_mv, double p_mv) const;
+    Surface fit() const;                                 // stage surface over the grid rows
+    Eigen::MatrixXd points(const std::string& kind) const;
+    Eigen::VectorXd stage_delays(const std::string& kind) const;
+};
+
+std::filesystem::path table_path(const std::filesystem::path& results, const std::string& kit,
+                                 const std::string& corner, const std::string& cell);
+DelayTable read_table(const std::filesystem::path& file);  // TableError naming file and line
+void write_table(const std::filesystem::path& file, const DelayTable& table);
+
+std::filesystem::path default_results_dir();  // $SHIFTLENS_RESULTS or the source tree's results/
+
+}  // namespace shiftlens

@@ -1,0 +1,76 @@
+// Choice of ngspice tolerances by the recovery-noise bound
+#include "study/tolerance.hpp"
+
+#include "study/recovery.hpp"
+
+#include <fmt/format.h>
+#include <toml++/toml.hpp>
+
+#include <fstream>
+#include <sstream>
+
+namespace shiftlens {
+
+namespace fs = std::filesystem;
+
+ToleranceFigures tolerance_figures(const std::vector<DelayTable>& pair, double seconds) {
+    if (pair.size() < 2) throw TableError("the tolerance study needs a pair of tables");
+    std::vector<PathModel> paths;
+    ToleranceFigures row;
+    row.tolerance = pair.front().tolerance;
+    for (const auto& table : pair) {
+        paths.push_back(path_model(table));
+        row.residual_ps = std::max(row.residual_ps, offgrid_residual_ps(table));
+    }
+    Eigen::MatrixXd s = sensitivity(paths, Eigen::VectorXd::Zero(2));
+    row.condition = condition_number(s);
+    row.s_norm = infinity_norm(s);
+    row.bound_mv = noise_bound_mv(row.condition, row.residual_ps, row.s_norm);
+    row.seconds = seconds;
+    return row;
+}
+
+size_t cheapest_within(const std::vector<ToleranceFigures>& rows, double limit_mv) {
+    size_t chosen = rows.size();
+    for (size_t k = 0; k < rows.size(); ++k) {
+        if (!(rows[k].bound_mv < limit_mv)) continue;
+        if (chosen == rows.size() || rows[k].seconds < rows[chosen].seconds) chosen = k;
+    }
+    if (chosen == rows.size())
+        throw TableError(fmt::format("no tolerance setting keeps the recovery-noise bound under {} mV", limit_mv));
+    return chosen;
+}
+
+void write_settings(const fs::path& results, const std::string& kit, const KitSettings& settings) {
+    fs::path file = results / "settings.toml";
+    toml::table data;
+    if (fs::exists(file)) data = toml::parse_file(file.string());
+    data.insert_or_assign(kit, toml::table{{"tolerance", settings.tolerance},
+                                           {"noise_bound_mv", settings.noise_bound_mv},
+                                           {"run", settings.run}});
+    fs::create_directories(results);
+    std::ofstream out(file, std::ios::trunc);
+    out << "# Tolerance settings chosen by shift-lens tolerance, with the measured recovery-noise bound\n";
+    out << data << "\n";
+}
+
+std::string tolerance_report(const std::string& kit, const std::vector<ToleranceFigures>& rows, size_t chosen,
+                             const std::string& run) {
+    std::ostringstream out;
+    out << "# Tolerance study on " << kit << "\n\n";
+    out << "Written by `shift-lens tolerance --kit " << kit << "` in run " << run << ".\n\n";
+    out << "The pair is (nand4_1, nor3_1) at the typical corner, as chain paths of " << path_stages
+        << " stages. The bound is the condition number of S times the largest off-grid fit residual of the two "
+           "paths, divided by the infinity norm of S and scaled by the 40 mV half-range. The setting used is the "
+           "cheapest one whose bound is under "
+        << noise_limit_mv << " mV.\n\n";
+    out << "| setting | condition number | norm of S (ps) | off-grid residual (ps) | bound (mV) | ngspice time (s) |\n";
+    out << "|---|---|---|---|---|---|\n";
+    for (const auto& row : rows)
+        out << fmt::format("| {} | {:.3f} | {:.3f} | {:.4f} | {:.4f} | {:.0f} |\n", row.tolerance, row.condition,
+                           row.s_norm, row.residual_ps, row.bound_mv, row.seconds);
+    out << "\nChosen: " << rows[chosen].tolerance << ".\n";
+    return out.str();
+}
+
+}  // namespace shiftlens

@@ -1,0 +1,33 @@
+// Choice of ngspice tolerances by the recovery-noise bound
+#pragma once
+
+#include "study/characterise.hpp"
+#include "study/table.hpp"
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace shiftlens {
+
+constexpr double noise_limit_mv = 1.0;
+
+struct ToleranceFigures {
+    std::string tolerance;
+    double condition = 0.0;
+    double s_norm = 0.0;        // ||S||inf, ps per full-range shift
+    double residual_ps = 0.0;   // largest off-grid fit residual of the pair's paths
+    double bound_mv = 0.0;
+    double seconds = 0.0;       // ngspice wall time of all the pair's decks
+};
+
+ToleranceFigures tolerance_figures(const std::vector<DelayTable>& pair, double seconds);
+
+// The cheapest setting whose bound is under the limit; a TableError when none is
+size_t cheapest_within(const std::vector<ToleranceFigures>& rows, double limit_mv = noise_limit_mv);
+
+void write_settings(const std::filesystem::path& results, const std::string& kit, const KitSettings& settings);
+std::string tolerance_report(const std::string& kit, const std::vector<ToleranceFigures>& rows, size_t chosen,
+                             const std::string& run);
+
+}  // namespace shiftlens

@@ -1,0 +1,69 @@
+# sky130 kit without its signoff_kit key
+name = "kit_missing_key"
+cell_spice = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+inverter = "inv_1"
+enable = "nand2_1"
+
+[models]
+lib = "sky130A/libs.tech/combined/sky130.lib.spice"
+osdi = []
+# Skip the model parameter checks, as the kit's own ngspice spinit does, to shorten deck loading
+spiceinit = ["set ng_nomodcheck"]
+
+# Conditions of the shipped Liberty corners (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95)
+[corners.tt]
+section = "tt"
+temp = 25
+vdd = 1.80
+
+[corners.ss]
+section = "ss"
+temp = 100
+vdd = 1.60
+
+[corners.ff]
+section = "ff"
+temp = -40
+vdd = 1.95
+
+[supplies]
+VPWR = "vdd"
+VPB = "vdd"
+VGND = "gnd"
+VNB = "gnd"
+
+[transistors]
+nmos = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8"]
+pmos = ["sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__special_pfet_01v8_hvt"]
+
+[[cell]]
+name = "nand4_1"
+subckt = "sky130_fd_sc_hd__nand4_1"
+ring = "A"
+output = "Y"
+inverting = true
+ties = { B = "vdd", C = "vdd", D = "vdd" }
+
+[[cell]]
+name = "nor3_1"
+subckt = "sky130_fd_sc_hd__nor3_1"
+ring = "A"
+output = "Y"
+inverting = true
+ties = { B = "gnd", C = "gnd" }
+
+[[cell]]
+name = "inv_1"
+subckt = "sky130_fd_sc_hd__inv_1"
+ring = "A"
+output = "Y"
+inverting = true
+ties = {}
+
+[[cell]]
+name = "nand2_1"
+subckt = "sky130_fd_sc_hd__nand2_1"
+ring = "A"
+output = "Y"
+inverting = true
+ties = { B = "vdd" }

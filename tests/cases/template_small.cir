@@ -1,0 +1,2 @@
+* @TITLE@
+VDD vdd 0 @VDD@

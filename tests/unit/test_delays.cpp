@@ -1,0 +1,87 @@
+// Delay files, tables and the worst-error pick
+#include "source_dir.hpp"
+#include "study/delays.hpp"
+#include "study/recovery.hpp"
+#include "study/table.hpp"
+#include "study/tolerance.hpp"
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <cmath>
+#include <fstream>
+#include <limits>
+#include <unistd.h>
+
+using namespace shiftlens;
+namespace fs = std::filesystem;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+fs::path write_case(const std::string& name, const std::string& text) {
+    fs::path folder = fs::temp_directory_path() / ("shift-lens-test-" + std::to_string(getpid()));
+    fs::create_directories(folder);
+    fs::path file = folder / name;
+    std::ofstream(file) << text;
+    return file;
+}
+
+fs::path case_file(const std::string& name) { return source_dir() / "tests" / "cases" / name; }
+
+}  // namespace
+
+TEST_CASE("a delay file is read in ps or ns", "[delays]") {
+    auto rows = read_delays(case_file("delays_two_dies.csv"));
+    REQUIRE(rows.size() == 4);
+    CHECK(rows[0].die == "die1");
+    CHECK(rows[0].stages == 160);
+    CHECK(rows[0].delay_ps == Catch::Approx(8840.25));
+
+    auto in_ns = read_delays(write_case("ns.csv", "die,path,stages,delay_ns\nd,nand4_1,160,8.84025\n"));
+    CHECK(in_ns[0].delay_ps == Catch::Approx(8840.25));
+}
+
+TEST_CASE("a missing or garbled delay file fails", "[delays]") {
+    CHECK_THROWS_WITH(read_delays("/nonexistent/nokit.csv"), ContainsSubstring("nokit.csv"));
+    CHECK_THROWS_WITH(read_delays(case_file("delays_garbled.csv")), ContainsSubstring("delays_garbled.csv:3"));
+    CHECK_THROWS(read_delays(write_case("header.csv", "die,path,delay\nd,nand4_1,100\n")));
+    CHECK_THROWS(read_delays(write_case("empty.csv", "die,path,stages,delay_ps\n")));
+    CHECK_THROWS(read_delays(write_case("negative.csv", "die,path,stages,delay_ps\nd,nand4_1,160,-5\n")));
+    CHECK_THROWS(read_delays(write_case("twice.csv", "die,path,stages,delay_ps\nd,a,1,5\nd,a,1,6\n")));
+    CHECK_THROWS(read_delays(write_case("trailing.csv", "die,path,stages,delay_ps\nd,a,1,5ps\n")));
+}
+
+TEST_CASE("a garbled delay table fails", "[delays]") {
+    CHECK_THROWS_WITH(read_table("/nonexistent/nokit/tt/nand4_1.csv"), ContainsSubstring("nokit"));
+    CHECK_THROWS_WITH(read_table(case_file("table_garbled.csv")), ContainsSubstring("table_garbled.csv:9"));
+}
+
+TEST_CASE("the worst error is picked whichever comes first", "[delays]") {
+    CHECK(worst_index({0.5, 1.25}) == 1);
+    CHECK(worst_index({1.25, 0.5}) == 0);
+    CHECK(worst_index({0.5, std::numeric_limits<double>::infinity(), 1.0}) == 1);
+    CHECK_THROWS(worst_index({0.5, std::nan("")}));
+    CHECK_THROWS(worst_index({}));
+}
+
+TEST_CASE("the cheapest tolerance under the bound is chosen", "[delays]") {
+    ToleranceFigures loose{"default", 3, 10, 0.1, 0.99, 100};
+    ToleranceFigures tight{"tight", 3, 10, 0.01, 0.1, 300};
+    CHECK(cheapest_within({loose, tight}) == 0);
+    CHECK(cheapest_within({tight, loose}) == 1);
+
+    // just past the limit the cheaper setting is refused
+    loose.bound_mv = 1.0;
+    CHECK(cheapest_within({loose, tight}) == 1);
+    tight.bound_mv = 1.01;
+    CHECK_THROWS(cheapest_within({loose, tight}));
+}
+
+TEST_CASE("the noise bound matches a hand calculation", "[delays]") {
+    // cond 4, residual 0.05 ps, ||S|| 200 ps per 40 mV: 4 * 0.05 / 200 * 40 mV = 0.04 mV
+    CHECK(noise_bound_mv(4.0, 0.05, 200.0) == Catch::Approx(0.04));
+    // 0.001 ps a stage over 160 stages is 0.16 ps a path: 4 * 0.16 / 200 * 40 = 0.128 mV
+    CHECK(difference_in_mv(-0.001, 4.0, 200.0, 160) == Catch::Approx(0.128));
+}

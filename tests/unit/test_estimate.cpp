@@ -1,0 +1,116 @@
+// Estimates of dies, and the decks behind committed tables
+#include "kit/kit.hpp"
+#include "pool/pool.hpp"
+#include "study/characterise.hpp"
+#include "study/estimate.hpp"
+#include "study/recovery.hpp"
+#include "study/table.hpp"
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <unistd.h>
+
+using namespace shiftlens;
+namespace fs = std::filesystem;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+double nand_stage(double n, double p) { return 50 + 0.05 * n + 0.03 * p + 1e-4 * n * n; }
+double nor_stage(double n, double p) { return 80 + 0.02 * n + 0.07 * p + 2e-4 * p * p + 5e-5 * n * p; }
+
+DelayTable synthetic(const std::string& cell, double (*stage)(double, double)) {
+    DelayTable table;
+    table.kit = "sky130";
+    table.corner = "tt";
+    table.cell = cell;
+    table.tolerance = "default";
+    table.run = "synthetic surfaces";
+    for (const auto& point : fit_grid())
+        table.rows.push_back({"grid", point.n_mv, point.p_mv, 0, 0, 0, 0, stage(point.n_mv, point.p_mv)});
+    for (const auto& point : offgrid_points())
+        table.rows.push_back({"offgrid", point.n_mv, point.p_mv, 0, 0, 0, 0, stage(point.n_mv, point.p_mv)});
+    return table;
+}
+
+fs::path synthetic_results() {
+    fs::path folder = fs::temp_directory_path() / ("shift-lens-estimate-" + std::to_string(getpid()));
+    write_table(table_path(folder, "sky130", "tt", "nand4_1"), synthetic("nand4_1", nand_stage));
+    write_table(table_path(folder, "sky130", "tt", "nor3_1"), synthetic("nor3_1", nor_stage));
+    return folder;
+}
+
+std::vector<PathDelay> die_at(const std::string& die, double n, double p) {
+    return {{die, "nand4_1", 160, 160 * nand_stage(n, p)}, {die, "nor3_1", 160, 160 * nor_stage(n, p)}};
+}
+
+}  // namespace
+
+TEST_CASE("estimates against the simulated zero-shift delay are absolute", "[estimate]") {
+    Kit kit = load_kit("sky130", default_kits_dir());
+    auto delays = die_at("a", 20, 0);
+    auto more = die_at("b", 40, -10);
+    delays.insert(delays.end(), more.begin(), more.end());
+    auto set = estimate_dies(kit, "tt", synthetic_results(), delays, Typical::Simulated, default_solve_options());
+    REQUIRE(set.missing == 0);
+    CHECK(set.dies[0].estimate.shift(0) == Catch::Approx(20).margin(1e-6));
+    CHECK(set.dies[0].estimate.shift(1) == Catch::Approx(0).margin(1e-6));
+    CHECK(set.dies[1].estimate.shift(0) == Catch::Approx(40).margin(1e-6));
+    CHECK(set.dies[1].estimate.shift(1) == Catch::Approx(-10).margin(1e-6));
+}
+
+TEST_CASE("a die average gives shifts relative to the dies and refuses one die", "[estimate]") {
+    Kit kit = load_kit("sky130", default_kits_dir());
+    fs::path results = synthetic_results();
+
+    // dies at +20, +30 and +40 mV read about -10, 0 and +10 mV against their own average. The
+    // solve takes the surfaces' slope at zero shift, not at the dies' unknown mean, so the
+    // outer dies read 1 to 2 mV further out on these curved surfaces.
+    std::vector<PathDelay> delays;
+    for (double n : {20.0, 30.0, 40.0}) {
+        auto die = die_at("n" + std::to_string(int(n)), n, 0);
+        delays.insert(delays.end(), die.begin(), die.end());
+    }
+    auto set = estimate_dies(kit, "tt", results, delays, Typical::DieAverage, default_solve_options());
+    REQUIRE(set.missing == 0);
+    CHECK(set.dies[1].estimate.shift(0) == Catch::Approx(0).margin(0.2));
+    CHECK(set.dies[0].estimate.shift(0) == Catch::Approx(-10).margin(2.0));
+    CHECK(set.dies[2].estimate.shift(0) == Catch::Approx(10).margin(2.0));
+    CHECK_THAT(estimate_csv(set, "case"), ContainsSubstring("relative shifts"));
+
+    CHECK_THROWS_WITH(estimate_dies(kit, "tt", results, die_at("alone", 30, 0), Typical::DieAverage,
+                                    default_solve_options()),
+                      ContainsSubstring("more than one die"));
+    CHECK_THROWS(typical_from_name("nokit"));
+}
+
+TEST_CASE("a die lacking a path fails", "[estimate]") {
+    Kit kit = load_kit("sky130", default_kits_dir());
+    auto delays = die_at("a", 0, 0);
+    delays.push_back({"b", "nand4_1", 160, 8000});
+    CHECK_THROWS_WITH(estimate_dies(kit, "tt", synthetic_results(), delays, Typical::Simulated, default_solve_options()),
+                      ContainsSubstring("die b lacks path nor3_1"));
+}
+
+TEST_CASE("a table whose deck has changed is found stale", "[estimate][tables]") {
+    Kit kit = load_kit("sky130", default_kits_dir());
+    PoolOptions options;
+    options.jobs = 1;
+    Pool pool(options);
+    DelayTable table = synthetic("nand4_1", nand_stage);
+    for (const auto& job : table_jobs(kit, kit.cell("nand4_1"), "tt", tolerance("default")))
+        table.decks.emplace_back(job.name, pool.key(job));
+
+    auto fresh = check_table_decks(kit, table, pool);
+    for (const auto& check : fresh) CHECK(check.same());
+
+    // a table made with other decks, and one that lacks a deck
+    table.decks[2].second = std::string(64, '0');
+    auto stale = check_table_decks(kit, table, pool);
+    CHECK_FALSE(stale[2].same());
+    table.decks.pop_back();
+    auto short_table = check_table_decks(kit, table, pool);
+    CHECK_FALSE(short_table.back().same());
+}
