@@ -185,7 +185,6 @@ int recovery_command(const Common& common, bool sample, const std::string& outpu
     auto chips = table_chips(tables);
 
     double sample_mv = 0.0;
-    bool sample_ok = true;
     Recovery committed = recover(tables, {});
     if (sample) {
         Pool pool = make_pool(common);
@@ -205,7 +204,6 @@ int recovery_command(const Common& common, bool sample, const std::string& outpu
                 chip.stage_ps.push_back(t == index ? fresh[k] : tables[t].at(points[k].n_mv, points[k].p_mv).stage_ps);
             chips.push_back(chip);
         }
-        sample_ok = sample_mv <= settings.noise_bound_mv;
     }
 
     Recovery recovery = recover(tables, chips);
@@ -231,8 +229,8 @@ int recovery_command(const Common& common, bool sample, const std::string& outpu
     if (sample) std::cout << fmt::format("sample_difference_mv = {:.6f}\n", sample_mv);
     std::cout << fmt::format("noise_bound_mv = {:.6f}\n", settings.noise_bound_mv);
     std::cout << fmt::format("max_error_mv = {:.6f}\n", recovery.worst_mv);
-    bool pass = recovery.failed == 0 && recovery.worst_mv <= 2.0 && sample_ok;
-    if (!sample_ok)
+    bool pass = recovery_passes(recovery, sample_mv, settings.noise_bound_mv);
+    if (sample_mv > settings.noise_bound_mv)
         std::cout << fmt::format("FAIL: a fresh sample value differs from its committed one by {:.4f} mV, over the "
                                  "noise bound of {:.4f} mV\n",
                                  sample_mv, settings.noise_bound_mv);

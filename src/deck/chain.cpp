@@ -46,7 +46,7 @@ std::string seconds(double value) { return fmt::format("{:.6g}", value); }
 
 Tolerance tolerance(const std::string& name) {
     if (name == "default") return {"default", ""};
-    if (name == "tight") return {"tight", ".option reltol=1e-5 vntol=1e-7 abstol=1e-15 chgtol=1e-17"};
+    if (name == "tight") return {"tight", ".option reltol=1e-5 vntol=1e-7 abstol=1e-14"};
     throw std::invalid_argument("unknown tolerance setting '" + name + "' (default, tight)");
 }
 

@@ -32,7 +32,7 @@ std::vector<ShiftPoint> chunk_points(const std::string& chunk) {
 
 std::vector<std::string> grid_chunks() {
     std::vector<std::string> chunks;
-    for (int p = -60; p <= 60; p += 20) chunks.push_back(fmt::format("grid-p{}", p));
+    for (double p : fit_levels()) chunks.push_back(fmt::format("grid-p{:g}", p));
     return chunks;
 }
 

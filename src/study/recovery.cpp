@@ -79,6 +79,11 @@ Recovery recover(const std::vector<DelayTable>& tables, const std::vector<Chip>&
     return recovery;
 }
 
+bool recovery_passes(const Recovery& recovery, double sample_difference_mv, double noise_bound_mv) {
+    return !recovery.points.empty() && recovery.failed == 0 && recovery.worst_mv <= recovery_limit_mv &&
+           sample_difference_mv <= noise_bound_mv;
+}
+
 double difference_in_mv(double stage_difference_ps, double condition, double s_norm, int stages) {
     return condition * stages * std::abs(stage_difference_ps) / s_norm * half_range_mv;
 }

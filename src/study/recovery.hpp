@@ -12,6 +12,9 @@ namespace shiftlens {
 // Monitor cells in a chain path; a 161-stage ring holds 160 and its enable
 constexpr int path_stages = 160;
 
+// Largest threshold error of a noise-free recovery
+constexpr double recovery_limit_mv = 2.0;
+
 PathModel path_model(const DelayTable& table, int stages = path_stages);
 SolveOptions default_solve_options();
 
@@ -45,6 +48,10 @@ struct Recovery {
 // is its simulated delay at zero shift
 Recovery recover(const std::vector<DelayTable>& tables, const std::vector<Chip>& chips,
                  const SolveOptions& options = default_solve_options());
+
+// The gate: every point has an estimate within the limit, and the fresh sample lies within the
+// noise bound of the committed values
+bool recovery_passes(const Recovery& recovery, double sample_difference_mv, double noise_bound_mv);
 
 // Index of the greatest error; an infinite one (no estimate) wins, and a NaN is an error
 size_t worst_index(const std::vector<double>& errors);

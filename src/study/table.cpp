@@ -43,10 +43,12 @@ bool same(double a, double b) { return std::abs(a - b) < 1e-9; }
 
 }  // namespace
 
+std::vector<double> fit_levels() { return {-50, -40, -20, 0, 20, 40, 50}; }
+
 std::vector<ShiftPoint> fit_grid() {
     std::vector<ShiftPoint> points;
-    for (int p = -60; p <= 60; p += 20)
-        for (int n = -60; n <= 60; n += 20) points.push_back({double(n), double(p)});
+    for (double p : fit_levels())
+        for (double n : fit_levels()) points.push_back({n, p});
     return points;
 }
 

@@ -18,10 +18,14 @@ struct TableError : std::runtime_error {
 
 // Sweep half-range that normalises the threshold columns of S
 constexpr double half_range_mv = 40.0;
-// Fit points reach past the sweep so that no recovered point lies on the fitted range's edge
-constexpr double fitted_range_mv = 60.0;
+// Fit points reach 10 mV past the sweep, so that an estimate of a sweep point that lands outside
+// the fitted range is more than 10 mV off, which is a miss in any case. A wider range costs
+// accuracy inside: a quadratic fitted out to 60 mV had three times the off-grid residual of one
+// fitted to 40 mV.
+constexpr double fitted_range_mv = 50.0;
 
-std::vector<ShiftPoint> fit_grid();        // 7 x 7, -60 to 60 mV in 20 mV steps
+std::vector<double> fit_levels();          // -50, -40, -20, 0, 20, 40, 50 mV in each threshold
+std::vector<ShiftPoint> fit_grid();        // 7 x 7 of those levels, holding the 5 x 5 sweep grid
 std::vector<ShiftPoint> sweep_grid();      // 5 x 5, -40 to 40 mV in 20 mV steps
 std::vector<ShiftPoint> offgrid_points();  // 8 fixed points that no fit sees
 std::vector<ShiftPoint> sample_points();   // CI sample: 3 x 3 grid and two off-grid points

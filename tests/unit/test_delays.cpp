@@ -85,3 +85,35 @@ TEST_CASE("the noise bound matches a hand calculation", "[delays]") {
     // 0.001 ps a stage over 160 stages is 0.16 ps a path: 4 * 0.16 / 200 * 40 = 0.128 mV
     CHECK(difference_in_mv(-0.001, 4.0, 200.0, 160) == Catch::Approx(0.128));
 }
+
+TEST_CASE("the recovery gate fails just past each of its limits", "[delays]") {
+    Recovery recovery;
+    recovery.points.resize(2);
+    recovery.worst_mv = 1.99;
+    CHECK(recovery_passes(recovery, 0.0, 0.5));
+
+    recovery.worst_mv = 2.01;
+    CHECK_FALSE(recovery_passes(recovery, 0.0, 0.5));
+
+    recovery.worst_mv = 1.0;
+    CHECK(recovery_passes(recovery, 0.49, 0.5));
+    CHECK_FALSE(recovery_passes(recovery, 0.51, 0.5));
+
+    recovery.failed = 1;
+    CHECK_FALSE(recovery_passes(recovery, 0.0, 0.5));
+    CHECK_FALSE(recovery_passes(Recovery{}, 0.0, 0.5));
+}
+
+TEST_CASE("each committed stage delay agrees with its own stage's edges", "[delays][tables]") {
+    // The stage delay comes from two four-stage spans; the mean of the first measured stage's
+    // rising and falling output delays is a second measurement of it. A halved or doubled span
+    // count, or a lost edge, moves the two apart by far more than 10 %.
+    for (const std::string kit : {"sky130", "sg13g2"})
+        for (const std::string cell : {"nand4_1", "nor3_1"}) {
+            DelayTable table = read_table(table_path(default_results_dir(), kit, "tt", cell));
+            for (const auto& row : table.rows) {
+                double edges = (row.out_rise_ps + row.out_fall_ps) / 2;
+                CHECK(std::abs(row.stage_ps - edges) < 0.1 * row.stage_ps);
+            }
+        }
+}

@@ -1,0 +1,165 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second review of the plan found six more
+cases. Each finding is kept here with the failing case, its severity, the fix, and the test or run
+that covers it. A finding whose part is not built yet says so, and its part stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A ladder sized by Elmore delay passes with one pi section; a 2 mm, 0.14 um sky130 met1 wire
+       as one section is 8.7 % low in 50 % delay and 22 % high in slew.
+     - high
+     - Size N on the far end's 50 % delay and 20-80 % slew within 0.5 % of a 1000-section ladder.
+     - Not built yet (wires, ``plan:wires``). The test of the 2 mm met1 wire comes with the ladder
+       generator.
+   * - R2
+     - A chain-stage model never held to a real ring; at 161 stages a 0.1 % offset is about 2 mV.
+     - high
+     - td_typ from a full ring at zero shift or the die average, and one gated full 21-stage ring
+       per kit entered as frequencies.
+     - For chains: the recovery gate takes td_typ from the simulated zero-shift chain, never from
+       the fitted constant (``shift-lens recovery``, ``test_estimate``). Full rings and the
+       frequency gate are not built yet (``plan:rings:*``).
+   * - R3
+     - SG13G2 transitions planned as 10-90 %, while both kits' Liberty declares 20-80 % with derate 1.
+     - high
+     - 50 % delay and 20-80 % slew with derate 1 on both kits.
+     - Not built yet (``plan:liberty:header``). The chain decks measure delays at 50 % of the
+       corner's supply.
+   * - R4
+     - A nand4_1 ring of 21 cells plus the nand2_1 enable latches; scaled counts had no parity rule.
+     - high
+     - Ring length counts the enable, inverting cells need odd N, counts round to the cell's
+       parity, an even ring is refused.
+     - For chains: the measured span must be an even number of stages, so the edge keeps its
+       sense for any cell, and a chain whose span does not fit is refused
+       (``test_sign``: "a chain whose span does not fit is refused"). The ring parity rule and its
+       refusal test come with the ring decks (``plan:rings:parity``).
+   * - R5
+     - Naive nnmos and ppmos lack headroom (0.6 V of 1.2 V on SG13G2, 1.19 V of 1.8 V on sky130).
+     - high
+     - Topology from a DC level sweep at the slow corner and +40 mV with 0.2 V headroom; accepted
+       by the pair's condition number.
+     - Not built yet (``plan:cells:nnmos``, ``plan:cells:ppmos``).
+   * - R6
+     - CI could not finish: the recovery gate over three pairs needed about 400 points a corner.
+     - high
+     - Gates on committed tables with a fresh fixed sample; spec rows at tt only; budgets count
+       points.
+     - The committed tables in ``results/`` and the sample of 11 points a kit in
+       ``shift-lens recovery --sample``; the spec rows carry ``corners = ["tt"]``. The CI time is
+       in the README with its run.
+   * - R7
+     - Benches started a full pool inside signoff; C++ faults rebuilt in a copied CMake tree.
+     - medium
+     - Benches run one job; C++ faults configure a fresh folder in the copy through ccache.
+     - The benches in ``signoff/*.toml`` pass ``--jobs 1``; the fault's build
+       (``tests/faults/build.sh``) configures ``build-fault`` through ccache with the base folder
+       set to the copy's root. Signoff's faults check runs it on both kits.
+   * - R8
+     - Halving the time step only shows its bias; the solve amplifies jitter by the condition
+       number.
+     - medium
+     - Options chosen by the measured bound (cond times off-grid residual over the norm of S)
+       under 1 mV, for (nand4_1, nor3_1) on each kit.
+     - ``shift-lens tolerance`` and its reports ``reports/tolerance-sky130.md`` and
+       ``reports/tolerance-sg13g2.md``; ``test_delays`` checks the bound against a hand
+       calculation and the choice with unequal costs in both orders.
+   * - R9
+     - A full characterisation came to 2.6 to 2.9 h on 8 cores against a stated 2.
+     - medium
+     - 97-point wire surfaces, 161-stage rings only for gated pairs, a 3-hour budget.
+     - Not measurable until every part exists (``plan:full-run``). The tables of this step took
+       the times given in the tolerance reports.
+   * - R10
+     - Under Slurm a node with other files stores results under the submitter's key; lost tasks
+       leave no failure.
+     - medium
+     - Each task recomputes its key and refuses a mismatch; the submitter checks sacct.
+     - Not built yet (``plan:slurm``). The local pool's key already covers the deck, the
+       ``.spiceinit``, ``ngspice -v`` and every included and OSDI file (``test_cache``).
+   * - R11
+     - The shipped-Liberty comparison was capped at 20 %, below the kit tables' own offset.
+     - medium
+     - Report the shipped comparison with the kit's offset, and gate only the project's Liberty.
+     - Not built yet (``plan:timing``).
+
+Second review
+-------------
+
+The six cases were found by reading the plan. Each was checked by the shortest run that shows
+it, or by arithmetic where no part exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - td_typ taken from the die average removes the shift that the dies share: dies at +20, +30
+       and +40 mV read about -10, 0 and +10 mV, and a single die reads exactly zero.
+     - high
+     - ``shift-lens estimate`` takes the simulated zero-shift delay by default (absolute shifts).
+       ``--typical die-average`` labels its output as relative shifts and refuses a file of one
+       die. Liberty for an estimated die, when built, must take absolute shifts.
+     - ``test_estimate``: three synthetic dies read -11.7, 0 and +11.2 mV against their average
+       and +20, +30, +40 mV against the simulated delay; one die is refused.
+   * - 2
+     - Low-threshold devices in nnmos or ppmos measure another implant's shift, so a die whose
+       standard nMOS sits at +30 mV reads near zero.
+     - high
+     - The devices that set the delay of nnmos and ppmos must be of the threshold types used in
+       the kit's standard cells; a boosted gate drive is the candidate where headroom is short.
+     - Not built yet; the rule stands in ``plan:cells:nnmos``.
+   * - 3
+     - In a non-inverting ring one edge's lap is not half the period; a surface fitted to one
+       edge reads about twice the shift.
+     - high
+     - Each stage's surface is the mean of its rising-input and falling-input delays; open paths
+       get a surface for each edge.
+     - Already so for chains: the stage delay is the mean of a rising and a falling span of four
+       stages, and the tables keep each output edge's delay as well. The gated full non-inverting
+       ring waits for those cells (``plan:rings:non-inverting``).
+   * - 4
+     - With fits from -40 to +40 mV the sweep's edge points lie on the fitted range's edge, so a
+       small fit error puts them outside it and gives no estimate.
+     - high
+     - Fit over levels of -50, -40, -20, 0, 20, 40 and 50 mV in each threshold (49 points) and
+       set the range limit at 50 mV. An estimate of a sweep point beyond 50 mV is more than
+       10 mV off, which is a miss in any case. Fits out to 60 mV were measured and gave an
+       off-grid residual three times larger, which put the sky130 noise bound at 1.18 mV.
+     - On the trial tables of 2026-12-20 with a 25-point fit, 14 of the 16 edge points on sky130
+       and 12 of 16 on SG13G2 landed outside +-40 mV (no estimate). The recovery gate now solves
+       every sweep point, edges included, on both kits.
+   * - 5
+     - No gate checks the estimated R and C shifts, so a swapped or unscaled dR and dC passes.
+     - high
+     - Gate a four-path set of full wired rings at zero shift and at an off-grid shift with
+       unequal dR and dC, held to 2 mV and 1 %.
+     - Not built yet; the gate stands in ``plan:wire-columns``.
+   * - 6
+     - A gate passes on committed delays from an older cell or deck, because nothing ties a table
+       to the present deck.
+     - high
+     - Each table records the SHA-256 key of every deck that made it (deck text, ``.spiceinit``,
+       ``ngspice -v`` and every included file). CI renders the decks without simulating them and
+       fails on any mismatch.
+     - ``shift-lens tables`` in the test command; ``test_estimate`` checks that a changed and a
+       missing deck key are found stale.
