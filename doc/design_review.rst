@@ -119,8 +119,10 @@ it, or by arithmetic where no part exists yet.
      - ``shift-lens estimate`` takes the simulated zero-shift delay by default (absolute shifts).
        ``--typical die-average`` labels its output as relative shifts and refuses a file of one
        die. Liberty for an estimated die, when built, must take absolute shifts.
-     - ``test_estimate``: three synthetic dies read -11.7, 0 and +11.2 mV against their average
-       and +20, +30, +40 mV against the simulated delay; one die is refused.
+     - Shown on sky130 with ``shift-lens chip`` at dVtn = +20, +30 and +40 mV: against their
+       average the dies read -11.4, -0.2 and +11.0 mV, against the simulated zero-shift delay
+       19.9, 29.9 and 40.0 mV (runs of 2026-12-20 on the committed tables). ``test_estimate`` holds the same case on synthetic surfaces and
+       the refusal of a single die.
    * - 2
      - Low-threshold devices in nnmos or ppmos measure another implant's shift, so a die whose
        standard nMOS sits at +30 mV reads near zero.
@@ -143,8 +145,9 @@ it, or by arithmetic where no part exists yet.
      - high
      - Fit over levels of -50, -40, -20, 0, 20, 40 and 50 mV in each threshold (49 points) and
        set the range limit at 50 mV. An estimate of a sweep point beyond 50 mV is more than
-       10 mV off, which is a miss in any case. Fits out to 60 mV were measured and gave an
-       off-grid residual three times larger, which put the sky130 noise bound at 1.18 mV.
+       10 mV off, which is a miss in any case. In a trial run of 2026-12-20, fits out to 60 mV
+       gave three times the off-grid residual of fits to 40 mV and put the sky130 noise bound at
+       1.18 mV, over its 1 mV limit; fits out to 50 mV give 0.66 mV.
      - On the trial tables of 2026-12-20 with a 25-point fit, 14 of the 16 edge points on sky130
        and 12 of 16 on SG13G2 landed outside +-40 mV (no estimate). The recovery gate now solves
        every sweep point, edges included, on both kits.
@@ -163,3 +166,68 @@ it, or by arithmetic where no part exists yet.
        fails on any mismatch.
      - ``shift-lens tables`` in the test command; ``test_estimate`` checks that a changed and a
        missing deck key are found stale.
+
+Review of the first build's changes to the plan
+-----------------------------------------------
+
+The first build changed the plan in four places: the fit grid reaches 50 mV (second review,
+case 4), the gate runs on 160-stage chain paths until full rings exist, the estimate takes a
+simulated zero-shift delay unless told to use a die average (case 1), and tables carry their decks'
+keys (case 6). A reviewer who got only the requirements and these changes refitted the committed
+tables of 2026-12-20 and raised six findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The fitted range ends at the outer fit level, so 20 of the 24 points on the 50 mV rows on
+       sky130 and 23 of 24 on SG13G2 land up to 0.33 mV outside it.
+     - high
+     - The 50 mV rows are fit points only. Recovery, the sweep and the CI sample take points
+       within 40 mV, whose estimates stay at least 10 mV inside the range.
+     - ``table_chips`` and ``sample_points`` draw from the 5 x 5 sweep grid and the off-grid
+       points; the README's point table says which points serve which use.
+   * - F2
+     - With the columns of S swapped, Levenberg-Marquardt may stall on its step test and report
+       estimates with residuals of hundreds of ps.
+     - medium
+     - Already handled: a square set converges only when every path residual is within 1e-10 of
+       the largest delay.
+     - Signoff's faults check on both kits: the swapped copy gave 43 of 44 sky130 points no
+       estimate, and the ``estimates`` row failed.
+   * - F3
+     - The nor3_1 rising and falling spans differed by 10 ps (sky130) and 13 ps (SG13G2), though
+       they hold the same edges; the first edge after the operating point is slower.
+     - medium
+     - The chain deck measures the second pulse. On sky130 nor3_1 the first rising span was
+       366.6 ps and the second and third both 356.2 ps. In the committed tables the two spans now
+       differ by at most 0.22 ps.
+     - ``test_delays`` holds every committed row's two spans within 0.5 % of each other and its
+       stage delay within 10 % of its own stage's edges.
+   * - F4
+     - Every off-grid point lies within 35 mV, and the residuals at the sweep points are larger
+       than the off-grid ones, so the noise bound reads low. On the committed tables the bound
+       from the sweep points' residual is 0.75 mV against 0.66 mV on sky130, and 0.60 against
+       0.57 mV on SG13G2.
+     - low
+     - Not changed: both kits stay under the 1 mV limit with the larger residual. Off-grid points
+       nearer the corners would tighten the bound's measurement.
+     - Still open; named here and in the closing note of the first build.
+   * - F5
+     - A key without ngspice's own start-up script misses a change in it.
+     - low
+     - The key holds the path and SHA-256 of the spinit that ngspice reads. The kits and ngspice
+       are the machine's, so every CI run on it sees the same ones.
+     - ``test_cache``: "the simulator's spinit is part of its fingerprint".
+   * - F6
+     - The gate covers fewer pairs than the plan (no nnmos and ppmos, no best-ranked pair, no full
+       21-stage ring).
+     - low
+     - Each stands in ``signoff/pending`` until its part exists.
+     - ``plan:recovery:*`` and ``plan:rings:*`` rows.

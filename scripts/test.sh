@@ -24,7 +24,7 @@ bash scripts/build.sh || { echo "build failed"; echo "0 passed, 1 failed"; exit 
 step "unit tests" ctest --test-dir build --output-on-failure -j "$(nproc)"
 for kit in sky130 sg13g2; do
     step "decks of the committed $kit tables" build/shift-lens tables --kit "$kit"
-    step "recovery gate on $kit with a fresh sample" build/shift-lens recovery --kit "$kit" --sample
+    step "recovery gate on $kit with a fresh sample" build/shift-lens recovery --kit "$kit" --sample --gate
 done
 for kit in sky130 sg13g2; do
     step "signoff on $kit" signoff run "signoff/$kit.toml"

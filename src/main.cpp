@@ -156,11 +156,13 @@ int tolerance_command(const Common& common, const std::string& run) {
     std::vector<std::vector<DelayTable>> all;
     for (const auto& setting : tolerance_names()) {
         double seconds = 0;
-        auto tables = characterise(kit, first_pair, common.corner, tolerance(setting), name, pool, &seconds);
-        rows.push_back(tolerance_figures(tables, seconds));
+        long time_points = 0;
+        auto tables =
+            characterise(kit, first_pair, common.corner, tolerance(setting), name, pool, &seconds, &time_points);
+        rows.push_back(tolerance_figures(tables, time_points, seconds));
         all.push_back(tables);
-        std::cerr << fmt::format("{}: condition {:.3f}, bound {:.4f} mV, {:.0f} s\n", setting, rows.back().condition,
-                                 rows.back().bound_mv, seconds);
+        std::cerr << fmt::format("{}: condition {:.3f}, bound {:.4f} mV, {} time points, {:.0f} s\n", setting,
+                                 rows.back().condition, rows.back().bound_mv, time_points, seconds);
     }
     size_t chosen = cheapest_within(rows);
     fs::path results = results_dir(common);
@@ -173,7 +175,7 @@ int tolerance_command(const Common& common, const std::string& run) {
     return 0;
 }
 
-int recovery_command(const Common& common, bool sample, const std::string& output) {
+int recovery_command(const Common& common, bool sample, bool gate, const std::string& output) {
     Kit kit = load_kit(common.kit, default_kits_dir());
     if (const char* corner = std::getenv("SIGNOFF_CORNER"); corner && std::string(corner) != common.corner)
         throw std::invalid_argument(std::string("the recovery bench runs at ") + common.corner + ", not at " + corner);
@@ -220,22 +222,36 @@ int recovery_command(const Common& common, bool sample, const std::string& outpu
         std::cout << line << "\n";
         if (file) file << line << "\n";
     }
-    const auto& worst = recovery.points[recovery.worst];
     std::cout << fmt::format("recovery on {}: pair ({}, {}), {}-stage chain paths, tolerance {}, tables of {}\n", kit.name,
                              recovery.cells[0], recovery.cells[1], path_stages, settings.tolerance, tables[0].run);
-    std::cout << fmt::format("worst at ({:g}, {:g}) mV ({})\n", worst.chip.truth.n_mv, worst.chip.truth.p_mv, worst.chip.kind);
     std::cout << fmt::format("condition_number = {:.4f}\n", recovery.condition);
     std::cout << fmt::format("points_without_estimate = {}\n", recovery.failed);
     if (sample) std::cout << fmt::format("sample_difference_mv = {:.6f}\n", sample_mv);
     std::cout << fmt::format("noise_bound_mv = {:.6f}\n", settings.noise_bound_mv);
-    std::cout << fmt::format("max_error_mv = {:.6f}\n", recovery.worst_mv);
+
+    // The largest error among the points that have an estimate; the others are counted above
+    std::vector<double> errors;
+    std::vector<size_t> estimated;
+    for (size_t k = 0; k < recovery.points.size(); ++k)
+        if (recovery.points[k].estimate.ok) {
+            errors.push_back(recovery.points[k].error_mv);
+            estimated.push_back(k);
+        }
+    if (!errors.empty()) {
+        const auto& worst = recovery.points[estimated[worst_index(errors)]];
+        std::cout << fmt::format("worst estimate at ({:g}, {:g}) mV ({})\n", worst.chip.truth.n_mv,
+                                 worst.chip.truth.p_mv, worst.chip.kind);
+        std::cout << fmt::format("max_error_mv = {:.6f}\n", worst.error_mv);
+    } else {
+        std::cout << "no point has an estimate, so there is no largest error\n";
+    }
     bool pass = recovery_passes(recovery, sample_mv, settings.noise_bound_mv);
     if (sample_mv > settings.noise_bound_mv)
         std::cout << fmt::format("FAIL: a fresh sample value differs from its committed one by {:.4f} mV, over the "
                                  "noise bound of {:.4f} mV\n",
                                  sample_mv, settings.noise_bound_mv);
     std::cout << (pass ? "recovery gate: PASS\n" : "recovery gate: FAIL\n");
-    return pass ? 0 : 1;
+    return pass || !gate ? 0 : 1;
 }
 
 int tables_command(const Common& common) {
@@ -264,6 +280,7 @@ int main(int argc, char** argv) {
     double dvtn = 0, dvtp = 0;
     int stages = path_stages, max_iterations = 50;
     bool sample = false;
+    bool gate = false;
 
     auto characterise = app.add_subcommand("characterise", "simulate the grid and off-grid points and write delay tables");
     add_common(characterise, common);
@@ -297,6 +314,7 @@ int main(int argc, char** argv) {
     auto recovery = app.add_subcommand("recovery", "noise-free recovery gate on the committed tables");
     add_common(recovery, common);
     recovery->add_flag("--sample", sample, "simulate the CI sample afresh and compare it with the tables");
+    recovery->add_flag("--gate", gate, "exit 1 when the gate fails (benches leave the verdict to signoff)");
     recovery->add_option("-o,--output", output, "also write the per-point lines here");
 
     auto tables = app.add_subcommand("tables", "render the decks of the committed tables and compare their keys");
@@ -313,7 +331,7 @@ int main(int argc, char** argv) {
         if (*chip) return chip_command(common, cells, dvtn, dvtp, stages, die, output, tolerance_name);
         if (*estimate) return estimate_command(common, input, typical, output, max_iterations);
         if (*tolerance_study) return tolerance_command(common, run);
-        if (*recovery) return recovery_command(common, sample, output);
+        if (*recovery) return recovery_command(common, sample, gate, output);
         if (*tables) return tables_command(common);
     } catch (const std::exception& problem) {
         std::cerr << "shift-lens: " << problem.what() << "\n";

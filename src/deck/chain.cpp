@@ -100,7 +100,7 @@ Job chain_job(const Kit& kit, const MonitorCell& cell, const std::string& corner
         {"START", seconds(100e-12)},
         {"EDGE", seconds(50e-12)},
         {"WIDTH", seconds(width)},
-        {"PERIOD", seconds(4 * width)},
+        {"PERIOD", seconds(2 * width + 100e-12)},
         {"STAGES", stages},
         {"SPAN", std::to_string(shape.span)},
         {"FROM", "n" + std::to_string(shape.first - 1)},
@@ -112,7 +112,7 @@ Job chain_job(const Kit& kit, const MonitorCell& cell, const std::string& corner
         {"IN_FOR_FALL", cell.inverting ? "rise" : "fall"},
         {"POINTS", control},
         {"STEP", "1p"},
-        {"STOP", seconds(2 * width + 300e-12)},
+        {"STOP", seconds(2 * (2 * width + 100e-12))},
     };
 
     Job job;

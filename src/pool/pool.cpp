@@ -149,6 +149,14 @@ bool parse_output(const Job& job, const std::string& log, std::vector<PointValue
     return true;
 }
 
+long count_time_points(const std::string& log) {
+    static const std::regex rows(R"(No\. of Data Rows\s*:\s*(\d+))");
+    long total = 0;
+    for (auto match = std::sregex_iterator(log.begin(), log.end(), rows); match != std::sregex_iterator(); ++match)
+        total += std::stol((*match)[1]);
+    return total;
+}
+
 std::string ngspice_version(const std::string& ngspice) {
     fs::path folder = fs::temp_directory_path() / ("shift-lens-version-" + std::to_string(getpid()));
     fs::create_directories(folder);
@@ -161,6 +169,30 @@ std::string ngspice_version(const std::string& ngspice) {
     return text;
 }
 
+// ngspice reads its spinit before any deck; take it from $SPICE_SCRIPTS or beside the program
+std::string spinit_fingerprint(const std::string& ngspice) {
+    fs::path scripts;
+    if (const char* folder = std::getenv("SPICE_SCRIPTS"); folder && *folder) {
+        scripts = folder;
+    } else {
+        fs::path program = ngspice;
+        if (!program.has_parent_path()) {
+            const char* path = std::getenv("PATH");
+            std::istringstream folders(path ? path : "");
+            std::string folder;
+            while (std::getline(folders, folder, ':'))
+                if (!folder.empty() && fs::exists(fs::path(folder) / ngspice)) {
+                    program = fs::path(folder) / ngspice;
+                    break;
+                }
+        }
+        scripts = fs::weakly_canonical(program).parent_path().parent_path() / "share" / "ngspice" / "scripts";
+    }
+    fs::path spinit = scripts / "spinit";
+    if (!fs::is_regular_file(spinit)) return "spinit not found at " + spinit.string();
+    return "spinit " + spinit.string() + " " + sha256_file(spinit);
+}
+
 fs::path default_cache_dir() {
     if (const char* folder = std::getenv("SHIFTLENS_CACHE"); folder && *folder) return folder;
     return fs::path("build") / "cache";
@@ -170,7 +202,7 @@ Pool::Pool(PoolOptions options) : options_(std::move(options)) {
     if (options_.jobs <= 0) options_.jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
     if (options_.cache_dir.empty()) options_.cache_dir = default_cache_dir();
     if (options_.work_dir.empty()) options_.work_dir = fs::path("build") / "runs";
-    version_ = ngspice_version(options_.ngspice);
+    version_ = ngspice_version(options_.ngspice) + "\n" + spinit_fingerprint(options_.ngspice);
 }
 
 std::string Pool::key(const Job& job) {
@@ -191,6 +223,8 @@ bool Pool::load_cached(const std::string& key, JobResult& result) const {
         result.points.clear();
         for (const auto& point : data.at("points")) result.points.push_back(point.get<PointValues>());
         result.seconds = data.value("seconds", 0.0);
+        if (!data.contains("time_points")) return false;
+        result.time_points = data.at("time_points").get<long>();
         return true;
     } catch (const std::exception&) {
         return false;
@@ -205,6 +239,7 @@ void Pool::store(const JobResult& result) const {
     data["name"] = result.name;
     data["points"] = result.points;
     data["seconds"] = result.seconds;
+    data["time_points"] = result.time_points;
     // write under a temporary name and rename, so an interrupted run leaves no half entry
     fs::path temporary = file;
     temporary += ".tmp" + std::to_string(getpid()) + "-" +
@@ -237,6 +272,7 @@ JobResult Pool::run_one(const Job& job, const std::string& key, const fs::path& 
         ;
     else {
         result.ok = true;
+        result.time_points = count_time_points(text);
         return result;
     }
 

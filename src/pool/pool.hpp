@@ -34,6 +34,7 @@ struct JobResult {
     std::string error;  // names the deck and ends with the tail of its log
     std::vector<PointValues> points;
     double seconds = 0.0;  // ngspice's wall time, kept with a cached entry
+    long time_points = 0;  // accepted time points of every analysis, a cost that does not vary
 
     // The values, or a JobError carrying the failure
     const std::vector<PointValues>& values() const;
@@ -52,7 +53,12 @@ struct PoolOptions {
 // an error line, a measurement that failed or is missing, or fewer points than the job has.
 bool parse_output(const Job& job, const std::string& log, std::vector<PointValues>& points, std::string& error);
 
+// Sum of the "No. of Data Rows" lines of a run's log
+long count_time_points(const std::string& log);
+
 std::string ngspice_version(const std::string& ngspice = "ngspice");
+// The path and SHA-256 of the spinit that the simulator reads before every deck
+std::string spinit_fingerprint(const std::string& ngspice = "ngspice");
 std::filesystem::path default_cache_dir();
 
 class Pool {

@@ -61,7 +61,7 @@ Job job_by_name(const Kit& kit, const std::string& name) {
 
 std::vector<DelayTable> characterise(const Kit& kit, const std::vector<std::string>& cells, const std::string& corner,
                                      const Tolerance& tolerance, const std::string& run, Pool& pool,
-                                     double* seconds) {
+                                     double* seconds, long* time_points) {
     std::vector<Job> jobs;
     std::vector<size_t> first;
     for (const auto& name : cells) {
@@ -69,8 +69,10 @@ std::vector<DelayTable> characterise(const Kit& kit, const std::vector<std::stri
         for (auto& job : table_jobs(kit, kit.cell(name), corner, tolerance)) jobs.push_back(std::move(job));
     }
     auto results = pool.run(jobs);
-    if (seconds)
-        for (const auto& result : results) *seconds += result.seconds;
+    for (const auto& result : results) {
+        if (seconds) *seconds += result.seconds;
+        if (time_points) *time_points += result.time_points;
+    }
 
     std::vector<DelayTable> tables;
     std::string failures;

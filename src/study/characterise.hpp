@@ -21,7 +21,7 @@ Job job_by_name(const Kit& kit, const std::string& name);
 // the deck and the tail of its log.
 std::vector<DelayTable> characterise(const Kit& kit, const std::vector<std::string>& cells, const std::string& corner,
                                      const Tolerance& tolerance, const std::string& run, Pool& pool,
-                                     double* seconds = nullptr);
+                                     double* seconds = nullptr, long* time_points = nullptr);
 
 // The decks of the CI sample for one cell, and their stage delays
 Job sample_job(const Kit& kit, const MonitorCell& cell, const std::string& corner, const Tolerance& tolerance);

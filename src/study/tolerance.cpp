@@ -13,7 +13,7 @@ namespace shiftlens {
 
 namespace fs = std::filesystem;
 
-ToleranceFigures tolerance_figures(const std::vector<DelayTable>& pair, double seconds) {
+ToleranceFigures tolerance_figures(const std::vector<DelayTable>& pair, long time_points, double seconds) {
     if (pair.size() < 2) throw TableError("the tolerance study needs a pair of tables");
     std::vector<PathModel> paths;
     ToleranceFigures row;
@@ -26,6 +26,7 @@ ToleranceFigures tolerance_figures(const std::vector<DelayTable>& pair, double s
     row.condition = condition_number(s);
     row.s_norm = infinity_norm(s);
     row.bound_mv = noise_bound_mv(row.condition, row.residual_ps, row.s_norm);
+    row.time_points = time_points;
     row.seconds = seconds;
     return row;
 }
@@ -34,7 +35,7 @@ size_t cheapest_within(const std::vector<ToleranceFigures>& rows, double limit_m
     size_t chosen = rows.size();
     for (size_t k = 0; k < rows.size(); ++k) {
         if (!(rows[k].bound_mv < limit_mv)) continue;
-        if (chosen == rows.size() || rows[k].seconds < rows[chosen].seconds) chosen = k;
+        if (chosen == rows.size() || rows[k].time_points < rows[chosen].time_points) chosen = k;
     }
     if (chosen == rows.size())
         throw TableError(fmt::format("no tolerance setting keeps the recovery-noise bound under {} mV", limit_mv));
@@ -63,12 +64,16 @@ std::string tolerance_report(const std::string& kit, const std::vector<Tolerance
         << " stages. The bound is the condition number of S times the largest off-grid fit residual of the two "
            "paths, divided by the infinity norm of S and scaled by the 40 mV half-range. The setting used is the "
            "cheapest one whose bound is under "
-        << noise_limit_mv << " mV.\n\n";
-    out << "| setting | condition number | norm of S (ps) | off-grid residual (ps) | bound (mV) | ngspice time (s) |\n";
-    out << "|---|---|---|---|---|---|\n";
+        << noise_limit_mv
+        << " mV, counting cost in the time points that ngspice accepted over all the pair's decks, and keeping the "
+           "setting listed first where the counts are equal. The wall time of the same decks, run eight at a time, "
+           "is given for reference.\n\n";
+    out << "| setting | condition number | norm of S (ps) | off-grid residual (ps) | bound (mV) | time points | "
+           "ngspice time (s) |\n";
+    out << "|---|---|---|---|---|---|---|\n";
     for (const auto& row : rows)
-        out << fmt::format("| {} | {:.3f} | {:.3f} | {:.4f} | {:.4f} | {:.0f} |\n", row.tolerance, row.condition,
-                           row.s_norm, row.residual_ps, row.bound_mv, row.seconds);
+        out << fmt::format("| {} | {:.3f} | {:.3f} | {:.4f} | {:.4f} | {} | {:.0f} |\n", row.tolerance, row.condition,
+                           row.s_norm, row.residual_ps, row.bound_mv, row.time_points, row.seconds);
     out << "\nChosen: " << rows[chosen].tolerance << ".\n";
     return out.str();
 }

@@ -18,12 +18,14 @@ struct ToleranceFigures {
     double s_norm = 0.0;        // ||S||inf, ps per full-range shift
     double residual_ps = 0.0;   // largest off-grid fit residual of the pair's paths
     double bound_mv = 0.0;
-    double seconds = 0.0;       // ngspice wall time of all the pair's decks
+    long time_points = 0;       // accepted time points of all the pair's decks, the cost
+    double seconds = 0.0;       // ngspice wall time of those decks, which varies with the load
 };
 
-ToleranceFigures tolerance_figures(const std::vector<DelayTable>& pair, double seconds);
+ToleranceFigures tolerance_figures(const std::vector<DelayTable>& pair, long time_points, double seconds);
 
-// The cheapest setting whose bound is under the limit; a TableError when none is
+// The setting with the fewest time points whose bound is under the limit, the first listed on a tie;
+// a TableError when none is
 size_t cheapest_within(const std::vector<ToleranceFigures>& rows, double limit_mv = noise_limit_mv);
 
 void write_settings(const std::filesystem::path& results, const std::string& kit, const KitSettings& settings);

@@ -102,8 +102,11 @@ TEST_CASE("a good run is cached and served again", "[cache][ngspice]") {
     CHECK(first[0].values()[0].at("delay") < 0.75e-9);
     CHECK(files_in(folder / "cache") == 1);
 
+    CHECK(first[0].time_points > 10);
+
     auto second = pool.run({rc_job("rc", rc_deck(""))});
     CHECK(second[0].cached);
+    CHECK(second[0].time_points == first[0].time_points);
     CHECK(second[0].values()[0].at("delay") == first[0].values()[0].at("delay"));
 }
 
@@ -139,4 +142,31 @@ TEST_CASE("the output parser needs every point and measurement", "[cache]") {
 
     CHECK_FALSE(parse_output(job, "@@point 0\ndelay = 1.5e-10\n@@point 1\nError: measure delay failed\n", points, error));
     CHECK_FALSE(parse_output(job, "@@point 0\ndelay = 1.5e-10\n@@point 3\ndelay = 1\n", points, error));
+}
+
+TEST_CASE("a missing simulator fails before any deck runs", "[cache]") {
+    PoolOptions options = options_in(scratch("missing"));
+    options.ngspice = "nokit-ngspice";
+    CHECK_THROWS_WITH(Pool(options), ContainsSubstring("nokit-ngspice"));
+}
+
+TEST_CASE("the simulator's spinit is part of its fingerprint", "[cache]") {
+    fs::path folder = scratch("spinit");
+    write(folder / "spinit", "set x11lineararcs\n");
+    setenv("SPICE_SCRIPTS", folder.c_str(), 1);
+    std::string first = spinit_fingerprint();
+    write(folder / "spinit", "set x11lineararcs\nunset osdi_enabled\n");
+    std::string second = spinit_fingerprint();
+    fs::remove(folder / "spinit");
+    std::string missing = spinit_fingerprint();
+    unsetenv("SPICE_SCRIPTS");
+
+    CHECK_THAT(first, ContainsSubstring((folder / "spinit").string()));
+    CHECK(first != second);
+    CHECK_THAT(missing, ContainsSubstring("not found"));
+}
+
+TEST_CASE("time points are summed over a run's analyses", "[cache]") {
+    CHECK(count_time_points("No. of Data Rows : 4366\nmore\nNo. of Data Rows : 34\n") == 4400);
+    CHECK(count_time_points("no analysis ran\n") == 0);
 }

@@ -67,10 +67,17 @@ TEST_CASE("the worst error is picked whichever comes first", "[delays]") {
 }
 
 TEST_CASE("the cheapest tolerance under the bound is chosen", "[delays]") {
-    ToleranceFigures loose{"default", 3, 10, 0.1, 0.99, 100};
-    ToleranceFigures tight{"tight", 3, 10, 0.01, 0.1, 300};
+    // the count of time points decides, not the wall time
+    ToleranceFigures loose{"default", 3, 10, 0.1, 0.99, 1000, 400.0};
+    ToleranceFigures tight{"tight", 3, 10, 0.01, 0.1, 3000, 300.0};
     CHECK(cheapest_within({loose, tight}) == 0);
     CHECK(cheapest_within({tight, loose}) == 1);
+
+    // equal counts keep the setting listed first
+    ToleranceFigures same = tight;
+    same.time_points = loose.time_points;
+    CHECK(cheapest_within({loose, same}) == 0);
+    CHECK(cheapest_within({same, loose}) == 0);
 
     // just past the limit the cheaper setting is refused
     loose.bound_mv = 1.0;
@@ -114,6 +121,10 @@ TEST_CASE("each committed stage delay agrees with its own stage's edges", "[dela
             for (const auto& row : table.rows) {
                 double edges = (row.out_rise_ps + row.out_fall_ps) / 2;
                 CHECK(std::abs(row.stage_ps - edges) < 0.1 * row.stage_ps);
+
+                // both spans hold two rising and two falling edges of a settled chain, so they
+                // agree; the first pulse after the operating point differed by 3 % on nor3_1
+                CHECK(std::abs(row.span_rise_ps - row.span_fall_ps) < 0.005 * row.span_rise_ps);
             }
         }
 }

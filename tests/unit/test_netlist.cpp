@@ -4,6 +4,7 @@
 #include "netlist/netlist.hpp"
 
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/generators/catch_generators.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <map>
@@ -122,18 +123,9 @@ TEST_CASE("netlist: write_subckt round trip", "[netlist]") {
     }
 }
 
-TEST_CASE("netlist: sky130 gate-shift rewrite", "[netlist]") {
-    const Kit kit = load_kit("sky130", default_kits_dir());
-    const auto nand = check_rewrite(kit, "nand4_1");
-    CHECK(nand.nmos == 4);
-    CHECK(nand.pmos == 4);
-    const auto nor = check_rewrite(kit, "nor3_1");
-    CHECK(nor.nmos == 3);
-    CHECK(nor.pmos == 3);
-}
-
-TEST_CASE("netlist: sg13g2 gate-shift rewrite", "[netlist]") {
-    const Kit kit = load_kit("sg13g2", default_kits_dir());
+TEST_CASE("netlist: gate-shift rewrite on both kits", "[netlist]") {
+    const std::string kit_name = GENERATE(as<std::string>{}, "sky130", "sg13g2");
+    const Kit kit = load_kit(kit_name, default_kits_dir());
     const auto nand = check_rewrite(kit, "nand4_1");
     CHECK(nand.nmos == 4);
     CHECK(nand.pmos == 4);

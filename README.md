@@ -45,7 +45,9 @@ The chain deck (`decks/chain.sp`) holds eight identical stages driven from a ram
 of each stage driven by the one before it and the other inputs tied to their non-controlling
 levels. The measured span runs over stages 3 to 6, so the stages before it shape the input slew and
 the ones after it load the output. The stage delay is the mean of the rising and the falling span,
-divided by four, which is the stage's share of a ring's lap. One deck sweeps one row of the grid in
+divided by four, which is the stage's share of a ring's lap. The input carries two pulses and the
+second one is measured, because the first edge after the operating point finds the inner nodes of a
+series stack at their DC levels (it was 4 % slow on sky130 nor3_1). One deck sweeps one row of the grid in
 a single ngspice process with `alterparam` and `reset`.
 
 | points | dVtn and dVtp (mV) | use |
@@ -87,8 +89,12 @@ and whatever needs it fails with the deck's name and the tail of its log.
 Path delays are CSV with the unit in the header:
 
     die,path,stages,delay_ps
-    die1,nand4_1,160,8862.061
-    die1,nor3_1,160,14463.204
+    die-n20,nand4_1,160,8985.734000
+    die-n20,nor3_1,160,14424.144000
+
+These two lines are what `shift-lens chip --kit sky130 --dvtn 20 --dvtp 0` wrote with the committed
+settings on 2026-12-20, and `shift-lens estimate` read them back as dVtn = 19.94 mV and
+dVtp = 0.01 mV.
 
 `--typical die-average` takes each path's zero-shift delay from the average of the dies in the file,
 as section II-A of the reference does. The shifts that the dies share then cancel, so the estimates
@@ -103,12 +109,16 @@ measured noise bound. All figures below come from the run "tolerance study of 20
 
 | kit | condition number of S | noise bound (mV) | tolerance | worst recovery error (mV) |
 |---|---|---|---|---|
-| sky130 | 11.83 | 0.645 | default | 0.163 |
-| sg13g2 | SG13G2_COND | SG13G2_BOUND | SG13G2_TOL | SG13G2_WORST |
+| sky130 | 12.16 | 0.656 | default | 0.172 |
+| sg13g2 | 5.11 | 0.570 | default | 0.241 |
 
 The noise bound is the condition number times the largest off-grid fit residual of the pair,
-divided by the infinity norm of S, and must be under 1 mV (`reports/tolerance-*.md`). The recovery
-gate requires every threshold shift of every sweep and off-grid point to be recovered within 2 mV.
+divided by the infinity norm of S, and must be under 1 mV (`reports/tolerance-*.md`). Tight
+tolerances (reltol 1e-5) moved the bound by less than 2 % on either kit, because the residual is the
+quadratic's own fit error rather than simulator noise. Both settings took the same number of time
+points, which the 1 ps step bounds, and tight took 6 to 15 % more wall time, so the study kept
+ngspice's defaults. The recovery gate requires every threshold shift of every
+sweep and off-grid point, and of the fresh CI sample, to be recovered within 2 mV.
 
 ## Sign-off
 
