@@ -199,8 +199,9 @@ tables of 2026-12-20 and raised six findings.
      - medium
      - Already handled: a square set converges only when every path residual is within 1e-10 of
        the largest delay.
-     - Signoff's faults check on both kits: the swapped copy gave 43 of 44 sky130 points no
-       estimate, and the ``estimates`` row failed.
+     - Signoff's faults check on both kits: in the CI run of 2026-12-20 the swapped copy gave 43
+       of 44 points no estimate on sky130 and 42 of 44 on SG13G2, and the ``estimates`` row
+       failed.
    * - F3
      - The nor3_1 rising and falling spans differed by 10 ps (sky130) and 13 ps (SG13G2), though
        they hold the same edges; the first edge after the operating point is slower.

@@ -27,7 +27,9 @@ Run the tests, the accuracy gates and sign-off:
 
     bash scripts/test.sh
 
-The main job takes about 4 minutes on 8 cores and leaves its tables and estimates in `build/main`.
+The main job leaves its tables and estimates in `build/main`. On 2026-12-20 it took 6 minutes on
+8 cores with an empty cache and estimated (16.85, -22.84) mV on sky130 and (16.85, -22.81) mV on
+SG13G2.
 The test command builds the project, runs the unit tests, checks that the committed tables still
 come from the present decks, runs the recovery gate on both kits with a fresh sample, runs
 `signoff run` on both kits' configurations and prints `signoff/pending`. Only a sign-off whose last
@@ -125,7 +127,13 @@ sweep and off-grid point, and of the fresh CI sample, to be recovered within 2 m
 `signoff/sky130.toml` and `signoff/sg13g2.toml` judge the models at the typical corner. No Liberty
 is written yet, so each sets `no_liberty` and holds the recovery figure by a `[[spec]]` row over the
 `recovery` bench, which re-simulates the CI sample with one job. The planted fault
-`tests/faults/swap_s_columns.patch` swaps the nMOS and pMOS columns of S in a copy, and the recovery
-row must then fail.
+`tests/faults/swap_s_columns.patch` swaps the nMOS and pMOS columns of S in a copy, which is also
+the Jacobian of the quadratic solve, and the `estimates` row, which counts recovery points without
+an estimate, must then fail. In the CI run of 2026-12-20 the faulted copies left 43 of the 44
+points without an estimate on sky130 and 42 of 44 on SG13G2.
 
-CI_TIME
+CI runs `.ci/run`, which installs the packages and calls `bash scripts/test.sh`. On 2026-12-20 a
+clean clone of main passed it in 12 minutes on 8 cores with an empty HOME. Sign-off took most of
+it: its spec rows ran for 83 s (sky130) and 122 s (SG13G2), and its faults for 111 s and 153 s,
+because each run re-simulates its sample with one job and rebuilds the faulted copy. In that
+rebuild ccache compiles only the patched file and the file that holds the source path.
