@@ -33,5 +33,5 @@ done
 echo "== open items (signoff/pending)"
 cat signoff/pending
 
-echo "gates and sign-off: $passed passed, $failed failed"
+echo "steps: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -102,8 +102,9 @@ bool parse_output(const Job& job, const std::string& log, std::vector<PointValue
     static const std::regex marker(R"(^@@point\s+(\d+)\s*$)");
     static const std::regex measure(R"(^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$))");
     static const std::regex error_line(R"((^|\s)(error|fatal)\b)", std::regex::icase);
-    static const std::regex ignored_line(R"(ignored!|can't find model|failed!|unknown (parameter|subckt|model))",
-                                         std::regex::icase);
+    static const std::regex ignored_line(
+        R"(ignored!|can't find model|failed!|unknown (parameter|subckt|model)|timestep too small|simulation interrupted)",
+        std::regex::icase);
 
     points.assign(static_cast<size_t>(job.points), {});
     int current = -1;

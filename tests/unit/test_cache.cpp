@@ -142,6 +142,13 @@ TEST_CASE("the output parser needs every point and measurement", "[cache]") {
 
     CHECK_FALSE(parse_output(job, "@@point 0\ndelay = 1.5e-10\n@@point 1\nError: measure delay failed\n", points, error));
     CHECK_FALSE(parse_output(job, "@@point 0\ndelay = 1.5e-10\n@@point 3\ndelay = 1\n", points, error));
+
+    // an analysis cut short fails its deck even where its measurements were printed
+    CHECK_FALSE(parse_output(job,
+                             "@@point 0\ndelay = 1.5e-10\n@@point 1\ndelay = 1.6e-10\n"
+                             "doAnalyses: TRAN:  Timestep too small; time = 4.2e-09\n",
+                             points, error));
+    CHECK_THAT(error, ContainsSubstring("Timestep too small"));
 }
 
 TEST_CASE("a missing simulator fails before any deck runs", "[cache]") {

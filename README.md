@@ -105,7 +105,8 @@ are relative to that average, the output says so, and a file of one die is refus
 ## Results
 
 The committed tables in `results/KIT/tt/` name the run that made them and the key of every deck
-behind them. `results/settings.toml` holds the tolerance setting that the study chose and its
+behind them. On 2026-12-20 `shift-lens characterise --no-cache` on both kits wrote tables identical
+to the committed ones, byte for byte. `results/settings.toml` holds the tolerance setting that the study chose and its
 measured noise bound. All figures below come from the run "tolerance study of 2026-12-20
 (ngspice-45)".
 
