@@ -134,7 +134,7 @@ an estimate, must then fail. In the CI run of 2026-12-20 the faulted copies left
 points without an estimate on sky130 and 42 of 44 on SG13G2.
 
 CI runs `.ci/run`, which installs the packages and calls `bash scripts/test.sh`. On 2026-12-20 a
-clean clone of main passed it in 12 minutes on 8 cores with an empty HOME. Sign-off took most of
-it: its spec rows ran for 83 s (sky130) and 122 s (SG13G2), and its faults for 111 s and 153 s,
+clean clone of main passed it in 10 min 35 s on 8 cores with an empty HOME. Sign-off took most of
+it: its spec rows ran for 66 s (sky130) and 83 s (SG13G2), and its faults for 84 s and 122 s,
 because each run re-simulates its sample with one job and rebuilds the faulted copy. In that
 rebuild ccache compiles only the patched file and the file that holds the source path.
