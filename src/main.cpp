@@ -186,29 +186,34 @@ int recovery_command(const Common& common, bool sample, bool gate, const std::st
         tables.push_back(read_table(table_path(results, kit.name, common.corner, kit.cell(cell).name)));
     auto chips = table_chips(tables);
 
-    double sample_mv = 0.0;
-    Recovery committed = recover(tables, {});
+    // simulate the sample afresh; its chips take the committed delays of the other path
+    std::string cell = sample_cell(kit.name);
+    size_t index = cell == first_pair[0] ? 0 : 1;
+    auto points = sample_points();
+    std::vector<double> fresh;
     if (sample) {
         Pool pool = make_pool(common);
-        std::string cell = sample_cell(kit.name);
-        size_t index = cell == first_pair[0] ? 0 : 1;
         auto result = pool.run({sample_job(kit, kit.cell(cell), common.corner, tolerance(settings.tolerance))});
-        auto fresh = sample_stage_delays(result.at(0));
-        auto points = sample_points();
+        fresh = sample_stage_delays(result.at(0));
         for (size_t k = 0; k < points.size(); ++k) {
-            double stored = tables[index].at(points[k].n_mv, points[k].p_mv).stage_ps;
-            double mv = difference_in_mv(fresh[k] - stored, committed.condition, committed.s_norm);
-            sample_mv = std::max(sample_mv, mv);
-            std::cout << fmt::format("sample {} at ({:g}, {:g}) mV: fresh {:.6f} ps, committed {:.6f} ps, {:.4f} mV\n", cell,
-                                     points[k].n_mv, points[k].p_mv, fresh[k], stored, mv);
             Chip chip{points[k], "sample", {}};
             for (size_t t = 0; t < tables.size(); ++t)
                 chip.stage_ps.push_back(t == index ? fresh[k] : tables[t].at(points[k].n_mv, points[k].p_mv).stage_ps);
             chips.push_back(chip);
         }
     }
-
     Recovery recovery = recover(tables, chips);
+
+    // compare the sample with the committed values through the pair's S
+    double sample_mv = 0.0;
+    for (size_t k = 0; k < fresh.size(); ++k) {
+        double stored = tables[index].at(points[k].n_mv, points[k].p_mv).stage_ps;
+        double mv = difference_in_mv(fresh[k] - stored, recovery.condition, recovery.s_norm);
+        sample_mv = std::max(sample_mv, mv);
+        std::cout << fmt::format("sample {} at ({:g}, {:g}) mV: fresh {:.6f} ps, committed {:.6f} ps, {:.4f} mV\n", cell,
+                                 points[k].n_mv, points[k].p_mv, fresh[k], stored, mv);
+    }
+
     std::ofstream file;
     if (!output.empty()) file.open(output);
     for (const auto& point : recovery.points) {
@@ -229,16 +234,9 @@ int recovery_command(const Common& common, bool sample, bool gate, const std::st
     if (sample) std::cout << fmt::format("sample_difference_mv = {:.6f}\n", sample_mv);
     std::cout << fmt::format("noise_bound_mv = {:.6f}\n", settings.noise_bound_mv);
 
-    // The largest error among the points that have an estimate; the others are counted above
-    std::vector<double> errors;
-    std::vector<size_t> estimated;
-    for (size_t k = 0; k < recovery.points.size(); ++k)
-        if (recovery.points[k].estimate.ok) {
-            errors.push_back(recovery.points[k].error_mv);
-            estimated.push_back(k);
-        }
-    if (!errors.empty()) {
-        const auto& worst = recovery.points[estimated[worst_index(errors)]];
+    // the largest error among the points that have an estimate; the others are counted above
+    if (recovery.worst_estimated) {
+        const auto& worst = recovery.points[*recovery.worst_estimated];
         std::cout << fmt::format("worst estimate at ({:g}, {:g}) mV ({})\n", worst.chip.truth.n_mv,
                                  worst.chip.truth.p_mv, worst.chip.kind);
         std::cout << fmt::format("max_error_mv = {:.6f}\n", worst.error_mv);

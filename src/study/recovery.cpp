@@ -56,7 +56,8 @@ Recovery recover(const std::vector<DelayTable>& tables, const std::vector<Chip>&
     recovery.condition = condition_number(s);
     recovery.s_norm = infinity_norm(s);
 
-    std::vector<double> errors;
+    std::vector<double> errors, estimated_errors;
+    std::vector<size_t> estimated;
     for (const auto& chip : chips) {
         if (chip.stage_ps.size() != tables.size()) throw std::invalid_argument("a chip lacks a path's delay");
         Eigen::VectorXd delays(tables.size());
@@ -69,6 +70,10 @@ Recovery recover(const std::vector<DelayTable>& tables, const std::vector<Chip>&
             point.error_mv = std::numeric_limits<double>::infinity();
             ++recovery.failed;
         }
+        if (point.estimate.ok) {
+            estimated.push_back(recovery.points.size());
+            estimated_errors.push_back(point.error_mv);
+        }
         errors.push_back(point.error_mv);
         recovery.points.push_back(point);
     }
@@ -76,6 +81,7 @@ Recovery recover(const std::vector<DelayTable>& tables, const std::vector<Chip>&
         recovery.worst = worst_index(errors);
         recovery.worst_mv = errors[recovery.worst];
     }
+    if (!estimated.empty()) recovery.worst_estimated = estimated[worst_index(estimated_errors)];
     return recovery;
 }
 

@@ -4,6 +4,7 @@
 #include "study/table.hpp"
 #include "surface/solve.hpp"
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -42,6 +43,8 @@ struct Recovery {
     size_t worst = 0;
     double worst_mv = 0.0;
     int failed = 0;                 // points with no estimate
+    // the worst of the points that have an estimate; none when no point has one
+    std::optional<size_t> worst_estimated;
 };
 
 // The path delays of a chip are stages times its stage delays; the typical delay of each path

@@ -114,3 +114,28 @@ TEST_CASE("a table whose deck has changed is found stale", "[estimate][tables]")
     auto short_table = check_table_decks(kit, table, pool);
     CHECK_FALSE(short_table.back().same());
 }
+
+TEST_CASE("recovery picks the worst estimated point apart from points with no estimate", "[estimate]") {
+    std::vector<DelayTable> tables = {synthetic("nand4_1", nand_stage), synthetic("nor3_1", nor_stage)};
+    auto chips = table_chips(tables);
+    REQUIRE(chips.size() == 33);
+
+    // a chip 0.3 mV off its label, and one far past the fitted range
+    Chip off{{10, 30}, "offgrid", {nand_stage(10.3, 30), nor_stage(10.3, 30)}};
+    Chip outside{{0, 0}, "grid", {nand_stage(80, 0), nor_stage(80, 0)}};
+    for (const auto& order : {std::vector<Chip>{off, outside}, std::vector<Chip>{outside, off}}) {
+        auto with = chips;
+        with.insert(with.end(), order.begin(), order.end());
+        Recovery recovery = recover(tables, with);
+        CHECK(recovery.failed == 1);
+        CHECK(recovery.points[recovery.worst].chip.truth.n_mv == 0);
+        REQUIRE(recovery.worst_estimated);
+        CHECK(recovery.points[*recovery.worst_estimated].error_mv == Catch::Approx(0.3).margin(1e-6));
+        CHECK_FALSE(recovery_passes(recovery, 0.0, 1.0));
+    }
+
+    Recovery clean = recover(tables, chips);
+    CHECK(clean.failed == 0);
+    CHECK(clean.worst_mv < 1e-6);
+    CHECK(recovery_passes(clean, 0.0, 1.0));
+}
