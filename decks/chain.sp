@@ -13,7 +13,7 @@ Vin n0 0 PULSE(0 @VDD@ @START@ @EDGE@ @EDGE@ @WIDTH@ @PERIOD@)
 * stages, each driving the next one's ring pin
 @STAGES@
 
-.tran @STEP@ @STOP@
+.tran @STEP@ @STOP@ 0 @STEP@
 
 * Measure the second pulse. The first edge after the operating point finds the inner nodes of a
 * series stack at their DC levels, which slowed a sky130 nor3_1 rising edge by 4 %.

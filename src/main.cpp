@@ -9,6 +9,7 @@
 #include "study/recovery.hpp"
 #include "study/table.hpp"
 #include "study/tolerance.hpp"
+#include "report/output.hpp"
 
 #include <CLI/CLI.hpp>
 #include <fmt/format.h>
@@ -170,8 +171,9 @@ int tolerance_command(const Common& common, const std::string& run) {
     write_settings(results, kit.name, {rows[chosen].tolerance, rows[chosen].bound_mv, name});
     fs::path report = source_dir() / "reports" / ("tolerance-" + kit.name + ".md");
     fs::create_directories(report.parent_path());
-    std::ofstream(report) << tolerance_report(kit.name, rows, chosen, name);
-    std::cout << tolerance_report(kit.name, rows, chosen, name);
+    std::string text = tolerance_report(kit.name, rows, chosen, name, pool.options().jobs);
+    write_text(report, text);
+    std::cout << text;
     return 0;
 }
 

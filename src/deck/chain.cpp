@@ -6,6 +6,7 @@
 
 #include <fmt/format.h>
 
+#include <algorithm>
 #include <map>
 #include <memory>
 #include <mutex>
@@ -45,12 +46,21 @@ std::string seconds(double value) { return fmt::format("{:.6g}", value); }
 }  // namespace
 
 Tolerance tolerance(const std::string& name) {
-    if (name == "default") return {"default", ""};
-    if (name == "tight") return {"tight", ".option reltol=1e-5 vntol=1e-7 abstol=1e-14"};
-    throw std::invalid_argument("unknown tolerance setting '" + name + "' (default, tight)");
+    auto dash = name.rfind('-');
+    std::string solver = dash == std::string::npos ? name : name.substr(0, dash);
+    std::string step = dash == std::string::npos ? "" : name.substr(dash + 1);
+    const std::vector<std::string> steps = {"1p", "2p", "5p"};
+    if (std::find(steps.begin(), steps.end(), step) != steps.end()) {
+        if (solver == "default") return {name, "", step};
+        if (solver == "tight") return {name, ".option reltol=1e-5 vntol=1e-7 abstol=1e-14", step};
+    }
+    throw std::invalid_argument("unknown tolerance setting '" + name +
+                                "' (default or tight, then the maximum step 1p, 2p or 5p, as default-2p)");
 }
 
-std::vector<std::string> tolerance_names() { return {"default", "tight"}; }
+std::vector<std::string> tolerance_names() {
+    return {"default-1p", "default-2p", "default-5p", "tight-1p", "tight-2p", "tight-5p"};
+}
 
 std::string kit_spiceinit(const Kit& kit) {
     std::string text = "* shift-lens run on " + kit.name + "\nset num_threads=1\n";
@@ -111,7 +121,7 @@ Job chain_job(const Kit& kit, const MonitorCell& cell, const std::string& corner
         {"IN_FOR_RISE", cell.inverting ? "fall" : "rise"},
         {"IN_FOR_FALL", cell.inverting ? "rise" : "fall"},
         {"POINTS", control},
-        {"STEP", "1p"},
+        {"STEP", tol.step},
         {"STOP", seconds(2 * (2 * width + 100e-12))},
     };
 

@@ -14,12 +14,14 @@ struct ShiftPoint {
     double p_mv = 0.0;  // dVtp
 };
 
-// ngspice tolerance settings that the tolerance study compares
+// ngspice settings that the tolerance study compares: the solver tolerances and the largest
+// time step of the transient
 struct Tolerance {
-    std::string name;
+    std::string name;     // TOLERANCES-STEP, as default-1p
     std::string options;  // an .option line, empty for ngspice's defaults
+    std::string step;     // maximum time step, as 1p
 };
-Tolerance tolerance(const std::string& name);  // default, tight
+Tolerance tolerance(const std::string& name);  // default-1p, tight-5p and the like
 std::vector<std::string> tolerance_names();
 
 // A chain of identical stages. The measured span runs from the input of stage `first`

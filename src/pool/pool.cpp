@@ -17,6 +17,7 @@
 #include <mutex>
 #include <nlohmann/json.hpp>
 #include <regex>
+#include <set>
 #include <sstream>
 #include <thread>
 
@@ -170,28 +171,79 @@ std::string ngspice_version(const std::string& ngspice) {
     return text;
 }
 
-// ngspice reads its spinit before any deck; take it from $SPICE_SCRIPTS or beside the program
-std::string spinit_fingerprint(const std::string& ngspice) {
-    fs::path scripts;
-    if (const char* folder = std::getenv("SPICE_SCRIPTS"); folder && *folder) {
-        scripts = folder;
-    } else {
-        fs::path program = ngspice;
-        if (!program.has_parent_path()) {
-            const char* path = std::getenv("PATH");
-            std::istringstream folders(path ? path : "");
-            std::string folder;
-            while (std::getline(folders, folder, ':'))
-                if (!folder.empty() && fs::exists(fs::path(folder) / ngspice)) {
-                    program = fs::path(folder) / ngspice;
-                    break;
-                }
+fs::path resolve_program(const std::string& ngspice) {
+    fs::path program = ngspice;
+    if (!program.has_parent_path()) {
+        const char* path = std::getenv("PATH");
+        std::istringstream folders(path ? path : "");
+        std::string folder;
+        program.clear();
+        while (std::getline(folders, folder, ':')) {
+            fs::path candidate = fs::path(folder.empty() ? "." : folder) / ngspice;
+            if (fs::is_regular_file(candidate) && access(candidate.c_str(), X_OK) == 0) {
+                program = candidate;
+                break;
+            }
         }
-        scripts = fs::weakly_canonical(program).parent_path().parent_path() / "share" / "ngspice" / "scripts";
+        if (program.empty()) throw JobError("'" + ngspice + "' is not on PATH");
     }
+    if (!fs::is_regular_file(program)) throw JobError("the simulator " + program.string() + " is not a file");
+    return fs::weakly_canonical(program);
+}
+
+// The data folder compiled into the binary, which ngspice uses when $SPICE_LIB_DIR is unset
+fs::path compiled_data_dir(const fs::path& program) {
+    std::string binary = read_file(program);
+    const std::string tail_text = "/share/ngspice";
+    std::set<std::string> found;
+    for (size_t at = binary.find(tail_text); at != std::string::npos; at = binary.find(tail_text, at + 1)) {
+        size_t end = at + tail_text.size();
+        if (end >= binary.size() || binary[end] != '\0') continue;
+        size_t begin = at;
+        while (begin > 0 && std::isprint(static_cast<unsigned char>(binary[begin - 1]))) --begin;
+        std::string text = binary.substr(begin, end - begin);
+        if (!text.empty() && text[0] == '/') found.insert(text);
+    }
+    if (found.size() != 1)
+        throw JobError("cannot tell which data folder " + program.string() + " was built with (" +
+                       std::to_string(found.size()) + " candidates); set SPICE_LIB_DIR");
+    return *found.begin();
+}
+
+fs::path spinit_path(const fs::path& program) {
+    fs::path scripts;
+    if (const char* folder = std::getenv("SPICE_SCRIPTS"); folder && *folder)
+        scripts = folder;
+    else if (const char* library = std::getenv("SPICE_LIB_DIR"); library && *library)
+        scripts = fs::path(library) / "scripts";
+    else
+        scripts = compiled_data_dir(program) / "scripts";
     fs::path spinit = scripts / "spinit";
-    if (!fs::is_regular_file(spinit)) return "spinit not found at " + spinit.string();
-    return "spinit " + spinit.string() + " " + sha256_file(spinit);
+    if (!fs::is_regular_file(spinit))
+        throw JobError("ngspice would read its spinit from " + spinit.string() +
+                       ", which is not a file, so its runs cannot be keyed");
+    return spinit;
+}
+
+std::string simulator_fingerprint(const std::string& ngspice) {
+    fs::path program = resolve_program(ngspice);
+    fs::path spinit = spinit_path(program);
+    std::string text = "binary " + program.string() + " " + sha256_file(program) + "\n";
+    text += "spinit " + spinit.string() + " " + sha256_file(spinit) + "\n";
+
+    // the code models and OSDI files that the spinit may load, whether or not its conditions hold
+    std::istringstream lines(read_file(spinit));
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string keyword, name;
+        if (!(words >> keyword >> name) || (keyword != "codemodel" && keyword != "osdi")) continue;
+        if (name.size() >= 2 && (name.front() == '\'' || name.front() == '"')) name = name.substr(1, name.size() - 2);
+        fs::path file = fs::path(name).is_absolute() ? fs::path(name) : spinit.parent_path() / name;
+        text += keyword + " " + file.string() + " " +
+                (fs::is_regular_file(file) ? sha256_file(file) : std::string("missing")) + "\n";
+    }
+    return text;
 }
 
 fs::path default_cache_dir() {
@@ -203,7 +255,8 @@ Pool::Pool(PoolOptions options) : options_(std::move(options)) {
     if (options_.jobs <= 0) options_.jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
     if (options_.cache_dir.empty()) options_.cache_dir = default_cache_dir();
     if (options_.work_dir.empty()) options_.work_dir = fs::path("build") / "runs";
-    version_ = ngspice_version(options_.ngspice) + "\n" + spinit_fingerprint(options_.ngspice);
+    program_ = resolve_program(options_.ngspice);
+    version_ = ngspice_version(program_.string()) + "\n" + simulator_fingerprint(program_.string());
 }
 
 std::string Pool::key(const Job& job) {
@@ -215,21 +268,39 @@ fs::path Pool::entry(const std::string& key) const {
     return options_.cache_dir / key.substr(0, 2) / (key + ".json");
 }
 
-bool Pool::load_cached(const std::string& key, JobResult& result) const {
+bool Pool::load_cached(const Job& job, const std::string& key, JobResult& result) const {
     fs::path file = entry(key);
     if (!fs::is_regular_file(file)) return false;
+
+    // an entry that does not answer its job is an error, never a result and never a rerun
+    auto refuse = [&](const std::string& why) {
+        throw JobError("cache entry " + file.string() + " of deck " + job.name + " " + why);
+    };
+    nlohmann::json data;
     try {
-        auto data = nlohmann::json::parse(read_file(file));
-        if (data.at("key") != key) return false;
+        data = nlohmann::json::parse(read_file(file));
+    } catch (const std::exception& problem) {
+        refuse(std::string("is not JSON: ") + problem.what());
+    }
+    try {
+        if (data.at("key").get<std::string>() != key) refuse("holds another key");
         result.points.clear();
         for (const auto& point : data.at("points")) result.points.push_back(point.get<PointValues>());
-        result.seconds = data.value("seconds", 0.0);
-        if (!data.contains("time_points")) return false;
+        result.seconds = data.at("seconds").get<double>();
         result.time_points = data.at("time_points").get<long>();
-        return true;
-    } catch (const std::exception&) {
-        return false;
+    } catch (const nlohmann::json::exception& problem) {
+        refuse(std::string("lacks a field: ") + problem.what());
     }
+    if (result.points.size() != static_cast<size_t>(job.points))
+        refuse("holds " + std::to_string(result.points.size()) + " points, the job has " + std::to_string(job.points));
+    for (size_t k = 0; k < result.points.size(); ++k) {
+        for (const auto& wanted : job.measures)
+            if (!result.points[k].count(wanted)) refuse("lacks " + wanted + " at point " + std::to_string(k));
+        if (result.points[k].size() != job.measures.size())
+            refuse("holds " + std::to_string(result.points[k].size()) + " measures at point " + std::to_string(k) +
+                   ", the job has " + std::to_string(job.measures.size()));
+    }
+    return true;
 }
 
 void Pool::store(const JobResult& result) const {
@@ -262,7 +333,7 @@ JobResult Pool::run_one(const Job& job, const std::string& key, const fs::path& 
     fs::path log = folder / "run.log";
 
     auto start = std::chrono::steady_clock::now();
-    int status = spawn({options_.ngspice, "-b", "deck.sp"}, folder, log,
+    int status = spawn({program_.string(), "-b", "deck.sp"}, folder, log,
                        {"SPICE_USERINIT_DIR=" + folder.string(), "OMP_NUM_THREADS=1"});
     result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     std::string text = read_file(log);
@@ -325,7 +396,18 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
         }
         results[k].name = jobs[k].name;
         results[k].key = keys[k];
-        if (options_.use_cache && load_cached(keys[k], results[k])) {
+        bool served = false;
+        if (options_.use_cache) {
+            try {
+                served = load_cached(jobs[k], keys[k], results[k]);
+            } catch (const JobError& problem) {
+                results[k].error = problem.what();
+                results[k].points.clear();
+                report(results[k]);
+                continue;
+            }
+        }
+        if (served) {
             results[k].ok = true;
             results[k].cached = true;
             report(results[k]);

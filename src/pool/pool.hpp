@@ -57,8 +57,14 @@ bool parse_output(const Job& job, const std::string& log, std::vector<PointValue
 long count_time_points(const std::string& log);
 
 std::string ngspice_version(const std::string& ngspice = "ngspice");
-// The path and SHA-256 of the spinit that the simulator reads before every deck
-std::string spinit_fingerprint(const std::string& ngspice = "ngspice");
+// The simulator program as posix_spawnp finds it, canonical; a JobError when it is nowhere
+std::filesystem::path resolve_program(const std::string& ngspice = "ngspice");
+// The spinit that ngspice reads before every deck: $SPICE_SCRIPTS/spinit, else
+// $SPICE_LIB_DIR/scripts/spinit, else the scripts folder of the data folder compiled into the
+// program. A JobError when that file is missing.
+std::filesystem::path spinit_path(const std::filesystem::path& program);
+// Paths and SHA-256 of the program, its spinit and every code model and OSDI file the spinit names
+std::string simulator_fingerprint(const std::string& ngspice = "ngspice");
 std::filesystem::path default_cache_dir();
 
 class Pool {
@@ -75,11 +81,13 @@ public:
 
 private:
     JobResult run_one(const Job& job, const std::string& key, const std::filesystem::path& folder);
-    bool load_cached(const std::string& key, JobResult& result) const;
+    // False when there is no entry; a JobError when the entry does not answer the job
+    bool load_cached(const Job& job, const std::string& key, JobResult& result) const;
     void store(const JobResult& result) const;
     std::filesystem::path entry(const std::string& key) const;
 
     PoolOptions options_;
+    std::filesystem::path program_;
     std::string version_;
 };
 

@@ -20,7 +20,11 @@ ToleranceFigures tolerance_figures(const std::vector<DelayTable>& pair, long tim
     row.tolerance = pair.front().tolerance;
     for (const auto& table : pair) {
         paths.push_back(path_model(table));
-        row.residual_ps = std::max(row.residual_ps, offgrid_residual_ps(table));
+        double residual = offgrid_residual_ps(table);
+        if (row.residual_cell.empty() || residual > row.residual_ps) {
+            row.residual_ps = residual;
+            row.residual_cell = table.cell;
+        }
     }
     Eigen::MatrixXd s = sensitivity(paths, Eigen::VectorXd::Zero(2));
     row.condition = condition_number(s);
@@ -53,27 +57,31 @@ void write_settings(const fs::path& results, const std::string& kit, const KitSe
     std::ofstream out(file, std::ios::trunc);
     out << "# Tolerance settings chosen by shift-lens tolerance, with the measured recovery-noise bound\n";
     out << data << "\n";
+    out.close();
+    if (!out) throw TableError("cannot write " + file.string());
 }
 
 std::string tolerance_report(const std::string& kit, const std::vector<ToleranceFigures>& rows, size_t chosen,
-                             const std::string& run) {
+                             const std::string& run, int jobs) {
     std::ostringstream out;
     out << "# Tolerance study on " << kit << "\n\n";
     out << "Written by `shift-lens tolerance --kit " << kit << "` in run " << run << ".\n\n";
     out << "The pair is (nand4_1, nor3_1) at the typical corner, as chain paths of " << path_stages
-        << " stages. The bound is the condition number of S times the largest off-grid fit residual of the two "
-           "paths, divided by the infinity norm of S and scaled by the 40 mV half-range. The setting used is the "
-           "cheapest one whose bound is under "
+        << " stages. Each setting is a set of solver tolerances (default: ngspice's own; tight: reltol 1e-5, "
+           "vntol 1e-7, abstol 1e-14) and the largest time step of the transient. The bound is the condition "
+           "number of S times the largest off-grid fit residual of the two paths, divided by the infinity norm of "
+           "S and scaled by the 40 mV half-range. The setting used is the cheapest one whose bound is under "
         << noise_limit_mv
         << " mV, counting cost in the time points that ngspice accepted over all the pair's decks, and keeping the "
-           "setting listed first where the counts are equal. The wall time of the same decks, run eight at a time, "
-           "is given for reference.\n\n";
-    out << "| setting | condition number | norm of S (ps) | off-grid residual (ps) | bound (mV) | time points | "
-           "ngspice time (s) |\n";
-    out << "|---|---|---|---|---|---|---|\n";
+           "setting listed first where the counts are equal. The wall time of the same decks, run "
+        << jobs << " at a time, is given for reference.\n\n";
+    out << "| setting | condition number | norm of S (ps) | off-grid residual (ps) | larger residual | bound (mV) | "
+           "time points | ngspice time (s) |\n";
+    out << "|---|---|---|---|---|---|---|---|\n";
     for (const auto& row : rows)
-        out << fmt::format("| {} | {:.3f} | {:.3f} | {:.4f} | {:.4f} | {} | {:.0f} |\n", row.tolerance, row.condition,
-                           row.s_norm, row.residual_ps, row.bound_mv, row.time_points, row.seconds);
+        out << fmt::format("| {} | {:.3f} | {:.3f} | {:.4f} | {} | {:.4f} | {} | {:.0f} |\n", row.tolerance,
+                           row.condition, row.s_norm, row.residual_ps, row.residual_cell, row.bound_mv,
+                           row.time_points, row.seconds);
     out << "\nChosen: " << rows[chosen].tolerance << ".\n";
     return out.str();
 }

@@ -17,6 +17,7 @@ struct ToleranceFigures {
     double condition = 0.0;
     double s_norm = 0.0;        // ||S||inf, ps per full-range shift
     double residual_ps = 0.0;   // largest off-grid fit residual of the pair's paths
+    std::string residual_cell;  // the cell whose path has it
     double bound_mv = 0.0;
     long time_points = 0;       // accepted time points of all the pair's decks, the cost
     double seconds = 0.0;       // ngspice wall time of those decks, which varies with the load
@@ -30,6 +31,6 @@ size_t cheapest_within(const std::vector<ToleranceFigures>& rows, double limit_m
 
 void write_settings(const std::filesystem::path& results, const std::string& kit, const KitSettings& settings);
 std::string tolerance_report(const std::string& kit, const std::vector<ToleranceFigures>& rows, size_t chosen,
-                             const std::string& run);
+                             const std::string& run, int jobs);
 
 }  // namespace shiftlens

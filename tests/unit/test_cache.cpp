@@ -157,20 +157,93 @@ TEST_CASE("a missing simulator fails before any deck runs", "[cache]") {
     CHECK_THROWS_WITH(Pool(options), ContainsSubstring("nokit-ngspice"));
 }
 
-TEST_CASE("the simulator's spinit is part of its fingerprint", "[cache]") {
+TEST_CASE("the spinit is found where ngspice looks for it, and a missing one fails", "[cache]") {
     fs::path folder = scratch("spinit");
-    write(folder / "spinit", "set x11lineararcs\n");
-    setenv("SPICE_SCRIPTS", folder.c_str(), 1);
-    std::string first = spinit_fingerprint();
-    write(folder / "spinit", "set x11lineararcs\nunset osdi_enabled\n");
-    std::string second = spinit_fingerprint();
-    fs::remove(folder / "spinit");
-    std::string missing = spinit_fingerprint();
+    fs::create_directories(folder / "library" / "scripts");
+    fs::create_directories(folder / "scripts");
+    write(folder / "library" / "scripts" / "spinit", "set x11lineararcs\n");
+    write(folder / "scripts" / "spinit", "set x11lineararcs\n");
+    fs::path program = resolve_program();
+
+    // the compiled-in folder, then $SPICE_LIB_DIR/scripts, then $SPICE_SCRIPTS over both
+    unsetenv("SPICE_SCRIPTS");
+    unsetenv("SPICE_LIB_DIR");
+    fs::path installed = spinit_path(program);
+    CHECK(installed.filename() == "spinit");
+    CHECK(installed.parent_path().filename() == "scripts");
+    setenv("SPICE_LIB_DIR", (folder / "library").c_str(), 1);
+    CHECK(spinit_path(program) == folder / "library" / "scripts" / "spinit");
+    setenv("SPICE_SCRIPTS", (folder / "scripts").c_str(), 1);
+    CHECK(spinit_path(program) == folder / "scripts" / "spinit");
     unsetenv("SPICE_SCRIPTS");
 
-    CHECK_THAT(first, ContainsSubstring((folder / "spinit").string()));
-    CHECK(first != second);
-    CHECK_THAT(missing, ContainsSubstring("not found"));
+    // a changed spinit changes the fingerprint, a missing one fails naming where it was sought
+    std::string first = simulator_fingerprint();
+    CHECK_THAT(first, ContainsSubstring((folder / "library" / "scripts" / "spinit").string()));
+    write(folder / "library" / "scripts" / "spinit", "set x11lineararcs\nset ngbehavior=ps\n");
+    CHECK(simulator_fingerprint() != first);
+    fs::remove(folder / "library" / "scripts" / "spinit");
+    CHECK_THROWS_WITH(simulator_fingerprint(), ContainsSubstring((folder / "library" / "scripts").string()));
+    unsetenv("SPICE_LIB_DIR");
+}
+
+TEST_CASE("a spinit under SPICE_LIB_DIR that changes the transient gets its own cache entry", "[cache][ngspice]") {
+    fs::path folder = scratch("spinit-runs");
+    fs::create_directories(folder / "library" / "scripts");
+    setenv("SPICE_LIB_DIR", (folder / "library").c_str(), 1);
+
+    // the same deck under two spinits; the second forces a coarse step and moves the delay
+    write(folder / "library" / "scripts" / "spinit", "set x11lineararcs\n");
+    auto plain = Pool(options_in(folder)).run({rc_job("rc", rc_deck(""))});
+    write(folder / "library" / "scripts" / "spinit", "set x11lineararcs\nset interp\noption method=gear maxord=1\n");
+    auto changed = Pool(options_in(folder)).run({rc_job("rc", rc_deck(""))});
+    unsetenv("SPICE_LIB_DIR");
+
+    REQUIRE(plain[0].ok);
+    REQUIRE(changed[0].ok);
+    CHECK(plain[0].key != changed[0].key);
+    CHECK_FALSE(changed[0].cached);
+    CHECK(plain[0].values()[0].at("delay") != changed[0].values()[0].at("delay"));
+}
+
+TEST_CASE("the program itself is hashed, not only its version text", "[cache]") {
+    fs::path folder = scratch("program");
+    fs::path program = resolve_program();
+    fs::copy_file(program, folder / "ngspice");
+    std::string original = simulator_fingerprint((folder / "ngspice").string());
+    CHECK_THAT(original, ContainsSubstring(sha256_file(program)));
+
+    // one byte more, as another build of the same version would differ
+    std::ofstream(folder / "ngspice", std::ios::app) << '\n';
+    CHECK(simulator_fingerprint((folder / "ngspice").string()) != original);
+}
+
+TEST_CASE("a cache entry that does not answer its job is an error", "[cache][ngspice]") {
+    fs::path folder = scratch("entry");
+    Pool pool(options_in(folder));
+    Job job = rc_job("rc", rc_deck(""));
+    auto first = pool.run({job});
+    REQUIRE(first[0].ok);
+    fs::path entry = folder / "cache" / first[0].key.substr(0, 2) / (first[0].key + ".json");
+    REQUIRE(fs::is_regular_file(entry));
+
+    // the same deck asked for two points, or for a measure the entry lacks
+    Job two = job;
+    two.points = 2;
+    auto counted = pool.run({two});
+    CHECK_FALSE(counted[0].ok);
+    CHECK_THAT(counted[0].error, ContainsSubstring("holds 1 points, the job has 2"));
+    Job more = job;
+    more.measures.push_back("slew");
+    auto measured = pool.run({more});
+    CHECK_FALSE(measured[0].ok);
+    CHECK_THAT(measured[0].error, ContainsSubstring("lacks slew"));
+
+    // a garbled entry
+    write(entry, "{\"key\": \"");
+    auto garbled = pool.run({job});
+    CHECK_FALSE(garbled[0].ok);
+    CHECK_THAT(garbled[0].error, ContainsSubstring(entry.string()));
 }
 
 TEST_CASE("time points are summed over a run's analyses", "[cache]") {

@@ -68,8 +68,8 @@ TEST_CASE("the worst error is picked whichever comes first", "[delays]") {
 
 TEST_CASE("the cheapest tolerance under the bound is chosen", "[delays]") {
     // the count of time points decides, not the wall time
-    ToleranceFigures loose{"default", 3, 10, 0.1, 0.99, 1000, 400.0};
-    ToleranceFigures tight{"tight", 3, 10, 0.01, 0.1, 3000, 300.0};
+    ToleranceFigures loose{"default-1p", 3, 10, 0.1, "nand4_1", 0.99, 1000, 400.0};
+    ToleranceFigures tight{"tight-1p", 3, 10, 0.01, "nor3_1", 0.1, 3000, 300.0};
     CHECK(cheapest_within({loose, tight}) == 0);
     CHECK(cheapest_within({tight, loose}) == 1);
 

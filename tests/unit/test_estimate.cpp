@@ -5,6 +5,7 @@
 #include "study/estimate.hpp"
 #include "study/recovery.hpp"
 #include "study/table.hpp"
+#include "synthetic.hpp"
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
@@ -16,37 +17,7 @@ using namespace shiftlens;
 namespace fs = std::filesystem;
 using Catch::Matchers::ContainsSubstring;
 
-namespace {
-
-double nand_stage(double n, double p) { return 50 + 0.05 * n + 0.03 * p + 1e-4 * n * n; }
-double nor_stage(double n, double p) { return 80 + 0.02 * n + 0.07 * p + 2e-4 * p * p + 5e-5 * n * p; }
-
-DelayTable synthetic(const std::string& cell, double (*stage)(double, double)) {
-    DelayTable table;
-    table.kit = "sky130";
-    table.corner = "tt";
-    table.cell = cell;
-    table.tolerance = "default";
-    table.run = "synthetic surfaces";
-    for (const auto& point : fit_grid())
-        table.rows.push_back({"grid", point.n_mv, point.p_mv, 0, 0, 0, 0, stage(point.n_mv, point.p_mv)});
-    for (const auto& point : offgrid_points())
-        table.rows.push_back({"offgrid", point.n_mv, point.p_mv, 0, 0, 0, 0, stage(point.n_mv, point.p_mv)});
-    return table;
-}
-
-fs::path synthetic_results() {
-    fs::path folder = fs::temp_directory_path() / ("shift-lens-estimate-" + std::to_string(getpid()));
-    write_table(table_path(folder, "sky130", "tt", "nand4_1"), synthetic("nand4_1", nand_stage));
-    write_table(table_path(folder, "sky130", "tt", "nor3_1"), synthetic("nor3_1", nor_stage));
-    return folder;
-}
-
-std::vector<PathDelay> die_at(const std::string& die, double n, double p) {
-    return {{die, "nand4_1", 160, 160 * nand_stage(n, p)}, {die, "nor3_1", 160, 160 * nor_stage(n, p)}};
-}
-
-}  // namespace
+using namespace shiftlens::testing;
 
 TEST_CASE("estimates against the simulated zero-shift delay are absolute", "[estimate]") {
     Kit kit = load_kit("sky130", default_kits_dir());
@@ -100,7 +71,7 @@ TEST_CASE("a table whose deck has changed is found stale", "[estimate][tables]")
     options.jobs = 1;
     Pool pool(options);
     DelayTable table = synthetic("nand4_1", nand_stage);
-    for (const auto& job : table_jobs(kit, kit.cell("nand4_1"), "tt", tolerance("default")))
+    for (const auto& job : table_jobs(kit, kit.cell("nand4_1"), "tt", tolerance("default-1p")))
         table.decks.emplace_back(job.name, pool.key(job));
 
     auto fresh = check_table_decks(kit, table, pool);

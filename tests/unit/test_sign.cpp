@@ -24,7 +24,7 @@ TEST_CASE("a positive dVtn slows the falling output edge, a positive dVtp the ri
     options.use_cache = false;
     options.work_dir = folder;
     Pool pool(options);
-    Job job = chain_job(kit, inverter, "tt", {{0, 0}, {40, 0}, {0, 40}}, tolerance("default"), kit_name + "/sign");
+    Job job = chain_job(kit, inverter, "tt", {{0, 0}, {40, 0}, {0, 40}}, tolerance("default-1p"), kit_name + "/sign");
     auto points = pool.run({job}).at(0).values();
 
     double fall = points[0].at("out_fall"), rise = points[0].at("out_rise");
@@ -42,9 +42,9 @@ TEST_CASE("a positive dVtn slows the falling output edge, a positive dVtp the ri
 TEST_CASE("a chain whose span does not fit is refused", "[sign]") {
     Kit kit = load_kit("sky130", default_kits_dir());
     ChainShape odd{8, 3, 3};
-    CHECK_THROWS(chain_job(kit, kit.cell("nand4_1"), "tt", {{0, 0}}, tolerance("default"), "odd", odd));
+    CHECK_THROWS(chain_job(kit, kit.cell("nand4_1"), "tt", {{0, 0}}, tolerance("default-1p"), "odd", odd));
     ChainShape long_span{8, 3, 6};
-    CHECK_THROWS(chain_job(kit, kit.cell("nand4_1"), "tt", {{0, 0}}, tolerance("default"), "long", long_span));
-    CHECK_THROWS(chain_job(kit, kit.cell("nand4_1"), "tt", {}, tolerance("default"), "empty"));
+    CHECK_THROWS(chain_job(kit, kit.cell("nand4_1"), "tt", {{0, 0}}, tolerance("default-1p"), "long", long_span));
+    CHECK_THROWS(chain_job(kit, kit.cell("nand4_1"), "tt", {}, tolerance("default-1p"), "empty"));
     CHECK_THROWS(tolerance("nokit"));
 }
