@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Build, run the unit tests and the accuracy gates, sign off both kits and print the open items
+# Install, build, run the unit tests and the accuracy gates, sign off both kits and print the open items
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -19,12 +19,21 @@ step() {
     fi
 }
 
-bash scripts/build.sh || { echo "build failed"; echo "0 passed, 1 failed"; exit 1; }
+bash scripts/install-deps.sh || { echo "installing the packages failed"; echo "steps: 0 passed, 1 failed"; exit 1; }
+bash scripts/build.sh || { echo "build failed"; echo "steps: 0 passed, 1 failed"; exit 1; }
+
+# Every result of this run is simulated in it. The cache starts empty, the gates fill it, and the
+# signoff benches and fault copies read it, so each deck runs once.
+export SHIFTLENS_CACHE=$PWD/build/test-cache
+rm -rf "$SHIFTLENS_CACHE"
+mkdir -p "$SHIFTLENS_CACHE"
+echo "test-cache: $SHIFTLENS_CACHE, emptied"
 
 step "unit tests" ctest --test-dir build --output-on-failure -j "$(nproc)"
 for kit in sky130 sg13g2; do
     step "decks of the committed $kit tables" build/shift-lens tables --kit "$kit"
-    step "recovery gate on $kit with a fresh sample" build/shift-lens recovery --kit "$kit" --sample --gate
+    step "recovery gate on $kit with a fresh sample and every table's zero-shift point" \
+        build/shift-lens recovery --kit "$kit" --sample --gate
 done
 for kit in sky130 sg13g2; do
     step "signoff on $kit" signoff run "signoff/$kit.toml"

@@ -90,6 +90,10 @@ std::string sample_cell(const std::string& kit) { return kit == "sg13g2" ? "nor3
 
 const std::vector<std::string> first_pair = {"nand4_1", "nor3_1"};
 
+DelayTable read_committed(const fs::path& results, const Kit& kit, const std::string& corner, const std::string& cell) {
+    return read_table(table_path(results, kit.name, corner, kit.cell(cell).name), kit.name, corner, kit.cell(cell).name);
+}
+
 int characterise_command(const Common& common, const std::string& cells_text, std::string tolerance_name,
                          const std::string& run) {
     Kit kit = load_kit(common.kit, default_kits_dir());
@@ -144,7 +148,7 @@ int estimate_command(const Common& common, const std::string& input, const std::
     if (output.empty())
         std::cout << text;
     else
-        std::ofstream(output) << text;
+        write_text(output, text);
     if (set.missing) std::cerr << set.missing << " of " << set.dies.size() << " dies have no estimate\n";
     return set.missing ? 1 : 0;
 }
@@ -158,8 +162,16 @@ int tolerance_command(const Common& common, const std::string& run) {
     for (const auto& setting : tolerance_names()) {
         double seconds = 0;
         long time_points = 0;
-        auto tables =
+        auto simulated =
             characterise(kit, first_pair, common.corner, tolerance(setting), name, pool, &seconds, &time_points);
+
+        // judge the tables as they are written, so that the gate's recomputed bound matches exactly
+        fs::path written = fs::path(common.work) / "tolerance" / setting;
+        std::vector<DelayTable> tables;
+        for (const auto& table : simulated) {
+            write_table(table_path(written, kit.name, common.corner, table.cell), table);
+            tables.push_back(read_committed(written, kit, common.corner, table.cell));
+        }
         rows.push_back(tolerance_figures(tables, time_points, seconds));
         all.push_back(tables);
         std::cerr << fmt::format("{}: condition {:.3f}, bound {:.4f} mV, {} time points, {:.0f} s\n", setting,
@@ -185,18 +197,29 @@ int recovery_command(const Common& common, bool sample, bool gate, const std::st
     KitSettings settings = read_settings(results, kit.name);
     std::vector<DelayTable> tables;
     for (const auto& cell : first_pair)
-        tables.push_back(read_table(table_path(results, kit.name, common.corner, kit.cell(cell).name)));
+        tables.push_back(read_committed(results, kit, common.corner, cell));
+    double bound = checked_noise_bound(settings, tables);
     auto chips = table_chips(tables);
 
-    // simulate the sample afresh; its chips take the committed delays of the other path
+    // simulate the sample and the zero-shift point of every other committed table afresh
     std::string cell = sample_cell(kit.name);
     size_t index = cell == first_pair[0] ? 0 : 1;
     auto points = sample_points();
     std::vector<double> fresh;
+    std::vector<DelayTable> others;
+    std::vector<double> others_fresh;
     if (sample) {
+        Tolerance setting = tolerance(settings.tolerance);
+        std::vector<Job> jobs = {sample_job(kit, kit.cell(cell), common.corner, setting)};
+        for (const auto& name : committed_cells(results, kit.name, common.corner)) {
+            if (name == cell) continue;
+            others.push_back(read_committed(results, kit, common.corner, name));
+            jobs.push_back(zero_job(kit, kit.cell(name), common.corner, setting));
+        }
         Pool pool = make_pool(common);
-        auto result = pool.run({sample_job(kit, kit.cell(cell), common.corner, tolerance(settings.tolerance))});
+        auto result = pool.run(jobs);
         fresh = sample_stage_delays(result.at(0));
+        for (size_t k = 1; k < result.size(); ++k) others_fresh.push_back(sample_stage_delays(result[k]).at(0));
         for (size_t k = 0; k < points.size(); ++k) {
             Chip chip{points[k], "sample", {}};
             for (size_t t = 0; t < tables.size(); ++t)
@@ -206,35 +229,39 @@ int recovery_command(const Common& common, bool sample, bool gate, const std::st
     }
     Recovery recovery = recover(tables, chips);
 
-    // compare the sample with the committed values through the pair's S
-    double sample_mv = 0.0;
-    for (size_t k = 0; k < fresh.size(); ++k) {
-        double stored = tables[index].at(points[k].n_mv, points[k].p_mv).stage_ps;
-        double mv = difference_in_mv(fresh[k] - stored, recovery.condition, recovery.s_norm);
-        sample_mv = std::max(sample_mv, mv);
-        std::cout << fmt::format("sample {} at ({:g}, {:g}) mV: fresh {:.6f} ps, committed {:.6f} ps, {:.4f} mV\n", cell,
-                                 points[k].n_mv, points[k].p_mv, fresh[k], stored, mv);
-    }
+    // compare the fresh values with the committed ones through the pair's S
+    std::vector<FreshPoint> compared;
+    for (size_t k = 0; k < fresh.size(); ++k) compared.push_back(compare_fresh(tables[index], points[k], fresh[k], recovery));
+    for (size_t k = 0; k < others.size(); ++k) compared.push_back(compare_fresh(others[k], {0, 0}, others_fresh[k], recovery));
+    for (const auto& point : compared)
+        std::cout << fmt::format("fresh {} at ({:g}, {:g}) mV: {:.6f} ps, committed {:.6f} ps, {:.4f} mV\n", point.cell,
+                                 point.point.n_mv, point.point.p_mv, point.fresh_ps, point.committed_ps, point.mv);
 
-    std::ofstream file;
-    if (!output.empty()) file.open(output);
+    std::string lines;
     for (const auto& point : recovery.points) {
         std::string line = fmt::format("{:8} ({:6.1f}, {:6.1f}) mV: ", point.chip.kind, point.chip.truth.n_mv,
                                        point.chip.truth.p_mv);
         if (point.estimate.ok)
             line += fmt::format("estimate ({:9.4f}, {:9.4f}) mV, error {:.4f} mV, {} iterations", point.estimate.shift(0),
-                                point.estimate.shift(1), point.error_mv, point.estimate.iterations);
+                                point.estimate.shift(1), point.error_mv,
+                                point.estimate.iterations);
         else
             line += "no estimate: " + point.estimate.reason;
-        std::cout << line << "\n";
-        if (file) file << line << "\n";
+        lines += line + "\n";
     }
-    std::cout << fmt::format("recovery on {}: pair ({}, {}), {}-stage chain paths, tolerance {}, tables of {}\n", kit.name,
+    std::cout << lines;
+    if (!output.empty()) write_text(output, lines);
+    std::cout << fmt::format("recovery on {}: pair ({}, {}), {}-stage chain paths, setting {}, tables of {}\n", kit.name,
                              recovery.cells[0], recovery.cells[1], path_stages, settings.tolerance, tables[0].run);
     std::cout << fmt::format("condition_number = {:.4f}\n", recovery.condition);
     std::cout << fmt::format("points_without_estimate = {}\n", recovery.failed);
-    if (sample) std::cout << fmt::format("sample_difference_mv = {:.6f}\n", sample_mv);
-    std::cout << fmt::format("noise_bound_mv = {:.6f}\n", settings.noise_bound_mv);
+    std::cout << fmt::format("noise_bound_mv = {:.6f}\n", bound);
+    double fresh_mv = 0.0;
+    if (sample) {
+        fresh_mv = largest_difference_mv(compared);
+        std::cout << fmt::format("fresh_points = {}\n", compared.size());
+        std::cout << fmt::format("fresh_difference_mv = {:.6f}\n", fresh_mv);
+    }
 
     // the largest error among the points that have an estimate; the others are counted above
     if (recovery.worst_estimated) {
@@ -245,11 +272,11 @@ int recovery_command(const Common& common, bool sample, bool gate, const std::st
     } else {
         std::cout << "no point has an estimate, so there is no largest error\n";
     }
-    bool pass = recovery_passes(recovery, sample_mv, settings.noise_bound_mv);
-    if (sample_mv > settings.noise_bound_mv)
-        std::cout << fmt::format("FAIL: a fresh sample value differs from its committed one by {:.4f} mV, over the "
-                                 "noise bound of {:.4f} mV\n",
-                                 sample_mv, settings.noise_bound_mv);
+    bool pass = recovery_passes(recovery, fresh_mv, bound);
+    if (fresh_mv > bound)
+        std::cout << fmt::format("FAIL: a fresh value differs from its committed one by {:.4f} mV, over the noise "
+                                 "bound of {:.4f} mV\n",
+                                 fresh_mv, bound);
     std::cout << (pass ? "recovery gate: PASS\n" : "recovery gate: FAIL\n");
     return pass || !gate ? 0 : 1;
 }
@@ -258,8 +285,8 @@ int tables_command(const Common& common) {
     Kit kit = load_kit(common.kit, default_kits_dir());
     Pool pool = make_pool(common);
     int stale = 0;
-    for (const auto& cell : first_pair) {
-        DelayTable table = read_table(table_path(results_dir(common), kit.name, common.corner, kit.cell(cell).name));
+    for (const auto& cell : committed_cells(results_dir(common), kit.name, common.corner)) {
+        DelayTable table = read_committed(results_dir(common), kit, common.corner, cell);
         for (const auto& check : check_table_decks(kit, table, pool)) {
             std::cout << (check.same() ? "same  " : "STALE ") << check.deck << "\n";
             if (!check.same()) ++stale;
@@ -285,7 +312,7 @@ int main(int argc, char** argv) {
     auto characterise = app.add_subcommand("characterise", "simulate the grid and off-grid points and write delay tables");
     add_common(characterise, common);
     characterise->add_option("--cells", cells, "comma-separated cells (default: nand4_1,nor3_1)");
-    characterise->add_option("--tolerance", tolerance_name, "default or tight (default: the study's choice)");
+    characterise->add_option("--tolerance", tolerance_name, "a setting of the tolerance study, as default-2p (default: the study's choice)");
     characterise->add_option("--run", run, "names the run in the tables");
 
     auto chip = app.add_subcommand("chip", "simulate a die at given shifts and write its path delays");
@@ -295,7 +322,7 @@ int main(int argc, char** argv) {
     chip->add_option("--dvtp", dvtp, "pMOS threshold shift, mV")->required();
     chip->add_option("--stages", stages, "monitor cells in each path")->capture_default_str();
     chip->add_option("--die", die, "die name")->capture_default_str();
-    chip->add_option("--tolerance", tolerance_name, "default or tight (default: the study's choice)");
+    chip->add_option("--tolerance", tolerance_name, "a setting of the tolerance study, as default-2p (default: the study's choice)");
     chip->add_option("-o,--output", output, "CSV of path delays")->required();
 
     auto estimate = app.add_subcommand("estimate", "estimate each die's shifts from its path delays");

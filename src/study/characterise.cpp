@@ -4,6 +4,8 @@
 #include <fmt/format.h>
 #include <toml++/toml.hpp>
 
+#include <algorithm>
+#include <cmath>
 #include <sstream>
 
 namespace shiftlens {
@@ -20,6 +22,7 @@ std::string deck_name(const Kit& kit, const MonitorCell& cell, const std::string
 std::vector<ShiftPoint> chunk_points(const std::string& chunk) {
     if (chunk == "offgrid") return offgrid_points();
     if (chunk == "sample") return sample_points();
+    if (chunk == "zero") return {{0, 0}};
     if (chunk.rfind("grid-p", 0) == 0) {
         double p = std::stod(chunk.substr(6));
         std::vector<ShiftPoint> points;
@@ -120,6 +123,10 @@ Job sample_job(const Kit& kit, const MonitorCell& cell, const std::string& corne
     return chain_job(kit, cell, corner, sample_points(), tolerance, deck_name(kit, cell, corner, tolerance, "sample"));
 }
 
+Job zero_job(const Kit& kit, const MonitorCell& cell, const std::string& corner, const Tolerance& tolerance) {
+    return chain_job(kit, cell, corner, {{0, 0}}, tolerance, deck_name(kit, cell, corner, tolerance, "zero"));
+}
+
 std::vector<double> sample_stage_delays(const JobResult& result) {
     std::vector<double> delays;
     for (const auto& values : result.values()) delays.push_back(stage_delay_ps(values));
@@ -140,6 +147,17 @@ std::vector<TableCheck> check_table_decks(const Kit& kit, const DelayTable& tabl
     return checks;
 }
 
+std::vector<std::string> committed_cells(const fs::path& results, const std::string& kit, const std::string& corner) {
+    fs::path folder = results / kit / corner;
+    if (!fs::is_directory(folder)) throw TableError("no committed tables in " + folder.string());
+    std::vector<std::string> cells;
+    for (const auto& entry : fs::directory_iterator(folder))
+        if (entry.is_regular_file() && entry.path().extension() == ".csv") cells.push_back(entry.path().stem().string());
+    if (cells.empty()) throw TableError("no committed tables in " + folder.string());
+    std::sort(cells.begin(), cells.end());
+    return cells;
+}
+
 KitSettings read_settings(const fs::path& results, const std::string& kit) {
     fs::path file = results / "settings.toml";
     toml::table data;
@@ -154,6 +172,9 @@ KitSettings read_settings(const fs::path& results, const std::string& kit) {
     auto run = section["run"].value<std::string>();
     if (!tolerance_name || !bound || !run)
         throw TableError(file.string() + " lacks tolerance, noise_bound_mv or run for kit " + kit);
+    if (!std::isfinite(*bound) || *bound <= 0)
+        throw TableError(fmt::format("{} gives kit {} a noise bound of {} mV, which is not finite and positive",
+                                     file.string(), kit, *bound));
     return {*tolerance_name, *bound, *run};
 }
 

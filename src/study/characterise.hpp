@@ -26,6 +26,8 @@ std::vector<DelayTable> characterise(const Kit& kit, const std::vector<std::stri
 // The decks of the CI sample for one cell, and their stage delays
 Job sample_job(const Kit& kit, const MonitorCell& cell, const std::string& corner, const Tolerance& tolerance);
 std::vector<double> sample_stage_delays(const JobResult& result);
+// A deck of one cell's zero-shift point alone, which CI simulates for every committed table
+Job zero_job(const Kit& kit, const MonitorCell& cell, const std::string& corner, const Tolerance& tolerance);
 
 // Renders every deck a table names and compares its key with the one recorded
 struct TableCheck {
@@ -36,12 +38,17 @@ struct TableCheck {
 };
 std::vector<TableCheck> check_table_decks(const Kit& kit, const DelayTable& table, Pool& pool);
 
+// Short names of the cells whose tables lie in results/KIT/CORNER, sorted; a TableError for none
+std::vector<std::string> committed_cells(const std::filesystem::path& results, const std::string& kit,
+                                         const std::string& corner);
+
 // Settings that the tolerance study chose, from results/settings.toml
 struct KitSettings {
     std::string tolerance;
     double noise_bound_mv = 0.0;
     std::string run;
 };
+// A TableError when the file, the kit's section or a field is missing, or the bound is not finite and positive
 KitSettings read_settings(const std::filesystem::path& results, const std::string& kit);
 
 }  // namespace shiftlens

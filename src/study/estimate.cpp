@@ -41,7 +41,8 @@ EstimateSet estimate_dies(const Kit& kit, const std::string& corner, const std::
     Eigen::VectorXd typical_ps(set.paths.size());
     for (size_t k = 0; k < set.paths.size(); ++k) {
         const std::string& path = set.paths[k];
-        DelayTable table = read_table(table_path(results, kit.name, corner, kit.cell(path).name));
+        const std::string& cell = kit.cell(path).name;
+        DelayTable table = read_table(table_path(results, kit.name, corner, cell), kit.name, corner, cell);
         int stages = by_die[dies.front()][path].stages;
         double sum = 0;
         for (const auto& die : dies) {

@@ -85,6 +85,19 @@ Recovery recover(const std::vector<DelayTable>& tables, const std::vector<Chip>&
     return recovery;
 }
 
+FreshPoint compare_fresh(const DelayTable& table, const ShiftPoint& point, double fresh_ps, const Recovery& recovery) {
+    FreshPoint compared{table.cell, point, fresh_ps, table.at(point.n_mv, point.p_mv).stage_ps, 0.0};
+    compared.mv = difference_in_mv(fresh_ps - compared.committed_ps, recovery.condition, recovery.s_norm);
+    return compared;
+}
+
+double largest_difference_mv(const std::vector<FreshPoint>& points) {
+    std::vector<double> values;
+    for (const auto& point : points) values.push_back(point.mv);
+    if (values.empty()) throw std::invalid_argument("no fresh point to compare");
+    return values[worst_index(values)];
+}
+
 bool recovery_passes(const Recovery& recovery, double sample_difference_mv, double noise_bound_mv) {
     return !recovery.points.empty() && recovery.failed == 0 && recovery.worst_mv <= recovery_limit_mv &&
            sample_difference_mv <= noise_bound_mv;

@@ -52,6 +52,18 @@ struct Recovery {
 Recovery recover(const std::vector<DelayTable>& tables, const std::vector<Chip>& chips,
                  const SolveOptions& options = default_solve_options());
 
+// A fresh simulation of a committed table's point, and their difference through the pair's S
+struct FreshPoint {
+    std::string cell;
+    ShiftPoint point;
+    double fresh_ps = 0.0;      // stage delay
+    double committed_ps = 0.0;
+    double mv = 0.0;
+};
+FreshPoint compare_fresh(const DelayTable& table, const ShiftPoint& point, double fresh_ps, const Recovery& recovery);
+// The largest difference; a std::invalid_argument for none, or for a NaN
+double largest_difference_mv(const std::vector<FreshPoint>& points);
+
 // The gate: every point has an estimate within the limit, and the fresh sample lies within the
 // noise bound of the committed values
 bool recovery_passes(const Recovery& recovery, double sample_difference_mv, double noise_bound_mv);

@@ -7,7 +7,9 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <map>
 #include <sstream>
+#include <tuple>
 
 namespace shiftlens {
 
@@ -122,35 +124,70 @@ fs::path default_results_dir() {
     return source_dir() / "results";
 }
 
-DelayTable read_table(const fs::path& file) {
+namespace {
+
+// Spans carry 4 decimals and stage_ps 6, so they may differ by 0.5e-4 / span + 0.5e-6 ps, plus 1e-9 ps of parse error
+const double stage_rounding_ps = 0.5e-4 / ChainShape{}.span + 0.5e-6 + 1e-9;
+
+std::string trimmed(const std::string& text) {
+    auto first = text.find_first_not_of(" \t");
+    if (first == std::string::npos) return "";
+    return text.substr(first, text.find_last_not_of(" \t") - first + 1);
+}
+
+bool among(const std::vector<ShiftPoint>& points, double n_mv, double p_mv) {
+    for (const auto& point : points)
+        if (same(point.n_mv, n_mv) && same(point.p_mv, p_mv)) return true;
+    return false;
+}
+
+// A table with the line of each header field and row
+struct ReadTable {
+    DelayTable table;
+    std::map<std::string, int> header_lines;
+    std::vector<int> row_lines;
+};
+
+ReadTable read_lines(const fs::path& file) {
     std::ifstream in(file);
     if (!in) throw TableError("no delay table at " + file.string());
-    DelayTable table;
+    ReadTable read;
+    DelayTable& table = read.table;
     std::string line;
     int number_of_line = 0;
     bool header = false;
+    const std::map<std::string, std::string*> fields = {{"kit:", &table.kit},
+                                                        {"corner:", &table.corner},
+                                                        {"cell:", &table.cell},
+                                                        {"tolerance:", &table.tolerance},
+                                                        {"run:", &table.run}};
     while (std::getline(in, line)) {
         ++number_of_line;
         std::string where = file.string() + ":" + std::to_string(number_of_line);
         if (!line.empty() && line.back() == '\r') line.pop_back();
         if (line.empty()) continue;
+
+        // read a header field
         if (line[0] == '#') {
             std::istringstream words(line.substr(1));
             std::string key;
             words >> key;
             std::string rest;
             std::getline(words, rest);
-            if (!rest.empty() && rest[0] == ' ') rest.erase(0, 1);
-            if (key == "kit:") table.kit = rest;
-            else if (key == "corner:") table.corner = rest;
-            else if (key == "cell:") table.cell = rest;
-            else if (key == "tolerance:") table.tolerance = rest;
-            else if (key == "run:") table.run = rest;
-            else if (key == "deck:") {
-                auto fields = split(rest, ' ');
-                if (fields.size() != 2 || fields[1].size() != 64)
+            rest = trimmed(rest);
+            if (auto field = fields.find(key); field != fields.end()) {
+                std::string name = key.substr(0, key.size() - 1);
+                if (rest.empty() && name != "tolerance") throw TableError(where + ": the " + name + " field is empty");
+                if (read.header_lines.count(name))
+                    throw TableError(fmt::format("{}: a second {} field, after line {}", where, name,
+                                                 read.header_lines[name]));
+                *field->second = rest;
+                read.header_lines[name] = number_of_line;
+            } else if (key == "deck:") {
+                auto deck = split(rest, ' ');
+                if (deck.size() != 2 || deck[1].size() != 64)
                     throw TableError(where + ": a deck line needs a name and a SHA-256 key");
-                table.decks.emplace_back(fields[0], fields[1]);
+                table.decks.emplace_back(deck[0], deck[1]);
             }
             continue;
         }
@@ -159,27 +196,77 @@ DelayTable read_table(const fs::path& file) {
             header = true;
             continue;
         }
-        auto fields = split(line, ',');
-        if (fields.size() != 8) throw TableError(where + ": expected 8 fields, found " + std::to_string(fields.size()));
-        if (fields[0] != "grid" && fields[0] != "offgrid")
-            throw TableError(where + ": unknown kind '" + fields[0] + "'");
+
+        // read one row
+        auto values = split(line, ',');
+        if (values.size() != 8) throw TableError(where + ": expected 8 fields, found " + std::to_string(values.size()));
+        if (values[0].empty()) throw TableError(where + ": the kind is empty");
+        if (values[0] != "grid" && values[0] != "offgrid")
+            throw TableError(where + ": unknown kind '" + values[0] + "'");
         TableRow row;
-        row.kind = fields[0];
-        row.n_mv = number(fields[1], where);
-        row.p_mv = number(fields[2], where);
-        row.span_rise_ps = number(fields[3], where);
-        row.span_fall_ps = number(fields[4], where);
-        row.out_rise_ps = number(fields[5], where);
-        row.out_fall_ps = number(fields[6], where);
-        row.stage_ps = number(fields[7], where);
+        row.kind = values[0];
+        row.n_mv = number(values[1], where);
+        row.p_mv = number(values[2], where);
+        row.span_rise_ps = number(values[3], where);
+        row.span_fall_ps = number(values[4], where);
+        row.out_rise_ps = number(values[5], where);
+        row.out_fall_ps = number(values[6], where);
+        row.stage_ps = number(values[7], where);
         if (row.stage_ps <= 0) throw TableError(where + ": a stage delay must be positive");
+
+        // check the stage delay against its spans
+        double from_spans = (row.span_rise_ps + row.span_fall_ps) / (2.0 * ChainShape{}.span);
+        if (std::abs(row.stage_ps - from_spans) > stage_rounding_ps)
+            throw TableError(fmt::format("{}: stage_ps {} differs from the {:.6f} ps of its spans by more than "
+                                         "their rounding ({:.6f} ps)",
+                                         where, values[7], from_spans, stage_rounding_ps));
         table.rows.push_back(row);
+        read.row_lines.push_back(number_of_line);
     }
     if (!header) throw TableError(file.string() + " has no header line");
     if (table.rows.empty()) throw TableError(file.string() + " has no rows");
     if (table.kit.empty() || table.cell.empty() || table.corner.empty() || table.run.empty())
         throw TableError(file.string() + " does not name its kit, corner, cell and run");
-    return table;
+
+    // check that each row is a known point, given once
+    for (size_t k = 0; k < table.rows.size(); ++k) {
+        const TableRow& row = table.rows[k];
+        std::string where = file.string() + ":" + std::to_string(read.row_lines[k]);
+        bool grid = row.kind == "grid";
+        if (!among(grid ? fit_grid() : offgrid_points(), row.n_mv, row.p_mv))
+            throw TableError(fmt::format("{}: ({:g}, {:g}) mV is not a point of the {}", where, row.n_mv, row.p_mv,
+                                         grid ? "fit grid" : "off-grid set"));
+        for (size_t j = 0; j < k; ++j)
+            if (same(table.rows[j].n_mv, row.n_mv) && same(table.rows[j].p_mv, row.p_mv))
+                throw TableError(fmt::format("{}: the point ({:g}, {:g}) mV is given twice, first on line {}", where,
+                                             row.n_mv, row.p_mv, read.row_lines[j]));
+    }
+
+    // check that no point is missing
+    for (const auto& [points, name] : {std::make_pair(fit_grid(), "grid"), std::make_pair(offgrid_points(), "off-grid")})
+        for (const auto& point : points)
+            if (!table.has(point.n_mv, point.p_mv))
+                throw TableError(fmt::format("{} lacks the {} point ({:g}, {:g}) mV", file.string(), name,
+                                             point.n_mv, point.p_mv));
+    return read;
+}
+
+}  // namespace
+
+DelayTable read_table(const fs::path& file) { return read_lines(file).table; }
+
+DelayTable read_table(const fs::path& file, const std::string& kit, const std::string& corner,
+                      const std::string& cell) {
+    ReadTable read = read_lines(file);
+
+    // compare the header with the expected table
+    for (const auto& [name, expected, found] : {std::make_tuple("kit", kit, read.table.kit),
+                                                std::make_tuple("corner", corner, read.table.corner),
+                                                std::make_tuple("cell", cell, read.table.cell)})
+        if (found != expected)
+            throw TableError(fmt::format("{}:{}: expected a table of {} {}, but the file says {}", file.string(),
+                                         read.header_lines.at(name), name, expected, found));
+    return read.table;
 }
 
 void write_table(const fs::path& file, const DelayTable& table) {

@@ -59,7 +59,12 @@ struct DelayTable {
 
 std::filesystem::path table_path(const std::filesystem::path& results, const std::string& kit,
                                  const std::string& corner, const std::string& cell);
-DelayTable read_table(const std::filesystem::path& file);  // TableError naming file and line
+// A TableError naming the file and line refuses a repeated or unknown point, a missing one, a stage
+// delay that its spans do not give, or an empty kind, kit, corner or cell
+DelayTable read_table(const std::filesystem::path& file);
+// Also refuses a table whose header names another kit, corner or cell
+DelayTable read_table(const std::filesystem::path& file, const std::string& kit, const std::string& corner,
+                      const std::string& cell);
 void write_table(const std::filesystem::path& file, const DelayTable& table);
 
 std::filesystem::path default_results_dir();  // $SHIFTLENS_RESULTS or the source tree's results/

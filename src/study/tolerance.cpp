@@ -6,6 +6,7 @@
 #include <fmt/format.h>
 #include <toml++/toml.hpp>
 
+#include <cmath>
 #include <fstream>
 #include <sstream>
 
@@ -44,6 +45,19 @@ size_t cheapest_within(const std::vector<ToleranceFigures>& rows, double limit_m
     if (chosen == rows.size())
         throw TableError(fmt::format("no tolerance setting keeps the recovery-noise bound under {} mV", limit_mv));
     return chosen;
+}
+
+double checked_noise_bound(const KitSettings& settings, const std::vector<DelayTable>& pair) {
+    if (!std::isfinite(settings.noise_bound_mv) || settings.noise_bound_mv <= 0)
+        throw TableError(fmt::format("the noise bound of {} mV is not finite and positive", settings.noise_bound_mv));
+    double bound = tolerance_figures(pair, 0, 0.0).bound_mv;
+
+    // the settings file keeps 17 significant digits, so only rounding separates the two
+    if (std::abs(bound - settings.noise_bound_mv) > 1e-9 * bound)
+        throw TableError(fmt::format("the settings give a noise bound of {:.9f} mV, but the committed tables of {} "
+                                     "give {:.9f} mV",
+                                     settings.noise_bound_mv, pair.front().kit, bound));
+    return bound;
 }
 
 void write_settings(const fs::path& results, const std::string& kit, const KitSettings& settings) {

@@ -29,6 +29,10 @@ ToleranceFigures tolerance_figures(const std::vector<DelayTable>& pair, long tim
 // a TableError when none is
 size_t cheapest_within(const std::vector<ToleranceFigures>& rows, double limit_mv = noise_limit_mv);
 
+// The bound recomputed from the pair's committed tables, which must match the one the settings give
+// to within rounding; a TableError naming both otherwise
+double checked_noise_bound(const KitSettings& settings, const std::vector<DelayTable>& pair);
+
 void write_settings(const std::filesystem::path& results, const std::string& kit, const KitSettings& settings);
 std::string tolerance_report(const std::string& kit, const std::vector<ToleranceFigures>& rows, size_t chosen,
                              const std::string& run, int jobs);

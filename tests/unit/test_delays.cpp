@@ -117,7 +117,7 @@ TEST_CASE("each committed stage delay agrees with its own stage's edges", "[dela
     // count, or a lost edge, moves the two apart by far more than 10 %.
     for (const std::string kit : {"sky130", "sg13g2"})
         for (const std::string cell : {"nand4_1", "nor3_1"}) {
-            DelayTable table = read_table(table_path(default_results_dir(), kit, "tt", cell));
+            DelayTable table = read_table(table_path(default_results_dir(), kit, "tt", cell), kit, "tt", cell);
             for (const auto& row : table.rows) {
                 double edges = (row.out_rise_ps + row.out_fall_ps) / 2;
                 CHECK(std::abs(row.stage_ps - edges) < 0.1 * row.stage_ps);

@@ -1,1 +1,277 @@
-// placeholder
+// Delay tables checked against their grids and headers
+#include "kit/kit.hpp"
+#include "study/estimate.hpp"
+#include "study/recovery.hpp"
+#include "study/table.hpp"
+#include "synthetic.hpp"
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <fmt/format.h>
+
+#include <fstream>
+#include <iterator>
+#include <unistd.h>
+
+using namespace shiftlens;
+using namespace shiftlens::testing;
+namespace fs = std::filesystem;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+fs::path case_folder() {
+    fs::path folder = fs::temp_directory_path() / ("shift-lens-tables-" + std::to_string(getpid()));
+    fs::create_directories(folder);
+    return folder;
+}
+
+// The lines of a table as write_table gives them
+std::vector<std::string> written_lines(const DelayTable& table) {
+    fs::path file = case_folder() / "written.csv";
+    write_table(file, table);
+    std::ifstream in(file);
+    std::vector<std::string> lines;
+    for (std::string line; std::getline(in, line);) lines.push_back(line);
+    return lines;
+}
+
+fs::path write_lines(const std::string& name, const std::vector<std::string>& lines) {
+    fs::path file = case_folder() / name;
+    std::ofstream out(file, std::ios::trunc);
+    for (const auto& line : lines) out << line << "\n";
+    return file;
+}
+
+// Index of the row of a point, whose line number is one more
+size_t row_index(const std::vector<std::string>& lines, double n_mv, double p_mv) {
+    std::string key = fmt::format(",{:g},{:g},", n_mv, p_mv);
+    for (size_t k = 0; k < lines.size(); ++k)
+        if (lines[k].find(key) != std::string::npos) return k;
+    throw std::logic_error("no row at " + key);
+}
+
+std::string at_line(const std::string& name, size_t index) { return name + ":" + std::to_string(index + 1); }
+
+std::vector<std::string> nor_lines() { return written_lines(synthetic("nor3_1", nor_stage)); }
+
+}  // namespace
+
+TEST_CASE("every table that write_table gives reads back", "[tables]") {
+    for (const std::string kit : {"sky130", "sg13g2"}) {
+        INFO("kit " << kit);
+        for (auto [cell, stage] : {std::make_pair("nand4_1", nand_stage), std::make_pair("nor3_1", nor_stage)}) {
+            fs::path file = table_path(case_folder(), kit, "tt", cell);
+            write_table(file, synthetic(cell, stage, kit));
+            DelayTable table = read_table(file, kit, "tt", cell);
+            CHECK(table.rows.size() == fit_grid().size() + offgrid_points().size());
+            CHECK(table.at(0, 0).stage_ps == Catch::Approx(stage(0, 0)));
+        }
+    }
+
+    // spans whose 4-decimal rounding is near its largest, in both directions, with an unrounded stage delay
+    DelayTable table = synthetic("nand4_1", nand_stage);
+    double spans[][2] = {{400.0000499, 400.0000499}, {399.99995001, 399.99995001}, {400.00005001, 399.99995001},
+                         {399.99994999, 400.00004999}, {123.45674999, 98.76545001}, {301.23456789, 302.98765432}};
+    for (size_t k = 0; k < std::size(spans); ++k) {
+        TableRow& row = table.rows[k];
+        row.span_rise_ps = spans[k][0];
+        row.span_fall_ps = spans[k][1];
+        row.stage_ps = (spans[k][0] + spans[k][1]) / 8;
+    }
+    fs::path file = case_folder() / "rounded.csv";
+    write_table(file, table);
+    CHECK(read_table(file).rows.size() == table.rows.size());
+}
+
+TEST_CASE("a stage delay just past the rounding of its spans is refused", "[tables]") {
+    // The bound is 0.5e-4 / 4 + 0.5e-6 = 13e-6 ps. Written figures differ in steps of 0.5e-6 ps, so
+    // 12.5e-6 ps is the largest difference that rounding can give and 13.5e-6 ps the next one past.
+    auto lines = nor_lines();
+    size_t index = row_index(lines, 0, 0);
+    auto with_stage = [&](const std::string& spans, const std::string& stage) {
+        auto changed = lines;
+        changed[index] = "grid,0,0," + spans + ",100.0000,100.0000," + stage;
+        return write_lines("stage.csv", changed);
+    };
+    std::vector<std::pair<std::string, std::string>> inside = {
+        {"400.0000,400.0000", "100.000012"}, {"400.0000,400.0000", "99.999988"},
+        {"400.0001,400.0000", "100.000000"}, {"399.9999,400.0000", "100.000000"},
+        {"400.0000,400.0000", "100.000000"}};
+    std::vector<std::pair<std::string, std::string>> outside = {
+        {"400.0000,400.0000", "100.000014"}, {"400.0000,400.0000", "99.999986"},
+        {"400.0001,400.0000", "99.999999"},  {"399.9999,400.0000", "100.000001"},
+        {"400.0000,400.0000", "200.000000"}, {"400.0000,400.0000", "50.000000"}};
+    for (const auto& [spans, stage] : inside) {
+        INFO("spans " << spans << ", stage_ps " << stage);
+        CHECK(read_table(with_stage(spans, stage)).at(0, 0).stage_ps == Catch::Approx(100.0));
+    }
+    for (const auto& [spans, stage] : outside) {
+        INFO("spans " << spans << ", stage_ps " << stage);
+        CHECK_THROWS_WITH(read_table(with_stage(spans, stage)),
+                          ContainsSubstring(at_line("stage.csv", index)) && ContainsSubstring("stage_ps " + stage));
+    }
+
+    // a span doubled alone
+    auto changed = lines;
+    changed[index] = "grid,0,0,800.0000,400.0000,100.0000,100.0000,100.000000";
+    CHECK_THROWS_WITH(read_table(write_lines("span.csv", changed)), ContainsSubstring(at_line("span.csv", index)));
+}
+
+TEST_CASE("a point given twice is refused", "[tables]") {
+    auto lines = nor_lines();
+    size_t first = row_index(lines, 20, -40);
+
+    auto twice = lines;
+    twice.push_back(lines[first]);
+    CHECK_THROWS_WITH(read_table(write_lines("twice.csv", twice)),
+                      ContainsSubstring(at_line("twice.csv", twice.size() - 1)) &&
+                          ContainsSubstring("(20, -40) mV is given twice, first on line " + std::to_string(first + 1)));
+
+    // the same point written another way, ahead of the first
+    auto spelled = lines;
+    std::string other = lines[first];
+    other.replace(other.find(",20,-40,"), 8, ",20.0,-40.00,");
+    spelled.insert(spelled.begin() + static_cast<long>(row_index(lines, -50, -50)), other);
+    CHECK_THROWS_WITH(read_table(write_lines("spelled.csv", spelled)), ContainsSubstring("given twice"));
+
+    // an off-grid point twice
+    auto offgrid = lines;
+    offgrid.push_back(lines[row_index(lines, 35, 35)]);
+    CHECK_THROWS_WITH(read_table(write_lines("offgrid_twice.csv", offgrid)),
+                      ContainsSubstring("(35, 35) mV is given twice"));
+}
+
+TEST_CASE("a grid row off the fit grid is refused", "[tables]") {
+    auto lines = nor_lines();
+    size_t index = row_index(lines, 20, -40);
+    auto changed = lines;
+    changed[index].replace(changed[index].find(",20,-40,"), 8, ",30,-40,");
+    CHECK_THROWS_WITH(read_table(write_lines("unknown.csv", changed)),
+                      ContainsSubstring(at_line("unknown.csv", index)) &&
+                          ContainsSubstring("(30, -40) mV is not a point of the fit grid"));
+
+    // an extra row past the fitted range
+    auto extra = lines;
+    extra.push_back("grid,-60,-60,200.0000,200.0000,50.0000,50.0000,50.000000");
+    CHECK_THROWS_WITH(read_table(write_lines("extra.csv", extra)),
+                      ContainsSubstring(at_line("extra.csv", extra.size() - 1)) && ContainsSubstring("fit grid"));
+}
+
+TEST_CASE("an off-grid point labelled grid is refused, and the reverse", "[tables]") {
+    auto lines = nor_lines();
+    size_t offgrid = row_index(lines, 25, 15);
+    auto as_grid = lines;
+    as_grid[offgrid].replace(0, 7, "grid");
+    CHECK_THROWS_WITH(read_table(write_lines("as_grid.csv", as_grid)),
+                      ContainsSubstring(at_line("as_grid.csv", offgrid)) &&
+                          ContainsSubstring("(25, 15) mV is not a point of the fit grid"));
+
+    size_t grid = row_index(lines, 0, 0);
+    auto as_offgrid = lines;
+    as_offgrid[grid].replace(0, 4, "offgrid");
+    CHECK_THROWS_WITH(read_table(write_lines("as_offgrid.csv", as_offgrid)),
+                      ContainsSubstring(at_line("as_offgrid.csv", grid)) &&
+                          ContainsSubstring("(0, 0) mV is not a point of the off-grid set"));
+}
+
+TEST_CASE("a table lacking a point names the first missing one", "[tables]") {
+    auto lines = nor_lines();
+
+    // (20, -40) comes before (-50, 50) in the fit grid, whichever row is dropped first
+    auto without = [&](std::vector<std::pair<double, double>> points) {
+        auto changed = lines;
+        for (auto [n, p] : points) changed.erase(changed.begin() + static_cast<long>(row_index(changed, n, p)));
+        return write_lines("missing.csv", changed);
+    };
+    for (auto points : {std::vector<std::pair<double, double>>{{20, -40}, {-50, 50}},
+                        std::vector<std::pair<double, double>>{{-50, 50}, {20, -40}}})
+        CHECK_THROWS_WITH(read_table(without(points)),
+                          ContainsSubstring("missing.csv lacks the grid point (20, -40) mV"));
+    CHECK_THROWS_WITH(read_table(without({{50, 50}})), ContainsSubstring("lacks the grid point (50, 50) mV"));
+    CHECK_THROWS_WITH(read_table(without({{35, 35}})), ContainsSubstring("lacks the off-grid point (35, 35) mV"));
+    CHECK_THROWS_WITH(read_table(without({{-35, -5}, {-30, 10}})),
+                      ContainsSubstring("lacks the off-grid point (-30, 10) mV"));
+}
+
+TEST_CASE("an empty kind, kit, corner or cell is refused", "[tables]") {
+    auto lines = nor_lines();
+
+    // header fields on lines 2 to 4
+    for (size_t index = 1; index <= 3; ++index) {
+        std::string key = lines[index].substr(2, lines[index].find(':') - 2);
+        INFO("field " << key);
+        for (const std::string blank : {"", " ", "   "}) {
+            auto changed = lines;
+            changed[index] = "# " + key + ":" + blank;
+            CHECK_THROWS_WITH(read_table(write_lines("empty_field.csv", changed)),
+                              ContainsSubstring(at_line("empty_field.csv", index)) &&
+                                  ContainsSubstring("the " + key + " field is empty"));
+        }
+
+        // the field left out, and given twice
+        auto dropped = lines;
+        dropped.erase(dropped.begin() + static_cast<long>(index));
+        CHECK_THROWS_WITH(read_table(write_lines("no_field.csv", dropped)),
+                          ContainsSubstring("does not name its kit, corner, cell and run"));
+        auto again = lines;
+        again.insert(again.begin() + 6, lines[index]);
+        CHECK_THROWS_WITH(read_table(write_lines("field_twice.csv", again)),
+                          ContainsSubstring(at_line("field_twice.csv", 6)) &&
+                              ContainsSubstring("a second " + key + " field, after line " + std::to_string(index + 1)));
+    }
+
+    size_t index = row_index(lines, 0, 0);
+    auto changed = lines;
+    changed[index].erase(0, 4);
+    CHECK_THROWS_WITH(read_table(write_lines("empty_kind.csv", changed)),
+                      ContainsSubstring(at_line("empty_kind.csv", index)) && ContainsSubstring("the kind is empty"));
+}
+
+TEST_CASE("a table of another kit, corner or cell is refused", "[tables]") {
+    auto lines = nor_lines();
+    fs::path file = write_lines("nor3_1.csv", lines);
+    CHECK(read_table(file, "sky130", "tt", "nor3_1").cell == "nor3_1");
+
+    CHECK_THROWS_WITH(read_table(file, "sky130", "tt", "nand4_1"),
+                      ContainsSubstring(at_line("nor3_1.csv", 3)) &&
+                          ContainsSubstring("expected a table of cell nand4_1, but the file says nor3_1"));
+    CHECK_THROWS_WITH(read_table(file, "nokit", "tt", "nor3_1"),
+                      ContainsSubstring(at_line("nor3_1.csv", 1)) &&
+                          ContainsSubstring("expected a table of kit nokit, but the file says sky130"));
+
+    // a header naming another corner than the folder
+    auto corner = lines;
+    corner[2] = "# corner: ss";
+    CHECK_THROWS_WITH(read_table(write_lines("corner.csv", corner), "sky130", "tt", "nor3_1"),
+                      ContainsSubstring(at_line("corner.csv", 2)) &&
+                          ContainsSubstring("expected a table of corner tt, but the file says ss"));
+}
+
+TEST_CASE("an estimate refuses an SG13G2 table placed under sky130", "[tables][estimate]") {
+    Kit kit = load_kit("sky130", default_kits_dir());
+    fs::path results = case_folder() / "mixed";
+    fs::path nor = table_path(results, "sky130", "tt", "nor3_1");
+    write_table(table_path(results, "sky130", "tt", "nand4_1"), synthetic("nand4_1", nand_stage));
+
+    // the sky130 table gives the die's shifts
+    write_table(nor, synthetic("nor3_1", nor_stage));
+    auto set = estimate_dies(kit, "tt", results, die_at("a", 20, 0), Typical::Simulated, default_solve_options());
+    REQUIRE(set.missing == 0);
+    CHECK(set.dies[0].estimate.shift(0) == Catch::Approx(20).margin(1e-6));
+
+    // the same place holding an SG13G2 table
+    write_table(nor, synthetic("nor3_1", nor_stage, "sg13g2"));
+    CHECK_THROWS_WITH(estimate_dies(kit, "tt", results, die_at("a", 20, 0), Typical::Simulated,
+                                    default_solve_options()),
+                      ContainsSubstring(nor.string() + ":2") &&
+                          ContainsSubstring("expected a table of kit sky130, but the file says sg13g2"));
+
+    // and one of the other cell
+    write_table(nor, synthetic("nand4_1", nand_stage));
+    CHECK_THROWS_WITH(estimate_dies(kit, "tt", results, die_at("a", 20, 0), Typical::Simulated,
+                                    default_solve_options()),
+                      ContainsSubstring("expected a table of cell nor3_1, but the file says nand4_1"));
+}
