@@ -15,7 +15,11 @@ namespace {
 
 using LevenbergMarquardtStatus = Eigen::LevenbergMarquardtSpace::Status;
 
+// Count no columns as rank zero, because Eigen's QR faults on such a matrix
 int column_rank(const Eigen::MatrixXd& s) {
+    if (s.cols() == 0) {
+        return 0;
+    }
     return static_cast<int>(Eigen::ColPivHouseholderQR<Eigen::MatrixXd>(s).rank());
 }
 
@@ -90,33 +94,6 @@ bool status_converged(LevenbergMarquardtStatus status) {
         default:
             return false;
     }
-}
-
-// Converged when every |residual| <= tolerance * scale, or for a taller set when the residual
-// is orthogonal to each column of the Jacobian to within sqrt(tolerance) (a cosine).
-bool residual_converged(const DelayModel& model, const Eigen::VectorXd& normalised,
-                        double tolerance, double scale) {
-    const Eigen::VectorXd residual = model.residual(normalised);
-    if (!residual.allFinite()) {
-        return false;
-    }
-    if (residual.cwiseAbs().maxCoeff() <= tolerance * scale) {
-        return true;
-    }
-    if (residual.size() == normalised.size()) {
-        return false;
-    }
-
-    // Compare the cosine with sqrt(tolerance) because the solver judges its steps by the sum of
-    // squares, which cannot resolve a smaller gradient in double precision.
-    const Eigen::MatrixXd jacobian = model.jacobian(normalised);
-    const double bound = std::sqrt(tolerance) * residual.norm();
-    for (Eigen::Index j = 0; j < jacobian.cols(); ++j) {
-        if (std::abs(jacobian.col(j).dot(residual)) > bound * jacobian.col(j).norm()) {
-            return false;
-        }
-    }
-    return true;
 }
 
 // Returns an empty string when the inputs can be solved, otherwise the reason
@@ -217,7 +194,7 @@ SingularCheck check_singular(const std::vector<PathModel>& paths, const Eigen::M
     check.condition = condition_number(s);
 
     const std::string prefix = "singular path set (" + path_list(paths) + "): ";
-    if (check.rank < s.cols()) {
+    if (s.cols() == 0 || check.rank < s.cols()) {
         check.singular = true;
         check.message = prefix + "rank " + std::to_string(check.rank) + " of " +
                         std::to_string(s.cols());
@@ -227,6 +204,34 @@ SingularCheck check_singular(const std::vector<PathModel>& paths, const Eigen::M
                         " exceeds " + format_number(singular_condition, 2);
     }
     return check;
+}
+
+bool residual_converged(const Eigen::VectorXd& residual, const Eigen::MatrixXd& jacobian,
+                        double tolerance, double scale) {
+    if (residual.size() == 0 || jacobian.rows() != residual.size()) {
+        throw std::invalid_argument("convergence test of " + std::to_string(residual.size()) +
+                                    " residuals against a Jacobian of " +
+                                    std::to_string(jacobian.rows()) + " rows");
+    }
+    if (!residual.allFinite()) {
+        return false;
+    }
+    if (residual.cwiseAbs().maxCoeff() <= tolerance * scale) {
+        return true;
+    }
+    if (residual.size() == jacobian.cols()) {
+        return false;
+    }
+
+    // Compare the cosine with sqrt(tolerance) because the solver judges its steps by the sum of
+    // squares, which cannot resolve a smaller gradient in double precision.
+    const double bound = std::sqrt(tolerance) * residual.norm();
+    for (Eigen::Index j = 0; j < jacobian.cols(); ++j) {
+        if (std::abs(jacobian.col(j).dot(residual)) > bound * jacobian.col(j).norm()) {
+            return false;
+        }
+    }
+    return true;
 }
 
 std::string parameter_name(int index, int parameters) {
@@ -287,7 +292,8 @@ Estimate solve_shifts(const std::vector<PathModel>& paths, const Eigen::VectorXd
             break;
         }
         converged = status_converged(status) &&
-                    residual_converged(model, normalised, options.tolerance, scale);
+                    residual_converged(model.residual(normalised), model.jacobian(normalised),
+                                       options.tolerance, scale);
     }
 
     estimate.shift = normalised.cwiseProduct(half_range);

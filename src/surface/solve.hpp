@@ -49,6 +49,12 @@ struct Estimate {
     double condition = 0.0;
 };
 
+// Converged when every |residual| (ps) <= tolerance * scale, or for a taller set when the
+// residual is orthogonal to each column of the Jacobian to within sqrt(tolerance) (a cosine).
+// A residual that is not finite never converges. The Jacobian has one row a residual.
+bool residual_converged(const Eigen::VectorXd& residual, const Eigen::MatrixXd& jacobian,
+                        double tolerance, double scale);
+
 // Display name of a parameter in messages (dVtn and dVtp for two parameters)
 std::string parameter_name(int index, int parameters);
 

@@ -7,6 +7,7 @@
 
 #include <cmath>
 #include <limits>
+#include <stdexcept>
 #include <vector>
 
 using Catch::Matchers::ContainsSubstring;
@@ -26,7 +27,8 @@ double delay_of(const Coefficients& c, double n, double p) {
 }
 
 // Fit a path surface to its own quadratic sampled on the 25-point grid
-PathModel make_path(const std::string& name, const Coefficients& c) {
+PathModel make_path(const std::string& name, const Coefficients& c,
+                    const Eigen::Vector2d& half_range = Eigen::Vector2d(40.0, 40.0)) {
     Eigen::MatrixXd points(25, 2);
     Eigen::VectorXd values(25);
     int row = 0;
@@ -38,7 +40,7 @@ PathModel make_path(const std::string& name, const Coefficients& c) {
             ++row;
         }
     }
-    return PathModel{name, Surface::fit(points, values, Eigen::Vector2d(40.0, 40.0))};
+    return PathModel{name, Surface::fit(points, values, half_range)};
 }
 
 shiftlens::SolveOptions threshold_options(int max_iterations = 50) {
@@ -118,7 +120,61 @@ TEST_CASE("condition number of taller and rank-deficient matrices", "[solve]") {
     Eigen::Matrix2d repeated;
     repeated << 4.0, 1.0, 4.0, 1.0;
     CHECK(std::isinf(shiftlens::condition_number(repeated)));
-    CHECK(std::isinf(shiftlens::condition_number(Eigen::MatrixXd(1, 2))));
+    Eigen::MatrixXd wide(1, 2);
+    wide << 4.0, 1.0;
+    CHECK(std::isinf(shiftlens::condition_number(wide)));
+}
+
+TEST_CASE("condition number is infinite without columns or with a non-finite entry", "[solve]") {
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    const double infinity = std::numeric_limits<double>::infinity();
+
+    // Refuse a matrix without columns
+    CHECK(shiftlens::condition_number(Eigen::MatrixXd(0, 0)) == infinity);
+    CHECK(shiftlens::condition_number(Eigen::MatrixXd(2, 0)) == infinity);
+
+    // Refuse a NaN or an infinity in either column of a square and a taller matrix
+    for (const double bad : {nan, infinity, -infinity}) {
+        INFO("entry " << bad);
+        Eigen::Matrix2d first;
+        first << bad, 1.0, 2.0, 3.0;
+        Eigen::Matrix2d second;
+        second << 4.0, 1.0, 2.0, bad;
+        Eigen::MatrixXd tall(3, 2);
+        tall << 2.0, 0.0, 0.0, 1.0, bad, 1.0;
+        CHECK(shiftlens::condition_number(first) == infinity);
+        CHECK(shiftlens::condition_number(second) == infinity);
+        CHECK(shiftlens::condition_number(tall) == infinity);
+    }
+
+    // A NaN above the diagonal of a triangular matrix leaves its QR at full rank, so only the
+    // guard keeps the result from reading NaN
+    Eigen::Matrix2d upper;
+    upper << 9.0, nan, 0.0, -8.0;
+    CHECK(shiftlens::condition_number(upper) == infinity);
+
+    // Report a set without columns as singular
+    const std::vector<PathModel> paths = mild_pair();
+    const shiftlens::SingularCheck check = shiftlens::check_singular(paths, Eigen::MatrixXd(2, 0));
+    CHECK(check.singular);
+    CHECK_THAT(check.message, ContainsSubstring("nand2_chain, nor2_chain") && ContainsSubstring("rank 0 of 0"));
+}
+
+TEST_CASE("a set with fewer paths than parameters is refused as singular", "[solve]") {
+    const std::vector<PathModel> paths = {make_path("nand2_chain", {100.0, 10.0, 3.0, 0.5, 0.3, 0.4})};
+    const Eigen::MatrixXd s = shiftlens::sensitivity(paths, Eigen::Vector2d::Zero());
+    REQUIRE(s.rows() == 1);
+    CHECK(std::isinf(shiftlens::condition_number(s)));
+
+    const shiftlens::SingularCheck check = shiftlens::check_singular(paths, s);
+    CHECK(check.singular);
+    CHECK(check.rank == 1);
+    CHECK_THAT(check.message, ContainsSubstring("(nand2_chain)") && ContainsSubstring("rank 1 of 2"));
+
+    const shiftlens::Estimate estimate = solve_at(paths, 10.0, -5.0, threshold_options());
+    CHECK_FALSE(estimate.ok);
+    CHECK(estimate.shift.size() == 0);
+    CHECK_THAT(estimate.reason, ContainsSubstring("singular path set (nand2_chain)"));
 }
 
 TEST_CASE("sensitivity rows are paths and columns are nMOS then pMOS", "[solve]") {
@@ -174,6 +230,143 @@ TEST_CASE("ill-conditioned set reports its condition number", "[solve]") {
         shiftlens::check_singular(good, shiftlens::sensitivity(good, Eigen::Vector2d::Zero()));
     CHECK_FALSE(fine.singular);
     CHECK(fine.message.empty());
+}
+
+TEST_CASE("condition numbers just below and just above 1e6", "[solve]") {
+    // S = [[10, 3], [10, 3 + d]], det = 10 d, ||S||inf = 13 + d
+    // S^-1 = [[3 + d, -3], [-10, 10]] / (10 d), ||S^-1||inf = 20 / (10 d) = 2 / d
+    // cond = (13 + d) * 2 / d = 26 / d + 2
+    //   d = 2.62e-5: 26 / 2.62e-5 + 2 = 992368.4
+    //   d = 2.58e-5: 26 / 2.58e-5 + 2 = 1007753.9
+    struct Case {
+        double d;
+        double condition;
+        bool singular;
+    };
+    for (const Case& item : {Case{2.62e-5, 26.0 / 2.62e-5 + 2.0, false},
+                             Case{2.58e-5, 26.0 / 2.58e-5 + 2.0, true}}) {
+        INFO("d = " << item.d);
+        const std::vector<PathModel> paths = {
+            make_path("inv_a", {100.0, 10.0, 3.0, 0.0, 0.0, 0.0}),
+            make_path("inv_b", {100.0, 10.0, 3.0 + item.d, 0.0, 0.0, 0.0})};
+        const Eigen::MatrixXd s = shiftlens::sensitivity(paths, Eigen::Vector2d::Zero());
+        const shiftlens::SingularCheck check = shiftlens::check_singular(paths, s);
+        CHECK(check.condition == Catch::Approx(item.condition).epsilon(1e-6));
+        CHECK(check.singular == item.singular);
+
+        const shiftlens::Estimate estimate = solve_at(paths, 12.0, -7.0, threshold_options());
+        CHECK(estimate.condition == Catch::Approx(item.condition).epsilon(1e-6));
+        CHECK(estimate.ok == !item.singular);
+        if (item.singular) {
+            CHECK_THAT(estimate.reason, ContainsSubstring("inv_a, inv_b") &&
+                                            ContainsSubstring("exceeds 1e+06"));
+        } else {
+            REQUIRE(estimate.ok);
+            CHECK(estimate.shift(0) == Catch::Approx(12.0).margin(1e-4));
+            CHECK(estimate.shift(1) == Catch::Approx(-7.0).margin(1e-4));
+        }
+    }
+}
+
+TEST_CASE("paths with unlike half-ranges or parameter counts are refused", "[solve]") {
+    const Coefficients nand2 = {100.0, 10.0, 3.0, 0.5, 0.3, 0.4};
+    const Coefficients nor2 = {120.0, 3.0, 9.0, 0.6, -0.2, 0.5};
+    Eigen::VectorXd delays;
+    Eigen::VectorXd typical;
+
+    // Refuse another half-range with the same parameter count, in either order
+    const PathModel wide = make_path("nor2_wide", nor2, Eigen::Vector2d(40.0, 20.0));
+    for (const std::vector<PathModel>& paths :
+         {std::vector<PathModel>{make_path("nand2_chain", nand2), wide},
+          std::vector<PathModel>{wide, make_path("nand2_chain", nand2)}}) {
+        INFO("first path " << paths.front().name);
+        measure(paths, 5.0, 5.0, delays, typical);
+        const shiftlens::Estimate estimate =
+            shiftlens::solve_shifts(paths, delays, typical, threshold_options());
+        CHECK_FALSE(estimate.ok);
+        CHECK_THAT(estimate.reason, ContainsSubstring("path " + paths.back().name +
+                                                      " has a surface unlike " +
+                                                      paths.front().name));
+    }
+
+    // Refuse one parameter against two
+    Eigen::MatrixXd points(5, 1);
+    Eigen::VectorXd values(5);
+    for (int i = 0; i < 5; ++i) {
+        points(i, 0) = 20.0 * (i - 2);
+        values(i) = 90.0 + 0.1 * points(i, 0);
+    }
+    const PathModel single{"inv_single", Surface::fit(points, values, Eigen::VectorXd::Constant(1, 40.0))};
+    const std::vector<PathModel> mixed = {make_path("nand2_chain", nand2), single};
+    const shiftlens::Estimate estimate = shiftlens::solve_shifts(
+        mixed, Eigen::Vector2d(100.0, 90.0), Eigen::Vector2d(100.0, 90.0), threshold_options());
+    CHECK_FALSE(estimate.ok);
+    CHECK_THAT(estimate.reason, ContainsSubstring("path inv_single has a surface unlike nand2_chain"));
+}
+
+TEST_CASE("the residual test scales with the largest delay", "[solve]") {
+    // A path near 1e7 ps rounds its residual to steps of about 2e-9 ps, which its 1e3 ps slope
+    // turns into a gradient far above the orthogonality bound of a set 1e-6 ps short of
+    // consistent. Such a set converges only because its largest residual stays under the
+    // tolerance times the largest delay (1e-3 ps), whichever path holds that delay.
+    const PathModel long_path = make_path("long_chain", {1.0e7, 1.0e3, 3.0e2, 50.0, 30.0, 40.0});
+    const PathModel nor2 = make_path("nor2_chain", {120.0, 3.0, 9.0, 0.6, -0.2, 0.5});
+    const PathModel aoi21 = make_path("aoi21_chain", {90.0, 6.0, 6.0, 0.2, 0.1, -0.3});
+    for (const std::vector<PathModel>& paths : {std::vector<PathModel>{long_path, nor2, aoi21},
+                                                std::vector<PathModel>{nor2, aoi21, long_path}}) {
+        for (const Eigen::Vector2d& truth :
+             {Eigen::Vector2d(25.0, -12.5), Eigen::Vector2d(-33.3, 5.5), Eigen::Vector2d(20.0, 20.0)}) {
+            INFO("first path " << paths.front().name << ", true shift " << truth.transpose());
+            Eigen::VectorXd delays;
+            Eigen::VectorXd typical;
+            measure(paths, truth(0), truth(1), delays, typical);
+            delays(paths.front().name == "nor2_chain" ? 0 : 1) += 1e-6;
+
+            const shiftlens::Estimate estimate =
+                shiftlens::solve_shifts(paths, delays, typical, threshold_options());
+            CHECK(estimate.reason == "");
+            REQUIRE(estimate.ok);
+            CHECK(estimate.residual.cwiseAbs().maxCoeff() < 1e-5);
+            CHECK(estimate.shift(0) == Catch::Approx(truth(0)).margin(1e-4));
+            CHECK(estimate.shift(1) == Catch::Approx(truth(1)).margin(1e-4));
+        }
+    }
+}
+
+TEST_CASE("convergence test at its limits", "[solve]") {
+    const double tolerance = 1e-3;
+    const double scale = 2.0;  // bound 0.002 ps
+    const Eigen::Matrix2d square = Eigen::Matrix2d::Identity();
+
+    // Compare the largest |residual| with the bound, in either position
+    CHECK(shiftlens::residual_converged(Eigen::Vector2d(0.002, -0.002), square, tolerance, scale));
+    CHECK_FALSE(shiftlens::residual_converged(Eigen::Vector2d(0.0021, 0.001), square, tolerance, scale));
+    CHECK_FALSE(shiftlens::residual_converged(Eigen::Vector2d(0.001, -0.0021), square, tolerance, scale));
+
+    // Accept a taller set once the residual is orthogonal to each column within sqrt(1e-10)
+    Eigen::MatrixXd tall(3, 2);
+    tall << 1.0, 0.0, 0.0, 1.0, 0.0, 0.0;
+    const double loose = 1e-10;
+    CHECK(shiftlens::residual_converged(Eigen::Vector3d(0.0, 0.0, 1.0), tall, loose, scale));
+    CHECK(shiftlens::residual_converged(Eigen::Vector3d(0.5e-5, -0.5e-5, 1.0), tall, loose, scale));
+    CHECK_FALSE(shiftlens::residual_converged(Eigen::Vector3d(2e-5, 0.0, 1.0), tall, loose, scale));
+    CHECK_FALSE(shiftlens::residual_converged(Eigen::Vector3d(0.0, -2e-5, 1.0), tall, loose, scale));
+
+    // Reject a residual that is not finite
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    const double infinity = std::numeric_limits<double>::infinity();
+    for (const double bad : {nan, infinity, -infinity}) {
+        INFO("residual " << bad);
+        CHECK_FALSE(shiftlens::residual_converged(Eigen::Vector2d(bad, 0.0), square, tolerance, scale));
+        CHECK_FALSE(shiftlens::residual_converged(Eigen::Vector2d(0.0, bad), square, tolerance, scale));
+        CHECK_FALSE(shiftlens::residual_converged(Eigen::Vector3d(0.0, 0.0, bad), tall, loose, scale));
+    }
+
+    // Refuse an empty residual and a Jacobian of another height
+    CHECK_THROWS_AS(shiftlens::residual_converged(Eigen::VectorXd(), Eigen::MatrixXd(0, 2), tolerance, scale),
+                    std::invalid_argument);
+    CHECK_THROWS_AS(shiftlens::residual_converged(Eigen::Vector3d::Zero(), square, tolerance, scale),
+                    std::invalid_argument);
 }
 
 TEST_CASE("solve recovers shifts on and off the grid", "[solve]") {
