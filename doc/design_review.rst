@@ -232,3 +232,93 @@ tables of 2026-12-20 and raised six findings.
      - low
      - Each stands in ``signoff/pending`` until its part exists.
      - ``plan:recovery:*`` and ``plan:rings:*`` rows.
+
+Review of the first landing
+---------------------------
+
+The first slice was run on a clean clone and its checks were probed in a copy. Each case below
+passed CI while the result was wrong. The repairs hold no bound looser than before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S2
+     - Committed table rows were never checked again, only their deck keys. Every delay of the
+       sky130 nor3_1 table doubled passed the gate, and its condition number moved from 12.16 to
+       20.32 unnoticed. The noise bound was read from ``results/settings.toml`` and trusted, so
+       ``noise_bound_mv = inf`` passed every fresh comparison.
+     - high
+     - ``shift-lens recovery --sample`` simulates the zero-shift point of every committed chain
+       table of the kit (the CI sample's own (0, 0) point for its cell, a one-point deck for the
+       others) and holds each fresh value within the noise bound of its row, through the pair's S.
+       A row whose stage_ps differs from its two spans by more than their rounding is refused. The
+       gate recomputes the noise bound from the committed tables and fails unless the settings
+       give the same figure, and a bound that is not finite and positive is refused.
+     - ``test_gate``: "a doubled committed table differs from a fresh run far past the noise
+       bound", "the settings' noise bound must match the committed tables", "a settings file with
+       an unusable bound or a missing field fails", "the noise bound takes the greater off-grid
+       residual of the pair in either order". ``test_tables``: "a stage delay just past the
+       rounding of its spans is refused". In the gate runs of 2026-12-20 the 12 fresh points a
+       kit differed from their rows by at most 0.000044 mV (sky130) and 0.000013 mV (SG13G2),
+       which is the rounding of the written tables.
+   * - S3
+     - The cache key hashed a spinit found by a guess, turned a missing spinit into a constant
+       string, and did not hash the program, whose ``ngspice -v`` prints a creation date of 1970.
+       With ``SPICE_LIB_DIR`` naming a spinit that changed the transient, a chip at (20, 0) mV was
+       cached and later read back as 31.31 mV.
+     - high
+     - The simulator's fingerprint holds the program as PATH resolves it, with its SHA-256, and
+       the spinit that ngspice reads (``$SPICE_SCRIPTS``, else ``$SPICE_LIB_DIR/scripts``, else the
+       data folder compiled into the program), with every code model and OSDI file it names. A
+       missing spinit fails before any deck runs. The pool runs the program it hashed. A cache
+       entry whose point count or measures differ from its job is an error, never read and never
+       run again.
+     - ``test_cache``: "the spinit is found where ngspice looks for it, and a missing one fails",
+       "a spinit under SPICE_LIB_DIR that changes the transient gets its own cache entry", "the
+       program itself is hashed, not only its version text", "a cache entry that does not answer
+       its job is an error". The lookup order was taken from the files that ngspice-45 opens
+       under strace with each variable set.
+   * - S4
+     - The size of the injected shift, the estimate's columns, the first-order estimate, the
+       limits at 1e6 and 50 mV, the tables' kit and cell, the trusted noise bound and the output
+       writes could each be wrong with every test passing. A SG13G2 nor3_1 table under sky130 gave
+       20.04 mV with exit 0, and ``estimate -o`` into a missing folder exited 0 with no file.
+       Four mutants of a draw of sixteen (seed 20261220) survived in solve.cpp.
+     - high
+     - A test for each, with a case just past each limit. Tables name their kit, corner and cell
+       and are refused when read for another, and a repeated, unknown or missing point is refused.
+       Every output file is checked and a failed write names its path. The convergence test of
+       the solve is a function of its own, so its branch for a non-finite residual can be tested.
+     - ``test_shift_size`` (a chain deck at (40, -20) mV sets 0.04 and -0.02 V; an operating
+       point on both kits puts the inner nMOS gate 20 mV below its gate and the inner pMOS gate
+       30 mV below its gate). ``test_limits`` ("estimate columns of a synthetic die at (20, 0)
+       by name", against S^-1 dT worked by hand; "default options estimate 49.5 mV and refuse
+       50.5 mV in each threshold"). ``test_solve`` (condition numbers just below and just above
+       1e6, unlike half-ranges, fewer paths than parameters, a residual scale of 1e7 ps, the
+       convergence test at its limits). ``test_tables`` (another kit, corner or cell, repeated,
+       unknown and missing points). ``test_gate`` and the tests ``estimate-into-missing-folder-fails``
+       and ``recovery-into-missing-folder-fails``. Each of the four mutants, applied to a copy,
+       fails at least one of these tests.
+   * - S5
+     - The 1 ps step bounded every run, so both tolerance settings took 938,448 time points on
+       both kits and the study always kept the setting listed first.
+     - medium
+     - The study compares the maximum time step (1, 2 and 5 ps) with each set of solver
+       tolerances, six settings a kit, and keeps the one with the fewest time points whose bound
+       is under 1 mV.
+     - ``reports/tolerance-sky130.md`` and ``reports/tolerance-sg13g2.md``, run "tolerance and
+       step study of 2026-12-20 (ngspice-45)". It kept default tolerances at 2 ps on sky130
+       (0.629 mV, 471,048 time points; 5 ps gave 1.009 mV) and at 5 ps on SG13G2 (0.546 mV,
+       190,608 time points).
+
+The same review asked for two changes to the test command. It installs its packages as the main
+job does, and it runs with a cache of its own that starts empty every run and that the gates,
+the signoff benches and the fault copies share, so each deck is simulated once a run. The
+specification's part of each signoff configuration is now the locked ``signoff/KIT.limits.toml``,
+which each configuration includes.

@@ -91,7 +91,8 @@ std::string sample_cell(const std::string& kit) { return kit == "sg13g2" ? "nor3
 const std::vector<std::string> first_pair = {"nand4_1", "nor3_1"};
 
 DelayTable read_committed(const fs::path& results, const Kit& kit, const std::string& corner, const std::string& cell) {
-    return read_table(table_path(results, kit.name, corner, kit.cell(cell).name), kit.name, corner, kit.cell(cell).name);
+    const std::string& name = kit.cell(cell).name;
+    return read_table(table_path(results, kit.name, corner, name), kit.name, corner, name);
 }
 
 int characterise_command(const Common& common, const std::string& cells_text, std::string tolerance_name,
@@ -231,8 +232,10 @@ int recovery_command(const Common& common, bool sample, bool gate, const std::st
 
     // compare the fresh values with the committed ones through the pair's S
     std::vector<FreshPoint> compared;
-    for (size_t k = 0; k < fresh.size(); ++k) compared.push_back(compare_fresh(tables[index], points[k], fresh[k], recovery));
-    for (size_t k = 0; k < others.size(); ++k) compared.push_back(compare_fresh(others[k], {0, 0}, others_fresh[k], recovery));
+    for (size_t k = 0; k < fresh.size(); ++k)
+        compared.push_back(compare_fresh(tables[index], points[k], fresh[k], recovery));
+    for (size_t k = 0; k < others.size(); ++k)
+        compared.push_back(compare_fresh(others[k], {0, 0}, others_fresh[k], recovery));
     for (const auto& point : compared)
         std::cout << fmt::format("fresh {} at ({:g}, {:g}) mV: {:.6f} ps, committed {:.6f} ps, {:.4f} mV\n", point.cell,
                                  point.point.n_mv, point.point.p_mv, point.fresh_ps, point.committed_ps, point.mv);
@@ -243,8 +246,7 @@ int recovery_command(const Common& common, bool sample, bool gate, const std::st
                                        point.chip.truth.p_mv);
         if (point.estimate.ok)
             line += fmt::format("estimate ({:9.4f}, {:9.4f}) mV, error {:.4f} mV, {} iterations", point.estimate.shift(0),
-                                point.estimate.shift(1), point.error_mv,
-                                point.estimate.iterations);
+                                point.estimate.shift(1), point.error_mv, point.estimate.iterations);
         else
             line += "no estimate: " + point.estimate.reason;
         lines += line + "\n";
