@@ -1,13 +1,13 @@
 // Choice of ngspice tolerances by the recovery-noise bound
 #include "study/tolerance.hpp"
 
+#include "report/output.hpp"
 #include "study/recovery.hpp"
 
 #include <fmt/format.h>
 #include <toml++/toml.hpp>
 
 #include <cmath>
-#include <fstream>
 #include <sstream>
 
 namespace shiftlens {
@@ -68,11 +68,10 @@ void write_settings(const fs::path& results, const std::string& kit, const KitSe
                                            {"noise_bound_mv", settings.noise_bound_mv},
                                            {"run", settings.run}});
     fs::create_directories(results);
-    std::ofstream out(file, std::ios::trunc);
-    out << "# Tolerance settings chosen by shift-lens tolerance, with the measured recovery-noise bound\n";
-    out << data << "\n";
-    out.close();
-    if (!out) throw TableError("cannot write " + file.string());
+    std::ostringstream text;
+    text << "# Tolerance settings chosen by shift-lens tolerance, with the measured recovery-noise bound\n";
+    text << data << "\n";
+    write_text(file, text.str());
 }
 
 std::string tolerance_report(const std::string& kit, const std::vector<ToleranceFigures>& rows, size_t chosen,
