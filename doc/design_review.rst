@@ -30,9 +30,11 @@ First review
      - high
      - td_typ from a full ring at zero shift or the die average, and one gated full 21-stage ring
        per kit entered as frequencies.
-     - For chains: the recovery gate takes td_typ from the simulated zero-shift chain, never from
-       the fitted constant (``shift-lens recovery``, ``test_estimate``). Full rings and the
-       frequency gate are not built yet (``plan:rings:*``).
+     - ``shift-lens estimate`` takes a ring path's td_typ from the zero-shift ring of its cell and
+       length (``results/KIT/tt/rings.csv``). The ring gate in ``shift-lens recovery --sample``
+       simulates the 21-stage rings of nand4_1 and nor3_1 at (30, -20) mV, enters them as
+       frequencies and must recover both shifts within 2 mV (see S1 for its figures). The ring
+       against the chain model is reported per cell and length in ``reports/rings-KIT.md``.
    * - R3
      - SG13G2 transitions planned as 10-90 %, while both kits' Liberty declares 20-80 % with derate 1.
      - high
@@ -44,10 +46,11 @@ First review
      - high
      - Ring length counts the enable, inverting cells need odd N, counts round to the cell's
        parity, an even ring is refused.
-     - For chains: the measured span must be an even number of stages, so the edge keeps its
-       sense for any cell, and a chain whose span does not fit is refused
-       (``test_sign``: "a chain whose span does not fit is refused"). The ring parity rule and its
-       refusal test come with the ring decks (``plan:rings:parity``).
+     - ``check_ring`` refuses a ring whose inversions (one a monitor cell that inverts, and the
+       enable) are even, naming the cell, the length and the count, before any deck is written.
+       ``test_rings``: "a ring of an inverting cell with an even number of inversions is refused"
+       (nand4_1 at 20 refused, at 21 accepted, a non-inverting buf_1 at 20 accepted). Rounding of
+       scaled counts comes with stage-count scaling (``plan:sweep``).
    * - R5
      - Naive nnmos and ppmos lack headroom (0.6 V of 1.2 V on SG13G2, 1.19 V of 1.8 V on sky130).
      - high
@@ -248,6 +251,23 @@ passed CI while the result was wrong. The repairs hold no bound looser than befo
      - severity
      - fix
      - covered by
+   * - S1
+     - Rings read through the chain's td_typ miss the recovery bound. Free-running 21-stage rings
+       of nand4_1 and nor3_1 read back up to 3.8 mV off on sky130 and 2.5 mV on SG13G2, and a
+       zero-shift ring read (2.5, -2.4) mV, though ring and chain stages differ by only 0.01 to
+       0.12 %.
+     - high
+     - Ring decks (``decks/ring.sp``) close N - 1 gate-shifted monitor cells through the kit's
+       gate-shifted nand2_1, released by its enable. The zero-shift rings of nand4_1 and nor3_1 at
+       21, 41, 81 and 161 are committed per kit, and a ring path's td_typ is the lap of its own
+       zero-shift ring. Its surface is N - 1 chain stage surfaces plus the nand2_1 stage surface.
+     - The ring gate of ``shift-lens recovery --sample`` on each kit. In the test command's run of
+       2026-12-20 the rings at (30, -20) mV read (29.987, -19.987) mV on sky130 and
+       (29.849, -19.853) mV on SG13G2. With td_typ from the chain model the same rings read 6.68
+       and 3.74 mV off, and the planted fault ``ring_typical_from_chain`` that does so fails
+       signoff's ``recovery`` row on both kits.
+       ``test_rings``: "a ring die is recovered with the ring's td_typ, and the source of each
+       td_typ is named" (the same laps read as chains miss by more than 5 mV).
    * - S2
      - Committed table rows were never checked again, only their deck keys. Every delay of the
        sky130 nor3_1 table doubled passed the gate, and its condition number moved from 12.16 to
@@ -316,6 +336,31 @@ passed CI while the result was wrong. The repairs hold no bound looser than befo
        step study of 2026-12-20 (ngspice-45)". It kept default tolerances at 2 ps on sky130
        (0.629 mV, 471,048 time points; 5 ps gave 1.009 mV) and at 5 ps on SG13G2 (0.546 mV,
        190,608 time points).
+
+   * - S9
+     - Rings in CI would break the budget: 161-stage rows re-simulated as "every committed
+       table", the ring simulated again in each signoff bench and fault copy.
+     - high
+     - CI simulates only the 21-stage rings, each deck once a run into the test command's cache,
+       which starts empty and which the benches and fault copies read. The 41, 81 and 161-stage
+       rows come from the full run, and the gate's output says so.
+     - ``shift-lens recovery --sample`` simulates four ring decks a kit (each cell's 21-stage ring
+       at zero shift and at the gate's shift) and prints that the other rows come from the full
+       run. The signoff bench and the two fault copies of each kit run the same decks and read
+       them from the test command's cache. The CI time on 8 and on 2 cores is in the README with
+       its commit.
+   * - S10
+     - A chain file's ``stages = 160`` and a ring of 161 would be taken for each other once ring
+       td_typ is the default, a few mV wrong with exit 0.
+     - medium
+     - A delay file names each path's form (``die,path,form,stages,delay_ps`` with ``chain`` or
+       ``ring``), and a file without the form is refused. A frequency file
+       (``die,path,stages,frequency_mhz``) holds rings only. A ring length with no zero-shift ring,
+       and a path whose form or count differs between dies, fail naming the line.
+     - ``test_delays``: "a file of each form is read, and one without the form fails", "a
+       frequency gives a lap of 1/(2f), as a hand calculation does", "a frequency that is not
+       positive, or one without its unit, fails naming the line". ``test_rings``: "a ring length
+       without a zero-shift ring fails naming the line".
 
 The same review asked for two changes to the test command. It installs its packages as the main
 job does, and it runs with a cache of its own that starts empty every run and that the gates,

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Main job: characterise nand4_1 and nor3_1 on both kits, simulate a die on each and estimate its shifts
+# Main job: characterise nand4_1, nor3_1 and the enable stage on both kits, simulate a die on each as chains and as rings, and estimate its shifts
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -12,12 +12,24 @@ bash scripts/build.sh
 mkdir -p "$out"
 
 for kit in sky130 sg13g2; do
-    echo "== characterising nand4_1 and nor3_1 on $kit"
-    build/shift-lens characterise --kit "$kit" --results "$out/results" --run "main job"
-    echo "== simulating a $kit die at dVtn $dvtn mV, dVtp $dvtp mV"
-    build/shift-lens chip --kit "$kit" --dvtn "$dvtn" --dvtp "$dvtp" --die "$kit-die" -o "$out/$kit-die.csv"
-    echo "== estimating its shifts"
+    echo "== characterising nand4_1, nor3_1 and the enable stage nand2_1 on $kit"
+    build/shift-lens characterise --kit "$kit" --cells nand4_1,nor3_1,nand2_1 --results "$out/results" --run "main job"
+    echo "== simulating the zero-shift rings of length 21 on $kit"
+    build/shift-lens rings --kit "$kit" --lengths 21 --results "$out/results" -o "$out/results/$kit/tt/rings.csv" \
+        --report "$out/rings-$kit.md" --run "main job" >/dev/null
+    cat "$out/rings-$kit.md"
+
+    echo "== simulating a $kit die at dVtn $dvtn mV, dVtp $dvtp mV as 160-stage chains, and estimating its shifts"
+    build/shift-lens chip --kit "$kit" --dvtn "$dvtn" --dvtp "$dvtp" --die "$kit-die" --results "$out/results" \
+        -o "$out/$kit-die.csv"
     build/shift-lens estimate --kit "$kit" --results "$out/results" "$out/$kit-die.csv" -o "$out/$kit-estimate.csv"
     cat "$out/$kit-estimate.csv"
+
+    echo "== the same die as rings of length 21, entered as frequencies"
+    build/shift-lens chip --kit "$kit" --dvtn "$dvtn" --dvtp "$dvtp" --die "$kit-die" --results "$out/results" \
+        --form ring --frequencies -o "$out/$kit-ring-die.csv"
+    build/shift-lens estimate --kit "$kit" --results "$out/results" "$out/$kit-ring-die.csv" \
+        -o "$out/$kit-ring-estimate.csv"
+    cat "$out/$kit-ring-estimate.csv"
 done
 echo "main job done: tables in $out/results, estimates in $out"

@@ -6,7 +6,10 @@
 #include "study/characterise.hpp"
 #include "study/delays.hpp"
 #include "study/estimate.hpp"
+#include "study/fields.hpp"
 #include "study/recovery.hpp"
+#include "study/ring_gate.hpp"
+#include "study/rings.hpp"
 #include "study/table.hpp"
 #include "study/tolerance.hpp"
 #include "report/output.hpp"
@@ -115,25 +118,45 @@ int characterise_command(const Common& common, const std::string& cells_text, st
 }
 
 int chip_command(const Common& common, const std::string& cells_text, double dvtn, double dvtp, int stages,
-                 const std::string& die, const std::string& output, std::string tolerance_name) {
+                 const std::string& die, const std::string& output, std::string tolerance_name,
+                 const std::string& form_text, bool frequencies) {
     Kit kit = load_kit(common.kit, default_kits_dir());
+    fs::path results = results_dir(common);
     if (tolerance_name.empty()) tolerance_name = read_settings(default_results_dir(), kit.name).tolerance;
+    if (form_text != "chain" && form_text != "ring")
+        throw std::invalid_argument("the path form is chain or ring, not '" + form_text + "'");
+    PathForm form = form_text == "ring" ? PathForm::Ring : PathForm::Chain;
+    if (frequencies && form != PathForm::Ring) throw std::invalid_argument("only rings have frequencies: add --form ring");
+    if (stages == 0) stages = form == PathForm::Ring ? gate_ring_length : path_stages;
     Pool pool = make_pool(common);
     auto cells = cells_text.empty() ? first_pair : split_list(cells_text);
     std::vector<Job> jobs;
     for (const auto& name : cells) {
+        if (form == PathForm::Ring) {
+            jobs.push_back(ring_deck(kit, results, common.corner, name, tolerance(tolerance_name), stages,
+                                     {dvtn, dvtp}, ring_shape(stages)));
+            continue;
+        }
         std::string deck = fmt::format("{}/{}/{}/{}/chip-n{:g}-p{:g}", kit.name, common.corner, name, tolerance_name,
                                        dvtn, dvtp);
         jobs.push_back(chain_job(kit, kit.cell(name), common.corner, {{dvtn, dvtp}}, tolerance(tolerance_name), deck));
     }
-    auto results = pool.run(jobs);
+    auto done = pool.run(jobs);
     std::vector<PathDelay> delays;
-    for (size_t k = 0; k < cells.size(); ++k)
-        delays.push_back({die, kit.cell(cells[k]).name, stages, stages * stage_delay_ps(results[k].values().at(0))});
-    write_delays(output, delays,
-                 {fmt::format("simulated die on {} at {}: dVtn {:g} mV, dVtp {:g} mV, tolerance {}, chain paths",
-                              kit.name, common.corner, dvtn, dvtp, tolerance_name),
-                  "written by shift-lens chip"});
+    for (size_t k = 0; k < cells.size(); ++k) {
+        const PointValues& values = done[k].values().at(0);
+        double delay = form == PathForm::Ring ? ring_lap_ps(values, ring_shape(stages))
+                                              : stages * stage_delay_ps(values);
+        delays.push_back({die, kit.cell(cells[k]).name, form, stages, delay, ""});
+    }
+    std::vector<std::string> comments = {
+        fmt::format("simulated die on {} at {}: dVtn {:g} mV, dVtp {:g} mV, tolerance {}, {} paths of {}", kit.name,
+                    common.corner, dvtn, dvtp, tolerance_name, form_text, stages),
+        "written by shift-lens chip"};
+    if (frequencies)
+        write_frequencies(output, delays, comments);
+    else
+        write_delays(output, delays, comments);
     std::cout << "wrote " << output << "\n";
     return 0;
 }
@@ -194,6 +217,7 @@ int recovery_command(const Common& common, bool sample, bool gate, const std::st
     Kit kit = load_kit(common.kit, default_kits_dir());
     if (const char* corner = std::getenv("SIGNOFF_CORNER"); corner && std::string(corner) != common.corner)
         throw std::invalid_argument(std::string("the recovery bench runs at ") + common.corner + ", not at " + corner);
+    if (gate && !sample) throw std::invalid_argument("the gate needs --sample: it holds the fresh runs and the ring gate");
     fs::path results = results_dir(common);
     KitSettings settings = read_settings(results, kit.name);
     std::vector<DelayTable> tables;
@@ -209,6 +233,7 @@ int recovery_command(const Common& common, bool sample, bool gate, const std::st
     std::vector<double> fresh;
     std::vector<DelayTable> others;
     std::vector<double> others_fresh;
+    std::optional<RingGate> ring;
     if (sample) {
         Tolerance setting = tolerance(settings.tolerance);
         std::vector<Job> jobs = {sample_job(kit, kit.cell(cell), common.corner, setting)};
@@ -217,10 +242,18 @@ int recovery_command(const Common& common, bool sample, bool gate, const std::st
             others.push_back(read_committed(results, kit, common.corner, name));
             jobs.push_back(zero_job(kit, kit.cell(name), common.corner, setting));
         }
+        size_t chain_jobs = jobs.size();
+        for (auto& job : ring_gate_jobs(kit, results, common.corner, first_pair, setting)) jobs.push_back(std::move(job));
         Pool pool = make_pool(common);
         auto result = pool.run(jobs);
         fresh = sample_stage_delays(result.at(0));
-        for (size_t k = 1; k < result.size(); ++k) others_fresh.push_back(sample_stage_delays(result[k]).at(0));
+        for (size_t k = 1; k < chain_jobs; ++k) others_fresh.push_back(sample_stage_delays(result[k]).at(0));
+
+        // the ring gate's die, entered as frequencies
+        fs::create_directories(common.work);
+        ring = ring_gate(kit, results, common.corner, first_pair, setting,
+                         std::vector<JobResult>(result.begin() + static_cast<long>(chain_jobs), result.end()),
+                         fs::path(common.work) / ("ring-gate-" + kit.name + ".csv"));
         for (size_t k = 0; k < points.size(); ++k) {
             Chip chip{points[k], "sample", {}};
             for (size_t t = 0; t < tables.size(); ++t)
@@ -251,50 +284,157 @@ int recovery_command(const Common& common, bool sample, bool gate, const std::st
             line += "no estimate: " + point.estimate.reason;
         lines += line + "\n";
     }
+    // the ring gate's lines
+    if (ring) {
+        for (size_t c = 0; c < ring->cells.size(); ++c)
+            std::cout << fmt::format("fresh {} ring of {} at (0, 0) mV: {:.6f} ps, committed {:.6f} ps\n",
+                                     ring->cells[c], gate_ring_length, ring->fresh_ps[c], ring->committed_ps[c]);
+        std::string line = fmt::format("{:8} ({:6.1f}, {:6.1f}) mV: ", "rings", ring->truth.n_mv, ring->truth.p_mv);
+        const Estimate& estimate = ring->estimate.dies.at(0).estimate;
+        if (ring->ok)
+            line += fmt::format("estimate ({:9.4f}, {:9.4f}) mV, error {:.4f} mV, {} iterations", estimate.shift(0),
+                                estimate.shift(1), ring->error_mv, estimate.iterations);
+        else
+            line += "no estimate: " + estimate.reason;
+        lines += line + "\n";
+    }
     std::cout << lines;
     if (!output.empty()) write_text(output, lines);
     std::cout << fmt::format("recovery on {}: pair ({}, {}), {}-stage chain paths, setting {}, tables of {}\n", kit.name,
                              recovery.cells[0], recovery.cells[1], path_stages, settings.tolerance, tables[0].run);
+    if (ring) {
+        RingTable rings = read_ring_table(ring_table_path(results, kit.name, common.corner), kit, common.corner);
+        std::cout << fmt::format("ring gate: rings of length {} at ({:g}, {:g}) mV entered as frequencies, td_typ "
+                                 "from the zero-shift rings; ring S condition {:.4f}\n",
+                                 gate_ring_length, ring->truth.n_mv, ring->truth.p_mv, ring->condition);
+        std::cout << fmt::format("rings: the {}-stage zero-shift rows were simulated afresh here; the other rows of "
+                                 "the ring table were not, and come from the full run \"{}\"\n",
+                                 gate_ring_length, rings.run);
+        std::cout << fmt::format("ring_error_mv = {:.6f}\n", ring->error_mv);
+        std::cout << fmt::format("ring_fresh_difference_mv = {:.6f}\n", ring->fresh_mv);
+    }
     std::cout << fmt::format("condition_number = {:.4f}\n", recovery.condition);
-    std::cout << fmt::format("points_without_estimate = {}\n", recovery.failed);
+    std::cout << fmt::format("points_without_estimate = {}\n", recovery.failed + (ring && !ring->ok ? 1 : 0));
     std::cout << fmt::format("noise_bound_mv = {:.6f}\n", bound);
     double fresh_mv = 0.0;
     if (sample) {
-        fresh_mv = largest_difference_mv(compared);
-        std::cout << fmt::format("fresh_points = {}\n", compared.size());
+        fresh_mv = std::max(largest_difference_mv(compared), ring->fresh_mv);
+        std::cout << fmt::format("fresh_points = {}\n", compared.size() + ring->cells.size());
         std::cout << fmt::format("fresh_difference_mv = {:.6f}\n", fresh_mv);
     }
 
     // the largest error among the points that have an estimate; the others are counted above
+    std::optional<double> worst_mv;
     if (recovery.worst_estimated) {
         const auto& worst = recovery.points[*recovery.worst_estimated];
-        std::cout << fmt::format("worst estimate at ({:g}, {:g}) mV ({})\n", worst.chip.truth.n_mv,
+        worst_mv = worst.error_mv;
+        std::cout << fmt::format("worst chain estimate at ({:g}, {:g}) mV ({})\n", worst.chip.truth.n_mv,
                                  worst.chip.truth.p_mv, worst.chip.kind);
-        std::cout << fmt::format("max_error_mv = {:.6f}\n", worst.error_mv);
-    } else {
-        std::cout << "no point has an estimate, so there is no largest error\n";
     }
-    bool pass = recovery_passes(recovery, fresh_mv, bound);
+    if (ring && ring->ok) worst_mv = worst_mv ? std::max(*worst_mv, ring->error_mv) : ring->error_mv;
+    if (worst_mv)
+        std::cout << fmt::format("max_error_mv = {:.6f}\n", *worst_mv);
+    else
+        std::cout << "no point has an estimate, so there is no largest error\n";
+    bool pass = recovery_passes(recovery, fresh_mv, bound) && (!ring || ring_gate_passes(*ring, bound));
     if (fresh_mv > bound)
         std::cout << fmt::format("FAIL: a fresh value differs from its committed one by {:.4f} mV, over the noise "
                                  "bound of {:.4f} mV\n",
                                  fresh_mv, bound);
+    if (ring && !ring->ok) std::cout << "FAIL: the ring gate's die has no estimate\n";
+    if (ring && ring->ok && ring->error_mv > recovery_limit_mv)
+        std::cout << fmt::format("FAIL: the ring gate's error is {:.4f} mV, over {:g} mV\n", ring->error_mv,
+                                 recovery_limit_mv);
+    if (ring && ring->fresh_mv > bound)
+        std::cout << fmt::format("FAIL: a fresh zero-shift ring differs from its committed lap by {:.4f} mV, over the "
+                                 "noise bound of {:.4f} mV\n",
+                                 ring->fresh_mv, bound);
     std::cout << (pass ? "recovery gate: PASS\n" : "recovery gate: FAIL\n");
     return pass || !gate ? 0 : 1;
+}
+
+int rings_command(const Common& common, const std::string& cells_text, const std::string& lengths_text,
+                  std::string tolerance_name, const std::string& run, std::string output, std::string report,
+                  bool study) {
+    Kit kit = load_kit(common.kit, default_kits_dir());
+    fs::path results = results_dir(common);
+    KitSettings settings = read_settings(default_results_dir(), kit.name);
+    if (tolerance_name.empty()) tolerance_name = settings.tolerance;
+    Pool pool = make_pool(common);
+
+    if (study) {
+        RingStudy found = ring_study(kit, results, common.corner, first_pair, tolerance(tolerance_name),
+                                     settings.noise_bound_mv, pool);
+        std::string text = ring_study_report(kit.name, found, run_name(run, pool), pool.options().jobs);
+        if (report.empty()) report = (source_dir() / "reports" / ("ring-study-" + kit.name + ".md")).string();
+        write_text(report, text);
+        std::cout << text;
+        if (found.chosen >= found.rows.size()) return 1;
+        const RingShape& kept = found.rows[found.chosen].shape;
+        if (kept.settle != ring_settle_periods || kept.measured != ring_measured_periods) {
+            std::cerr << "shift-lens: the study keeps " << kept.settle << " settling and " << kept.measured
+                      << " measured periods, but the ring decks use other counts\n";
+            return 1;
+        }
+        return 0;
+    }
+    auto cells = cells_text.empty() ? first_pair : split_list(cells_text);
+
+    // every length for the gated pair's cells, 161 excepted for the others
+    std::vector<std::pair<std::string, int>> rings;
+    for (const auto& cell : cells) {
+        bool gated = std::find(first_pair.begin(), first_pair.end(), kit.cell(cell).name) != first_pair.end();
+        std::vector<int> lengths = ring_lengths(gated);
+        if (!lengths_text.empty()) {
+            lengths.clear();
+            for (const auto& item : split_list(lengths_text)) lengths.push_back(whole_field(item, "--lengths"));
+        }
+        for (int length : lengths) rings.emplace_back(cell, length);
+    }
+
+    std::vector<RingCost> costs;
+    RingTable table = simulate_rings(kit, results, common.corner, rings, tolerance(tolerance_name),
+                                     run_name(run, pool), pool, &costs);
+    if (output.empty()) {
+        // a part of the rings would drop the other rows of the committed table
+        if (!cells_text.empty() || !lengths_text.empty())
+            throw std::invalid_argument("--cells and --lengths write only some rings: name the table with -o");
+        output = ring_table_path(results, kit.name, common.corner).string();
+    }
+    write_ring_table(output, table);
+    RingTable written = read_ring_table(output, kit, common.corner);
+    std::string text = ring_report(kit.name, written, ring_figures(written, results, kit.enable), costs,
+                                   pool.options().jobs);
+    if (report.empty()) report = (source_dir() / "reports" / ("rings-" + kit.name + ".md")).string();
+    write_text(report, text);
+    std::cout << text;
+    return 0;
 }
 
 int tables_command(const Common& common) {
     Kit kit = load_kit(common.kit, default_kits_dir());
     Pool pool = make_pool(common);
+    fs::path results = results_dir(common);
+    KitSettings settings = read_settings(results, kit.name);
     int stale = 0;
-    for (const auto& cell : committed_cells(results_dir(common), kit.name, common.corner)) {
-        DelayTable table = read_committed(results_dir(common), kit, common.corner, cell);
-        for (const auto& check : check_table_decks(kit, table, pool)) {
+    std::vector<DelayTable> chains;
+    for (const auto& cell : committed_cells(results, kit.name, common.corner)) {
+        chains.push_back(read_committed(results, kit, common.corner, cell));
+        for (const auto& check : check_table_decks(kit, chains.back(), pool)) {
             std::cout << (check.same() ? "same  " : "STALE ") << check.deck << "\n";
             if (!check.same()) ++stale;
         }
     }
-    if (stale) std::cout << stale << " decks differ from the ones that made the committed tables\n";
+    RingTable rings = read_ring_table(ring_table_path(results, kit.name, common.corner), kit, common.corner);
+    for (const auto& check : check_ring_decks(kit, results, rings, pool)) {
+        std::cout << (check.same() ? "same  " : "STALE ") << check.deck << "\n";
+        if (!check.same()) ++stale;
+    }
+    for (const auto& line : setting_mismatches(settings, chains, rings)) {
+        std::cout << "STALE " << line << "\n";
+        ++stale;
+    }
+    if (stale) std::cout << stale << " decks or tables differ from the ones that made the committed tables\n";
     return stale ? 1 : 0;
 }
 
@@ -307,7 +447,7 @@ int main(int argc, char** argv) {
 
     std::string cells, tolerance_name, run, output, die = "die1", input, typical = "simulated";
     double dvtn = 0, dvtp = 0;
-    int stages = path_stages, max_iterations = 50;
+    int stages = 0, max_iterations = 50;
     bool sample = false;
     bool gate = false;
 
@@ -322,16 +462,22 @@ int main(int argc, char** argv) {
     chip->add_option("--cells", cells, "comma-separated cells (default: nand4_1,nor3_1)");
     chip->add_option("--dvtn", dvtn, "nMOS threshold shift, mV")->required();
     chip->add_option("--dvtp", dvtp, "pMOS threshold shift, mV")->required();
-    chip->add_option("--stages", stages, "monitor cells in each path")->capture_default_str();
+    chip->add_option("--stages", stages, "chain stages, or the ring's length with its enable (default: 160, or 21 "
+                                         "for a ring)");
+    std::string form = "chain";
+    bool frequencies = false;
+    chip->add_option("--form", form, "chain or ring")->capture_default_str();
+    chip->add_flag("--frequencies", frequencies, "write ring frequencies instead of laps");
     chip->add_option("--die", die, "die name")->capture_default_str();
     chip->add_option("--tolerance", tolerance_name, "a setting of the tolerance study, as default-2p (default: the study's choice)");
     chip->add_option("-o,--output", output, "CSV of path delays")->required();
 
     auto estimate = app.add_subcommand("estimate", "estimate each die's shifts from its path delays");
     add_common(estimate, common);
-    estimate->add_option("delays", input, "CSV of path delays")->required();
+    estimate->add_option("delays", input, "CSV of path delays with their form, or of ring frequencies")->required();
     estimate->add_option("--typical", typical,
-                         "zero-shift delay: simulated (absolute shifts) or die-average (shifts relative to the dies' mean)")
+                         "zero-shift delay: simulated (a ring's from its zero-shift ring, a chain's from its chain table) "
+                         "or die-average (shifts relative to the dies' mean)")
         ->capture_default_str();
     estimate->add_option("--iterations", max_iterations, "Levenberg-Marquardt iteration count")->capture_default_str();
     estimate->add_option("-o,--output", output, "CSV of estimates (default: standard output)");
@@ -346,6 +492,18 @@ int main(int argc, char** argv) {
     recovery->add_flag("--gate", gate, "exit 1 when the gate fails (benches leave the verdict to signoff)");
     recovery->add_option("-o,--output", output, "also write the per-point lines here");
 
+    std::string lengths, report;
+    auto rings = app.add_subcommand("rings", "simulate zero-shift rings and write the ring table and report");
+    add_common(rings, common);
+    rings->add_option("--cells", cells, "comma-separated cells (default: nand4_1,nor3_1)");
+    rings->add_option("--lengths", lengths, "comma-separated ring lengths (default: 21,41,81, and 161 for the gated pair)");
+    rings->add_option("--tolerance", tolerance_name, "a setting of the tolerance study (default: the study's choice)");
+    rings->add_option("--run", run, "names the run in the table and report");
+    rings->add_option("-o,--output", output, "ring table (default: results/KIT/CORNER/rings.csv)");
+    rings->add_option("--report", report, "report (default: reports/rings-KIT.md, or ring-study-KIT.md)");
+    bool study = false;
+    rings->add_flag("--study", study, "compare settling and measured periods on the gated pair's 21-stage rings");
+
     auto tables = app.add_subcommand("tables", "render the decks of the committed tables and compare their keys");
     add_common(tables, common);
 
@@ -357,10 +515,11 @@ int main(int argc, char** argv) {
 
     try {
         if (*characterise) return characterise_command(common, cells, tolerance_name, run);
-        if (*chip) return chip_command(common, cells, dvtn, dvtp, stages, die, output, tolerance_name);
+        if (*chip) return chip_command(common, cells, dvtn, dvtp, stages, die, output, tolerance_name, form, frequencies);
         if (*estimate) return estimate_command(common, input, typical, output, max_iterations);
         if (*tolerance_study) return tolerance_command(common, run);
         if (*recovery) return recovery_command(common, sample, gate, output);
+        if (*rings) return rings_command(common, cells, lengths, tolerance_name, run, output, report, study);
         if (*tables) return tables_command(common);
     } catch (const std::exception& problem) {
         std::cerr << "shift-lens: " << problem.what() << "\n";

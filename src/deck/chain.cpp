@@ -15,7 +15,10 @@ namespace shiftlens {
 
 namespace {
 
-// The kits' cell files are large, so each is read once
+std::string seconds(double value) { return fmt::format("{:.6g}", value); }
+
+}  // namespace
+
 const SubcktLibrary& cell_library(const std::filesystem::path& file) {
     static std::mutex lock;
     static std::map<std::string, std::unique_ptr<SubcktLibrary>> libraries;
@@ -25,25 +28,29 @@ const SubcktLibrary& cell_library(const std::filesystem::path& file) {
     return *entry;
 }
 
-std::string node_for(const Kit& kit, const MonitorCell& cell, const std::string& port, const std::string& input,
-                     const std::string& output) {
+std::string stage_line(const Kit& kit, const MonitorCell& cell, const Subckt& original, const std::string& instance,
+                       const std::string& subckt, const std::string& input, const std::string& output,
+                       const std::map<std::string, std::string>& overrides) {
     auto upper = [](std::string text) {
         for (auto& c : text) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
         return text;
     };
-    if (upper(port) == upper(cell.ring_pin)) return input;
-    if (upper(port) == upper(cell.output_pin)) return output;
-    for (const auto& [pin, tie] : cell.ties)
-        if (upper(pin) == upper(port)) return tie == Tie::Vdd ? "vdd" : "0";
-    for (const auto& [pin, tie] : kit.supplies)
-        if (upper(pin) == upper(port)) return tie == Tie::Vdd ? "vdd" : "0";
-    throw KitError("pin " + port + " of " + cell.subckt + " on kit " + kit.name +
-                   " is neither the ring pin, the output, a tied input nor a supply");
+    auto node = [&](const std::string& port) -> std::string {
+        for (const auto& [pin, net] : overrides)
+            if (upper(pin) == upper(port)) return net;
+        if (upper(port) == upper(cell.ring_pin)) return input;
+        if (upper(port) == upper(cell.output_pin)) return output;
+        for (const auto& [pin, tie] : cell.ties)
+            if (upper(pin) == upper(port)) return tie == Tie::Vdd ? "vdd" : "0";
+        for (const auto& [pin, tie] : kit.supplies)
+            if (upper(pin) == upper(port)) return tie == Tie::Vdd ? "vdd" : "0";
+        throw KitError("pin " + port + " of " + cell.subckt + " on kit " + kit.name +
+                       " is neither the ring pin, the output, a tied input nor a supply");
+    };
+    std::string line = instance;
+    for (const auto& port : original.ports) line += " " + node(port);
+    return line + " " + subckt;
 }
-
-std::string seconds(double value) { return fmt::format("{:.6g}", value); }
-
-}  // namespace
 
 Tolerance tolerance(const std::string& name) {
     auto dash = name.rfind('-');
@@ -82,12 +89,10 @@ Job chain_job(const Kit& kit, const MonitorCell& cell, const std::string& corner
 
     // stages: n(k-1) drives stage k, whose output is n(k)
     std::string stages;
-    for (int k = 1; k <= shape.stages; ++k) {
-        std::string line = "Xs" + std::to_string(k);
-        for (const auto& port : original.ports)
-            line += " " + node_for(kit, cell, port, "n" + std::to_string(k - 1), "n" + std::to_string(k));
-        stages += line + " " + shifted + "\n";
-    }
+    for (int k = 1; k <= shape.stages; ++k)
+        stages += stage_line(kit, cell, original, "Xs" + std::to_string(k), shifted, "n" + std::to_string(k - 1),
+                             "n" + std::to_string(k)) +
+                  "\n";
 
     // one analysis a point; an even span keeps the edge's sense for any cell
     std::string control;

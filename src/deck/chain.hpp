@@ -2,8 +2,11 @@
 #pragma once
 
 #include "kit/kit.hpp"
+#include "netlist/netlist.hpp"
 #include "pool/pool.hpp"
 
+#include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -31,6 +34,15 @@ struct ChainShape {
     int first = 3;
     int span = 4;
 };
+
+// The kit's cell file, read once a process
+const SubcktLibrary& cell_library(const std::filesystem::path& file);
+
+// One instance of a cell: the ring pin on input, the output pin on output, and the ties and
+// supplies as the kit gives them, except for pins named in overrides
+std::string stage_line(const Kit& kit, const MonitorCell& cell, const Subckt& original, const std::string& instance,
+                       const std::string& subckt, const std::string& input, const std::string& output,
+                       const std::map<std::string, std::string>& overrides = {});
 
 // The .spiceinit of every run on a kit: one thread, and the kit's OSDI files loaded the way its
 // own .spiceinit loads them

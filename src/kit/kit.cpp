@@ -280,6 +280,13 @@ Kit load_kit(const std::string& name, const fs::path& kits_dir, const std::optio
         reader.fail(fmt::format("inverter names cell {}, which is not in the cell list", kit.inverter));
     if (short_names.count(kit.enable) == 0)
         reader.fail(fmt::format("enable names cell {}, which is not in the cell list", kit.enable));
+
+    // The enable stage's one supply-tied input is the pin that the enable drives in a ring
+    const MonitorCell& enable = kit.cell(kit.enable);
+    if (enable.ties.size() != 1 || enable.ties.begin()->second != Tie::Vdd || !enable.inverting)
+        reader.fail(fmt::format("enable cell {} must invert and tie exactly one input to the supply, the pin "
+                                "that the enable drives in a ring",
+                                kit.enable));
     return kit;
 }
 

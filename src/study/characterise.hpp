@@ -38,7 +38,8 @@ struct TableCheck {
 };
 std::vector<TableCheck> check_table_decks(const Kit& kit, const DelayTable& table, Pool& pool);
 
-// Short names of the cells whose tables lie in results/KIT/CORNER, sorted; a TableError for none
+// Short names of the cells whose chain tables lie in results/KIT/CORNER (rings.csv is not one), sorted;
+// a TableError for none
 std::vector<std::string> committed_cells(const std::filesystem::path& results, const std::string& kit,
                                          const std::string& corner);
 

@@ -2,12 +2,14 @@
 #include "study/estimate.hpp"
 
 #include "study/recovery.hpp"
+#include "study/rings.hpp"
 #include "study/table.hpp"
 
 #include <fmt/format.h>
 
 #include <algorithm>
 #include <map>
+#include <optional>
 #include <sstream>
 
 namespace shiftlens {
@@ -39,19 +41,53 @@ EstimateSet estimate_dies(const Kit& kit, const std::string& corner, const std::
 
     std::vector<PathModel> models;
     Eigen::VectorXd typical_ps(set.paths.size());
+    std::optional<RingTable> rings;
+    std::optional<DelayTable> enable;
     for (size_t k = 0; k < set.paths.size(); ++k) {
         const std::string& path = set.paths[k];
+        const PathDelay& first = by_die[dies.front()][path];
         const std::string& cell = kit.cell(path).name;
         DelayTable table = read_table(table_path(results, kit.name, corner, cell), kit.name, corner, cell);
-        int stages = by_die[dies.front()][path].stages;
         double sum = 0;
         for (const auto& die : dies) {
-            if (by_die[die][path].stages != stages)
-                throw DelayFileError("path " + path + " has different stage counts on different dies");
-            sum += by_die[die][path].delay_ps;
+            const PathDelay& row = by_die[die][path];
+            if (row.stages != first.stages || row.form != first.form)
+                throw DelayFileError(row.where + ": path " + path + " is a " + form_name(row.form) + " of " +
+                                     std::to_string(row.stages) + " here but a " + form_name(first.form) + " of " +
+                                     std::to_string(first.stages) + " at " + first.where);
+            sum += row.delay_ps;
         }
-        models.push_back(path_model(table, stages));
-        typical_ps(k) = typical == Typical::Simulated ? stages * table.at(0, 0).stage_ps : sum / dies.size();
+        std::string source;
+        if (first.form == PathForm::Chain) {
+            models.push_back({cell, table.fit().scaled(first.stages)});
+            typical_ps(k) = first.stages * table.at(0, 0).stage_ps;
+            source = fmt::format("{} chain stages at zero shift, {:.6f} ps, from {} (run {})", first.stages,
+                                 typical_ps(k), table_path(results, kit.name, corner, cell).string(), table.run);
+        } else {
+            try {
+                check_ring(kit, kit.cell(path), ring_shape(first.stages));
+            } catch (const RingError& problem) {
+                throw DelayFileError(first.where + ": " + problem.what());
+            }
+            if (!enable) enable = read_table(table_path(results, kit.name, corner, kit.enable), kit.name, corner,
+                                             kit.cell(kit.enable).name);
+            models.push_back({cell, ring_surface(table, *enable, first.stages)});
+            if (typical == Typical::Simulated) {
+                if (!rings) rings = read_ring_table(ring_table_path(results, kit.name, corner), kit, corner);
+                if (!rings->has(cell, first.stages))
+                    throw DelayFileError(fmt::format("{}: no zero-shift ring of {} at length {} in {}", first.where,
+                                                     cell, first.stages,
+                                                     ring_table_path(results, kit.name, corner).string()));
+                typical_ps(k) = rings->at(cell, first.stages).lap_ps;
+                source = fmt::format("the zero-shift ring of length {}, {:.6f} ps, from {} (run {})", first.stages,
+                                     typical_ps(k), ring_table_path(results, kit.name, corner).string(), rings->run);
+            }
+        }
+        if (typical == Typical::DieAverage) {
+            typical_ps(k) = sum / dies.size();
+            source = fmt::format("the average of {} dies, {:.6f} ps", dies.size(), typical_ps(k));
+        }
+        set.typical_sources.push_back(fmt::format("{} ({} of {}): {}", path, form_name(first.form), first.stages, source));
     }
 
     for (const auto& die : dies) {
@@ -67,6 +103,7 @@ EstimateSet estimate_dies(const Kit& kit, const std::string& corner, const std::
 std::string estimate_csv(const EstimateSet& set, const std::string& header_comment) {
     std::ostringstream out;
     out << "# " << header_comment << "\n";
+    for (const auto& source : set.typical_sources) out << "# zero-shift delay of " << source << "\n";
     if (set.typical == Typical::DieAverage)
         out << "# relative shifts: each die against the average of these dies, whose own shift is not known\n";
     out << "die,dvtn_mv,dvtp_mv,first_order_dvtn_mv,first_order_dvtp_mv,iterations,condition";

@@ -11,8 +11,10 @@
 
 namespace shiftlens {
 
-// Where each path's zero-shift delay comes from. A die average removes the shift that the dies
-// share, so its estimates are relative to that average and it needs more than one die.
+// Where each path's zero-shift delay comes from. Simulated takes a ring path's from the zero-shift
+// ring of its cell and length, and a chain path's from its chain table. A die average removes the
+// shift that the dies share, so its estimates are relative to that average and it needs more than
+// one die.
 enum class Typical { Simulated, DieAverage };
 Typical typical_from_name(const std::string& name);  // simulated, die-average
 
@@ -24,6 +26,7 @@ struct DieEstimate {
 struct EstimateSet {
     std::vector<std::string> paths;
     Typical typical = Typical::Simulated;
+    std::vector<std::string> typical_sources;  // one a path: its form, length and zero-shift delay
     std::vector<DieEstimate> dies;
     int missing = 0;  // dies with no estimate
 };

@@ -1,6 +1,7 @@
 // Committed tables of simulated stage delays
 #include "source_dir.hpp"
 #include "study/table.hpp"
+#include "study/fields.hpp"
 
 #include <fmt/format.h>
 
@@ -18,28 +19,6 @@ namespace fs = std::filesystem;
 namespace {
 
 const char* columns = "kind,dvtn_mv,dvtp_mv,span_rise_ps,span_fall_ps,out_rise_ps,out_fall_ps,stage_ps";
-
-std::vector<std::string> split(const std::string& line, char separator) {
-    std::vector<std::string> fields;
-    std::string field;
-    std::istringstream in(line);
-    while (std::getline(in, field, separator)) fields.push_back(field);
-    if (!line.empty() && line.back() == separator) fields.push_back("");
-    return fields;
-}
-
-double number(const std::string& text, const std::string& where) {
-    size_t used = 0;
-    double value = 0.0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || used != text.size() || !std::isfinite(value))
-        throw TableError(where + ": '" + text + "' is not a number");
-    return value;
-}
 
 bool same(double a, double b) { return std::abs(a - b) < 1e-9; }
 
@@ -129,12 +108,6 @@ namespace {
 // Spans carry 4 decimals and stage_ps 6, so they may differ by 0.5e-4 / span + 0.5e-6 ps, plus 1e-9 ps of parse error
 const double stage_rounding_ps = 0.5e-4 / ChainShape{}.span + 0.5e-6 + 1e-9;
 
-std::string trimmed(const std::string& text) {
-    auto first = text.find_first_not_of(" \t");
-    if (first == std::string::npos) return "";
-    return text.substr(first, text.find_last_not_of(" \t") - first + 1);
-}
-
 bool among(const std::vector<ShiftPoint>& points, double n_mv, double p_mv) {
     for (const auto& point : points)
         if (same(point.n_mv, n_mv) && same(point.p_mv, p_mv)) return true;
@@ -156,39 +129,18 @@ ReadTable read_lines(const fs::path& file) {
     std::string line;
     int number_of_line = 0;
     bool header = false;
-    const std::map<std::string, std::string*> fields = {{"kit:", &table.kit},
-                                                        {"corner:", &table.corner},
-                                                        {"cell:", &table.cell},
-                                                        {"tolerance:", &table.tolerance},
-                                                        {"run:", &table.run}};
+    TableHeader head;
+    head.fields = {{"kit", &table.kit}, {"corner", &table.corner}, {"cell", &table.cell},
+                   {"tolerance", &table.tolerance}, {"run", &table.run}};
+    head.may_be_empty = {"tolerance"};
+    head.decks = &table.decks;
     while (std::getline(in, line)) {
         ++number_of_line;
         std::string where = file.string() + ":" + std::to_string(number_of_line);
         if (!line.empty() && line.back() == '\r') line.pop_back();
         if (line.empty()) continue;
-
-        // read a header field
         if (line[0] == '#') {
-            std::istringstream words(line.substr(1));
-            std::string key;
-            words >> key;
-            std::string rest;
-            std::getline(words, rest);
-            rest = trimmed(rest);
-            if (auto field = fields.find(key); field != fields.end()) {
-                std::string name = key.substr(0, key.size() - 1);
-                if (rest.empty() && name != "tolerance") throw TableError(where + ": the " + name + " field is empty");
-                if (read.header_lines.count(name))
-                    throw TableError(fmt::format("{}: a second {} field, after line {}", where, name,
-                                                 read.header_lines[name]));
-                *field->second = rest;
-                read.header_lines[name] = number_of_line;
-            } else if (key == "deck:") {
-                auto deck = split(rest, ' ');
-                if (deck.size() != 2 || deck[1].size() != 64)
-                    throw TableError(where + ": a deck line needs a name and a SHA-256 key");
-                table.decks.emplace_back(deck[0], deck[1]);
-            }
+            head.read(line, where, number_of_line);
             continue;
         }
         if (!header) {
@@ -198,20 +150,20 @@ ReadTable read_lines(const fs::path& file) {
         }
 
         // read one row
-        auto values = split(line, ',');
+        auto values = split_fields(line, ',');
         if (values.size() != 8) throw TableError(where + ": expected 8 fields, found " + std::to_string(values.size()));
         if (values[0].empty()) throw TableError(where + ": the kind is empty");
         if (values[0] != "grid" && values[0] != "offgrid")
             throw TableError(where + ": unknown kind '" + values[0] + "'");
         TableRow row;
         row.kind = values[0];
-        row.n_mv = number(values[1], where);
-        row.p_mv = number(values[2], where);
-        row.span_rise_ps = number(values[3], where);
-        row.span_fall_ps = number(values[4], where);
-        row.out_rise_ps = number(values[5], where);
-        row.out_fall_ps = number(values[6], where);
-        row.stage_ps = number(values[7], where);
+        row.n_mv = number_field(values[1], where);
+        row.p_mv = number_field(values[2], where);
+        row.span_rise_ps = number_field(values[3], where);
+        row.span_fall_ps = number_field(values[4], where);
+        row.out_rise_ps = number_field(values[5], where);
+        row.out_fall_ps = number_field(values[6], where);
+        row.stage_ps = number_field(values[7], where);
         if (row.stage_ps <= 0) throw TableError(where + ": a stage delay must be positive");
 
         // check the stage delay against its spans
@@ -223,6 +175,7 @@ ReadTable read_lines(const fs::path& file) {
         table.rows.push_back(row);
         read.row_lines.push_back(number_of_line);
     }
+    read.header_lines = head.lines;
     if (!header) throw TableError(file.string() + " has no header line");
     if (table.rows.empty()) throw TableError(file.string() + " has no rows");
     if (table.kit.empty() || table.cell.empty() || table.corner.empty() || table.run.empty())

@@ -2,6 +2,7 @@
 #pragma once
 
 #include "study/delays.hpp"
+#include "study/rings.hpp"
 #include "study/table.hpp"
 
 #include <filesystem>
@@ -11,9 +12,23 @@
 
 namespace shiftlens::testing {
 
+// An empty folder of this test process under the system's temporary folder
+inline std::filesystem::path scratch_folder(const std::string& group, const std::string& name) {
+    std::filesystem::path folder =
+        std::filesystem::temp_directory_path() / ("shift-lens-" + group + "-" + std::to_string(getpid())) / name;
+    std::filesystem::remove_all(folder);
+    std::filesystem::create_directories(folder);
+    return folder;
+}
+
 // Stage delays in ps of two made-up cells whose slopes and curvatures all differ
 inline double nand_stage(double n, double p) { return 50 + 0.05 * n + 0.03 * p + 1e-4 * n * n; }
 inline double nor_stage(double n, double p) { return 80 + 0.02 * n + 0.07 * p + 2e-4 * p * p + 5e-5 * n * p; }
+
+inline double enable_stage(double n, double p) { return 35 + 0.04 * n + 0.045 * p + 1e-4 * p * p; }
+
+// Offsets of the made-up full rings from their chain model, unequal and of both signs
+inline double ring_offset(const std::string& cell) { return cell == "nand4_1" ? 3.0 : -5.0; }
 
 // A complete table (fit grid and off-grid points) of a stage function, with consistent spans
 inline DelayTable synthetic(const std::string& cell, double (*stage)(double, double), const std::string& kit = "sky130") {
@@ -40,12 +55,35 @@ inline std::filesystem::path synthetic_results(const std::string& name = "synthe
         std::filesystem::temp_directory_path() / ("shift-lens-" + name + "-" + std::to_string(getpid()));
     write_table(table_path(folder, "sky130", "tt", "nand4_1"), synthetic("nand4_1", nand_stage));
     write_table(table_path(folder, "sky130", "tt", "nor3_1"), synthetic("nor3_1", nor_stage));
+    write_table(table_path(folder, "sky130", "tt", "nand2_1"), synthetic("nand2_1", enable_stage));
+
+    // zero-shift rings of length 21 that differ from their chain model by ring_offset
+    RingTable rings;
+    rings.kit = "sky130";
+    rings.corner = "tt";
+    rings.tolerance = "default-1p";
+    rings.run = "synthetic rings";
+    rings.settle = ring_settle_periods;
+    rings.measured = ring_measured_periods;
+    for (const auto& [cell, stage] : {std::make_pair("nand4_1", nand_stage), std::make_pair("nor3_1", nor_stage)}) {
+        double lap = 20 * stage(0, 0) + enable_stage(0, 0) + ring_offset(cell);
+        double periods = 2 * rings.measured * lap;
+        rings.rows.push_back({cell, 21, 0, 0, periods, periods, lap});
+    }
+    write_ring_table(ring_table_path(folder, "sky130", "tt"), rings);
     return folder;
+}
+
+// The two paths of a die at a true shift, as rings of length 21
+inline std::vector<PathDelay> ring_die_at(const std::string& die, double n, double p) {
+    return {{die, "nand4_1", PathForm::Ring, 21, 20 * nand_stage(n, p) + enable_stage(n, p) + ring_offset("nand4_1"), ""},
+            {die, "nor3_1", PathForm::Ring, 21, 20 * nor_stage(n, p) + enable_stage(n, p) + ring_offset("nor3_1"), ""}};
 }
 
 // The two paths of a die at a true shift, as 160-stage chains
 inline std::vector<PathDelay> die_at(const std::string& die, double n, double p) {
-    return {{die, "nand4_1", 160, 160 * nand_stage(n, p)}, {die, "nor3_1", 160, 160 * nor_stage(n, p)}};
+    return {{die, "nand4_1", PathForm::Chain, 160, 160 * nand_stage(n, p), ""},
+            {die, "nor3_1", PathForm::Chain, 160, 160 * nor_stage(n, p), ""}};
 }
 
 }  // namespace shiftlens::testing

@@ -2,6 +2,8 @@
 #include "pool/hash.hpp"
 #include "pool/pool.hpp"
 
+#include "synthetic.hpp"
+
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
@@ -9,17 +11,13 @@
 #include <unistd.h>
 
 using namespace shiftlens;
+using namespace shiftlens::testing;
 namespace fs = std::filesystem;
 using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
-fs::path scratch(const std::string& name) {
-    fs::path folder = fs::temp_directory_path() / ("shift-lens-test-" + std::to_string(getpid())) / name;
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
+fs::path scratch(const std::string& name) { return scratch_folder("test", name); }
 
 void write(const fs::path& file, const std::string& text) { std::ofstream(file) << text; }
 

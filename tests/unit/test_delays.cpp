@@ -36,21 +36,80 @@ TEST_CASE("a delay file is read in ps or ns", "[delays]") {
     auto rows = read_delays(case_file("delays_two_dies.csv"));
     REQUIRE(rows.size() == 4);
     CHECK(rows[0].die == "die1");
+    CHECK(rows[0].form == PathForm::Chain);
     CHECK(rows[0].stages == 160);
     CHECK(rows[0].delay_ps == Catch::Approx(8840.25));
+    CHECK_THAT(rows[3].where, ContainsSubstring("delays_two_dies.csv:6"));
 
-    auto in_ns = read_delays(write_case("ns.csv", "die,path,stages,delay_ns\nd,nand4_1,160,8.84025\n"));
+    auto in_ns = read_delays(write_case("ns.csv", "die,path,form,stages,delay_ns\nd,nand4_1,chain,160,8.84025\n"));
     CHECK(in_ns[0].delay_ps == Catch::Approx(8840.25));
 }
 
+TEST_CASE("a file of each form is read, and one without the form fails", "[delays][rings]") {
+    auto rings = read_delays(case_file("delays_rings.csv"));
+    REQUIRE(rings.size() == 2);
+    CHECK(rings[0].form == PathForm::Ring);
+    CHECK(rings[0].stages == 21);
+    CHECK(rings[1].delay_ps == Catch::Approx(1812.8));
+    CHECK(read_delays(case_file("delays_two_dies.csv"))[0].form == PathForm::Chain);
+    CHECK_THROWS_WITH(read_delays(case_file("delays_no_form.csv")),
+                      ContainsSubstring("delays_no_form.csv:2") && ContainsSubstring("form"));
+    CHECK_THROWS_WITH(read_delays(write_case("ns_no_form.csv", "die,path,stages,delay_ns\nd,nand4_1,160,8.8\n")),
+                      ContainsSubstring("form"));
+    CHECK_THROWS_WITH(read_delays(write_case("odd_form.csv", "die,path,form,stages,delay_ps\nd,nand4_1,loop,21,5\n")),
+                      ContainsSubstring("odd_form.csv:2") && ContainsSubstring("loop"));
+}
+
+TEST_CASE("a frequency gives a lap of 1/(2f), as a hand calculation does", "[delays][rings]") {
+    // 400 MHz: a period of 2.5 ns, so a lap of 1250 ps; 1/f would read 2500 ps
+    CHECK(lap_from_frequency_ps(400e6) == Catch::Approx(1250.0).epsilon(1e-12));
+    auto rows = read_delays(case_file("frequencies_two_dies.csv"));
+    REQUIRE(rows.size() == 4);
+    CHECK(rows[0].form == PathForm::Ring);
+    CHECK(rows[0].stages == 21);
+    CHECK(rows[0].delay_ps == Catch::Approx(1250.0).epsilon(1e-12));
+    // 275.5 MHz by hand: 1e6 / (2 * 275.5) ps
+    CHECK(rows[1].delay_ps == Catch::Approx(1814.882032667877).epsilon(1e-12));
+
+    // each unit, and a file written by the tool read back
+    auto in_ghz = read_delays(write_case("ghz.csv", "die,path,stages,frequency_ghz\nd,nand4_1,21,0.4\n"));
+    auto in_khz = read_delays(write_case("khz.csv", "die,path,stages,frequency_khz\nd,nand4_1,21,400000\n"));
+    auto in_hz = read_delays(write_case("hz.csv", "die,path,stages,frequency_hz\nd,nand4_1,21,4e8\n"));
+    CHECK(in_ghz[0].delay_ps == Catch::Approx(1250.0).epsilon(1e-12));
+    CHECK(in_khz[0].delay_ps == Catch::Approx(1250.0).epsilon(1e-12));
+    CHECK(in_hz[0].delay_ps == Catch::Approx(1250.0).epsilon(1e-12));
+    fs::path written = write_case("written.csv", "");
+    write_frequencies(written, {{"d", "nor3_1", PathForm::Ring, 41, 3637.123456, ""}}, {"test"});
+    auto back = read_delays(written);
+    CHECK(back[0].stages == 41);
+    CHECK(back[0].delay_ps == Catch::Approx(3637.123456).epsilon(1e-11));
+    CHECK_THROWS(write_frequencies(written, {{"d", "nor3_1", PathForm::Chain, 40, 3637.0, ""}}, {"test"}));
+}
+
+TEST_CASE("a frequency that is not positive, or one without its unit, fails naming the line", "[delays][rings]") {
+    CHECK_THROWS_WITH(read_delays(write_case("zero_f.csv", "die,path,stages,frequency_mhz\nd,a,21,400\nd,b,21,0\n")),
+                      ContainsSubstring("zero_f.csv:3"));
+    CHECK_THROWS_WITH(read_delays(write_case("minus_f.csv", "die,path,stages,frequency_mhz\nd,a,21,-400\n")),
+                      ContainsSubstring("minus_f.csv:2"));
+    CHECK_THROWS_WITH(read_delays(write_case("no_unit.csv", "die,path,stages,frequency\nd,a,21,400\n")),
+                      ContainsSubstring("no_unit.csv:1") && ContainsSubstring("unit"));
+    CHECK_THROWS_WITH(read_delays(write_case("bad_f.csv", "die,path,stages,frequency_mhz\nd,a,21,4O0\n")),
+                      ContainsSubstring("bad_f.csv:2"));
+}
+
 TEST_CASE("a missing or garbled delay file fails", "[delays]") {
+    const std::string header = "die,path,form,stages,delay_ps\n";
     CHECK_THROWS_WITH(read_delays("/nonexistent/nokit.csv"), ContainsSubstring("nokit.csv"));
     CHECK_THROWS_WITH(read_delays(case_file("delays_garbled.csv")), ContainsSubstring("delays_garbled.csv:3"));
     CHECK_THROWS(read_delays(write_case("header.csv", "die,path,delay\nd,nand4_1,100\n")));
-    CHECK_THROWS(read_delays(write_case("empty.csv", "die,path,stages,delay_ps\n")));
-    CHECK_THROWS(read_delays(write_case("negative.csv", "die,path,stages,delay_ps\nd,nand4_1,160,-5\n")));
-    CHECK_THROWS(read_delays(write_case("twice.csv", "die,path,stages,delay_ps\nd,a,1,5\nd,a,1,6\n")));
-    CHECK_THROWS(read_delays(write_case("trailing.csv", "die,path,stages,delay_ps\nd,a,1,5ps\n")));
+    CHECK_THROWS_WITH(read_delays(write_case("empty.csv", header)), ContainsSubstring("no delays"));
+    CHECK_THROWS_WITH(read_delays(write_case("negative.csv", header + "d,nand4_1,chain,160,-5\n")),
+                      ContainsSubstring("negative.csv:2"));
+    CHECK_THROWS_WITH(read_delays(write_case("twice.csv", header + "d,a,chain,1,5\nd,a,chain,1,6\n")),
+                      ContainsSubstring("twice.csv:3"));
+    CHECK_THROWS_WITH(read_delays(write_case("trailing.csv", header + "d,a,chain,1,5ps\n")),
+                      ContainsSubstring("trailing.csv:2"));
+    CHECK_THROWS_WITH(read_delays(write_case("short.csv", header + "d,a,1,5\n")), ContainsSubstring("short.csv:2"));
 }
 
 TEST_CASE("a garbled delay table fails", "[delays]") {

@@ -60,7 +60,7 @@ TEST_CASE("a die average gives shifts relative to the dies and refuses one die",
 TEST_CASE("a die lacking a path fails", "[estimate]") {
     Kit kit = load_kit("sky130", default_kits_dir());
     auto delays = die_at("a", 0, 0);
-    delays.push_back({"b", "nand4_1", 160, 8000});
+    delays.push_back({"b", "nand4_1", PathForm::Chain, 160, 8000, ""});
     CHECK_THROWS_WITH(estimate_dies(kit, "tt", synthetic_results(), delays, Typical::Simulated, default_solve_options()),
                       ContainsSubstring("die b lacks path nor3_1"));
 }

@@ -21,12 +21,7 @@ using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
-fs::path scratch(const std::string& name) {
-    fs::path folder = fs::temp_directory_path() / ("shift-lens-gate-" + std::to_string(getpid())) / name;
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
+fs::path scratch(const std::string& name) { return scratch_folder("gate", name); }
 
 // Moves one off-grid point of a table off its surface, spans and stage delay together
 DelayTable with_offgrid_error(DelayTable table, double error_ps) {

@@ -1,0 +1,156 @@
+// Full rings: zero-shift laps, ring decks by name, and the ring against the chain model
+#pragma once
+
+#include "deck/ring.hpp"
+#include "pool/pool.hpp"
+#include "study/characterise.hpp"
+#include "study/table.hpp"
+#include "surface/solve.hpp"
+
+#include <filesystem>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace shiftlens {
+
+// Settling and measured periods of every ring deck, as the ring study keeps them
+constexpr int ring_settle_periods = 1;
+constexpr int ring_measured_periods = 1;
+RingShape ring_shape(int length);
+
+// Ring lengths simulated at zero shift: 21, 41 and 81 for every monitor cell, and 161 for the
+// cells of gated pairs
+std::vector<int> ring_lengths(bool gated);
+// The length of the rings that CI simulates afresh and that the frequency gate uses
+constexpr int gate_ring_length = 21;
+// The shift of the frequency gate's rings, which no table holds
+ShiftPoint ring_gate_point();
+
+struct RingRow {
+    std::string cell;
+    int length = 0;
+    double n_mv = 0.0;
+    double p_mv = 0.0;
+    double periods_rise_ps = 0.0;  // span of the measured periods on rising edges
+    double periods_fall_ps = 0.0;
+    double lap_ps = 0.0;
+};
+
+struct RingTable {
+    std::string kit;
+    std::string corner;
+    std::string tolerance;
+    std::string run;
+    int settle = 0;
+    int measured = 0;
+    std::vector<std::pair<std::string, std::string>> decks;  // deck name, cache key
+    std::vector<RingRow> rows;
+
+    bool has(const std::string& cell, int length) const;
+    const RingRow& at(const std::string& cell, int length) const;  // zero shift; a TableError when absent
+};
+
+std::filesystem::path ring_table_path(const std::filesystem::path& results, const std::string& kit,
+                                      const std::string& corner);
+// A TableError naming the file and line refuses a header field that is missing or given twice,
+// a deck named twice, another kit or corner, a row given twice, a length under 3, or a lap that
+// its periods do not give
+RingTable read_ring_table(const std::filesystem::path& file, const std::string& kit, const std::string& corner);
+// Also refuses a row of a cell the kit lacks, or of a length whose ring would latch
+RingTable read_ring_table(const std::filesystem::path& file, const Kit& kit, const std::string& corner);
+void write_ring_table(const std::filesystem::path& file, const RingTable& table);
+
+// A ring's surface from chain tables: (N - 1) monitor stages plus the enable stage
+Surface ring_surface(const DelayTable& cell, const DelayTable& enable, int length);
+
+// A ring deck named kit/corner/cell/tolerance/ringN-nX-pY. The chain tables in results size its
+// simulated time.
+std::string ring_deck_name(const std::string& kit, const std::string& corner, const std::string& cell,
+                           const std::string& tolerance, int length, const ShiftPoint& point);
+Job ring_deck(const Kit& kit, const std::filesystem::path& results, const std::string& corner,
+              const std::string& cell, const Tolerance& tolerance, int length, const ShiftPoint& point,
+              const RingShape& shape);
+Job ring_deck_by_name(const Kit& kit, const std::filesystem::path& results, const std::string& name,
+                      const RingShape& shape);
+
+// ngspice's cost of one ring run, kept with a cached result
+struct RingCost {
+    std::string cell;
+    int length = 0;
+    double seconds = 0.0;
+    long time_points = 0;
+};
+
+// Runs zero-shift rings; the decks are ordered longest first. A failed deck fails the call,
+// naming the deck and the tail of its log.
+RingTable simulate_rings(const Kit& kit, const std::filesystem::path& results, const std::string& corner,
+                         const std::vector<std::pair<std::string, int>>& rings, const Tolerance& tolerance,
+                         const std::string& run, Pool& pool, std::vector<RingCost>* costs = nullptr);
+
+// The ring against the chain model at zero shift
+struct RingFigure {
+    std::string cell;
+    int length = 0;
+    double ring_ps = 0.0;
+    double model_ps = 0.0;  // (N - 1) monitor stages plus the enable stage, at zero shift
+    double difference_ps() const { return ring_ps - model_ps; }
+    double percent() const { return 100.0 * (ring_ps - model_ps) / model_ps; }
+};
+// A TableError when a chain table, the enable stage's among them, is missing
+std::vector<RingFigure> ring_figures(const RingTable& rings, const std::filesystem::path& results,
+                                     const std::string& enable);
+// costs may be empty; otherwise it gives each figure's run, in any order
+std::string ring_report(const std::string& kit, const RingTable& rings, const std::vector<RingFigure>& figures,
+                        const std::vector<RingCost>& costs, int jobs);
+
+// Settling and measured periods against a reference ring run with more of both at tight tolerances.
+// Each row holds the pair's 21-stage rings at zero shift and at the gate's shift, and the gate's
+// estimate with the row's own zero-shift rings as td_typ.
+struct RingStudyRow {
+    RingShape shape;
+    std::string tolerance;
+    std::vector<double> zero_ps;   // one a cell of the pair
+    std::vector<double> gate_ps;
+    bool ok = false;               // the gate's estimate converged
+    Eigen::VectorXd estimate;
+    double error_mv = 0.0;         // against the true shift
+    double zero_mv = 0.0;          // largest zero-shift lap difference from the most periods at its setting, through S
+    double estimate_mv = 0.0;      // largest estimate difference from the reference's estimate
+    long time_points = 0;
+    double seconds = 0.0;
+};
+struct RingStudy {
+    std::vector<std::string> cells;
+    std::vector<RingStudyRow> rows;  // the kept setting's shapes by cost, then the reference
+    size_t reference = 0;
+    size_t chosen = 0;               // rows.size() when no row holds the bound
+    double condition = 0.0;          // of the pair's 21-stage ring S at zero shift
+    double s_norm = 0.0;
+    double bound_mv = 0.0;
+    double step_bias_mv = 0.0;       // zero-shift laps of the most periods, kept setting against reference
+};
+std::vector<RingShape> study_shapes();
+// The cheapest shape at the kept setting whose zero_mv and estimate_mv are within the noise bound;
+// a TableError when none is
+size_t cheapest_ring_shape(const std::vector<RingStudyRow>& rows, size_t reference, double bound_mv);
+RingStudy ring_study(const Kit& kit, const std::filesystem::path& results, const std::string& corner,
+                     const std::vector<std::string>& pair, const Tolerance& kept, double bound_mv, Pool& pool);
+std::string ring_study_report(const std::string& kit, const RingStudy& study, const std::string& run, int jobs);
+
+// One line for each table made at another setting than the kit's, and for a ring table of other
+// period counts than the ring decks use
+std::vector<std::string> setting_mismatches(const KitSettings& settings, const std::vector<DelayTable>& chains,
+                                            const RingTable& rings);
+
+// Renders every deck the ring table names and compares its key with the one recorded
+struct RingCheck {
+    std::string deck;
+    std::string recorded;
+    std::string rendered;
+    bool same() const { return recorded == rendered; }
+};
+std::vector<RingCheck> check_ring_decks(const Kit& kit, const std::filesystem::path& results, const RingTable& table,
+                                        Pool& pool);
+
+}  // namespace shiftlens

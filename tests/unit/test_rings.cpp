@@ -1,0 +1,282 @@
+// Ring decks, their parity and period measurement, ring tables and ring estimates
+#include "deck/ring.hpp"
+#include "kit/kit.hpp"
+#include "pool/pool.hpp"
+#include "study/estimate.hpp"
+#include "study/recovery.hpp"
+#include "study/ring_gate.hpp"
+#include "study/rings.hpp"
+#include "synthetic.hpp"
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <fmt/format.h>
+
+#include <fstream>
+#include <iostream>
+#include <limits>
+#include <unistd.h>
+
+using namespace shiftlens;
+using namespace shiftlens::testing;
+namespace fs = std::filesystem;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+fs::path scratch(const std::string& name) { return scratch_folder("rings", name); }
+
+// The kit's buf_1 as a non-inverting monitor cell; no kit file lists it yet
+MonitorCell sky130_buffer() {
+    MonitorCell cell;
+    cell.name = "buf_1";
+    cell.subckt = "sky130_fd_sc_hd__buf_1";
+    cell.ring_pin = "A";
+    cell.output_pin = "X";
+    cell.inverting = false;
+    return cell;
+}
+
+int count_lines_starting(const std::string& text, const std::string& start) {
+    int count = 0;
+    std::istringstream in(text);
+    std::string line;
+    while (std::getline(in, line)) count += line.rfind(start, 0) == 0 ? 1 : 0;
+    return count;
+}
+
+}  // namespace
+
+TEST_CASE("a ring of an inverting cell with an even number of inversions is refused", "[rings]") {
+    Kit kit = load_kit("sky130", default_kits_dir());
+    const MonitorCell& nand = kit.cell("nand4_1");
+
+    // 19 cells and the enable hold 20 inversions
+    CHECK(ring_inversions(kit, nand, 20) == 20);
+    CHECK_THROWS_WITH(check_ring(kit, nand, {20, 1, 2}),
+                      ContainsSubstring("length 20") && ContainsSubstring("nand4_1") && ContainsSubstring("20 inversions"));
+    CHECK_THROWS_AS(ring_job(kit, nand, "tt", {0, 0}, tolerance("default-2p"), "even", 1000, {20, 1, 2}), RingError);
+
+    // 20 cells and the enable hold 21
+    CHECK_NOTHROW(check_ring(kit, nand, {21, 1, 2}));
+    Job job = ring_job(kit, nand, "tt", {0, 0}, tolerance("default-2p"), "odd", 1141, {21, 1, 2});
+    CHECK(count_lines_starting(job.deck, "Xs") == 20);
+    CHECK(count_lines_starting(job.deck, "Xen ") == 1);
+
+    // a non-inverting cell: the enable is the only inversion at any length
+    MonitorCell buffer = sky130_buffer();
+    CHECK(ring_inversions(kit, buffer, 20) == 1);
+    CHECK_NOTHROW(check_ring(kit, buffer, {20, 1, 2}));
+    Job buffered = ring_job(kit, buffer, "tt", {0, 0}, tolerance("default-2p"), "buffer", 2000, {20, 1, 2});
+    CHECK(count_lines_starting(buffered.deck, "Xs") == 19);
+}
+
+TEST_CASE("the enable drives the enable stage's tied pin and the ring closes on its ring pin", "[rings]") {
+    Kit kit = load_kit("sky130", default_kits_dir());
+    Job job = ring_job(kit, kit.cell("nor3_1"), "tt", {10, -20}, tolerance("default-2p"), "nor", 1800, {21, 1, 2});
+    // nand2_1 ports: A B VGND VNB VPB VPWR Y
+    CHECK_THAT(job.deck, ContainsSubstring("Xen n20 en 0 0 vdd vdd n0 shifted_nand2_1"));
+    CHECK_THAT(job.deck, ContainsSubstring("Xs1 n0 0 0 0 0 vdd vdd n1 shifted_nor3_1"));
+    CHECK_THAT(job.deck, ContainsSubstring(".param dvtn=0.01 dvtp=-0.02"));
+}
+
+TEST_CASE("a ring needs at least one settling and one measured period", "[rings]") {
+    Kit kit = load_kit("sky130", default_kits_dir());
+    CHECK_THROWS_AS(check_ring(kit, kit.cell("nand4_1"), {21, 0, 2}), RingError);
+    CHECK_THROWS_AS(check_ring(kit, kit.cell("nand4_1"), {21, 1, 0}), RingError);
+    CHECK_THROWS_AS(ring_stop_seconds(0, {21, 1, 2}), RingError);
+    CHECK_THROWS_AS(ring_stop_seconds(std::nan(""), {21, 1, 2}), RingError);
+}
+
+TEST_CASE("the period is measured after the settling periods", "[rings][ngspice]") {
+    // A waveform like a ring's n0: high until the release at 100 ps, then two periods of 600 ps
+    // (laps of 300 ps) before periods of 400 ps (laps of 200 ps)
+    std::vector<double> laps = {300, 300, 300, 300};
+    for (int k = 0; k < 12; ++k) laps.push_back(200);
+    std::string pwl = "0 1.8 95p 1.8 105p 0";
+    double edge = 100;
+    bool high = false;
+    for (double lap : laps) {
+        edge += lap;
+        pwl += fmt::format(" {:g}p {} {:g}p {}", edge - 5, high ? 1.8 : 0, edge + 5, high ? 0 : 1.8);
+        high = !high;
+    }
+
+    fs::path folder = scratch("settle");
+    PoolOptions options;
+    options.jobs = 1;
+    options.use_cache = false;
+    options.work_dir = folder;
+    Pool pool(options);
+    auto measure = [&](const RingShape& shape) {
+        Job job;
+        job.name = fmt::format("settle-{}-{}", shape.settle, shape.measured);
+        job.deck = "* ring period measurement on a made-up waveform\nVn0 n0 0 PWL(" + pwl +
+                   ")\nR0 n0 0 1k\n.tran 1p 4n\n" + ring_measures("n0", 0.9, shape) +
+                   "\n.control\necho @@point 0\nrun\nquit\n.endc\n.end\n";
+        job.spiceinit = "set num_threads=1\n";
+        job.measures = {"periods_rise", "periods_fall"};
+        auto values = pool.run({job}).at(0).values().at(0);
+        return ring_lap_ps(values, shape);
+    };
+
+    // two settling periods skip the long laps; one does not
+    CHECK(measure({21, 2, 2}) == Catch::Approx(200.0).margin(1e-3));
+    CHECK(measure({21, 2, 4}) == Catch::Approx(200.0).margin(1e-3));
+    CHECK(measure({21, 1, 2}) > 210.0);
+    fs::remove_all(folder);
+}
+
+TEST_CASE("a ring table is written and read back, and a garbled one fails naming the line", "[rings][tables]") {
+    fs::path results = synthetic_results("ring-table");
+    fs::path file = ring_table_path(results, "sky130", "tt");
+    RingTable table = read_ring_table(file, "sky130", "tt");
+    REQUIRE(table.rows.size() == 2);
+    CHECK(table.at("nor3_1", 21).lap_ps == Catch::Approx(20 * nor_stage(0, 0) + enable_stage(0, 0) - 5.0));
+    CHECK_THROWS_WITH(table.at("nor3_1", 41), ContainsSubstring("length 41"));
+    CHECK_THROWS_WITH(read_ring_table(file, "sg13g2", "tt"), ContainsSubstring("rings.csv:2"));
+    CHECK_THROWS_WITH(read_ring_table(results / "nokit.csv", "sky130", "tt"), ContainsSubstring("nokit.csv"));
+
+    // rewrite one line of the table
+    std::ifstream in(file);
+    std::vector<std::string> lines;
+    for (std::string line; std::getline(in, line);) lines.push_back(line);
+    auto garbled = [&](const std::string& name, size_t index, const std::string& line) {
+        auto copy = lines;
+        if (index < copy.size())
+            copy[index] = line;
+        else
+            copy.push_back(line);
+        fs::path changed = scratch("garbled") / name;
+        std::ofstream out(changed);
+        for (const auto& text : copy) out << text << "\n";
+        return changed;
+    };
+    size_t first_row = lines.size() - 2;
+    CHECK_THROWS_WITH(read_ring_table(garbled("lap.csv", first_row, "nand4_1,21,0,0,4000,4000,501"), "sky130", "tt"),
+                      ContainsSubstring("lap.csv:" + std::to_string(first_row + 1)));
+    CHECK_THROWS_WITH(read_ring_table(garbled("twice.csv", lines.size(), lines[first_row]), "sky130", "tt"),
+                      ContainsSubstring("twice.csv:" + std::to_string(lines.size() + 1)));
+    CHECK_THROWS_WITH(read_ring_table(garbled("shifted.csv", first_row, "nand4_1,21,10,0,4000,4000,500"), "sky130", "tt"),
+                      ContainsSubstring("zero-shift"));
+    CHECK_THROWS_WITH(read_ring_table(garbled("length.csv", first_row, "nand4_1,2l,0,0,4000,4000,500"), "sky130", "tt"),
+                      ContainsSubstring("length.csv:" + std::to_string(first_row + 1)));
+    CHECK_THROWS_WITH(read_ring_table(garbled("short.csv", first_row, "nand4_1,21,0,0,4000,4000"), "sky130", "tt"),
+                      ContainsSubstring("short.csv:" + std::to_string(first_row + 1)));
+    CHECK_THROWS_WITH(read_ring_table(garbled("settle.csv", 5, "# settle: 1"), "sky130", "tt"),
+                      ContainsSubstring("settle"));
+}
+
+TEST_CASE("a ring die is recovered with the ring's td_typ, and the source of each td_typ is named", "[rings][estimate]") {
+    Kit kit = load_kit("sky130", default_kits_dir());
+    fs::path results = synthetic_results("ring-estimate");
+    auto set = estimate_dies(kit, "tt", results, ring_die_at("r", 25, -15), Typical::Simulated, default_solve_options());
+    REQUIRE(set.missing == 0);
+    CHECK(set.dies[0].estimate.shift(0) == Catch::Approx(25).margin(1e-6));
+    CHECK(set.dies[0].estimate.shift(1) == Catch::Approx(-15).margin(1e-6));
+    std::string text = estimate_csv(set, "case");
+    CHECK_THAT(text, ContainsSubstring("nand4_1 (ring of 21): the zero-shift ring of length 21"));
+    CHECK_THAT(text, ContainsSubstring("synthetic rings"));
+
+    // the same laps taken for chains of 21 stages miss, because a chain's td_typ lacks the offset and the enable
+    auto as_chains = ring_die_at("c", 25, -15);
+    for (auto& row : as_chains) row.form = PathForm::Chain;
+    auto missed = estimate_dies(kit, "tt", results, as_chains, Typical::Simulated, default_solve_options());
+    bool far = !missed.dies[0].estimate.ok || std::abs(missed.dies[0].estimate.shift(0) - 25) > 5;
+    CHECK(far);
+    CHECK_THAT(estimate_csv(missed, "case"), ContainsSubstring("nand4_1 (chain of 21): 21 chain stages at zero shift"));
+}
+
+TEST_CASE("a ring length without a zero-shift ring fails naming the line", "[rings][estimate]") {
+    Kit kit = load_kit("sky130", default_kits_dir());
+    fs::path results = synthetic_results("ring-missing");
+    fs::path file = scratch("missing") / "f.csv";
+    std::ofstream(file) << "die,path,stages,frequency_mhz\nd,nand4_1,21,440\nd,nor3_1,41,140\n";
+    CHECK_THROWS_WITH(estimate_dies(kit, "tt", results, read_delays(file), Typical::Simulated, default_solve_options()),
+                      ContainsSubstring("f.csv:3") && ContainsSubstring("length 41"));
+
+    // a path whose form differs between dies
+    fs::path mixed = scratch("missing") / "mixed.csv";
+    std::ofstream(mixed) << "die,path,form,stages,delay_ps\na,nand4_1,ring,21,1000\na,nor3_1,ring,21,1700\n"
+                            "b,nand4_1,chain,21,1000\nb,nor3_1,ring,21,1700\n";
+    CHECK_THROWS_WITH(estimate_dies(kit, "tt", results, read_delays(mixed), Typical::Simulated, default_solve_options()),
+                      ContainsSubstring("mixed.csv:4"));
+}
+
+TEST_CASE("the ring gate fails just past each of its limits", "[rings][gate]") {
+    RingGate gate;
+    gate.ok = true;
+    gate.error_mv = recovery_limit_mv;
+    gate.fresh_mv = 0.5;
+    CHECK(ring_gate_passes(gate, 0.5));
+    gate.error_mv = recovery_limit_mv + 1e-3;
+    CHECK_FALSE(ring_gate_passes(gate, 0.5));
+    gate.error_mv = 1.0;
+    gate.fresh_mv = 0.5 + 1e-6;
+    CHECK_FALSE(ring_gate_passes(gate, 0.5));
+    gate.fresh_mv = 0.1;
+    gate.ok = false;
+    CHECK_FALSE(ring_gate_passes(gate, 0.5));
+}
+
+TEST_CASE("the cheapest ring shape within the bound is kept, whichever order the misses come in", "[rings]") {
+    auto row = [](int settle, int measured, double zero_mv, double estimate_mv) {
+        RingStudyRow result;
+        result.shape = {21, settle, measured};
+        result.ok = true;
+        result.zero_mv = zero_mv;
+        result.estimate_mv = estimate_mv;
+        return result;
+    };
+    std::vector<RingStudyRow> rows = {row(1, 1, 0.9, 0.1), row(1, 2, 0.1, 0.9), row(2, 2, 0.5, 0.5), row(4, 8, 0, 0)};
+    CHECK(cheapest_ring_shape(rows, 3, 0.5) == 2);
+    CHECK(cheapest_ring_shape(rows, 3, 0.9) == 0);
+    rows[2].estimate_mv = 0.5 + 1e-9;
+    CHECK_THROWS_AS(cheapest_ring_shape(rows, 3, 0.5), TableError);
+}
+
+TEST_CASE("the ring against the chain model matches a hand sum of stage delays", "[rings]") {
+    fs::path results = synthetic_results("ring-figure");
+    RingTable table = read_ring_table(ring_table_path(results, "sky130", "tt"), "sky130", "tt");
+    auto figures = ring_figures(table, results, "nand2_1");
+    REQUIRE(figures.size() == 2);
+    // nand4_1: 20 * 50 + 35 ps, and the ring 3 ps longer
+    CHECK(figures[0].model_ps == Catch::Approx(1035.0));
+    CHECK(figures[0].difference_ps() == Catch::Approx(3.0));
+    CHECK(figures[0].percent() == Catch::Approx(300.0 / 1035.0));
+    // nor3_1: 20 * 80 + 35 ps, and the ring 5 ps shorter
+    CHECK(figures[1].difference_ps() == Catch::Approx(-5.0));
+    CHECK_THROWS_AS(ring_figures(table, results, "nokit"), std::exception);
+}
+
+TEST_CASE("a ring table whose deck has changed is found stale", "[rings][tables]") {
+    Kit kit = load_kit("sky130", default_kits_dir());
+    fs::path results = synthetic_results("ring-stale");
+    PoolOptions options;
+    options.jobs = 1;
+    options.work_dir = scratch("stale");
+    Pool pool(options);
+    RingTable table = read_ring_table(ring_table_path(results, "sky130", "tt"), "sky130", "tt");
+    for (const auto& row : table.rows)
+        table.decks.emplace_back(ring_deck_name("sky130", "tt", row.cell, table.tolerance, row.length, {0, 0}),
+                                 pool.key(ring_deck(kit, results, "tt", row.cell, tolerance(table.tolerance),
+                                                    row.length, {0, 0}, ring_shape(row.length))));
+    for (const auto& check : check_ring_decks(kit, results, table, pool)) CHECK(check.same());
+
+    // a deck of other counts, and a row whose deck is not named
+    RingTable other = table;
+    other.decks[0].second = pool.key(ring_deck(kit, results, "tt", "nand4_1", tolerance(table.tolerance), 21, {0, 0},
+                                               {21, ring_settle_periods + 1, ring_measured_periods}));
+    int stale = 0;
+    for (const auto& check : check_ring_decks(kit, results, other, pool)) stale += check.same() ? 0 : 1;
+    CHECK(stale == 1);
+    RingTable unnamed = table;
+    unnamed.decks.pop_back();
+    auto checks = check_ring_decks(kit, results, unnamed, pool);
+    REQUIRE(checks.size() == 2);
+    CHECK(checks.back().recorded == "(not recorded)");
+    unnamed.decks.clear();
+    CHECK_THROWS_AS(check_ring_decks(kit, results, unnamed, pool), TableError);
+}

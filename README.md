@@ -9,7 +9,9 @@ way on sky130 (sky130_fd_sc_hd) and IHP SG13G2 (sg13g2_stdcell), and every numbe
 from its own ngspice runs.
 
 This release covers the first cell pair of the reference, nand4_1 and nor3_1, on both kits at the
-typical corner. What the architecture plans beyond it is listed in `signoff/pending`.
+typical corner, as chains and as full rings closed through the kit's nand2_1 enable stage. It reads
+path delays of either form and ring frequencies. What the architecture plans beyond it is listed in
+`signoff/pending`.
 
 ## Setting up a machine
 
@@ -18,8 +20,10 @@ and the `signoff` command, which is the project's sign-off tool. Both commands b
 Debian packages they use (CMake, ccache, Eigen, toml++, CLI11, nlohmann-json, fmt, Catch2 and
 OpenSSL), all of which Debian serves under the names the design gives.
 
-Run the main job, which characterises nand4_1 and nor3_1 on both kits, simulates a die on each at
-dVtn = +17 mV and dVtp = -23 mV, and estimates its shifts:
+Run the main job, which characterises nand4_1, nor3_1 and the enable stage nand2_1 on both kits,
+simulates their zero-shift rings of length 21, simulates a die on each kit at dVtn = +17 mV and
+dVtp = -23 mV as 160-stage chains and as rings of length 21 read out as frequencies, and estimates
+its shifts from each:
 
     bash scripts/main.sh
 
@@ -27,13 +31,15 @@ Run the tests, the accuracy gates and sign-off:
 
     bash scripts/test.sh
 
-The main job leaves its tables and estimates in `build/main`. On 2026-12-20 it took 2 min on 8 cores with an empty
-cache, wrote tables equal to the committed ones in every row, and estimated (16.85, -22.84) mV on
-sky130 and (16.84, -22.76) mV on SG13G2.
+The main job leaves its tables, ring reports and estimates in `build/main`. On 2026-12-20 it took
+269 s on 8 cores with an empty cache and wrote tables and 21-stage rings equal to the committed ones
+in every row. From the chains it estimated (16.85, -22.84) mV on sky130 and (16.84, -22.76) mV on
+SG13G2, and from the ring frequencies (17.14, -23.16) mV and (16.91, -22.92) mV.
 
 The test command installs the packages, builds the project, runs the unit tests, checks that the
 committed tables still come from the present decks, runs the recovery gate on both kits with a
-fresh sample, runs `signoff run` on both kits' configurations and prints `signoff/pending`. It
+fresh sample and the ring gate, runs `signoff run` on both kits' configurations and prints
+`signoff/pending`. It
 empties its own cache (`build/test-cache`) first, and the gates, the signoff benches and the fault
 copies share it, so every figure comes from this run and each deck is simulated once. Only a
 sign-off whose last line reads SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that
@@ -74,16 +80,48 @@ iterations. A singular set (rank below two, or a condition number over 1e6) is r
 names of its paths, and a solve that does not converge or lands outside the fitted range gives no
 estimate.
 
+## How a ring is simulated
+
+A ring of length N holds N - 1 monitor cells and the kit's nand2_1 as its enable stage, all
+gate-shifted, so every stage sees the die's shift. The enable stage takes the last monitor cell's
+output on its ring pin and the enable on the input that the kit ties to the supply. The monitor
+cells keep the ties of the kit file. While the enable is low the operating point holds every node
+at a rail, and its rising edge launches the first lap. An inverting cell needs an odd N, because
+the ring must hold an odd number of inversions (one a monitor cell that inverts, plus the enable).
+A ring of even inversions is refused by name before any deck is written.
+
+The ring deck (`decks/ring.sp`) measures the period at the enable stage's output on rising and on
+falling edges, over a fixed count of periods after a fixed count of settling periods, and the lap
+is half their mean. The simulated time is sized from the chain model of the ring at its shift,
+with a 10 % margin, so a ring that runs much slower than its model leaves a measurement unset and
+fails. The counts were chosen by `shift-lens rings --study`
+(`reports/ring-study-KIT.md`, run "ring period study of 2026-12-20 (ngspice-45)"). It compared one
+to four settling periods and one to eight measured periods on the 21-stage rings of nand4_1 and
+nor3_1 at zero shift and at (30, -20) mV, against eight measured periods at tight tolerances and a
+1 ps step. One settling and one measured period moved the zero-shift laps by at most 0.011 mV
+through the ring pair's S and the gate's estimate by at most 0.024 mV, well within each kit's noise
+bound, so every ring deck uses them. The kept time step also holds on the rings. Against the 1 ps
+reference the kept step biases the zero-shift laps by up to 0.10 ps on sky130 (0.43 mV through S)
+and 0.70 ps on SG13G2 (0.88 mV), but the bias is common to the
+zero-shift and the shifted rings of a setting, and the gate's estimate moved by 0.007 mV (sky130)
+and 0.024 mV (SG13G2). Note that this bias does not cancel for a die measured on silicon.
+
+The ring's surface is N - 1 times the monitor cell's chain stage surface plus the nand2_1 stage
+surface. Its zero-shift delay td_typ is not that sum's constant but the lap of the zero-shift ring
+of the same cell and length, so a constant offset between the chain model and the ring cancels.
+
 ## Commands
 
 | command | does |
 |---|---|
 | `shift-lens characterise --kit K [--cells a,b] [--results DIR]` | runs the fit-grid and off-grid decks and writes one table a cell |
-| `shift-lens chip --kit K --dvtn N --dvtp P -o FILE` | simulates a die at those shifts and writes its path delays |
-| `shift-lens estimate --kit K FILE [--typical simulated\|die-average]` | writes each die's shifts, first-order shifts, residuals and condition number |
+| `shift-lens chip --kit K --dvtn N --dvtp P -o FILE [--form ring] [--stages N] [--frequencies]` | simulates a die at those shifts as chains (160 stages by default) or rings (length 21 by default) and writes its path delays, or its ring frequencies |
+| `shift-lens rings --kit K [--cells a,b] [--lengths 21,41]` | simulates zero-shift rings and writes `results/KIT/CORNER/rings.csv` and `reports/rings-KIT.md` |
+| `shift-lens rings --study --kit K` | compares settling and measured periods and writes `reports/ring-study-KIT.md` |
+| `shift-lens estimate --kit K FILE [--typical simulated\|die-average]` | writes each die's shifts, first-order shifts, residuals and condition number, and names each path's zero-shift delay |
 | `shift-lens tolerance --kit K` | runs the tolerance study and writes the chosen tables, settings and report |
-| `shift-lens recovery --kit K [--sample] [--gate]` | the recovery gate on the committed tables, with a fresh CI sample and every table's zero-shift point |
-| `shift-lens tables --kit K` | renders the decks of the committed tables and compares their keys |
+| `shift-lens recovery --kit K [--sample] [--gate]` | the recovery gate on the committed tables, with a fresh CI sample, every chain table's zero-shift point and the ring gate |
+| `shift-lens tables --kit K` | renders the decks of the committed chain and ring tables and compares their keys |
 
 Every command that simulates takes `--jobs N` (default: the number of cores), and each ngspice run
 gets its own run folder and one thread. Results are cached in `build/cache` (or `$SHIFTLENS_CACHE`)
@@ -96,15 +134,31 @@ measurement unset is never cached, and whatever needs it fails with the deck's n
 its log. A cache entry whose points or measures differ from its deck's is an error, never a result.
 Every output file is checked, and a failed write names its path.
 
-Path delays are CSV with the unit in the header:
+Path delays are CSV with the unit in the header, and each row names the path's form, a `chain` of
+N stages or a `ring` of length N with its enable:
 
-    die,path,stages,delay_ps
-    die-n20,nand4_1,160,8986.290000
-    die-n20,nor3_1,160,14424.948000
+    die,path,form,stages,delay_ps
+    die-n20,nand4_1,chain,160,8986.290000
+    die-n20,nor3_1,chain,160,14424.948000
 
 These two lines are what `shift-lens chip --kit sky130 --dvtn 20 --dvtp 0` wrote with the committed
 settings on 2026-12-20, and `shift-lens estimate` read them back as dVtn = 19.89 mV and
-dVtp = 0.04 mV.
+dVtp = 0.04 mV. A file without the form column is refused, because a chain of 160 stages and a ring
+of 161 hold the same monitor cells but have different zero-shift delays. Ring frequencies are read
+as well, with their unit (`frequency_hz`, `_khz`, `_mhz` or `_ghz`) in the header, and each becomes a
+lap of 1/(2f):
+
+    die,path,stages,frequency_mhz
+    ring-gate,nand4_1,21,434.367976134
+    ring-gate,nor3_1,21,275.973371881
+
+These are the sky130 ring gate's rings at dVtn = +30 mV and dVtp = -20 mV, as the test command of
+2026-12-20 wrote them, and they read back as (29.987, -19.987) mV.
+
+A ring path's zero-shift delay comes from the committed zero-shift ring of its cell and length,
+and a chain path's from its chain table. The estimate names each one in its header. A ring length
+with no zero-shift ring, a frequency that is not positive, a header without its unit and a path
+whose form or count differs between dies are errors that name the file and line.
 
 `--typical die-average` takes each path's zero-shift delay from the average of the dies in the file,
 as section II-A of the reference does. The shifts that the dies share then cancel, so the estimates
@@ -133,12 +187,62 @@ kept. On SG13G2 every setting stayed under 0.59 mV and 5 ps was kept, with a fif
 points of 1 ps. The gate recomputes the bound from the committed tables and fails unless
 `results/settings.toml` gives the same figure.
 
-The recovery gate requires every threshold shift of every sweep and off-grid point, and of the
-fresh CI sample, to be recovered within 2 mV. With `--sample` it also simulates the zero-shift
-point of every committed table of the kit afresh, and every fresh value must lie within the noise
-bound of its committed row, taken through the pair's S. A table is read only for the kit, corner
-and cell that its header names, with every fit-grid and off-grid point exactly once and each stage
-delay equal to the mean of its two spans.
+The recovery gate requires every threshold shift of every sweep and off-grid point, of the fresh
+CI sample and of the ring gate's die (below) to be recovered within 2 mV. `--gate` needs `--sample`,
+which also simulates the zero-shift point of every committed chain table of the kit afresh (nand2_1
+among them), and every fresh value must lie within the noise bound of its committed row, taken
+through the pair's S. A table is read only for the kit, corner and cell that its header names, with
+every fit-grid and off-grid point exactly once and each stage delay equal to the mean of its two
+spans. `shift-lens tables` also fails when a chain or ring table was made at another setting than
+`results/settings.toml` gives, or a ring table with other period counts than the ring decks use.
+
+### Rings
+
+The zero-shift rings of nand4_1 and nor3_1 at lengths 21, 41, 81 and 161 are committed in
+`results/KIT/tt/rings.csv` with the key of every ring deck. The table below compares each ring's
+lap with its chain model, N - 1 zero-shift stage delays of the cell's chain table plus one of the
+nand2_1 chain table (run "zero-shift ring run of 2026-12-20 (ngspice-45)", `reports/rings-KIT.md`).
+
+| kit | cell | 21 | 41 | 81 | 161 |
+|---|---|---|---|---|---|
+| sky130 | nand4_1 | -0.150 ps (-0.013 %) | -0.004 ps (-0.000 %) | +0.288 ps (+0.006 %) | +0.873 ps (+0.010 %) |
+| sky130 | nor3_1 | -4.365 ps (-0.240 %) | +13.651 ps (+0.379 %) | +61.716 ps (+0.862 %) | +177.571 ps (+1.243 %) |
+| sg13g2 | nand4_1 | -0.072 ps (-0.005 %) | +0.134 ps (+0.005 %) | +0.558 ps (+0.010 %) | +1.400 ps (+0.012 %) |
+| sg13g2 | nor3_1 | -4.778 ps (-0.285 %) | +8.298 ps (+0.250 %) | +46.716 ps (+0.709 %) | +147.701 ps (+1.125 %) |
+
+The nor3_1 rings grow slower than their chain model with length. The chain deck holds each input
+level for 2 ns, while a ring holds it for half its period, up to 14 ns at 161 stages. The inner
+nodes of the series pMOS stack keep discharging through the stack's on devices for as long as the
+output stays low, so the next rising edge has more charge to restore. An SG13G2 nor3_1 chain driven
+with 13 ns pulses instead of 2 ns was 1.15 % slower, as the 161-stage ring is. Taking td_typ from
+the ring removes the constant part of this offset, but the surfaces of rings longer than 21 still
+come from 2 ns chains (`plan:rings:idle-time`).
+
+The ring gate simulates the 21-stage rings of nand4_1 and nor3_1 at dVtn = +30 mV and
+dVtp = -20 mV, a shift that no table holds, writes their frequencies to a file and estimates the
+die from it with the zero-shift rings as td_typ. It must recover both shifts within 2 mV, and the
+21-stage zero-shift rings simulated afresh must lie within the noise bound of the committed laps,
+taken through the ring pair's S. In the test command's run of 2026-12-20, with an empty cache, the
+gate read (29.987, -19.987) mV on sky130, 0.013 mV off, and (29.849, -19.853) mV on SG13G2,
+0.151 mV off. The fresh zero-shift rings equalled the committed laps to the table's six decimals.
+The same rings read with the chain model's constant as td_typ were 6.68 mV (sky130) and 3.74 mV
+(SG13G2) off. The 41, 81 and 161-stage rows are not simulated in CI.
+They come from the full run above, and the gate's output says so.
+
+A ring costs about N squared: a 161-stage ring took 62 to 72 times the ngspice time of a 21-stage
+one.
+
+| length | sky130 (s) | SG13G2 (s) |
+|---|---|---|
+| 21 | 20 to 24 | 13 to 15 |
+| 41 | 68 to 83 | 52 to 57 |
+| 81 | 401 to 405 | 237 to 299 |
+| 161 | 1241 to 1551 | 929 to 1085 |
+
+Each ring ran on one thread, with three rings of each kit and other runs at once on 8 cores.
+The full ring budget of the architecture is therefore the measured cost of one 21-stage ring times
+(N/21)^2 for each ring, about 3800 s of ngspice time on sky130 and 2700 s on SG13G2 for the eight
+rings of this release. Run the 161-stage rings first, because each takes 15 to 26 min of one core.
 
 ## Sign-off
 
@@ -147,11 +251,15 @@ signed off. `signoff/sky130.toml` and `signoff/sg13g2.toml` judge the models at 
 Each includes its kit's `signoff/KIT.limits.toml`, the specification's locked part (kind, kit,
 corner and the recovery rows), which `signoff run` compares with the specification's copy. No
 Liberty is written yet, so each sets `no_liberty` and holds the recovery figures by `[[spec]]` rows
-over the `recovery` bench, which runs the CI sample with one job. The planted fault
+over the `recovery` bench, which runs the CI sample and the ring gate with one job. Its
+`max_error_mv` is the largest error of the chain points and the ring gate's die. The planted fault
 `tests/faults/swap_s_columns.patch` swaps the nMOS and pMOS columns of S in a copy, which is also
 the Jacobian of the quadratic solve, and the `estimates` row, which counts recovery points without
-an estimate, must then fail. In the CI run of 2026-12-20 the faulted copies left 43 of the 44
-points without an estimate on sky130 and 42 of 44 on SG13G2.
+an estimate, must then fail. In the test command's run of 2026-12-20 the faulted copies left 44 of the
+45 points without an estimate on sky130 and 43 of 45 on SG13G2. The planted fault
+`tests/faults/ring_typical_from_chain.patch` takes a ring path's td_typ from its chain model instead
+of its zero-shift ring, and the `recovery` row must then fail. It read the ring gate's die 6.68 mV
+off on sky130 and 3.74 mV off on SG13G2.
 
 CI runs `.ci/run`, which installs the packages and calls `bash scripts/test.sh`. On 2026-12-20 a
 clean clone of main (commit 8e3c350) passed it in 5 min 2 s on 8 cores with an empty HOME. Each
