@@ -59,7 +59,7 @@ EstimateSet estimate_dies(const Kit& kit, const std::string& corner, const std::
         }
         std::string source;
         if (first.form == PathForm::Chain) {
-            models.push_back({cell, table.fit().scaled(first.stages)});
+            models.push_back(path_model(table, first.stages));
             typical_ps(k) = first.stages * table.at(0, 0).stage_ps;
             source = fmt::format("{} chain stages at zero shift, {:.6f} ps, from {} (run {})", first.stages,
                                  typical_ps(k), table_path(results, kit.name, corner, cell).string(), table.run);

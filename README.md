@@ -116,7 +116,7 @@ of the same cell and length, so a constant offset between the chain model and th
 |---|---|
 | `shift-lens characterise --kit K [--cells a,b] [--results DIR]` | runs the fit-grid and off-grid decks and writes one table a cell |
 | `shift-lens chip --kit K --dvtn N --dvtp P -o FILE [--form ring] [--stages N] [--frequencies]` | simulates a die at those shifts as chains (160 stages by default) or rings (length 21 by default) and writes its path delays, or its ring frequencies |
-| `shift-lens rings --kit K [--cells a,b] [--lengths 21,41]` | simulates zero-shift rings and writes `results/KIT/CORNER/rings.csv` and `reports/rings-KIT.md` |
+| `shift-lens rings --kit K [--cells a,b --lengths 21,41 -o FILE]` | simulates zero-shift rings and writes `results/KIT/CORNER/rings.csv` and `reports/rings-KIT.md`; a part of the rings needs `-o`, so the committed table never loses rows |
 | `shift-lens rings --study --kit K` | compares settling and measured periods and writes `reports/ring-study-KIT.md` |
 | `shift-lens estimate --kit K FILE [--typical simulated\|die-average]` | writes each die's shifts, first-order shifts, residuals and condition number, and names each path's zero-shift delay |
 | `shift-lens tolerance --kit K` | runs the tolerance study and writes the chosen tables, settings and report |
@@ -262,7 +262,11 @@ of its zero-shift ring, and the `recovery` row must then fail. It read the ring 
 off on sky130 and 3.74 mV off on SG13G2.
 
 CI runs `.ci/run`, which installs the packages and calls `bash scripts/test.sh`. On 2026-12-20 a
-clean clone of main (commit 8e3c350) passed it in 5 min 2 s on 8 cores with an empty HOME. Each
-kit's faults check took 86 to 89 s, most of it the rebuild of the faulted copy, in which ccache
-compiles only the patched file and the file that holds the source path. The benches and the
-faulted copies read the results that the gates had simulated, so no deck ran twice.
+clean clone of main (commit f22a4bc) passed it in 5 min 51 s on 8 cores with an empty HOME, and
+another clean clone of the same commit in 10 min 39 s pinned to 2 cores (`taskset -c 0,1`). On 8
+cores each kit's faults check took 108 to 111 s for its two faulted copies, most of it their
+rebuilds, in which ccache compiles only the patched file and the file that holds the source path.
+The benches and the faulted copies read the results that the gates had simulated, so no deck ran
+twice. The CI sample's ring decks (each cell's 21-stage ring at zero shift and at the gate's shift)
+took 71 s of ngspice time on sky130 and 53 s on SG13G2, one thread a run, and its chain decks 52 s
+and 26 s.
