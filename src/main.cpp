@@ -95,7 +95,7 @@ const std::vector<std::string> first_pair = {"nand4_1", "nor3_1"};
 
 DelayTable read_committed(const fs::path& results, const Kit& kit, const std::string& corner, const std::string& cell) {
     const std::string& name = kit.cell(cell).name;
-    return read_table(table_path(results, kit.name, corner, name), kit.name, corner, name);
+    return read_committed_table(results, kit.name, corner, name);
 }
 
 int characterise_command(const Common& common, const std::string& cells_text, std::string tolerance_name,

@@ -13,11 +13,7 @@
 
 namespace shiftlens {
 
-namespace {
-
-std::string seconds(double value) { return fmt::format("{:.6g}", value); }
-
-}  // namespace
+std::string spice_seconds(double value) { return fmt::format("{:.6g}", value); }
 
 const SubcktLibrary& cell_library(const std::filesystem::path& file) {
     static std::mutex lock;
@@ -112,10 +108,10 @@ Job chain_job(const Kit& kit, const MonitorCell& cell, const std::string& corner
         {"SUBCKT", subckt},
         {"VDD", fmt::format("{:g}", corner.vdd)},
         {"HALF", fmt::format("{:g}", corner.vdd / 2)},
-        {"START", seconds(100e-12)},
-        {"EDGE", seconds(50e-12)},
-        {"WIDTH", seconds(width)},
-        {"PERIOD", seconds(2 * width + 100e-12)},
+        {"START", spice_seconds(100e-12)},
+        {"EDGE", spice_seconds(50e-12)},
+        {"WIDTH", spice_seconds(width)},
+        {"PERIOD", spice_seconds(2 * width + 100e-12)},
         {"STAGES", stages},
         {"SPAN", std::to_string(shape.span)},
         {"FROM", "n" + std::to_string(shape.first - 1)},
@@ -127,7 +123,7 @@ Job chain_job(const Kit& kit, const MonitorCell& cell, const std::string& corner
         {"IN_FOR_FALL", cell.inverting ? "rise" : "fall"},
         {"POINTS", control},
         {"STEP", tol.step},
-        {"STOP", seconds(2 * (2 * width + 100e-12))},
+        {"STOP", spice_seconds(2 * (2 * width + 100e-12))},
     };
 
     Job job;

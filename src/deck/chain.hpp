@@ -44,6 +44,9 @@ std::string stage_line(const Kit& kit, const MonitorCell& cell, const Subckt& or
                        const std::string& subckt, const std::string& input, const std::string& output,
                        const std::map<std::string, std::string>& overrides = {});
 
+// A time in seconds as a deck writes it
+std::string spice_seconds(double value);
+
 // The .spiceinit of every run on a kit: one thread, and the kit's OSDI files loaded the way its
 // own .spiceinit loads them
 std::string kit_spiceinit(const Kit& kit);

@@ -17,8 +17,6 @@ const double release_edge_s = 50e-12;
 // The lap estimate comes from the chain tables, which were within 0.3 % of full rings
 const double stop_margin = 1.1;
 
-std::string seconds(double value) { return fmt::format("{:.6g}", value); }
-
 }  // namespace
 
 int ring_inversions(const Kit& kit, const MonitorCell& cell, int length) {
@@ -100,12 +98,12 @@ Job ring_job(const Kit& kit, const MonitorCell& cell, const std::string& corner_
         {"OPTIONS", tol.options.empty() ? "* ngspice's default tolerances" : tol.options},
         {"SUBCKT", subckts},
         {"VDD", fmt::format("{:g}", corner.vdd)},
-        {"RELEASE", seconds(release_s)},
-        {"RELEASE_END", seconds(release_s + release_edge_s)},
+        {"RELEASE", spice_seconds(release_s)},
+        {"RELEASE_END", spice_seconds(release_s + release_edge_s)},
         {"ENABLE", enable_line},
         {"STAGES", stages},
         {"STEP", tol.step},
-        {"STOP", seconds(ring_stop_seconds(lap_estimate_ps, shape))},
+        {"STOP", spice_seconds(ring_stop_seconds(lap_estimate_ps, shape))},
         {"MEASURES", ring_measures("n0", corner.vdd / 2, shape)},
     };
 

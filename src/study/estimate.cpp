@@ -47,7 +47,7 @@ EstimateSet estimate_dies(const Kit& kit, const std::string& corner, const std::
         const std::string& path = set.paths[k];
         const PathDelay& first = by_die[dies.front()][path];
         const std::string& cell = kit.cell(path).name;
-        DelayTable table = read_table(table_path(results, kit.name, corner, cell), kit.name, corner, cell);
+        DelayTable table = read_committed_table(results, kit.name, corner, cell);
         double sum = 0;
         for (const auto& die : dies) {
             const PathDelay& row = by_die[die][path];
@@ -69,8 +69,7 @@ EstimateSet estimate_dies(const Kit& kit, const std::string& corner, const std::
             } catch (const RingError& problem) {
                 throw DelayFileError(first.where + ": " + problem.what());
             }
-            if (!enable) enable = read_table(table_path(results, kit.name, corner, kit.enable), kit.name, corner,
-                                             kit.cell(kit.enable).name);
+            if (!enable) enable = read_committed_table(results, kit.name, corner, kit.cell(kit.enable).name);
             models.push_back({cell, ring_surface(table, *enable, first.stages)});
             if (typical == Typical::Simulated) {
                 if (!rings) rings = read_ring_table(ring_table_path(results, kit.name, corner), kit, corner);

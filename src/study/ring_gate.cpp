@@ -29,26 +29,19 @@ RingGate ring_gate(const Kit& kit, const fs::path& results, const std::string& c
     RingGate gate;
     gate.truth = ring_gate_point();
     RingTable rings = read_ring_table(ring_table_path(results, kit.name, corner), kit, corner);
-    if (rings.tolerance != tolerance.name || rings.settle != ring_settle_periods ||
-        rings.measured != ring_measured_periods)
-        throw TableError(fmt::format("the ring table of {} was made at {} with {} settling and {} measured periods, "
-                                     "but the gate runs at {} with {} and {}",
-                                     kit.name, rings.tolerance, rings.settle, rings.measured, tolerance.name,
-                                     ring_settle_periods, ring_measured_periods));
-    DelayTable enable = read_table(table_path(results, kit.name, corner, kit.enable), kit.name, corner,
-                                   kit.cell(kit.enable).name);
+    auto problems = setting_mismatches({tolerance.name, 0.0, ""}, {}, rings);
+    if (!problems.empty())
+        throw TableError("the ring gate of " + kit.name + " runs at " + tolerance.name + ", but " + problems.front());
 
     // laps, and the ring pair's S
-    std::vector<PathModel> models;
+    std::vector<PathModel> models = ring_models(kit, results, corner, pair, gate_ring_length);
     std::vector<PathDelay> die;
     for (size_t c = 0; c < pair.size(); ++c) {
-        const std::string& cell = kit.cell(pair[c]).name;
+        const std::string& cell = models[c].name;
         gate.cells.push_back(cell);
         gate.committed_ps.push_back(rings.at(cell, gate_ring_length).lap_ps);
         gate.fresh_ps.push_back(ring_lap_ps(done[2 * c].values().at(0), ring_shape(gate_ring_length)));
         gate.shifted_ps.push_back(ring_lap_ps(done[2 * c + 1].values().at(0), ring_shape(gate_ring_length)));
-        DelayTable table = read_table(table_path(results, kit.name, corner, cell), kit.name, corner, cell);
-        models.push_back({cell, ring_surface(table, enable, gate_ring_length)});
         die.push_back({"ring-gate", cell, PathForm::Ring, gate_ring_length, gate.shifted_ps.back(), ""});
     }
     Eigen::MatrixXd s = sensitivity(models, Eigen::VectorXd::Zero(2));

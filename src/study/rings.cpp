@@ -25,11 +25,6 @@ const char* ring_columns = "cell,length,dvtn_mv,dvtp_mv,periods_rise_ps,periods_
 // Periods carry 4 decimals and the lap 6
 double lap_rounding_ps(int measured) { return 2 * 0.5e-4 / (4.0 * measured) + 0.5e-6 + 1e-9; }
 
-DelayTable chain_table(const fs::path& results, const std::string& kit, const std::string& corner,
-                       const std::string& cell) {
-    return read_table(table_path(results, kit, corner, cell), kit, corner, cell);
-}
-
 }  // namespace
 
 RingShape ring_shape(int length) { return {length, ring_settle_periods, ring_measured_periods}; }
@@ -175,6 +170,17 @@ Surface ring_surface(const DelayTable& cell, const DelayTable& enable, int lengt
     return cell.fit().scaled(length - 1).plus(enable.fit());
 }
 
+std::vector<PathModel> ring_models(const Kit& kit, const fs::path& results, const std::string& corner,
+                                   const std::vector<std::string>& cells, int length) {
+    DelayTable enable = read_committed_table(results, kit.name, corner, kit.cell(kit.enable).name);
+    std::vector<PathModel> models;
+    for (const auto& cell : cells) {
+        const std::string& name = kit.cell(cell).name;
+        models.push_back({name, ring_surface(read_committed_table(results, kit.name, corner, name), enable, length)});
+    }
+    return models;
+}
+
 std::string ring_deck_name(const std::string& kit, const std::string& corner, const std::string& cell,
                            const std::string& tolerance, int length, const ShiftPoint& point) {
     return fmt::format("{}/{}/{}/{}/ring{}-n{:g}-p{:g}", kit, corner, cell, tolerance, length, point.n_mv, point.p_mv);
@@ -183,8 +189,8 @@ std::string ring_deck_name(const std::string& kit, const std::string& corner, co
 Job ring_deck(const Kit& kit, const fs::path& results, const std::string& corner, const std::string& cell,
               const Tolerance& tolerance, int length, const ShiftPoint& point, const RingShape& shape) {
     const MonitorCell& monitor = kit.cell(cell);
-    Surface surface = ring_surface(chain_table(results, kit.name, corner, monitor.name),
-                                   chain_table(results, kit.name, corner, kit.enable), length);
+    Surface surface = ring_surface(read_committed_table(results, kit.name, corner, monitor.name),
+                                   read_committed_table(results, kit.name, corner, kit.enable), length);
     Eigen::VectorXd at(2);
     at << point.n_mv, point.p_mv;
     RingShape sized = shape;
@@ -261,10 +267,10 @@ RingTable simulate_rings(const Kit& kit, const fs::path& results, const std::str
 
 std::vector<RingFigure> ring_figures(const RingTable& rings, const fs::path& results, const std::string& enable) {
     std::vector<RingFigure> figures;
-    DelayTable enable_table = chain_table(results, rings.kit, rings.corner, enable);
+    DelayTable enable_table = read_committed_table(results, rings.kit, rings.corner, enable);
     std::map<std::string, DelayTable> cells;
     for (const auto& row : rings.rows) {
-        if (!cells.count(row.cell)) cells[row.cell] = chain_table(results, rings.kit, rings.corner, row.cell);
+        if (!cells.count(row.cell)) cells[row.cell] = read_committed_table(results, rings.kit, rings.corner, row.cell);
         double model = (row.length - 1) * cells[row.cell].at(0, 0).stage_ps + enable_table.at(0, 0).stage_ps;
         figures.push_back({row.cell, row.length, row.lap_ps, model});
     }
@@ -335,13 +341,8 @@ RingStudy ring_study(const Kit& kit, const fs::path& results, const std::string&
     if (!failures.empty()) throw JobError("the ring study of " + kit.name + " failed:\n" + failures);
 
     // the pair's ring surfaces
-    DelayTable enable = chain_table(results, kit.name, corner, kit.enable);
-    std::vector<PathModel> models;
-    for (const auto& cell : pair) {
-        const std::string& name = kit.cell(cell).name;
-        study.cells.push_back(name);
-        models.push_back({name, ring_surface(chain_table(results, kit.name, corner, name), enable, gate_ring_length)});
-    }
+    std::vector<PathModel> models = ring_models(kit, results, corner, pair, gate_ring_length);
+    for (const auto& model : models) study.cells.push_back(model.name);
     Eigen::MatrixXd s = sensitivity(models, Eigen::VectorXd::Zero(2));
     study.condition = condition_number(s);
     study.s_norm = infinity_norm(s);

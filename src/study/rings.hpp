@@ -63,6 +63,9 @@ void write_ring_table(const std::filesystem::path& file, const RingTable& table)
 
 // A ring's surface from chain tables: (N - 1) monitor stages plus the enable stage
 Surface ring_surface(const DelayTable& cell, const DelayTable& enable, int length);
+// The ring paths of cells at one length, from the committed chain tables
+std::vector<PathModel> ring_models(const Kit& kit, const std::filesystem::path& results, const std::string& corner,
+                                   const std::vector<std::string>& cells, int length);
 
 // A ring deck named kit/corner/cell/tolerance/ringN-nX-pY. The chain tables in results size its
 // simulated time.

@@ -222,6 +222,11 @@ DelayTable read_table(const fs::path& file, const std::string& kit, const std::s
     return read.table;
 }
 
+DelayTable read_committed_table(const fs::path& results, const std::string& kit, const std::string& corner,
+                                const std::string& cell) {
+    return read_table(table_path(results, kit, corner, cell), kit, corner, cell);
+}
+
 void write_table(const fs::path& file, const DelayTable& table) {
     fs::create_directories(file.parent_path());
     std::ofstream out(file, std::ios::trunc);

@@ -65,6 +65,9 @@ DelayTable read_table(const std::filesystem::path& file);
 // Also refuses a table whose header names another kit, corner or cell
 DelayTable read_table(const std::filesystem::path& file, const std::string& kit, const std::string& corner,
                       const std::string& cell);
+// The committed table of a cell in results/KIT/CORNER, read for that kit, corner and cell
+DelayTable read_committed_table(const std::filesystem::path& results, const std::string& kit,
+                                const std::string& corner, const std::string& cell);
 void write_table(const std::filesystem::path& file, const DelayTable& table);
 
 std::filesystem::path default_results_dir();  // $SHIFTLENS_RESULTS or the source tree's results/
