@@ -39,8 +39,13 @@ First review
      - SG13G2 transitions planned as 10-90 %, while both kits' Liberty declares 20-80 % with derate 1.
      - high
      - 50 % delay and 20-80 % slew with derate 1 on both kits.
-     - Not built yet (``plan:liberty:header``). The chain decks measure delays at 50 % of the
-       corner's supply.
+     - ``shift-lens liberty`` reads the thresholds, derate and units from the kit's own Liberty of
+       the corner at run time, measures by them, reads its written header back and fails when any
+       differs (``header_mismatches``). ``test_liberty``: "write_liberty: each kit's tt header is
+       written unchanged" (both kits, and one changed threshold gives its line) and "read_liberty_header:
+       a header without thresholds fails naming each". Signoff's arcs and reference checks judge
+       the written tables by the library's thresholds (``reports/liberty-KIT.md``), and the planted
+       fault ``transition_10_90.patch`` must fail the arcs check on both kits.
    * - R4
      - A nand4_1 ring of 21 cells plus the nand2_1 enable latches; scaled counts had no parity rule.
      - high

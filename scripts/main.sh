@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Main job: characterise nand4_1, nor3_1 and the enable stage on both kits, simulate a die on each as chains and as rings, and estimate its shifts
+# Main job: characterise nand4_1, nor3_1 and the enable stage on both kits, write their monitor libraries, simulate a die on each as chains and as rings, and estimate its shifts
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -14,6 +14,8 @@ mkdir -p "$out"
 for kit in sky130 sg13g2; do
     echo "== characterising nand4_1, nor3_1 and the enable stage nand2_1 on $kit"
     build/shift-lens characterise --kit "$kit" --cells nand4_1,nor3_1,nand2_1 --results "$out/results" --run "main job"
+    echo "== writing the $kit monitor library (inv_1, nand2_1, nand4_1, nor3_1) at tt as Liberty"
+    build/shift-lens liberty --kit "$kit" --run "main job" -o "$out/lib" --work "$out/liberty-runs/$kit"
     echo "== simulating the zero-shift rings of length 21 on $kit"
     build/shift-lens rings --kit "$kit" --lengths 21 --results "$out/results" -o "$out/results/$kit/tt/rings.csv" \
         --report "$out/rings-$kit.md" --run "main job" >/dev/null
@@ -32,4 +34,4 @@ for kit in sky130 sg13g2; do
         -o "$out/$kit-ring-estimate.csv"
     cat "$out/$kit-ring-estimate.csv"
 done
-echo "main job done: tables in $out/results, estimates in $out"
+echo "main job done: tables in $out/results, libraries in $out/lib, estimates in $out"

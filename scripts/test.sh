@@ -36,6 +36,10 @@ for kit in sky130 sg13g2; do
         build/shift-lens recovery --kit "$kit" --sample --gate
 done
 for kit in sky130 sg13g2; do
+    step "Liberty of the $kit monitor cells at tt, characterised afresh into build/lib" \
+        build/shift-lens liberty --kit "$kit" --run "test command" --work "build/liberty-runs/$kit"
+done
+for kit in sky130 sg13g2; do
     step "signoff on $kit" signoff run "signoff/$kit.toml"
 done
 

@@ -1,6 +1,8 @@
 // shift-lens command line
 #include "deck/chain.hpp"
 #include "kit/kit.hpp"
+#include "liberty/library.hpp"
+#include "liberty/writer.hpp"
 #include "pool/pool.hpp"
 #include "source_dir.hpp"
 #include "study/characterise.hpp"
@@ -438,6 +440,62 @@ int tables_command(const Common& common) {
     return stale ? 1 : 0;
 }
 
+
+int liberty_command(const Common& common, const std::string& cells_text, const std::string& run,
+                    const std::string& output, const std::string& report, bool per_point) {
+    Kit kit = load_kit(common.kit, default_kits_dir());
+    Pool pool = make_pool(common);
+    std::vector<std::string> cells;
+    if (cells_text.empty())
+        for (const auto& cell : kit.cells) cells.push_back(cell.name);
+    else
+        cells = split_list(cells_text);
+    LibraryOptions options;
+    options.per_point = per_point;
+    LibraryCost cost;
+    const LibraryModel library =
+        characterise_library(kit, common.corner, cells, pool, run_name(run, pool), options, &cost);
+
+    // Write the library
+    const fs::path file = library_path(output.empty() ? fs::path("build/lib") : fs::path(output), kit.name, common.corner);
+    fs::create_directories(file.parent_path());
+    write_text(file, write_liberty(library));
+
+    // Read the written header back and hold it to the kit's (design review R3)
+    const auto mismatches = header_mismatches(read_liberty_header(file), library.header);
+    if (!mismatches.empty()) {
+        for (const auto& line : mismatches) std::cerr << "shift-lens: " << file.string() << ": " << line << "\n";
+        throw LibertyError(fmt::format("the header of {} differs from the kit's in {} attribute(s)", file.string(),
+                                       mismatches.size()));
+    }
+
+    // Summarise the grids and the cost
+    std::ostringstream summary;
+    summary << fmt::format("# Liberty characterisation of {} at {}\n\n", kit.name, common.corner);
+    summary << fmt::format("Run \"{}\", written to {}.\n\n", library.run, file.string());
+    summary << "| cell | grid | rounds | midpoints simulated | midpoints still missing |\n|---|---|---|---|---|\n";
+    for (const auto& cell : library.cells)
+        summary << fmt::format("| {} | {} x {} | {} | {} | {} |\n", cell.short_name, cell.transitions.size(),
+                               cell.loads.size(), cell.rounds, cell.test_points, cell.misses.size());
+    const double overhead = cost.ngspice_seconds > 0 ? cost.wall_seconds * cost.jobs / cost.ngspice_seconds : 0.0;
+    summary << fmt::format("\n{} decks{} ({} cached), {} points, {} at once: {:.1f} s wall, {:.1f} s of ngspice runs, "
+                           "overhead (wall x jobs / ngspice) {:.3f}\n",
+                           cost.decks, per_point ? ", one a point" : "", cost.cached, cost.points, cost.jobs,
+                           cost.wall_seconds, cost.ngspice_seconds, overhead);
+    summary << fmt::format("\ncost: kit={} decks={} points={} jobs={} per_point={} wall_s={:.1f} ngspice_s={:.1f} "
+                           "overhead={:.3f}\n",
+                           kit.name, cost.decks, cost.points, cost.jobs, per_point ? 1 : 0, cost.wall_seconds,
+                           cost.ngspice_seconds, overhead);
+    for (const auto& cell : library.cells)
+        for (const auto& miss : cell.misses)
+            summary << fmt::format("- {} pin {} {} at ({:g}, {:g}): simulated {:.5g}, interpolated {:.5g}\n",
+                                   cell.short_name, miss.pin, miss.table, miss.transition, miss.load, miss.simulated,
+                                   miss.interpolated);
+    std::cout << summary.str();
+    if (!report.empty()) write_text(report, summary.str());
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -504,6 +562,15 @@ int main(int argc, char** argv) {
     bool study = false;
     rings->add_flag("--study", study, "compare settling and measured periods on the gated pair's 21-stage rings");
 
+    bool per_point = false;
+    auto liberty = app.add_subcommand("liberty", "characterise the kit's monitor library and write it as Liberty");
+    add_common(liberty, common);
+    liberty->add_option("--cells", cells, "comma-separated cells (default: every cell of the kit file)");
+    liberty->add_option("--run", run, "names the run in the library's first line");
+    liberty->add_option("-o,--output", output, "folder of libraries, as FOLDER/KIT/CORNER/ (default: build/lib)");
+    liberty->add_option("--report", report, "also write the grid and cost summary here");
+    liberty->add_flag("--per-point", per_point, "run one ngspice process a point, as a per-point characteriser does");
+
     auto tables = app.add_subcommand("tables", "render the decks of the committed tables and compare their keys");
     add_common(tables, common);
 
@@ -521,6 +588,7 @@ int main(int argc, char** argv) {
         if (*recovery) return recovery_command(common, sample, gate, output);
         if (*rings) return rings_command(common, cells, lengths, tolerance_name, run, output, report, study);
         if (*tables) return tables_command(common);
+        if (*liberty) return liberty_command(common, cells, run, output, report, per_point);
     } catch (const std::exception& problem) {
         std::cerr << "shift-lens: " << problem.what() << "\n";
         return 2;

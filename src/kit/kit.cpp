@@ -2,6 +2,7 @@
 #include "source_dir.hpp"
 #include "kit/kit.hpp"
 
+#include "liberty/function.hpp"
 #include "netlist/netlist.hpp"
 
 #include <fmt/format.h>
@@ -146,6 +147,43 @@ void check_cell(const MonitorCell& cell, const Kit& kit, const SubcktLibrary& li
     if (cell.ties.count(cell.ring_pin) != 0)
         throw KitError(fmt::format("{}: cell {} ties its ring pin {}", kit_file.string(), cell.name, cell.ring_pin));
 
+    // Check the inputs: the ring pin and the tied pins, each once
+    std::set<std::string> listed;
+    for (const auto& pin : cell.inputs) {
+        require_port(pin, "input");
+        if (!listed.insert(lower(pin)).second)
+            throw KitError(fmt::format("{}: cell {} lists input {} twice", kit_file.string(), cell.name, pin));
+    }
+    std::set<std::string> driven = {lower(cell.ring_pin)};
+    for (const auto& [pin, tie] : cell.ties) driven.insert(lower(pin));
+    if (listed != driven)
+        throw KitError(fmt::format("{}: the inputs of cell {} ({}) are not its ring pin and tied pins",
+                                   kit_file.string(), cell.name, fmt::join(cell.inputs, " ")));
+
+    // Check the function: it reads, names only inputs, and follows the ring pin with its ties
+    // in the sense that the cell claims
+    try {
+        const BoolFunction function = BoolFunction::parse(cell.function);
+        const Sense sense = timing_sense(function, cell.inputs, cell.ring_pin);
+        std::map<std::string, bool> state;
+        for (const auto& [pin, tie] : cell.ties)
+            for (const auto& input : cell.inputs)
+                if (lower(input) == lower(pin)) state[input] = tie == Tie::Vdd;
+        bool follows = false;
+        for (const auto& sensitizing : sensitizing_states(function, cell.inputs, cell.ring_pin))
+            follows = follows || sensitizing == state;
+        if (!follows)
+            throw KitError(fmt::format("{}: the ties of cell {} do not let its output follow ring pin {} by "
+                                       "function {}",
+                                       kit_file.string(), cell.name, cell.ring_pin, cell.function));
+        if (sense == Sense::Non || (sense == Sense::Negative) != cell.inverting)
+            throw KitError(fmt::format("{}: cell {} is {} by function {}, but its ring pin is {}", kit_file.string(),
+                                       cell.name, sense_name(sense), cell.function,
+                                       cell.inverting ? "inverting" : "not inverting"));
+    } catch (const FunctionError& error) {
+        throw KitError(fmt::format("{}: cell {}: {}", kit_file.string(), cell.name, error.what()));
+    }
+
     // Check that every input is driven
     for (const auto& port : subckt.ports) {
         const std::string key = lower(port);
@@ -196,6 +234,7 @@ Kit load_kit(const std::string& name, const fs::path& kits_dir, const std::optio
     if (kit.name != name) reader.fail(fmt::format("name is '{}' but the file describes kit {}", kit.name, name));
     kit.signoff_kit = reader.string(root, "signoff_kit");
     const std::string cell_spice = reader.string(root, "cell_spice");
+    const std::string cell_lef = reader.string(root, "cell_lef");
     kit.inverter = reader.string(root, "inverter");
     kit.enable = reader.string(root, "enable");
 
@@ -212,7 +251,7 @@ Kit load_kit(const std::string& name, const fs::path& kits_dir, const std::optio
         if (!table) reader.fail(fmt::format("key 'corners.{}' must be a table", corner_name));
         const std::string where = "corners." + corner_name + ".";
         kit.corners[corner_name] = Corner{reader.string(*table, "section", where), reader.number(*table, "temp", where),
-                                          reader.number(*table, "vdd", where)};
+                                          reader.number(*table, "vdd", where), reader.string(*table, "liberty", where)};
     }
     for (const char* required : {"tt", "ss", "ff"})
         if (kit.corners.count(required) == 0) reader.fail(fmt::format("missing key 'corners.{}'", required));
@@ -239,6 +278,8 @@ Kit load_kit(const std::string& name, const fs::path& kits_dir, const std::optio
         cell.output_pin = reader.string(*table, "output", where);
         cell.inverting = reader.boolean(*table, "inverting", where);
         cell.ties = reader.ties(*table, "ties", where);
+        cell.inputs = reader.strings(*table, "inputs", where);
+        cell.function = reader.string(*table, "function", where);
         kit.cells.push_back(std::move(cell));
     }
 
@@ -255,6 +296,9 @@ Kit load_kit(const std::string& name, const fs::path& kits_dir, const std::optio
     // Check the files of the kit
     kit.model_lib = existing_file(kit.pdk_root, model_lib, "models.lib", file);
     kit.cell_spice = existing_file(kit.pdk_root, cell_spice, "cell_spice", file);
+    kit.cell_lef = existing_file(kit.pdk_root, cell_lef, "cell_lef", file);
+    for (auto& [corner_name, corner] : kit.corners)
+        corner.liberty = existing_file(kit.pdk_root, corner.liberty.string(), "corners." + corner_name + ".liberty", file);
     for (const auto& entry : osdi) kit.osdi.push_back(existing_file(kit.pdk_root, entry, "models.osdi", file));
 
     const auto sections = library_sections(kit.model_lib);

@@ -24,12 +24,15 @@ struct MonitorCell {
     std::string output_pin;
     bool inverting = true;
     std::map<std::string, Tie> ties;  // every other input
+    std::vector<std::string> inputs;  // every input pin, in the order of the Liberty pins
+    std::string function;             // the output's function in Liberty's syntax (!(A&B))
 };
 
 struct Corner {
     std::string section;  // model library section
     double temp = 25.0;   // degC
     double vdd = 0.0;     // V
+    std::filesystem::path liberty;  // the kit's own Liberty at these conditions, absolute
 };
 
 struct Kit {
@@ -39,6 +42,7 @@ struct Kit {
     std::filesystem::path model_lib;              // absolute
     std::map<std::string, Corner> corners;        // tt, ss, ff
     std::filesystem::path cell_spice;             // absolute
+    std::filesystem::path cell_lef;               // absolute, the cells' abstracts with their SIZE
     std::map<std::string, Tie> supplies;          // supply and body pins of the cells
     std::vector<std::string> nmos;                // transistor subcircuits counted as nMOS
     std::vector<std::string> pmos;

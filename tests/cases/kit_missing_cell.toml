@@ -2,6 +2,7 @@
 name = "kit_missing_cell"
 signoff_kit = "sky130hd"
 cell_spice = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+cell_lef = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 inverter = "inv_1"
 enable = "nand2_1"
 
@@ -16,16 +17,19 @@ spiceinit = ["set ng_nomodcheck"]
 section = "tt"
 temp = 25
 vdd = 1.80
+liberty = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 [corners.ss]
 section = "ss"
 temp = 100
 vdd = 1.60
+liberty = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib"
 
 [corners.ff]
 section = "ff"
 temp = -40
 vdd = 1.95
+liberty = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib"
 
 [supplies]
 VPWR = "vdd"
@@ -42,6 +46,8 @@ name = "nand7_1"
 subckt = "sky130_fd_sc_hd__nand7_1"
 ring = "A"
 output = "Y"
+inputs = ["A", "B", "C", "D"]
+function = "!(A&B&C&D)"
 inverting = true
 ties = { B = "vdd", C = "vdd", D = "vdd" }
 
@@ -50,6 +56,8 @@ name = "nor3_1"
 subckt = "sky130_fd_sc_hd__nor3_1"
 ring = "A"
 output = "Y"
+inputs = ["A", "B", "C"]
+function = "!(A|B|C)"
 inverting = true
 ties = { B = "gnd", C = "gnd" }
 
@@ -58,6 +66,8 @@ name = "inv_1"
 subckt = "sky130_fd_sc_hd__inv_1"
 ring = "A"
 output = "Y"
+inputs = ["A"]
+function = "!A"
 inverting = true
 ties = {}
 
@@ -66,5 +76,7 @@ name = "nand2_1"
 subckt = "sky130_fd_sc_hd__nand2_1"
 ring = "A"
 output = "Y"
+inputs = ["A", "B"]
+function = "!(A&B)"
 inverting = true
 ties = { B = "vdd" }

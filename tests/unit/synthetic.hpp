@@ -1,11 +1,13 @@
 // Synthetic delay tables for tests
 #pragma once
 
+#include "pool/pool.hpp"
 #include "study/delays.hpp"
 #include "study/rings.hpp"
 #include "study/table.hpp"
 
 #include <filesystem>
+#include <iostream>
 #include <string>
 #include <unistd.h>
 #include <vector>
@@ -19,6 +21,16 @@ inline std::filesystem::path scratch_folder(const std::string& group, const std:
     std::filesystem::remove_all(folder);
     std::filesystem::create_directories(folder);
     return folder;
+}
+
+// A pool of two workers with its run folders and cache in folder, reporting to standard output
+inline Pool scratch_pool(const std::filesystem::path& folder) {
+    PoolOptions options;
+    options.jobs = 2;
+    options.work_dir = folder / "runs";
+    options.cache_dir = folder / "cache";
+    options.progress = &std::cout;
+    return Pool(options);
 }
 
 // Stage delays in ps of two made-up cells whose slopes and curvatures all differ

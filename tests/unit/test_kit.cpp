@@ -103,3 +103,30 @@ TEST_CASE("kit: unset PDK_ROOT fails", "[kit]") {
     setenv("PDK_ROOT", value.c_str(), 1);
     CHECK_THAT(message, ContainsSubstring("PDK_ROOT"));
 }
+
+TEST_CASE("kit: every cell's function and inputs are read", "[kit]") {
+    const auto kit = load_kit("sky130", default_kits_dir());
+    CHECK(kit.cell("nand4_1").function == "!(A&B&C&D)");
+    CHECK(kit.cell("nand4_1").inputs == std::vector<std::string>{"A", "B", "C", "D"});
+    CHECK(kit.cell("inv_1").inputs == std::vector<std::string>{"A"});
+    CHECK(std::filesystem::is_regular_file(kit.cell_lef));
+    CHECK(kit.corner("tt").liberty.filename() == "sky130_fd_sc_hd__tt_025C_1v80.lib");
+}
+
+TEST_CASE("kit: a cell without a function fails, naming the key", "[kit]") {
+    const auto message = load_error("kit_missing_function", cases_dir);
+    CHECK_THAT(message, ContainsSubstring("function"));
+    CHECK_THAT(message, ContainsSubstring("kit_missing_function.toml"));
+}
+
+TEST_CASE("kit: a function that does not parse fails, naming the cell", "[kit]") {
+    const auto message = load_error("kit_garbled_function", cases_dir);
+    CHECK_THAT(message, ContainsSubstring("nand4_1"));
+    CHECK_THAT(message, ContainsSubstring("!(A&B&C&D"));
+}
+
+TEST_CASE("kit: a function whose sense contradicts the inverting ring pin fails", "[kit]") {
+    const auto message = load_error("kit_wrong_sense", cases_dir);
+    CHECK_THAT(message, ContainsSubstring("nand2_1"));
+    CHECK_THAT(message, ContainsSubstring("positive_unate"));
+}

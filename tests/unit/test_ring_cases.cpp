@@ -185,6 +185,7 @@ TEST_CASE("on both kits the enable drives the tied pin and the monitor ties stay
 TEST_CASE("a kit whose enable cell cannot gate a ring is refused", "[rings][kit]") {
     std::string original = read_text(default_kits_dir() / "sky130.toml");
     const std::string enable_ties = "subckt = \"sky130_fd_sc_hd__nand2_1\"\nring = \"A\"\noutput = \"Y\"\n"
+                                    "inputs = [\"A\", \"B\"]\nfunction = \"!(A&B)\"\n"
                                     "inverting = true\nties = { B = \"vdd\" }";
     REQUIRE(original.find(enable_ties) != std::string::npos);
     auto load_with = [&](const std::string& label, const std::string& text) {
@@ -194,10 +195,12 @@ TEST_CASE("a kit whose enable cell cannot gate a ring is refused", "[rings][kit]
     };
 
     CHECK_NOTHROW(load_with("same", original));
-    CHECK_THROWS_WITH(load_with("gnd", replaced(original, enable_ties, replaced(enable_ties, "\"vdd\"", "\"gnd\""))),
+    // Each variant keeps its function consistent with its ties and sense, so only the enable rule is broken
+    const std::string tied_low = replaced(replaced(enable_ties, "\"vdd\"", "\"gnd\""), "!(A&B)", "!(A&!B)");
+    CHECK_THROWS_WITH(load_with("gnd", replaced(original, enable_ties, tied_low)),
                       ContainsSubstring("enable cell nand2_1"));
-    CHECK_THROWS_WITH(load_with("buffer", replaced(original, enable_ties,
-                                                   replaced(enable_ties, "inverting = true", "inverting = false"))),
+    const std::string buffer = replaced(replaced(enable_ties, "inverting = true", "inverting = false"), "!(A&B)", "A&B");
+    CHECK_THROWS_WITH(load_with("buffer", replaced(original, enable_ties, buffer)),
                       ContainsSubstring("enable cell nand2_1"));
     CHECK_THROWS_WITH(load_with("three", replaced(original, "enable = \"nand2_1\"", "enable = \"nand4_1\"")),
                       ContainsSubstring("enable cell nand4_1"));

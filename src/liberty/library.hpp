@@ -1,0 +1,107 @@
+// Characterisation of a monitor library
+#pragma once
+
+#include "kit/kit.hpp"
+#include "liberty/arcs.hpp"
+#include "liberty/function.hpp"
+#include "liberty/interpolate.hpp"
+#include "liberty/reader.hpp"
+#include "pool/pool.hpp"
+
+#include <string>
+#include <vector>
+
+namespace shiftlens {
+
+// SI scale of a Liberty unit (1ns is 1e-9, 1pW is 1e-12). A LibertyError for a unit it does not know.
+double unit_scale(const LibertyUnit& unit, const std::string& quantity);
+
+// An arc's tables in the library's units: time_unit for delays and transitions, and
+// capacitive_load_unit times voltage_unit squared for energies
+struct ArcModel {
+    std::string pin;
+    Sense sense = Sense::Negative;
+    Table2 cell_rise;
+    Table2 cell_fall;
+    Table2 rise_transition;
+    Table2 fall_transition;
+    Table2 rise_power;
+    Table2 fall_power;
+};
+
+struct PinModel {
+    std::string name;
+    double rise_capacitance = 0;  // capacitive_load_unit
+    double fall_capacitance = 0;
+};
+
+// A midpoint that misses bilinear interpolation of its grid
+struct GridMiss {
+    std::string pin;
+    std::string table;  // cell_rise, cell_fall, rise_transition or fall_transition
+    double transition = 0;  // library units
+    double load = 0;
+    double simulated = 0;
+    double interpolated = 0;
+};
+
+struct CellModel {
+    std::string name;  // the kit's cell name
+    std::string short_name;
+    std::string function;
+    std::string output;
+    std::vector<std::string> supplies;
+    double area = 0;  // um2
+    std::vector<double> transitions;  // the grid, library units
+    std::vector<double> loads;
+    std::vector<PinModel> pins;
+    std::vector<ArcModel> arcs;
+    std::vector<LeakageState> leakage;  // power in W
+    int rounds = 0;
+    std::vector<GridMiss> misses;       // left after the last round
+    int test_points = 0;                // midpoints simulated over every round
+};
+
+struct LibraryModel {
+    std::string name;  // the written library's name
+    std::string kit;
+    std::string corner;
+    double vdd = 0;
+    double temp = 0;
+    LibertyHeader header;  // the kit's, which the library measures and writes by
+    std::vector<std::pair<std::string, Tie>> supplies;
+    std::vector<CellModel> cells;
+    std::string run;
+};
+
+struct LibraryOptions {
+    bool per_point = false;  // one ngspice process a point, as a per-point characteriser runs
+    int grid_points = 7;     // the first grid, per axis
+    int max_points = 20;     // per axis; a grid that would grow past it stops refining
+    int max_rounds = 5;
+    double miss_relative = 0.025;  // a midpoint misses when both are exceeded
+    double miss_absolute_s = 1e-12;
+};
+
+struct LibraryCost {
+    int jobs = 0;          // pool size
+    int decks = 0;
+    int points = 0;
+    int cached = 0;
+    double wall_seconds = 0;
+    double ngspice_seconds = 0;  // sum over every deck, as each run reported it
+};
+
+// The first grid: count points spread evenly in log over [low, high]
+std::vector<double> log_grid(double low, double high, int count);
+
+// Whether an interpolated value misses the simulated one by more than both bounds
+bool misses(double simulated, double interpolated, double relative, double absolute);
+
+// Characterises cells (short names) of the kit at a corner. A failed deck or an output level
+// that disagrees with a cell's function fails the whole library, naming the deck.
+LibraryModel characterise_library(const Kit& kit, const std::string& corner, const std::vector<std::string>& cells,
+                                  Pool& pool, const std::string& run, const LibraryOptions& options,
+                                  LibraryCost* cost = nullptr);
+
+}  // namespace shiftlens

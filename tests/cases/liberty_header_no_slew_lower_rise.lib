@@ -1,0 +1,32 @@
+/* A header whose slew_lower_threshold_pct_rise is given only inside operating_conditions */
+library (header_no_slew_lower_rise) {
+  delay_model : table_lookup;
+  operating_conditions (typical) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.8;
+    input_threshold_pct_rise : 99;
+    slew_lower_threshold_pct_rise : 20;
+    slew_derate_from_library : 0.7;
+  }
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  capacitive_load_unit (1, pf);
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.8;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  cell (plain_inv) {
+    area : 1;
+  }
+}

@@ -10,18 +10,20 @@ from its own ngspice runs.
 
 This release covers the first cell pair of the reference, nand4_1 and nor3_1, on both kits at the
 typical corner, as chains and as full rings closed through the kit's nand2_1 enable stage. It reads
-path delays of either form and ring frequencies. What the architecture plans beyond it is listed in
-`signoff/pending`.
+path delays of either form and ring frequencies. It also writes each kit's monitor library (inv_1,
+nand2_1, nand4_1 and nor3_1) at the typical corner as NLDM Liberty, which OpenSTA and Yosys read
+and signoff holds to ngspice and to the kit's own tables. What the architecture plans beyond it is
+listed in `signoff/pending`.
 
 ## Setting up a machine
 
-You need Debian 13 with ngspice 45 on the PATH, `$PDK_ROOT` holding `sky130A` and `ihp-sg13g2`,
-and the `signoff` command, which is the project's sign-off tool. Both commands below install the
+You need Debian 13 with ngspice 45, Yosys and OpenSTA (`sta`) on the PATH, `$PDK_ROOT` holding
+`sky130A` and `ihp-sg13g2`, and the `signoff` command, which is the project's sign-off tool. Both commands below install the
 Debian packages they use (CMake, ccache, Eigen, toml++, CLI11, nlohmann-json, fmt, Catch2 and
 OpenSSL), all of which Debian serves under the names the design gives.
 
 Run the main job, which characterises nand4_1, nor3_1 and the enable stage nand2_1 on both kits,
-simulates their zero-shift rings of length 21, simulates a die on each kit at dVtn = +17 mV and
+writes each kit's monitor library as Liberty, simulates their zero-shift rings of length 21, simulates a die on each kit at dVtn = +17 mV and
 dVtp = -23 mV as 160-stage chains and as rings of length 21 read out as frequencies, and estimates
 its shifts from each:
 
@@ -110,6 +112,44 @@ The ring's surface is N - 1 times the monitor cell's chain stage surface plus th
 surface. Its zero-shift delay td_typ is not that sum's constant but the lap of the zero-shift ring
 of the same cell and length, so a constant offset between the chain model and the ring cancels.
 
+## How a library is characterised
+
+`shift-lens liberty` writes the monitor library of a kit at a corner as NLDM Liberty: inv_1,
+nand2_1, nand4_1 and nor3_1, by their full names. Each cell's inputs and function are given in
+`kits/KIT.toml`, where the kit loader checks that the function reads, that its sense on the ring
+pin agrees with `inverting`, and that the ties let the output follow the ring pin. Area comes from
+SIZE in the kit's cell LEF. Every number comes from ngspice runs of the kit's own cell netlist,
+with the kit's models, at the corner's section, supply and temperature.
+
+The thresholds, the derate and the units are read from the kit's own Liberty of that corner when
+the command runs, so delays are measured at 50 % and transitions between 20 % and 80 % with
+`slew_derate_from_library` 1 on both kits. The written header is read back and compared with the
+kit's, and any difference fails the command (design review R3).
+
+| deck | measures |
+|---|---|
+| `decks/arc.sp` | one input pin on a straight ramp whose 20-80 % time is the index value, the other inputs at the level that lets the output follow it, and a load capacitor on the output: delay and transition of both output edges, the supply charge over each edge, the input charge, and the settled supply current |
+| `decks/leakage.sp` | every input state at DC: the power drawn from the supply and from each input held high, and the output level |
+
+The input rises, and falls again once the output has settled within its half. A half whose
+output ends more than 1 % of the swing away from its rail fails the command, naming the deck and
+the point. From the same run come the energies, the supply's energy over the edge less its
+leakage and, where the output rises, less the load's CV2, and the pin capacitances, the charge
+into the pin over the swing. Charge over a full swing depends only on the end states, so the
+written capacitance is the median over the grid. Leakage is taken at a gmin of 1e-15 S, because
+ngspice's default of 1e-12 S adds about 2 pW a node, more than some sky130 states leak. The SG13G2
+devices draw gate current from an input held high, and that power counts as leakage too. The
+leakage deck also checks every output level against the function, within 10 % of the swing.
+
+Each deck sweeps all its points in one ngspice process with `alterparam` and `reset`, so sky130's
+model loading is paid once a deck. A table's grid starts as seven points per axis, spread evenly in
+log over the range of the kit's own tables for that cell. Every midpoint between grid points
+(along each axis and at the centre of each grid cell) is then simulated and compared with bilinear
+interpolation of the grid. A midpoint misses when it is off by more than 2.5 % and more than 1 ps,
+half of signoff's arc bound, and the interval it lies in gains that midpoint. Rounds repeat until
+nothing misses, for at most five rounds and 20 points per axis. A midpoint still missing after that
+is printed with its values.
+
 ## Commands
 
 | command | does |
@@ -122,6 +162,7 @@ of the same cell and length, so a constant offset between the chain model and th
 | `shift-lens tolerance --kit K` | runs the tolerance study and writes the chosen tables, settings and report |
 | `shift-lens recovery --kit K [--sample] [--gate]` | the recovery gate on the committed tables, with a fresh CI sample, every chain table's zero-shift point and the ring gate |
 | `shift-lens tables --kit K` | renders the decks of the committed chain and ring tables and compares their keys |
+| `shift-lens liberty --kit K [--corner tt] [-o DIR] [--per-point]` | characterises the kit's monitor library and writes `DIR/KIT/CORNER/shift_lens_KIT_CORNER.lib` (default `build/lib`); `--per-point` runs one ngspice process a point, as a per-point characteriser does |
 
 Every command that simulates takes `--jobs N` (default: the number of cores), and each ngspice run
 gets its own run folder and one thread. Results are cached in `build/cache` (or `$SHIFTLENS_CACHE`)
@@ -249,8 +290,18 @@ rings of this release. Run the 161-stage rings first, because each takes 15 to 2
 `signoff` is the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is
 signed off. `signoff/sky130.toml` and `signoff/sg13g2.toml` judge the models at the typical corner.
 Each includes its kit's `signoff/KIT.limits.toml`, the specification's locked part (kind, kit,
-corner and the recovery rows), which `signoff run` compares with the specification's copy. No
-Liberty is written yet, so each sets `no_liberty` and holds the recovery figures by `[[spec]]` rows
+corner and the recovery rows), which `signoff run` compares with the specification's copy. Each
+gives the tt corner the library that the test command has just characterised into `build/lib`, and
+lists its four cells, so signoff's logic, liberty, arcs and reference checks judge it. A
+`[[rebuilt]]` entry holds the committed sample in `lib/KIT/tt/` to that fresh library. Its
+`[spice]` options set gmin to 1e-15 S, the value at which the library's leakage is characterised.
+Signoff compares capacitance, leakage and energy only roughly and leaves a tighter bound to the
+project, so three tests hold them: the pin capacitance of sky130 inv_1 against the gate charge of a
+DC sweep (2.057 and 2.054 fF against 2.058 fF), the leakage of every state of SG13G2 nor3_1 and
+sky130 nand2_1 against a separately written operating point (within 1 %, found equal to four
+digits), and the rise energy of sky130 inv_1 into 0.1 pF against the supply's energy less CV2.
+
+The configurations hold the recovery figures by `[[spec]]` rows
 over the `recovery` bench, which runs the CI sample and the ring gate with one job. Its
 `max_error_mv` is the largest error of the chain points and the ring gate's die. The planted fault
 `tests/faults/swap_s_columns.patch` swaps the nMOS and pMOS columns of S in a copy, which is also
