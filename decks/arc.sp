@@ -2,17 +2,20 @@
 @MODELS@
 .temp @TEMP@
 .param dvtn=@DVTN@ dvtp=@DVTP@
-.param ramp_rise=100p ramp_fall=100p load=1f settle=1n tmax=1p
+.param from_level=0 to_level=@VDD@ ramp=100p load=1f settle=1n tmax=1p
+.param input_level=@HALF@ output_level=@HALF@ slew_start=@HALF@ slew_end=@HALF@
 @OPTIONS@
 
 @SUBCKT@
 
-* Supply, and the input: a straight rising ramp at t1 and a falling one once the output has
-* settled. A ramp's full time is the index's transition over the share of the swing that the
-* library's slew thresholds span.
-.param t1=@T1@ t2={t1+ramp_rise+settle} tend={t2+ramp_fall+settle}
+* Supply, and the input: one straight ramp from the operating point, whose full time is the
+* index's transition over the share of the swing that the library's slew thresholds span. Each
+* edge starts from DC because the inner nodes of a series stack that has idled there are the
+* slowest start. An SG13G2 nor3_1 output rise that followed a toggle of its pin 2.35 ns before ran
+* 5.2 % faster.
+.param t1=@T1@ tend={t1+ramp+settle}
 Vdd vdd 0 @VDD@
-Vin pin 0 PWL(0 0 {t1} 0 {t1+ramp_rise} @VDD@ {t2} @VDD@ {t2+ramp_fall} 0)
+Vin pin 0 PWL(0 {from_level} {t1} {from_level} {t1+ramp} {to_level})
 
 * cell with its side inputs at non-controlling levels, and its load
 @DUT@
@@ -20,24 +23,18 @@ Cload out 0 {load}
 
 .tran {tmax/10} {tend} 0 {tmax}
 
-* delay and transition of each output edge, by the library's thresholds
-.meas tran cell_rise trig v(pin) val=@IN_FOR_RISE_VAL@ @IN_FOR_RISE@=1 targ v(out) val=@OUT_RISE_VAL@ rise=1
-.meas tran cell_fall trig v(pin) val=@IN_FOR_FALL_VAL@ @IN_FOR_FALL@=1 targ v(out) val=@OUT_FALL_VAL@ fall=1
-.meas tran rise_transition trig v(out) val=@SLEW_LOW_RISE_VAL@ rise=1 targ v(out) val=@SLEW_HIGH_RISE_VAL@ rise=1
-.meas tran fall_transition trig v(out) val=@SLEW_HIGH_FALL_VAL@ fall=1 targ v(out) val=@SLEW_LOW_FALL_VAL@ fall=1
+* delay and transition of the output edge, by the library's thresholds for its direction
+.meas tran delay trig v(pin) val={input_level} cross=1 targ v(out) val={output_level} cross=1
+.meas tran transition trig v(out) val={slew_start} cross=1 targ v(out) val={slew_end} cross=1
 
-* charge from the supply and into the input over each half, and the settled supply current
-* over the last tenth of each half, which is the leakage of the state it ends in
-.meas tran supply_first integ i(Vdd) from={t1} to={t2}
-.meas tran supply_second integ i(Vdd) from={t2} to={tend}
-.meas tran input_first integ i(Vin) from={t1} to={t2}
-.meas tran input_second integ i(Vin) from={t2} to={tend}
-.meas tran settled_current_first avg i(Vdd) from={t2-settle/10} to={t2}
-.meas tran settled_current_second avg i(Vdd) from={tend-settle/10} to={tend}
+* charge from the supply and into the input over the edge, and the settled supply current over
+* the last tenth of the run, which is the leakage of the state it ends in
+.meas tran supply integ i(Vdd) from={t1} to={tend}
+.meas tran input integ i(Vin) from={t1} to={tend}
+.meas tran settled_current avg i(Vdd) from={tend-settle/10} to={tend}
 
-* output levels at the end of each half, which must have settled
-.meas tran level_first find v(out) at={t2-1p}
-.meas tran level_second find v(out) at={tend-1p}
+* output level at the end, which must have settled
+.meas tran final_level find v(out) at={tend-1p}
 
 .control
 @POINTS@

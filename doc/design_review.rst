@@ -342,6 +342,27 @@ passed CI while the result was wrong. The repairs hold no bound looser than befo
        (0.629 mV, 471,048 time points; 5 ps gave 1.009 mV) and at 5 ps on SG13G2 (0.546 mV,
        190,608 time points).
 
+   * - S6
+     - A DC level sweep passes the naive nMOS pull-up that R5 rejected: it reaches 1.035 V on
+       SG13G2 at DC but carries the output only 0.02 to 0.09 V past the next stage's switching
+       point within the edge.
+     - high
+     - Headroom is judged in a transient run, within one stage delay, at the slow corner and
+       +50 mV.
+     - Not built yet (``plan:cells:nnmos``, ``plan:cells:ppmos``).
+   * - S7
+     - The nnmos step had no way out when no candidate meets the headroom: the (nnmos, ppmos) gate
+       could not run, yet may not be pending.
+     - high
+     - The candidate with the most headroom is built, gated and fault-tested, and its headroom
+       miss is listed with its figure.
+     - Not built yet (``plan:cells:nnmos``, ``plan:recovery:nnmos-ppmos``).
+   * - S8
+     - Pairs were to be ranked before stage-count scaling and without nor2_1; on sky130
+       (nand4_1, nor3_1) has a condition number of 12.17 at 160 stages each and 9.01 once scaled.
+     - high
+     - Scaling and nor2_1 come with the nnmos step, and pairs are ranked on scaled matrices.
+     - Not built yet (``plan:sweep``).
    * - S9
      - Rings in CI would break the budget: 161-stage rows re-simulated as "every committed
        table", the ring simulated again in each signoff bench and fault copy.
@@ -354,7 +375,11 @@ passed CI while the result was wrong. The repairs hold no bound looser than befo
        run. The signoff bench and the two fault copies of each kit run the same decks and read
        them from the test command's cache. A clean clone of commit f22a4bc passed CI in 5 min 51 s
        on 8 cores and in 10 min 39 s on 2 cores (2026-12-20). The ring decks of its sample took
-       71 s of ngspice time on sky130 and 53 s on SG13G2.
+       71 s of ngspice time on sky130 and 53 s on SG13G2. The Liberty is characterised once a run,
+       into ``build/lib``, where the corner's ``lib`` and the ``[[rebuilt]]`` entry both read it,
+       and the fault copies read its decks from the same cache. Only the copy with the 10-90 %
+       transition fault characterises again, because its decks differ. Commit 3b2b72f passed CI
+       in 14 min 26 s on 8 cores, with 128 s (sky130) and 60 s (SG13G2) for the libraries.
    * - S10
      - A chain file's ``stages = 160`` and a ring of 161 would be taken for each other once ring
        td_typ is the default, a few mV wrong with exit 0.

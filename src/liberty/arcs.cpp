@@ -10,17 +10,19 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <tuple>
 
 namespace shiftlens {
 
 namespace {
 
 const double first_edge_s = 50e-12;
-// The output settles within its half for the kits' slowest tables (SG13G2 nor3_1 at 0.3 pF rises
+// The output settles within its run for the kits' slowest tables (SG13G2 nor3_1 at 0.3 pF rises
 // with a 20-80 % time near 3.8 ns, about 2.7 ns a time constant)
 const double settle_base_s = 0.5e-9;
 const double settle_per_farad = 80e-9 / 1e-12;
-const double steps_a_run = 400;
+// Each run's largest time step is its length over this count
+const double steps_a_run = 200;
 // ngspice's default gmin of 1e-12 S puts about 2 pW a node in the supply current, more than a
 // sky130 cell's own leakage in some states
 const double leakage_gmin = 1e-15;
@@ -132,19 +134,34 @@ Job arc_job(const Kit& kit, const MonitorCell& cell, const std::string& pin, con
     const Subckt& original = cell_library(kit.cell_spice).get(cell.subckt);
     const std::string dut = stage_line(kit, cell, original, "Xdut", instance_of, "pin", "out", overrides);
 
-    // one run a point, its window sized by its ramps and load
+    // the output's transition runs from the first slew threshold it crosses to the second
+    auto slew_levels = [&](bool output_rises) {
+        return output_rises ? std::pair{levels.slew_lower_rise, levels.slew_upper_rise}
+                            : std::pair{levels.slew_upper_fall, levels.slew_lower_fall};
+    };
+
+    // two runs a point, each from DC: the input rising, then the input falling
     std::string control;
     for (size_t k = 0; k < points.size(); ++k) {
         const ArcPoint& point = points[k];
         if (!(point.transition > 0) || !(point.load > 0))
             throw ArcError(fmt::format("arc deck {} has a point at {} s and {} F", name, point.transition, point.load));
         const ArcTiming timing = arc_timing(levels, point);
-        const double stop = first_edge_s + timing.ramp_rise + timing.ramp_fall + 2 * timing.settle;
-        control += fmt::format(
-            "alterparam ramp_rise = {}\nalterparam ramp_fall = {}\nalterparam load = {:.6g}\n"
-            "alterparam settle = {}\nalterparam tmax = {}\nreset\necho @@point {}\nrun\n",
-            spice_seconds(timing.ramp_rise), spice_seconds(timing.ramp_fall), point.load,
-            spice_seconds(timing.settle), spice_seconds(stop / steps_a_run), k);
+        for (const bool input_rises : {true, false}) {
+            const bool output_rises = input_rises != inverting;
+            const double ramp = input_rises ? timing.ramp_rise : timing.ramp_fall;
+            const auto [slew_start, slew_end] = slew_levels(output_rises);
+            control += fmt::format(
+                "alterparam from_level = {}\nalterparam to_level = {}\nalterparam ramp = {}\nalterparam load = {:.6g}\n"
+                "alterparam settle = {}\nalterparam tmax = {}\nalterparam input_level = {}\n"
+                "alterparam output_level = {}\nalterparam slew_start = {}\nalterparam slew_end = {}\n"
+                "reset\necho @@point {}\nrun\n",
+                volts(input_rises ? 0.0 : vdd), volts(input_rises ? vdd : 0.0), spice_seconds(ramp), point.load,
+                spice_seconds(timing.settle), spice_seconds((first_edge_s + ramp + timing.settle) / steps_a_run),
+                volts(vdd * (input_rises ? levels.input_rise : levels.input_fall)),
+                volts(vdd * (output_rises ? levels.output_rise : levels.output_fall)), volts(vdd * slew_start),
+                volts(vdd * slew_end), 2 * k + (input_rises ? 0 : 1));
+        }
     }
 
     auto values = common_values(kit, cell, corner_name, corner);
@@ -153,20 +170,11 @@ Job arc_job(const Kit& kit, const MonitorCell& cell, const std::string& pin, con
         {"OUTPUT", cell.output_pin},
         {"DVTN", volts(shift ? shift->n_mv * 1e-3 : 0.0)},
         {"DVTP", volts(shift ? shift->p_mv * 1e-3 : 0.0)},
+        {"HALF", volts(vdd / 2)},
         {"OPTIONS", "* ngspice's default tolerances"},
         {"SUBCKT", subckt},
         {"T1", spice_seconds(first_edge_s)},
         {"DUT", dut},
-        {"IN_FOR_RISE", inverting ? "fall" : "rise"},
-        {"IN_FOR_FALL", inverting ? "rise" : "fall"},
-        {"IN_FOR_RISE_VAL", volts(vdd * (inverting ? levels.input_fall : levels.input_rise))},
-        {"IN_FOR_FALL_VAL", volts(vdd * (inverting ? levels.input_rise : levels.input_fall))},
-        {"OUT_RISE_VAL", volts(vdd * levels.output_rise)},
-        {"OUT_FALL_VAL", volts(vdd * levels.output_fall)},
-        {"SLEW_LOW_RISE_VAL", volts(vdd * levels.slew_lower_rise)},
-        {"SLEW_HIGH_RISE_VAL", volts(vdd * levels.slew_upper_rise)},
-        {"SLEW_LOW_FALL_VAL", volts(vdd * levels.slew_lower_fall)},
-        {"SLEW_HIGH_FALL_VAL", volts(vdd * levels.slew_upper_fall)},
         {"POINTS", control},
     });
 
@@ -174,49 +182,63 @@ Job arc_job(const Kit& kit, const MonitorCell& cell, const std::string& pin, con
     job.name = name;
     job.deck = render(load_template("arc.sp"), values, "decks/arc.sp");
     job.spiceinit = kit_spiceinit(kit);
-    job.measures = {"cell_rise",      "cell_fall",     "rise_transition",      "fall_transition",
-                    "supply_first",   "supply_second", "input_first",          "input_second",
-                    "settled_current_first", "settled_current_second", "level_first", "level_second"};
-    job.points = static_cast<int>(points.size());
+    job.measures = {"delay", "transition", "supply", "input", "settled_current", "final_level"};
+    job.points = static_cast<int>(2 * points.size());
     return job;
 }
 
-ArcValues arc_values(const PointValues& values, const MonitorCell& cell, const std::string& pin, double vdd,
-                     const Thresholds& levels, const ArcPoint& point, const std::string& deck, int index) {
+ArcValues arc_values(const PointValues& rising_input, const PointValues& falling_input, const MonitorCell& cell,
+                     const std::string& pin, double vdd, const Thresholds& levels, const ArcPoint& point,
+                     const std::string& deck, int index) {
     const bool inverting = timing_sense(BoolFunction::parse(cell.function), cell.inputs, pin) == Sense::Negative;
-
-    // Check that each half ended at its rail: the first half follows the rising input
-    const double first_level = inverting ? 0.0 : vdd;
-    const double second_level = inverting ? vdd : 0.0;
-    for (const auto& [measure, level] : {std::pair{"level_first", first_level}, std::pair{"level_second", second_level}})
-        if (!(std::abs(values.at(measure) - level) <= 0.01 * vdd))
-            throw ArcError(fmt::format("deck {} point {}: the output of {} reached {} V by the end of a half, not "
-                                       "within 1 % of {} V",
-                                       deck, index, cell.subckt, values.at(measure), level));
-
-    // Take each half's supply energy, less its leakage at the settled current, less CV2 where
-    // the output rises
     const ArcTiming timing = arc_timing(levels, point);
+    auto measure = [&](const PointValues& run, const char* name, int number) {
+        const auto found = run.find(name);
+        if (found == run.end())
+            throw ArcError(fmt::format("deck {} point {} run {}: no measurement {}", deck, index, number, name));
+        if (!std::isfinite(found->second))
+            throw ArcError(fmt::format("deck {} point {} run {}: measurement {} is {}", deck, index, number, name,
+                                       found->second));
+        return found->second;
+    };
+
+    // Check that each run's output ended at its rail
+    const int rising_run = 2 * index;
+    const int falling_run = 2 * index + 1;
+    for (const auto& [run, number, level] : {std::tuple{&rising_input, rising_run, inverting ? 0.0 : vdd},
+                                             std::tuple{&falling_input, falling_run, inverting ? vdd : 0.0}}) {
+        const double reached = measure(*run, "final_level", number);
+        if (!(std::abs(reached - level) <= 0.01 * vdd))
+            throw ArcError(fmt::format("deck {} point {} run {}: the output of {} reached {} V by the end of the "
+                                       "run, not within 1 % of {} V",
+                                       deck, index, number, cell.subckt, reached, level));
+    }
+
+    // Take each run's supply energy, less its leakage at the settled current, less CV2 where the
+    // output rises
     const double load_energy = point.load * vdd * vdd;
-    auto half_energy = [&](const char* supply, const char* settled, double window, bool output_rises) {
-        const double drawn = -vdd * values.at(supply);
-        const double leakage = -vdd * values.at(settled) * window;
+    auto run_energy = [&](const PointValues& run, int number, double window, bool output_rises) {
+        const double drawn = -vdd * measure(run, "supply", number);
+        const double leakage = -vdd * measure(run, "settled_current", number) * window;
         return drawn - leakage - (output_rises ? load_energy : 0.0);
     };
-    const double first = half_energy("supply_first", "settled_current_first", timing.ramp_rise + timing.settle,
-                                     !inverting);
-    const double second = half_energy("supply_second", "settled_current_second", timing.ramp_fall + timing.settle,
-                                      inverting);
+    const double rising_energy = run_energy(rising_input, rising_run, timing.ramp_rise + timing.settle, !inverting);
+    const double falling_energy = run_energy(falling_input, falling_run, timing.ramp_fall + timing.settle, inverting);
 
+    // The input's rise gives the output's rise for a positive unate arc, its fall otherwise
+    const PointValues& for_rise = inverting ? falling_input : rising_input;
+    const PointValues& for_fall = inverting ? rising_input : falling_input;
+    const int rise_run = inverting ? falling_run : rising_run;
+    const int fall_run = inverting ? rising_run : falling_run;
     ArcValues result;
-    result.cell_rise = values.at("cell_rise");
-    result.cell_fall = values.at("cell_fall");
-    result.rise_transition = values.at("rise_transition");
-    result.fall_transition = values.at("fall_transition");
-    result.rise_energy = inverting ? second : first;
-    result.fall_energy = inverting ? first : second;
-    result.rise_capacitance = -values.at("input_first") / vdd;
-    result.fall_capacitance = values.at("input_second") / vdd;
+    result.cell_rise = measure(for_rise, "delay", rise_run);
+    result.cell_fall = measure(for_fall, "delay", fall_run);
+    result.rise_transition = measure(for_rise, "transition", rise_run);
+    result.fall_transition = measure(for_fall, "transition", fall_run);
+    result.rise_energy = inverting ? falling_energy : rising_energy;
+    result.fall_energy = inverting ? rising_energy : falling_energy;
+    result.rise_capacitance = -measure(rising_input, "input", rising_run) / vdd;
+    result.fall_capacitance = measure(falling_input, "input", falling_run) / vdd;
     return result;
 }
 

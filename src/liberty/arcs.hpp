@@ -61,8 +61,8 @@ std::map<std::string, bool> side_state(const MonitorCell& cell, const std::strin
 // its slew thresholds and scales it by the derate
 double full_ramp_seconds(double transition, double lower, double upper, double derate);
 
-// One deck sweeping points of one arc in one ngspice process. With a shift, the cell's devices
-// are gate-shifted by it, as in the chain decks.
+// One deck sweeping points of one arc in one ngspice process, two runs a point. With a shift,
+// the cell's devices are gate-shifted by it, as in the chain decks.
 Job arc_job(const Kit& kit, const MonitorCell& cell, const std::string& pin, const std::string& corner,
             const Thresholds& levels, const std::vector<ArcPoint>& points, const std::string& name,
             const std::optional<ShiftPoint>& shift = std::nullopt);
@@ -75,10 +75,12 @@ struct ArcTiming {
 };
 ArcTiming arc_timing(const Thresholds& levels, const ArcPoint& point);
 
-// The values of one point. An ArcError naming the deck and point when the output did not settle
-// within 1 % of its rail at the end of either half.
-ArcValues arc_values(const PointValues& values, const MonitorCell& cell, const std::string& pin, double vdd,
-                     const Thresholds& levels, const ArcPoint& point, const std::string& deck, int index);
+// The values of one point from its two runs, the input rising and the input falling, each from
+// DC (runs 2 index and 2 index + 1 of its deck). An ArcError naming the deck, point and run when
+// a measurement is missing or the output did not settle within 1 % of its rail.
+ArcValues arc_values(const PointValues& rising_input, const PointValues& falling_input, const MonitorCell& cell,
+                     const std::string& pin, double vdd, const Thresholds& levels, const ArcPoint& point,
+                     const std::string& deck, int index);
 
 // One deck holding every input state of a cell at DC
 Job leakage_job(const Kit& kit, const MonitorCell& cell, const std::string& corner, const std::string& name);

@@ -217,7 +217,7 @@ LibraryModel characterise_library(const Kit& kit, const std::string& corner_name
         for (size_t k = 0; k < results.size(); ++k) {
             const auto& result = results[k];
             spent.decks += 1;
-            spent.points += jobs[k].points;
+            spent.runs += jobs[k].points;
             spent.ngspice_seconds += result.cached ? 0.0 : result.seconds;
             spent.cached += result.cached ? 1 : 0;
             const auto& values = result.values();
@@ -229,8 +229,8 @@ LibraryModel characterise_library(const Kit& kit, const std::string& corner_name
             for (size_t p = 0; p < entry.points.size(); ++p) {
                 const ArcPoint point{entry.points[p].first * time_scale, entry.points[p].second * load_scale};
                 entry.state->simulated[entry.points[p]][entry.pin] =
-                    arc_values(values[p], *entry.state->cell, entry.pin, corner.vdd, levels, point, result.name,
-                               static_cast<int>(p));
+                    arc_values(values[2 * p], values[2 * p + 1], *entry.state->cell, entry.pin, corner.vdd, levels,
+                               point, result.name, static_cast<int>(p));
             }
         }
 

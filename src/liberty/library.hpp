@@ -86,7 +86,7 @@ struct LibraryOptions {
 struct LibraryCost {
     int jobs = 0;          // pool size
     int decks = 0;
-    int points = 0;
+    int runs = 0;          // analyses: two an arc point, one a leakage state
     int cached = 0;
     double wall_seconds = 0;
     double ngspice_seconds = 0;  // sum over every deck, as each run reported it

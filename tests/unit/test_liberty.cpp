@@ -22,6 +22,7 @@
 #include <iostream>
 #include <limits>
 #include <map>
+#include <sstream>
 #include <string>
 #include <utility>
 #include <vector>
@@ -30,6 +31,7 @@ using namespace shiftlens;
 using namespace shiftlens::testing;
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::MessageMatches;
+using Catch::Matchers::WithinAbs;
 using Catch::Matchers::WithinRel;
 
 namespace {
@@ -105,23 +107,60 @@ Thresholds unequal_ramps() {
     return levels;
 }
 
-// Arc measures of one point, in SI units
-PointValues arc_point(double supply_first, double supply_second, double settled_first, double settled_second,
-                      double input_first, double input_second, double level_first, double level_second) {
+// One run of an arc deck, its measures in SI units
+PointValues arc_run(double delay, double transition, double supply, double settled, double input, double level) {
     return {
-        {"cell_rise", 41e-12},
-        {"cell_fall", 27e-12},
-        {"rise_transition", 63e-12},
-        {"fall_transition", 35e-12},
-        {"supply_first", supply_first},
-        {"supply_second", supply_second},
-        {"settled_current_first", settled_first},
-        {"settled_current_second", settled_second},
-        {"input_first", input_first},
-        {"input_second", input_second},
-        {"level_first", level_first},
-        {"level_second", level_second},
+        {"delay", delay},
+        {"transition", transition},
+        {"supply", supply},
+        {"settled_current", settled},
+        {"input", input},
+        {"final_level", level},
     };
+}
+
+// The two runs of one point, the input rising and the input falling
+struct ArcRuns {
+    PointValues rising;
+    PointValues falling;
+};
+
+// nand2_1 A at 0.24 ns and 10 fF: the rising input pulls the output down, the falling one lets it rise
+ArcRuns nand2_runs(double vdd) {
+    return {arc_run(27e-12, 35e-12, -20e-15, -1e-6, -3.6e-15, 0.0),
+            arc_run(41e-12, 63e-12, -50e-15, -0.5e-6, 3.24e-15, vdd)};
+}
+
+// The alterparam values and the point of each run in a deck's control block
+std::vector<std::map<std::string, std::string>> control_runs(const std::string& deck) {
+    const size_t start = deck.find("\n.control\n");
+    const size_t end = deck.find("\n.endc", start);
+    REQUIRE(start != std::string::npos);
+    REQUIRE(end != std::string::npos);
+    std::istringstream lines(deck.substr(start, end - start));
+    std::vector<std::map<std::string, std::string>> runs;
+    std::map<std::string, std::string> current;
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string command, name, equals, value;
+        words >> command;
+        if (command == "alterparam") {
+            words >> name >> equals >> value;
+            REQUIRE(equals == "=");
+            current[name] = value;
+        } else if (command == "reset") {
+            current["reset"] = "yes";
+        } else if (command == "echo") {
+            words >> name >> value;
+            REQUIRE(name == "@@point");
+            current["point"] = value;
+        } else if (command == "run") {
+            runs.push_back(current);
+            current.clear();
+        }
+    }
+    return runs;
 }
 
 // Written Liberty, read back as text
@@ -419,6 +458,72 @@ TEST_CASE("arc_timing: the settle time follows the slower ramp, rise or fall", "
     CHECK_THAT(slow.settle, WithinRel(0.8e-9 + 1.3e-9, 1e-12));
 }
 
+// Arc decks
+
+TEST_CASE("arc_job: each point is a rising-input run and a falling-input run, each from DC", "[liberty]") {
+    const Kit kit = load_kit("sky130", default_kits_dir());
+    const MonitorCell& cell = kit.cell("nand2_1");
+    const double vdd = kit.corner("tt").vdd;
+    REQUIRE(vdd == 1.8);
+    Thresholds levels = unequal_ramps();
+    levels.input_rise = 0.45;
+    levels.input_fall = 0.555;
+    levels.output_rise = 0.47;
+    levels.output_fall = 0.53;
+
+    // Check that the input holds its first level from time 0, so each run starts at its operating point
+    const Job single = arc_job(kit, cell, "A", "tt", levels, {{0.24e-9, 10e-15}}, "nand2_1 A");
+    std::cout << "liberty: arc deck of nand2_1 A at one point holds " << single.points << " runs\n";
+    CHECK(single.points == 2);
+    CHECK_THAT(single.deck,
+               ContainsSubstring("\nVin pin 0 PWL(0 {from_level} {t1} {from_level} {t1+ramp} {to_level})\n"));
+    const size_t tran = single.deck.find("\n.tran ");
+    REQUIRE(tran != std::string::npos);
+    CHECK_THAT(single.deck.substr(tran, single.deck.find('\n', tran + 1) - tran),
+               !ContainsSubstring("uic", Catch::CaseSensitive::No));
+    CHECK(single.measures ==
+          std::vector<std::string>{"delay", "transition", "supply", "input", "settled_current", "final_level"});
+
+    // Run 0 raises the input over the 20-80 % ramp, run 1 drops it over the 10-90 % one
+    const auto runs = control_runs(single.deck);
+    REQUIRE(runs.size() == 2);
+    const std::vector<std::map<std::string, double>> wanted = {
+        {{"from_level", 0.0}, {"to_level", 1.8}, {"ramp", 0.4e-9}, {"input_level", 0.81}, {"output_level", 0.954},
+         {"slew_start", 1.62}, {"slew_end", 0.18}},
+        {{"from_level", 1.8}, {"to_level", 0.0}, {"ramp", 0.3e-9}, {"input_level", 0.999}, {"output_level", 0.846},
+         {"slew_start", 0.36}, {"slew_end", 1.44}},
+    };
+    for (size_t k = 0; k < runs.size(); ++k) {
+        INFO("run " << k);
+        CHECK(runs[k].count("reset") == 1);
+        REQUIRE(runs[k].count("point") == 1);
+        CHECK(runs[k].at("point") == std::to_string(k));
+        for (const auto& [name, value] : wanted[k]) {
+            INFO(name);
+            REQUIRE(runs[k].count(name) == 1);
+            CHECK_THAT(std::stod(runs[k].at(name)), WithinRel(value, 1e-9) || WithinAbs(value, 1e-15));
+        }
+        CHECK_THAT(std::stod(runs[k].at("load")), WithinRel(10e-15, 1e-9));
+    }
+
+    // Check that three points give six runs, alternating rise and fall
+    const Job triple = arc_job(kit, cell, "A", "tt", levels, {{0.24e-9, 10e-15}, {0.5e-9, 20e-15}, {1e-9, 5e-15}},
+                               "nand2_1 A three");
+    std::cout << "liberty: arc deck of nand2_1 A at three points holds " << triple.points << " runs\n";
+    CHECK(triple.points == 6);
+    const auto six = control_runs(triple.deck);
+    REQUIRE(six.size() == 6);
+    const std::vector<double> loads = {10e-15, 20e-15, 5e-15};
+    for (size_t k = 0; k < six.size(); ++k) {
+        INFO("run " << k);
+        const bool rising = k % 2 == 0;
+        CHECK(six[k].at("point") == std::to_string(k));
+        CHECK(std::stod(six[k].at("from_level")) == (rising ? 0.0 : 1.8));
+        CHECK(std::stod(six[k].at("to_level")) == (rising ? 1.8 : 0.0));
+        CHECK_THAT(std::stod(six[k].at("load")), WithinRel(loads[k / 2], 1e-9));
+    }
+}
+
 // Arc values
 
 TEST_CASE("arc_values: sky130 nand2_1 (negative unate) worked by hand", "[liberty]") {
@@ -427,19 +532,21 @@ TEST_CASE("arc_values: sky130 nand2_1 (negative unate) worked by hand", "[libert
     const double vdd = kit.corner("tt").vdd;
     REQUIRE(vdd == 1.8);
 
-    // Windows at 0.24 ns and 10 fF: first (rising input) 0.4 + 1.7 = 2.1 ns, second 0.3 + 1.7 = 2.0 ns.
-    // The first half is the output's fall:
+    // At 0.24 ns and 10 fF the rising-input run (run 0) spans 0.4 + 1.7 = 2.1 ns and the
+    // falling-input run (run 1) 0.3 + 1.7 = 2.0 ns. Run 0 is the output's fall:
     //   fall_energy = 1.8 * 20 fC - 1.8 * 1 uA * 2.1 ns = 36 - 3.78 = 32.22 fJ
-    // The second half is its rise, less C V^2 = 10 fF * 1.8^2 = 32.4 fJ:
+    // Run 1 is its rise, less C V^2 = 10 fF * 1.8^2 = 32.4 fJ:
     //   rise_energy = 1.8 * 50 fC - 1.8 * 0.5 uA * 2.0 ns - 32.4 = 90 - 1.8 - 32.4 = 55.8 fJ
-    // rise_capacitance = 3.6 fC / 1.8 V = 2 fF, fall_capacitance = 3.24 fC / 1.8 V = 1.8 fF
+    // Swapped windows would give 32.4 fJ and 55.71 fJ.
+    // rise_capacitance = 3.6 fC / 1.8 V = 2 fF (run 0), fall_capacitance = 3.24 fC / 1.8 V = 1.8 fF (run 1)
     const ArcPoint point{0.24e-9, 10e-15};
     const ArcTiming timing = arc_timing(unequal_ramps(), point);
     REQUIRE_THAT(timing.ramp_rise + timing.settle, WithinRel(2.1e-9, 1e-12));
     REQUIRE_THAT(timing.ramp_fall + timing.settle, WithinRel(2.0e-9, 1e-12));
 
-    const PointValues values = arc_point(-20e-15, -50e-15, -1e-6, -0.5e-6, -3.6e-15, 3.24e-15, 0.0, vdd);
-    const ArcValues result = arc_values(values, cell, "A", vdd, unequal_ramps(), point, "nand2_1 A", 0);
+    const ArcRuns runs = nand2_runs(vdd);
+    const ArcValues result =
+        arc_values(runs.rising, runs.falling, cell, "A", vdd, unequal_ramps(), point, "nand2_1 A", 0);
     CHECK(result.cell_rise == 41e-12);
     CHECK(result.cell_fall == 27e-12);
     CHECK(result.rise_transition == 63e-12);
@@ -450,8 +557,8 @@ TEST_CASE("arc_values: sky130 nand2_1 (negative unate) worked by hand", "[libert
     CHECK_THAT(result.fall_capacitance, WithinRel(1.8e-15, 1e-12));
 }
 
-TEST_CASE("arc_values: a positive unate arc takes its rise from the first half", "[liberty]") {
-    // nand2_1's pins under the made-up function A&B, so the first half is the output's rise:
+TEST_CASE("arc_values: a positive unate arc takes its rise from the rising-input run", "[liberty]") {
+    // nand2_1's pins under the made-up function A&B, so run 0 is the output's rise:
     //   rise_energy = 1.8 * 50 fC - 1.8 * 1 uA * 2.1 ns - 32.4 = 90 - 3.78 - 32.4 = 53.82 fJ
     //   fall_energy = 1.8 * 20 fC - 1.8 * 0.5 uA * 2.0 ns = 36 - 1.8 = 34.2 fJ
     const Kit kit = load_kit("sky130", default_kits_dir());
@@ -460,41 +567,58 @@ TEST_CASE("arc_values: a positive unate arc takes its rise from the first half",
     const double vdd = 1.8;
     const ArcPoint point{0.24e-9, 10e-15};
 
-    const PointValues values = arc_point(-50e-15, -20e-15, -1e-6, -0.5e-6, -3.6e-15, 3.24e-15, vdd, 0.0);
-    const ArcValues result = arc_values(values, cell, "A", vdd, unequal_ramps(), point, "and2 A", 0);
+    const PointValues rising = arc_run(41e-12, 63e-12, -50e-15, -1e-6, -3.6e-15, vdd);
+    const PointValues falling = arc_run(27e-12, 35e-12, -20e-15, -0.5e-6, 3.24e-15, 0.0);
+    const ArcValues result = arc_values(rising, falling, cell, "A", vdd, unequal_ramps(), point, "and2 A", 0);
+    CHECK(result.cell_rise == 41e-12);
+    CHECK(result.cell_fall == 27e-12);
+    CHECK(result.rise_transition == 63e-12);
+    CHECK(result.fall_transition == 35e-12);
     CHECK_THAT(result.rise_energy, WithinRel(53.82e-15, 1e-9));
     CHECK_THAT(result.fall_energy, WithinRel(34.2e-15, 1e-9));
     CHECK_THAT(result.rise_capacitance, WithinRel(2e-15, 1e-12));
     CHECK_THAT(result.fall_capacitance, WithinRel(1.8e-15, 1e-12));
 
     // the negative unate rails fail here
-    const PointValues inverted = arc_point(-50e-15, -20e-15, -1e-6, -0.5e-6, -3.6e-15, 3.24e-15, 0.0, vdd);
-    CHECK_THROWS_AS(arc_values(inverted, cell, "A", vdd, unequal_ramps(), point, "and2 A", 0), ArcError);
+    const ArcRuns inverted = nand2_runs(vdd);
+    CHECK_THROWS_AS(arc_values(inverted.rising, inverted.falling, cell, "A", vdd, unequal_ramps(), point, "and2 A", 0),
+                    ArcError);
 }
 
-TEST_CASE("arc_values: an output within 0.99 % of its rail passes and 1.01 % off fails, each half", "[liberty]") {
+TEST_CASE("arc_values: an output within 0.99 % of its rail passes and 1.01 % off fails, each run", "[liberty]") {
     const Kit kit = load_kit("sky130", default_kits_dir());
     const MonitorCell& cell = kit.cell("nand2_1");
     const double vdd = 1.8;
     const ArcPoint point{0.24e-9, 10e-15};
     const Thresholds levels = unequal_ramps();
 
-    // nand2_1 ends its first half at 0 V and its second at vdd
-    for (const char* measure : {"level_first", "level_second"}) {
-        const double rail = std::string(measure) == "level_first" ? 0.0 : vdd;
+    // nand2_1 ends run 6 (input rising) at 0 V and run 7 (input falling) at vdd
+    for (const bool rising : {true, false}) {
+        const double rail = rising ? 0.0 : vdd;
+        const std::string run = rising ? "run 6" : "run 7";
         for (double direction : {1.0, -1.0}) {
-            PointValues values = arc_point(-20e-15, -50e-15, -1e-6, -0.5e-6, -3.6e-15, 3.24e-15, 0.0, vdd);
-            INFO(measure << " " << (direction > 0 ? "above" : "below") << " its rail");
+            ArcRuns runs = nand2_runs(vdd);
+            PointValues& changed = rising ? runs.rising : runs.falling;
+            INFO(run << " " << (direction > 0 ? "above" : "below") << " its rail");
+            auto evaluate = [&] {
+                arc_values(runs.rising, runs.falling, cell, "A", vdd, levels, point, "nand2_1 A", 3);
+            };
 
-            values[measure] = rail + direction * 0.0099 * vdd;
-            CHECK_NOTHROW(arc_values(values, cell, "A", vdd, levels, point, "nand2_1 A", 3));
+            changed["final_level"] = rail + direction * 0.0099 * vdd;
+            CHECK_NOTHROW(evaluate());
 
-            values[measure] = rail + direction * 0.0101 * vdd;
-            const std::string message =
-                error_of<ArcError>([&] { arc_values(values, cell, "A", vdd, levels, point, "nand2_1 A", 3); });
-            CHECK_THAT(message, ContainsSubstring("deck nand2_1 A point 3"));
+            changed["final_level"] = rail + direction * 0.0101 * vdd;
+            const std::string message = error_of<ArcError>(evaluate);
+            CHECK_THAT(message, ContainsSubstring("deck nand2_1 A point 3 " + run + ":"));
             CHECK_THAT(message, ContainsSubstring("within 1 %"));
         }
+    }
+
+    // exactly 1 % from the 0 V rail passes
+    for (double direction : {1.0, -1.0}) {
+        ArcRuns runs = nand2_runs(vdd);
+        runs.rising["final_level"] = direction * 0.01 * vdd;
+        CHECK_NOTHROW(arc_values(runs.rising, runs.falling, cell, "A", vdd, levels, point, "nand2_1 A", 3));
     }
 }
 
@@ -502,12 +626,14 @@ TEST_CASE("arc_values and leakage_states refuse a level that is not a number", "
     const Kit kit = load_kit("sky130", default_kits_dir());
     const MonitorCell& cell = kit.cell("nand2_1");
     const double nan = std::numeric_limits<double>::quiet_NaN();
-    for (const char* measure : {"level_first", "level_second"}) {
-        INFO(measure << " not a number");
-        PointValues values = arc_point(-20e-15, -50e-15, -1e-6, -0.5e-6, -3.6e-15, 3.24e-15, 0.0, 1.8);
-        values[measure] = nan;
-        CHECK_THROWS_AS(arc_values(values, cell, "A", 1.8, unequal_ramps(), {0.24e-9, 10e-15}, "nand2_1 A", 0),
-                        ArcError);
+    for (const bool rising : {true, false}) {
+        const std::string run = rising ? "run 0" : "run 1";
+        INFO(run << " not a number");
+        ArcRuns runs = nand2_runs(1.8);
+        (rising ? runs.rising : runs.falling)["final_level"] = nan;
+        CHECK_THROWS_MATCHES(arc_values(runs.rising, runs.falling, cell, "A", 1.8, unequal_ramps(), {0.24e-9, 10e-15},
+                                        "nand2_1 A", 0),
+                             ArcError, MessageMatches(ContainsSubstring("point 0 " + run + ":")));
     }
     std::vector<PointValues> states = {{{"supply_current", 1e-9}, {"input_current_a", 0.0}, {"input_current_b", 0.0},
                                         {"output_level", nan}}};
@@ -517,14 +643,20 @@ TEST_CASE("arc_values and leakage_states refuse a level that is not a number", "
     CHECK_THROWS_AS(leakage_states(states, cell, 1.8, "nand2_1 leakage"), ArcError);
 }
 
-TEST_CASE("arc_values: a point without a measure fails", "[liberty]") {
+TEST_CASE("arc_values: a run without a measure fails naming it and the run", "[liberty]") {
     const Kit kit = load_kit("sky130", default_kits_dir());
     const ArcPoint point{0.24e-9, 10e-15};
-    for (const char* measure : {"level_second", "supply_first", "settled_current_second", "input_second"}) {
-        INFO("without " << measure);
-        PointValues values = arc_point(-20e-15, -50e-15, -1e-6, -0.5e-6, -3.6e-15, 3.24e-15, 0.0, 1.8);
-        values.erase(measure);
-        CHECK_THROWS(arc_values(values, kit.cell("nand2_1"), "A", 1.8, unequal_ramps(), point, "nand2_1 A", 0));
+    for (const bool rising : {true, false}) {
+        for (const char* measure : {"delay", "transition", "supply", "input", "settled_current", "final_level"}) {
+            const std::string run = rising ? "run 4" : "run 5";
+            INFO(run << " without " << measure);
+            ArcRuns runs = nand2_runs(1.8);
+            REQUIRE((rising ? runs.rising : runs.falling).erase(measure) == 1);
+            const std::string wanted = "deck nand2_1 A point 2 " + run + ": no measurement " + measure;
+            CHECK_THROWS_MATCHES(arc_values(runs.rising, runs.falling, kit.cell("nand2_1"), "A", 1.8, unequal_ramps(),
+                                            point, "nand2_1 A", 2),
+                                 ArcError, MessageMatches(ContainsSubstring(wanted)));
+        }
     }
 }
 

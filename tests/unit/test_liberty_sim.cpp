@@ -89,22 +89,65 @@ Job sky130_gate_charge_job(const Kit& kit) {
     return job;
 }
 
-// Made-up measures of one arc point, every value distinct
-PointValues made_up_arc(double vdd, bool inverting) {
-    return {
-        {"cell_rise", 31e-12},
-        {"cell_fall", 23e-12},
-        {"rise_transition", 47e-12},
-        {"fall_transition", 37e-12},
-        {"supply_first", -5e-15},
-        {"supply_second", -7e-15},
-        {"input_first", -2e-15 * vdd},
-        {"input_second", 3e-15 * vdd},
-        {"settled_current_first", -2e-9},
-        {"settled_current_second", -3e-9},
-        {"level_first", inverting ? 0.0 : vdd},
-        {"level_second", inverting ? vdd : 0.0},
+// A fall of A on SG13G2 nor3_1 with B and C low into 4.641 fF, written apart from decks/arc.sp,
+// with source as the PWL of A and the run ending at stop
+Job sg13g2_nor3_fall_job(const Kit& kit, const std::string& name, const std::string& source, double stop) {
+    const Corner& corner = kit.corner("tt");
+    Job job;
+    job.name = name;
+    job.deck = fmt::format(
+        "* fall of A on sg13g2_nor3_1 with B and C low\n"
+        ".lib \"{model}\" {section}\n"
+        ".temp {temp}\n"
+        ".include \"{cells}\"\n"
+        "Vdd vdd 0 {vdd}\n"
+        "Va a 0 {source}\n"
+        "Xdut y a 0 0 vdd 0 sg13g2_nor3_1\n"
+        "Cload y 0 4.641f\n"
+        ".tran 0.1p {stop:.6g} 0 1p\n"
+        ".meas tran delay trig v(a) val={half} fall=1 targ v(y) val={half} rise=1\n"
+        ".meas tran final_level find v(y) at={end:.6g}\n"
+        ".control\n"
+        "echo @@point 0\n"
+        "run\n"
+        "quit\n"
+        ".endc\n"
+        ".end\n",
+        fmt::arg("model", kit.model_lib.string()), fmt::arg("section", corner.section), fmt::arg("temp", corner.temp),
+        fmt::arg("cells", kit.cell_spice.string()), fmt::arg("vdd", corner.vdd), fmt::arg("source", source),
+        fmt::arg("stop", stop), fmt::arg("half", corner.vdd / 2), fmt::arg("end", stop - 1e-12));
+    job.spiceinit = "set num_threads=1\n";
+    for (const auto& file : kit.osdi) job.spiceinit += "osdi '" + file.string() + "'\n";
+    for (const auto& line : kit.spiceinit) job.spiceinit += line + "\n";
+    job.measures = {"delay", "final_level"};
+    return job;
+}
+
+// Made-up measures of the two runs of one arc point, every value distinct
+struct MadeUpRuns {
+    PointValues rising;
+    PointValues falling;
+};
+
+MadeUpRuns made_up_runs(double vdd, bool inverting) {
+    MadeUpRuns runs;
+    runs.rising = {
+        {"delay", 23e-12},
+        {"transition", 37e-12},
+        {"supply", -5e-15},
+        {"input", -2e-15 * vdd},
+        {"settled_current", -2e-9},
+        {"final_level", inverting ? 0.0 : vdd},
     };
+    runs.falling = {
+        {"delay", 31e-12},
+        {"transition", 47e-12},
+        {"supply", -7e-15},
+        {"input", 3e-15 * vdd},
+        {"settled_current", -3e-9},
+        {"final_level", inverting ? vdd : 0.0},
+    };
+    return runs;
 }
 
 }  // namespace
@@ -202,7 +245,8 @@ TEST_CASE("the pin capacitance of sky130 inv_1 matches its gate charge over a DC
     // Run the characteriser's arc deck and the separate sweep
     const std::string name = "sky130/tt/inv_1/A/capacitance";
     const auto results = pool.run({arc_job(kit, inverter, "A", "tt", levels, {point}, name), sky130_gate_charge_job(kit)});
-    const ArcValues arc = arc_values(results[0].values().at(0), inverter, "A", vdd, levels, point, name, 0);
+    const auto& runs = results[0].values();
+    const ArcValues arc = arc_values(runs.at(0), runs.at(1), inverter, "A", vdd, levels, point, name, 0);
     const PointValues& sweep = results[1].values().at(0);
 
     // Check the sweep's end states: A=0 gives Y=vdd, A=vdd gives Y=0
@@ -240,8 +284,10 @@ TEST_CASE("a dVtn shift moves the falling output of sky130 nand4_1 and a dVtp sh
                                fmt::format("sky130/tt/nand4_1/A/n{:g}-p{:g}", shift.n_mv, shift.p_mv), shift));
     const auto results = pool.run(jobs);
     std::vector<ArcValues> arcs;
-    for (size_t k = 0; k < jobs.size(); ++k)
-        arcs.push_back(arc_values(results[k].values().at(0), nand, "A", vdd, levels, point, jobs[k].name, 0));
+    for (size_t k = 0; k < jobs.size(); ++k) {
+        const auto& runs = results[k].values();
+        arcs.push_back(arc_values(runs.at(0), runs.at(1), nand, "A", vdd, levels, point, jobs[k].name, 0));
+    }
 
     // Take each shift's moves against zero shift
     struct Moves {
@@ -287,15 +333,16 @@ TEST_CASE("the rise energy of sky130 inv_1 into 0.1 pF is the supply's energy le
 
     const std::string name = "sky130/tt/inv_1/A/energy";
     const auto results = pool.run({arc_job(kit, inverter, "A", "tt", levels, {point}, name)});
-    const PointValues& raw = results[0].values().at(0);
-    const ArcValues arc = arc_values(raw, inverter, "A", vdd, levels, point, name, 0);
+    const auto& runs = results[0].values();
+    const ArcValues arc = arc_values(runs.at(0), runs.at(1), inverter, "A", vdd, levels, point, name, 0);
 
-    // The output rises over the second half, when A falls. The supply gives the load C*vdd of
-    // charge, so it draws C*vdd^2 = 0.1 pF * (1.8 V)^2 = 324 fJ, plus the cell's own share.
+    // The output rises in run 1, where A falls. The supply gives the load C*vdd of charge, so it
+    // draws C*vdd^2 = 0.1 pF * (1.8 V)^2 = 324 fJ, plus the cell's own share.
+    const PointValues& rise_run = runs.at(1);
     const double load_energy = point.load * vdd * vdd;
-    const double drawn = -vdd * raw.at("supply_second");
+    const double drawn = -vdd * rise_run.at("supply");
     const ArcTiming timing = arc_timing(levels, point);
-    const double leakage = -vdd * raw.at("settled_current_second") * (timing.ramp_fall + timing.settle);
+    const double leakage = -vdd * rise_run.at("settled_current") * (timing.ramp_fall + timing.settle);
     std::cout << fmt::format("sky130 inv_1 into 0.1 pF: C*vdd^2 {:.3f} fJ, drawn over the rise {:.3f} fJ, leakage "
                              "{:.4f} fJ, rise_energy {:.3f} fJ, fall_energy {:.3f} fJ\n",
                              load_energy * 1e15, drawn * 1e15, leakage * 1e15, arc.rise_energy * 1e15,
@@ -308,7 +355,7 @@ TEST_CASE("the rise energy of sky130 inv_1 into 0.1 pF is the supply's energy le
     CHECK(drawn == Catch::Approx(load_energy + arc.rise_energy).epsilon(0.03));
     CHECK(drawn == Catch::Approx(load_energy).epsilon(0.05));
 
-    // The falling half charges no load, so its energy is small against C*vdd^2 of either sign
+    // The falling output charges no load, so its energy is small against C*vdd^2 of either sign
     CHECK(std::abs(arc.fall_energy) < 0.05 * load_energy);
     remove_scratch(folder);
 }
@@ -356,28 +403,83 @@ TEST_CASE("an arc deck that cannot run fails naming the deck", "[liberty][ngspic
     remove_scratch(folder);
 }
 
+TEST_CASE("the rise delay of SG13G2 nor3_1 A from the arc deck is that of a fall from DC, not of a recent toggle",
+          "[liberty][ngspice]") {
+    fs::path folder = scratch("from-dc");
+    Pool pool = scratch_pool(folder);
+    Kit kit = load_kit("sg13g2", default_kits_dir());
+    const MonitorCell& nor = kit.cell("nor3_1");
+    const double vdd = kit.corner("tt").vdd;
+    const Thresholds levels = kit_thresholds(kit);
+    REQUIRE(levels.input_fall == 0.5);
+    REQUIRE(levels.output_rise == 0.5);
+    REQUIRE(levels.slew_lower_fall == 0.2);
+    REQUIRE(levels.slew_upper_fall == 0.8);
+    const ArcPoint point{0.4207e-9, 4.641e-15};
+
+    // Hold A high from DC, or raise it at 2 ns and drop it again at 4.35 ns, over the same ramp
+    const double ramp = 0.4207e-9 / 0.6;
+    const std::string from_dc = fmt::format("PWL(0 {0} 0.2n {0} {1:.6g} 0)", vdd, 0.2e-9 + ramp);
+    const std::string toggled =
+        fmt::format("PWL(0 0 2n 0 {1:.6g} {0} 4.35n {0} {2:.6g} 0)", vdd, 2e-9 + ramp, 4.35e-9 + ramp);
+    const std::string name = "sg13g2/tt/nor3_1/A/from-dc";
+    const auto results = pool.run({arc_job(kit, nor, "A", "tt", levels, {point}, name),
+                                   sg13g2_nor3_fall_job(kit, "sg13g2/nor3_1/A/fall-from-dc", from_dc, 2.2e-9 + ramp),
+                                   sg13g2_nor3_fall_job(kit, "sg13g2/nor3_1/A/fall-after-toggle", toggled,
+                                                        6.35e-9 + ramp)});
+    const auto& runs = results[0].values();
+    const ArcValues arc = arc_values(runs.at(0), runs.at(1), nor, "A", vdd, levels, point, name, 0);
+    const PointValues& reference = results[1].values().at(0);
+    const PointValues& after_toggle = results[2].values().at(0);
+
+    // Check that both separate runs end with the output high
+    CHECK(reference.at("final_level") > 0.99 * vdd);
+    CHECK(after_toggle.at("final_level") > 0.99 * vdd);
+
+    const double dc_delay = reference.at("delay");
+    const double toggled_delay = after_toggle.at("delay");
+    std::cout << fmt::format("sg13g2 nor3_1 A at 0.4207 ns and 4.641 fF: cell_rise {:.2f} ps from the arc deck, "
+                             "{:.2f} ps from DC, {:.2f} ps after a toggle 2.35 ns before\n",
+                             arc.cell_rise * 1e12, dc_delay * 1e12, toggled_delay * 1e12);
+
+    // Check that the arc deck matches the fall from DC and that the toggled fall is too fast to pass for it
+    CHECK(arc.cell_rise == Catch::Approx(dc_delay).epsilon(0.01));
+    CHECK(toggled_delay < 0.97 * dc_delay);
+    CHECK(std::abs(arc.cell_rise - toggled_delay) > 0.02 * dc_delay);
+    remove_scratch(folder);
+}
+
 TEST_CASE("arc_values takes every table from its own measure", "[liberty]") {
     Kit kit = load_kit("sky130", default_kits_dir());
     const double vdd = 1.8;
-    const Thresholds levels{};
+
+    // 20-80 % on the rise and 10-90 % on the fall, so each run has its own window
+    Thresholds levels{};
+    levels.slew_lower_fall = 0.1;
+    levels.slew_upper_fall = 0.9;
     const ArcPoint point{0.1e-9, 10e-15};
     const ArcTiming timing = arc_timing(levels, point);
+    REQUIRE(timing.ramp_rise != timing.ramp_fall);
     const double load_energy = point.load * vdd * vdd;
+    const double rising_window = timing.ramp_rise + timing.settle;
+    const double falling_window = timing.ramp_fall + timing.settle;
 
-    // An inverting cell: the output falls over the first half and rises over the second
+    // An inverting cell: the output falls in the rising-input run and rises in the falling-input one
     const MonitorCell& inverter = kit.cell("inv_1");
-    const ArcValues inverted = arc_values(made_up_arc(vdd, true), inverter, "A", vdd, levels, point, "made-up", 0);
+    const MadeUpRuns inverting_runs = made_up_runs(vdd, true);
+    const ArcValues inverted =
+        arc_values(inverting_runs.rising, inverting_runs.falling, inverter, "A", vdd, levels, point, "made-up", 0);
     CHECK(inverted.cell_rise == 31e-12);
     CHECK(inverted.cell_fall == 23e-12);
     CHECK(inverted.rise_transition == 47e-12);
     CHECK(inverted.fall_transition == 37e-12);
-    CHECK(inverted.rise_capacitance == Catch::Approx(2e-15));
-    CHECK(inverted.fall_capacitance == Catch::Approx(3e-15));
+    CHECK(inverted.rise_capacitance == Catch::Approx(2e-15).epsilon(1e-12));
+    CHECK(inverted.fall_capacitance == Catch::Approx(3e-15).epsilon(1e-12));
     CHECK(inverted.rise_energy ==
-          Catch::Approx(vdd * 7e-15 - vdd * 3e-9 * (timing.ramp_fall + timing.settle) - load_energy));
-    CHECK(inverted.fall_energy == Catch::Approx(vdd * 5e-15 - vdd * 2e-9 * (timing.ramp_rise + timing.settle)));
+          Catch::Approx(vdd * 7e-15 - vdd * 3e-9 * falling_window - load_energy).epsilon(1e-9));
+    CHECK(inverted.fall_energy == Catch::Approx(vdd * 5e-15 - vdd * 2e-9 * rising_window).epsilon(1e-9));
 
-    // A buffer: the output rises over the first half
+    // A buffer: the output rises in the rising-input run
     MonitorCell buffer;
     buffer.name = "buf_1";
     buffer.subckt = "sky130_fd_sc_hd__buf_1";
@@ -386,28 +488,34 @@ TEST_CASE("arc_values takes every table from its own measure", "[liberty]") {
     buffer.inverting = false;
     buffer.inputs = {"A"};
     buffer.function = "A";
-    const ArcValues buffered = arc_values(made_up_arc(vdd, false), buffer, "A", vdd, levels, point, "made-up", 0);
-    CHECK(buffered.rise_energy ==
-          Catch::Approx(vdd * 5e-15 - vdd * 2e-9 * (timing.ramp_rise + timing.settle) - load_energy));
-    CHECK(buffered.fall_energy == Catch::Approx(vdd * 7e-15 - vdd * 3e-9 * (timing.ramp_fall + timing.settle)));
-    CHECK(buffered.rise_capacitance == Catch::Approx(2e-15));
-    CHECK(buffered.fall_capacitance == Catch::Approx(3e-15));
+    const MadeUpRuns buffer_runs = made_up_runs(vdd, false);
+    const ArcValues buffered =
+        arc_values(buffer_runs.rising, buffer_runs.falling, buffer, "A", vdd, levels, point, "made-up", 0);
+    CHECK(buffered.cell_rise == 23e-12);
+    CHECK(buffered.cell_fall == 31e-12);
+    CHECK(buffered.rise_transition == 37e-12);
+    CHECK(buffered.fall_transition == 47e-12);
+    CHECK(buffered.rise_energy == Catch::Approx(vdd * 5e-15 - vdd * 2e-9 * rising_window - load_energy).epsilon(1e-9));
+    CHECK(buffered.fall_energy == Catch::Approx(vdd * 7e-15 - vdd * 3e-9 * falling_window).epsilon(1e-9));
+    CHECK(buffered.rise_capacitance == Catch::Approx(2e-15).epsilon(1e-12));
+    CHECK(buffered.fall_capacitance == Catch::Approx(3e-15).epsilon(1e-12));
 
-    // An end level just inside and just past 1 % of the swing from its rail
-    auto ending = [&](const char* measure, double level) {
-        PointValues values = made_up_arc(vdd, true);
-        values[measure] = level;
-        return values;
+    // An end level just inside and just past 1 % of the swing from its rail, in each run
+    auto ending = [&](bool rising, double level) {
+        MadeUpRuns runs = made_up_runs(vdd, true);
+        (rising ? runs.rising : runs.falling)["final_level"] = level;
+        return runs;
     };
-    CHECK_NOTHROW(arc_values(ending("level_first", 0.009 * vdd), inverter, "A", vdd, levels, point, "inside", 0));
-    CHECK_THROWS_WITH(arc_values(ending("level_first", 0.011 * vdd), inverter, "A", vdd, levels, point, "past", 4),
-                      ContainsSubstring("deck past point 4"));
-    CHECK_NOTHROW(arc_values(ending("level_second", 0.991 * vdd), inverter, "A", vdd, levels, point, "inside", 0));
-    CHECK_THROWS_AS(arc_values(ending("level_second", 0.989 * vdd), inverter, "A", vdd, levels, point, "past", 0),
-                    ArcError);
+    auto evaluate = [&](const MadeUpRuns& runs, const std::string& deck, int index) {
+        return arc_values(runs.rising, runs.falling, inverter, "A", vdd, levels, point, deck, index);
+    };
+    CHECK_NOTHROW(evaluate(ending(true, 0.009 * vdd), "inside", 0));
+    CHECK_THROWS_WITH(evaluate(ending(true, 0.011 * vdd), "past", 4), ContainsSubstring("deck past point 4 run 8:"));
+    CHECK_NOTHROW(evaluate(ending(false, 0.991 * vdd), "inside", 0));
+    CHECK_THROWS_WITH(evaluate(ending(false, 0.989 * vdd), "past", 4), ContainsSubstring("deck past point 4 run 9:"));
 
     // A missing measure
-    PointValues missing = made_up_arc(vdd, true);
-    missing.erase("input_second");
-    CHECK_THROWS(arc_values(missing, inverter, "A", vdd, levels, point, "missing", 0));
+    MadeUpRuns missing = made_up_runs(vdd, true);
+    missing.falling.erase("input");
+    CHECK_THROWS_WITH(evaluate(missing, "missing", 0), ContainsSubstring("run 1: no measurement input"));
 }

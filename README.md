@@ -40,8 +40,13 @@ SG13G2, and from the ring frequencies (17.14, -23.16) mV and (16.91, -22.92) mV.
 
 The test command installs the packages, builds the project, runs the unit tests, checks that the
 committed tables still come from the present decks, runs the recovery gate on both kits with a
-fresh sample and the ring gate, runs `signoff run` on both kits' configurations and prints
-`signoff/pending`. It
+fresh sample and the ring gate, characterises both kits' monitor libraries afresh into `build/lib`,
+runs `signoff run` on both kits' configurations and prints `signoff/pending`. Among the unit tests,
+`tests/cli/map_and_time.sh` maps a 4-bit adder (`tests/designs/adder4.v`) with Yosys onto each
+committed library alone, proves the mapped netlist equal to the RTL, fails on any cell outside the
+library, and times it in OpenSTA with `sta/read_library.tcl`, failing on any warning or error line.
+ABC's default mapper crashes on a library without a buffer cell, so the script ends ABC's script
+with the older `map` command. It
 empties its own cache (`build/test-cache`) first, and the gates, the signoff benches and the fault
 copies share it, so every figure comes from this run and each deck is simulated once. Only a
 sign-off whose last line reads SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that
@@ -128,14 +133,18 @@ kit's, and any difference fails the command (design review R3).
 
 | deck | measures |
 |---|---|
-| `decks/arc.sp` | one input pin on a straight ramp whose 20-80 % time is the index value, the other inputs at the level that lets the output follow it, and a load capacitor on the output: delay and transition of both output edges, the supply charge over each edge, the input charge, and the settled supply current |
+| `decks/arc.sp` | one input pin on a straight ramp whose 20-80 % time is the index value, the other inputs at the level that lets the output follow it, and a load capacitor on the output: the delay and transition of the output edge, the supply charge over the edge, the input charge, and the settled supply current |
 | `decks/leakage.sp` | every input state at DC: the power drawn from the supply and from each input held high, and the output level |
 
-The input rises, and falls again once the output has settled within its half. A half whose
-output ends more than 1 % of the swing away from its rail fails the command, naming the deck and
-the point. From the same run come the energies, the supply's energy over the edge less its
-leakage and, where the output rises, less the load's CV2, and the pin capacitances, the charge
-into the pin over the swing. Charge over a full swing depends only on the end states, so the
+Each table point is two runs, the input rising and the input falling, and each starts from the
+operating point. The inner nodes of a series stack that has idled at DC are the slowest start, so
+a table holds the slowest history of its edge. On the SG13G2 nor3_1 an output rise from A was
+202.4 ps from DC and 191.9 ps when A had risen 2.35 ns before it fell (0.42 ns input transition,
+4.6 fF, the test "the rise delay of SG13G2 nor3_1 A from the arc deck is that of a fall from DC,
+not of a recent toggle"). A run whose output ends more than 1 % of the swing away from its rail fails the command,
+naming the deck, the point and the run. From the same runs come the energies, the supply's energy
+over the edge less its leakage and, where the output rises, less the load's CV2, and the pin
+capacitances, the charge into the pin over the swing. Charge over a full swing depends only on the end states, so the
 written capacitance is the median over the grid. Leakage is taken at a gmin of 1e-15 S, because
 ngspice's default of 1e-12 S adds about 2 pW a node, more than some sky130 states leak. The SG13G2
 devices draw gate current from an input held high, and that power counts as leakage too. The
@@ -285,6 +294,54 @@ The full ring budget of the architecture is therefore the measured cost of one 2
 (N/21)^2 for each ring, about 3800 s of ngspice time on sky130 and 2700 s on SG13G2 for the eight
 rings of this release. Run the 161-stage rings first, because each takes 15 to 26 min of one core.
 
+### Liberty
+
+The committed libraries `lib/sky130/tt/shift_lens_sky130_tt.lib` and
+`lib/sg13g2/tt/shift_lens_sg13g2_tt.lib` come from the run "Liberty run of 2026-12-20
+(ngspice-45)" of `scripts/liberty-timing.sh`, which also wrote `reports/liberty-timing.md`. The
+grids grew from 7 by 7 to between 11 and 16 points per axis, and no midpoint was left missing.
+
+| kit | cell | grid (transition x load) | rounds |
+|---|---|---|---|
+| sky130 | nand4_1 | 12 x 12 | 3 |
+| sky130 | nor3_1 | 13 x 13 | 3 |
+| sky130 | inv_1 | 14 x 16 | 3 |
+| sky130 | nand2_1 | 13 x 14 | 3 |
+| sg13g2 | nand4_1 | 12 x 11 | 3 |
+| sg13g2 | nor3_1 | 12 x 11 | 2 |
+| sg13g2 | inv_1 | 12 x 12 | 3 |
+| sg13g2 | nand2_1 | 12 x 11 | 3 |
+
+@LIBERTY_FIGURES@
+
+Signoff compares capacitance, leakage and energy within a factor of 1.35. In the same run every
+written pin capacitance lay within 2 % of the largest charge over swing that signoff found for the
+pin (its smaller values come from side states in which the output does not switch), every leakage
+state within 0.3 %, and every energy within 7.4 % (SG13G2 nor3_1, 10.08 fJ against 10.89 fJ).
+
+The cost of the library was measured with every deck run afresh, on 8 cores with `--jobs 8` and
+with one job, and on SG13G2 also as one ngspice process a point, the way a per-point
+characteriser runs. The overhead is the wall time times the jobs over the sum of the ngspice run
+times, so 1 means the pool kept every worker busy.
+
+| kit | way | decks | runs | wall (s) | ngspice (s) | overhead |
+|---|---|---|---|---|---|---|
+| sky130 | 8 jobs | 34 | 12386 | 191.1 | 1147.1 | 1.333 |
+| sky130 | 1 job | 34 | 12386 | 972.1 | 965.2 | 1.007 |
+| sg13g2 | 8 jobs | 31 | 9782 | 85.5 | 519.4 | 1.317 |
+| sg13g2 | 1 job | 31 | 9782 | 451.2 | 446.2 | 1.011 |
+| sg13g2 | 8 jobs, a process a point | 4880 | 9782 | 144.2 | 1087.5 | 1.060 |
+
+A run is one analysis, either an input edge from DC (two a table point) or a leakage state. Eight jobs finished
+sky130 5.1 times and SG13G2 5.3 times sooner than one. The overhead above 1 comes from the
+refinement rounds, whose later rounds hold fewer decks than workers. The ngspice runs themselves
+also took longer with eight at once than alone, 1.19 times on sky130 and 1.16 times on SG13G2.
+Run one process a point, the same SG13G2 tables took 1.69 times the wall time and 2.09 times the
+ngspice time of one process a table, because each point loaded the models again. All three ways
+wrote the same library, number for number. A per-point run was not made on sky130, where loading
+the models took about 9 s a process in a trial deck, and a per-point run would pay that for each
+of its 6193 points.
+
 ## Sign-off
 
 `signoff` is the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is
@@ -310,14 +367,20 @@ an estimate, must then fail. In the test command's run of 2026-12-20 the faulted
 45 points without an estimate on sky130 and 43 of 45 on SG13G2. The planted fault
 `tests/faults/ring_typical_from_chain.patch` takes a ring path's td_typ from its chain model instead
 of its zero-shift ring, and the `recovery` row must then fail. It read the ring gate's die 6.68 mV
-off on sky130 and 3.74 mV off on SG13G2.
+off on sky130 and 3.74 mV off on SG13G2. The planted fault `tests/faults/transition_10_90.patch`
+measures every output transition between 10 % and 90 % of the swing, and its copy characterises
+the library again (`tests/faults/build_liberty.sh`), so signoff's arcs check must fail. In the run
+of commit 3b2b72f it failed first on inv_1's falling slew from A, 45.4 % over ngspice on sky130
+(206 ps against 141.7 ps) and 42.7 % on SG13G2 (500.4 ps against 350.6 ps).
 
 CI runs `.ci/run`, which installs the packages and calls `bash scripts/test.sh`. On 2026-12-20 a
-clean clone of main (commit f22a4bc) passed it in 5 min 51 s on 8 cores with an empty HOME, and
-another clean clone of the same commit in 10 min 39 s pinned to 2 cores (`taskset -c 0,1`). On 8
-cores each kit's faults check took 108 to 111 s for its two faulted copies, most of it their
-rebuilds, in which ccache compiles only the patched file and the file that holds the source path.
-The benches and the faulted copies read the results that the gates had simulated, so no deck ran
-twice. The CI sample's ring decks (each cell's 21-stage ring at zero shift and at the gate's shift)
+clean clone of main (commit 3b2b72f) passed it in 14 min 26 s on 8 cores with an empty HOME. The
+two libraries took 128 s (sky130) and 60 s (SG13G2) of it, and each kit's faults check 283 s and
+223 s for its three faulted copies, of which the one with the 10-90 % fault characterises its
+library again because its decks differ. Before the library was written, commit f22a4bc passed in
+5 min 51 s on 8 cores and in 10 min 39 s pinned to 2 cores (`taskset -c 0,1`). The two other
+faulted copies rebuild only the patched file and the file that holds the source path through
+ccache. The benches and the faulted copies read the results that the gates had simulated, so no
+deck that the copy does not change ran twice. The CI sample's ring decks (each cell's 21-stage ring at zero shift and at the gate's shift)
 took 71 s of ngspice time on sky130 and 53 s on SG13G2, one thread a run, and its chain decks 52 s
 and 26 s.
