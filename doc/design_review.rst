@@ -378,8 +378,8 @@ passed CI while the result was wrong. The repairs hold no bound looser than befo
        71 s of ngspice time on sky130 and 53 s on SG13G2. The Liberty is characterised once a run,
        into ``build/lib``, where the corner's ``lib`` and the ``[[rebuilt]]`` entry both read it,
        and the fault copies read its decks from the same cache. Only the copy with the 10-90 %
-       transition fault characterises again, because its decks differ. Commit 3b2b72f passed CI
-       in 14 min 26 s on 8 cores, with 128 s (sky130) and 60 s (SG13G2) for the libraries.
+       transition fault characterises again, because its decks differ. Commit 731ac05 passed CI
+       in 14 min 38 s on 8 cores, with 170 s (sky130) and 76 s (SG13G2) for the libraries.
    * - S10
      - A chain file's ``stages = 160`` and a ring of 161 would be taken for each other once ring
        td_typ is the default, a few mV wrong with exit 0.

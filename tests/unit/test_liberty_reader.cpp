@@ -60,9 +60,8 @@ void check_unit(const LibertyUnit& unit, double scale, const std::string& symbol
 
 // Headers
 
-TEST_CASE("liberty reader: sky130 tt header", "[liberty_reader]") {
-    const auto header = read_liberty_header(kit_file(sky130_lib));
-    CHECK(header.library == "sky130_fd_sc_hd__tt_025C_1v80");
+// Both kits measure delay at 50 % and transition between 20 % and 80 %, with derate 1
+void check_kit_thresholds(const LibertyHeader& header) {
     CHECK(header.input_threshold_pct_rise == 50);
     CHECK(header.input_threshold_pct_fall == 50);
     CHECK(header.output_threshold_pct_rise == 50);
@@ -72,6 +71,12 @@ TEST_CASE("liberty reader: sky130 tt header", "[liberty_reader]") {
     CHECK(header.slew_upper_threshold_pct_rise == 80);
     CHECK(header.slew_upper_threshold_pct_fall == 80);
     CHECK(header.slew_derate_from_library == 1);
+}
+
+TEST_CASE("liberty reader: sky130 tt header", "[liberty_reader]") {
+    const auto header = read_liberty_header(kit_file(sky130_lib));
+    CHECK(header.library == "sky130_fd_sc_hd__tt_025C_1v80");
+    check_kit_thresholds(header);
     check_unit(header.time_unit, 1, "ns");
     check_unit(header.voltage_unit, 1, "V");
     check_unit(header.current_unit, 1, "mA");
@@ -86,15 +91,7 @@ TEST_CASE("liberty reader: sky130 tt header", "[liberty_reader]") {
 TEST_CASE("liberty reader: sg13g2 tt header", "[liberty_reader]") {
     const auto header = read_liberty_header(kit_file(sg13g2_lib));
     CHECK(header.library == "sg13g2_stdcell_typ_1p20V_25C");
-    CHECK(header.input_threshold_pct_rise == 50);
-    CHECK(header.input_threshold_pct_fall == 50);
-    CHECK(header.output_threshold_pct_rise == 50);
-    CHECK(header.output_threshold_pct_fall == 50);
-    CHECK(header.slew_lower_threshold_pct_rise == 20);
-    CHECK(header.slew_lower_threshold_pct_fall == 20);
-    CHECK(header.slew_upper_threshold_pct_rise == 80);
-    CHECK(header.slew_upper_threshold_pct_fall == 80);
-    CHECK(header.slew_derate_from_library == 1);
+    check_kit_thresholds(header);
     check_unit(header.time_unit, 1, "ns");
     check_unit(header.voltage_unit, 1, "V");
     check_unit(header.current_unit, 1, "uA");

@@ -312,12 +312,28 @@ grids grew from 7 by 7 to between 11 and 16 points per axis, and no midpoint was
 | sg13g2 | inv_1 | 12 x 12 | 3 |
 | sg13g2 | nand2_1 | 12 x 11 | 3 |
 
-@LIBERTY_FIGURES@
+Signoff's arcs check simulates each table again at a grid point and between points, and its
+reference check compares every entry with the kit's own tables of the corner. The figures below
+come from the test command's run of 2026-12-20 on a clean clone of commit 731ac05
+(`reports/liberty-KIT.md`, written by `scripts/liberty_figures.py` from signoff's report). Every
+one of the 80 delay and slew items passed on each kit.
+
+| kit | worst arc error (%) | worst arc error (ps) | median error against the kit's tables | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|---|---|
+| sky130 | 1.50 % (-1.35 ps, nand4_1 D to Y fall) | -7.32 ps (0.76 %, nand4_1 A to Y rise) | 8.20 % | 8.27 % | 9.65 % | 8.17 % | 7.02 % |
+| sg13g2 | 1.41 % (-1.86 ps, nand4_1 C to Y rise, between points) | -11.25 ps (0.36 %, nand4_1 C to Y fall transition) | 3.82 % | 3.77 % | 4.38 % | 3.50 % | 3.68 % |
+
+The reference check's bar on plain netlists is 25 %.
+
+Before each edge started from DC (commit 3b2b72f), the SG13G2 nor3_1 rise from A between points
+was the worst item, 6.0 % under the slower of the two ngspice values that signoff gave for it
+(190.5 ps against 192.4 and 202.6 ps).
 
 Signoff compares capacitance, leakage and energy within a factor of 1.35. In the same run every
-written pin capacitance lay within 2 % of the largest charge over swing that signoff found for the
-pin (its smaller values come from side states in which the output does not switch), every leakage
-state within 0.3 %, and every energy within 7.4 % (SG13G2 nor3_1, 10.08 fJ against 10.89 fJ).
+written pin capacitance lay within 1.1 % of the largest charge over swing that signoff found for
+the pin (its smaller values come from side states in which the output does not switch), every
+leakage state within 0.3 %, and every energy within 3.5 % (sky130 nand4_1, 13.51 fJ against
+13.05 fJ).
 
 The cost of the library was measured with every deck run afresh, on 8 cores with `--jobs 8` and
 with one job, and on SG13G2 also as one ngspice process a point, the way a per-point
@@ -370,13 +386,13 @@ of its zero-shift ring, and the `recovery` row must then fail. It read the ring 
 off on sky130 and 3.74 mV off on SG13G2. The planted fault `tests/faults/transition_10_90.patch`
 measures every output transition between 10 % and 90 % of the swing, and its copy characterises
 the library again (`tests/faults/build_liberty.sh`), so signoff's arcs check must fail. In the run
-of commit 3b2b72f it failed first on inv_1's falling slew from A, 45.4 % over ngspice on sky130
-(206 ps against 141.7 ps) and 42.7 % on SG13G2 (500.4 ps against 350.6 ps).
+of commit 731ac05 it failed first on inv_1's falling slew from A, 44.8 % over ngspice on sky130
+(115.7 ps against 79.89 ps) and 42.6 % on SG13G2 (500.5 ps against 350.9 ps).
 
 CI runs `.ci/run`, which installs the packages and calls `bash scripts/test.sh`. On 2026-12-20 a
-clean clone of main (commit 3b2b72f) passed it in 14 min 26 s on 8 cores with an empty HOME. The
-two libraries took 128 s (sky130) and 60 s (SG13G2) of it, and each kit's faults check 283 s and
-223 s for its three faulted copies, of which the one with the 10-90 % fault characterises its
+clean clone of main (commit 731ac05) passed it in 14 min 38 s on 8 cores with an empty HOME. The
+two libraries took 170 s (sky130) and 76 s (SG13G2) of it, and each kit's faults check 292 s and
+195 s for its three faulted copies, of which the one with the 10-90 % fault characterises its
 library again because its decks differ. Before the library was written, commit f22a4bc passed in
 5 min 51 s on 8 cores and in 10 min 39 s pinned to 2 cores (`taskset -c 0,1`). The two other
 faulted copies rebuild only the patched file and the file that holds the source path through
