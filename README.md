@@ -390,10 +390,13 @@ of commit 731ac05 it failed first on inv_1's falling slew from A, 44.8 % over ng
 (115.7 ps against 79.89 ps) and 42.6 % on SG13G2 (500.5 ps against 350.9 ps).
 
 CI runs `.ci/run`, which installs the packages and calls `bash scripts/test.sh`. On 2026-12-20 a
-clean clone of main (commit 731ac05) passed it in 14 min 38 s on 8 cores with an empty HOME. The
-two libraries took 170 s (sky130) and 76 s (SG13G2) of it, and each kit's faults check 292 s and
-195 s for its three faulted copies, of which the one with the 10-90 % fault characterises its
-library again because its decks differ. Before the library was written, commit f22a4bc passed in
+clean clone of main (commit 731ac05) passed it in 14 min 38 s on 8 cores with an empty HOME, and
+commit 2c91c4f in 14 min 39 s. The two libraries took 170 s (sky130) and 76 s (SG13G2) of it, and
+each kit's faults check 292 s and 195 s for its three faulted copies, of which the one with the
+10-90 % fault characterises its library again because its decks differ. Pinned to 2 cores
+(`taskset -c 0,1`), another clean clone of 2c91c4f passed in 45 min 52 s. The pool counts the
+machine's cores and not the cores the process may use, so it still ran eight ngspice processes at
+once there, and the two libraries took 687 s and 270 s. Before the library was written, commit f22a4bc passed in
 5 min 51 s on 8 cores and in 10 min 39 s pinned to 2 cores (`taskset -c 0,1`). The two other
 faulted copies rebuild only the patched file and the file that holds the source path through
 ccache. The benches and the faulted copies read the results that the gates had simulated, so no
