@@ -44,7 +44,7 @@ tail -n +2 lib/sg13g2/tt/shift_lens_sg13g2_tt.lib | cmp - <(tail -n +2 "$out/per
     echo
     echo "| kit | way | decks | runs | jobs | wall (s) | ngspice (s) | overhead |"
     echo "|---|---|---|---|---|---|---|---|"
-    sed -E 's/^cost: label=([^ ]+) kit=([^ ]+) decks=([^ ]+) runs=([^ ]+) jobs=([^ ]+) per_point=[^ ]+ wall_s=([^ ]+) ngspice_s=([^ ]+) overhead=([^ ]+)$/| \2 | \1 | \3 | \4 | \5 | \6 | \7 | \8 |/' "$out/costs.txt"
+    sed -E 's/^cost: label=([^ ]+) kit=([^ ]+) decks=([^ ]+) cached=[^ ]+ runs=([^ ]+) jobs=([^ ]+) per_point=[^ ]+ wall_s=([^ ]+) ngspice_s=([^ ]+) overhead=([^ ]+)$/| \2 | \1 | \3 | \4 | \5 | \6 | \7 | \8 |/' "$out/costs.txt"
     echo
     sed 's/$/./' "$out/same.txt"
 } >reports/liberty-timing.md

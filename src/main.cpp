@@ -440,7 +440,6 @@ int tables_command(const Common& common) {
     return stale ? 1 : 0;
 }
 
-
 int liberty_command(const Common& common, const std::string& cells_text, const std::string& run,
                     const std::string& output, const std::string& report, bool per_point) {
     Kit kit = load_kit(common.kit, default_kits_dir());
@@ -478,14 +477,10 @@ int liberty_command(const Common& common, const std::string& cells_text, const s
         summary << fmt::format("| {} | {} x {} | {} | {} | {} |\n", cell.short_name, cell.transitions.size(),
                                cell.loads.size(), cell.rounds, cell.test_points, cell.misses.size());
     const double overhead = cost.ngspice_seconds > 0 ? cost.wall_seconds * cost.jobs / cost.ngspice_seconds : 0.0;
-    summary << fmt::format("\n{} decks{} ({} cached), {} runs, {} at once: {:.1f} s wall, {:.1f} s of ngspice, "
-                           "overhead (wall x jobs / ngspice) {:.3f}\n",
-                           cost.decks, per_point ? ", one a point" : "", cost.cached, cost.runs, cost.jobs,
+    summary << fmt::format("\ncost: kit={} decks={} cached={} runs={} jobs={} per_point={} wall_s={:.1f} "
+                           "ngspice_s={:.1f} overhead={:.3f}\n",
+                           kit.name, cost.decks, cost.cached, cost.runs, cost.jobs, per_point ? 1 : 0,
                            cost.wall_seconds, cost.ngspice_seconds, overhead);
-    summary << fmt::format("\ncost: kit={} decks={} runs={} jobs={} per_point={} wall_s={:.1f} ngspice_s={:.1f} "
-                           "overhead={:.3f}\n",
-                           kit.name, cost.decks, cost.runs, cost.jobs, per_point ? 1 : 0, cost.wall_seconds,
-                           cost.ngspice_seconds, overhead);
     for (const auto& cell : library.cells)
         for (const auto& miss : cell.misses)
             summary << fmt::format("- {} pin {} {} at ({:g}, {:g}): simulated {:.5g}, interpolated {:.5g}\n",

@@ -22,12 +22,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
-
 // Typed access to the TOML tree, with errors that name the key and the file
 class Reader {
 public:
@@ -115,17 +109,17 @@ std::set<std::string> library_sections(const fs::path& file) {
     for (std::string line; std::getline(stream, line);) {
         std::istringstream words(line);
         std::string keyword, name, extra;
-        if (!(words >> keyword >> name) || lower(keyword) != ".lib") continue;
+        if (!(words >> keyword >> name) || lower_case(keyword) != ".lib") continue;
         if (words >> extra) continue;  // a ".lib FILE SECTION" call, not a section
-        sections.insert(lower(name));
+        sections.insert(lower_case(name));
     }
     return sections;
 }
 
 bool has_port(const Subckt& subckt, const std::string& pin) {
-    const std::string key = lower(pin);
+    const std::string key = lower_case(pin);
     return std::any_of(subckt.ports.begin(), subckt.ports.end(),
-                       [&](const std::string& port) { return lower(port) == key; });
+                       [&](const std::string& port) { return lower_case(port) == key; });
 }
 
 void check_cell(const MonitorCell& cell, const Kit& kit, const SubcktLibrary& library, const fs::path& kit_file) {
@@ -151,11 +145,11 @@ void check_cell(const MonitorCell& cell, const Kit& kit, const SubcktLibrary& li
     std::set<std::string> listed;
     for (const auto& pin : cell.inputs) {
         require_port(pin, "input");
-        if (!listed.insert(lower(pin)).second)
+        if (!listed.insert(lower_case(pin)).second)
             throw KitError(fmt::format("{}: cell {} lists input {} twice", kit_file.string(), cell.name, pin));
     }
-    std::set<std::string> driven = {lower(cell.ring_pin)};
-    for (const auto& [pin, tie] : cell.ties) driven.insert(lower(pin));
+    std::set<std::string> driven = {lower_case(cell.ring_pin)};
+    for (const auto& [pin, tie] : cell.ties) driven.insert(lower_case(pin));
     if (listed != driven)
         throw KitError(fmt::format("{}: the inputs of cell {} ({}) are not its ring pin and tied pins",
                                    kit_file.string(), cell.name, fmt::join(cell.inputs, " ")));
@@ -168,7 +162,7 @@ void check_cell(const MonitorCell& cell, const Kit& kit, const SubcktLibrary& li
         std::map<std::string, bool> state;
         for (const auto& [pin, tie] : cell.ties)
             for (const auto& input : cell.inputs)
-                if (lower(input) == lower(pin)) state[input] = tie == Tie::Vdd;
+                if (lower_case(input) == lower_case(pin)) state[input] = tie == Tie::Vdd;
         bool follows = false;
         for (const auto& sensitizing : sensitizing_states(function, cell.inputs, cell.ring_pin))
             follows = follows || sensitizing == state;
@@ -186,12 +180,12 @@ void check_cell(const MonitorCell& cell, const Kit& kit, const SubcktLibrary& li
 
     // Check that every input is driven
     for (const auto& port : subckt.ports) {
-        const std::string key = lower(port);
-        const bool covered = key == lower(cell.ring_pin) || key == lower(cell.output_pin) ||
+        const std::string key = lower_case(port);
+        const bool covered = key == lower_case(cell.ring_pin) || key == lower_case(cell.output_pin) ||
                              std::any_of(cell.ties.begin(), cell.ties.end(),
-                                         [&](const auto& tie) { return lower(tie.first) == key; }) ||
+                                         [&](const auto& tie) { return lower_case(tie.first) == key; }) ||
                              std::any_of(kit.supplies.begin(), kit.supplies.end(),
-                                         [&](const auto& supply) { return lower(supply.first) == key; });
+                                         [&](const auto& supply) { return lower_case(supply.first) == key; });
         if (!covered)
             throw KitError(fmt::format("{}: input {} of cell {} is neither the ring pin nor tied", kit_file.string(),
                                        port, cell.name));
@@ -201,9 +195,9 @@ void check_cell(const MonitorCell& cell, const Kit& kit, const SubcktLibrary& li
 }  // namespace
 
 const MonitorCell& Kit::cell(const std::string& wanted) const {
-    const std::string key = lower(wanted);
+    const std::string key = lower_case(wanted);
     for (const auto& entry : cells)
-        if (lower(entry.name) == key || lower(entry.subckt) == key) return entry;
+        if (lower_case(entry.name) == key || lower_case(entry.subckt) == key) return entry;
     throw KitError(fmt::format("kit {} has no cell {}", name, wanted));
 }
 
@@ -303,7 +297,7 @@ Kit load_kit(const std::string& name, const fs::path& kits_dir, const std::optio
 
     const auto sections = library_sections(kit.model_lib);
     for (const auto& [corner_name, corner] : kit.corners)
-        if (sections.count(lower(corner.section)) == 0)
+        if (sections.count(lower_case(corner.section)) == 0)
             throw KitError(fmt::format("{}: section '{}' of corner {} is not a .lib section of {}", file.string(),
                                        corner.section, corner_name, kit.model_lib.string()));
 

@@ -27,11 +27,6 @@ const double steps_a_run = 200;
 // sky130 cell's own leakage in some states
 const double leakage_gmin = 1e-15;
 
-std::string lower(std::string text) {
-    for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 std::string volts(double value) { return fmt::format("{:.6g}", value); }
 
 // The subcircuit as the kit gives it, or gate-shifted
@@ -251,9 +246,9 @@ Job leakage_job(const Kit& kit, const MonitorCell& cell, const std::string& corn
     std::string inputs;
     std::map<std::string, std::string> overrides;
     for (const auto& pin : cell.inputs) {
-        const std::string node = "in_" + lower(pin);
-        levels += fmt::format("level_{}=0 ", lower(pin));
-        inputs += fmt::format("V{} {} 0 {{level_{}*{:g}}}\n", node, node, lower(pin), corner.vdd);
+        const std::string node = "in_" + lower_case(pin);
+        levels += fmt::format("level_{}=0 ", lower_case(pin));
+        inputs += fmt::format("V{} {} 0 {{level_{}*{:g}}}\n", node, node, lower_case(pin), corner.vdd);
         overrides[pin] = node;
     }
     const std::string dut =
@@ -263,12 +258,12 @@ Job leakage_job(const Kit& kit, const MonitorCell& cell, const std::string& corn
     std::string control;
     const auto states = input_vectors(cell.inputs);
     for (size_t k = 0; k < states.size(); ++k) {
-        for (const auto& [pin, high] : states[k]) control += fmt::format("alterparam level_{} = {}\n", lower(pin), high ? 1 : 0);
+        for (const auto& [pin, high] : states[k]) control += fmt::format("alterparam level_{} = {}\n", lower_case(pin), high ? 1 : 0);
         control += fmt::format("reset\necho @@point {}\nop\nlet supply_current = -vdd#branch\n", k);
         for (const auto& pin : cell.inputs)
-            control += fmt::format("let input_current_{0} = -vin_{0}#branch\n", lower(pin));
+            control += fmt::format("let input_current_{0} = -vin_{0}#branch\n", lower_case(pin));
         control += "let output_level = v(out)\nprint supply_current";
-        for (const auto& pin : cell.inputs) control += " input_current_" + lower(pin);
+        for (const auto& pin : cell.inputs) control += " input_current_" + lower_case(pin);
         control += " output_level\n";
     }
 
@@ -287,7 +282,7 @@ Job leakage_job(const Kit& kit, const MonitorCell& cell, const std::string& corn
     job.deck = render(load_template("leakage.sp"), values, "decks/leakage.sp");
     job.spiceinit = kit_spiceinit(kit);
     job.measures = {"supply_current", "output_level"};
-    for (const auto& pin : cell.inputs) job.measures.push_back("input_current_" + lower(pin));
+    for (const auto& pin : cell.inputs) job.measures.push_back("input_current_" + lower_case(pin));
     job.points = static_cast<int>(states.size());
     return job;
 }
@@ -305,7 +300,7 @@ std::vector<LeakageState> leakage_states(const std::vector<PointValues>& values,
         state.inputs = states[k];
         state.power = vdd * values[k].at("supply_current");
         for (const auto& [pin, high] : states[k])
-            if (high) state.power += vdd * values[k].at("input_current_" + lower(pin));
+            if (high) state.power += vdd * values[k].at("input_current_" + lower_case(pin));
         state.output_level = values[k].at("output_level");
         state.expected = function.eval(states[k]);
         const double rail = state.expected ? vdd : 0.0;

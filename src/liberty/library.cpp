@@ -1,6 +1,8 @@
 // Characterisation of a monitor library
 #include "liberty/library.hpp"
 
+#include "netlist/netlist.hpp"
+
 #include <fmt/format.h>
 
 #include <algorithm>
@@ -23,11 +25,6 @@ double timing_value(const ArcValues& values, const std::string& table) {
     if (table == "cell_fall") return values.cell_fall;
     if (table == "rise_transition") return values.rise_transition;
     return values.fall_transition;
-}
-
-std::string lower(std::string text) {
-    for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
 }
 
 double median(std::vector<double> values) {
@@ -97,7 +94,7 @@ double unit_scale(const LibertyUnit& unit, const std::string& quantity) {
     static const std::map<std::string, double> prefixes = {{"", 1.0},   {"k", 1e3},   {"m", 1e-3}, {"u", 1e-6},
                                                            {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}};
     const auto base = bases.find(quantity);
-    const std::string text = lower(unit.unit);
+    const std::string text = lower_case(unit.unit);
     if (base != bases.end() && text.size() >= base->second.size() &&
         text.compare(text.size() - base->second.size(), base->second.size(), base->second) == 0) {
         const auto prefix = prefixes.find(text.substr(0, text.size() - base->second.size()));
@@ -135,7 +132,6 @@ LibraryModel characterise_library(const Kit& kit, const std::string& corner_name
     library.header = read_liberty_header(corner.liberty);
     library.run = run;
     library.name = fmt::format("shift_lens_{}_{}", kit.name, corner_name);
-    for (const auto& [pin, tie] : kit.supplies) library.supplies.emplace_back(pin, tie);
     const Thresholds levels = thresholds(library.header);
     const double time_scale = unit_scale(library.header.time_unit, "time");
     const double load_scale = unit_scale(library.header.capacitive_load_unit, "capacitance");
@@ -245,15 +241,17 @@ LibraryModel characterise_library(const Kit& kit, const std::string& corner_name
                     const Table2 table = grid_table(state, pin, [&](const ArcValues& values) {
                         return timing_value(values, table_name) / time_scale;
                     });
+                    auto compared = [&](const GridPoint& point) {
+                        return std::pair{timing_value(state.simulated.at(point).at(pin), table_name) / time_scale,
+                                         interpolate(table, point.first, point.second)};
+                    };
                     auto error = [&](const GridPoint& point) {
-                        const double simulated = timing_value(state.simulated.at(point).at(pin), table_name) / time_scale;
-                        const double interpolated = interpolate(table, point.first, point.second);
+                        const auto [simulated, interpolated] = compared(point);
                         return std::abs(interpolated - simulated) /
                                std::max(options.miss_relative * std::abs(simulated), absolute);
                     };
                     for (const auto& point : test_points(state)) {
-                        const double simulated = timing_value(state.simulated.at(point).at(pin), table_name) / time_scale;
-                        const double interpolated = interpolate(table, point.first, point.second);
+                        const auto [simulated, interpolated] = compared(point);
                         if (!misses(simulated, interpolated, options.miss_relative, absolute)) continue;
                         state.misses.push_back({pin, table_name, point.first, point.second, simulated, interpolated});
                         const int i = interval_of(state.transitions, point.first);
@@ -302,7 +300,6 @@ LibraryModel characterise_library(const Kit& kit, const std::string& corner_name
         model.short_name = cell.name;
         model.function = cell.function;
         model.output = cell.output_pin;
-        for (const auto& [pin, tie] : kit.supplies) model.supplies.push_back(pin);
         model.area = read_macro_area(kit.cell_lef, cell.subckt);
         model.transitions = state.transitions;
         model.loads = state.loads;

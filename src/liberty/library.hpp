@@ -50,7 +50,6 @@ struct CellModel {
     std::string short_name;
     std::string function;
     std::string output;
-    std::vector<std::string> supplies;
     double area = 0;  // um2
     std::vector<double> transitions;  // the grid, library units
     std::vector<double> loads;
@@ -69,7 +68,6 @@ struct LibraryModel {
     double vdd = 0;
     double temp = 0;
     LibertyHeader header;  // the kit's, which the library measures and writes by
-    std::vector<std::pair<std::string, Tie>> supplies;
     std::vector<CellModel> cells;
     std::string run;
 };

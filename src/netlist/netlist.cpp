@@ -12,13 +12,13 @@
 
 namespace shiftlens {
 
-namespace {
-
-std::string lower(std::string text) {
+std::string lower_case(std::string text) {
     std::transform(text.begin(), text.end(), text.begin(),
                    [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
     return text;
 }
+
+namespace {
 
 std::string trim(const std::string& text) {
     const auto first = text.find_first_not_of(" \t\r\n");
@@ -121,8 +121,8 @@ std::string join(const std::vector<std::string>& parts) {
 }
 
 bool listed(const std::string& model, const std::vector<std::string>& names) {
-    const std::string key = lower(model);
-    return std::any_of(names.begin(), names.end(), [&](const std::string& name) { return lower(name) == key; });
+    const std::string key = lower_case(model);
+    return std::any_of(names.begin(), names.end(), [&](const std::string& name) { return lower_case(name) == key; });
 }
 
 }  // namespace
@@ -146,7 +146,7 @@ SubcktLibrary SubcktLibrary::parse(const std::string& text, const std::string& o
     for (const auto& line : logical_lines(text)) {
         const auto tokens = tokenize(line.text);
         if (tokens.empty()) continue;
-        const std::string keyword = lower(tokens.front());
+        const std::string keyword = lower_case(tokens.front());
 
         // Start a subcircuit
         if (keyword == ".subckt") {
@@ -161,7 +161,7 @@ SubcktLibrary SubcktLibrary::parse(const std::string& text, const std::string& o
             open_line = line.number;
             bool in_params = false;
             for (std::size_t i = 2; i < tokens.size(); ++i) {
-                if (lower(tokens[i]) == "params:") {
+                if (lower_case(tokens[i]) == "params:") {
                     in_params = true;
                 } else if (in_params || is_param(tokens[i])) {
                     in_params = true;
@@ -176,7 +176,7 @@ SubcktLibrary SubcktLibrary::parse(const std::string& text, const std::string& o
         // Close it
         if (keyword == ".ends") {
             if (!open) throw NetlistError(fmt::format("{}:{}: .ends without .subckt", origin, line.number));
-            const std::string key = lower(open->name);
+            const std::string key = lower_case(open->name);
             const auto earlier = defined_at.find(key);
             if (earlier != defined_at.end())
                 throw NetlistError(fmt::format("{}:{}: subcircuit {} is already defined at line {}", origin,
@@ -204,11 +204,11 @@ SubcktLibrary SubcktLibrary::parse(const std::string& text, const std::string& o
 }
 
 bool SubcktLibrary::has(const std::string& name) const {
-    return subckts_.count(lower(name)) != 0;
+    return subckts_.count(lower_case(name)) != 0;
 }
 
 const Subckt& SubcktLibrary::get(const std::string& name) const {
-    const auto found = subckts_.find(lower(name));
+    const auto found = subckts_.find(lower_case(name));
     if (found == subckts_.end())
         throw NetlistError(fmt::format("subcircuit {} not found in {}", name, origin_));
     return found->second;
@@ -220,21 +220,21 @@ std::string write_gate_shift(const Subckt& cell, const std::string& new_name, co
     // Collect every name already in use
     std::set<std::string> nodes;
     std::set<std::string> elements;
-    for (const auto& port : cell.ports) nodes.insert(lower(port));
+    for (const auto& port : cell.ports) nodes.insert(lower_case(port));
     for (const auto& instance : cell.instances) {
-        elements.insert(lower(instance.name));
-        for (const auto& node : instance.nodes) nodes.insert(lower(node));
+        elements.insert(lower_case(instance.name));
+        for (const auto& node : instance.nodes) nodes.insert(lower_case(node));
     }
     for (const auto& line : cell.other_lines) {
         const auto tokens = tokenize(line);
         if (tokens.empty()) continue;
-        elements.insert(lower(tokens.front()));
-        for (std::size_t i = 1; i < tokens.size(); ++i) nodes.insert(lower(tokens[i]));
+        elements.insert(lower_case(tokens.front()));
+        for (std::size_t i = 1; i < tokens.size(); ++i) nodes.insert(lower_case(tokens[i]));
     }
     auto fresh = [](std::set<std::string>& taken, const std::string& wanted) {
         std::string name = wanted;
-        for (int suffix = 1; taken.count(lower(name)) != 0; ++suffix) name = fmt::format("{}_{}", wanted, suffix);
-        taken.insert(lower(name));
+        for (int suffix = 1; taken.count(lower_case(name)) != 0; ++suffix) name = fmt::format("{}_{}", wanted, suffix);
+        taken.insert(lower_case(name));
         return name;
     };
 

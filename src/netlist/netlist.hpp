@@ -57,6 +57,9 @@ std::string write_gate_shift(const Subckt& cell, const std::string& new_name,
                              const std::string& nmos_param = "dvtn", const std::string& pmos_param = "dvtp",
                              GateShiftCounts* counts = nullptr);
 
+// A name as SPICE compares it
+std::string lower_case(std::string text);
+
 // Writes a subcircuit back as SPICE text
 std::string write_subckt(const Subckt& cell);
 

@@ -276,7 +276,6 @@ LibraryModel small_library() {
     library.vdd = 1.8;
     library.temp = 25;
     library.header = distinct_header();
-    library.supplies = {{"VPWR", Tie::Vdd}, {"VGND", Tie::Gnd}};
     library.run = "liberty writer unit test";
 
     CellModel cell;
@@ -284,7 +283,6 @@ LibraryModel small_library() {
     cell.short_name = "nand2_1";
     cell.function = "!(A&B)";
     cell.output = "Y";
-    cell.supplies = {"VPWR", "VGND"};
     cell.area = 3.75;
     cell.transitions = {0.01, 0.12, 1.5};
     cell.loads = {0.5, 20};
