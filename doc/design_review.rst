@@ -55,13 +55,18 @@ First review
        enable) are even, naming the cell, the length and the count, before any deck is written.
        ``test_rings``: "a ring of an inverting cell with an even number of inversions is refused"
        (nand4_1 at 20 refused, at 21 accepted, a non-inverting buf_1 at 20 accepted). Rounding of
-       scaled counts comes with stage-count scaling (``plan:sweep``).
+       scaled counts rounds to the nearest odd count with a floor of 21 (``test_scaling``: "the
+       parity of every rounded length").
    * - R5
      - Naive nnmos and ppmos lack headroom (0.6 V of 1.2 V on SG13G2, 1.19 V of 1.8 V on sky130).
      - high
      - Topology from a DC level sweep at the slow corner and +40 mV with 0.2 V headroom; accepted
-       by the pair's condition number.
-     - Not built yet (``plan:cells:nnmos``, ``plan:cells:ppmos``).
+       by the pair's condition number. The DC sweep gave way to a transient run (S6).
+     - The headroom run (S6) rejected the reference's form on both kits, and the boost forms
+       were kept. ``reports/rank-KIT.md``: (nnmos_boost, ppmos_boost) ranks first of the 21
+       pairs on both kits. The planted fault ``tests/faults/nnmos_length_KIT.patch`` doubles
+       the pull-down's length in a copy, and the fresh nnmos sample of the recovery gate must
+       then miss its committed table by more than the pair's noise bound.
    * - R6
      - CI could not finish: the recovery gate over three pairs needed about 400 points a corner.
      - high
@@ -137,7 +142,13 @@ it, or by arithmetic where no part exists yet.
      - high
      - The devices that set the delay of nnmos and ppmos must be of the threshold types used in
        the kit's standard cells; a boosted gate drive is the candidate where headroom is short.
-     - Not built yet; the rule stands in ``plan:cells:nnmos``.
+     - The kit loader refuses an own cell that holds a device outside the kit's ``[transistors]``
+       lists (the standard cells' types) or an element that is not a transistor, naming the
+       instance and its type. Every nnmos and ppmos candidate on both kits passes it, and the
+       kept boost cells use only ``nfet_01v8`` and ``pfet_01v8_hvt`` (sky130) and
+       ``sg13_lv_nmos`` and ``sg13_lv_pmos`` (SG13G2). ``test_kit``: "an own cell with a device
+       outside the standard cells' types is refused by name"; ``test_headroom`` refuses the same
+       for a headroom candidate.
    * - 3
      - In a non-inverting ring one edge's lap is not half the period; a surface fitted to one
        edge reads about twice the shift.
@@ -349,20 +360,37 @@ passed CI while the result was wrong. The repairs hold no bound looser than befo
      - high
      - Headroom is judged in a transient run, within one stage delay, at the slow corner and
        +50 mV.
-     - Not built yet (``plan:cells:nnmos``, ``plan:cells:ppmos``).
+     - ``shift-lens headroom`` (``decks/headroom.sp``), run "headroom run of 2026-12-20
+       (ngspice-45)", ``reports/headroom-KIT.md``. The reference's form reached only +0.037 V
+       (nnmos) and never crossed the switching point (ppmos) on sky130, and +0.059 V and
+       +0.026 V on SG13G2; the push-pull forms +0.004 to +0.084 V. Only the boost forms met
+       0.2 V: +0.308 and +0.207 V on sky130, +0.293 and +0.261 V on SG13G2. ``test_headroom``
+       holds the figure of a small SG13G2 nnmos to a separately written deck (Vm, td and the
+       level agree to four digits, held to 20 mV), refuses 0.1999 V and keeps 0.2001 V, and
+       shows that removing the restorer lowers the rising level.
    * - S7
      - The nnmos step had no way out when no candidate meets the headroom: the (nnmos, ppmos) gate
        could not run, yet may not be pending.
      - high
      - The candidate with the most headroom is built, gated and fault-tested, and its headroom
        miss is listed with its figure.
-     - Not built yet (``plan:cells:nnmos``, ``plan:recovery:nnmos-ppmos``).
+     - The way out was not needed: a boost candidate of each cell met the headroom on both kits.
+       The headroom command lists every candidate under 0.2 V with its figure, and the kept pair
+       is gated (``shift-lens recovery``) and fault-tested (``tests/faults/nnmos_length_KIT.patch``)
+       as the rule asks of a pair that misses.
    * - S8
      - Pairs were to be ranked before stage-count scaling and without nor2_1; on sky130
        (nand4_1, nor3_1) has a condition number of 12.17 at 160 stages each and 9.01 once scaled.
      - high
      - Scaling and nor2_1 come with the nnmos step, and pairs are ranked on scaled matrices.
-     - Not built yet (``plan:sweep``).
+     - ``shift-lens rank`` (``reports/rank-KIT.md``) on the committed tables. On sky130
+       (nand4_1, nor3_1) has 12.159 at 160 stages each and 9.039 scaled in the set of the seven
+       cells (8.999 with the pair scaled alone); on SG13G2 5.108 and 5.110. Scaling reorders the
+       pairs: on sky130 (inv_1, nor3_1) falls from 49.09 to 19.81 and (nnmos_boost, ppmos_boost)
+       ranks first on both kits at 1.762 (sky130) and 1.115 (SG13G2, 2.904 unscaled).
+       ``test_scaling`` checks the lengths against hand calculations on two made-up surfaces,
+       the floor of 21, the parity of every rounded length, and the picks of the least
+       sensitive cell and of the lowest condition number in both orders.
    * - S9
      - Rings in CI would break the budget: 161-stage rows re-simulated as "every committed
        table", the ring simulated again in each signoff bench and fault copy.

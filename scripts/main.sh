@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Main job: characterise nand4_1, nor3_1 and the enable stage on both kits, write their monitor libraries, simulate a die on each as chains and as rings, and estimate its shifts
+# Main job: characterise the reference's seven cells on both kits, rank their pairs, write the monitor libraries, simulate a die on each as chains and as rings, and estimate its shifts
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -12,13 +12,16 @@ bash scripts/build.sh
 mkdir -p "$out"
 
 for kit in sky130 sg13g2; do
-    echo "== characterising nand4_1, nor3_1 and the enable stage nand2_1 on $kit"
-    build/shift-lens characterise --kit "$kit" --cells nand4_1,nor3_1,nand2_1 --results "$out/results" --run "main job"
-    echo "== writing the $kit monitor library (inv_1, nand2_1, nand4_1, nor3_1) at tt as Liberty"
+    echo "== characterising inv_1, nand2_1, nand4_1, nor2_1, nor3_1, nnmos and ppmos on $kit"
+    build/shift-lens characterise --kit "$kit" --cells inv_1,nand2_1,nand4_1,nor2_1,nor3_1,nnmos,ppmos \
+        --results "$out/results" --run "main job"
+    echo "== ranking every pair of the seven cells on $kit on scaled paths"
+    build/shift-lens rank --kit "$kit" --results "$out/results" --report "$out/rank-$kit.md" | tail -n 1
+    echo "== writing the $kit monitor library of the seven cells at tt as Liberty"
     build/shift-lens liberty --kit "$kit" --run "main job" -o "$out/lib" --work "$out/liberty-runs/$kit"
-    echo "== simulating the zero-shift rings of length 21 on $kit"
-    build/shift-lens rings --kit "$kit" --lengths 21 --results "$out/results" -o "$out/results/$kit/tt/rings.csv" \
-        --report "$out/rings-$kit.md" --run "main job" >/dev/null
+    echo "== simulating the zero-shift rings of length 21 of both gated pairs on $kit"
+    build/shift-lens rings --kit "$kit" --cells nand4_1,nor3_1,nnmos,ppmos --lengths 21 --results "$out/results" \
+        -o "$out/results/$kit/tt/rings.csv" --report "$out/rings-$kit.md" --run "main job" >/dev/null
     cat "$out/rings-$kit.md"
 
     echo "== simulating a $kit die at dVtn $dvtn mV, dVtp $dvtp mV as 160-stage chains, and estimating its shifts"
@@ -27,7 +30,13 @@ for kit in sky130 sg13g2; do
     build/shift-lens estimate --kit "$kit" --results "$out/results" "$out/$kit-die.csv" -o "$out/$kit-estimate.csv"
     cat "$out/$kit-estimate.csv"
 
-    echo "== the same die as rings of length 21, entered as frequencies"
+    echo "== the same die as 160-stage chains of nnmos and ppmos"
+    build/shift-lens chip --kit "$kit" --cells nnmos,ppmos --dvtn "$dvtn" --dvtp "$dvtp" --die "$kit-die" \
+        --results "$out/results" -o "$out/$kit-own-die.csv"
+    build/shift-lens estimate --kit "$kit" --results "$out/results" "$out/$kit-own-die.csv" -o "$out/$kit-own-estimate.csv"
+    cat "$out/$kit-own-estimate.csv"
+
+    echo "== the first die as rings of length 21, entered as frequencies"
     build/shift-lens chip --kit "$kit" --dvtn "$dvtn" --dvtp "$dvtp" --die "$kit-die" --results "$out/results" \
         --form ring --frequencies -o "$out/$kit-ring-die.csv"
     build/shift-lens estimate --kit "$kit" --results "$out/results" "$out/$kit-ring-die.csv" \

@@ -36,6 +36,10 @@ for kit in sky130 sg13g2; do
         build/shift-lens recovery --kit "$kit" --sample --gate
 done
 for kit in sky130 sg13g2; do
+    step "ranking of the $kit pairs on scaled paths, written afresh and compared with reports/rank-$kit.md" \
+        bash -c "build/shift-lens rank --kit $kit --report build/rank-$kit.md >/dev/null && diff -u reports/rank-$kit.md build/rank-$kit.md"
+done
+for kit in sky130 sg13g2; do
     step "Liberty of the $kit monitor cells at tt, characterised afresh into build/lib" \
         build/shift-lens liberty --kit "$kit" --run "test command" --work "build/liberty-runs/$kit"
 done

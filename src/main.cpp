@@ -10,6 +10,9 @@
 #include "study/estimate.hpp"
 #include "study/fields.hpp"
 #include "study/recovery.hpp"
+#include "study/headroom.hpp"
+#include "study/rank.hpp"
+#include "study/recovery_gate.hpp"
 #include "study/ring_gate.hpp"
 #include "study/rings.hpp"
 #include "study/table.hpp"
@@ -52,15 +55,17 @@ void add_common(CLI::App* command, Common& common, bool needs_kit = true) {
     command->add_option("--work", common.work, "run folders")->capture_default_str();
 }
 
-Pool make_pool(const Common& common) {
+PoolOptions make_pool_options(const Common& common) {
     PoolOptions options;
     options.jobs = common.jobs;
     options.cache_dir = common.cache;
     options.work_dir = common.work;
     options.use_cache = !common.no_cache;
     options.progress = &std::cerr;
-    return Pool(options);
+    return options;
 }
+
+Pool make_pool(const Common& common) { return Pool(make_pool_options(common)); }
 
 fs::path results_dir(const Common& common) {
     return common.results.empty() ? default_results_dir() : fs::path(common.results);
@@ -75,23 +80,6 @@ std::vector<std::string> split_list(const std::string& text) {
     return items;
 }
 
-std::string today() {
-    std::time_t now = std::time(nullptr);
-    char text[32];
-    std::strftime(text, sizeof text, "%Y-%m-%d", std::gmtime(&now));
-    return text;
-}
-
-std::string run_name(const std::string& given, const Pool& pool) {
-    std::string version = pool.version();
-    auto start = version.find("ngspice-");
-    std::string short_version = start == std::string::npos ? "ngspice" : version.substr(start, version.find(' ', start) - start);
-    std::string name = given.empty() ? "run of " + today() : given;
-    return name + " (" + short_version + ")";
-}
-
-// The CI sample's cell on each kit
-std::string sample_cell(const std::string& kit) { return kit == "sg13g2" ? "nor3_1" : "nand4_1"; }
 
 const std::vector<std::string> first_pair = {"nand4_1", "nor3_1"};
 
@@ -216,143 +204,16 @@ int tolerance_command(const Common& common, const std::string& run) {
 }
 
 int recovery_command(const Common& common, bool sample, bool gate, const std::string& output) {
-    Kit kit = load_kit(common.kit, default_kits_dir());
-    if (const char* corner = std::getenv("SIGNOFF_CORNER"); corner && std::string(corner) != common.corner)
-        throw std::invalid_argument(std::string("the recovery bench runs at ") + common.corner + ", not at " + corner);
-    if (gate && !sample) throw std::invalid_argument("the gate needs --sample: it holds the fresh runs and the ring gate");
-    fs::path results = results_dir(common);
-    KitSettings settings = read_settings(results, kit.name);
-    std::vector<DelayTable> tables;
-    for (const auto& cell : first_pair)
-        tables.push_back(read_committed(results, kit, common.corner, cell));
-    double bound = checked_noise_bound(settings, tables);
-    auto chips = table_chips(tables);
-
-    // simulate the sample and the zero-shift point of every other committed table afresh
-    std::string cell = sample_cell(kit.name);
-    size_t index = cell == first_pair[0] ? 0 : 1;
-    auto points = sample_points();
-    std::vector<double> fresh;
-    std::vector<DelayTable> others;
-    std::vector<double> others_fresh;
-    std::optional<RingGate> ring;
-    if (sample) {
-        Tolerance setting = tolerance(settings.tolerance);
-        std::vector<Job> jobs = {sample_job(kit, kit.cell(cell), common.corner, setting)};
-        for (const auto& name : committed_cells(results, kit.name, common.corner)) {
-            if (name == cell) continue;
-            others.push_back(read_committed(results, kit, common.corner, name));
-            jobs.push_back(zero_job(kit, kit.cell(name), common.corner, setting));
-        }
-        size_t chain_jobs = jobs.size();
-        for (auto& job : ring_gate_jobs(kit, results, common.corner, first_pair, setting)) jobs.push_back(std::move(job));
-        Pool pool = make_pool(common);
-        auto result = pool.run(jobs);
-        fresh = sample_stage_delays(result.at(0));
-        for (size_t k = 1; k < chain_jobs; ++k) others_fresh.push_back(sample_stage_delays(result[k]).at(0));
-
-        // the ring gate's die, entered as frequencies
-        fs::create_directories(common.work);
-        ring = ring_gate(kit, results, common.corner, first_pair, setting,
-                         std::vector<JobResult>(result.begin() + static_cast<long>(chain_jobs), result.end()),
-                         fs::path(common.work) / ("ring-gate-" + kit.name + ".csv"));
-        for (size_t k = 0; k < points.size(); ++k) {
-            Chip chip{points[k], "sample", {}};
-            for (size_t t = 0; t < tables.size(); ++t)
-                chip.stage_ps.push_back(t == index ? fresh[k] : tables[t].at(points[k].n_mv, points[k].p_mv).stage_ps);
-            chips.push_back(chip);
-        }
-    }
-    Recovery recovery = recover(tables, chips);
-
-    // compare the fresh values with the committed ones through the pair's S
-    std::vector<FreshPoint> compared;
-    for (size_t k = 0; k < fresh.size(); ++k)
-        compared.push_back(compare_fresh(tables[index], points[k], fresh[k], recovery));
-    for (size_t k = 0; k < others.size(); ++k)
-        compared.push_back(compare_fresh(others[k], {0, 0}, others_fresh[k], recovery));
-    for (const auto& point : compared)
-        std::cout << fmt::format("fresh {} at ({:g}, {:g}) mV: {:.6f} ps, committed {:.6f} ps, {:.4f} mV\n", point.cell,
-                                 point.point.n_mv, point.point.p_mv, point.fresh_ps, point.committed_ps, point.mv);
-
-    std::string lines;
-    for (const auto& point : recovery.points) {
-        std::string line = fmt::format("{:8} ({:6.1f}, {:6.1f}) mV: ", point.chip.kind, point.chip.truth.n_mv,
-                                       point.chip.truth.p_mv);
-        if (point.estimate.ok)
-            line += fmt::format("estimate ({:9.4f}, {:9.4f}) mV, error {:.4f} mV, {} iterations", point.estimate.shift(0),
-                                point.estimate.shift(1), point.error_mv, point.estimate.iterations);
-        else
-            line += "no estimate: " + point.estimate.reason;
-        lines += line + "\n";
-    }
-    // the ring gate's lines
-    if (ring) {
-        for (size_t c = 0; c < ring->cells.size(); ++c)
-            std::cout << fmt::format("fresh {} ring of {} at (0, 0) mV: {:.6f} ps, committed {:.6f} ps\n",
-                                     ring->cells[c], gate_ring_length, ring->fresh_ps[c], ring->committed_ps[c]);
-        std::string line = fmt::format("{:8} ({:6.1f}, {:6.1f}) mV: ", "rings", ring->truth.n_mv, ring->truth.p_mv);
-        const Estimate& estimate = ring->estimate.dies.at(0).estimate;
-        if (ring->ok)
-            line += fmt::format("estimate ({:9.4f}, {:9.4f}) mV, error {:.4f} mV, {} iterations", estimate.shift(0),
-                                estimate.shift(1), ring->error_mv, estimate.iterations);
-        else
-            line += "no estimate: " + estimate.reason;
-        lines += line + "\n";
-    }
-    std::cout << lines;
-    if (!output.empty()) write_text(output, lines);
-    std::cout << fmt::format("recovery on {}: pair ({}, {}), {}-stage chain paths, setting {}, tables of {}\n", kit.name,
-                             recovery.cells[0], recovery.cells[1], path_stages, settings.tolerance, tables[0].run);
-    if (ring) {
-        RingTable rings = read_ring_table(ring_table_path(results, kit.name, common.corner), kit, common.corner);
-        std::cout << fmt::format("ring gate: rings of length {} at ({:g}, {:g}) mV entered as frequencies, td_typ "
-                                 "from the zero-shift rings; ring S condition {:.4f}\n",
-                                 gate_ring_length, ring->truth.n_mv, ring->truth.p_mv, ring->condition);
-        std::cout << fmt::format("rings: the {}-stage zero-shift rows were simulated afresh here; the other rows of "
-                                 "the ring table were not, and come from the full run \"{}\"\n",
-                                 gate_ring_length, rings.run);
-        std::cout << fmt::format("ring_error_mv = {:.6f}\n", ring->error_mv);
-        std::cout << fmt::format("ring_fresh_difference_mv = {:.6f}\n", ring->fresh_mv);
-    }
-    std::cout << fmt::format("condition_number = {:.4f}\n", recovery.condition);
-    std::cout << fmt::format("points_without_estimate = {}\n", recovery.failed + (ring && !ring->ok ? 1 : 0));
-    std::cout << fmt::format("noise_bound_mv = {:.6f}\n", bound);
-    double fresh_mv = 0.0;
-    if (sample) {
-        fresh_mv = std::max(largest_difference_mv(compared), ring->fresh_mv);
-        std::cout << fmt::format("fresh_points = {}\n", compared.size() + ring->cells.size());
-        std::cout << fmt::format("fresh_difference_mv = {:.6f}\n", fresh_mv);
-    }
-
-    // the largest error among the points that have an estimate; the others are counted above
-    std::optional<double> worst_mv;
-    if (recovery.worst_estimated) {
-        const auto& worst = recovery.points[*recovery.worst_estimated];
-        worst_mv = worst.error_mv;
-        std::cout << fmt::format("worst chain estimate at ({:g}, {:g}) mV ({})\n", worst.chip.truth.n_mv,
-                                 worst.chip.truth.p_mv, worst.chip.kind);
-    }
-    if (ring && ring->ok) worst_mv = worst_mv ? std::max(*worst_mv, ring->error_mv) : ring->error_mv;
-    if (worst_mv)
-        std::cout << fmt::format("max_error_mv = {:.6f}\n", *worst_mv);
-    else
-        std::cout << "no point has an estimate, so there is no largest error\n";
-    bool pass = recovery_passes(recovery, fresh_mv, bound) && (!ring || ring_gate_passes(*ring, bound));
-    if (fresh_mv > bound)
-        std::cout << fmt::format("FAIL: a fresh value differs from its committed one by {:.4f} mV, over the noise "
-                                 "bound of {:.4f} mV\n",
-                                 fresh_mv, bound);
-    if (ring && !ring->ok) std::cout << "FAIL: the ring gate's die has no estimate\n";
-    if (ring && ring->ok && ring->error_mv > recovery_limit_mv)
-        std::cout << fmt::format("FAIL: the ring gate's error is {:.4f} mV, over {:g} mV\n", ring->error_mv,
-                                 recovery_limit_mv);
-    if (ring && ring->fresh_mv > bound)
-        std::cout << fmt::format("FAIL: a fresh zero-shift ring differs from its committed lap by {:.4f} mV, over the "
-                                 "noise bound of {:.4f} mV\n",
-                                 ring->fresh_mv, bound);
-    std::cout << (pass ? "recovery gate: PASS\n" : "recovery gate: FAIL\n");
-    return pass || !gate ? 0 : 1;
+    RecoveryOptions options;
+    options.kit = common.kit;
+    options.corner = common.corner;
+    options.results = results_dir(common);
+    options.work = common.work;
+    options.pool = make_pool_options(common);
+    options.sample = sample;
+    options.gate = gate;
+    options.output = output;
+    return shiftlens::recovery_command(options, std::cout);
 }
 
 int rings_command(const Common& common, const std::string& cells_text, const std::string& lengths_text,
@@ -380,12 +241,20 @@ int rings_command(const Common& common, const std::string& cells_text, const std
         }
         return 0;
     }
-    auto cells = cells_text.empty() ? first_pair : split_list(cells_text);
+    std::set<std::string> gated_cells;
+    for (const auto& pair : gated_pairs())
+        for (const auto& name : pair)
+            if ((name != "nnmos" && name != "ppmos") || kit.chosen.count(name)) gated_cells.insert(kit.cell(name).name);
+    std::vector<std::string> cells;
+    for (const auto& name : kit.library) cells.push_back(kit.cell(name).name);
+    for (const auto& name : gated_cells)
+        if (std::find(cells.begin(), cells.end(), name) == cells.end()) cells.push_back(name);
+    if (!cells_text.empty()) cells = split_list(cells_text);
 
-    // every length for the gated pair's cells, 161 excepted for the others
+    // every length for the gated pairs' cells, 161 excepted for the others
     std::vector<std::pair<std::string, int>> rings;
     for (const auto& cell : cells) {
-        bool gated = std::find(first_pair.begin(), first_pair.end(), kit.cell(cell).name) != first_pair.end();
+        bool gated = gated_cells.count(kit.cell(cell).name) != 0;
         std::vector<int> lengths = ring_lengths(gated);
         if (!lengths_text.empty()) {
             lengths.clear();
@@ -446,7 +315,7 @@ int liberty_command(const Common& common, const std::string& cells_text, const s
     Pool pool = make_pool(common);
     std::vector<std::string> cells;
     if (cells_text.empty())
-        for (const auto& cell : kit.cells) cells.push_back(cell.name);
+        cells = kit.library;
     else
         cells = split_list(cells_text);
     LibraryOptions options;
@@ -459,6 +328,9 @@ int liberty_command(const Common& common, const std::string& cells_text, const s
     const fs::path file = library_path(output.empty() ? fs::path("build/lib") : fs::path(output), kit.name, common.corner);
     fs::create_directories(file.parent_path());
     write_text(file, write_liberty(library));
+    for (const auto& cell : library.cells)
+        if (kit.cell(cell.short_name).own)
+            write_text(file.parent_path() / (cell.name + ".v"), write_verilog_model(cell, library.run, library.header.time_unit));
 
     // Read the written header back and hold it to the kit's (design review R3)
     const auto mismatches = header_mismatches(read_liberty_header(file), library.header);
@@ -548,8 +420,8 @@ int main(int argc, char** argv) {
     std::string lengths, report;
     auto rings = app.add_subcommand("rings", "simulate zero-shift rings and write the ring table and report");
     add_common(rings, common);
-    rings->add_option("--cells", cells, "comma-separated cells (default: nand4_1,nor3_1)");
-    rings->add_option("--lengths", lengths, "comma-separated ring lengths (default: 21,41,81, and 161 for the gated pair)");
+    rings->add_option("--cells", cells, "comma-separated cells (default: the library's cells and the gated pairs')");
+    rings->add_option("--lengths", lengths, "comma-separated ring lengths (default: 21,41,81, and 161 for the gated pairs' cells)");
     rings->add_option("--tolerance", tolerance_name, "a setting of the tolerance study (default: the study's choice)");
     rings->add_option("--run", run, "names the run in the table and report");
     rings->add_option("-o,--output", output, "ring table (default: results/KIT/CORNER/rings.csv)");
@@ -565,6 +437,15 @@ int main(int argc, char** argv) {
     liberty->add_option("-o,--output", output, "folder of libraries, as FOLDER/KIT/CORNER/ (default: build/lib)");
     liberty->add_option("--report", report, "also write the grid and cost summary here");
     liberty->add_flag("--per-point", per_point, "run one ngspice process a point, as a per-point characteriser does");
+
+    auto rank = app.add_subcommand("rank", "scale the paths' stage counts and rank every pair by condition number");
+    add_common(rank, common);
+    rank->add_option("--report", report, "report (default: reports/rank-KIT.md)");
+
+    auto headroom = app.add_subcommand("headroom", "measure each nnmos and ppmos candidate's headroom within the edge");
+    add_common(headroom, common);
+    headroom->add_option("--run", run, "names the run in the report");
+    headroom->add_option("--report", report, "report (default: reports/headroom-KIT.md)");
 
     auto tables = app.add_subcommand("tables", "render the decks of the committed tables and compare their keys");
     add_common(tables, common);
@@ -584,6 +465,17 @@ int main(int argc, char** argv) {
         if (*rings) return rings_command(common, cells, lengths, tolerance_name, run, output, report, study);
         if (*tables) return tables_command(common);
         if (*liberty) return liberty_command(common, cells, run, output, report, per_point);
+        if (*rank)
+            return rank_command(common.kit, common.corner, results_dir(common),
+                                report.empty() ? (source_dir() / "reports" / ("rank-" + common.kit + ".md")).string()
+                                               : report,
+                                std::cout);
+        if (*headroom)
+            return headroom_command(common.kit, common.jobs, common.cache, common.work,
+                                    report.empty()
+                                        ? (source_dir() / "reports" / ("headroom-" + common.kit + ".md")).string()
+                                        : report,
+                                    run, std::cout);
     } catch (const std::exception& problem) {
         std::cerr << "shift-lens: " << problem.what() << "\n";
         return 2;

@@ -79,7 +79,7 @@ Job chain_job(const Kit& kit, const MonitorCell& cell, const std::string& corner
     if (shape.span % 2 != 0 || shape.first < 1 || shape.first + shape.span > shape.stages)
         throw std::invalid_argument("chain deck " + name + " has a span that does not fit its stages");
     const Corner& corner = kit.corner(corner_name);
-    const Subckt& original = cell_library(kit.cell_spice).get(cell.subckt);
+    const Subckt& original = cell_library(cell.spice).get(cell.subckt);
     std::string shifted = "shifted_" + cell.name;
     std::string subckt = write_gate_shift(original, shifted, kit.nmos, kit.pmos);
 

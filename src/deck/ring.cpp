@@ -64,10 +64,9 @@ Job ring_job(const Kit& kit, const MonitorCell& cell, const std::string& corner_
              const Tolerance& tol, const std::string& name, double lap_estimate_ps, const RingShape& shape) {
     check_ring(kit, cell, shape);
     const Corner& corner = kit.corner(corner_name);
-    const SubcktLibrary& library = cell_library(kit.cell_spice);
     const MonitorCell& enable = kit.cell(kit.enable);
-    const Subckt& original = library.get(cell.subckt);
-    const Subckt& enable_original = library.get(enable.subckt);
+    const Subckt& original = cell_library(cell.spice).get(cell.subckt);
+    const Subckt& enable_original = cell_library(enable.spice).get(enable.subckt);
     std::string shifted = "shifted_" + cell.name;
     std::string enable_shifted = "shifted_" + enable.name;
     std::string subckts = write_gate_shift(original, shifted, kit.nmos, kit.pmos);

@@ -56,6 +56,8 @@ public:
         return *node.value<bool>();
     }
 
+    bool has(const toml::table& table, const std::string& key) const { return static_cast<bool>(table[key]); }
+
     const toml::table& table(const toml::table& table, const std::string& key, const std::string& where = "") const {
         const auto* found = require(table, key, where).as_table();
         if (!found) fail(fmt::format("key '{}' must be a table", where + key));
@@ -122,11 +124,39 @@ bool has_port(const Subckt& subckt, const std::string& pin) {
                        [&](const std::string& port) { return lower_case(port) == key; });
 }
 
+// An own cell holds transistors of the kit's standard-cell types only, so that it measures their shift
+void check_own_devices(const MonitorCell& cell, const Subckt& subckt, const Kit& kit, const fs::path& kit_file) {
+    auto listed = [](const std::vector<std::string>& types, const std::string& model) {
+        return std::any_of(types.begin(), types.end(),
+                           [&](const std::string& type) { return lower_case(type) == lower_case(model); });
+    };
+    std::vector<std::string> types = kit.nmos;
+    types.insert(types.end(), kit.pmos.begin(), kit.pmos.end());
+    for (const auto& instance : subckt.instances)
+        if (!listed(types, instance.model))
+            throw KitError(fmt::format("{}: instance {} of own cell {} ({}) is of type {}, which is not one of the "
+                                       "kit's standard-cell types ({})",
+                                       kit_file.string(), instance.name, cell.name, cell.spice.string(),
+                                       instance.model, fmt::join(types, ", ")));
+    if (!subckt.other_lines.empty())
+        throw KitError(fmt::format("{}: own cell {} ({}) holds an element that is not a transistor: {}",
+                                   kit_file.string(), cell.name, cell.spice.string(), subckt.other_lines.front()));
+    if (subckt.instances.empty())
+        throw KitError(fmt::format("{}: own cell {} ({}) holds no transistor", kit_file.string(), cell.name,
+                                   cell.spice.string()));
+    for (const auto& name : cell.restorer)
+        if (std::none_of(subckt.instances.begin(), subckt.instances.end(),
+                         [&](const Instance& instance) { return lower_case(instance.name) == lower_case(name); }))
+            throw KitError(fmt::format("{}: restorer {} of cell {} is not an instance of {}", kit_file.string(), name,
+                                       cell.name, subckt.name));
+}
+
 void check_cell(const MonitorCell& cell, const Kit& kit, const SubcktLibrary& library, const fs::path& kit_file) {
     if (!library.has(cell.subckt))
         throw KitError(fmt::format("{}: cell {} names subcircuit {}, which is not in {}", kit_file.string(), cell.name,
-                                   cell.subckt, kit.cell_spice.string()));
+                                   cell.subckt, cell.spice.string()));
     const Subckt& subckt = library.get(cell.subckt);
+    if (cell.own) check_own_devices(cell, subckt, kit, kit_file);
     auto require_port = [&](const std::string& pin, const char* role) {
         if (!has_port(subckt, pin))
             throw KitError(fmt::format("{}: cell {} has no {} pin {} (ports of {}: {})", kit_file.string(), cell.name,
@@ -195,7 +225,8 @@ void check_cell(const MonitorCell& cell, const Kit& kit, const SubcktLibrary& li
 }  // namespace
 
 const MonitorCell& Kit::cell(const std::string& wanted) const {
-    const std::string key = lower_case(wanted);
+    std::string key = lower_case(wanted);
+    if (const auto kept = chosen.find(key); kept != chosen.end()) key = lower_case(kept->second);
     for (const auto& entry : cells)
         if (lower_case(entry.name) == key || lower_case(entry.subckt) == key) return entry;
     throw KitError(fmt::format("kit {} has no cell {}", name, wanted));
@@ -274,8 +305,43 @@ Kit load_kit(const std::string& name, const fs::path& kits_dir, const std::optio
         cell.ties = reader.ties(*table, "ties", where);
         cell.inputs = reader.strings(*table, "inputs", where);
         cell.function = reader.string(*table, "function", where);
+        if (reader.has(*table, "netlist")) {
+            cell.own = true;
+            cell.spice = kits_dir.parent_path() / reader.string(*table, "netlist", where);
+            cell.area = reader.number(*table, "area", where);
+            if (!(cell.area > 0)) reader.fail(fmt::format("key '{}area' must be a positive area in um2", where));
+        }
+        if (reader.has(*table, "settle_factor")) {
+            cell.settle_factor = reader.number(*table, "settle_factor", where);
+            if (!(cell.settle_factor >= 1.0)) reader.fail(fmt::format("key '{}settle_factor' must be 1 or more", where));
+        }
+        if (reader.has(*table, "load_max_ff")) {
+            cell.load_max_ff = reader.number(*table, "load_max_ff", where);
+            if (!(cell.load_max_ff > 0)) reader.fail(fmt::format("key '{}load_max_ff' must be positive", where));
+            if (!cell.own) reader.fail(fmt::format("key '{}load_max_ff' is only for an own cell", where));
+        }
+        if (reader.has(*table, "candidate")) {
+            cell.candidate = reader.string(*table, "candidate", where);
+            if (cell.candidate != "nnmos" && cell.candidate != "ppmos")
+                reader.fail(fmt::format("key '{}candidate' must be \"nnmos\" or \"ppmos\"", where));
+            if (!cell.own) reader.fail(fmt::format("candidate {} has no own netlist ('{}netlist')", cell.name, where));
+            cell.topology = reader.string(*table, "topology", where);
+            cell.restorer = reader.strings(*table, "restorer", where);
+            if (cell.restorer.empty()) reader.fail(fmt::format("key '{}restorer' names no instance", where));
+        }
         kit.cells.push_back(std::move(cell));
     }
+
+    // Read the kept candidates and the library's cells
+    if (reader.has(root, "chosen"))
+        for (const auto& [key, node] : reader.table(root, "chosen")) {
+            const std::string role(key.str());
+            if (role != "nnmos" && role != "ppmos") reader.fail(fmt::format("key 'chosen.{}' is not nnmos or ppmos", role));
+            if (!node.is_string()) reader.fail(fmt::format("key 'chosen.{}' must be a string", role));
+            kit.chosen[role] = *node.value<std::string>();
+        }
+    kit.library = reader.strings(root, "library");
+    if (kit.library.empty()) reader.fail("key 'library' lists no cell");
 
     // Resolve the PDK root
     if (pdk_root) {
@@ -301,18 +367,35 @@ Kit load_kit(const std::string& name, const fs::path& kits_dir, const std::optio
             throw KitError(fmt::format("{}: section '{}' of corner {} is not a .lib section of {}", file.string(),
                                        corner.section, corner_name, kit.model_lib.string()));
 
-    // Check the cells against the kit netlist
-    SubcktLibrary library;
-    try {
-        library = SubcktLibrary::read(kit.cell_spice);
-    } catch (const NetlistError& error) {
-        throw KitError(fmt::format("kit {}: {}", name, error.what()));
-    }
+    // Check the cells against the kit netlist, and own cells against their own
+    for (auto& cell : kit.cells)
+        if (!cell.own) cell.spice = kit.cell_spice;
+    std::map<std::string, SubcktLibrary> libraries;
     std::set<std::string> short_names;
     for (const auto& cell : kit.cells) {
         if (!short_names.insert(cell.name).second)
             reader.fail(fmt::format("cell {} is listed twice", cell.name));
-        check_cell(cell, kit, library, file);
+        auto found = libraries.find(cell.spice.string());
+        if (found == libraries.end()) {
+            if (!fs::is_regular_file(cell.spice))
+                reader.fail(fmt::format("the netlist {} of cell {} does not exist", cell.spice.string(), cell.name));
+            try {
+                found = libraries.emplace(cell.spice.string(), SubcktLibrary::read(cell.spice)).first;
+            } catch (const NetlistError& error) {
+                throw KitError(fmt::format("kit {}: cell {}: {}", name, cell.name, error.what()));
+            }
+        }
+        check_cell(cell, kit, found->second, file);
+    }
+    for (const auto& [role, kept] : kit.chosen) {
+        const auto found = std::find_if(kit.cells.begin(), kit.cells.end(),
+                                        [&](const MonitorCell& cell) { return cell.name == kept; });
+        if (found == kit.cells.end() || found->candidate != role)
+            reader.fail(fmt::format("chosen.{} names {}, which is not a {} candidate of the cell list", role, kept, role));
+    }
+    for (const auto& entry : kit.library) {
+        if (short_names.count(entry) == 0 && kit.chosen.count(entry) == 0)
+            reader.fail(fmt::format("library names cell {}, which is not in the cell list", entry));
     }
     if (short_names.count(kit.inverter) == 0)
         reader.fail(fmt::format("inverter names cell {}, which is not in the cell list", kit.inverter));

@@ -26,6 +26,14 @@ struct MonitorCell {
     std::map<std::string, Tie> ties;  // every other input
     std::vector<std::string> inputs;  // every input pin, in the order of the Liberty pins
     std::string function;             // the output's function in Liberty's syntax (!(A&B))
+    std::filesystem::path spice;      // absolute; the kit's cell netlist, or the project's own for an own cell
+    bool own = false;                 // a cell of the project (cells/KIT/), not of the kit
+    double area = 0.0;                // um2, given in the kit file for an own cell, which has no LEF yet
+    std::string candidate;            // nnmos or ppmos for a candidate of that cell, else empty
+    std::string topology;             // a candidate's topology, in words
+    std::vector<std::string> restorer;  // instances of a candidate that restore the level, not of its own type
+    double settle_factor = 1.0;       // stretches the arc deck's settling time, for a weak restorer
+    double load_max_ff = 0.0;         // an own cell's largest Liberty load; 0 takes the inverter's
 };
 
 struct Corner {
@@ -51,8 +59,11 @@ struct Kit {
     std::string inverter;                         // short name of the kit's inv_1 entry in cells
     std::string enable;                           // short name of the kit's nand2_1 entry, the ring enable
     std::vector<MonitorCell> cells;
+    std::map<std::string, std::string> chosen;    // nnmos and ppmos: the short name of the kept candidate
+    std::vector<std::string> library;             // short names of the monitor library's cells
 
-    const MonitorCell& cell(const std::string& name) const;  // by short name or subckt name
+    // by short name or subckt name, or nnmos and ppmos by the candidate kept for them
+    const MonitorCell& cell(const std::string& name) const;
     const Corner& corner(const std::string& name) const;
 };
 

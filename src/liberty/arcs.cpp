@@ -32,7 +32,7 @@ std::string volts(double value) { return fmt::format("{:.6g}", value); }
 // The subcircuit as the kit gives it, or gate-shifted
 std::string cell_subckt(const Kit& kit, const MonitorCell& cell, const std::optional<ShiftPoint>& shift,
                         std::string& instance_of) {
-    const Subckt& original = cell_library(kit.cell_spice).get(cell.subckt);
+    const Subckt& original = cell_library(cell.spice).get(cell.subckt);
     if (!shift) {
         instance_of = original.name;
         return write_subckt(original);
@@ -100,13 +100,14 @@ double full_ramp_seconds(double transition, double lower, double upper, double d
     return transition / derate / (upper - lower);
 }
 
-ArcTiming arc_timing(const Thresholds& levels, const ArcPoint& point) {
+ArcTiming arc_timing(const Thresholds& levels, const ArcPoint& point, double settle_factor) {
     ArcTiming timing;
     timing.ramp_rise =
         full_ramp_seconds(point.transition, levels.slew_lower_rise, levels.slew_upper_rise, levels.slew_derate);
     timing.ramp_fall =
         full_ramp_seconds(point.transition, levels.slew_lower_fall, levels.slew_upper_fall, levels.slew_derate);
-    timing.settle = std::max(timing.ramp_rise, timing.ramp_fall) + settle_base_s + settle_per_farad * point.load;
+    timing.settle = std::max(timing.ramp_rise, timing.ramp_fall) +
+                    settle_factor * (settle_base_s + settle_per_farad * point.load);
     return timing;
 }
 
@@ -126,7 +127,7 @@ Job arc_job(const Kit& kit, const MonitorCell& cell, const std::string& pin, con
     std::map<std::string, std::string> overrides;
     for (const auto& [input, high] : side_state(cell, pin)) overrides[input] = high ? "vdd" : "0";
     overrides[pin] = "pin";
-    const Subckt& original = cell_library(kit.cell_spice).get(cell.subckt);
+    const Subckt& original = cell_library(cell.spice).get(cell.subckt);
     const std::string dut = stage_line(kit, cell, original, "Xdut", instance_of, "pin", "out", overrides);
 
     // the output's transition runs from the first slew threshold it crosses to the second
@@ -141,7 +142,7 @@ Job arc_job(const Kit& kit, const MonitorCell& cell, const std::string& pin, con
         const ArcPoint& point = points[k];
         if (!(point.transition > 0) || !(point.load > 0))
             throw ArcError(fmt::format("arc deck {} has a point at {} s and {} F", name, point.transition, point.load));
-        const ArcTiming timing = arc_timing(levels, point);
+        const ArcTiming timing = arc_timing(levels, point, cell.settle_factor);
         for (const bool input_rises : {true, false}) {
             const bool output_rises = input_rises != inverting;
             const double ramp = input_rises ? timing.ramp_rise : timing.ramp_fall;
@@ -186,7 +187,30 @@ ArcValues arc_values(const PointValues& rising_input, const PointValues& falling
                      const std::string& pin, double vdd, const Thresholds& levels, const ArcPoint& point,
                      const std::string& deck, int index) {
     const bool inverting = timing_sense(BoolFunction::parse(cell.function), cell.inputs, pin) == Sense::Negative;
-    const ArcTiming timing = arc_timing(levels, point);
+    return arc_values(rising_input, falling_input, cell, pin, vdd, levels, point, deck, index, inverting ? 0.0 : vdd,
+                      inverting ? vdd : 0.0);
+}
+
+std::pair<double, double> arc_end_levels(const std::vector<LeakageState>& states, const MonitorCell& cell,
+                                         const std::string& pin) {
+    std::map<std::string, bool> high = side_state(cell, pin);
+    std::map<std::string, bool> low = high;
+    high[pin] = true;
+    low[pin] = false;
+    auto level = [&](const std::map<std::string, bool>& wanted) {
+        for (const auto& state : states)
+            if (state.inputs == wanted) return state.output_level;
+        throw std::invalid_argument(fmt::format("the DC states of {} lack the end state of an arc of pin {}",
+                                                cell.subckt, pin));
+    };
+    return {level(high), level(low)};
+}
+
+ArcValues arc_values(const PointValues& rising_input, const PointValues& falling_input, const MonitorCell& cell,
+                     const std::string& pin, double vdd, const Thresholds& levels, const ArcPoint& point,
+                     const std::string& deck, int index, double rising_end, double falling_end) {
+    const bool inverting = timing_sense(BoolFunction::parse(cell.function), cell.inputs, pin) == Sense::Negative;
+    const ArcTiming timing = arc_timing(levels, point, cell.settle_factor);
     auto measure = [&](const PointValues& run, const char* name, int number) {
         const auto found = run.find(name);
         if (found == run.end())
@@ -197,15 +221,15 @@ ArcValues arc_values(const PointValues& rising_input, const PointValues& falling
         return found->second;
     };
 
-    // Check that each run's output ended at its rail
+    // Check that each run's output settled at its end state's level
     const int rising_run = 2 * index;
     const int falling_run = 2 * index + 1;
-    for (const auto& [run, number, level] : {std::tuple{&rising_input, rising_run, inverting ? 0.0 : vdd},
-                                             std::tuple{&falling_input, falling_run, inverting ? vdd : 0.0}}) {
+    for (const auto& [run, number, level] : {std::tuple{&rising_input, rising_run, rising_end},
+                                             std::tuple{&falling_input, falling_run, falling_end}}) {
         const double reached = measure(*run, "final_level", number);
         if (!(std::abs(reached - level) <= 0.01 * vdd))
             throw ArcError(fmt::format("deck {} point {} run {}: the output of {} reached {} V by the end of the "
-                                       "run, not within 1 % of {} V",
+                                       "run, not within 1 % of the swing of {} V",
                                        deck, index, number, cell.subckt, reached, level));
     }
 
@@ -239,7 +263,7 @@ ArcValues arc_values(const PointValues& rising_input, const PointValues& falling
 
 Job leakage_job(const Kit& kit, const MonitorCell& cell, const std::string& corner_name, const std::string& name) {
     const Corner& corner = kit.corner(corner_name);
-    const Subckt& original = cell_library(kit.cell_spice).get(cell.subckt);
+    const Subckt& original = cell_library(cell.spice).get(cell.subckt);
 
     // each input on its own source, scaled by its level parameter
     std::string levels;

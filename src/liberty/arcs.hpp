@@ -73,7 +73,8 @@ struct ArcTiming {
     double ramp_fall = 0;
     double settle = 0;
 };
-ArcTiming arc_timing(const Thresholds& levels, const ArcPoint& point);
+// settle_factor stretches the settling time for a cell whose last part of an edge is slow
+ArcTiming arc_timing(const Thresholds& levels, const ArcPoint& point, double settle_factor = 1.0);
 
 // The values of one point from its two runs, the input rising and the input falling, each from
 // DC (runs 2 index and 2 index + 1 of its deck). An ArcError naming the deck, point and run when
@@ -81,6 +82,12 @@ ArcTiming arc_timing(const Thresholds& levels, const ArcPoint& point);
 ArcValues arc_values(const PointValues& rising_input, const PointValues& falling_input, const MonitorCell& cell,
                      const std::string& pin, double vdd, const Thresholds& levels, const ArcPoint& point,
                      const std::string& deck, int index);
+// The same, with each run's output held to the cell's own DC level of the state it ends in
+// (rising_end for the rising-input run), not to a rail: a ratioed cell settles short of its rail
+ArcValues arc_values(const PointValues& rising_input, const PointValues& falling_input, const MonitorCell& cell,
+                     const std::string& pin, double vdd, const Thresholds& levels, const ArcPoint& point,
+                     const std::string& deck, int index, double rising_end, double falling_end);
+
 
 // One deck holding every input state of a cell at DC
 Job leakage_job(const Kit& kit, const MonitorCell& cell, const std::string& corner, const std::string& name);
@@ -93,6 +100,11 @@ struct LeakageState {
     double output_level = 0;  // V
     bool expected = false;    // the output by the function
 };
+
+// The output's DC level in each state that an arc of pin ends in: first with pin high, then low.
+// A std::invalid_argument when the states lack one.
+std::pair<double, double> arc_end_levels(const std::vector<LeakageState>& states, const MonitorCell& cell,
+                                         const std::string& pin);
 
 // The states in input_vectors order. An ArcError naming the cell and the state when an output
 // level is not within 10 % of the swing of the rail that the function gives.

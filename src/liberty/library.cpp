@@ -103,6 +103,17 @@ double unit_scale(const LibertyUnit& unit, const std::string& quantity) {
     throw LibertyError(fmt::format("the {} unit {}{} is not one the characteriser knows", quantity, unit.scale, unit.unit));
 }
 
+std::vector<int> worst_splits(const std::map<int, double>& misses, int room) {
+    std::vector<std::pair<int, double>> ranked(misses.begin(), misses.end());
+    for (const auto& [interval, miss] : ranked)
+        if (std::isnan(miss)) throw std::invalid_argument(fmt::format("interval {} has no error to rank", interval));
+    std::stable_sort(ranked.begin(), ranked.end(), [](const auto& a, const auto& b) { return a.second > b.second; });
+    std::vector<int> kept;
+    for (size_t k = 0; k < ranked.size() && static_cast<int>(k) < room; ++k) kept.push_back(ranked[k].first);
+    std::sort(kept.begin(), kept.end());
+    return kept;
+}
+
 std::vector<double> log_grid(double low, double high, int count) {
     if (!(low > 0) || !(high > low) || count < 2)
         throw TableError(fmt::format("no grid of {} points from {} to {}", count, low, high));
@@ -144,7 +155,15 @@ LibraryModel characterise_library(const Kit& kit, const std::string& corner_name
     for (const auto& name : cells) {
         CellState state;
         state.cell = &kit.cell(name);
-        const IndexSpan span = read_index_span(corner.liberty, state.cell->subckt);
+        // an own cell has no table in the kit's Liberty, so it takes the span of the kit's inverter
+        const std::string& spanned = state.cell->own ? kit.cell(kit.inverter).subckt : state.cell->subckt;
+        IndexSpan span = read_index_span(corner.liberty, spanned);
+        if (state.cell->load_max_ff > 0) {
+            span.load_max = state.cell->load_max_ff * 1e-15 / load_scale;
+            if (!(span.load_max > span.load_min))
+                throw LibertyError(fmt::format("the largest load of {} lies below the smallest of {}", state.cell->name,
+                                               spanned));
+        }
         state.transitions = log_grid(span.transition_min, span.transition_max, options.grid_points);
         state.loads = log_grid(span.load_min, span.load_max, options.grid_points);
         states.push_back(std::move(state));
@@ -208,7 +227,8 @@ LibraryModel characterise_library(const Kit& kit, const std::string& corner_name
         jobs = std::move(sorted_jobs);
         pending = std::move(sorted_pending);
 
-        // Run them, failing on the first failed deck
+        // Run them, failing on the first failed deck. The DC states come first, because each arc run
+        // must settle at the level of the state it ends in.
         const auto results = pool.run(jobs);
         for (size_t k = 0; k < results.size(); ++k) {
             const auto& result = results[k];
@@ -216,25 +236,31 @@ LibraryModel characterise_library(const Kit& kit, const std::string& corner_name
             spent.runs += jobs[k].points;
             spent.ngspice_seconds += result.cached ? 0.0 : result.seconds;
             spent.cached += result.cached ? 1 : 0;
-            const auto& values = result.values();
+            if (pending[k].pin.empty())
+                pending[k].state->leakage =
+                    leakage_states(result.values(), *pending[k].state->cell, corner.vdd, result.name);
+        }
+        for (size_t k = 0; k < results.size(); ++k) {
+            const auto& values = results[k].values();
             Pending& entry = pending[k];
-            if (entry.pin.empty()) {
-                entry.state->leakage = leakage_states(values, *entry.state->cell, corner.vdd, result.name);
-                continue;
-            }
+            if (entry.pin.empty()) continue;
+            const auto [high_end, low_end] = arc_end_levels(entry.state->leakage, *entry.state->cell, entry.pin);
             for (size_t p = 0; p < entry.points.size(); ++p) {
                 const ArcPoint point{entry.points[p].first * time_scale, entry.points[p].second * load_scale};
                 entry.state->simulated[entry.points[p]][entry.pin] =
                     arc_values(values[2 * p], values[2 * p + 1], *entry.state->cell, entry.pin, corner.vdd, levels,
-                               point, result.name, static_cast<int>(p));
+                               point, results[k].name, static_cast<int>(p), high_end, low_end);
             }
         }
 
         // Judge each midpoint against bilinear interpolation of its grid
         for (auto& state : states) {
             if (!state.refining) continue;
-            std::set<int> split_x;
-            std::set<int> split_y;
+            std::map<int, double> split_x;  // interval, its worst midpoint error
+            std::map<int, double> split_y;
+            auto mark = [](std::map<int, double>& splits, int interval, double miss) {
+                splits[interval] = std::max(splits[interval], miss);
+            };
             state.misses.clear();
             for (const auto& pin : state.cell->inputs)
                 for (const auto& table_name : timing_tables) {
@@ -256,16 +282,17 @@ LibraryModel characterise_library(const Kit& kit, const std::string& corner_name
                         state.misses.push_back({pin, table_name, point.first, point.second, simulated, interpolated});
                         const int i = interval_of(state.transitions, point.first);
                         const int j = interval_of(state.loads, point.second);
-                        if (i >= 0 && j < 0) split_x.insert(i);
-                        else if (j >= 0 && i < 0) split_y.insert(j);
+                        const double miss = error(point);
+                        if (i >= 0 && j < 0) mark(split_x, i, miss);
+                        else if (j >= 0 && i < 0) mark(split_y, j, miss);
                         else {
                             // a cell centre: split the axis whose edge midpoints miss by more
                             const double along_x = std::max(error({point.first, state.loads[j]}),
                                                              error({point.first, state.loads[j + 1]}));
                             const double along_y = std::max(error({state.transitions[i], point.second}),
                                                             error({state.transitions[i + 1], point.second}));
-                            if (along_x >= along_y) split_x.insert(i);
-                            else split_y.insert(j);
+                            if (along_x >= along_y) mark(split_x, i, miss);
+                            else mark(split_y, j, miss);
                         }
                     }
                 }
@@ -273,19 +300,18 @@ LibraryModel characterise_library(const Kit& kit, const std::string& corner_name
                 state.refining = false;
                 continue;
             }
-            const bool room = state.transitions.size() + split_x.size() <= static_cast<size_t>(options.max_points) &&
-                              state.loads.size() + split_y.size() <= static_cast<size_t>(options.max_points);
-            if (!room || round == options.max_rounds) {
+            // Split the intervals that missed, the worst first while the axis has room
+            const std::vector<int> kept_x = worst_splits(split_x, options.max_points - static_cast<int>(state.transitions.size()));
+            const std::vector<int> kept_y = worst_splits(split_y, options.max_points - static_cast<int>(state.loads.size()));
+            if ((kept_x.empty() && kept_y.empty()) || round == options.max_rounds) {
                 state.refining = false;
                 continue;
             }
-
-            // Add the midpoints of every interval that missed
             std::vector<double> transitions = state.transitions;
-            for (int i : split_x) transitions.push_back(0.5 * (state.transitions[i] + state.transitions[i + 1]));
+            for (int i : kept_x) transitions.push_back(0.5 * (state.transitions[i] + state.transitions[i + 1]));
             std::sort(transitions.begin(), transitions.end());
             std::vector<double> loads = state.loads;
-            for (int j : split_y) loads.push_back(0.5 * (state.loads[j] + state.loads[j + 1]));
+            for (int j : kept_y) loads.push_back(0.5 * (state.loads[j] + state.loads[j + 1]));
             std::sort(loads.begin(), loads.end());
             state.transitions = transitions;
             state.loads = loads;
@@ -300,7 +326,7 @@ LibraryModel characterise_library(const Kit& kit, const std::string& corner_name
         model.short_name = cell.name;
         model.function = cell.function;
         model.output = cell.output_pin;
-        model.area = read_macro_area(kit.cell_lef, cell.subckt);
+        model.area = cell.own ? cell.area : read_macro_area(kit.cell_lef, cell.subckt);
         model.transitions = state.transitions;
         model.loads = state.loads;
         model.leakage = state.leakage;

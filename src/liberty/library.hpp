@@ -8,6 +8,7 @@
 #include "liberty/reader.hpp"
 #include "pool/pool.hpp"
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -95,6 +96,10 @@ std::vector<double> log_grid(double low, double high, int count);
 
 // Whether an interpolated value misses the simulated one by more than both bounds
 bool misses(double simulated, double interpolated, double relative, double absolute);
+
+// The intervals to split on an axis with room for that many more points: those whose midpoints
+// missed by the most, in the axis's order
+std::vector<int> worst_splits(const std::map<int, double>& misses, int room);
 
 // Characterises cells (short names) of the kit at a corner. A failed deck or an output level
 // that disagrees with a cell's function fails the whole library, naming the deck.

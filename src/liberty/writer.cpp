@@ -1,6 +1,8 @@
 // Liberty writer
 #include "liberty/writer.hpp"
 
+#include "liberty/function.hpp"
+
 #include <fmt/format.h>
 
 #include <algorithm>
@@ -188,6 +190,59 @@ std::string write_liberty(const LibraryModel& library) {
         out << "  }\n";
     }
     out << "}\n";
+    return out.str();
+}
+
+}  // namespace shiftlens
+
+namespace shiftlens {
+
+std::string write_verilog_model(const CellModel& cell, const std::string& run, const LibertyUnit& time_unit) {
+    std::vector<std::string> inputs;
+    for (const auto& pin : cell.pins) inputs.push_back(pin.name);
+    const BoolFunction function = BoolFunction::parse(cell.function);
+
+    // Sum of the minterms of the truth table, so the model holds exactly the function the kit file gives
+    std::vector<std::string> terms;
+    const auto vectors = input_vectors(inputs);
+    for (const auto& vector : vectors) {
+        if (!function.eval(vector)) continue;
+        std::string term;
+        for (const auto& pin : inputs) term += (term.empty() ? "" : " & ") + std::string(vector.at(pin) ? "" : "~") + pin;
+        terms.push_back(inputs.size() > 1 ? "(" + term + ")" : term);
+    }
+    std::string expression;
+    if (terms.empty())
+        expression = "1'b0";
+    else if (terms.size() == vectors.size())
+        expression = "1'b1";
+    else
+        for (const auto& term : terms) expression += (expression.empty() ? "" : " | ") + term;
+
+    std::ostringstream out;
+    out << fmt::format("// {}: functional model of {} written by shift-lens liberty, run \"{}\"\n", cell.name,
+                       cell.short_name, run);
+    out << "// Each path delay is its Liberty table's first entry (the shortest transition, the smallest load).\n";
+    out << fmt::format("`timescale {:g}{} / 1ps\n", time_unit.scale, time_unit.unit);
+    out << "module " << cell.name << " (";
+    for (const auto& pin : inputs) out << pin << ", ";
+    out << cell.output << ");\n";
+    for (const auto& pin : inputs) out << "  input " << pin << ";\n";
+    out << "  output " << cell.output << ";\n";
+    out << "  assign " << cell.output << " = " << expression << ";\n";
+    if (!cell.arcs.empty()) {
+        out << "  specify\n";
+        for (const auto& arc : cell.arcs) {
+            const double rise = arc.cell_rise.values.at(0).at(0);
+            const double fall = arc.cell_fall.values.at(0).at(0);
+            if (!(rise > 0 && fall > 0))
+                throw std::invalid_argument(fmt::format("the first delay entries of {} from {} are not positive", cell.name,
+                                                        arc.pin));
+            out << fmt::format("    ({} => {}) = ({}, {});\n", arc.pin, cell.output, number(rise), number(fall));
+        }
+        out << "  endspecify\n";
+    }
+    out << "endmodule\n";
     return out.str();
 }
 

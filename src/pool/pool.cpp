@@ -3,6 +3,7 @@
 
 #include "pool/hash.hpp"
 
+#include <ctime>
 #include <fcntl.h>
 #include <spawn.h>
 #include <sys/wait.h>
@@ -437,6 +438,17 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
     for (int index = 0; index < count; ++index) workers.emplace_back(worker, index);
     for (auto& thread : workers) thread.join();
     return results;
+}
+
+std::string run_name(const std::string& given, const Pool& pool, const std::string& default_name) {
+    const std::time_t now = std::time(nullptr);
+    char today[32];
+    std::strftime(today, sizeof today, "%Y-%m-%d", std::gmtime(&now));
+    const std::string& version = pool.version();
+    const auto start = version.find("ngspice-");
+    const std::string short_version =
+        start == std::string::npos ? "ngspice" : version.substr(start, version.find_first_of(" \n", start) - start);
+    return (given.empty() ? default_name + " of " + today : given) + " (" + short_version + ")";
 }
 
 }  // namespace shiftlens

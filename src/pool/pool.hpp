@@ -91,4 +91,8 @@ private:
     std::string version_;
 };
 
+// Names a run by the given name, or by default_name and today's date, with the ngspice version the
+// pool runs (as "run of 2026-12-20 (ngspice-45)")
+std::string run_name(const std::string& given, const Pool& pool, const std::string& default_name = "run");
+
 }  // namespace shiftlens

@@ -123,6 +123,11 @@ Job sample_job(const Kit& kit, const MonitorCell& cell, const std::string& corne
     return chain_job(kit, cell, corner, sample_points(), tolerance, deck_name(kit, cell, corner, tolerance, "sample"));
 }
 
+Job points_job(const Kit& kit, const MonitorCell& cell, const std::string& corner, const Tolerance& tolerance,
+               const std::vector<ShiftPoint>& points, const std::string& label) {
+    return chain_job(kit, cell, corner, points, tolerance, deck_name(kit, cell, corner, tolerance, label));
+}
+
 Job zero_job(const Kit& kit, const MonitorCell& cell, const std::string& corner, const Tolerance& tolerance) {
     return chain_job(kit, cell, corner, {{0, 0}}, tolerance, deck_name(kit, cell, corner, tolerance, "zero"));
 }

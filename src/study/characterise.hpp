@@ -26,6 +26,9 @@ std::vector<DelayTable> characterise(const Kit& kit, const std::vector<std::stri
 // The decks of the CI sample for one cell, and their stage delays
 Job sample_job(const Kit& kit, const MonitorCell& cell, const std::string& corner, const Tolerance& tolerance);
 std::vector<double> sample_stage_delays(const JobResult& result);
+// A deck of one cell at given points, named by label
+Job points_job(const Kit& kit, const MonitorCell& cell, const std::string& corner, const Tolerance& tolerance,
+               const std::vector<ShiftPoint>& points, const std::string& label);
 // A deck of one cell's zero-shift point alone, which CI simulates for every committed table
 Job zero_job(const Kit& kit, const MonitorCell& cell, const std::string& corner, const Tolerance& tolerance);
 

@@ -5,6 +5,7 @@ cell_spice = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 cell_lef = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 inverter = "inv_1"
 enable = "nand2_1"
+library = ["inv_1", "nand2_1"]
 
 [models]
 lib = "sky130A/libs.tech/combined/sky130.lib.spice"

@@ -29,7 +29,8 @@ std::string load_error(const std::string& name, const std::filesystem::path& kit
 
 void check_common(const Kit& kit) {
     CHECK(kit.corners.size() == 3);
-    CHECK(kit.cells.size() == 4);
+    for (const char* name : {"inv_1", "nand2_1", "nand4_1", "nor2_1", "nor3_1"}) CHECK(kit.cell(name).name == name);
+    CHECK(kit.library.size() >= 5);
     CHECK(kit.cell(kit.inverter).ties.empty());
     CHECK(kit.cell(kit.enable).ties.size() == 1);
     CHECK(kit.cell("nand4_1").ties.size() == 3);
@@ -129,4 +130,40 @@ TEST_CASE("kit: a function whose sense contradicts the inverting ring pin fails"
     const auto message = load_error("kit_wrong_sense", cases_dir);
     CHECK_THAT(message, ContainsSubstring("nand2_1"));
     CHECK_THAT(message, ContainsSubstring("positive_unate"));
+}
+
+TEST_CASE("kit: an own cell reads from its own netlist and is kept as nnmos", "[kit]") {
+    const auto kit = load_kit("kit_own_cell", cases_dir);
+    const MonitorCell& cell = kit.cell("nnmos");
+    CHECK(cell.name == "nnmos_case");
+    CHECK(cell.own);
+    CHECK(cell.area == 5.0);
+    CHECK(cell.candidate == "nnmos");
+    CHECK(cell.restorer == std::vector<std::string>{"XR0"});
+    CHECK(cell.spice.filename() == "own_nnmos.sp");
+    CHECK(std::filesystem::is_regular_file(cell.spice));
+    CHECK(kit.cell("nand2_1").spice == kit.cell_spice);
+    CHECK(kit.library == std::vector<std::string>{"inv_1", "nand2_1", "nnmos"});
+}
+
+TEST_CASE("kit: an own cell with a device outside the standard cells' types is refused by name", "[kit]") {
+    const auto message = load_error("kit_own_lvt", cases_dir);
+    CHECK_THAT(message, ContainsSubstring("XN1"));
+    CHECK_THAT(message, ContainsSubstring("sky130_fd_pr__nfet_01v8_lvt"));
+    CHECK_THAT(message, ContainsSubstring("nnmos_case"));
+}
+
+TEST_CASE("kit: an own cell whose netlist is missing or garbled fails", "[kit]") {
+    const auto missing = load_error("kit_own_missing", cases_dir);
+    CHECK_THAT(missing, ContainsSubstring("own_nnmos_absent.sp"));
+    CHECK_THAT(missing, ContainsSubstring("does not exist"));
+    const auto garbled = load_error("kit_own_garbled", cases_dir);
+    CHECK_THAT(garbled, ContainsSubstring("own_nnmos_garbled.sp"));
+    CHECK_THAT(garbled, ContainsSubstring("nnmos_case"));
+}
+
+TEST_CASE("kit: a kept ppmos must be a ppmos candidate", "[kit]") {
+    const auto message = load_error("kit_own_not_candidate", cases_dir);
+    CHECK_THAT(message, ContainsSubstring("chosen.ppmos"));
+    CHECK_THAT(message, ContainsSubstring("nnmos_case"));
 }

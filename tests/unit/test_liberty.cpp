@@ -1008,3 +1008,94 @@ TEST_CASE("read_liberty_header: a header without thresholds fails naming each", 
     for (const auto& field : threshold_fields)
         CHECK_THAT(message, ContainsSubstring(std::string(field.name) + " is missing"));
 }
+
+TEST_CASE("the Verilog model of a cell holds the minterms of its function", "[liberty]") {
+    CellModel cell;
+    cell.name = "nnmos_case";
+    cell.short_name = "nnmos";
+    cell.output = "Y";
+    cell.function = "!A";
+    cell.pins = {{"A", 0, 0}};
+    std::cout << "writing the Verilog model of an inverter and of a two-input NOR\n";
+    const std::string inverter = write_verilog_model(cell, "test run", {1, "ns"});
+    CHECK_THAT(inverter, Catch::Matchers::ContainsSubstring("module nnmos_case (A, Y);"));
+    CHECK_THAT(inverter, Catch::Matchers::ContainsSubstring("assign Y = ~A;"));
+    CHECK_THAT(inverter, Catch::Matchers::ContainsSubstring("test run"));
+
+    cell.function = "!(A|B)";
+    cell.pins = {{"A", 0, 0}, {"B", 0, 0}};
+    CHECK_THAT(write_verilog_model(cell, "test run", {1, "ns"}), Catch::Matchers::ContainsSubstring("assign Y = (~A & ~B);"));
+    cell.function = "A^B";
+    CHECK_THAT(write_verilog_model(cell, "test run", {1, "ns"}),
+               Catch::Matchers::ContainsSubstring("assign Y = (~A & B) | (A & ~B);"));
+    cell.function = "!(A&";
+    CHECK_THROWS(write_verilog_model(cell, "test run", {1, "ns"}));
+
+    // a path delay from the first entry of each table, rise before fall
+    cell.function = "!A";
+    cell.pins = {{"A", 0, 0}};
+    ArcModel arc;
+    arc.pin = "A";
+    arc.cell_rise = {{0.01, 0.1}, {0.001, 0.01}, {{0.052, 0.09}, {0.07, 0.11}}};
+    arc.cell_fall = {{0.01, 0.1}, {0.001, 0.01}, {{0.031, 0.06}, {0.05, 0.08}}};
+    cell.arcs = {arc};
+    const std::string timed = write_verilog_model(cell, "test run", {1, "ns"});
+    CHECK_THAT(timed, Catch::Matchers::ContainsSubstring("`timescale 1ns / 1ps"));
+    CHECK_THAT(timed, Catch::Matchers::ContainsSubstring("(A => Y) = (0.052, 0.031);"));
+    cell.arcs[0].cell_fall.values[0][0] = -0.004;
+    CHECK_THROWS(write_verilog_model(cell, "test run", {1, "ns"}));
+}
+
+TEST_CASE("arc_values: a ratioed output is held to its own DC level, within 1 % of the swing each way",
+          "[liberty]") {
+    const Kit kit = load_kit("sky130", default_kits_dir());
+    const MonitorCell& cell = kit.cell("nand2_1");
+    const double vdd = 1.8;
+    const ArcPoint point{0.24e-9, 10e-15};
+    const Thresholds levels = unequal_ramps();
+    std::cout << "holding run 6 of a ratioed nand2_1 to a low level of 0.113 V\n";
+
+    // the input-rising run ends low at 6.3 % of the supply, as a ratioed pull-down leaves it
+    const double low = 0.063 * vdd;
+    for (double direction : {1.0, -1.0}) {
+        ArcRuns runs = nand2_runs(vdd);
+        runs.rising["final_level"] = low + direction * 0.0099 * vdd;
+        CHECK_NOTHROW(arc_values(runs.rising, runs.falling, cell, "A", vdd, levels, point, "ratioed", 3, low, vdd));
+        runs.rising["final_level"] = low + direction * 0.0101 * vdd;
+        CHECK_THROWS_AS(arc_values(runs.rising, runs.falling, cell, "A", vdd, levels, point, "ratioed", 3, low, vdd),
+                        ArcError);
+    }
+
+    // held to the rail, the same run fails
+    ArcRuns runs = nand2_runs(vdd);
+    runs.rising["final_level"] = low;
+    CHECK_THROWS_AS(arc_values(runs.rising, runs.falling, cell, "A", vdd, levels, point, "ratioed", 3), ArcError);
+}
+
+TEST_CASE("arc_end_levels takes each end state's own DC level and fails on a missing state", "[liberty]") {
+    const Kit kit = load_kit("sky130", default_kits_dir());
+    const MonitorCell& cell = kit.cell("nand2_1");  // B tied high
+    std::vector<LeakageState> states = {{{{"A", false}, {"B", false}}, 1e-12, 1.70, true},
+                                        {{{"A", false}, {"B", true}}, 1e-12, 1.79, true},
+                                        {{{"A", true}, {"B", false}}, 1e-12, 1.71, true},
+                                        {{{"A", true}, {"B", true}}, 1e-12, 0.02, false}};
+    auto [high, low] = arc_end_levels(states, cell, "A");
+    CHECK(high == 0.02);
+    CHECK(low == 1.79);
+    std::reverse(states.begin(), states.end());
+    std::tie(high, low) = arc_end_levels(states, cell, "A");
+    CHECK(high == 0.02);
+    CHECK(low == 1.79);
+    states.erase(states.begin());  // drops A=1 B=1
+    CHECK_THROWS_AS(arc_end_levels(states, cell, "A"), std::invalid_argument);
+}
+
+TEST_CASE("worst_splits keeps the intervals that missed by the most, in the axis's order", "[liberty]") {
+    std::cout << "ranking four missed intervals for two points of room\n";
+    CHECK(worst_splits({{0, 0.03}, {3, 0.09}, {5, 0.05}, {7, 0.04}}, 2) == std::vector<int>{3, 5});
+    CHECK(worst_splits({{0, 0.09}, {3, 0.03}, {5, 0.04}, {7, 0.05}}, 2) == std::vector<int>{0, 7});
+    CHECK(worst_splits({{0, 0.03}, {3, 0.09}}, 5) == std::vector<int>{0, 3});
+    CHECK(worst_splits({{0, 0.03}, {3, 0.09}}, 0).empty());
+    CHECK(worst_splits({{0, 0.03}, {3, 0.09}}, -2).empty());
+    CHECK_THROWS_AS(worst_splits({{0, 0.03}, {3, std::nan("")}}, 1), std::invalid_argument);
+}

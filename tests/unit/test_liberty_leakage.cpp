@@ -25,7 +25,7 @@ namespace {
 // output open. Written apart from decks/leakage.sp and from stage_line.
 Job reference_job(const Kit& kit, const MonitorCell& cell) {
     const Corner& corner = kit.corner("tt");
-    const Subckt& subckt = cell_library(kit.cell_spice).get(cell.subckt);
+    const Subckt& subckt = cell_library(cell.spice).get(cell.subckt);
     std::string ports;
     for (const auto& port : subckt.ports) {
         if (kit.supplies.count(port)) ports += kit.supplies.at(port) == Tie::Vdd ? " supply" : " 0";

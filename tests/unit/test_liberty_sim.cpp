@@ -166,7 +166,8 @@ TEST_CASE("every cell of both kits gives its function's levels at DC and a wrong
             jobs.push_back(leakage_job(kit, cell, "tt", fmt::format("{}/tt/{}/leakage", kit.name, cell.name)));
             owners.emplace_back(&kit, &cell);
         }
-    REQUIRE(jobs.size() == 8);
+    REQUIRE(jobs.size() == kits[0].cells.size() + kits[1].cells.size());
+    REQUIRE(jobs.size() >= 10);
     const auto results = pool.run(jobs);
 
     // Check every state against the kit file's function

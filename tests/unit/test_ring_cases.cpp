@@ -2,6 +2,7 @@
 #include "deck/ring.hpp"
 #include "kit/kit.hpp"
 #include "pool/pool.hpp"
+#include "source_dir.hpp"
 #include "study/delays.hpp"
 #include "study/estimate.hpp"
 #include "study/recovery.hpp"
@@ -191,6 +192,9 @@ TEST_CASE("a kit whose enable cell cannot gate a ring is refused", "[rings][kit]
     auto load_with = [&](const std::string& label, const std::string& text) {
         fs::path folder = scratch("kit-" + label);
         std::ofstream(folder / "sky130.toml") << text;
+        // the own cells' netlists lie beside the kits folder, as cells/ beside kits/
+        const fs::path cells = folder.parent_path() / "cells";
+        if (!fs::exists(cells)) fs::create_directory_symlink(source_dir() / "cells", cells);
         return load_kit("sky130", folder);
     };
 

@@ -29,8 +29,9 @@ namespace {
 fs::path scratch(const std::string& name) { return scratch_folder("rings", name); }
 
 // The kit's buf_1 as a non-inverting monitor cell; no kit file lists it yet
-MonitorCell sky130_buffer() {
+MonitorCell sky130_buffer(const Kit& kit) {
     MonitorCell cell;
+    cell.spice = kit.cell_spice;
     cell.name = "buf_1";
     cell.subckt = "sky130_fd_sc_hd__buf_1";
     cell.ring_pin = "A";
@@ -66,7 +67,7 @@ TEST_CASE("a ring of an inverting cell with an even number of inversions is refu
     CHECK(count_lines_starting(job.deck, "Xen ") == 1);
 
     // a non-inverting cell: the enable is the only inversion at any length
-    MonitorCell buffer = sky130_buffer();
+    MonitorCell buffer = sky130_buffer(kit);
     CHECK(ring_inversions(kit, buffer, 20) == 1);
     CHECK_NOTHROW(check_ring(kit, buffer, {20, 1, 2}));
     Job buffered = ring_job(kit, buffer, "tt", {0, 0}, tolerance("default-2p"), "buffer", 2000, {20, 1, 2});

@@ -1,0 +1,9 @@
+* ppmos reference form
+* level restorer: XR0
+* XP0 and XP1 set the delay and keep the minimum length, because the threshold of this pMOS grows
+* with length and the pull-down would lose its headroom. The restorer is long to keep it weak.
+.subckt ppmos_ref A VGND VNB VPB VPWR Y
+XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=5000000u l=150000u
+XP1 VGND VGND Y VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+XR0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=2000000u
+.ends

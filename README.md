@@ -8,12 +8,15 @@ solves the surfaces of a pair of paths for the shifts that explain a die's delay
 way on sky130 (sky130_fd_sc_hd) and IHP SG13G2 (sg13g2_stdcell), and every number it reports comes
 from its own ngspice runs.
 
-This release covers the first cell pair of the reference, nand4_1 and nor3_1, on both kits at the
-typical corner, as chains and as full rings closed through the kit's nand2_1 enable stage. It reads
-path delays of either form and ring frequencies. It also writes each kit's monitor library (inv_1,
-nand2_1, nand4_1 and nor3_1) at the typical corner as NLDM Liberty, which OpenSTA and Yosys read
-and signoff holds to ngspice and to the kit's own tables. What the architecture plans beyond it is
-listed in `signoff/pending`.
+This release covers the reference's seven cells on both kits at the typical corner: inv_1, nand2_1,
+nand4_1, nor2_1 and nor3_1 of the kit, and the project's own nnmos and ppmos, whose delay is set
+mainly by one device type. It ranks every pair of them on scaled paths, as the reference does, and
+gates two pairs, (nand4_1, nor3_1) and (nnmos, ppmos), as chains and as full rings closed through the
+kit's nand2_1 enable stage. It reads path delays of either form and ring frequencies. It also writes
+each kit's monitor library of all seven cells at the typical corner as NLDM Liberty, with a Verilog
+model of nnmos and ppmos, which OpenSTA and Yosys read and signoff holds to ngspice and, for the
+kit's cells, to the kit's own tables. What the architecture plans beyond it is listed in
+`signoff/pending`.
 
 ## Setting up a machine
 
@@ -22,10 +25,11 @@ You need Debian 13 with ngspice 45, Yosys and OpenSTA (`sta`) on the PATH, `$PDK
 Debian packages they use (CMake, ccache, Eigen, toml++, CLI11, nlohmann-json, fmt, Catch2 and
 OpenSSL), all of which Debian serves under the names the design gives.
 
-Run the main job, which characterises nand4_1, nor3_1 and the enable stage nand2_1 on both kits,
-writes each kit's monitor library as Liberty, simulates their zero-shift rings of length 21, simulates a die on each kit at dVtn = +17 mV and
-dVtp = -23 mV as 160-stage chains and as rings of length 21 read out as frequencies, and estimates
-its shifts from each:
+Run the main job, which characterises the reference's seven cells (inv_1, nand2_1, nand4_1, nor2_1,
+nor3_1, nnmos and ppmos) on both kits, ranks their pairs, writes each kit's monitor library as
+Liberty, simulates the zero-shift rings of length 21 of both gated pairs, simulates a die on each
+kit at dVtn = +17 mV and dVtp = -23 mV as 160-stage chains of each pair and as rings of length 21 of
+(nand4_1, nor3_1) read out as frequencies, and estimates its shifts from each:
 
     bash scripts/main.sh
 
@@ -33,10 +37,13 @@ Run the tests, the accuracy gates and sign-off:
 
     bash scripts/test.sh
 
-The main job leaves its tables, ring reports and estimates in `build/main`. On 2026-12-20 it took
-269 s on 8 cores with an empty cache and wrote tables and 21-stage rings equal to the committed ones
-in every row. From the chains it estimated (16.85, -22.84) mV on sky130 and (16.84, -22.76) mV on
-SG13G2, and from the ring frequencies (17.14, -23.16) mV and (16.91, -22.92) mV.
+The main job leaves its tables, ring reports, rankings and estimates in `build/main`. On 2026-12-20
+it took 163 s on 8 cores with the cache of the day's earlier runs, so most of its decks were read
+from the cache, and it wrote chain tables equal to the committed ones in every row. Before nnmos and
+ppmos were added it took 269 s with an empty cache. From the (nand4_1, nor3_1) chains it estimated
+(16.85, -22.84) mV on sky130 and (16.84, -22.76) mV on SG13G2, from the (nnmos, ppmos) chains
+(16.91, -23.05) mV and (16.91, -22.62) mV, and from the ring frequencies (17.14, -23.16) mV and
+(16.91, -22.92) mV.
 
 The test command installs the packages, builds the project, runs the unit tests, checks that the
 committed tables still come from the present decks, runs the recovery gate on both kits with a
@@ -117,14 +124,101 @@ The ring's surface is N - 1 times the monitor cell's chain stage surface plus th
 surface. Its zero-shift delay td_typ is not that sum's constant but the lap of the zero-shift ring
 of the same cell and length, so a constant offset between the chain model and the ring cancels.
 
+## How nnmos and ppmos are chosen
+
+nnmos is an inverter whose output is charged and discharged through nMOS devices, with a small
+pMOS restoring the high level, and ppmos is its dual (section III-B of the reference). Each kit has
+three candidates of each in `cells/KIT/`, one subcircuit a file, listed in `kits/KIT.toml` with their
+topology and the instances that restore the level.
+
+| candidate | form |
+|---|---|
+| `nnmos_ref`, `ppmos_ref` | the reference's form: the load device's gate is tied to a rail |
+| `nnmos_pushpull`, `ppmos_pushpull` | the load device is driven by the complement of A from a small internal inverter |
+| `nnmos_boost`, `ppmos_boost` | the load device's gate is driven beyond the rail, so it carries the edge to the far rail |
+
+The devices that set the delay are of the types the kit's standard cells use (sky130:
+`nfet_01v8` and `pfet_01v8_hvt`; SG13G2: `sg13_lv_nmos` and `sg13_lv_pmos`), so each cell measures
+the standard cells' shift. The kit loader refuses an own cell holding any other device, or any
+element that is not a transistor, and names the instance and its type. The nMOS devices that set
+the delay are twice the minimum length on both kits (0.30 um on sky130, 0.26 um on SG13G2), as the
+reference advises, because a longer channel moves the current less for a given length error. The
+SG13G2 pMOS devices that set the delay are also 0.26 um. The sky130 ppmos devices stay at the
+minimum 0.15 um: this pMOS's threshold rises with length (0.79 V at 0.15 um, 0.88 V at 0.30 um at
+the slow corner), and at 0.18 um the ppmos_boost headroom fell from 0.217 V to 0.117 V in a trial.
+The restorers are long and narrow, so they stay weak.
+
+A load device keeps conducting below threshold, so a DC sweep overstates its reach. Each candidate
+is therefore judged in a transient run (`shift-lens headroom`, `decks/headroom.sp`) at the kit's
+slow corner (the slow Liberty corner's section, supply and temperature) with its own type's
+threshold raised by 50 mV. A chain of seven candidates is driven from a ramp, and stage 5 has its
+restoring devices removed, so its own-type edge is carried by the own-type devices alone. The
+headroom is how far that output has passed the whole candidate's DC switching point Vm one stage
+delay after it crossed Vm. A candidate needs 0.2 V. The figures come from the run "headroom run of
+2026-12-20 (ngspice-45)" (`reports/headroom-KIT.md`). The ratio is the own type's sensitivity over
+the other type's, |cn/cp| or |cp/cn| of the stage surface's gradient at zero shift, from the tables
+of the run "candidate run of 2026-12-20 (ngspice-45)" (`reports/rank-KIT.md`).
+
+| kit | candidate | headroom (V) | ratio | tt stage delay (ps) |
+|---|---|---|---|---|
+| sky130 | nnmos_ref | +0.037 | 12.2 | 161.2 |
+| sky130 | nnmos_pushpull | +0.044 | 6.7 | 179.9 |
+| sky130 | nnmos_boost | +0.308 | 7.5 | 192.3 |
+| sky130 | ppmos_ref | -0.029 (never crosses Vm) | 2.2 | 277.4 |
+| sky130 | ppmos_pushpull | +0.005 | 3.4 | 256.2 |
+| sky130 | ppmos_boost | +0.207 | 4.7 | 218.3 |
+| sg13g2 | nnmos_ref | +0.059 | 12.5 | 81.4 |
+| sg13g2 | nnmos_pushpull | +0.084 | 4.9 | 87.2 |
+| sg13g2 | nnmos_boost | +0.293 | 17.9 | 48.7 |
+| sg13g2 | ppmos_ref | +0.026 | 3.5 | 224.0 |
+| sg13g2 | ppmos_pushpull | +0.036 | 3.7 | 203.8 |
+| sg13g2 | ppmos_boost | +0.261 | 1138 | 123.7 |
+
+Only the boost forms meet the headroom, on both kits. Of the pairs of candidates that meet it, the
+one with the lowest condition number on scaled paths is kept, and it is accepted when it ranks
+lowest of all 21 pairs of the kit's seven cells. On both kits that is (nnmos_boost, ppmos_boost),
+kept in `kits/KIT.toml` as `[chosen]`, and it ranks first (below).
+
+The boost cells work as follows. In the sky130 nnmos_boost the pull-up's gate is charged to VPWR
+through two pMOS devices while A is high, and a slow internal inverter cuts it off after A falls,
+so the rising output lifts the gate above VPWR through the pull-up's own gate capacitance. The
+SG13G2 nnmos_boost holds the gate at VDD through a pMOS while A is high, and when A falls the
+internal inverter kicks it above VDD through a MOS capacitor, and a second one couples it further
+as the output rises. Each ppmos_boost is the dual. Their high ratios rest partly on cancellation:
+in the SG13G2 cells the internal inverter slows the cell and the device that holds the gate speeds
+it, so the other type's two terms nearly cancel, and in the sky130 ppmos_boost the nMOS
+sensitivity is negative. The boosted node goes beyond the rails (up to about 0.5 V above VPWR at
+ff on sky130, and 0.66 V below VSS at tt on SG13G2) and forward-biases the junctions on it. The
+models include that current, but a layout must deal with it, and substrate injection and latch-up
+were not studied. In the SG13G2 boost cells the load device stays on while the other device holds the output, so
+the levels are ratioed: the nnmos_boost low level sits 75.6 mV above VSS and the ppmos_boost high
+level 88.9 mV below VDD at tt, within the 10 % that the leakage deck and signoff's logic check
+allow (the test "every cell of both kits gives its function's levels at DC"). The restorers finish each edge
+slowly, so the arc deck gives these cells four times the usual settling time.
+
+## How pairs are ranked
+
+Before pairs are compared, each path's ring length N is scaled so that every path of the set reaches
+the same largest delay change over the 25 sweep points, as section II-B of the reference does
+(`shift-lens rank`, `reports/rank-KIT.md`). A path is N - 1 stages of its cell as a chain, until full
+rings exist for every cell. The target is the change of the least sensitive cell at N = 161, and N
+is the nearest odd count (every cell here inverts) that meets it, never below 21. A path more than
+5 % off the target after rounding is listed as a miss with its error. The largest change is taken
+from the simulated rows of each table, not from the fitted surface. Each row of the scaled S is
+N - 1 times the gradient of the cell's stage surface at zero shift, and pairs are ranked by its
+infinity-norm condition number.
+
 ## How a library is characterised
 
-`shift-lens liberty` writes the monitor library of a kit at a corner as NLDM Liberty: inv_1,
-nand2_1, nand4_1 and nor3_1, by their full names. Each cell's inputs and function are given in
-`kits/KIT.toml`, where the kit loader checks that the function reads, that its sense on the ring
-pin agrees with `inverting`, and that the ties let the output follow the ring pin. Area comes from
-SIZE in the kit's cell LEF. Every number comes from ngspice runs of the kit's own cell netlist,
-with the kit's models, at the corner's section, supply and temperature.
+`shift-lens liberty` writes the monitor library of a kit at a corner as NLDM Liberty: the cells
+that `library` lists in `kits/KIT.toml`, by their full names (inv_1, nand2_1, nor2_1, nand4_1 and
+nor3_1 on both kits, and ppmos on SG13G2), and a Verilog model of each own cell beside it. Each
+cell's inputs and function are given in the kit file, where the kit loader checks that the
+function reads, that its sense on the ring pin agrees with `inverting`, and that the ties let the
+output follow the ring pin. Area comes from SIZE in the kit's cell LEF, or for an own cell, which
+has no layout yet, from the kit file. Every number comes from ngspice runs of the cell's own
+netlist, the kit's or the project's, with the kit's models, at the corner's section, supply and
+temperature.
 
 The thresholds, the derate and the units are read from the kit's own Liberty of that corner when
 the command runs, so delays are measured at 50 % and transitions between 20 % and 80 % with
@@ -141,8 +235,12 @@ operating point. The inner nodes of a series stack that has idled at DC are the 
 a table holds the slowest history of its edge. On the SG13G2 nor3_1 an output rise from A was
 202.4 ps from DC and 191.9 ps when A had risen 2.35 ns before it fell (0.42 ns input transition,
 4.6 fF, the test "the rise delay of SG13G2 nor3_1 A from the arc deck is that of a fall from DC,
-not of a recent toggle"). A run whose output ends more than 1 % of the swing away from its rail fails the command,
-naming the deck, the point and the run. From the same runs come the energies, the supply's energy
+not of a recent toggle"). A run whose output ends more than 1 % of the swing away from its end state's DC level, which the
+leakage deck gives and which lies within 10 % of the rail, fails the command, naming the deck, the
+point and the run. For the kit's cells that level is the rail. The SG13G2 boost cells settle at
+ratioed levels, so a check against the rail would fail a settled run. The own cells' weak
+restorers finish each edge slowly, so the kit file gives them four times the usual settling time
+(`settle_factor`). From the same runs come the energies, the supply's energy
 over the edge less its leakage and, where the output rises, less the load's CV2, and the pin
 capacitances, the charge into the pin over the swing. Charge over a full swing depends only on the end states, so the
 written capacitance is the median over the grid. Leakage is taken at a gmin of 1e-15 S, because
@@ -169,7 +267,9 @@ is printed with its values.
 | `shift-lens rings --study --kit K` | compares settling and measured periods and writes `reports/ring-study-KIT.md` |
 | `shift-lens estimate --kit K FILE [--typical simulated\|die-average]` | writes each die's shifts, first-order shifts, residuals and condition number, and names each path's zero-shift delay |
 | `shift-lens tolerance --kit K` | runs the tolerance study and writes the chosen tables, settings and report |
-| `shift-lens recovery --kit K [--sample] [--gate]` | the recovery gate on the committed tables, with a fresh CI sample, every chain table's zero-shift point and the ring gate |
+| `shift-lens recovery --kit K [--sample] [--gate]` | the recovery gate of (nand4_1, nor3_1) and (nnmos, ppmos) on the committed tables, with a fresh CI sample, every chain table's zero-shift point and each pair's ring gate |
+| `shift-lens headroom --kit K` | runs every nnmos and ppmos candidate of the kit at the slow corner and +50 mV and writes `reports/headroom-KIT.md` |
+| `shift-lens rank --kit K` | scales every path of the kit's seven cells, ranks all their pairs and the candidates' pairs by condition number, and writes `reports/rank-KIT.md` |
 | `shift-lens tables --kit K` | renders the decks of the committed chain and ring tables and compares their keys |
 | `shift-lens liberty --kit K [--corner tt] [-o DIR] [--per-point]` | characterises the kit's monitor library and writes `DIR/KIT/CORNER/shift_lens_KIT_CORNER.lib` (default `build/lib`); `--per-point` runs one ngspice process a point, as a per-point characteriser does |
 
@@ -218,8 +318,9 @@ are relative to that average, the output says so, and a file of one die is refus
 
 The committed tables in `results/KIT/tt/` name the run that made them, the simulator setting and
 the key of every deck behind them. `results/settings.toml` holds the setting that the tolerance
-study chose and its measured noise bound. All figures below come from the run "tolerance and step
-study of 2026-12-20 (ngspice-45)", and the worst recovery error from the gate runs of the same day.
+study chose and its measured noise bound. The figures of the first table below come from the run
+"tolerance and step study of 2026-12-20 (ngspice-45)" on (nand4_1, nor3_1), and the worst recovery
+error from the gate runs of the same day.
 
 | kit | condition number of S | noise bound (mV) | setting | worst recovery error (mV) |
 |---|---|---|---|---|
@@ -237,11 +338,29 @@ kept. On SG13G2 every setting stayed under 0.59 mV and 5 ps was kept, with a fif
 points of 1 ps. The gate recomputes the bound from the committed tables and fails unless
 `results/settings.toml` gives the same figure.
 
+The recovery gate holds two pairs on each kit, (nand4_1, nor3_1) and (nnmos, ppmos), as 160-stage
+chains. The tables of inv_1 and nor2_1 come from the run "reference cell set run of 2026-12-20
+(ngspice-45)" and those of the nnmos and ppmos candidates from "candidate run of 2026-12-20
+(ngspice-45)", both at the kept setting. The (nnmos, ppmos) pair's noise bound is measured on its own
+tables at that setting, and it is over 1 mV on both kits, because the boost cells' surfaces fit less
+closely (off-grid residuals up to 0.14 ps a stage against 0.01 ps for nand4_1): the setting was
+chosen on (nand4_1, nor3_1), and a tighter one for the boost pair is not studied yet
+(`plan:tolerance:nnmos-pair` in `signoff/pending`). Figures of the test command's gate runs of
+2026-12-20:
+
+| kit | pair | condition number (160 stages each) | noise bound (mV) | worst chain error (mV) | ring gate error (mV) |
+|---|---|---|---|---|---|
+| sky130 | (nand4_1, nor3_1) | 12.16 | 0.629 | @S1_CHAIN@ | @S1_RING@ |
+| sky130 | (nnmos_boost, ppmos_boost) | @S2_COND@ | @S2_BOUND@ | @S2_CHAIN@ | @S2_RING@ |
+| sg13g2 | (nand4_1, nor3_1) | 5.11 | 0.546 | 0.284 | 0.151 |
+| sg13g2 | (nnmos_boost, ppmos_boost) | 2.90 | 1.308 | 0.536 | 1.517 |
+
 The recovery gate requires every threshold shift of every sweep and off-grid point, of the fresh
-CI sample and of the ring gate's die (below) to be recovered within 2 mV. `--gate` needs `--sample`,
-which also simulates the zero-shift point of every committed chain table of the kit afresh (nand2_1
-among them), and every fresh value must lie within the noise bound of its committed row, taken
-through the pair's S. A table is read only for the kit, corner and cell that its header names, with
+CI sample and of each pair's ring gate's die (below) to be recovered within 2 mV. `--gate` needs `--sample`,
+which also simulates nnmos and ppmos at zero shift and at (30, -30) mV and the zero-shift point of
+every other committed chain table of the kit afresh (nand2_1 and the candidates among them), and
+every fresh value must lie within the noise bound of its committed row, taken through its pair's S
+(a table outside the gated pairs through that of (nand4_1, nor3_1)). A table is read only for the kit, corner and cell that its header names, with
 every fit-grid and off-grid point exactly once and each stage delay equal to the mean of its two
 spans. `shift-lens tables` also fails when a chain or ring table was made at another setting than
 `results/settings.toml` gives, or a ring table with other period counts than the ring decks use.
@@ -294,23 +413,68 @@ The full ring budget of the architecture is therefore the measured cost of one 2
 (N/21)^2 for each ring, about 3800 s of ngspice time on sky130 and 2700 s on SG13G2 for the eight
 rings of this release. Run the 161-stage rings first, because each takes 15 to 26 min of one core.
 
+### Ranking
+
+`shift-lens rank` on the committed tables (`reports/rank-KIT.md`) scales every path of the seven
+cells to the change of inv_1, the least sensitive cell on both kits, at 161 stages: 244.96 ps on
+sky130 and 436.11 ps on SG13G2.
+
+| kit | inv_1 | nand2_1 | nand4_1 | nor2_1 | nor3_1 | nnmos | ppmos |
+|---|---|---|---|---|---|---|---|
+| sky130, N | 161 | 117 | 69 | 73 | 43 | 21 (+106 %) | 21 (+199 %) |
+| sg13g2, N | 161 | 101 | 51 | 85 | 53 | 87 | 31 |
+
+The sky130 boost cells change by 25.2 and 36.6 ps a stage over the sweep, so even 21 stages carry
+them past the target, and both are listed as misses with their errors. Every other path lies
+within 2.9 % of the target. The pairs rank as follows (condition number at 160 stages each, then
+scaled):
+
+| kit | pair | unscaled | scaled | rank of 21 |
+|---|---|---|---|---|
+| sky130 | (nnmos_boost, ppmos_boost) | 1.762 | 1.762 | 1 |
+| sky130 | (nor3_1, nnmos_boost) | 7.969 | 4.191 | 2 |
+| sky130 | (nand4_1, nor3_1) | 12.159 | 9.039 | 12 |
+| sky130 | (nor2_1, nor3_1) | 102.620 | 75.348 | 21 |
+| sg13g2 | (nnmos_boost, ppmos_boost) | 2.904 | 1.115 | 1 |
+| sg13g2 | (nand4_1, ppmos_boost) | 3.041 | 2.147 | 2 |
+| sg13g2 | (nand4_1, nor3_1) | 5.108 | 5.110 | 11 |
+| sg13g2 | (nor2_1, nor3_1) | 55.525 | 42.222 | 21 |
+
+Among the standard cells alone (nand4_1, nor3_1) ranks first on both kits, as in the reference,
+and (nor2_1, nor3_1), both most sensitive to the pMOS, last. Scaling matters most for pairs with
+inv_1: on sky130 (inv_1, nor3_1) falls from 49.09 to 19.81.
+
 ### Liberty
 
 The committed libraries `lib/sky130/tt/shift_lens_sky130_tt.lib` and
-`lib/sg13g2/tt/shift_lens_sg13g2_tt.lib` come from the run "Liberty run of 2026-12-20
-(ngspice-45)" of `scripts/liberty-timing.sh`, which also wrote `reports/liberty-timing.md`. The
-grids grew from 7 by 7 to between 11 and 16 points per axis, and no midpoint was left missing.
+`lib/sg13g2/tt/shift_lens_sg13g2_tt.lib`, with the Verilog model `lib/sg13g2/tt/ppmos_boost.v`,
+come from the run "seven-cell Liberty run of 2026-12-20 (ngspice-45)" of `shift-lens liberty`. The
+grids grew from 7 by 7 as below. A round splits every interval whose midpoint missed, and when an
+axis has no room for all of them, the ones that missed by most, up to 20 points an axis.
 
-| kit | cell | grid (transition x load) | rounds |
-|---|---|---|---|
-| sky130 | nand4_1 | 12 x 12 | 3 |
-| sky130 | nor3_1 | 13 x 13 | 3 |
-| sky130 | inv_1 | 14 x 16 | 3 |
-| sky130 | nand2_1 | 13 x 14 | 3 |
-| sg13g2 | nand4_1 | 12 x 11 | 3 |
-| sg13g2 | nor3_1 | 12 x 11 | 2 |
-| sg13g2 | inv_1 | 12 x 12 | 3 |
-| sg13g2 | nand2_1 | 12 x 11 | 3 |
+| kit | cell | grid (transition x load) | rounds | midpoints still missing |
+|---|---|---|---|---|
+| sky130 | inv_1 | 14 x 16 | 3 | 0 |
+| sky130 | nand2_1 | 13 x 14 | 3 | 0 |
+| sky130 | nor2_1 | 14 x 14 | 3 | 0 |
+| sky130 | nand4_1 | 12 x 12 | 3 | 0 |
+| sky130 | nor3_1 | 13 x 13 | 3 | 0 |
+| sg13g2 | inv_1 | 12 x 12 | 3 | 0 |
+| sg13g2 | nand2_1 | 12 x 11 | 3 | 0 |
+| sg13g2 | nor2_1 | 12 x 11 | 3 | 0 |
+| sg13g2 | nand4_1 | 12 x 11 | 3 | 0 |
+| sg13g2 | nor3_1 | 12 x 11 | 2 | 0 |
+| sg13g2 | ppmos_boost | 20 x 20 | 4 | 77 |
+
+The own cells have no table in the kit's Liberty, so their grid spans the kit inverter's input
+transitions and loads up to 20 fF, about what a monitor cell drives in a ring and well past it.
+Their delays bend sharply where the internal inverter's timing crosses the input's, so the SG13G2
+ppmos_boost still has 77 midpoints off by more than 2.5 % and 1 ps on its 20 by 20 grid, and
+signoff's arcs check, whose bar is twice that, passed every one of its items. The other three
+boost cells missed signoff's check and are left out of the libraries (`signoff/pending` gives
+each figure): the SG13G2 nnmos_boost's fall transition between points, and the sky130 cells' rise
+tables, whose edge depends on how long the input has rested, because a slow internal inverter
+cuts off their boosted gate. They are characterised, ranked, gated and fault-tested all the same.
 
 Signoff's arcs check simulates each table again at a grid point and between points, and its
 reference check compares every entry with the kit's own tables of the corner. The figures below
@@ -365,7 +529,13 @@ signed off. `signoff/sky130.toml` and `signoff/sg13g2.toml` judge the models at 
 Each includes its kit's `signoff/KIT.limits.toml`, the specification's locked part (kind, kit,
 corner and the recovery rows), which `signoff run` compares with the specification's copy. Each
 gives the tt corner the library that the test command has just characterised into `build/lib`, and
-lists its four cells, so signoff's logic, liberty, arcs and reference checks judge it. A
+lists its cells, so signoff's logic, liberty, arcs and reference checks judge it. nnmos and ppmos
+are listed as well, by `[[cell]]` entries whose `netlist` key gives signoff the project's own
+netlist, and, for the SG13G2 ppmos, whose `verilog` key gives the Verilog model that `shift-lens
+liberty` wrote beside the library. The kit has no tables of these cells, so the reference check
+does not compare them, and signoff says so in a note ("not compared, for want of a shipped table of
+the same arc and range"). The three boost cells that are left out of the libraries stand in
+`signoff/pending` as `NAME:liberty:CELL/tt/present` with their figures. A
 `[[rebuilt]]` entry holds the committed sample in `lib/KIT/tt/` to that fresh library. Its
 `[spice]` options set gmin to 1e-15 S, the value at which the library's leakage is characterised.
 Signoff compares capacitance, leakage and energy only roughly and leaves a tighter bound to the
@@ -383,7 +553,12 @@ an estimate, must then fail. In the test command's run of 2026-12-20 the faulted
 45 points without an estimate on sky130 and 43 of 45 on SG13G2. The planted fault
 `tests/faults/ring_typical_from_chain.patch` takes a ring path's td_typ from its chain model instead
 of its zero-shift ring, and the `recovery` row must then fail. It read the ring gate's die 6.68 mV
-off on sky130 and 3.74 mV off on SG13G2. The planted fault `tests/faults/transition_10_90.patch`
+off on sky130 and 3.74 mV off on SG13G2. The planted fault `tests/faults/nnmos_length_KIT.patch` makes the pull-down nMOS of the kept nnmos
+twice as long, and the copy's own recovery gate (a `[[fault]]` with `command` and `says`) must then
+print that a fresh nnmos value differs from its committed one by more than the pair's noise bound.
+It is caught by the fresh chain sample and not only by a deck key. On SG13G2 the zero-shift point
+moved by 228.6 mV through the pair's S (bound 1.308 mV) in a copy run on 2026-12-20, and the
+copy's 21-stage nnmos rings then ran past the time sized for them and failed. The planted fault `tests/faults/transition_10_90.patch`
 measures every output transition between 10 % and 90 % of the swing, and its copy characterises
 the library again (`tests/faults/build_liberty.sh`), so signoff's arcs check must fail. In the run
 of commit 731ac05 it failed first on inv_1's falling slew from A, 44.8 % over ngspice on sky130
