@@ -342,16 +342,17 @@ The recovery gate holds two pairs on each kit, (nand4_1, nor3_1) and (nnmos, ppm
 chains. The tables of inv_1 and nor2_1 come from the run "reference cell set run of 2026-12-20
 (ngspice-45)" and those of the nnmos and ppmos candidates from "candidate run of 2026-12-20
 (ngspice-45)", both at the kept setting. The (nnmos, ppmos) pair's noise bound is measured on its own
-tables at that setting, and it is over 1 mV on both kits, because the boost cells' surfaces fit less
-closely (off-grid residuals up to 0.14 ps a stage against 0.01 ps for nand4_1): the setting was
-chosen on (nand4_1, nor3_1), and a tighter one for the boost pair is not studied yet
-(`plan:tolerance:nnmos-pair` in `signoff/pending`). Figures of the test command's gate runs of
+tables at that setting. On sky130 it is 0.287 mV. On SG13G2 it is 1.308 mV, over the 1 mV that the
+setting was chosen by on (nand4_1, nor3_1), because the ppmos_boost surface fits less closely there
+(an off-grid residual of 0.144 ps a stage, against 0.027 ps for nnmos_boost and 0.022 ps for
+nand4_1). A setting for that
+pair is not studied yet (`plan:tolerance:nnmos-pair` in `signoff/pending`). Figures of the test command's gate runs of
 2026-12-20:
 
 | kit | pair | condition number (160 stages each) | noise bound (mV) | worst chain error (mV) | ring gate error (mV) |
 |---|---|---|---|---|---|
-| sky130 | (nand4_1, nor3_1) | 12.16 | 0.629 | @S1_CHAIN@ | @S1_RING@ |
-| sky130 | (nnmos_boost, ppmos_boost) | @S2_COND@ | @S2_BOUND@ | @S2_CHAIN@ | @S2_RING@ |
+| sky130 | (nand4_1, nor3_1) | 12.16 | 0.629 | 0.242 | 0.013 |
+| sky130 | (nnmos_boost, ppmos_boost) | 1.76 | 0.287 | 0.284 | 1.242 |
 | sg13g2 | (nand4_1, nor3_1) | 5.11 | 0.546 | 0.284 | 0.151 |
 | sg13g2 | (nnmos_boost, ppmos_boost) | 2.90 | 1.308 | 0.536 | 1.517 |
 
@@ -367,10 +368,12 @@ spans. `shift-lens tables` also fails when a chain or ring table was made at ano
 
 ### Rings
 
-The zero-shift rings of nand4_1 and nor3_1 at lengths 21, 41, 81 and 161 are committed in
+The zero-shift rings of the gated pairs' cells (nand4_1, nor3_1, nnmos and ppmos) at lengths 21,
+41, 81 and 161, and of inv_1, nand2_1 and nor2_1 at 21, 41 and 81, are committed in
 `results/KIT/tt/rings.csv` with the key of every ring deck. The table below compares each ring's
 lap with its chain model, N - 1 zero-shift stage delays of the cell's chain table plus one of the
-nand2_1 chain table (run "zero-shift ring run of 2026-12-20 (ngspice-45)", `reports/rings-KIT.md`).
+nand2_1 chain table (run "zero-shift ring run of 2026-12-20 (ngspice-45)", `reports/rings-KIT.md`,
+where the other cells' rows are).
 
 | kit | cell | 21 | 41 | 81 | 161 |
 |---|---|---|---|---|---|
@@ -378,6 +381,10 @@ nand2_1 chain table (run "zero-shift ring run of 2026-12-20 (ngspice-45)", `repo
 | sky130 | nor3_1 | -4.365 ps (-0.240 %) | +13.651 ps (+0.379 %) | +61.716 ps (+0.862 %) | +177.571 ps (+1.243 %) |
 | sg13g2 | nand4_1 | -0.072 ps (-0.005 %) | +0.134 ps (+0.005 %) | +0.558 ps (+0.010 %) | +1.400 ps (+0.012 %) |
 | sg13g2 | nor3_1 | -4.778 ps (-0.285 %) | +8.298 ps (+0.250 %) | +46.716 ps (+0.709 %) | +147.701 ps (+1.125 %) |
+| sky130 | nnmos_boost | -5.605 ps (-0.144 %) | +11.757 ps (+0.152 %) | +43.173 ps (+0.280 %) | +102.703 ps (+0.333 %) |
+| sky130 | ppmos_boost | +59.687 ps (+1.356 %) | +86.320 ps (+0.985 %) | +138.271 ps (+0.790 %) | +240.675 ps (+0.689 %) |
+| sg13g2 | nnmos_boost | +6.544 ps (+0.645 %) | +9.524 ps (+0.479 %) | +7.119 ps (+0.181 %) | -14.388 ps (-0.184 %) |
+| sg13g2 | ppmos_boost | -6.420 ps (-0.255 %) | -2.035 ps (-0.041 %) | +1.811 ps (+0.018 %) | +2.485 ps (+0.013 %) |
 
 The nor3_1 rings grow slower than their chain model with length. The chain deck holds each input
 level for 2 ns, while a ring holds it for half its period, up to 14 ns at 161 stages. The inner
@@ -387,13 +394,19 @@ with 13 ns pulses instead of 2 ns was 1.15 % slower, as the 161-stage ring is. T
 the ring removes the constant part of this offset, but the surfaces of rings longer than 21 still
 come from 2 ns chains (`plan:rings:idle-time`).
 
-The ring gate simulates the 21-stage rings of nand4_1 and nor3_1 at dVtn = +30 mV and
+The boost cells' rings differ from their chain model by up to 1.36 % (sky130 ppmos_boost at 21
+stages), more than the standard cells at short lengths. Their internal nodes rest for half a ring
+period instead of the chain's 2 ns, as nor3_1's do, and the constant part of this offset cancels
+through td_typ from the ring.
+
+The ring gate simulates the 21-stage rings of each gated pair at dVtn = +30 mV and
 dVtp = -20 mV, a shift that no table holds, writes their frequencies to a file and estimates the
 die from it with the zero-shift rings as td_typ. It must recover both shifts within 2 mV, and the
 21-stage zero-shift rings simulated afresh must lie within the noise bound of the committed laps,
 taken through the ring pair's S. In the test command's run of 2026-12-20, with an empty cache, the
 gate read (29.987, -19.987) mV on sky130, 0.013 mV off, and (29.849, -19.853) mV on SG13G2,
-0.151 mV off. The fresh zero-shift rings equalled the committed laps to the table's six decimals.
+0.151 mV off. The (nnmos, ppmos) rings read (28.758, -18.927) mV on sky130, 1.242 mV off, and
+(28.483, -18.804) mV on SG13G2, 1.517 mV off, in gate runs of 2026-12-20 with the day's cache. The fresh zero-shift rings equalled the committed laps to the table's six decimals.
 The same rings read with the chain model's constant as td_typ were 6.68 mV (sky130) and 3.74 mV
 (SG13G2) off. The 41, 81 and 161-stage rows are not simulated in CI.
 They come from the full run above, and the gate's output says so.
@@ -411,7 +424,9 @@ one.
 Each ring ran on one thread, with three rings of each kit and other runs at once on 8 cores.
 The full ring budget of the architecture is therefore the measured cost of one 21-stage ring times
 (N/21)^2 for each ring, about 3800 s of ngspice time on sky130 and 2700 s on SG13G2 for the eight
-rings of this release. Run the 161-stage rings first, because each takes 15 to 26 min of one core.
+rings of nand4_1 and nor3_1. The boost cells are slower and cost more: their 161-stage rings took
+2966 s (nnmos_boost) and 3813 s (ppmos_boost) on sky130 and 903 s and 882 s on SG13G2, with four
+rings at once. Run the 161-stage rings first, because each takes 15 to 64 min of one core.
 
 ### Ranking
 
