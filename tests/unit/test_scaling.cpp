@@ -255,9 +255,11 @@ TEST_CASE("rank ranks the five standard cells while nnmos and ppmos are not chos
     std::string kit_text((std::istreambuf_iterator<char>(kit_file)), std::istreambuf_iterator<char>());
     REQUIRE(kit_text.find("\n[chosen]") != std::string::npos);
     kit_text = kit_text.substr(0, kit_text.find("\n[chosen]"));
-    const std::string kept = ", \"nnmos\", \"ppmos\"]";
-    REQUIRE(kit_text.find(kept) != std::string::npos);
-    kit_text.replace(kit_text.find(kept), kept.size(), "]");
+    const auto library = kit_text.find("\nlibrary = [");
+    REQUIRE(library != std::string::npos);
+    const auto end = kit_text.find(']', library);
+    kit_text.replace(library, end + 1 - library,
+                     "\nlibrary = [\"inv_1\", \"nand2_1\", \"nor2_1\", \"nand4_1\", \"nor3_1\"]");
     std::ofstream(root / "kits" / "sky130.toml") << kit_text << "\n";
     if (!fs::exists(root / "cells")) fs::create_directory_symlink(source_dir() / "cells", root / "cells");
     setenv("SHIFTLENS_KITS", (root / "kits").c_str(), 1);
