@@ -330,7 +330,7 @@ int liberty_command(const Common& common, const std::string& cells_text, const s
     write_text(file, write_liberty(library));
     for (const auto& cell : library.cells)
         if (kit.cell(cell.short_name).own)
-            write_text(file.parent_path() / (cell.name + ".v"), write_verilog_model(cell, library.run, library.header.time_unit));
+            write_text(file.parent_path() / (cell.name + ".v"), write_verilog_model(cell, library.header.time_unit));
 
     // Read the written header back and hold it to the kit's (design review R3)
     const auto mismatches = header_mismatches(read_liberty_header(file), library.header);

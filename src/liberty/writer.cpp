@@ -197,7 +197,7 @@ std::string write_liberty(const LibraryModel& library) {
 
 namespace shiftlens {
 
-std::string write_verilog_model(const CellModel& cell, const std::string& run, const LibertyUnit& time_unit) {
+std::string write_verilog_model(const CellModel& cell, const LibertyUnit& time_unit) {
     std::vector<std::string> inputs;
     for (const auto& pin : cell.pins) inputs.push_back(pin.name);
     const BoolFunction function = BoolFunction::parse(cell.function);
@@ -220,9 +220,10 @@ std::string write_verilog_model(const CellModel& cell, const std::string& run, c
         for (const auto& term : terms) expression += (expression.empty() ? "" : " | ") + term;
 
     std::ostringstream out;
-    out << fmt::format("// {}: functional model of {} written by shift-lens liberty, run \"{}\"\n", cell.name,
-                       cell.short_name, run);
-    out << "// Each path delay is its Liberty table's first entry (the shortest transition, the smallest load).\n";
+    out << fmt::format("// {}: functional model of {}, written by shift-lens liberty beside its library\n", cell.name,
+                       cell.short_name);
+    out << "// Each path delay is its Liberty table's first entry (the shortest transition, the smallest load),\n";
+    out << "// to four digits, so that a rebuilt model equals the committed one.\n";
     out << fmt::format("`timescale {:g}{} / 1ps\n", time_unit.scale, time_unit.unit);
     out << "module " << cell.name << " (";
     for (const auto& pin : inputs) out << pin << ", ";
@@ -238,7 +239,7 @@ std::string write_verilog_model(const CellModel& cell, const std::string& run, c
             if (!(rise > 0 && fall > 0))
                 throw std::invalid_argument(fmt::format("the first delay entries of {} from {} are not positive", cell.name,
                                                         arc.pin));
-            out << fmt::format("    ({} => {}) = ({}, {});\n", arc.pin, cell.output, number(rise), number(fall));
+            out << fmt::format("    ({} => {}) = ({:.4g}, {:.4g});\n", arc.pin, cell.output, rise, fall);
         }
         out << "  endspecify\n";
     }

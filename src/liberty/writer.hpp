@@ -13,7 +13,7 @@ namespace shiftlens {
 std::string write_liberty(const LibraryModel& library);
 
 // A Verilog model of a cell's function, for an own cell that the kit has no model of
-std::string write_verilog_model(const CellModel& cell, const std::string& run, const LibertyUnit& time_unit);
+std::string write_verilog_model(const CellModel& cell, const LibertyUnit& time_unit);
 
 // The measurement attributes of a written header that differ from the kit's, one line each
 // naming the attribute and both values: the eight thresholds, the derate and the units

@@ -1017,33 +1017,33 @@ TEST_CASE("the Verilog model of a cell holds the minterms of its function", "[li
     cell.function = "!A";
     cell.pins = {{"A", 0, 0}};
     std::cout << "writing the Verilog model of an inverter and of a two-input NOR\n";
-    const std::string inverter = write_verilog_model(cell, "test run", {1, "ns"});
+    const std::string inverter = write_verilog_model(cell, {1, "ns"});
     CHECK_THAT(inverter, Catch::Matchers::ContainsSubstring("module nnmos_case (A, Y);"));
     CHECK_THAT(inverter, Catch::Matchers::ContainsSubstring("assign Y = ~A;"));
-    CHECK_THAT(inverter, Catch::Matchers::ContainsSubstring("test run"));
+    CHECK_THAT(inverter, Catch::Matchers::ContainsSubstring("written by shift-lens liberty"));
 
     cell.function = "!(A|B)";
     cell.pins = {{"A", 0, 0}, {"B", 0, 0}};
-    CHECK_THAT(write_verilog_model(cell, "test run", {1, "ns"}), Catch::Matchers::ContainsSubstring("assign Y = (~A & ~B);"));
+    CHECK_THAT(write_verilog_model(cell, {1, "ns"}), Catch::Matchers::ContainsSubstring("assign Y = (~A & ~B);"));
     cell.function = "A^B";
-    CHECK_THAT(write_verilog_model(cell, "test run", {1, "ns"}),
+    CHECK_THAT(write_verilog_model(cell, {1, "ns"}),
                Catch::Matchers::ContainsSubstring("assign Y = (~A & B) | (A & ~B);"));
     cell.function = "!(A&";
-    CHECK_THROWS(write_verilog_model(cell, "test run", {1, "ns"}));
+    CHECK_THROWS(write_verilog_model(cell, {1, "ns"}));
 
     // a path delay from the first entry of each table, rise before fall
     cell.function = "!A";
     cell.pins = {{"A", 0, 0}};
     ArcModel arc;
     arc.pin = "A";
-    arc.cell_rise = {{0.01, 0.1}, {0.001, 0.01}, {{0.052, 0.09}, {0.07, 0.11}}};
+    arc.cell_rise = {{0.01, 0.1}, {0.001, 0.01}, {{0.05203871, 0.09}, {0.07, 0.11}}};
     arc.cell_fall = {{0.01, 0.1}, {0.001, 0.01}, {{0.031, 0.06}, {0.05, 0.08}}};
     cell.arcs = {arc};
-    const std::string timed = write_verilog_model(cell, "test run", {1, "ns"});
+    const std::string timed = write_verilog_model(cell, {1, "ns"});
     CHECK_THAT(timed, Catch::Matchers::ContainsSubstring("`timescale 1ns / 1ps"));
-    CHECK_THAT(timed, Catch::Matchers::ContainsSubstring("(A => Y) = (0.052, 0.031);"));
+    CHECK_THAT(timed, Catch::Matchers::ContainsSubstring("(A => Y) = (0.05204, 0.031);"));
     cell.arcs[0].cell_fall.values[0][0] = -0.004;
-    CHECK_THROWS(write_verilog_model(cell, "test run", {1, "ns"}));
+    CHECK_THROWS(write_verilog_model(cell, {1, "ns"}));
 }
 
 TEST_CASE("arc_values: a ratioed output is held to its own DC level, within 1 % of the swing each way",
