@@ -32,7 +32,7 @@ echo "test-cache: $SHIFTLENS_CACHE, emptied"
 step "unit tests" ctest --test-dir build --output-on-failure -j "$(nproc)"
 for kit in sky130 sg13g2; do
     step "decks of the committed $kit tables" build/shift-lens tables --kit "$kit"
-    step "recovery gate on $kit: a fresh sample, every chain table's zero-shift point and the 21-stage ring gate" \
+    step "recovery gate on $kit: both gated pairs with a fresh sample, every chain table's zero-shift point and each pair's 21-stage ring gate" \
         build/shift-lens recovery --kit "$kit" --sample --gate
 done
 for kit in sky130 sg13g2; do

@@ -46,8 +46,9 @@ ppmos were added it took 269 s with an empty cache. From the (nand4_1, nor3_1) c
 (16.91, -22.92) mV.
 
 The test command installs the packages, builds the project, runs the unit tests, checks that the
-committed tables still come from the present decks, runs the recovery gate on both kits with a
-fresh sample and the ring gate, characterises both kits' monitor libraries afresh into `build/lib`,
+committed tables still come from the present decks, runs the recovery gate of both gated pairs on
+both kits with a fresh sample and each pair's ring gate, ranks every pair again and compares the
+result with `reports/rank-KIT.md`, characterises both kits' monitor libraries afresh into `build/lib`,
 runs `signoff run` on both kits' configurations and prints `signoff/pending`. Among the unit tests,
 `tests/cli/map_and_time.sh` maps a 4-bit adder (`tests/designs/adder4.v`) with Yosys onto each
 committed library alone, proves the mapped netlist equal to the RTL, fails on any cell outside the
@@ -493,14 +494,16 @@ cuts off their boosted gate. They are characterised, ranked, gated and fault-tes
 
 Signoff's arcs check simulates each table again at a grid point and between points, and its
 reference check compares every entry with the kit's own tables of the corner. The figures below
-come from the test command's run of 2026-12-20 on a clean clone of commit 731ac05
+come from the test command's run of 2026-12-20 on a clean clone of commit bef6595
 (`reports/liberty-KIT.md`, written by `scripts/liberty_figures.py` from signoff's report). Every
-one of the 80 delay and slew items passed on each kit.
+one of the 96 delay and slew items of sky130 and 104 of SG13G2 passed. The kit median covers the
+kit's cells only, because the kit has no tables of ppmos. The SG13G2 ppmos_boost's worst item was
+its rise transition between points, 1.26 % (2.26 ps) over ngspice.
 
 | kit | worst arc error (%) | worst arc error (ps) | median error against the kit's tables | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|---|
-| sky130 | 1.50 % (-1.35 ps, nand4_1 D to Y fall) | -7.32 ps (0.76 %, nand4_1 A to Y rise) | 8.20 % | 8.27 % | 9.65 % | 8.17 % | 7.02 % |
-| sg13g2 | 1.41 % (-1.86 ps, nand4_1 C to Y rise, between points) | -11.25 ps (0.36 %, nand4_1 C to Y fall transition) | 3.82 % | 3.77 % | 4.38 % | 3.50 % | 3.68 % |
+| sky130 | 1.50 % (-1.35 ps, nand4_1 D to Y fall) | -7.32 ps (0.76 %, nand4_1 A to Y rise) | 8.26 % | 8.80 % | 9.46 % | 8.43 % | 6.44 % |
+| sg13g2 | 1.84 % (-4.13 ps, nor2_1 B to Y fall, between points) | -14.60 ps (0.60 %, nor2_1 B to Y rise transition) | 3.93 % | 3.64 % | 4.85 % | 3.35 % | 3.97 % |
 
 The reference check's bar on plain netlists is 25 %.
 
@@ -571,15 +574,20 @@ of its zero-shift ring, and the `recovery` row must then fail. It read the ring 
 off on sky130 and 3.74 mV off on SG13G2. The planted fault `tests/faults/nnmos_length_KIT.patch` makes the pull-down nMOS of the kept nnmos
 twice as long, and the copy's own recovery gate (a `[[fault]]` with `command` and `says`) must then
 print that a fresh nnmos value differs from its committed one by more than the pair's noise bound.
-It is caught by the fresh chain sample and not only by a deck key. On SG13G2 the zero-shift point
-moved by 228.6 mV through the pair's S (bound 1.308 mV) in a copy run on 2026-12-20, and the
-copy's 21-stage nnmos rings then ran past the time sized for them and failed. The planted fault `tests/faults/transition_10_90.patch`
+It is caught by the fresh chain sample and not only by a deck key. In the test command's run on a clean
+clone of commit bef6595 the zero-shift point moved by 157.2 mV through the pair's S on sky130
+(bound 0.287 mV) and 228.6 mV on SG13G2 (bound 1.308 mV), and on both kits the copy's 21-stage nnmos
+rings then ran past the time sized for them and failed. The planted fault `tests/faults/transition_10_90.patch`
 measures every output transition between 10 % and 90 % of the swing, and its copy characterises
 the library again (`tests/faults/build_liberty.sh`), so signoff's arcs check must fail. In the run
 of commit 731ac05 it failed first on inv_1's falling slew from A, 44.8 % over ngspice on sky130
 (115.7 ps against 79.89 ps) and 42.6 % on SG13G2 (500.5 ps against 350.9 ps).
 
 CI runs `.ci/run`, which installs the packages and calls `bash scripts/test.sh`. On 2026-12-20 a
+clean clone of commit bef6595, with the seven cells and both gated pairs, passed it in 17 min 43 s
+on 8 cores with an empty HOME. Its libraries took 168 s (sky130) and 181 s (SG13G2), where the
+ppmos_boost grid's fourth round ran nearly alone, and each kit's faults check took 275 s and 274 s
+for its four faulted copies. It was not run pinned to 2 cores. Before nnmos and ppmos, a
 clean clone of main (commit 731ac05) passed it in 14 min 38 s on 8 cores with an empty HOME, and
 commit 2c91c4f in 14 min 39 s. The two libraries took 170 s (sky130) and 76 s (SG13G2) of it, and
 each kit's faults check 292 s and 195 s for its three faulted copies, of which the one with the
