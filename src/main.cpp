@@ -81,7 +81,8 @@ std::vector<std::string> split_list(const std::string& text) {
 }
 
 
-const std::vector<std::string> first_pair = {"nand4_1", "nor3_1"};
+// The pair the tolerance and ring studies work on
+const std::vector<std::string> first_pair = gated_pairs().front();
 
 DelayTable read_committed(const fs::path& results, const Kit& kit, const std::string& corner, const std::string& cell) {
     const std::string& name = kit.cell(cell).name;

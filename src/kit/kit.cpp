@@ -124,39 +124,18 @@ bool has_port(const Subckt& subckt, const std::string& pin) {
                        [&](const std::string& port) { return lower_case(port) == key; });
 }
 
-// An own cell holds transistors of the kit's standard-cell types only, so that it measures their shift
-void check_own_devices(const MonitorCell& cell, const Subckt& subckt, const Kit& kit, const fs::path& kit_file) {
-    auto listed = [](const std::vector<std::string>& types, const std::string& model) {
-        return std::any_of(types.begin(), types.end(),
-                           [&](const std::string& type) { return lower_case(type) == lower_case(model); });
-    };
-    std::vector<std::string> types = kit.nmos;
-    types.insert(types.end(), kit.pmos.begin(), kit.pmos.end());
-    for (const auto& instance : subckt.instances)
-        if (!listed(types, instance.model))
-            throw KitError(fmt::format("{}: instance {} of own cell {} ({}) is of type {}, which is not one of the "
-                                       "kit's standard-cell types ({})",
-                                       kit_file.string(), instance.name, cell.name, cell.spice.string(),
-                                       instance.model, fmt::join(types, ", ")));
-    if (!subckt.other_lines.empty())
-        throw KitError(fmt::format("{}: own cell {} ({}) holds an element that is not a transistor: {}",
-                                   kit_file.string(), cell.name, cell.spice.string(), subckt.other_lines.front()));
-    if (subckt.instances.empty())
-        throw KitError(fmt::format("{}: own cell {} ({}) holds no transistor", kit_file.string(), cell.name,
-                                   cell.spice.string()));
-    for (const auto& name : cell.restorer)
-        if (std::none_of(subckt.instances.begin(), subckt.instances.end(),
-                         [&](const Instance& instance) { return lower_case(instance.name) == lower_case(name); }))
-            throw KitError(fmt::format("{}: restorer {} of cell {} is not an instance of {}", kit_file.string(), name,
-                                       cell.name, subckt.name));
-}
-
 void check_cell(const MonitorCell& cell, const Kit& kit, const SubcktLibrary& library, const fs::path& kit_file) {
     if (!library.has(cell.subckt))
         throw KitError(fmt::format("{}: cell {} names subcircuit {}, which is not in {}", kit_file.string(), cell.name,
                                    cell.subckt, cell.spice.string()));
     const Subckt& subckt = library.get(cell.subckt);
-    if (cell.own) check_own_devices(cell, subckt, kit, kit_file);
+    if (cell.own) {
+        try {
+            check_own_cell(kit, cell, subckt);
+        } catch (const KitError& error) {
+            throw KitError(fmt::format("{}: {}", kit_file.string(), error.what()));
+        }
+    }
     auto require_port = [&](const std::string& pin, const char* role) {
         if (!has_port(subckt, pin))
             throw KitError(fmt::format("{}: cell {} has no {} pin {} (ports of {}: {})", kit_file.string(), cell.name,
@@ -223,6 +202,48 @@ void check_cell(const MonitorCell& cell, const Kit& kit, const SubcktLibrary& li
 }
 
 }  // namespace
+
+std::string transistor_type(const Kit& kit, const std::string& model) {
+    auto listed = [&](const std::vector<std::string>& types) {
+        return std::any_of(types.begin(), types.end(),
+                           [&](const std::string& type) { return lower_case(type) == lower_case(model); });
+    };
+    if (listed(kit.nmos)) return "nmos";
+    if (listed(kit.pmos)) return "pmos";
+    return "";
+}
+
+void check_own_cell(const Kit& kit, const MonitorCell& cell, const Subckt& subckt) {
+    // Transistors of the kit's standard-cell types only, so that the cell measures their shift
+    for (const auto& instance : subckt.instances)
+        if (transistor_type(kit, instance.model).empty())
+            throw KitError(fmt::format("instance {} of own cell {} ({}) is of type {}, which is not one of the "
+                                       "kit's standard-cell types (nMOS {}, pMOS {})",
+                                       instance.name, cell.name, cell.spice.string(), instance.model,
+                                       fmt::join(kit.nmos, " "), fmt::join(kit.pmos, " ")));
+    if (!subckt.other_lines.empty())
+        throw KitError(fmt::format("own cell {} ({}) holds an element that is not a transistor: {}", cell.name,
+                                   cell.spice.string(), subckt.other_lines.front()));
+    if (subckt.instances.empty())
+        throw KitError(fmt::format("own cell {} ({}) holds no transistor", cell.name, cell.spice.string()));
+
+    // A candidate's restorers are instances of the type other than its own
+    if (cell.candidate.empty()) return;
+    if (cell.restorer.empty()) throw KitError(fmt::format("candidate {} names no restorer", cell.name));
+    const std::string other = cell.candidate == "nnmos" ? "pmos" : "nmos";
+    for (const auto& name : cell.restorer) {
+        const auto found = std::find_if(subckt.instances.begin(), subckt.instances.end(),
+                                        [&](const Instance& instance) { return lower_case(instance.name) == lower_case(name); });
+        if (found == subckt.instances.end())
+            throw KitError(fmt::format("restorer {} is not an instance of {} (candidate {})", name, subckt.name,
+                                       cell.name));
+        if (transistor_type(kit, found->model) != other)
+            throw KitError(fmt::format("restorer {} has model {}, but an {} candidate is restored by {} devices "
+                                       "(candidate {})",
+                                       found->name, found->model, cell.candidate, other == "pmos" ? "pMOS" : "nMOS",
+                                       cell.name));
+    }
+}
 
 const MonitorCell& Kit::cell(const std::string& wanted) const {
     std::string key = lower_case(wanted);

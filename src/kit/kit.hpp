@@ -67,6 +67,15 @@ struct Kit {
     const Corner& corner(const std::string& name) const;
 };
 
+struct Subckt;
+
+// The type of a transistor model by the kit's lists: "nmos", "pmos", or empty for neither
+std::string transistor_type(const Kit& kit, const std::string& model);
+
+// An own cell holds transistors of the kit's standard-cell types only, and a candidate's restorers
+// are instances of the type other than its own; a KitError naming the instance otherwise
+void check_own_cell(const Kit& kit, const MonitorCell& cell, const Subckt& subckt);
+
 // Reads kits_dir/NAME.toml. Paths in it are relative to $PDK_ROOT, or to pdk_root where given.
 // Every missing file, section or field is a KitError naming what was looked for and where.
 Kit load_kit(const std::string& name, const std::filesystem::path& kits_dir,

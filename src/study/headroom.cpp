@@ -29,11 +29,6 @@ const double start_s = 100e-12;
 const double edge_s = 50e-12;
 const char* const sweep_step = "1m";
 
-bool listed(const std::string& model, const std::vector<std::string>& names) {
-    const std::string key = lower_case(model);
-    return std::any_of(names.begin(), names.end(), [&](const std::string& name) { return lower_case(name) == key; });
-}
-
 bool is_nnmos(const MonitorCell& candidate) { return own_type(candidate) == "nmos"; }
 
 std::string where(const Kit& kit, const MonitorCell& candidate) {
@@ -50,36 +45,19 @@ Subckt candidate_subckt(const Kit& kit, const MonitorCell& candidate) {
     }
 }
 
+// The kit loader's own-cell rules, for a candidate that may not come from a kit file
 void check_devices(const Kit& kit, const MonitorCell& candidate, const Subckt& cell) {
-    for (const auto& instance : cell.instances)
-        if (!listed(instance.model, kit.nmos) && !listed(instance.model, kit.pmos))
-            throw HeadroomError(fmt::format(
-                "{}: instance {} has model {}, which is not one of the kit's standard-cell transistor types "
-                "(nMOS {}, pMOS {})",
-                where(kit, candidate), instance.name, instance.model, fmt::join(kit.nmos, " "),
-                fmt::join(kit.pmos, " ")));
+    try {
+        check_own_cell(kit, candidate, cell);
+    } catch (const KitError& error) {
+        throw HeadroomError(fmt::format("{}: {}", where(kit, candidate), error.what()));
+    }
 }
 
-// Removes the restoring devices, each of which must be an instance of the other type
-Subckt without_restorer(const Kit& kit, const MonitorCell& candidate, const Subckt& cell) {
-    if (candidate.restorer.empty()) throw HeadroomError(where(kit, candidate) + " names no restorer");
-    const bool nnmos = is_nnmos(candidate);
-    const auto& other = nnmos ? kit.pmos : kit.nmos;
-
+// Removes the restoring devices, which check_devices has found in the netlist
+Subckt without_restorer(const MonitorCell& candidate, const Subckt& cell) {
     std::set<std::string> removed;
-    for (const auto& name : candidate.restorer) {
-        const auto found = std::find_if(cell.instances.begin(), cell.instances.end(),
-                                        [&](const Instance& instance) { return lower_case(instance.name) == lower_case(name); });
-        if (found == cell.instances.end())
-            throw HeadroomError(fmt::format("{}: restorer {} is not an instance of {}", where(kit, candidate), name,
-                                            cell.name));
-        if (!listed(found->model, other))
-            throw HeadroomError(fmt::format("{}: restorer {} has model {}, but an {} candidate is restored by {} devices",
-                                            where(kit, candidate), found->name, found->model, candidate.candidate,
-                                            nnmos ? "pMOS" : "nMOS"));
-        removed.insert(lower_case(name));
-    }
-
+    for (const auto& name : candidate.restorer) removed.insert(lower_case(name));
     Subckt stripped = cell;
     stripped.instances.clear();
     for (const auto& instance : cell.instances)
@@ -116,7 +94,7 @@ Job headroom_job(const Kit& kit, const MonitorCell& candidate, const Tolerance& 
     // Read the netlist and write both shifted copies
     const Subckt original = candidate_subckt(kit, candidate);
     check_devices(kit, candidate, original);
-    const Subckt stripped = without_restorer(kit, candidate, original);
+    const Subckt stripped = without_restorer(candidate, original);
     const std::string whole_name = "whole_" + candidate.name;
     const std::string stripped_name = "stripped_" + candidate.name;
     std::string whole_text, stripped_text;
