@@ -16,6 +16,9 @@ Ven en 0 PWL(0 0 @RELEASE@ 0 @RELEASE_END@ @VDD@)
 * monitor cells, each driving the next one's ring pin
 @STAGES@
 
+* Keep only the enable stage's output: a 161-stage ring at a 1 ps step holds 2 to 5 GB when every
+* node is kept, and a few such runs at once exhaust the machine's memory.
+.save v(n0)
 .tran @STEP@ @STOP@ 0 @STEP@
 
 * While the enable is low n0 sits high, so the release launches a falling edge at n0 and the first

@@ -23,6 +23,10 @@ for kit in sky130 sg13g2; do
     build/shift-lens rings --kit "$kit" --cells nand4_1,nor3_1,nnmos,ppmos --lengths 21 --results "$out/results" \
         -o "$out/results/$kit/tt/rings.csv" --report "$out/rings-$kit.md" --run "main job" >/dev/null
     cat "$out/rings-$kit.md"
+    echo "== estimating the 21-stage rings of nand4_1 and nor3_1 on $kit at (30, -20) mV, which estimate reads to accept that length"
+    build/shift-lens ring-estimates --kit "$kit" --cells nand4_1,nor3_1 --lengths 21 --results "$out/results" \
+        -o "$out/results/$kit/tt/ring-estimates.csv" --report "$out/ring-estimates-$kit.md" --run "main job" >/dev/null
+    cat "$out/ring-estimates-$kit.md"
 
     echo "== simulating a $kit die at dVtn $dvtn mV, dVtp $dvtp mV as 160-stage chains, and estimating its shifts"
     build/shift-lens chip --kit "$kit" --dvtn "$dvtn" --dvtp "$dvtp" --die "$kit-die" --results "$out/results" \

@@ -30,6 +30,38 @@ mkdir -p "$SHIFTLENS_CACHE"
 echo "test-cache: $SHIFTLENS_CACHE, emptied"
 
 step "unit tests" ctest --test-dir build --output-on-failure -j "$(nproc)"
+
+# Build the unit tests with ASan and UBSan in build/sanitize and run them all. The libstdc++
+# assertions are on because ASan cannot see a read of a string's terminating zero. Reports go
+# to files, so that one from a test that must fail anyway still fails the step.
+sanitized_unit_tests() {
+    local folder=build/sanitize
+    local reports=$PWD/$folder/reports
+    local sanitizers="-fsanitize=address,undefined -fno-sanitize-recover=all"
+    cmake -S . -B "$folder" -DCMAKE_BUILD_TYPE=Debug \
+        -DCMAKE_CXX_FLAGS="-O1 $sanitizers -fno-omit-frame-pointer -g -D_GLIBCXX_ASSERTIONS" \
+        -DCMAKE_EXE_LINKER_FLAGS="$sanitizers" >/dev/null || return 1
+    cmake --build "$folder" -j "$(nproc)" || return 1
+
+    # Run with an empty report folder
+    rm -rf "$reports"
+    mkdir -p "$reports"
+    ASAN_OPTIONS="detect_leaks=1:log_path=$reports/asan" \
+        UBSAN_OPTIONS="halt_on_error=1:print_stacktrace=1:log_path=$reports/ubsan" \
+        ctest --test-dir "$folder" --output-on-failure -j "$(nproc)"
+    local status=$?
+
+    # Fail on any report
+    local found=("$reports"/*)
+    if [ -e "${found[0]}" ]; then
+        cat "${found[@]}"
+        echo "sanitizer reports in $reports: ${#found[@]}"
+        return 1
+    fi
+    return "$status"
+}
+step "unit tests under AddressSanitizer and UBSan" sanitized_unit_tests
+
 for kit in sky130 sg13g2; do
     step "decks of the committed $kit tables" build/shift-lens tables --kit "$kit"
     step "recovery gate on $kit: both gated pairs with a fresh sample, every chain table's zero-shift point and each pair's 21-stage ring gate" \

@@ -65,6 +65,8 @@ std::vector<std::string> tolerance_names() {
     return {"default-1p", "default-2p", "default-5p", "tight-1p", "tight-2p", "tight-5p"};
 }
 
+Tolerance reference_tolerance() { return tolerance("tight-1p"); }
+
 std::string kit_spiceinit(const Kit& kit) {
     std::string text = "* shift-lens run on " + kit.name + "\nset num_threads=1\n";
     for (const auto& file : kit.osdi) text += "osdi '" + file.string() + "'\n";

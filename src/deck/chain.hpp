@@ -26,6 +26,9 @@ struct Tolerance {
 };
 Tolerance tolerance(const std::string& name);  // default-1p, tight-5p and the like
 std::vector<std::string> tolerance_names();
+// The finest setting of the study (tight-1p). Zero-shift rings, whose laps are absolute delays
+// held against measured ones, and the dies that stand in for silicon run at it.
+Tolerance reference_tolerance();
 
 // A chain of identical stages. The measured span runs from the input of stage `first`
 // over `span` stages; the stages before it shape the input slew and the ones after it load it.

@@ -2,7 +2,7 @@
 #include "source_dir.hpp"
 #include "kit/kit.hpp"
 
-#include "liberty/function.hpp"
+#include "logic/function.hpp"
 #include "netlist/netlist.hpp"
 
 #include <fmt/format.h>

@@ -2,7 +2,7 @@
 #include "liberty/arcs.hpp"
 
 #include "deck/template.hpp"
-#include "liberty/function.hpp"
+#include "logic/function.hpp"
 #include "netlist/netlist.hpp"
 
 #include <fmt/format.h>

@@ -1,7 +1,7 @@
 // Lookup tables and their interpolation
 #pragma once
 
-#include "study/table.hpp"
+#include "table/error.hpp"
 
 #include <vector>
 

@@ -1,6 +1,7 @@
 // Characterisation of a monitor library
 #include "liberty/library.hpp"
 
+#include "deck/chain.hpp"
 #include "netlist/netlist.hpp"
 
 #include <fmt/format.h>
@@ -8,9 +9,17 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
-#include <map>
+#include <condition_variable>
+#include <deque>
+#include <exception>
 #include <functional>
+#include <map>
+#include <memory>
+#include <mutex>
+#include <ostream>
 #include <set>
+#include <stdexcept>
+#include <thread>
 
 namespace shiftlens {
 
@@ -19,6 +28,9 @@ namespace {
 using GridPoint = std::pair<double, double>;  // transition, load in library units
 
 const std::vector<std::string> timing_tables = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+
+// A piece's runs take at least this many model loads, so splitting adds at most 5 % to a deck
+const double loads_a_piece = 20;
 
 double timing_value(const ArcValues& values, const std::string& table) {
     if (table == "cell_rise") return values.cell_rise;
@@ -33,6 +45,18 @@ double median(std::vector<double> values) {
     return values.size() % 2 ? values[half] : 0.5 * (values[half - 1] + values[half]);
 }
 
+struct CellState;
+
+// One ngspice run of a cell's round: points of one arc, or the cell's DC states
+struct Deck {
+    CellState* state = nullptr;
+    std::string pin;  // empty for the leakage deck
+    std::vector<GridPoint> points;
+    Job job;
+    int round = 0;
+    long order = 0;  // when it was issued
+};
+
 // One cell's grid and every point simulated for it
 struct CellState {
     const MonitorCell* cell = nullptr;
@@ -40,9 +64,13 @@ struct CellState {
     std::vector<double> loads;
     std::map<GridPoint, std::map<std::string, ArcValues>> simulated;
     std::vector<LeakageState> leakage;
-    bool refining = true;
     int rounds = 0;
     std::vector<GridMiss> misses;
+    int devices = 0;
+    double load_seconds = 0;                      // its leakage deck's time, nearly all of it the model load
+    std::map<std::string, double> run_seconds;    // a run's time by pin, from the pin's last round
+    int outstanding = 0;                          // decks of the round still to finish
+    std::vector<std::pair<const Deck*, JobResult>> finished;
 };
 
 std::vector<GridPoint> grid_points(const CellState& state) {
@@ -85,6 +113,302 @@ int interval_of(const std::vector<double>& axis, double value) {
         if (value > axis[i] && value < axis[i + 1]) return static_cast<int>(i);
     return -1;
 }
+
+// What the library measures by, in its own units
+struct Measure {
+    const Kit* kit = nullptr;
+    std::string corner_name;
+    const Corner* corner = nullptr;
+    Thresholds levels;
+    double time_scale = 1;
+    double load_scale = 1;
+    double absolute = 0;  // the midpoint bound in time units
+};
+
+// Judges every midpoint of a cell against bilinear interpolation of its grid, keeping the misses
+// and the worst error of each interval that missed
+void judge(CellState& state, const Measure& measure, const LibraryOptions& options, std::map<int, double>& split_x,
+           std::map<int, double>& split_y) {
+    auto mark = [](std::map<int, double>& splits, int interval, double miss) {
+        splits[interval] = std::max(splits[interval], miss);
+    };
+    state.misses.clear();
+    for (const auto& pin : state.cell->inputs)
+        for (const auto& table_name : timing_tables) {
+            const Table2 table = grid_table(state, pin, [&](const ArcValues& values) {
+                return timing_value(values, table_name) / measure.time_scale;
+            });
+            auto compared = [&](const GridPoint& point) {
+                return std::pair{timing_value(state.simulated.at(point).at(pin), table_name) / measure.time_scale,
+                                 interpolate(table, point.first, point.second)};
+            };
+            auto error = [&](const GridPoint& point) {
+                const auto [simulated, interpolated] = compared(point);
+                return std::abs(interpolated - simulated) /
+                       std::max(options.miss_relative * std::abs(simulated), measure.absolute);
+            };
+            for (const auto& point : test_points(state)) {
+                const auto [simulated, interpolated] = compared(point);
+                if (!misses(simulated, interpolated, options.miss_relative, measure.absolute)) continue;
+                state.misses.push_back({pin, table_name, point.first, point.second, simulated, interpolated});
+                const int i = interval_of(state.transitions, point.first);
+                const int j = interval_of(state.loads, point.second);
+                const double miss = error(point);
+                if (i >= 0 && j < 0) mark(split_x, i, miss);
+                else if (j >= 0 && i < 0) mark(split_y, j, miss);
+                else {
+                    // a cell centre: split the axis whose edge midpoints miss by more
+                    const double along_x = std::max(error({point.first, state.loads[j]}),
+                                                     error({point.first, state.loads[j + 1]}));
+                    const double along_y = std::max(error({state.transitions[i], point.second}),
+                                                    error({state.transitions[i + 1], point.second}));
+                    if (along_x >= along_y) mark(split_x, i, miss);
+                    else mark(split_y, j, miss);
+                }
+            }
+        }
+}
+
+// Runs every cell's rounds on the pool's count of workers. A cell's next round is issued as soon
+// as its own round ends, so no cell waits for another's. Each worker runs one deck at a time
+// through a pool of its own, because a pool's run returns only when its whole batch is done.
+class Refinement {
+public:
+    Refinement(const Measure& measure, const LibraryOptions& options, const Pool& pool, LibraryCost& spent)
+        : measure_(measure), options_(options), progress_(pool.options().progress), spent_(spent) {
+        // Give each worker its own run folder, and report progress here rather than per worker
+        for (int k = 0; k < pool.options().jobs; ++k) {
+            PoolOptions lane = pool.options();
+            lane.jobs = 1;
+            lane.work_dir = pool.options().work_dir / fmt::format("lane-{}", k);
+            lane.progress = nullptr;
+            lanes_.push_back(std::make_unique<Pool>(lane));
+        }
+    }
+
+    void run(std::vector<CellState>& states) {
+        for (auto& state : states) issue(state, 1);
+        std::vector<std::thread> workers;
+        for (auto& lane : lanes_) workers.emplace_back([this, &lane] { work(*lane); });
+        for (auto& worker : workers) worker.join();
+        if (failure_) std::rethrow_exception(failure_);
+    }
+
+private:
+    void say(const std::string& line) {
+        if (progress_) *progress_ << "library: " << line << std::endl;
+    }
+
+    void work(Pool& lane) {
+        std::unique_lock<std::mutex> guard(lock_);
+        for (;;) {
+            changed_.wait(guard, [&] { return failure_ || !ready_.empty() || running_ == 0; });
+            if (failure_ || ready_.empty()) break;
+
+            // Take the earliest round's costliest deck
+            auto next = std::min_element(ready_.begin(), ready_.end(), [](const Deck* a, const Deck* b) {
+                if (a->round != b->round || a->job.cost != b->job.cost)
+                    return starts_before(a->round, a->job.cost, b->round, b->job.cost);
+                return a->order < b->order;
+            });
+            Deck* deck = *next;
+            ready_.erase(next);
+            ++running_;
+            spent_.most_in_flight = std::max(spent_.most_in_flight, running_);
+            guard.unlock();
+
+            JobResult result;
+            std::exception_ptr problem;
+            try {
+                result = lane.run({deck->job}).front();
+            } catch (...) {
+                problem = std::current_exception();
+            }
+
+            guard.lock();
+            --running_;
+            try {
+                if (problem) std::rethrow_exception(problem);
+                account(*deck, result);
+                if (!result.ok) throw JobError(result.error);
+                CellState& state = *deck->state;
+                state.finished.emplace_back(deck, std::move(result));
+                if (--state.outstanding == 0) finish_round(state);
+            } catch (...) {
+                if (!failure_) failure_ = std::current_exception();
+            }
+            changed_.notify_all();
+        }
+        changed_.notify_all();
+    }
+
+    void account(const Deck& deck, const JobResult& result) {
+        spent_.decks += 1;
+        spent_.runs += deck.job.points;
+        spent_.cached += result.cached ? 1 : 0;
+        spent_.ngspice_seconds += result.cached ? 0.0 : result.seconds;
+        failed_ += result.ok ? 0 : 1;
+        say(fmt::format("{}/{} decks done, {} cached, {} failed ({}{})", spent_.decks, issued_, spent_.cached, failed_,
+                        result.name, result.ok ? "" : ", FAILED"));
+    }
+
+    Deck& add(CellState& state, const std::string& pin, std::vector<GridPoint> points, Job job) {
+        decks_.push_back({&state, pin, std::move(points), std::move(job), state.rounds, issued_++});
+        return decks_.back();
+    }
+
+    Job arc_deck(const CellState& state, const std::string& pin, const std::vector<GridPoint>& points,
+                 const std::string& name) const {
+        std::vector<ArcPoint> arc_points;
+        for (const auto& [transition, load] : points)
+            arc_points.push_back({transition * measure_.time_scale, load * measure_.load_scale});
+        return arc_job(*measure_.kit, *state.cell, pin, measure_.corner_name, measure_.levels, arc_points, name);
+    }
+
+    // Issues a cell's decks of a round: every grid point and midpoint not yet simulated
+    void issue(CellState& state, int round) {
+        state.rounds = round;
+        std::vector<GridPoint> wanted;
+        std::set<GridPoint> seen;
+        for (const auto& point : grid_points(state))
+            if (!state.simulated.count(point) && seen.insert(point).second) wanted.push_back(point);
+        for (const auto& point : test_points(state))
+            if (!state.simulated.count(point) && seen.insert(point).second) wanted.push_back(point);
+
+        // Cost each deck by its runs. The first round has no measured time, so its decks rank by
+        // runs times the cell's devices, as a run's time grows with them; they are never split,
+        // because every cell's first decks start together and fill the pool. Later rounds take
+        // each pin's time a run from its last round and the model load from the cell's leakage
+        // deck, both as ngspice measured them (a cached deck keeps the time of the run that made
+        // it, so a rerun from the cache splits the same way and finds every piece).
+        const Kit& kit = *measure_.kit;
+        const int runs = 2 * static_cast<int>(wanted.size());
+        std::vector<Deck*> added;
+        auto base = [&](const std::string& pin) {
+            return fmt::format("{}/{}/{}/{}/round{}", kit.name, measure_.corner_name, state.cell->name, pin, round);
+        };
+        if (wanted.empty()) throw std::logic_error(fmt::format("round {} of {} has no new points", round, state.cell->name));
+        if (options_.per_point || round == 1) {
+            for (const auto& pin : state.cell->inputs) {
+                const double point_cost = round == 1 ? 2.0 * state.devices
+                                                     : state.load_seconds + 2 * state.run_seconds.at(pin);
+                if (options_.per_point)
+                    for (size_t k = 0; k < wanted.size(); ++k) {
+                        Job job = arc_deck(state, pin, {wanted[k]}, fmt::format("{}/point{}", base(pin), k));
+                        job.cost = point_cost;
+                        added.push_back(&add(state, pin, {wanted[k]}, std::move(job)));
+                    }
+                else {
+                    Job job = arc_deck(state, pin, wanted, base(pin));
+                    job.cost = runs * point_cost / 2;
+                    added.push_back(&add(state, pin, wanted, std::move(job)));
+                }
+            }
+        } else {
+            // Split a deck that would take longer than its share of the round, the round's time
+            // over the workers, so that a cell's last round does not run on one worker alone
+            double round_seconds = 0;
+            for (const auto& pin : state.cell->inputs)
+                round_seconds += state.load_seconds + runs * state.run_seconds.at(pin);
+            const double share = round_seconds / static_cast<double>(lanes_.size());
+            for (const auto& pin : state.cell->inputs) {
+                const int pieces = deck_pieces(runs * state.run_seconds.at(pin), state.load_seconds, share,
+                                               static_cast<int>(wanted.size()));
+                int part = 0;
+                for (const auto& [first, last] : piece_ranges(static_cast<int>(wanted.size()), pieces)) {
+                    std::vector<GridPoint> points(wanted.begin() + first, wanted.begin() + last);
+                    const std::string name =
+                        pieces == 1 ? base(pin) : fmt::format("{}/part{}of{}", base(pin), ++part, pieces);
+                    Job job = arc_deck(state, pin, points, name);
+                    job.cost = state.load_seconds + 2 * (last - first) * state.run_seconds.at(pin);
+                    added.push_back(&add(state, pin, std::move(points), std::move(job)));
+                }
+            }
+        }
+        if (round == 1) {
+            Job job = leakage_job(kit, *state.cell, measure_.corner_name,
+                                  fmt::format("{}/{}/{}/leakage", kit.name, measure_.corner_name, state.cell->name));
+            job.cost = static_cast<double>(job.points) * state.devices;
+            added.push_back(&add(state, "", {}, std::move(job)));
+        }
+        state.outstanding = static_cast<int>(added.size());
+        ready_.insert(ready_.end(), added.begin(), added.end());
+    }
+
+    // Takes a cell's finished round, and ends the cell or issues its next round
+    void finish_round(CellState& state) {
+        const Corner& corner = *measure_.corner;
+
+        // Take the DC states first, because each arc run must settle at the level of the state it ends in
+        for (const auto& [deck, result] : state.finished)
+            if (deck->pin.empty()) {
+                state.leakage = leakage_states(result.values(), *state.cell, corner.vdd, result.name);
+                state.load_seconds = result.seconds;
+            }
+
+        // Store every point, and time each pin's runs
+        struct Timing {
+            double seconds = 0;
+            int decks = 0;
+            int runs = 0;
+        };
+        std::map<std::string, Timing> timings;
+        for (const auto& [deck, result] : state.finished) {
+            if (deck->pin.empty()) continue;
+            const auto& values = result.values();
+            const auto [high_end, low_end] = arc_end_levels(state.leakage, *state.cell, deck->pin);
+            for (size_t p = 0; p < deck->points.size(); ++p) {
+                const GridPoint& grid_point = deck->points[p];
+                const ArcPoint point{grid_point.first * measure_.time_scale, grid_point.second * measure_.load_scale};
+                state.simulated[grid_point][deck->pin] =
+                    arc_values(values[2 * p], values[2 * p + 1], *state.cell, deck->pin, corner.vdd, measure_.levels,
+                               point, result.name, static_cast<int>(p), high_end, low_end);
+            }
+            Timing& timing = timings[deck->pin];
+            timing.seconds += result.seconds;
+            timing.decks += 1;
+            timing.runs += deck->job.points;
+        }
+        for (const auto& [pin, timing] : timings)
+            state.run_seconds[pin] = seconds_a_run(timing.seconds, timing.decks, timing.runs, state.load_seconds);
+        state.finished.clear();
+
+        // Grow each axis by the intervals that missed, the worst first while it has room
+        std::map<int, double> split_x;  // interval, its worst midpoint error
+        std::map<int, double> split_y;
+        judge(state, measure_, options_, split_x, split_y);
+        const std::string grid = fmt::format("{} x {}", state.transitions.size(), state.loads.size());
+        if (state.misses.empty()) {
+            say(fmt::format("{} done after {} rounds on a {} grid", state.cell->name, state.rounds, grid));
+            return;
+        }
+        std::vector<double> transitions = grown_axis(state.transitions, split_x, options_.max_points);
+        std::vector<double> loads = grown_axis(state.loads, split_y, options_.max_points);
+        if ((transitions == state.transitions && loads == state.loads) || state.rounds == options_.max_rounds) {
+            say(fmt::format("{} still misses at {} midpoints of its {} grid after {} rounds, so it is left out",
+                            state.cell->name, state.misses.size(), grid, state.rounds));
+            return;
+        }
+        state.transitions = transitions;
+        state.loads = loads;
+        issue(state, state.rounds + 1);
+    }
+
+    const Measure& measure_;
+    const LibraryOptions& options_;
+    std::ostream* progress_;
+    LibraryCost& spent_;
+    std::vector<std::unique_ptr<Pool>> lanes_;
+
+    std::mutex lock_;
+    std::condition_variable changed_;
+    std::deque<Deck> decks_;     // every deck issued, never moved
+    std::vector<Deck*> ready_;
+    long issued_ = 0;
+    int running_ = 0;
+    int failed_ = 0;
+    std::exception_ptr failure_;
+};
 
 }  // namespace
 
@@ -132,6 +456,61 @@ bool misses(double simulated, double interpolated, double relative, double absol
     return error > relative * std::abs(simulated) && error > absolute;
 }
 
+std::vector<double> grown_axis(const std::vector<double>& axis, const std::map<int, double>& misses, int max_points) {
+    for (const auto& [interval, miss] : misses)
+        if (interval < 0 || interval + 1 >= static_cast<int>(axis.size()))
+            throw std::invalid_argument(fmt::format("interval {} lies outside an axis of {} points", interval, axis.size()));
+    std::vector<double> grown = axis;
+    for (int i : worst_splits(misses, max_points - static_cast<int>(axis.size())))
+        grown.push_back(0.5 * (axis[i] + axis[i + 1]));
+    std::sort(grown.begin(), grown.end());
+    return grown;
+}
+
+void leave_out_missing(LibraryModel& library) {
+    std::vector<CellModel> kept;
+    for (auto& cell : library.cells)
+        (cell.misses.empty() ? kept : library.left_out).push_back(std::move(cell));
+    library.cells = std::move(kept);
+}
+
+double seconds_a_run(double seconds, int decks, int runs, double load_seconds) {
+    if (!(seconds >= 0) || !(load_seconds >= 0) || !std::isfinite(seconds) || !std::isfinite(load_seconds) ||
+        decks < 1 || runs < 1)
+        throw std::invalid_argument(fmt::format("no time a run from {} s over {} decks of {} runs with a {} s load",
+                                                seconds, decks, runs, load_seconds));
+    return std::max(0.0, seconds - decks * load_seconds) / runs;
+}
+
+int deck_pieces(double runs_seconds, double load_seconds, double share_seconds, int points) {
+    if (!(runs_seconds >= 0) || !(load_seconds >= 0) || !(share_seconds > 0) || !std::isfinite(runs_seconds) ||
+        !std::isfinite(load_seconds) || !std::isfinite(share_seconds) || points < 1)
+        throw std::invalid_argument(fmt::format("no split of {} points whose runs take {} s with a {} s load into "
+                                                "shares of {} s",
+                                                points, runs_seconds, load_seconds, share_seconds));
+    // Allow for rounding, so that a deck of exactly eight shares makes eight pieces and not nine
+    const double wanted = std::ceil((load_seconds + runs_seconds) / share_seconds * (1 - 1e-12));
+    const double affordable = load_seconds > 0 ? std::floor(runs_seconds / (loads_a_piece * load_seconds)) : points;
+    return static_cast<int>(std::max(1.0, std::min({wanted, affordable, static_cast<double>(points)})));
+}
+
+std::vector<std::pair<int, int>> piece_ranges(int points, int pieces) {
+    if (points < 1 || pieces < 1 || pieces > points)
+        throw std::invalid_argument(fmt::format("no {} pieces of {} points", pieces, points));
+    std::vector<std::pair<int, int>> ranges;
+    int first = 0;
+    for (int k = 0; k < pieces; ++k) {
+        const int size = points / pieces + (k < points % pieces ? 1 : 0);
+        ranges.emplace_back(first, first + size);
+        first += size;
+    }
+    return ranges;
+}
+
+bool starts_before(int round_a, double cost_a, int round_b, double cost_b) {
+    return round_a < round_b || (round_a == round_b && cost_a > cost_b);
+}
+
 LibraryModel characterise_library(const Kit& kit, const std::string& corner_name, const std::vector<std::string>& cells,
                                   Pool& pool, const std::string& run, const LibraryOptions& options, LibraryCost* cost) {
     const Corner& corner = kit.corner(corner_name);
@@ -143,18 +522,25 @@ LibraryModel characterise_library(const Kit& kit, const std::string& corner_name
     library.header = read_liberty_header(corner.liberty);
     library.run = run;
     library.name = fmt::format("shift_lens_{}_{}", kit.name, corner_name);
-    const Thresholds levels = thresholds(library.header);
-    const double time_scale = unit_scale(library.header.time_unit, "time");
-    const double load_scale = unit_scale(library.header.capacitive_load_unit, "capacitance");
+    Measure measure;
+    measure.kit = &kit;
+    measure.corner_name = corner_name;
+    measure.corner = &corner;
+    measure.levels = thresholds(library.header);
+    measure.time_scale = unit_scale(library.header.time_unit, "time");
+    measure.load_scale = unit_scale(library.header.capacitive_load_unit, "capacitance");
     const double volt_scale = unit_scale(library.header.voltage_unit, "voltage");
-    const double energy_scale = load_scale * volt_scale * volt_scale;
-    const double absolute = options.miss_absolute_s / time_scale;
+    const double energy_scale = measure.load_scale * volt_scale * volt_scale;
+    measure.absolute = options.miss_absolute_s / measure.time_scale;
+    const double time_scale = measure.time_scale;
+    const double load_scale = measure.load_scale;
 
     // Start each cell's grid over the span of the kit's own tables
     std::vector<CellState> states;
     for (const auto& name : cells) {
         CellState state;
         state.cell = &kit.cell(name);
+        state.devices = static_cast<int>(cell_library(state.cell->spice).get(state.cell->subckt).instances.size());
         // an own cell has no table in the kit's Liberty, so it takes the span of the kit's inverter
         const std::string& spanned = state.cell->own ? kit.cell(kit.inverter).subckt : state.cell->subckt;
         IndexSpan span = read_index_span(corner.liberty, spanned);
@@ -169,154 +555,11 @@ LibraryModel characterise_library(const Kit& kit, const std::string& corner_name
         states.push_back(std::move(state));
     }
 
+    // Refine every cell's grid
     auto started = std::chrono::steady_clock::now();
     LibraryCost spent;
     spent.jobs = pool.options().jobs;  // the pool resolves 0 to the cores
-
-    for (int round = 1; round <= options.max_rounds; ++round) {
-        // Collect the decks of every cell still refining
-        struct Pending {
-            CellState* state;
-            std::string pin;  // empty for the leakage deck
-            std::vector<GridPoint> points;
-        };
-        std::vector<Job> jobs;
-        std::vector<Pending> pending;
-        for (auto& state : states) {
-            if (!state.refining) continue;
-            state.rounds = round;
-            std::vector<GridPoint> wanted;
-            std::set<GridPoint> seen;
-            for (const auto& point : grid_points(state))
-                if (!state.simulated.count(point) && seen.insert(point).second) wanted.push_back(point);
-            for (const auto& point : test_points(state))
-                if (!state.simulated.count(point) && seen.insert(point).second) wanted.push_back(point);
-            for (const auto& pin : state.cell->inputs) {
-                auto deck = [&](const std::vector<GridPoint>& points, const std::string& name) {
-                    std::vector<ArcPoint> arc_points;
-                    for (const auto& [transition, load] : points)
-                        arc_points.push_back({transition * time_scale, load * load_scale});
-                    jobs.push_back(arc_job(kit, *state.cell, pin, corner_name, levels, arc_points, name));
-                    pending.push_back({&state, pin, points});
-                };
-                const std::string base = fmt::format("{}/{}/{}/{}/round{}", kit.name, corner_name, state.cell->name, pin, round);
-                if (options.per_point)
-                    for (size_t k = 0; k < wanted.size(); ++k) deck({wanted[k]}, fmt::format("{}/point{}", base, k));
-                else if (!wanted.empty())
-                    deck(wanted, base);
-            }
-            if (round == 1) {
-                jobs.push_back(leakage_job(kit, *state.cell, corner_name,
-                                           fmt::format("{}/{}/{}/leakage", kit.name, corner_name, state.cell->name)));
-                pending.push_back({&state, "", {}});
-            }
-        }
-        if (jobs.empty()) break;
-
-        // Start the largest decks first, so the pool's workers finish a round together
-        std::vector<size_t> order(jobs.size());
-        for (size_t k = 0; k < order.size(); ++k) order[k] = k;
-        std::stable_sort(order.begin(), order.end(),
-                         [&](size_t a, size_t b) { return jobs[a].points > jobs[b].points; });
-        std::vector<Job> sorted_jobs;
-        std::vector<Pending> sorted_pending;
-        for (size_t k : order) {
-            sorted_jobs.push_back(std::move(jobs[k]));
-            sorted_pending.push_back(pending[k]);
-        }
-        jobs = std::move(sorted_jobs);
-        pending = std::move(sorted_pending);
-
-        // Run them, failing on the first failed deck. The DC states come first, because each arc run
-        // must settle at the level of the state it ends in.
-        const auto results = pool.run(jobs);
-        for (size_t k = 0; k < results.size(); ++k) {
-            const auto& result = results[k];
-            spent.decks += 1;
-            spent.runs += jobs[k].points;
-            spent.ngspice_seconds += result.cached ? 0.0 : result.seconds;
-            spent.cached += result.cached ? 1 : 0;
-            if (pending[k].pin.empty())
-                pending[k].state->leakage =
-                    leakage_states(result.values(), *pending[k].state->cell, corner.vdd, result.name);
-        }
-        for (size_t k = 0; k < results.size(); ++k) {
-            const auto& values = results[k].values();
-            Pending& entry = pending[k];
-            if (entry.pin.empty()) continue;
-            const auto [high_end, low_end] = arc_end_levels(entry.state->leakage, *entry.state->cell, entry.pin);
-            for (size_t p = 0; p < entry.points.size(); ++p) {
-                const ArcPoint point{entry.points[p].first * time_scale, entry.points[p].second * load_scale};
-                entry.state->simulated[entry.points[p]][entry.pin] =
-                    arc_values(values[2 * p], values[2 * p + 1], *entry.state->cell, entry.pin, corner.vdd, levels,
-                               point, results[k].name, static_cast<int>(p), high_end, low_end);
-            }
-        }
-
-        // Judge each midpoint against bilinear interpolation of its grid
-        for (auto& state : states) {
-            if (!state.refining) continue;
-            std::map<int, double> split_x;  // interval, its worst midpoint error
-            std::map<int, double> split_y;
-            auto mark = [](std::map<int, double>& splits, int interval, double miss) {
-                splits[interval] = std::max(splits[interval], miss);
-            };
-            state.misses.clear();
-            for (const auto& pin : state.cell->inputs)
-                for (const auto& table_name : timing_tables) {
-                    const Table2 table = grid_table(state, pin, [&](const ArcValues& values) {
-                        return timing_value(values, table_name) / time_scale;
-                    });
-                    auto compared = [&](const GridPoint& point) {
-                        return std::pair{timing_value(state.simulated.at(point).at(pin), table_name) / time_scale,
-                                         interpolate(table, point.first, point.second)};
-                    };
-                    auto error = [&](const GridPoint& point) {
-                        const auto [simulated, interpolated] = compared(point);
-                        return std::abs(interpolated - simulated) /
-                               std::max(options.miss_relative * std::abs(simulated), absolute);
-                    };
-                    for (const auto& point : test_points(state)) {
-                        const auto [simulated, interpolated] = compared(point);
-                        if (!misses(simulated, interpolated, options.miss_relative, absolute)) continue;
-                        state.misses.push_back({pin, table_name, point.first, point.second, simulated, interpolated});
-                        const int i = interval_of(state.transitions, point.first);
-                        const int j = interval_of(state.loads, point.second);
-                        const double miss = error(point);
-                        if (i >= 0 && j < 0) mark(split_x, i, miss);
-                        else if (j >= 0 && i < 0) mark(split_y, j, miss);
-                        else {
-                            // a cell centre: split the axis whose edge midpoints miss by more
-                            const double along_x = std::max(error({point.first, state.loads[j]}),
-                                                             error({point.first, state.loads[j + 1]}));
-                            const double along_y = std::max(error({state.transitions[i], point.second}),
-                                                            error({state.transitions[i + 1], point.second}));
-                            if (along_x >= along_y) mark(split_x, i, miss);
-                            else mark(split_y, j, miss);
-                        }
-                    }
-                }
-            if (state.misses.empty()) {
-                state.refining = false;
-                continue;
-            }
-            // Split the intervals that missed, the worst first while the axis has room
-            const std::vector<int> kept_x = worst_splits(split_x, options.max_points - static_cast<int>(state.transitions.size()));
-            const std::vector<int> kept_y = worst_splits(split_y, options.max_points - static_cast<int>(state.loads.size()));
-            if ((kept_x.empty() && kept_y.empty()) || round == options.max_rounds) {
-                state.refining = false;
-                continue;
-            }
-            std::vector<double> transitions = state.transitions;
-            for (int i : kept_x) transitions.push_back(0.5 * (state.transitions[i] + state.transitions[i + 1]));
-            std::sort(transitions.begin(), transitions.end());
-            std::vector<double> loads = state.loads;
-            for (int j : kept_y) loads.push_back(0.5 * (state.loads[j] + state.loads[j + 1]));
-            std::sort(loads.begin(), loads.end());
-            state.transitions = transitions;
-            state.loads = loads;
-        }
-    }
+    Refinement(measure, options, pool, spent).run(states);
 
     // Assemble the cells from the final grids
     for (auto& state : states) {
@@ -364,6 +607,9 @@ LibraryModel characterise_library(const Kit& kit, const std::string& corner_name
         }
         library.cells.push_back(std::move(model));
     }
+
+    // Leave out every cell whose grid still misses, since its tables do not hold to the bound
+    leave_out_missing(library);
 
     spent.wall_seconds =
         std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();

@@ -3,13 +3,14 @@
 
 #include "kit/kit.hpp"
 #include "liberty/arcs.hpp"
-#include "liberty/function.hpp"
+#include "logic/function.hpp"
 #include "liberty/interpolate.hpp"
 #include "liberty/reader.hpp"
 #include "pool/pool.hpp"
 
 #include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace shiftlens {
@@ -69,14 +70,15 @@ struct LibraryModel {
     double vdd = 0;
     double temp = 0;
     LibertyHeader header;  // the kit's, which the library measures and writes by
-    std::vector<CellModel> cells;
+    std::vector<CellModel> cells;     // the cells written
+    std::vector<CellModel> left_out;  // cells with a midpoint still missing after the last round
     std::string run;
 };
 
 struct LibraryOptions {
     bool per_point = false;  // one ngspice process a point, as a per-point characteriser runs
     int grid_points = 7;     // the first grid, per axis
-    int max_points = 20;     // per axis; a grid that would grow past it stops refining
+    int max_points = 20;     // per axis; an axis that is full takes no more midpoints
     int max_rounds = 5;
     double miss_relative = 0.025;  // a midpoint misses when both are exceeded
     double miss_absolute_s = 1e-12;
@@ -89,6 +91,7 @@ struct LibraryCost {
     int cached = 0;
     double wall_seconds = 0;
     double ngspice_seconds = 0;  // sum over every deck, as each run reported it
+    int most_in_flight = 0;      // most decks running at once
 };
 
 // The first grid: count points spread evenly in log over [low, high]
@@ -101,8 +104,36 @@ bool misses(double simulated, double interpolated, double relative, double absol
 // missed by the most, in the axis's order
 std::vector<int> worst_splits(const std::map<int, double>& misses, int room);
 
-// Characterises cells (short names) of the kit at a corner. A failed deck or an output level
-// that disagrees with a cell's function fails the whole library, naming the deck.
+// The axis with the midpoints of the intervals that missed (interval, its worst error), the worst
+// first, until it holds max_points. Unchanged when nothing missed or the axis is already full.
+// A std::invalid_argument for an interval outside the axis.
+std::vector<double> grown_axis(const std::vector<double>& axis, const std::map<int, double>& misses, int max_points);
+
+// Moves every cell that still has a missing midpoint from the library's cells to left_out
+void leave_out_missing(LibraryModel& library);
+
+// Seconds of one run of a deck, from decks that took seconds in all for runs, each paying the
+// model load once. Zero when the load takes it all.
+double seconds_a_run(double seconds, int decks, int runs, double load_seconds);
+
+// How many decks to split a deck of points into: its time, the model load and its runs, over
+// share_seconds, rounded up. Each piece pays the load again, so a piece's runs never take less
+// than 20 loads, which keeps the split's added time within 5 % of the runs, and a piece holds at
+// least one point.
+int deck_pieces(double runs_seconds, double load_seconds, double share_seconds, int points);
+
+// The points of each piece as [first, last) ranges of consecutive points, their sizes differing by
+// at most one
+std::vector<std::pair<int, int>> piece_ranges(int points, int pieces);
+
+// Whether a deck of round_a and cost_a starts before one of round_b and cost_b: the earlier
+// round first, then the costlier. Costs are compared only within a round.
+bool starts_before(int round_a, double cost_a, int round_b, double cost_b);
+
+// Characterises cells (short names) of the kit at a corner. Each cell refines its grid on its own,
+// so one cell's next round never waits for another's. A cell whose grid still misses after its
+// last round is left out (left_out). A failed deck or an output level that disagrees with a cell's
+// function fails the whole library, naming the deck.
 LibraryModel characterise_library(const Kit& kit, const std::string& corner, const std::vector<std::string>& cells,
                                   Pool& pool, const std::string& run, const LibraryOptions& options,
                                   LibraryCost* cost = nullptr);

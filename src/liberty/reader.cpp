@@ -99,7 +99,7 @@ public:
         case ';': return single(Kind::Semicolon);
         case ',': return single(Kind::Comma);
         case '"': return quoted(token);
-        case '\\': fail(line_, "a backslash that does not end the line");
+        case '\\': fail_backslash();
         default: break;
         }
 
@@ -116,6 +116,13 @@ public:
     }
 
 private:
+    // Name what follows a backslash that skip_blank did not take as a line continuation
+    [[noreturn]] void fail_backslash() const {
+        const auto after = text_.find_first_not_of(" \t\r", position_ + 1);
+        if (after == std::string_view::npos) fail(line_, "a backslash at the end of the file, with no line after it");
+        fail(line_, fmt::format("a backslash before '{}', which does not end the line", text_[after]));
+    }
+
     // Skip whitespace, comments and line continuations
     void skip_blank() {
         while (position_ < text_.size()) {
@@ -194,7 +201,9 @@ public:
         statement.line = token.line;
         if (token.kind == Kind::End) {
             if (open_.empty()) fail(token.line, "a closing brace without a group");
+            const int opened = open_.back().second;
             open_.pop_back();
+            if (open_.empty()) expect_end(opened);
             return statement;
         }
         if (token.kind == Kind::EndOfFile) {
@@ -240,6 +249,14 @@ public:
                                          describe(close)));
         }
         return statement;
+    }
+
+    // Require the end of the file after the library group, where only blanks and comments may follow
+    void expect_end(int library_line) {
+        const Token rest = lexer_.next();
+        if (rest.kind != Kind::EndOfFile)
+            fail(rest.line, fmt::format("{} follows the library group of line {}, which must end the file",
+                                        describe(rest), library_line));
     }
 
     // Skip the body of the group that next() has just opened

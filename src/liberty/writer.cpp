@@ -1,7 +1,7 @@
 // Liberty writer
 #include "liberty/writer.hpp"
 
-#include "liberty/function.hpp"
+#include "logic/function.hpp"
 
 #include <fmt/format.h>
 

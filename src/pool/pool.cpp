@@ -5,12 +5,18 @@
 
 #include <ctime>
 #include <fcntl.h>
+#include <sched.h>
 #include <spawn.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <atomic>
+#include <cctype>
+#include <cerrno>
+#include <charconv>
 #include <chrono>
+#include <cmath>
 #include <cstdlib>
 #include <cstring>
 #include <fstream>
@@ -252,8 +258,186 @@ fs::path default_cache_dir() {
     return fs::path("build") / "cache";
 }
 
+namespace {
+
+std::optional<long long> whole_number(const std::string& text) {
+    long long value = 0;
+    const char* end = text.data() + text.size();
+    auto [stop, problem] = std::from_chars(text.data(), end, value);
+    if (problem != std::errc() || stop != end) return std::nullopt;
+    return value;
+}
+
+std::vector<std::string> words_of(const std::string& text) {
+    std::istringstream in(text);
+    std::vector<std::string> words;
+    for (std::string word; in >> word;) words.push_back(word);
+    return words;
+}
+
+long long period_of(const std::string& word, const std::string& text) {
+    auto period = whole_number(word);
+    if (!period || *period <= 0) throw JobError("'" + text + "' has no period in microseconds");
+    return *period;
+}
+
+// Undoes the octal escapes (\040 for a space) of a mountinfo field
+std::string unescape_mount_field(const std::string& field) {
+    std::string text;
+    for (size_t k = 0; k < field.size(); ++k) {
+        if (field[k] == '\\' && k + 3 < field.size() && std::isdigit(static_cast<unsigned char>(field[k + 1])) &&
+            std::isdigit(static_cast<unsigned char>(field[k + 2])) && std::isdigit(static_cast<unsigned char>(field[k + 3]))) {
+            text += static_cast<char>(std::stoi(field.substr(k + 1, 3), nullptr, 8));
+            k += 3;
+        } else {
+            text += field[k];
+        }
+    }
+    return text;
+}
+
+bool lists(const std::string& comma_list, const std::string& item) {
+    std::istringstream in(comma_list);
+    for (std::string entry; std::getline(in, entry, ',');)
+        if (entry == item) return true;
+    return false;
+}
+
+std::string trimmed(const std::string& text) {
+    const auto begin = text.find_first_not_of(" \t\r\n");
+    if (begin == std::string::npos) return "";
+    return text.substr(begin, text.find_last_not_of(" \t\r\n") - begin + 1);
+}
+
+}  // namespace
+
+std::optional<double> parse_cpu_max(const std::string& text) {
+    const auto words = words_of(text);
+    if (words.size() != 2) throw JobError("'" + trimmed(text) + "' is not a quota and a period");
+    const long long period = period_of(words[1], trimmed(text));
+    if (words[0] == "max") return std::nullopt;
+    auto quota = whole_number(words[0]);
+    if (!quota || *quota <= 0) throw JobError("'" + trimmed(text) + "' has neither max nor a quota in microseconds");
+    return static_cast<double>(*quota) / static_cast<double>(period);
+}
+
+std::optional<double> parse_cfs_quota(const std::string& quota_text, const std::string& period_text) {
+    const auto quota_words = words_of(quota_text);
+    const auto period_words = words_of(period_text);
+    if (quota_words.size() != 1) throw JobError("quota '" + trimmed(quota_text) + "' is not one number");
+    if (period_words.size() != 1) throw JobError("period '" + trimmed(period_text) + "' is not one number");
+    const long long period = period_of(period_words[0], period_words[0]);
+    auto quota = whole_number(quota_words[0]);
+    if (quota && *quota == -1) return std::nullopt;
+    if (!quota || *quota <= 0) throw JobError("quota '" + quota_words[0] + "' is neither -1 nor microseconds");
+    return static_cast<double>(*quota) / static_cast<double>(period);
+}
+
+std::optional<double> cgroup_cpu_quota(const fs::path& root) {
+    const fs::path self = root / "proc" / "self";
+    if (!fs::exists(self / "cgroup") || !fs::exists(self / "mountinfo")) return std::nullopt;
+
+    // find the process's cgroup in the unified tree and in a v1 tree holding cpu
+    std::string unified_path, cpu_path;
+    std::istringstream groups(read_file(self / "cgroup"));
+    for (std::string line; std::getline(groups, line);) {
+        const auto first = line.find(':');
+        const auto second = first == std::string::npos ? first : line.find(':', first + 1);
+        if (second == std::string::npos) continue;
+        const std::string controllers = line.substr(first + 1, second - first - 1);
+        const std::string path = line.substr(second + 1);
+        if (line.compare(0, first, "0") == 0 && controllers.empty())
+            unified_path = path;
+        else if (lists(controllers, "cpu"))
+            cpu_path = path;
+    }
+
+    std::optional<double> least;
+    auto keep = [&](std::optional<double> quota) {
+        if (quota && (!least || *quota < *least)) least = quota;
+    };
+    auto read_quota = [&](const fs::path& folder, bool unified) {
+        const fs::path file = folder / (unified ? "cpu.max" : "cpu.cfs_quota_us");
+        if (!fs::exists(file)) return;
+        try {
+            if (unified) {
+                keep(parse_cpu_max(read_file(file)));
+            } else {
+                const fs::path period = folder / "cpu.cfs_period_us";
+                if (!fs::exists(period)) throw JobError(period.string() + " is missing");
+                keep(parse_cfs_quota(read_file(file), read_file(period)));
+            }
+        } catch (const JobError& problem) {
+            throw JobError("the CPU quota in " + file.string() + " cannot be read (" + problem.what() +
+                           "), so the pool cannot size itself; give it a job count");
+        }
+    };
+
+    // walk from each cgroup folder up to its mount, since a parent's quota binds as well
+    std::istringstream mounts(read_file(self / "mountinfo"));
+    for (std::string line; std::getline(mounts, line);) {
+        const auto words = words_of(line);
+        const auto separator = std::find(words.begin(), words.end(), "-");
+        if (words.size() < 5 || std::distance(separator, words.end()) < 4) continue;
+        const std::string type = *(separator + 1);
+        const std::string options = *(separator + 3);
+        const bool unified = type == "cgroup2";
+        if (!unified && !(type == "cgroup" && lists(options, "cpu"))) continue;
+        const std::string& path = unified ? unified_path : cpu_path;
+        if (path.empty()) continue;
+
+        const std::string mount_root = unescape_mount_field(words[3]);
+        const fs::path mount_point = root / fs::path(unescape_mount_field(words[4])).relative_path();
+        std::string inside = path;
+        if (mount_root != "/") {
+            if (path.compare(0, mount_root.size(), mount_root) == 0 &&
+                (path.size() == mount_root.size() || path[mount_root.size()] == '/'))
+                inside = path.substr(mount_root.size());
+            else
+                inside = "/";
+        }
+        // a cgroup outside the namespace's root reads as "/.."; only the mount's own quota is visible then
+        fs::path top = mount_point.lexically_normal();
+        if (!top.has_filename()) top = top.parent_path();
+        fs::path folder = (top / fs::path(inside).relative_path()).lexically_normal();
+        if (!folder.has_filename()) folder = folder.parent_path();
+        const fs::path below = folder.lexically_relative(top);
+        if (below.empty() || *below.begin() == "..") folder = top;
+        for (;;) {
+            read_quota(folder, unified);
+            if (folder == top || folder.parent_path() == folder) break;
+            folder = folder.parent_path();
+        }
+    }
+    return least;
+}
+
+int affinity_cores() {
+    for (int size = CPU_SETSIZE;; size *= 2) {
+        cpu_set_t* set = CPU_ALLOC(size);
+        if (!set) throw JobError("cannot hold a CPU set of " + std::to_string(size) + " CPUs");
+        const size_t bytes = CPU_ALLOC_SIZE(size);
+        CPU_ZERO_S(bytes, set);
+        const int status = sched_getaffinity(0, bytes, set);
+        const int problem = errno;
+        const int count = status == 0 ? CPU_COUNT_S(bytes, set) : 0;
+        CPU_FREE(set);
+        if (status == 0) return count;
+        if (problem != EINVAL || size >= (1 << 20))
+            throw JobError(std::string("cannot read the CPU affinity: ") + std::strerror(problem));
+    }
+}
+
+int usable_cores(int affinity, std::optional<double> quota) {
+    int cores = affinity;
+    if (quota) cores = static_cast<int>(std::min<double>(cores, std::floor(*quota)));
+    return std::max(1, cores);
+}
+
+int available_cores() { return usable_cores(affinity_cores(), cgroup_cpu_quota()); }
+
 Pool::Pool(PoolOptions options) : options_(std::move(options)) {
-    if (options_.jobs <= 0) options_.jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    if (options_.jobs <= 0) options_.jobs = available_cores();
     if (options_.cache_dir.empty()) options_.cache_dir = default_cache_dir();
     if (options_.work_dir.empty()) options_.work_dir = fs::path("build") / "runs";
     program_ = resolve_program(options_.ngspice);
@@ -364,6 +548,11 @@ JobResult Pool::run_one(const Job& job, const std::string& key, const fs::path& 
 }
 
 std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
+    for (const auto& job : jobs)
+        if (!std::isfinite(job.cost) || job.cost < 0)
+            throw JobError("deck " + job.name + " has the cost " + std::to_string(job.cost) +
+                           ", which cannot order it among the runs");
+
     std::vector<JobResult> results(jobs.size());
     std::vector<std::string> keys(jobs.size());
     FileHasher hasher;
@@ -417,16 +606,31 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
         }
     }
 
+    // start the costliest runs first, so that a long one does not end the batch alone
+    std::stable_sort(queue.begin(), queue.end(), [&](size_t a, size_t b) { return jobs[a].cost > jobs[b].cost; });
+
     // run the rest, one run folder a worker
+    int in_flight = 0;
+    auto count_in_flight = [&](int step) {
+        std::lock_guard<std::mutex> guard(lock);
+        in_flight += step;
+        most_in_flight_ = std::max(most_in_flight_, in_flight);
+    };
     std::atomic<size_t> next{0};
     auto worker = [&](int index) {
         fs::path folder = options_.work_dir / ("worker-" + std::to_string(index));
         for (size_t slot = next++; slot < queue.size(); slot = next++) {
             size_t k = queue[slot];
+            bool flying = false;
             try {
+                count_in_flight(+1);
+                flying = true;
                 results[k] = run_one(jobs[k], keys[k], folder);
+                count_in_flight(-1);
+                flying = false;
                 if (results[k].ok && options_.use_cache) store(results[k]);
             } catch (const std::exception& problem) {
+                if (flying) count_in_flight(-1);
                 results[k].ok = false;
                 results[k].error = "deck " + jobs[k].name + " failed: " + problem.what();
             }

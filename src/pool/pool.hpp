@@ -4,6 +4,7 @@
 #include <filesystem>
 #include <iosfwd>
 #include <map>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -22,6 +23,7 @@ struct Job {
     std::string spiceinit;  // written beside the deck; the run reads no other
     std::vector<std::string> measures;
     int points = 1;
+    double cost = 0.0;  // expected ngspice time in any unit shared by one run's jobs; larger starts first
 };
 
 using PointValues = std::map<std::string, double>;
@@ -41,7 +43,7 @@ struct JobResult {
 };
 
 struct PoolOptions {
-    int jobs = 0;                          // 0: the number of cores
+    int jobs = 0;                          // 0: available_cores()
     std::filesystem::path cache_dir;       // empty: $SHIFTLENS_CACHE or build/cache
     std::filesystem::path work_dir;        // run folders, one a worker
     bool use_cache = true;
@@ -67,13 +69,35 @@ std::filesystem::path spinit_path(const std::filesystem::path& program);
 std::string simulator_fingerprint(const std::string& ngspice = "ngspice");
 std::filesystem::path default_cache_dir();
 
+// CPUs granted by a cgroup v2 cpu.max ("max 100000" grants no limit, so nullopt). A JobError
+// naming the text when it is not a quota and a period in microseconds.
+std::optional<double> parse_cpu_max(const std::string& text);
+// CPUs granted by cgroup v1 cpu.cfs_quota_us and cpu.cfs_period_us (a quota of -1 is no limit)
+std::optional<double> parse_cfs_quota(const std::string& quota, const std::string& period);
+// Least CPU quota over the cgroups that hold this process and their parents, read from the
+// /proc and /sys/fs/cgroup below root; nullopt when none sets one. A missing quota file is no
+// limit, a garbled one a JobError naming the file.
+std::optional<double> cgroup_cpu_quota(const std::filesystem::path& root = "/");
+// CPUs in the process's affinity mask
+int affinity_cores();
+// The affinity count, lowered to the whole CPUs of a quota, and at least 1. A fraction is dropped
+// so that no ngspice run is throttled and its wall time stays a fair cost.
+int usable_cores(int affinity, std::optional<double> quota);
+// usable_cores of this process
+int available_cores();
+
 class Pool {
 public:
     explicit Pool(PoolOptions options);
 
-    // Runs every job, cached ones excepted, and returns the results in the jobs' order.
-    // Failed jobs are returned with ok false; nothing failed is cached.
+    // Runs every job, cached ones excepted, and returns the results in the jobs' order. The runs
+    // start in descending cost, jobs of equal cost in their given order. Failed jobs are returned
+    // with ok false; nothing failed is cached. A cost that is negative or not finite is a JobError
+    // before any deck runs.
     std::vector<JobResult> run(const std::vector<Job>& jobs);
+
+    // Most ngspice runs this pool has had in flight at once, over all its run calls
+    int most_in_flight() const { return most_in_flight_; }
 
     std::string key(const Job& job);
     const std::string& version() const { return version_; }
@@ -89,6 +113,7 @@ private:
     PoolOptions options_;
     std::filesystem::path program_;
     std::string version_;
+    int most_in_flight_ = 0;
 };
 
 // Names a run by the given name, or by default_name and today's date, with the ngspice version the

@@ -291,7 +291,7 @@ std::string headroom_report(const Kit& kit, const std::vector<HeadroomRow>& rows
 }
 
 int headroom_command(const std::string& kit_name, int jobs, const std::string& cache, const std::string& work,
-                     const std::string& report_path, const std::string& run, std::ostream& out) {
+                     bool use_cache, const std::string& report_path, const std::string& run, std::ostream& out) {
     const Kit kit = load_kit(kit_name, default_kits_dir());
     std::vector<const MonitorCell*> candidates;
     for (const auto& cell : kit.cells)
@@ -307,6 +307,7 @@ int headroom_command(const std::string& kit_name, int jobs, const std::string& c
     PoolOptions options;
     options.jobs = jobs;
     options.cache_dir = cache;
+    options.use_cache = use_cache;
     options.work_dir = work.empty() ? fs::path("build/runs") : fs::path(work);
     options.progress = &std::cerr;
     Pool pool(options);

@@ -65,7 +65,7 @@ Headroom headroom_from(const JobResult& result);
 // run listed as such. Prints one line a candidate and returns 1 when a run failed; a kit without
 // candidates and a netlist that cannot be rendered are HeadroomErrors before anything runs.
 int headroom_command(const std::string& kit_name, int jobs, const std::string& cache, const std::string& work,
-                     const std::string& report_path, const std::string& run, std::ostream& out);
+                     bool use_cache, const std::string& report_path, const std::string& run, std::ostream& out);
 
 struct HeadroomRow {
     std::string candidate;

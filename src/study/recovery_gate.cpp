@@ -112,7 +112,7 @@ int recovery_command(const RecoveryOptions& options, std::ostream& out) {
         }
         const size_t chain_jobs = jobs.size();
         for (const auto& pair : pairs)
-            for (auto& job : ring_gate_jobs(kit, results, options.corner, pair.cells, setting))
+            for (auto& job : ring_gate_jobs(kit, results, options.corner, pair.cells, reference_tolerance()))
                 jobs.push_back(std::move(job));
         PoolOptions pool_options = options.pool;
         Pool pool(pool_options);
@@ -173,7 +173,7 @@ int recovery_command(const RecoveryOptions& options, std::ostream& out) {
             std::vector<JobResult> runs(ring_done.begin() + static_cast<long>(next),
                                         ring_done.begin() + static_cast<long>(next + count));
             next += count;
-            pair.ring = ring_gate(kit, results, options.corner, pair.cells, setting, runs,
+            pair.ring = ring_gate(kit, results, options.corner, pair.cells, reference_tolerance(), runs,
                                   options.work / fmt::format("ring-gate-{}-{}.csv", kit.name, p + 1));
         }
     }
@@ -229,15 +229,28 @@ int recovery_command(const RecoveryOptions& options, std::ostream& out) {
         pass = recovery_passes(recovery, fresh_mv, pair.bound) && pass;
         if (pair.ring) {
             const RingGate& ring = *pair.ring;
-            out << fmt::format("ring gate of {}: rings of length {} at ({:g}, {:g}) mV entered as frequencies, td_typ "
-                               "from the zero-shift rings; ring S condition {:.4f}, error {:.4f} mV\n",
-                               pair.label(), gate_ring_length, ring.truth.n_mv, ring.truth.p_mv, ring.condition,
-                               ring.error_mv);
+            out << fmt::format("ring gate of {}: rings of length {} at ({:g}, {:g}) mV and setting {} entered as "
+                               "frequencies, td_typ from the zero-shift rings; ring S condition {:.4f}, error {:.4f} "
+                               "mV\n",
+                               pair.label(), gate_ring_length, ring.truth.n_mv, ring.truth.p_mv,
+                               reference_tolerance().name, ring.condition, ring.error_mv);
             if (ring.ok) worst_mv = worst_mv ? std::max(*worst_mv, ring.error_mv) : ring.error_mv;
             if (!ring.ok) out << "FAIL: the ring gate's die of " << pair.label() << " has no estimate\n";
             if (ring.ok && ring.error_mv > recovery_limit_mv)
                 out << fmt::format("FAIL: the ring gate's error of {} is {:.4f} mV, over {:g} mV\n", pair.label(),
                                    ring.error_mv, recovery_limit_mv);
+            out << fmt::format("zero-shift die of {}: its fresh {}-stage rings at {} read ({}) mV, within {:.4f} mV "
+                               "of zero\n",
+                               pair.label(), gate_ring_length, reference_tolerance().name,
+                               ring.zero_ok ? fmt::format("{:.4f}, {:.4f}",
+                                                          ring.estimate.dies.at(1).estimate.shift(0),
+                                                          ring.estimate.dies.at(1).estimate.shift(1))
+                                            : std::string("no estimate"),
+                               ring.zero_mv);
+            if (!(ring.zero_mv <= pair.bound))
+                out << fmt::format("FAIL: the zero-shift die of {} reads {:.4f} mV off zero, over the noise bound of "
+                                   "{:.4f} mV\n",
+                                   pair.label(), ring.zero_mv, pair.bound);
             if (ring.fresh_mv > pair.bound)
                 out << fmt::format("FAIL: a fresh zero-shift ring of {} differs from its committed lap by {:.4f} mV, "
                                    "over the noise bound of {:.4f} mV\n",
@@ -262,8 +275,9 @@ int recovery_command(const RecoveryOptions& options, std::ostream& out) {
         out << fmt::format("noise_bound_mv_{}_{} = {:.6f}\n", gated_pairs()[p][0], gated_pairs()[p][1], pairs[p].bound);
     }
     for (size_t p = 0; p < pairs.size() && options.sample; ++p)
-        out << fmt::format("ring_error_mv_{}_{} = {:.6f}\n", pairs[p].cells[0], pairs[p].cells[1],
-                           pairs[p].ring->error_mv);
+        out << fmt::format("ring_error_mv_{}_{} = {:.6f}\nring_zero_mv_{}_{} = {:.6f}\n", pairs[p].cells[0],
+                           pairs[p].cells[1], pairs[p].ring->error_mv, pairs[p].cells[0], pairs[p].cells[1],
+                           pairs[p].ring->zero_mv);
     out << fmt::format("points_without_estimate = {}\n", without);
     if (options.sample) {
         out << fmt::format("fresh_points = {}\n", fresh_count);

@@ -29,7 +29,7 @@ RingGate ring_gate(const Kit& kit, const fs::path& results, const std::string& c
     RingGate gate;
     gate.truth = ring_gate_point();
     RingTable rings = read_ring_table(ring_table_path(results, kit.name, corner), kit, corner);
-    auto problems = setting_mismatches({tolerance.name, 0.0, ""}, {}, rings);
+    auto problems = ring_setting_mismatches(tolerance.name, rings);
     if (!problems.empty())
         throw TableError("the ring gate of " + kit.name + " runs at " + tolerance.name + ", but " + problems.front());
 
@@ -44,6 +44,8 @@ RingGate ring_gate(const Kit& kit, const fs::path& results, const std::string& c
         gate.shifted_ps.push_back(ring_lap_ps(done[2 * c + 1].values().at(0), ring_shape(gate_ring_length)));
         die.push_back({"ring-gate", cell, PathForm::Ring, gate_ring_length, gate.shifted_ps.back(), ""});
     }
+    for (size_t c = 0; c < pair.size(); ++c)
+        die.push_back({"zero-shift", models[c].name, PathForm::Ring, gate_ring_length, gate.fresh_ps[c], ""});
     Eigen::MatrixXd s = sensitivity(models, Eigen::VectorXd::Zero(2));
     gate.condition = condition_number(s);
     gate.s_norm = infinity_norm(s);
@@ -55,8 +57,10 @@ RingGate ring_gate(const Kit& kit, const fs::path& results, const std::string& c
 
     // enter the die as frequencies, as a tester reports it
     write_frequencies(frequency_file, die,
-                      {fmt::format("die of the ring gate on {} at {}: dVtn {:g} mV, dVtp {:g} mV, rings of length {}",
-                                   kit.name, corner, gate.truth.n_mv, gate.truth.p_mv, gate_ring_length),
+                      {fmt::format("dies of the ring gate on {} at {}, rings of length {} at {}: ring-gate at dVtn "
+                                   "{:g} mV, dVtp {:g} mV, and zero-shift at no shift",
+                                   kit.name, corner, gate_ring_length, tolerance.name, gate.truth.n_mv,
+                                   gate.truth.p_mv),
                        "written by shift-lens recovery"});
     gate.estimate = estimate_dies(kit, corner, results, read_delays(frequency_file), Typical::Simulated,
                                   default_solve_options());
@@ -65,11 +69,18 @@ RingGate ring_gate(const Kit& kit, const fs::path& results, const std::string& c
     gate.error_mv = estimate.ok ? std::max(std::abs(estimate.shift(0) - gate.truth.n_mv),
                                            std::abs(estimate.shift(1) - gate.truth.p_mv))
                                 : std::numeric_limits<double>::infinity();
+
+    // the fresh zero-shift rings, read as a die, must read zero
+    const Estimate& zero = gate.estimate.dies.at(1).estimate;
+    gate.zero_ok = zero.ok;
+    gate.zero_mv = zero.ok ? std::max(std::abs(zero.shift(0)), std::abs(zero.shift(1)))
+                           : std::numeric_limits<double>::infinity();
     return gate;
 }
 
 bool ring_gate_passes(const RingGate& gate, double noise_bound_mv) {
-    return gate.ok && gate.error_mv <= recovery_limit_mv && gate.fresh_mv <= noise_bound_mv;
+    return gate.ok && gate.error_mv <= recovery_limit_mv && gate.fresh_mv <= noise_bound_mv && gate.zero_ok &&
+           gate.zero_mv <= noise_bound_mv;
 }
 
 }  // namespace shiftlens

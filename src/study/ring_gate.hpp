@@ -26,20 +26,23 @@ struct RingGate {
     double condition = 0.0;            // of the pair's ring S at zero shift
     double s_norm = 0.0;
     double fresh_mv = 0.0;             // largest fresh against committed lap difference, through S
-    EstimateSet estimate;              // from the frequency file
+    EstimateSet estimate;              // from the frequency file: the shifted die, then the zero-shift one
     bool ok = false;
     double error_mv = 0.0;             // larger threshold error; infinite without an estimate
+    bool zero_ok = false;
+    double zero_mv = 0.0;              // larger estimate of the zero-shift die; infinite without one
 };
 
-// Writes the shifted rings' frequencies to frequency_file, reads them back and estimates the die
-// with the committed zero-shift rings as td_typ. done holds the jobs' results in their order. A
-// TableError when the ring table was made at another setting or with other period counts.
+// Writes the frequencies of two dies, the shifted rings and the fresh zero-shift ones, to
+// frequency_file, reads them back and estimates both with the committed zero-shift rings as td_typ.
+// done holds the jobs' results in their order. A TableError when the ring table was made at
+// another setting than tolerance or with other period counts.
 RingGate ring_gate(const Kit& kit, const std::filesystem::path& results, const std::string& corner,
                    const std::vector<std::string>& pair, const Tolerance& tolerance,
                    const std::vector<JobResult>& done, const std::filesystem::path& frequency_file);
 
 // An estimate within the recovery limit, and fresh zero-shift rings within the noise bound of the
-// committed ones
+// committed ones, both as laps and as a die that must read zero
 bool ring_gate_passes(const RingGate& gate, double noise_bound_mv);
 
 }  // namespace shiftlens

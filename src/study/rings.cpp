@@ -71,6 +71,7 @@ ReadRings read_rings(const fs::path& file, const std::string& kit, const std::st
     head.decks = &table.decks;
     std::map<std::string, int>& header_lines = head.lines;
     std::vector<int> row_lines;
+    std::vector<int> deck_lines;
     bool header = false;
     std::string line;
     int number_of_line = 0;
@@ -80,7 +81,7 @@ ReadRings read_rings(const fs::path& file, const std::string& kit, const std::st
         if (!line.empty() && line.back() == '\r') line.pop_back();
         if (line.empty()) continue;
         if (line[0] == '#') {
-            head.read(line, where, number_of_line);
+            read_header_line(head, deck_lines, line, where, number_of_line);
             continue;
         }
         if (!header) {
@@ -129,6 +130,7 @@ ReadRings read_rings(const fs::path& file, const std::string& kit, const std::st
         if (found != expected)
             throw TableError(fmt::format("{}:{}: expected a ring table of {} {}, but the file says {}", file.string(),
                                          header_lines.at(name), name, expected, found));
+    check_deck_names(file, table.decks, deck_lines, table.kit, table.corner, table.tolerance);
     return {table, row_lines};
 }
 
@@ -310,6 +312,22 @@ std::string ring_report(const std::string& kit, const RingTable& rings, const st
     return out.str();
 }
 
+double through_s(const RingStudyRow& a, const RingStudyRow& b, double condition, double s_norm) {
+    if (a.zero_ps.empty() || a.zero_ps.size() != b.zero_ps.size())
+        throw TableError(fmt::format("zero-shift laps of {} and {} cells cannot be compared", a.zero_ps.size(),
+                                     b.zero_ps.size()));
+    if (!std::isfinite(condition) || condition < 1 || !std::isfinite(s_norm) || s_norm <= 0)
+        throw TableError(fmt::format("no lap difference reads through S of condition {} and norm {} ps", condition,
+                                     s_norm));
+    double largest = 0.0;
+    for (size_t c = 0; c < a.zero_ps.size(); ++c) {
+        if (!std::isfinite(a.zero_ps[c]) || !std::isfinite(b.zero_ps[c]))
+            throw TableError(fmt::format("a zero-shift lap of {} ps against {} ps", a.zero_ps[c], b.zero_ps[c]));
+        largest = std::max(largest, condition * std::abs(a.zero_ps[c] - b.zero_ps[c]) / s_norm * half_range_mv);
+    }
+    return largest;
+}
+
 std::vector<RingShape> study_shapes() { return {{21, 1, 1}, {21, 1, 2}, {21, 2, 2}, {21, 2, 4}, {21, 4, 8}}; }
 
 size_t cheapest_ring_shape(const std::vector<RingStudyRow>& rows, size_t reference, double bound_mv) {
@@ -325,7 +343,7 @@ RingStudy ring_study(const Kit& kit, const fs::path& results, const std::string&
     const ShiftPoint gate = ring_gate_point();
     std::vector<std::pair<RingShape, Tolerance>> settings;
     for (const auto& shape : study_shapes()) settings.emplace_back(shape, kept);
-    settings.emplace_back(study_shapes().back(), tolerance("tight-1p"));
+    settings.emplace_back(study_shapes().back(), reference_tolerance());
     study.reference = settings.size() - 1;
 
     // decks: for each setting, each cell at zero and at the gate's shift
@@ -378,20 +396,13 @@ RingStudy ring_study(const Kit& kit, const fs::path& results, const std::string&
     const RingStudyRow& reference = study.rows[study.reference];
     const RingStudyRow& longest = study.rows[study.reference - 1];
     if (!reference.ok) throw TableError("the reference ring run of " + kit.name + " gave no estimate");
-    auto through_s = [&](const RingStudyRow& a, const RingStudyRow& b) {
-        double largest = 0.0;
-        for (size_t c = 0; c < pair.size(); ++c)
-            largest = std::max(largest, study.condition * std::abs(a.zero_ps[c] - b.zero_ps[c]) / study.s_norm *
-                                            half_range_mv);
-        return largest;
-    };
     for (size_t k = 0; k < study.rows.size(); ++k) {
         RingStudyRow& row = study.rows[k];
-        row.zero_mv = k == study.reference ? 0.0 : through_s(row, longest);
+        row.zero_mv = k == study.reference ? 0.0 : through_s(row, longest, study.condition, study.s_norm);
         row.estimate_mv = row.ok ? (row.estimate - reference.estimate).cwiseAbs().maxCoeff()
                                  : std::numeric_limits<double>::infinity();
     }
-    study.step_bias_mv = through_s(longest, reference);
+    study.step_bias_mv = through_s(longest, reference, study.condition, study.s_norm);
     try {
         study.chosen = cheapest_ring_shape(study.rows, study.reference, bound_mv);
     } catch (const TableError&) {
@@ -448,9 +459,15 @@ std::vector<std::string> setting_mismatches(const KitSettings& settings, const s
         if (table.tolerance != settings.tolerance)
             lines.push_back(fmt::format("the chain table of {} was made at {}, but the kit's setting is {}", table.cell,
                                         table.tolerance, settings.tolerance));
-    if (rings.tolerance != settings.tolerance)
-        lines.push_back(fmt::format("the ring table was made at {}, but the kit's setting is {}", rings.tolerance,
-                                    settings.tolerance));
+    for (auto& line : ring_setting_mismatches(reference_tolerance().name, rings)) lines.push_back(std::move(line));
+    return lines;
+}
+
+std::vector<std::string> ring_setting_mismatches(const std::string& setting, const RingTable& rings) {
+    std::vector<std::string> lines;
+    if (rings.tolerance != setting)
+        lines.push_back(fmt::format("the ring table was made at {}, but its rings run at {}", rings.tolerance,
+                                    setting));
     if (rings.settle != ring_settle_periods || rings.measured != ring_measured_periods)
         lines.push_back(fmt::format("the ring table counts {} settling and {} measured periods, but the ring decks "
                                     "use {} and {}",

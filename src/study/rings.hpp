@@ -53,9 +53,9 @@ struct RingTable {
 
 std::filesystem::path ring_table_path(const std::filesystem::path& results, const std::string& kit,
                                       const std::string& corner);
-// A TableError naming the file and line refuses a header field that is missing or given twice,
-// a deck named twice, another kit or corner, a row given twice, a length under 3, or a lap that
-// its periods do not give
+// A TableError naming the file and line refuses a header field that is missing, given twice or
+// unknown, a deck named twice or of another kit, corner or setting, another kit or corner, a row
+// given twice, a length under 3, or a lap that its periods do not give
 RingTable read_ring_table(const std::filesystem::path& file, const std::string& kit, const std::string& corner);
 // Also refuses a row of a cell the kit lacks, or of a length whose ring would latch
 RingTable read_ring_table(const std::filesystem::path& file, const Kit& kit, const std::string& corner);
@@ -133,6 +133,10 @@ struct RingStudy {
     double bound_mv = 0.0;
     double step_bias_mv = 0.0;       // zero-shift laps of the most periods, kept setting against reference
 };
+// The largest zero-shift lap difference of two rows, cell by cell, read through S as
+// condition * |d| / s_norm * 40 mV. A TableError for rows of unequal or no cells, a lap that is not
+// finite, a condition under 1 or a norm that is not positive.
+double through_s(const RingStudyRow& a, const RingStudyRow& b, double condition, double s_norm);
 std::vector<RingShape> study_shapes();
 // The cheapest shape at the kept setting whose zero_mv and estimate_mv are within the noise bound;
 // a TableError when none is
@@ -141,10 +145,12 @@ RingStudy ring_study(const Kit& kit, const std::filesystem::path& results, const
                      const std::vector<std::string>& pair, const Tolerance& kept, double bound_mv, Pool& pool);
 std::string ring_study_report(const std::string& kit, const RingStudy& study, const std::string& run, int jobs);
 
-// One line for each table made at another setting than the kit's, and for a ring table of other
-// period counts than the ring decks use
+// One line for each chain table made at another setting than the kit's, for a ring table made at
+// another than the reference setting, and for one of other period counts than the ring decks use
 std::vector<std::string> setting_mismatches(const KitSettings& settings, const std::vector<DelayTable>& chains,
                                             const RingTable& rings);
+// The ring table's lines of those, against the given setting
+std::vector<std::string> ring_setting_mismatches(const std::string& setting, const RingTable& rings);
 
 // Renders every deck the ring table names and compares its key with the one recorded
 struct RingCheck {

@@ -3,6 +3,7 @@
 
 #include "deck/chain.hpp"
 #include "surface/surface.hpp"
+#include "table/error.hpp"
 
 #include <filesystem>
 #include <stdexcept>
@@ -11,10 +12,6 @@
 #include <vector>
 
 namespace shiftlens {
-
-struct TableError : std::runtime_error {
-    using std::runtime_error::runtime_error;
-};
 
 // Sweep half-range that normalises the threshold columns of S
 constexpr double half_range_mv = 40.0;
@@ -60,7 +57,8 @@ struct DelayTable {
 std::filesystem::path table_path(const std::filesystem::path& results, const std::string& kit,
                                  const std::string& corner, const std::string& cell);
 // A TableError naming the file and line refuses a repeated or unknown point, a missing one, a stage
-// delay that its spans do not give, or an empty kind, kit, corner or cell
+// delay that its spans do not give, an empty kind, kit, corner or cell, an unknown header field, or
+// a deck of another kit, corner, setting or cell
 DelayTable read_table(const std::filesystem::path& file);
 // Also refuses a table whose header names another kit, corner or cell
 DelayTable read_table(const std::filesystem::path& file, const std::string& kit, const std::string& corner,
@@ -69,6 +67,19 @@ DelayTable read_table(const std::filesystem::path& file, const std::string& kit,
 DelayTable read_committed_table(const std::filesystem::path& results, const std::string& kit,
                                 const std::string& corner, const std::string& cell);
 void write_table(const std::filesystem::path& file, const DelayTable& table);
+
+// Header lines shared by the chain and ring table readers
+struct TableHeader;
+// Reads one "#" line into head and keeps the line of each deck. A TableError naming where it
+// stands refuses a "# key:" line whose key the table does not have.
+void read_header_line(TableHeader& head, std::vector<int>& deck_lines, const std::string& line,
+                      const std::string& where, int number);
+// A TableError naming the deck's line refuses a deck name that is not KIT/CORNER/CELL/SETTING/NAME,
+// or one of another kit, corner or setting than the table, or of another cell when cell is given.
+// An empty setting is not compared.
+void check_deck_names(const std::filesystem::path& file, const std::vector<std::pair<std::string, std::string>>& decks,
+                      const std::vector<int>& deck_lines, const std::string& kit, const std::string& corner,
+                      const std::string& setting, const std::string& cell = "");
 
 std::filesystem::path default_results_dir();  // $SHIFTLENS_RESULTS or the source tree's results/
 

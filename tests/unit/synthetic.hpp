@@ -73,7 +73,7 @@ inline std::filesystem::path synthetic_results(const std::string& name = "synthe
     RingTable rings;
     rings.kit = "sky130";
     rings.corner = "tt";
-    rings.tolerance = "default-1p";
+    rings.tolerance = "tight-1p";
     rings.run = "synthetic rings";
     rings.settle = ring_settle_periods;
     rings.measured = ring_measured_periods;

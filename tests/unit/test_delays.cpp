@@ -112,6 +112,26 @@ TEST_CASE("a missing or garbled delay file fails", "[delays]") {
     CHECK_THROWS_WITH(read_delays(write_case("short.csv", header + "d,a,1,5\n")), ContainsSubstring("short.csv:2"));
 }
 
+TEST_CASE("a row of no stages or of a delay that is not finite is refused, naming its line", "[delays]") {
+    const std::string header = "die,path,form,stages,delay_ps\n";
+    const std::string good = "d,nand4_1,chain,1,8840.25\n";
+    CHECK(read_delays(write_case("one_stage.csv", header + good))[0].stages == 1);
+    for (const std::string row : {"d,nor3_1,chain,0,8840.25", "d,nor3_1,chain,-1,8840.25", "d,nor3_1,chain,160,nan",
+                                  "d,nor3_1,chain,160,inf", "d,nor3_1,ring,21,NAN", "d,nor3_1,ring,21,infinity"}) {
+        INFO("row " << row);
+        CHECK_THROWS_WITH(read_delays(write_case("bad_row.csv", header + good + row + "\n")),
+                          ContainsSubstring("bad_row.csv:3") && ContainsSubstring("must be positive"));
+    }
+
+    // the same in a frequency file, whose lap would be 0 or not a number
+    const std::string frequencies = "die,path,stages,frequency_mhz\nd,nand4_1,21,440\n";
+    for (const std::string row : {"d,nor3_1,0,275.5", "d,nor3_1,21,inf", "d,nor3_1,21,nan"}) {
+        INFO("row " << row);
+        CHECK_THROWS_WITH(read_delays(write_case("bad_frequency.csv", frequencies + row + "\n")),
+                          ContainsSubstring("bad_frequency.csv:3") && ContainsSubstring("must be positive"));
+    }
+}
+
 TEST_CASE("a garbled delay table fails", "[delays]") {
     CHECK_THROWS_WITH(read_table("/nonexistent/nokit/tt/nand4_1.csv"), ContainsSubstring("nokit"));
     CHECK_THROWS_WITH(read_table(case_file("table_garbled.csv")), ContainsSubstring("table_garbled.csv:9"));

@@ -1,5 +1,5 @@
 // Liberty function strings, their truth tables and timing senses
-#include "liberty/function.hpp"
+#include "logic/function.hpp"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_exception.hpp>

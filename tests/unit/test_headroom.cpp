@@ -358,7 +358,7 @@ TEST_CASE("the headroom command reports every candidate of a kit and one line ea
     int status = 2;
     {
         KitsFolder kits(folder / "kits");
-        status = headroom_command("sg13g2", 2, (folder / "cache").string(), (folder / "runs").string(),
+        status = headroom_command("sg13g2", 2, (folder / "cache").string(), (folder / "runs").string(), true,
                                   (folder / "headroom-sg13g2.md").string(), "headroom test", out);
     }
     std::cout << out.str();

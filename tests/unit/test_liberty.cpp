@@ -1099,3 +1099,163 @@ TEST_CASE("worst_splits keeps the intervals that missed by the most, in the axis
     CHECK(worst_splits({{0, 0.03}, {3, 0.09}}, -2).empty());
     CHECK_THROWS_AS(worst_splits({{0, 0.03}, {3, std::nan("")}}, 1), std::invalid_argument);
 }
+
+TEST_CASE("grown_axis: an axis of 16 with four missed intervals reaches 20 points exactly", "[liberty]") {
+    std::cout << "growing a 16-point axis by four midpoints\n";
+    const std::vector<double> axis = log_grid(1, 1000, 16);
+    const std::vector<double> grown = grown_axis(axis, {{1, 0.03}, {4, 0.09}, {9, 0.05}, {14, 0.04}}, 20);
+    REQUIRE(grown.size() == 20);
+    CHECK(std::is_sorted(grown.begin(), grown.end()));
+    for (int i : {1, 4, 9, 14})
+        CHECK(std::count(grown.begin(), grown.end(), 0.5 * (axis[i] + axis[i + 1])) == 1);
+    for (double value : axis) CHECK(std::count(grown.begin(), grown.end(), value) == 1);
+}
+
+TEST_CASE("grown_axis: a fifth missed interval would pass the limit by one, so the least missed is left", "[liberty]") {
+    std::cout << "growing a 16-point axis by five midpoints with room for four\n";
+    const std::vector<double> axis = log_grid(1, 1000, 16);
+    auto midpoint = [&](int i) { return 0.5 * (axis[i] + axis[i + 1]); };
+    auto holds = [](const std::vector<double>& values, double value) {
+        return std::find(values.begin(), values.end(), value) != values.end();
+    };
+
+    // The least missed interval last, then first in the axis's order
+    const std::vector<double> first =
+        grown_axis(axis, {{1, 0.03}, {4, 0.09}, {9, 0.05}, {12, 0.06}, {14, 0.02}}, 20);
+    REQUIRE(first.size() == 20);
+    CHECK_FALSE(holds(first, midpoint(14)));
+    CHECK(holds(first, midpoint(1)));
+    const std::vector<double> second =
+        grown_axis(axis, {{1, 0.02}, {4, 0.09}, {9, 0.05}, {12, 0.06}, {14, 0.03}}, 20);
+    REQUIRE(second.size() == 20);
+    CHECK_FALSE(holds(second, midpoint(1)));
+    CHECK(holds(second, midpoint(14)));
+}
+
+TEST_CASE("grown_axis: a full axis stays as it is, and one point short takes the worst midpoint", "[liberty]") {
+    std::cout << "growing axes of 20 and 19 points\n";
+    const std::vector<double> full = log_grid(1, 1000, 20);
+    CHECK(grown_axis(full, {{3, 0.2}, {7, 0.1}}, 20) == full);
+    CHECK(grown_axis(full, {}, 20) == full);
+    const std::vector<double> short_one = log_grid(1, 1000, 19);
+    const std::vector<double> grown = grown_axis(short_one, {{3, 0.1}, {7, 0.2}}, 20);
+    REQUIRE(grown.size() == 20);
+    CHECK(std::count(grown.begin(), grown.end(), 0.5 * (short_one[7] + short_one[8])) == 1);
+    CHECK(std::count(grown.begin(), grown.end(), 0.5 * (short_one[3] + short_one[4])) == 0);
+}
+
+TEST_CASE("grown_axis: an interval outside the axis or an error that is not a number fails", "[liberty]") {
+    const std::vector<double> axis = {1, 2, 4, 8};
+    CHECK_THROWS_AS(grown_axis(axis, {{3, 0.1}}, 20), std::invalid_argument);
+    CHECK_THROWS_AS(grown_axis(axis, {{-1, 0.1}}, 20), std::invalid_argument);
+    CHECK_THROWS_AS(grown_axis(axis, {{1, std::nan("")}}, 20), std::invalid_argument);
+    CHECK(grown_axis(axis, {{2, 0.1}}, 20) == std::vector<double>{1, 2, 4, 6, 8});
+}
+
+TEST_CASE("a cell whose midpoints still miss is left out of the written library and kept with its misses",
+          "[liberty]") {
+    std::cout << "leaving a cell with one miss out of a library of three\n";
+    LibraryModel library = small_library();
+    CellModel missing = library.cells.front();
+    missing.name = "sky130_fd_sc_hd__nor2_1";
+    missing.short_name = "nor2_1";
+    missing.misses = {{"B", "cell_fall", 0.06, 10.25, 41.5, 44.0}};
+    CellModel clean = library.cells.front();
+    clean.name = "sky130_fd_sc_hd__inv_1";
+    clean.short_name = "inv_1";
+    library.cells = {library.cells.front(), missing, clean};
+
+    leave_out_missing(library);
+    REQUIRE(library.cells.size() == 2);
+    CHECK(library.cells[0].short_name == "nand2_1");
+    CHECK(library.cells[1].short_name == "inv_1");
+    REQUIRE(library.left_out.size() == 1);
+    const CellModel& left = library.left_out.front();
+    CHECK(left.short_name == "nor2_1");
+    REQUIRE(left.misses.size() == 1);
+    CHECK(left.misses.front().pin == "B");
+    CHECK(left.misses.front().table == "cell_fall");
+    CHECK(left.misses.front().transition == 0.06);
+    CHECK(left.misses.front().load == 10.25);
+    CHECK(left.misses.front().simulated == 41.5);
+    CHECK(left.misses.front().interpolated == 44.0);
+
+    const std::string text = write_liberty(library);
+    CHECK_THAT(text, ContainsSubstring("sky130_fd_sc_hd__inv_1"));
+    CHECK_THAT(text, !ContainsSubstring("sky130_fd_sc_hd__nor2_1"));
+}
+
+TEST_CASE("a library whose cells all meet the bound keeps every cell", "[liberty]") {
+    LibraryModel library = small_library();
+    const std::string before = write_liberty(library);
+    leave_out_missing(library);
+    CHECK(library.left_out.empty());
+    CHECK(library.cells.size() == 1);
+    CHECK(write_liberty(library) == before);
+}
+
+TEST_CASE("seconds_a_run: sky130 inv_1's first round worked by hand", "[liberty]") {
+    // 18.41 s for 338 runs, of which the leakage deck's 5.11 s is the model load: 13.30 s / 338
+    CHECK_THAT(seconds_a_run(18.41, 1, 338, 5.11), WithinRel(0.039349, 1e-4));
+    CHECK_THAT(seconds_a_run(2 * 18.41, 2, 676, 5.11), WithinRel(0.039349, 1e-4));
+    CHECK(seconds_a_run(4.0, 1, 10, 5.11) == 0.0);
+    CHECK_THROWS_AS(seconds_a_run(std::nan(""), 1, 338, 5.11), std::invalid_argument);
+    CHECK_THROWS_AS(seconds_a_run(18.41, 1, 338, -1), std::invalid_argument);
+    CHECK_THROWS_AS(seconds_a_run(18.41, 0, 338, 5.11), std::invalid_argument);
+    CHECK_THROWS_AS(seconds_a_run(18.41, 1, 0, 5.11), std::invalid_argument);
+}
+
+TEST_CASE("deck_pieces: a deck just past its share is split in two, one at its share is not", "[liberty]") {
+    std::cout << "splitting decks around a 30 s share with a 0.1 s load\n";
+    CHECK(deck_pieces(29.9, 0.1, 30, 300) == 1);
+    CHECK(deck_pieces(29.91, 0.1, 30, 300) == 2);
+
+    // 101 s in shares of 30 s: four pieces of 26 s
+    CHECK(deck_pieces(100, 1, 30, 300) == 4);
+}
+
+TEST_CASE("deck_pieces: a cell's round of one deck makes exactly one piece a worker", "[liberty]") {
+    std::cout << "splitting a lone 80.2 s deck among 8 and 7 workers\n";
+    CHECK(deck_pieces(80, 0.2, 80.2 / 8, 624) == 8);
+    CHECK(deck_pieces(80, 0.2, 80.2 / 7, 624) == 7);
+    CHECK(deck_pieces(80, 0.2, 80.2 / 8 * 0.999, 624) == 9);
+}
+
+TEST_CASE("deck_pieces: a piece's runs never take less than 20 model loads", "[liberty]") {
+    std::cout << "splitting a 40 to 60 s deck with a 1 s load into 10 s shares\n";
+    CHECK(deck_pieces(59.99, 1, 10, 300) == 2);
+    CHECK(deck_pieces(60, 1, 10, 300) == 3);
+
+    // a sky130 round of four 35 s decks on eight workers, each paying a 5 s load, is not split
+    CHECK(deck_pieces(35, 5, 20, 272) == 1);
+    CHECK(deck_pieces(35, 0, 20, 272) == 2);
+}
+
+TEST_CASE("deck_pieces: never more pieces than points, and a garbled time fails", "[liberty]") {
+    CHECK(deck_pieces(100, 0.01, 5, 3) == 3);
+    CHECK(deck_pieces(100, 0.01, 5, 1) == 1);
+    CHECK_THROWS_AS(deck_pieces(std::nan(""), 1, 10, 300), std::invalid_argument);
+    CHECK_THROWS_AS(deck_pieces(100, -1, 10, 300), std::invalid_argument);
+    CHECK_THROWS_AS(deck_pieces(100, 1, 0, 300), std::invalid_argument);
+    CHECK_THROWS_AS(deck_pieces(100, 1, std::numeric_limits<double>::infinity(), 300), std::invalid_argument);
+    CHECK_THROWS_AS(deck_pieces(100, 1, 10, 0), std::invalid_argument);
+}
+
+TEST_CASE("piece_ranges: consecutive points in pieces that differ by at most one", "[liberty]") {
+    using Ranges = std::vector<std::pair<int, int>>;
+    CHECK(piece_ranges(169, 3) == Ranges{{0, 57}, {57, 113}, {113, 169}});
+    CHECK(piece_ranges(8, 4) == Ranges{{0, 2}, {2, 4}, {4, 6}, {6, 8}});
+    CHECK(piece_ranges(5, 5) == Ranges{{0, 1}, {1, 2}, {2, 3}, {3, 4}, {4, 5}});
+    CHECK(piece_ranges(7, 1) == Ranges{{0, 7}});
+    CHECK_THROWS_AS(piece_ranges(5, 6), std::invalid_argument);
+    CHECK_THROWS_AS(piece_ranges(5, 0), std::invalid_argument);
+    CHECK_THROWS_AS(piece_ranges(0, 1), std::invalid_argument);
+}
+
+TEST_CASE("starts_before: the earlier round first, then the costlier deck", "[liberty]") {
+    CHECK(starts_before(1, 5.0, 2, 90.0));
+    CHECK_FALSE(starts_before(2, 90.0, 1, 5.0));
+    CHECK(starts_before(3, 40.0, 3, 12.5));
+    CHECK_FALSE(starts_before(3, 12.5, 3, 40.0));
+    CHECK_FALSE(starts_before(2, 7.0, 2, 7.0));
+}

@@ -187,6 +187,35 @@ TEST_CASE("liberty reader: a syntax error fails naming the file and the line", "
     CHECK_THAT(message, ContainsSubstring("input_threshold_pct_rise of line 4 should end with ';'"));
 }
 
+// Ends of the text and line continuations
+
+TEST_CASE("liberty reader: comments right after a value and after the library group are read", "[liberty_reader]") {
+    const auto file = cases_dir / "liberty_trailing_comment.lib";
+    CHECK(read_liberty_header(file).nom_voltage == 1.8);
+    CHECK_THAT(span_error(file, "nokit_inv"), ContainsSubstring("cell nokit_inv is not in the library"));
+}
+
+TEST_CASE("liberty reader: a lone slash after the library group fails naming its line", "[liberty_reader]") {
+    const auto file = cases_dir / "liberty_ends_in_slash.lib";
+    const std::string expected = file.string() + ":23: '/' follows the library group of line 2, which must end the file";
+    CHECK_THAT(header_error(file), ContainsSubstring(expected));
+    CHECK_THAT(span_error(file, "nokit_inv"), ContainsSubstring(expected));
+}
+
+TEST_CASE("liberty reader: a backslash that ends the file fails naming its line", "[liberty_reader]") {
+    const auto file = cases_dir / "liberty_ends_in_backslash.lib";
+    const std::string expected = file.string() + ":21: a backslash at the end of the file";
+    CHECK_THAT(header_error(file), ContainsSubstring(expected));
+    CHECK_THAT(span_error(file, "nokit_inv"), ContainsSubstring(expected));
+}
+
+TEST_CASE("liberty reader: a backslash before a colon on the same line fails naming its line", "[liberty_reader]") {
+    const auto file = cases_dir / "liberty_backslash_before_colon.lib";
+    const std::string expected = file.string() + ":21: a backslash before ':', which does not end the line";
+    CHECK_THAT(header_error(file), ContainsSubstring(expected));
+    CHECK_THAT(span_error(file, "nokit_inv"), ContainsSubstring(expected));
+}
+
 TEST_CASE("liberty reader: a missing file fails naming it", "[liberty_reader]") {
     const auto file = cases_dir / "nokit_missing.lib";
     REQUIRE_FALSE(fs::exists(file));

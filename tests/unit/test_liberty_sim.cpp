@@ -2,7 +2,7 @@
 #include "deck/chain.hpp"
 #include "kit/kit.hpp"
 #include "liberty/arcs.hpp"
-#include "liberty/function.hpp"
+#include "logic/function.hpp"
 #include "liberty/reader.hpp"
 #include "pool/pool.hpp"
 #include "synthetic.hpp"

@@ -346,7 +346,7 @@ TEST_CASE("the ring gate takes its figures from the frequency file and the table
         std::vector<JobResult> done = {ring_result(committed_nand + nand_delta, 0.4), ring_result(shifted_nand, -0.2),
                                        ring_result(committed_nor + nor_delta, -0.3), ring_result(shifted_nor, 0.5)};
         fs::path frequencies = scratch("gate") / "frequencies.csv";
-        RingGate gate = ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("default-1p"), done, frequencies);
+        RingGate gate = ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("tight-1p"), done, frequencies);
 
         CHECK(gate.committed_ps.at(0) == Catch::Approx(committed_nand).margin(1e-6));
         CHECK(gate.committed_ps.at(1) == Catch::Approx(committed_nor).margin(1e-6));
@@ -356,11 +356,19 @@ TEST_CASE("the ring gate takes its figures from the frequency file and the table
         REQUIRE(gate.ok);
         CHECK(gate.error_mv < 1e-6);
 
+        // the fresh zero-shift rings read as a die at G^-1 times their differences, to first order
+        Eigen::Vector2d zero = gradient.inverse() * Eigen::Vector2d(nand_delta, nor_delta);
+        REQUIRE(gate.zero_ok);
+        CHECK(gate.estimate.dies.at(1).die == "zero-shift");
+        CHECK(gate.estimate.dies.at(1).estimate.shift(0) == Catch::Approx(zero(0)).epsilon(2e-3));
+        CHECK(gate.estimate.dies.at(1).estimate.shift(1) == Catch::Approx(zero(1)).epsilon(2e-3));
+        CHECK(gate.zero_mv == Catch::Approx(zero.cwiseAbs().maxCoeff()).epsilon(2e-3));
+
         // the die went through a file of frequencies in MHz: a nand4_1 lap of 20 * 50.99 + 35.34 + 3 =
         // 1058.14 ps is 1e6 / 2116.28 = 472.527265 MHz
         CHECK(shifted_nand == Catch::Approx(1058.14).margin(1e-9));
         auto rows = read_delays(frequencies);
-        REQUIRE(rows.size() == 2);
+        REQUIRE(rows.size() == 4);
         CHECK_THAT(read_text(frequencies), ContainsSubstring("die,path,stages,frequency_mhz\n"));
         CHECK_THAT(read_text(frequencies), ContainsSubstring(",nand4_1,21,472.52726"));
         CHECK(rows[0].delay_ps == Catch::Approx(shifted_nand).epsilon(1e-11));
@@ -369,16 +377,17 @@ TEST_CASE("the ring gate takes its figures from the frequency file and the table
     // a pair whose shifted rings read as zero shift fails on its error
     std::vector<JobResult> unshifted = {ring_result(committed_nand, 0), ring_result(committed_nand, 0),
                                         ring_result(committed_nor, 0), ring_result(committed_nor, 0)};
-    RingGate flat = ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("default-1p"), unshifted,
+    RingGate flat = ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("tight-1p"), unshifted,
                               scratch("gate") / "flat.csv");
     CHECK(flat.fresh_mv == Catch::Approx(0).margin(1e-9));
+    CHECK(flat.zero_mv == Catch::Approx(0).margin(1e-6));
     CHECK_FALSE(ring_gate_passes(flat, 1.0));
 
     // a run that failed fails the gate's call
     std::vector<JobResult> failed = {ring_result(committed_nand, 0), JobResult{}, ring_result(committed_nor, 0),
                                      ring_result(shifted_nor, 0)};
     failed[1].error = "deck ring21 failed";
-    CHECK_THROWS(ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("default-1p"), failed,
+    CHECK_THROWS(ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("tight-1p"), failed,
                            scratch("gate") / "failed.csv"));
 
     // a ring table made at another setting than the gate's runs
@@ -499,14 +508,32 @@ TEST_CASE("a table made at another setting or with other period counts is named"
         CHECK_THAT(lines[0], ContainsSubstring(changed[k].cell) && ContainsSubstring("default-2p"));
     }
 
-    // the ring table's setting and counts
+    // the ring table's setting, which is the reference and not the kit's, and its counts
     RingTable other = rings;
-    other.tolerance = "tight-1p";
+    other.tolerance = settings.tolerance;
     CHECK(setting_mismatches(settings, chains, other).size() == 1);
+    CHECK_THAT(setting_mismatches(settings, chains, other).at(0), ContainsSubstring("tight-1p"));
+    CHECK(ring_setting_mismatches("tight-1p", rings).empty());
+    CHECK(ring_setting_mismatches("default-1p", rings).size() == 1);
     other = rings;
     other.measured = ring_measured_periods + 1;
     CHECK_THAT(setting_mismatches(settings, chains, other).at(0), ContainsSubstring("measured"));
     other = rings;
     other.settle = ring_settle_periods + 1;
     CHECK(setting_mismatches(settings, chains, other).size() == 1);
+}
+
+TEST_CASE("the ring gate's zero-shift die fails just past the noise bound", "[rings][gate]") {
+    RingGate gate;
+    gate.ok = true;
+    gate.error_mv = 1.0;
+    gate.fresh_mv = 0.1;
+    gate.zero_ok = true;
+    gate.zero_mv = 0.5;
+    CHECK(ring_gate_passes(gate, 0.5));
+    gate.zero_mv = 0.5 + 1e-6;
+    CHECK_FALSE(ring_gate_passes(gate, 0.5));
+    gate.zero_mv = 0.1;
+    gate.zero_ok = false;
+    CHECK_FALSE(ring_gate_passes(gate, 0.5));
 }

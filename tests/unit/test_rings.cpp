@@ -209,6 +209,7 @@ TEST_CASE("a ring length without a zero-shift ring fails naming the line", "[rin
 TEST_CASE("the ring gate fails just past each of its limits", "[rings][gate]") {
     RingGate gate;
     gate.ok = true;
+    gate.zero_ok = true;
     gate.error_mv = recovery_limit_mv;
     gate.fresh_mv = 0.5;
     CHECK(ring_gate_passes(gate, 0.5));
@@ -280,4 +281,133 @@ TEST_CASE("a ring table whose deck has changed is found stale", "[rings][tables]
     CHECK(checks.back().recorded == "(not recorded)");
     unnamed.decks.clear();
     CHECK_THROWS_AS(check_ring_decks(kit, results, unnamed, pool), TableError);
+}
+
+namespace {
+
+// The synthetic ring table with a deck line for each row, as lines
+std::vector<std::string> ring_lines_with_decks(const std::string& name) {
+    fs::path results = synthetic_results(name);
+    RingTable table = read_ring_table(ring_table_path(results, "sky130", "tt"), "sky130", "tt");
+    for (const auto& row : table.rows)
+        table.decks.emplace_back(ring_deck_name("sky130", "tt", row.cell, table.tolerance, row.length, {0, 0}),
+                                 std::string(64, 'b'));
+    fs::path file = scratch(name) / "rings.csv";
+    write_ring_table(file, table);
+    std::ifstream in(file);
+    std::vector<std::string> lines;
+    for (std::string line; std::getline(in, line);) lines.push_back(line);
+    return lines;
+}
+
+fs::path write_ring_lines(const std::string& name, const std::vector<std::string>& lines) {
+    fs::path file = scratch("ring-lines") / name;
+    std::ofstream out(file);
+    for (const auto& line : lines) out << line << "\n";
+    return file;
+}
+
+size_t ring_line_starting(const std::vector<std::string>& lines, const std::string& start) {
+    for (size_t k = 0; k < lines.size(); ++k)
+        if (lines[k].rfind(start, 0) == 0) return k;
+    throw std::logic_error("no line starts with " + start);
+}
+
+}  // namespace
+
+TEST_CASE("a ring table with an unknown header field is refused, naming its line", "[rings][tables]") {
+    auto lines = ring_lines_with_decks("ring-unknown");
+    CHECK(read_ring_table(write_ring_lines("known.csv", lines), "sky130", "tt").decks.size() == 2);
+
+    // free comment lines without a key still read
+    auto comment = lines;
+    comment.insert(comment.begin() + 1, "# laps for the reader tests: nothing more");
+    CHECK(read_ring_table(write_ring_lines("comment.csv", comment), "sky130", "tt").rows.size() == 2);
+
+    for (const std::string field : {"# note: made by hand", "# cell: nand4_1", "# measure: 1", "#length: 21"}) {
+        INFO("line " << field);
+        auto changed = lines;
+        changed.insert(changed.begin() + 4, field);
+        CHECK_THROWS_WITH(read_ring_table(write_ring_lines("unknown.csv", changed), "sky130", "tt"),
+                          ContainsSubstring("unknown.csv:5") && ContainsSubstring("unknown header field"));
+    }
+}
+
+TEST_CASE("a ring table naming a deck of another kit, corner or setting is refused, naming its line",
+          "[rings][tables]") {
+    auto lines = ring_lines_with_decks("ring-decks");
+    size_t index = ring_line_starting(lines, "# deck:") + 1;
+    const std::string setting = read_ring_table(write_ring_lines("setting.csv", lines), "sky130", "tt").tolerance;
+    const std::string other = setting == "default-2p" ? "default-5p" : "default-2p";
+    std::string name = ring_deck_name("sky130", "tt", "nor3_1", setting, 21, {0, 0});
+    CHECK(name == "sky130/tt/nor3_1/" + setting + "/ring21-n0-p0");
+    CHECK(lines[index].find(name) != std::string::npos);
+    auto with_deck = [&](const std::string& deck) {
+        auto changed = lines;
+        changed[index] = "# deck: " + deck + " " + std::string(64, 'b');
+        return write_ring_lines("deck.csv", changed);
+    };
+    std::string at = "deck.csv:" + std::to_string(index + 1);
+    std::vector<std::pair<std::string, std::string>> others = {
+        {"sky130/ss/nor3_1/" + setting + "/ring21-n0-p0", "is of corner ss, but the table is of corner tt"},
+        {"sky130/ff/nor3_1/" + setting + "/ring21-n0-p0", "is of corner ff, but the table is of corner tt"},
+        {"sg13g2/tt/nor3_1/" + setting + "/ring21-n0-p0", "is of kit sg13g2, but the table is of kit sky130"},
+        {"sky130/tt/nor3_1/" + other + "/ring21-n0-p0",
+         "is of setting " + other + ", but the table is of setting " + setting},
+        {"sky130/tt/nor3_1/ring21-n0-p0", "is not KIT/CORNER/CELL/SETTING/NAME"}};
+    for (const auto& [deck, message] : others) {
+        INFO("deck " << deck);
+        CHECK_THROWS_WITH(read_ring_table(with_deck(deck), "sky130", "tt"),
+                          ContainsSubstring(at) && ContainsSubstring(message));
+    }
+
+    // a ring table names decks of several cells
+    CHECK(read_ring_table(with_deck("sky130/tt/inv_1/" + setting + "/ring21-n0-p0"), "sky130", "tt").decks.size() ==
+          2);
+}
+
+TEST_CASE("a zero-shift lap difference reads through S as a hand calculation does", "[rings]") {
+    auto row = [](double first_ps, double second_ps) {
+        RingStudyRow result;
+        result.zero_ps = {first_ps, second_ps};
+        return result;
+    };
+
+    // cond 10, ||S|| 100 ps: the larger difference of 0.25 and 0.5 ps reads 10 * 0.5 / 100 * 40 = 2 mV
+    CHECK(through_s(row(1000.0, 2000.0), row(1000.25, 1999.5), 10.0, 100.0) == Catch::Approx(2.0).epsilon(1e-9));
+    CHECK(through_s(row(1000.25, 1999.5), row(1000.0, 2000.0), 10.0, 100.0) == Catch::Approx(2.0).epsilon(1e-9));
+    // the larger difference in the first cell instead, and the difference alone sets it
+    CHECK(through_s(row(1000.0, 2000.0), row(999.5, 2000.25), 10.0, 100.0) == Catch::Approx(2.0).epsilon(1e-9));
+    CHECK(through_s(row(5000.0, 9000.0), row(4999.5, 9000.25), 10.0, 100.0) == Catch::Approx(2.0).epsilon(1e-9));
+    CHECK(through_s(row(1000.0, 2000.0), row(1000.0, 2000.0), 10.0, 100.0) == 0.0);
+
+    // The step bias of the sky130 ring study (Ring periods on sky130): cond 12.293, ||S|| 113.110 ps,
+    // laps (1141.025, 1812.808) ps kept against (1140.938, 1812.707) ps at the reference. By hand
+    // 12.293 * 0.101 / 113.110 * 40 = 0.439075 mV. The report's 0.4347 mV comes from the unrounded
+    // laps, which differ from the shown ones by 0.001 ps at most, or 0.0044 mV through S.
+    double bias = through_s(row(1141.025, 1812.808), row(1140.938, 1812.707), 12.293, 113.110);
+    CHECK(bias == Catch::Approx(0.439075).margin(1e-6));
+    CHECK(bias == Catch::Approx(0.4347).margin(12.293 * 0.001 / 113.110 * 40 + 0.5e-4));
+}
+
+TEST_CASE("a lap difference through S of garbled rows or S fails", "[rings]") {
+    RingStudyRow pair;
+    pair.zero_ps = {1000.0, 2000.0};
+    RingStudyRow single;
+    single.zero_ps = {1000.0};
+    RingStudyRow none;
+    CHECK_THROWS_AS(through_s(pair, single, 10.0, 100.0), TableError);
+    CHECK_THROWS_AS(through_s(single, pair, 10.0, 100.0), TableError);
+    CHECK_THROWS_AS(through_s(none, none, 10.0, 100.0), TableError);
+    RingStudyRow lost = pair;
+    lost.zero_ps[1] = std::nan("");
+    CHECK_THROWS_AS(through_s(pair, lost, 10.0, 100.0), TableError);
+    CHECK_THROWS_AS(through_s(lost, pair, 10.0, 100.0), TableError);
+
+    // a condition just under 1, a norm of zero, and S that is not finite
+    CHECK_NOTHROW(through_s(pair, pair, 1.0, 100.0));
+    CHECK_THROWS_AS(through_s(pair, pair, 1.0 - 1e-9, 100.0), TableError);
+    CHECK_THROWS_AS(through_s(pair, pair, 10.0, 0.0), TableError);
+    CHECK_THROWS_AS(through_s(pair, pair, std::numeric_limits<double>::infinity(), 100.0), TableError);
+    CHECK_THROWS_AS(through_s(pair, pair, 10.0, std::nan("")), TableError);
 }

@@ -1,7 +1,9 @@
 // Delay tables checked against their grids and headers
 #include "kit/kit.hpp"
+#include "study/characterise.hpp"
 #include "study/estimate.hpp"
 #include "study/recovery.hpp"
+#include "study/rings.hpp"
 #include "study/table.hpp"
 #include "synthetic.hpp"
 
@@ -56,6 +58,21 @@ size_t row_index(const std::vector<std::string>& lines, double n_mv, double p_mv
 std::string at_line(const std::string& name, size_t index) { return name + ":" + std::to_string(index + 1); }
 
 std::vector<std::string> nor_lines() { return written_lines(synthetic("nor3_1", nor_stage)); }
+
+// The nor3_1 table with the eight decks of its sweep, each under a made-up key
+std::vector<std::string> nor_lines_with_decks() {
+    DelayTable table = synthetic("nor3_1", nor_stage);
+    for (const std::string chunk : {"grid-p-50", "grid-p-40", "grid-p-20", "grid-p0", "grid-p20", "grid-p40",
+                                    "grid-p50", "offgrid"})
+        table.decks.emplace_back("sky130/tt/nor3_1/" + table.tolerance + "/" + chunk, std::string(64, 'a'));
+    return written_lines(table);
+}
+
+size_t first_line_starting(const std::vector<std::string>& lines, const std::string& start) {
+    for (size_t k = 0; k < lines.size(); ++k)
+        if (lines[k].rfind(start, 0) == 0) return k;
+    throw std::logic_error("no line starts with " + start);
+}
 
 }  // namespace
 
@@ -274,4 +291,79 @@ TEST_CASE("an estimate refuses an SG13G2 table placed under sky130", "[tables][e
     CHECK_THROWS_WITH(estimate_dies(kit, "tt", results, die_at("a", 20, 0), Typical::Simulated,
                                     default_solve_options()),
                       ContainsSubstring("expected a table of cell nor3_1, but the file says nand4_1"));
+}
+
+TEST_CASE("an unknown header field is refused, naming its line", "[tables]") {
+    auto lines = nor_lines_with_decks();
+    CHECK(read_table(write_lines("known.csv", lines), "sky130", "tt", "nor3_1").decks.size() == 8);
+
+    // free comment lines without a key still read
+    auto comment = lines;
+    comment.insert(comment.begin() + 1, "# made for the reader tests: nothing more");
+    comment.insert(comment.begin() + 1, "#");
+    CHECK(read_table(write_lines("comment.csv", comment)).rows.size() == fit_grid().size() + offgrid_points().size());
+
+    for (const std::string field : {"# note: made by hand", "# kits: sky130", "# Corner: tt", "#setting: default-2p",
+                                    "# measured: 1"}) {
+        INFO("line " << field);
+        auto changed = lines;
+        changed.insert(changed.begin() + 5, field);
+        CHECK_THROWS_WITH(read_table(write_lines("unknown_field.csv", changed)),
+                          ContainsSubstring(at_line("unknown_field.csv", 5)) &&
+                              ContainsSubstring("unknown header field"));
+    }
+}
+
+TEST_CASE("a deck of another kit, corner, setting or cell is refused, naming its line", "[tables]") {
+    auto lines = nor_lines_with_decks();
+    size_t index = first_line_starting(lines, "# deck:") + 3;
+    std::string key = std::string(64, 'a');
+    auto with_deck = [&](const std::string& name) {
+        auto changed = lines;
+        changed[index] = "# deck: " + name + " " + key;
+        return write_lines("deck.csv", changed);
+    };
+    const std::string setting = synthetic("nor3_1", nor_stage).tolerance;
+    const std::string other = setting == "default-2p" ? "default-5p" : "default-2p";
+    CHECK(read_table(with_deck("sky130/tt/nor3_1/" + setting + "/grid-p0")).decks.size() == 8);
+
+    std::vector<std::pair<std::string, std::string>> others = {
+        {"sg13g2/tt/nor3_1/" + setting + "/grid-p0", "is of kit sg13g2, but the table is of kit sky130"},
+        {"sky130/ss/nor3_1/" + setting + "/grid-p0", "is of corner ss, but the table is of corner tt"},
+        {"sky130/ff/nor3_1/" + setting + "/grid-p0", "is of corner ff, but the table is of corner tt"},
+        {"sky130/tt/nor3_1/" + other + "/grid-p0", "is of setting " + other + ", but the table is of setting " + setting},
+        {"sky130/tt/nand4_1/" + setting + "/grid-p0", "is of cell nand4_1, but the table is of cell nor3_1"},
+        {"sky130/tt/nor3_1/grid-p0", "is not KIT/CORNER/CELL/SETTING/NAME"},
+        {"sky130/tt/nor3_1/" + setting + "/grid/p0", "is not KIT/CORNER/CELL/SETTING/NAME"},
+        {"sky130//nor3_1/" + setting + "/grid-p0", "is not KIT/CORNER/CELL/SETTING/NAME"}};
+    for (const auto& [name, message] : others) {
+        INFO("deck " << name);
+        CHECK_THROWS_WITH(read_table(with_deck(name)),
+                          ContainsSubstring(at_line("deck.csv", index)) && ContainsSubstring(message));
+    }
+
+    // the deck is held to the header wherever the corner line stands
+    auto late = lines;
+    late[index] = "# deck: sky130/ss/nor3_1/" + setting + "/grid-p0 " + key;
+    std::string corner = late[2];
+    late.erase(late.begin() + 2);
+    late.insert(late.begin() + static_cast<long>(first_line_starting(late, "kind,")), corner);
+    CHECK_THROWS_WITH(read_table(write_lines("late_corner.csv", late)),
+                      ContainsSubstring(at_line("late_corner.csv", index - 1)) && ContainsSubstring("corner ss"));
+}
+
+TEST_CASE("every committed table reads", "[tables]") {
+    for (const std::string name : {"sky130", "sg13g2"}) {
+        INFO("kit " << name);
+        Kit kit = load_kit(name, default_kits_dir());
+        auto cells = committed_cells(default_results_dir(), name, "tt");
+        CHECK(cells.size() >= 7);
+        for (const auto& cell : cells) {
+            INFO("cell " << cell);
+            DelayTable table = read_committed_table(default_results_dir(), name, "tt", cell);
+            CHECK_FALSE(table.decks.empty());
+        }
+        RingTable rings = read_ring_table(ring_table_path(default_results_dir(), name, "tt"), kit, "tt");
+        CHECK(rings.decks.size() == rings.rows.size());
+    }
 }

@@ -1,5 +1,5 @@
 // Boolean functions of cells
-#include "liberty/function.hpp"
+#include "logic/function.hpp"
 
 #include <fmt/format.h>
 

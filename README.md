@@ -13,9 +13,10 @@ nand4_1, nor2_1 and nor3_1 of the kit, and the project's own nnmos and ppmos, wh
 mainly by one device type. It ranks every pair of them on scaled paths, as the reference does, and
 gates two pairs, (nand4_1, nor3_1) and (nnmos, ppmos), as chains and as full rings closed through the
 kit's nand2_1 enable stage. It reads path delays of either form and ring frequencies. It also writes
-each kit's monitor library of all seven cells at the typical corner as NLDM Liberty, with a Verilog
-model of nnmos and ppmos, which OpenSTA and Yosys read and signoff holds to ngspice and, for the
-kit's cells, to the kit's own tables. What the architecture plans beyond it is listed in
+each kit's monitor library at the typical corner as NLDM Liberty, which OpenSTA and Yosys read and
+signoff holds to ngspice and to the kit's own tables. The library holds the kit's five cells. nnmos
+and ppmos are characterised as well but left out of it, because their transition tables miss
+ngspice between grid points (below). What the architecture plans beyond it is listed in
 `signoff/pending`.
 
 ## Setting up a machine
@@ -115,11 +116,28 @@ to four settling periods and one to eight measured periods on the 21-stage rings
 nor3_1 at zero shift and at (30, -20) mV, against eight measured periods at tight tolerances and a
 1 ps step. One settling and one measured period moved the zero-shift laps by at most 0.011 mV
 through the ring pair's S and the gate's estimate by at most 0.024 mV, well within each kit's noise
-bound, so every ring deck uses them. The kept time step also holds on the rings. Against the 1 ps
-reference the kept step biases the zero-shift laps by up to 0.10 ps on sky130 (0.43 mV through S)
-and 0.70 ps on SG13G2 (0.88 mV), but the bias is common to the
-zero-shift and the shifted rings of a setting, and the gate's estimate moved by 0.007 mV (sky130)
-and 0.024 mV (SG13G2). Note that this bias does not cancel for a die measured on silicon.
+bound, so every ring deck uses them.
+
+The zero-shift rings run at the study's reference setting (tight tolerances and a 1 ps step), not
+at the kept one, because their laps are absolute delays that a measured die is read against.
+Against the reference the kept step biases the zero-shift laps by up to 0.10 ps on sky130
+(0.43 mV through S) and 0.70 ps on SG13G2 (0.88 mV). That bias is common to the zero-shift and the
+shifted rings of one setting, so it cancels in a die simulated at the kept setting, but not in a
+die measured on silicon or simulated elsewhere. The dies that stand in for silicon, `shift-lens
+chip --form ring` and the ring gate's, therefore run at the reference setting too, while the
+chain tables that give the surfaces stay at the kept one. The 21-stage zero-shift rings at the
+reference setting, simulated as a die and read with the kept setting's rings as td_typ, read
+(-0.114, +0.015) mV for (nand4_1, nor3_1) and (+0.001, +0.005) mV for (nnmos, ppmos) on sky130,
+and (-0.007, -0.298) mV and (-0.279, -0.043) mV on SG13G2. Read with the reference setting's own
+rings they read zero, and the ring gate holds a fresh zero-shift die to within the noise bound of
+zero. Their laps equal those of the ring study's reference row, which ran four settling and eight
+measured periods, to the table's three decimals (1140.938 and 1812.707 ps on sky130, 1483.464 and
+1670.946 ps on SG13G2).
+
+A ring deck keeps only the enable stage's output (`.save v(n0)`). A 161-stage ring at a 1 ps step
+held 2 to 5 GB when every node was kept, and eight such runs at once exhausted the 23 GB machine
+and were killed; the laps are the same either way (1140.938000 ps for the sky130 nand4_1 ring of
+21 at the reference setting).
 
 The ring's surface is N - 1 times the monitor cell's chain stage surface plus the nand2_1 stage
 surface. Its zero-shift delay td_typ is not that sum's constant but the lap of the zero-shift ring
@@ -213,7 +231,7 @@ infinity-norm condition number.
 
 `shift-lens liberty` writes the monitor library of a kit at a corner as NLDM Liberty: the cells
 that `library` lists in `kits/KIT.toml`, by their full names (inv_1, nand2_1, nor2_1, nand4_1 and
-nor3_1 on both kits, and ppmos on SG13G2), and a Verilog model of each own cell beside it. Each
+nor3_1 on both kits), and a Verilog model of each own cell beside it when an own cell is listed. Each
 cell's inputs and function are given in the kit file, where the kit loader checks that the
 function reads, that its sense on the ring pin agrees with `inverting`, and that the ties let the
 output follow the ring pin. Area comes from SIZE in the kit's cell LEF, or for an own cell, which
@@ -255,16 +273,33 @@ log over the range of the kit's own tables for that cell. Every midpoint between
 (along each axis and at the centre of each grid cell) is then simulated and compared with bilinear
 interpolation of the grid. A midpoint misses when it is off by more than 2.5 % and more than 1 ps,
 half of signoff's arc bound, and the interval it lies in gains that midpoint. Rounds repeat until
-nothing misses, for at most five rounds and 20 points per axis. A midpoint still missing after that
-is printed with its values.
+nothing misses, for at most five rounds and 20 points per axis. A cell with a midpoint still
+missing after that is left out of the written library, and the command lists it with every
+missing midpoint's pin, table, point and values, so that it can stand in `signoff/pending` with
+its error. The SG13G2 ppmos_boost, which the arcs check of signoff had passed at its own points, is
+left out this way: 77 midpoints of its 20 x 20 grid still missed after four rounds, 75 of them in
+rise_transition, the worst by 5.85 % (30.50 ps simulated against 32.28 ps interpolated at
+48.77 ps and 5.56 fF).
+
+Each cell refines on its own. A cell's next round starts as soon as its own round ends, and the
+waiting decks start earliest round first, then costliest first. The cost of a first-round deck is
+its runs times the cell's transistor count. A later round's deck costs its runs times its pin's
+measured time a run in the round before, plus the model load, which the cell's leakage deck gives.
+A deck whose cost exceeds its share of the round (the round's cost over the job count) is split
+into pieces of whole points, and no piece holds fewer runs than 20 model loads take, so a split
+adds at most 5 % of ngspice time. sky130's model load of about 5 s keeps its decks whole, while
+SG13G2's decks split. A split gives bit-identical values (the test "an SG13G2 nor3_1 arc split into
+pieces measures every point as the whole deck does", and its sky130 nand2_1 twin), and because it is decided from the cached times, a rerun
+splits the same way and reads every piece from the cache.
 
 ## Commands
 
 | command | does |
 |---|---|
 | `shift-lens characterise --kit K [--cells a,b] [--results DIR]` | runs the fit-grid and off-grid decks and writes one table a cell |
-| `shift-lens chip --kit K --dvtn N --dvtp P -o FILE [--form ring] [--stages N] [--frequencies]` | simulates a die at those shifts as chains (160 stages by default) or rings (length 21 by default) and writes its path delays, or its ring frequencies |
-| `shift-lens rings --kit K [--cells a,b --lengths 21,41 -o FILE]` | simulates zero-shift rings and writes `results/KIT/CORNER/rings.csv` and `reports/rings-KIT.md`; a part of the rings needs `-o`, so the committed table never loses rows |
+| `shift-lens chip --kit K --dvtn N --dvtp P -o FILE [--form ring] [--stages N] [--frequencies]` | simulates a die at those shifts as chains (160 stages by default, at the kept setting) or rings (length 21 by default, at the reference setting) and writes its path delays, or its ring frequencies |
+| `shift-lens rings --kit K [--cells a,b --lengths 21,41 -o FILE]` | simulates zero-shift rings at the reference setting and writes `results/KIT/CORNER/rings.csv` and `reports/rings-KIT.md`; a part of the rings needs `-o`, so the committed table never loses rows |
+| `shift-lens ring-estimates --kit K --cells a,b --lengths 21,161 [--points 30,-20]` | simulates rings of those lengths at each shift at the reference setting, estimates them with the committed zero-shift rings, and writes `results/KIT/CORNER/ring-estimates.csv` and `reports/ring-estimates-KIT.md` |
 | `shift-lens rings --study --kit K` | compares settling and measured periods and writes `reports/ring-study-KIT.md` |
 | `shift-lens estimate --kit K FILE [--typical simulated\|die-average]` | writes each die's shifts, first-order shifts, residuals and condition number, and names each path's zero-shift delay |
 | `shift-lens tolerance --kit K` | runs the tolerance study and writes the chosen tables, settings and report |
@@ -274,8 +309,13 @@ is printed with its values.
 | `shift-lens tables --kit K` | renders the decks of the committed chain and ring tables and compares their keys |
 | `shift-lens liberty --kit K [--corner tt] [-o DIR] [--per-point]` | characterises the kit's monitor library and writes `DIR/KIT/CORNER/shift_lens_KIT_CORNER.lib` (default `build/lib`); `--per-point` runs one ngspice process a point, as a per-point characteriser does |
 
-Every command that simulates takes `--jobs N` (default: the number of cores), and each ngspice run
-gets its own run folder and one thread. Results are cached in `build/cache` (or `$SHIFTLENS_CACHE`)
+Every command that simulates takes `--jobs N`, and each ngspice run gets its own run folder and one
+thread. By default the pool runs as many at once as the process may use CPUs: its CPU affinity,
+lowered to the whole CPUs of a cgroup quota where one is set (cgroup v2 `cpu.max` or v1
+`cpu.cfs_quota_us`), and never fewer than one. Under `taskset -c 0,1` it therefore runs two. A
+quota file that cannot be read as one is an error that asks for `--jobs`. Uncached decks start in
+the order of their expected cost, the dearest first, and the Liberty command prints the most runs
+it had in flight in its `cost:` line. Results are cached in `build/cache` (or `$SHIFTLENS_CACHE`)
 under a SHA-256 of the deck, its `.spiceinit`, `ngspice -v`, the ngspice program itself, the spinit
 it reads with the code models that the spinit names, and every file the deck includes, OSDI files
 included. The spinit is the one ngspice opens: `$SPICE_SCRIPTS/spinit`, else
@@ -307,7 +347,11 @@ These are the sky130 ring gate's rings at dVtn = +30 mV and dVtp = -20 mV, as th
 2026-12-20 wrote them, and they read back as (29.987, -19.987) mV.
 
 A ring path's zero-shift delay comes from the committed zero-shift ring of its cell and length,
-and a chain path's from its chain table. The estimate names each one in its header. A ring length
+and a chain path's from its chain table. A file of rings is read only with
+`results/KIT/CORNER/ring-estimates.csv` beside the ring table, and a ring length is refused when a
+die of that length or a shorter one, simulated there at a known shift, was read more than 2 mV off,
+because a longer ring holds each level for longer still. The error names the length, the die and
+its error. The estimate names each one in its header. A ring length
 with no zero-shift ring, a frequency that is not positive, a header without its unit and a path
 whose form or count differs between dies are errors that name the file and line.
 
@@ -601,3 +645,27 @@ ccache. The benches and the faulted copies read the results that the gates had s
 deck that the copy does not change ran twice. The CI sample's ring decks (each cell's 21-stage ring at zero shift and at the gate's shift)
 took 71 s of ngspice time on sky130 and 53 s on SG13G2, one thread a run, and its chain decks 52 s
 and 26 s.
+
+## Source layout
+
+The sources in `src/` are split into rooms, one folder a part, and a file includes only files of
+its own room or of a room below it. The table lists the rooms from the lowest up. The two files at
+the top of `src/` count as rooms of their own, named without their extension. The unit tests run
+`bash tests/cli/rooms.sh README.md src`, which takes the order from this table and fails on an
+include that runs upward, on a room that the table does not list and on a file that it cannot read.
+A new room is therefore added to the table before its first file.
+
+| room | holds |
+|---|---|
+| `source_dir` | the source tree's folder, under which decks, kits and results are found |
+| `table` | the error of a table that is malformed or lacks a point |
+| `report` | output files |
+| `logic` | the parser and evaluator of the cells' Boolean functions |
+| `netlist` | the SPICE subcircuit reader and the gate-shift rewrite |
+| `kit` | kit descriptions, monitor cells and the own-cell check |
+| `pool` | the ngspice job pool, its result cache and the cache keys |
+| `deck` | deck templates, chain decks and ring decks |
+| `surface` | quadratic response surfaces, the sensitivity matrix and the shift solvers |
+| `liberty` | Liberty and LEF reading, the arc decks, library characterisation, the Liberty writer and the `liberty` command |
+| `study` | delay tables, characterisation, estimates, recovery, tolerances, rings, ranking, headroom and the other commands |
+| `main` | the command line, which parses the options and calls a command |
