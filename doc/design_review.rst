@@ -426,3 +426,116 @@ job does, and it runs with a cache of its own that starts empty every run and th
 the signoff benches and the fault copies share, so each deck is simulated once a run. The
 specification's part of each signoff configuration is now the locked ``signoff/KIT.limits.toml``,
 which each configuration includes.
+
+Review after the third landing
+------------------------------
+
+The landed main was run on a clean clone with an empty HOME, its estimate was read back on
+21-stage rings simulated apart from the project, and a random mutation draw (seed 20261221,
+sixteen single-token mutants over the Liberty, ring, estimate, table and pool code) was run
+against the unit tests, the deck keys, both recovery gates and both rebuilt libraries. Each case
+below is repaired at its cause, and no bound is looser than before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The pool counted the machine's cores with ``hardware_concurrency``, so a clean clone run
+       under ``taskset -c 0,1`` started eight ngspice runs on two cores.
+     - high
+     - The default job count is the process's CPU affinity, lowered to the whole CPUs of a cgroup
+       quota (``cpu.max``, or ``cpu.cfs_quota_us`` over its period), at least one. A quota file
+       that does not parse is an error that asks for ``--jobs``. The pool records the most runs it
+       had in flight, and the Liberty command prints it as ``in_flight`` in its ``cost:`` line.
+     - The ctest ``pool-under-one-core`` runs the pool under ``taskset -c 0`` with the default job
+       count and requires at most one run in flight. ``test_pool``: the quota parsers on
+       ``max``, fractional and garbled texts, quota and affinity unequal in both orders, a parent
+       cgroup's quota, and a missing period file. @T1RUN@
+   * - T2
+     - About a quarter of the cores idled at the tail of every Liberty run (overhead 1.293 on
+       sky130 and 1.253 on SG13G2 in CI, 2.607 on SG13G2 once ppmos_boost's fourth round ran
+       alone), because every cell's refinement round waited for the slowest deck of every cell.
+     - medium
+     - Each cell refines on its own and starts its next round when its own round ends. Waiting
+       decks start earliest round first, then dearest first (``Job::cost``, which the pool sorts by
+       and which never enters the cache key). A deck dearer than its share of the round is split
+       into pieces of whole points, none smaller than 20 model loads.
+     - @T2RUN@ ``test_liberty``: the split limits just past the share and at the 20-load cap, the
+       start order in both directions, and a hand calculation of a pin's time a run.
+       ``test_liberty_split``: an arc split into two and three pieces measures every point
+       bit-identically to the whole deck, on SG13G2 nor3_1 and sky130 nand2_1. ``test_pool``:
+       unequal costs start dearest first in both orders, and equal costs keep their order.
+   * - T3
+     - Three includes ran upward (``liberty/interpolate.hpp`` to ``study/table.hpp``, and
+       ``kit/kit.cpp`` to ``liberty/function.hpp`` while liberty includes kit), and
+       ``src/main.cpp`` held every command's body in 592 lines.
+     - medium
+     - The Boolean function parser moved to ``src/logic/`` and ``TableError`` to ``src/table/``,
+       both below kit and liberty. The study commands' bodies moved to ``src/study/commands.cpp``
+       and the Liberty command's to ``src/liberty/command.cpp``, so ``main.cpp`` keeps only the
+       option parsing. The order of rooms is the table in the README's "Source layout".
+     - ``tests/cli/rooms.sh`` reads that table and fails on any include that runs upward, with a
+       planted upward include, an unknown room and an unparsed include line among its cases. The
+       binaries before and after the move gave byte-identical standard output, error output and
+       exit status on 41 calls: ``tables``, ``rank`` (and its report), ``estimate`` on four case
+       files and ``recovery`` on both kits, ``--help`` of every command, and 14 failing calls.
+   * - T4
+     - Six mutants survived the draw. The Liberty reader's comment skip read one character past
+       a text ending in ``/`` (``position_ - 1`` for ``+ 1``, and ``<=`` for ``<``), and its line
+       continuation read past a final backslash and swallowed a backslash before a non-blank
+       (``&&`` for ``||``). ``through_s`` took a sum for a difference. The refinement's per-axis
+       limit could be made strict, and a delay row of 0 stages, nan or inf was accepted (``&&``
+       for ``||``).
+     - high
+     - The reader refuses a text ending in a lone ``/`` or ``\`` and a backslash before a
+       non-blank, naming the line. The refinement's room decision is one function, and a cell
+       whose midpoint still misses at the limit is left out of the written library and listed
+       with every missing midpoint (the SG13G2 ppmos_boost, 77 midpoints, now in
+       ``signoff/pending``). The test command builds the unit tests with
+       ``-fsanitize=address,undefined`` in ``build/sanitize`` and runs them all, failing on any
+       sanitizer report.
+     - ``test_liberty_reader``: the three texts, each of which fails naming its line, and each
+       catches its mutant. ``test_rings``: ``through_s`` against a hand calculation (cond 10,
+       ||S|| 100 ps, laps 0.25 and 0.5 ps apart give 2 mV) in both orders. ``test_liberty``: an
+       axis reaching exactly 20 points and one that would pass it by one, in both orders, and a
+       left-out cell absent from the written library. ``test_delays``: rows of 0 and -1 stages
+       and of nan, inf and infinity delays, each refused naming its line. @T4RUN@
+   * - T5
+     - td_typ, an absolute delay, came from zero-shift rings at the kept step, so a die simulated
+       elsewhere read the step's bias: an independently simulated SG13G2 ring at zero shift read
+       (-0.00, -0.30) mV, and the bias reached 0.43 mV (sky130) and 0.88 mV (SG13G2) through S.
+     - high
+     - Zero-shift rings run at the study's reference setting (tight-1p), and so do the dies that
+       stand in for silicon (``chip --form ring`` and the ring gate's). Chain tables stay at the
+       kept setting. A ring table made at another setting than the reference fails ``tables`` and
+       the gates.
+     - The ring gate enters its fresh zero-shift rings as a second die, which must read within the
+       noise bound of zero (``test_ring_cases``: "the ring gate's zero-shift die fails just past
+       the noise bound"). @T5RUN@
+   * - T6
+     - The 161-stage nor3_1 ring runs 1.24 % slower than its chain model, and the error of a
+       161-stage estimate was never measured, though the sweep will use rings up to 161 stages.
+     - medium
+     - ``shift-lens ring-estimates`` simulates rings of a length at a shift at the reference setting
+       and estimates them with the committed zero-shift rings. Its table
+       (``results/KIT/tt/ring-estimates.csv``) is read by ``estimate``, which refuses a ring length
+       from the shortest one that missed 2 mV, naming the length and the error. The 161-stage
+       rings stay out of CI.
+     - @T6RUN@ ``test_ring_estimates``: the table's reader on twelve garbled or foreign texts, a
+       miss just past 2 mV, the worst of two misses in both orders, and ``estimate``'s refusal
+       naming the length and error.
+   * - T7
+     - The chain and ring table readers skipped an unknown header key and did not compare a deck
+       line's corner with the table's, and rows of ``signoff/pending`` cited steps of the order of
+       work by numbers that no longer matched it.
+     - low
+     - An unknown header key, and a deck of another kit, corner, setting or cell, are errors
+       naming the file and line. Pending rows cite each step by its name.
+     - ``test_tables`` and ``test_rings``: unknown keys, decks of another kit, corner (ss and ff),
+       setting or cell, and every committed table read with the strict readers.

@@ -127,12 +127,13 @@ field() { sed -nE "s/.* $1=([^ ]+).*/\1/p"; }
     echo "run afresh. Before is the binary of commit $before_commit, after is this tree's."
     echo "The overhead is the wall time times the jobs over the sum of the ngspice run times."
     echo
-    echo "| kit | way | cells | decks | runs | jobs | wall (s) | ngspice (s) | overhead |"
-    echo "|---|---|---|---|---|---|---|---|---|"
+    echo "| kit | way | cells | decks | runs | jobs | most in flight | wall (s) | ngspice (s) | overhead |"
+    echo "|---|---|---|---|---|---|---|---|---|---|"
     while read -r line; do
         kit=$(field kit <<<"$line")
         way=$(field way <<<"$line")
         echo "| $kit | $way | $(field cells <<<"$line" | sed 's/,/, /g') | $(field decks <<<"$line") | $(field runs <<<"$line") | $(field jobs <<<"$line") |" \
+            "$(field in_flight <<<"$line" | grep . || echo "not counted") |" \
             "$(field wall_s <<<"$line") | $(field ngspice_s <<<"$line") | $(field overhead <<<"$line") |"
     done <"$out/costs.txt"
     echo

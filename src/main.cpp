@@ -133,6 +133,8 @@ int main(int argc, char** argv) {
     add_common(rings, common);
     rings->add_option("--cells", cells, "comma-separated cells (default: the library's cells and the gated pairs')");
     rings->add_option("--lengths", lengths, "comma-separated ring lengths (default: 21,41,81, and 161 for the gated pairs' cells)");
+    std::string long_cells;
+    rings->add_option("--long-cells", long_cells, "cells that also get the 161-stage ring (default: the gated pairs' cells)");
     rings->add_option("--tolerance", tolerance_name, "a setting of the tolerance study (default: the reference setting, or the study's choice with --study)");
     rings->add_option("--run", run, "names the run in the table and report");
     rings->add_option("-o,--output", output, "ring table (default: results/KIT/CORNER/rings.csv)");
@@ -188,7 +190,7 @@ int main(int argc, char** argv) {
         if (*tolerance_study) return tolerance_command(common_options(common), run, std::cout);
         if (*recovery) return recovery_command(recovery_options(common, sample, gate, output), std::cout);
         if (*rings)
-            return rings_command(common_options(common), cells, lengths, tolerance_name, run, output, report, study,
+            return rings_command(common_options(common), cells, lengths, long_cells, tolerance_name, run, output, report, study,
                                  std::cout);
         if (*ring_estimates)
             return ring_estimates_command(common_options(common), cells, lengths, points, run, output, report,

@@ -157,7 +157,8 @@ std::vector<std::string> committed_cells(const fs::path& results, const std::str
     if (!fs::is_directory(folder)) throw TableError("no committed tables in " + folder.string());
     std::vector<std::string> cells;
     for (const auto& entry : fs::directory_iterator(folder))
-        if (entry.is_regular_file() && entry.path().extension() == ".csv" && entry.path().stem() != "rings")
+        if (entry.is_regular_file() && entry.path().extension() == ".csv" && entry.path().stem() != "rings" &&
+            entry.path().stem() != "ring-estimates")
             cells.push_back(entry.path().stem().string());
     if (cells.empty()) throw TableError("no committed tables in " + folder.string());
     std::sort(cells.begin(), cells.end());

@@ -176,7 +176,7 @@ int tolerance_command(const CommonOptions& common, const std::string& run, std::
 }
 
 int rings_command(const CommonOptions& common, const std::string& cells_text, const std::string& lengths_text,
-                  std::string tolerance_name, const std::string& run, std::string output, std::string report,
+                  const std::string& long_cells_text, std::string tolerance_name, const std::string& run, std::string output, std::string report,
                   bool study, std::ostream& out) {
     Kit kit = load_kit(common.kit, default_kits_dir());
     fs::path results = common.results;
@@ -209,6 +209,10 @@ int rings_command(const CommonOptions& common, const std::string& cells_text, co
     for (const auto& name : gated_cells)
         if (std::find(cells.begin(), cells.end(), name) == cells.end()) cells.push_back(name);
     if (!cells_text.empty()) cells = split_list(cells_text);
+    if (!long_cells_text.empty()) {
+        gated_cells.clear();
+        for (const auto& name : split_list(long_cells_text)) gated_cells.insert(kit.cell(name).name);
+    }
 
     // every length for the gated pairs' cells, 161 excepted for the others
     std::vector<std::pair<std::string, int>> rings;
@@ -227,7 +231,7 @@ int rings_command(const CommonOptions& common, const std::string& cells_text, co
                                      run_name(run, pool), pool, &costs);
     if (output.empty()) {
         // a part of the rings would drop the other rows of the committed table
-        if (!cells_text.empty() || !lengths_text.empty())
+        if (!cells_text.empty() || !lengths_text.empty() || !long_cells_text.empty())
             throw std::invalid_argument("--cells and --lengths write only some rings: name the table with -o");
         output = ring_table_path(results, kit.name, common.corner).string();
     }
@@ -291,6 +295,20 @@ int tables_command(const CommonOptions& common, std::ostream& out) {
     }
     for (const auto& line : setting_mismatches(settings, chains, rings)) {
         out << "STALE " << line << "\n";
+        ++stale;
+    }
+
+    // Rings at a shift, read against the zero-shift rings of the same run
+    const fs::path estimates_file = ring_estimates_path(results, kit.name, common.corner);
+    RingEstimateTable estimates = read_ring_estimates(estimates_file, kit.name, common.corner);
+    if (estimates.decks.empty()) throw TableError(estimates_file.string() + " names no deck");
+    for (const auto& [name, key] : estimates.decks) {
+        const bool same = pool.key(ring_deck_by_name(kit, results, name, ring_shape(gate_ring_length))) == key;
+        out << (same ? "same  " : "STALE ") << name << "\n";
+        if (!same) ++stale;
+    }
+    for (const auto& line : ring_estimate_mismatches(estimates, rings)) {
+        out << "STALE " << estimates_file.string() << ": " << line << "\n";
         ++stale;
     }
     if (stale) out << stale << " decks or tables differ from the ones that made the committed tables\n";

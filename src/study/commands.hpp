@@ -36,7 +36,7 @@ int estimate_command(const CommonOptions& common, const std::string& input, cons
 int tolerance_command(const CommonOptions& common, const std::string& run, std::ostream& out);
 
 int rings_command(const CommonOptions& common, const std::string& cells_text, const std::string& lengths_text,
-                  std::string tolerance_name, const std::string& run, std::string output, std::string report,
+                  const std::string& long_cells_text, std::string tolerance_name, const std::string& run, std::string output, std::string report,
                   bool study, std::ostream& out);
 
 int ring_estimates_command(const CommonOptions& common, const std::string& cells_text,

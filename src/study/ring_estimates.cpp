@@ -147,6 +147,17 @@ void write_ring_estimates(const fs::path& file, const RingEstimateTable& table) 
     if (!out) throw TableError("cannot write " + file.string());
 }
 
+std::vector<std::string> ring_estimate_mismatches(const RingEstimateTable& estimates, const RingTable& rings) {
+    std::vector<std::string> lines;
+    if (estimates.tolerance != rings.tolerance)
+        lines.push_back(fmt::format("its rings ran at {}, but the zero-shift rings at {}", estimates.tolerance,
+                                    rings.tolerance));
+    if (estimates.rings_run != rings.run)
+        lines.push_back(fmt::format("it reads the zero-shift rings of the run \"{}\", but the ring table is of \"{}\"",
+                                    estimates.rings_run, rings.run));
+    return lines;
+}
+
 std::optional<RingEstimateRow> refusing_row(const RingEstimateTable& table, int length, double limit_mv) {
     std::optional<RingEstimateRow> worst;
     for (const auto& row : table.rows) {

@@ -42,6 +42,10 @@ RingEstimateTable read_ring_estimates(const std::filesystem::path& file, const s
                                       const std::string& corner);
 void write_ring_estimates(const std::filesystem::path& file, const RingEstimateTable& table);
 
+// One line for a table made at another setting than the ring table, or read against the
+// zero-shift rings of another run than the ring table's
+std::vector<std::string> ring_estimate_mismatches(const RingEstimateTable& estimates, const RingTable& rings);
+
 // The row that refuses rings of this length: of the rows at this length or shorter whose error
 // exceeds the limit, the one with the largest error. Long rings hold each level for longer than
 // the chain decks do, so a miss at one length stands for every longer one.

@@ -288,7 +288,8 @@ std::string ring_report(const std::string& kit, const RingTable& rings, const st
         << " measured period" << (rings.measured == 1 ? "" : "s") << " a ring.\n\n";
     out << "Each ring of length N holds N - 1 monitor cells and the kit's nand2_1 as the enable stage. Its lap is half "
            "the ring period. The chain model is N - 1 zero-shift stage delays of the cell's chain table plus one of "
-           "the nand2_1 chain table.\n\n";
+           "the nand2_1 chain table. The chain tables run at the kit's kept setting, so where the ring's setting "
+           "differs, the difference also holds the kept step's bias.\n\n";
     std::string cost_header = costs.empty() ? "" : " ngspice time (s) | time points |";
     out << "| cell | length | ring lap (ps) | chain model (ps) | ring - model (ps) | ring - model (%) |" << cost_header
         << "\n";

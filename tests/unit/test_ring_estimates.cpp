@@ -1,4 +1,5 @@
 // Rings at a shift: their table, and the lengths that estimate refuses
+#include "study/characterise.hpp"
 #include "study/recovery.hpp"
 #include "study/ring_estimates.hpp"
 #include "synthetic.hpp"
@@ -148,4 +149,29 @@ TEST_CASE("estimate refuses a ring length that missed, naming the length and its
     CHECK_THROWS_WITH(check_ring_lengths(table, rings, recovery_limit_mv),
                       ContainsSubstring("die.csv:3: rings of length 161 are refused") &&
                           ContainsSubstring("2.7500 mV off, over 2 mV") && ContainsSubstring("case run"));
+}
+
+TEST_CASE("a ring estimate table of another setting or zero-shift run is named", "[rings][ring-estimates]") {
+    auto estimates = table_of({row(161, 30.5, -20)});
+    RingTable rings;
+    rings.tolerance = "tight-1p";
+    rings.run = "case rings";
+    CHECK(ring_estimate_mismatches(estimates, rings).empty());
+    rings.run = "later rings";
+    auto lines = ring_estimate_mismatches(estimates, rings);
+    REQUIRE(lines.size() == 1);
+    CHECK_THAT(lines[0], ContainsSubstring("\"case rings\"") && ContainsSubstring("\"later rings\""));
+    rings.run = "case rings";
+    rings.tolerance = "default-2p";
+    lines = ring_estimate_mismatches(estimates, rings);
+    REQUIRE(lines.size() == 1);
+    CHECK_THAT(lines[0], ContainsSubstring("tight-1p") && ContainsSubstring("default-2p"));
+}
+
+TEST_CASE("the ring tables beside the chain tables are not taken for cells", "[rings][ring-estimates]") {
+    fs::path results = scratch("cells");
+    fs::create_directories(results / "sky130" / "tt");
+    for (const auto* name : {"nand4_1.csv", "rings.csv", "ring-estimates.csv", "nor3_1.csv"})
+        std::ofstream(results / "sky130" / "tt" / name) << "# made up\n";
+    CHECK(committed_cells(results, "sky130", "tt") == std::vector<std::string>{"nand4_1", "nor3_1"});
 }

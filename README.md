@@ -46,7 +46,9 @@ ppmos were added it took 269 s with an empty cache. From the (nand4_1, nor3_1) c
 (16.91, -23.05) mV and (16.91, -22.62) mV, and from the ring frequencies (17.14, -23.16) mV and
 (16.91, -22.92) mV.
 
-The test command installs the packages, builds the project, runs the unit tests, checks that the
+The test command installs the packages, builds the project, runs the unit tests, builds them again
+with AddressSanitizer and UBSan in `build/sanitize` and runs them there (any sanitizer report fails
+the step, even from a test that expects a failure), checks that the
 committed tables still come from the present decks, runs the recovery gate of both gated pairs on
 both kits with a fresh sample and each pair's ring gate, ranks every pair again and compares the
 result with `reports/rank-KIT.md`, characterises both kits' monitor libraries afresh into `build/lib`,
@@ -298,7 +300,7 @@ splits the same way and reads every piece from the cache.
 |---|---|
 | `shift-lens characterise --kit K [--cells a,b] [--results DIR]` | runs the fit-grid and off-grid decks and writes one table a cell |
 | `shift-lens chip --kit K --dvtn N --dvtp P -o FILE [--form ring] [--stages N] [--frequencies]` | simulates a die at those shifts as chains (160 stages by default, at the kept setting) or rings (length 21 by default, at the reference setting) and writes its path delays, or its ring frequencies |
-| `shift-lens rings --kit K [--cells a,b --lengths 21,41 -o FILE]` | simulates zero-shift rings at the reference setting and writes `results/KIT/CORNER/rings.csv` and `reports/rings-KIT.md`; a part of the rings needs `-o`, so the committed table never loses rows |
+| `shift-lens rings --kit K [--cells a,b --lengths 21,41 --long-cells c,d -o FILE]` | simulates zero-shift rings at the reference setting (21, 41 and 81 stages, and 161 for the gated pairs' cells or the `--long-cells`) and writes `results/KIT/CORNER/rings.csv` and `reports/rings-KIT.md`; a part of the rings needs `-o`, so the committed table never loses rows by accident |
 | `shift-lens ring-estimates --kit K --cells a,b --lengths 21,161 [--points 30,-20]` | simulates rings of those lengths at each shift at the reference setting, estimates them with the committed zero-shift rings, and writes `results/KIT/CORNER/ring-estimates.csv` and `reports/ring-estimates-KIT.md` |
 | `shift-lens rings --study --kit K` | compares settling and measured periods and writes `reports/ring-study-KIT.md` |
 | `shift-lens estimate --kit K FILE [--typical simulated\|die-average]` | writes each die's shifts, first-order shifts, residuals and condition number, and names each path's zero-shift delay |
@@ -593,11 +595,8 @@ corner and the recovery rows), which `signoff run` compares with the specificati
 gives the tt corner the library that the test command has just characterised into `build/lib`, and
 lists its cells, so signoff's logic, liberty, arcs and reference checks judge it. nnmos and ppmos
 are listed as well, by `[[cell]]` entries whose `netlist` key gives signoff the project's own
-netlist, and, for the SG13G2 ppmos, whose `verilog` key gives the Verilog model that `shift-lens
-liberty` wrote beside the library. The kit has no tables of these cells, so the reference check
-does not compare them, and signoff says so in a note ("not compared, for want of a shipped table of
-the same arc and range"). The three boost cells that are left out of the libraries stand in
-`signoff/pending` as `NAME:liberty:CELL/tt/present` with their figures. A
+netlist. All four boost cells are left out of the libraries and stand in `signoff/pending` as
+`NAME:liberty:CELL/tt/present` with their figures, so no Verilog model of them is written yet. A
 `[[rebuilt]]` entry holds the committed sample in `lib/KIT/tt/` to that fresh library. Its
 `[spice]` options set gmin to 1e-15 S, the value at which the library's leakage is characterised.
 Signoff compares capacitance, leakage and energy only roughly and leaves a tighter bound to the
