@@ -456,7 +456,9 @@ below is repaired at its cause, and no bound is looser than before.
      - The ctest ``pool-under-one-core`` runs the pool under ``taskset -c 0`` with the default job
        count and requires at most one run in flight. ``test_pool``: the quota parsers on
        ``max``, fractional and garbled texts, quota and affinity unequal in both orders, a parent
-       cgroup's quota, and a missing period file. @T1RUN@
+       cgroup's quota, and a missing period file. Under ``taskset -c 0,1`` the Liberty command on SG13G2
+       inv_1, with the job count left to the pool, ran two jobs and had at most two runs in flight
+       (``cost: ... jobs=2 ... in_flight=2``, 2026-12-20).
    * - T2
      - About a quarter of the cores idled at the tail of every Liberty run (overhead 1.293 on
        sky130 and 1.253 on SG13G2 in CI, 2.607 on SG13G2 once ppmos_boost's fourth round ran
@@ -466,7 +468,11 @@ below is repaired at its cause, and no bound is looser than before.
        decks start earliest round first, then dearest first (``Job::cost``, which the pool sorts by
        and which never enters the cache key). A deck dearer than its share of the round is split
        into pieces of whole points, none smaller than 20 model loads.
-     - @T2RUN@ ``test_liberty``: the split limits just past the share and at the 20-load cap, the
+     - The Liberty cost study (``reports/liberty-timing.md``, run
+       "Liberty cost study of 2026-12-21", eight jobs, beside two or three ring runs) took the
+       overhead from 1.196 to 1.122 on sky130 and from 1.268 to 1.143 on SG13G2, with less ngspice
+       time and the same libraries. The aim of 1.10 was not reached there; CI's run of commit
+       556e002 gave 1.081 and 1.033. ``test_liberty``: the split limits just past the share and at the 20-load cap, the
        start order in both directions, and a hand calculation of a pin's time a run.
        ``test_liberty_split``: an arc split into two and three pieces measures every point
        bit-identically to the whole deck, on SG13G2 nor3_1 and sky130 nand2_1. ``test_pool``:
@@ -505,7 +511,8 @@ below is repaired at its cause, and no bound is looser than before.
        ||S|| 100 ps, laps 0.25 and 0.5 ps apart give 2 mV) in both orders. ``test_liberty``: an
        axis reaching exactly 20 points and one that would pass it by one, in both orders, and a
        left-out cell absent from the written library. ``test_delays``: rows of 0 and -1 stages
-       and of nan, inf and infinity delays, each refused naming its line. @T4RUN@
+       and of nan, inf and infinity delays, each refused naming its line. The sanitizer step passed in the test command's run on a clean
+       clone of commit 556e002, with no report.
    * - T5
      - td_typ, an absolute delay, came from zero-shift rings at the kept step, so a die simulated
        elsewhere read the step's bias: an independently simulated SG13G2 ring at zero shift read
@@ -517,7 +524,13 @@ below is repaired at its cause, and no bound is looser than before.
        the gates.
      - The ring gate enters its fresh zero-shift rings as a second die, which must read within the
        noise bound of zero (``test_ring_cases``: "the ring gate's zero-shift die fails just past
-       the noise bound"). @T5RUN@
+       the noise bound"). The 21-stage zero-shift rings at the reference
+       setting, read as a die with the kept setting's rings as td_typ, were (-0.114, +0.015) mV
+       (sky130) and (-0.007, -0.298) mV (SG13G2) off for (nand4_1, nor3_1), and (+0.001, +0.005)
+       and (-0.279, -0.043) mV for (nnmos, ppmos). Read with the reference setting's rings, the
+       zero-shift dies of the test command's run on a clean clone of commit 556e002 read
+       (0.000, 0.000) mV for both pairs on both kits, and the ring gates' errors were 0.009 and
+       1.244 mV (sky130) and 0.170 and 1.501 mV (SG13G2).
    * - T6
      - The 161-stage nor3_1 ring runs 1.24 % slower than its chain model, and the error of a
        161-stage estimate was never measured, though the sweep will use rings up to 161 stages.
@@ -527,7 +540,9 @@ below is repaired at its cause, and no bound is looser than before.
        (``results/KIT/tt/ring-estimates.csv``) is read by ``estimate``, which refuses a ring length
        from the shortest one that missed 2 mV, naming the length and the error. The 161-stage
        rings stay out of CI.
-     - @T6RUN@ ``test_ring_estimates``: the table's reader on twelve garbled or foreign texts, a
+     - In the run "ring estimate run of 2026-12-20" the 161-stage die
+       at (30, -20) mV read 0.926 mV off on sky130 and 0.210 mV on SG13G2 (0.009 and 0.170 mV at
+       21 stages), so no length is refused. ``test_ring_estimates``: the table's reader on twelve garbled or foreign texts, a
        miss just past 2 mV, the worst of two misses in both orders, and ``estimate``'s refusal
        naming the length and error.
    * - T7

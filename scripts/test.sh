@@ -10,12 +10,13 @@ step() {
     local name=$1
     shift
     echo "== $name"
+    local start=$SECONDS
     if "$@"; then
         passed=$((passed + 1))
-        echo "== $name: passed"
+        echo "== $name: passed ($((SECONDS - start)) s)"
     else
         failed=$((failed + 1))
-        echo "== $name: FAILED"
+        echo "== $name: FAILED ($((SECONDS - start)) s)"
     fi
 }
 

@@ -239,14 +239,14 @@ int recovery_command(const RecoveryOptions& options, std::ostream& out) {
             if (ring.ok && ring.error_mv > recovery_limit_mv)
                 out << fmt::format("FAIL: the ring gate's error of {} is {:.4f} mV, over {:g} mV\n", pair.label(),
                                    ring.error_mv, recovery_limit_mv);
-            out << fmt::format("zero-shift die of {}: its fresh {}-stage rings at {} read ({}) mV, within {:.4f} mV "
-                               "of zero\n",
+            out << fmt::format("zero-shift die of {}: its fresh {}-stage rings at {} read ({}) mV, {:.4f} mV off "
+                               "zero against the noise bound of {:.4f} mV\n",
                                pair.label(), gate_ring_length, reference_tolerance().name,
                                ring.zero_ok ? fmt::format("{:.4f}, {:.4f}",
                                                           ring.estimate.dies.at(1).estimate.shift(0),
                                                           ring.estimate.dies.at(1).estimate.shift(1))
                                             : std::string("no estimate"),
-                               ring.zero_mv);
+                               ring.zero_mv, pair.bound);
             if (!(ring.zero_mv <= pair.bound))
                 out << fmt::format("FAIL: the zero-shift die of {} reads {:.4f} mV off zero, over the noise bound of "
                                    "{:.4f} mV\n",

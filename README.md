@@ -342,11 +342,14 @@ as well, with their unit (`frequency_hz`, `_khz`, `_mhz` or `_ghz`) in the heade
 lap of 1/(2f):
 
     die,path,stages,frequency_mhz
-    ring-gate,nand4_1,21,434.367976134
-    ring-gate,nor3_1,21,275.973371881
+    ring-gate,nand4_1,21,434.400713807
+    ring-gate,nor3_1,21,275.988490728
+    zero-shift,nand4_1,21,438.235907648
+    zero-shift,nor3_1,21,275.83049113
 
-These are the sky130 ring gate's rings at dVtn = +30 mV and dVtp = -20 mV, as the test command of
-2026-12-20 wrote them, and they read back as (29.987, -19.987) mV.
+These are the sky130 ring gate's rings at dVtn = +30 mV and dVtp = -20 mV and at zero shift, as the
+test command wrote them on a clean clone of commit 556e002 (2026-12-21), and they read back as
+(29.993, -19.991) mV and (0.000, 0.000) mV.
 
 A ring path's zero-shift delay comes from the committed zero-shift ring of its cell and length,
 and a chain path's from its chain table. A file of rings is read only with
@@ -393,15 +396,15 @@ tables at that setting. On sky130 it is 0.287 mV. On SG13G2 it is 1.308 mV, over
 setting was chosen by on (nand4_1, nor3_1), because the ppmos_boost surface fits less closely there
 (an off-grid residual of 0.144 ps a stage, against 0.027 ps for nnmos_boost and 0.022 ps for
 nand4_1). A setting for that
-pair is not studied yet (`plan:tolerance:nnmos-pair` in `signoff/pending`). Figures of the test command's gate runs of
-2026-12-20:
+pair is not studied yet (`plan:tolerance:nnmos-pair` in `signoff/pending`). Figures of the test command's run on a clean
+clone of commit @FINAL@ (2026-12-21), whose ring gates ran at the reference setting:
 
 | kit | pair | condition number (160 stages each) | noise bound (mV) | worst chain error (mV) | ring gate error (mV) |
 |---|---|---|---|---|---|
-| sky130 | (nand4_1, nor3_1) | 12.16 | 0.629 | 0.242 | 0.013 |
-| sky130 | (nnmos_boost, ppmos_boost) | 1.76 | 0.287 | 0.284 | 1.242 |
-| sg13g2 | (nand4_1, nor3_1) | 5.11 | 0.546 | 0.284 | 0.151 |
-| sg13g2 | (nnmos_boost, ppmos_boost) | 2.90 | 1.308 | 0.536 | 1.517 |
+| sky130 | (nand4_1, nor3_1) | 12.16 | 0.629 | 0.242 | 0.009 |
+| sky130 | (nnmos_boost, ppmos_boost) | 1.76 | 0.287 | 0.284 | 1.244 |
+| sg13g2 | (nand4_1, nor3_1) | 5.11 | 0.546 | 0.284 | 0.170 |
+| sg13g2 | (nnmos_boost, ppmos_boost) | 2.90 | 1.308 | 0.536 | 1.501 |
 
 The recovery gate requires every threshold shift of every sweep and off-grid point, of the fresh
 CI sample and of each pair's ring gate's die (below) to be recovered within 2 mV. `--gate` needs `--sample`,
@@ -410,36 +413,62 @@ every other committed chain table of the kit afresh (nand2_1 and the candidates 
 every fresh value must lie within the noise bound of its committed row, taken through its pair's S
 (a table outside the gated pairs through that of (nand4_1, nor3_1)). A table is read only for the kit, corner and cell that its header names, with
 every fit-grid and off-grid point exactly once and each stage delay equal to the mean of its two
-spans. `shift-lens tables` also fails when a chain or ring table was made at another setting than
-`results/settings.toml` gives, or a ring table with other period counts than the ring decks use.
+spans. An unknown header key, and a deck of another kit, corner, setting or cell, fail the table
+naming its line. `shift-lens tables` also fails when a chain table was made at another setting than
+`results/settings.toml` gives, a ring table at another than the reference setting or with other
+period counts than the ring decks use, or a ring estimate table at another setting or against the
+zero-shift rings of another run than the ring table's.
 
 ### Rings
 
-The zero-shift rings of the gated pairs' cells (nand4_1, nor3_1, nnmos and ppmos) at lengths 21,
-41, 81 and 161, and of inv_1, nand2_1 and nor2_1 at 21, 41 and 81, are committed in
-`results/KIT/tt/rings.csv` with the key of every ring deck. The table below compares each ring's
-lap with its chain model, N - 1 zero-shift stage delays of the cell's chain table plus one of the
-nand2_1 chain table (run "zero-shift ring run of 2026-12-20 (ngspice-45)", `reports/rings-KIT.md`,
-where the other cells' rows are).
+The zero-shift rings of nand4_1 and nor3_1 at lengths 21, 41, 81 and 161, and of inv_1, nand2_1,
+nor2_1, nnmos and ppmos at 21, 41 and 81, are committed in `results/KIT/tt/rings.csv` with the key
+of every ring deck, all at the reference setting (run "zero-shift ring run at the reference setting
+of 2026-12-20 (ngspice-45)"). The 161-stage rings of nnmos and ppmos at that setting take one to two
+hours of one core each and are not in the tables yet (`plan:rings:boost-161`). The table below
+compares each ring's lap with its chain model, N - 1 zero-shift stage delays of the cell's chain
+table plus one of the nand2_1 chain table, both at the kept setting (`reports/rings-KIT.md`, where
+the other cells' rows are).
 
 | kit | cell | 21 | 41 | 81 | 161 |
 |---|---|---|---|---|---|
-| sky130 | nand4_1 | -0.150 ps (-0.013 %) | -0.004 ps (-0.000 %) | +0.288 ps (+0.006 %) | +0.873 ps (+0.010 %) |
-| sky130 | nor3_1 | -4.365 ps (-0.240 %) | +13.651 ps (+0.379 %) | +61.716 ps (+0.862 %) | +177.571 ps (+1.243 %) |
-| sg13g2 | nand4_1 | -0.072 ps (-0.005 %) | +0.134 ps (+0.005 %) | +0.558 ps (+0.010 %) | +1.400 ps (+0.012 %) |
-| sg13g2 | nor3_1 | -4.778 ps (-0.285 %) | +8.298 ps (+0.250 %) | +46.716 ps (+0.709 %) | +147.701 ps (+1.125 %) |
-| sky130 | nnmos_boost | -5.605 ps (-0.144 %) | +11.757 ps (+0.152 %) | +43.173 ps (+0.280 %) | +102.703 ps (+0.333 %) |
-| sky130 | ppmos_boost | +59.687 ps (+1.356 %) | +86.320 ps (+0.985 %) | +138.271 ps (+0.790 %) | +240.675 ps (+0.689 %) |
-| sg13g2 | nnmos_boost | +6.544 ps (+0.645 %) | +9.524 ps (+0.479 %) | +7.119 ps (+0.181 %) | -14.388 ps (-0.184 %) |
-| sg13g2 | ppmos_boost | -6.420 ps (-0.255 %) | -2.035 ps (-0.041 %) | +1.811 ps (+0.018 %) | +2.485 ps (+0.013 %) |
+| sky130 | nand4_1 | -0.238 ps (-0.021 %) | -0.176 ps (-0.008 %) | -0.050 ps (-0.001 %) | +0.201 ps (+0.002 %) |
+| sky130 | nor3_1 | -4.463 ps (-0.246 %) | +13.456 ps (+0.374 %) | +61.299 ps (+0.856 %) | +176.809 ps (+1.237 %) |
+| sg13g2 | nand4_1 | -0.531 ps (-0.036 %) | -0.743 ps (-0.025 %) | -1.167 ps (-0.020 %) | -2.013 ps (-0.017 %) |
+| sg13g2 | nor3_1 | -5.474 ps (-0.327 %) | +6.926 ps (+0.209 %) | +43.966 ps (+0.668 %) | +142.188 ps (+1.083 %) |
+| sky130 | nnmos_boost | -5.594 ps (-0.144 %) | +11.792 ps (+0.153 %) | +43.261 ps (+0.281 %) | not yet |
+| sky130 | ppmos_boost | +59.748 ps (+1.358 %) | +86.445 ps (+0.986 %) | +138.536 ps (+0.792 %) | not yet |
+| sg13g2 | nnmos_boost | +5.894 ps (+0.581 %) | +8.271 ps (+0.416 %) | +4.658 ps (+0.118 %) | not yet |
+| sg13g2 | ppmos_boost | -6.708 ps (-0.267 %) | -2.596 ps (-0.052 %) | +0.708 ps (+0.007 %) | not yet |
+
+The differences hold the kept step's bias as well, because the chain tables run at the kept
+setting. It is small against the nor3_1 trend: the SG13G2 inv_1 ring of 81 stages moved from
++1.922 ps at the kept setting to -2.201 ps at the reference one, and the nor3_1 ring of 161 from
++147.701 ps to +142.188 ps.
 
 The nor3_1 rings grow slower than their chain model with length. The chain deck holds each input
 level for 2 ns, while a ring holds it for half its period, up to 14 ns at 161 stages. The inner
 nodes of the series pMOS stack keep discharging through the stack's on devices for as long as the
 output stays low, so the next rising edge has more charge to restore. An SG13G2 nor3_1 chain driven
 with 13 ns pulses instead of 2 ns was 1.15 % slower, as the 161-stage ring is. Taking td_typ from
-the ring removes the constant part of this offset, but the surfaces of rings longer than 21 still
-come from 2 ns chains (`plan:rings:idle-time`).
+the ring removes the constant part of this offset. What it does to the shape of the surface was
+measured on 161-stage rings of (nand4_1, nor3_1) at dVtn = +30 mV and dVtp = -20 mV, simulated at
+the reference setting and estimated with the committed zero-shift rings as td_typ
+(`shift-lens ring-estimates`, run "ring estimate run of 2026-12-20 (ngspice-45)",
+`reports/ring-estimates-KIT.md`).
+
+| kit | length | estimate (mV) | error (mV) |
+|---|---|---|---|
+| sky130 | 21 | (29.993, -19.991) | 0.009 |
+| sky130 | 161 | (30.819, -20.926) | 0.926 |
+| sg13g2 | 21 | (29.847, -19.830) | 0.170 |
+| sg13g2 | 161 | (30.028, -20.210) | 0.210 |
+
+Both 161-stage dies are within 2 mV, so `shift-lens estimate` refuses no ring length. The same
+sky130 die, written by `shift-lens chip --form ring --stages 161` and read by `shift-lens estimate`
+with a ring table of the same rows, gave the same (30.8193, -20.9257) mV. The 161-stage rings are
+not simulated in CI. Dies of 41 and 81 stages and of (nnmos, ppmos) longer than 21 were not
+simulated at a shift (`plan:rings:idle-time`).
 
 The boost cells' rings differ from their chain model by up to 1.36 % (sky130 ppmos_boost at 21
 stages), more than the standard cells at short lengths. Their internal nodes rest for half a ring
@@ -447,33 +476,27 @@ period instead of the chain's 2 ns, as nor3_1's do, and the constant part of thi
 through td_typ from the ring.
 
 The ring gate simulates the 21-stage rings of each gated pair at dVtn = +30 mV and
-dVtp = -20 mV, a shift that no table holds, writes their frequencies to a file and estimates the
-die from it with the zero-shift rings as td_typ. It must recover both shifts within 2 mV, and the
-21-stage zero-shift rings simulated afresh must lie within the noise bound of the committed laps,
-taken through the ring pair's S. In the test command's run of 2026-12-20, with an empty cache, the
-gate read (29.987, -19.987) mV on sky130, 0.013 mV off, and (29.849, -19.853) mV on SG13G2,
-0.151 mV off. The (nnmos, ppmos) rings read (28.758, -18.927) mV on sky130, 1.242 mV off, and
-(28.483, -18.804) mV on SG13G2, 1.517 mV off, in gate runs of 2026-12-20 with the day's cache. The fresh zero-shift rings equalled the committed laps to the table's six decimals.
-The same rings read with the chain model's constant as td_typ were 6.68 mV (sky130) and 3.74 mV
-(SG13G2) off. The 41, 81 and 161-stage rows are not simulated in CI.
-They come from the full run above, and the gate's output says so.
+dVtp = -20 mV, a shift that no table holds, at the reference setting, writes their frequencies to a
+file together with the fresh 21-stage zero-shift rings as a second die, and estimates both with the
+committed zero-shift rings as td_typ. It must recover both shifts of the first die within 2 mV, and
+the zero-shift die must read within the noise bound of zero, as must the fresh zero-shift laps
+against the committed ones, taken through the ring pair's S. In the test command's run on a clean clone of commit @FINAL@ the
+gate read (29.993, -19.991) mV on sky130, 0.009 mV off, and (29.847, -19.830) mV on SG13G2,
+0.170 mV off. The (nnmos, ppmos) rings read (28.756, -18.927) mV on sky130, 1.244 mV off, and
+(28.499, -18.804) mV on SG13G2, 1.501 mV off. Every zero-shift die read (0.000, 0.000) mV, because
+its decks are those of the committed rings. At the kept setting, in the runs of 2026-12-20, the
+same gates had been 0.013, 1.242, 0.151 and 1.517 mV off. The same rings read with
+the chain model's constant as td_typ were 6.68 mV (sky130) and 3.74 mV (SG13G2) off in the runs of
+the kept setting. The 41, 81 and 161-stage rows are not simulated in CI. They come from the full
+run above, and the gate's output says so.
 
-A ring costs about N squared: a 161-stage ring took 62 to 72 times the ngspice time of a 21-stage
-one.
-
-| length | sky130 (s) | SG13G2 (s) |
-|---|---|---|
-| 21 | 20 to 24 | 13 to 15 |
-| 41 | 68 to 83 | 52 to 57 |
-| 81 | 401 to 405 | 237 to 299 |
-| 161 | 1241 to 1551 | 929 to 1085 |
-
-Each ring ran on one thread, with three rings of each kit and other runs at once on 8 cores.
-The full ring budget of the architecture is therefore the measured cost of one 21-stage ring times
-(N/21)^2 for each ring, about 3800 s of ngspice time on sky130 and 2700 s on SG13G2 for the eight
-rings of nand4_1 and nor3_1. The boost cells are slower and cost more: their 161-stage rings took
-2966 s (nnmos_boost) and 3813 s (ppmos_boost) on sky130 and 903 s and 882 s on SG13G2, with four
-rings at once. Run the 161-stage rings first, because each takes 15 to 64 min of one core.
+A ring costs about N squared, and more at the reference setting, whose 1 ps step takes twice the
+time points of the kept setting on sky130 (68614 against 34314 for the nand4_1 ring of 161) and five
+times on SG13G2 (89514 against 17914). The 161-stage rings at the reference setting took 2457 s
+(nand4_1) and 2589 s (nor3_1) of ngspice time on sky130 and 4138 s and 3413 s on SG13G2, and those of the boost cells 8929 s (nnmos_boost) and 11206 s
+(ppmos_boost) on sky130 and 5972 s and 6472 s on SG13G2, with two to eleven runs at once on 8
+cores. Run the 161-stage rings
+first, and give each about 1 GB of memory at most: a ring deck keeps only the enable stage's output.
 
 ### Ranking
 
@@ -509,10 +532,10 @@ inv_1: on sky130 (inv_1, nor3_1) falls from 49.09 to 19.81.
 ### Liberty
 
 The committed libraries `lib/sky130/tt/shift_lens_sky130_tt.lib` and
-`lib/sg13g2/tt/shift_lens_sg13g2_tt.lib`, with the Verilog model `lib/sg13g2/tt/ppmos_boost.v`,
-come from the run "seven-cell Liberty run of 2026-12-20 (ngspice-45)" of `shift-lens liberty`. The
-grids grew from 7 by 7 as below. A round splits every interval whose midpoint missed, and when an
-axis has no room for all of them, the ones that missed by most, up to 20 points an axis.
+`lib/sg13g2/tt/shift_lens_sg13g2_tt.lib` come from the run "Liberty cost study of 2026-12-21" of
+`scripts/liberty-timing.sh` (the "after" way). The grids grew from 7 by 7 as below. A round splits
+every interval whose midpoint missed, and when an axis has no room for all of them, the ones that
+missed by most, up to 20 points an axis.
 
 | kit | cell | grid (transition x load) | rounds | midpoints still missing |
 |---|---|---|---|---|
@@ -526,25 +549,23 @@ axis has no room for all of them, the ones that missed by most, up to 20 points 
 | sg13g2 | nor2_1 | 12 x 11 | 3 | 0 |
 | sg13g2 | nand4_1 | 12 x 11 | 3 | 0 |
 | sg13g2 | nor3_1 | 12 x 11 | 2 | 0 |
-| sg13g2 | ppmos_boost | 20 x 20 | 4 | 77 |
 
 The own cells have no table in the kit's Liberty, so their grid spans the kit inverter's input
 transitions and loads up to 20 fF, about what a monitor cell drives in a ring and well past it.
-Their delays bend sharply where the internal inverter's timing crosses the input's, so the SG13G2
-ppmos_boost still has 77 midpoints off by more than 2.5 % and 1 ps on its 20 by 20 grid, and
-signoff's arcs check, whose bar is twice that, passed every one of its items. The other three
-boost cells missed signoff's check and are left out of the libraries (`signoff/pending` gives
-each figure): the SG13G2 nnmos_boost's fall transition between points, and the sky130 cells' rise
-tables, whose edge depends on how long the input has rested, because a slow internal inverter
-cuts off their boosted gate. They are characterised, ranked, gated and fault-tested all the same.
+Their delays bend sharply where the internal inverter's timing crosses the input's. All four boost
+cells are left out of the libraries (`signoff/pending` gives each figure): the SG13G2 ppmos_boost
+because 77 midpoints of its 20 by 20 grid still missed after four rounds, though signoff's arcs
+check, whose bar is twice the characteriser's, had passed it at its own points, the SG13G2
+nnmos_boost for its fall transition between points, and the sky130 cells for their rise tables,
+whose edge depends on how long the input has rested, because a slow internal inverter cuts off
+their boosted gate. They are characterised, ranked, gated and fault-tested all the same.
 
 Signoff's arcs check simulates each table again at a grid point and between points, and its
 reference check compares every entry with the kit's own tables of the corner. The figures below
-come from the test command's run of 2026-12-20 on a clean clone of commit bef6595
-(`reports/liberty-KIT.md`, written by `scripts/liberty_figures.py` from signoff's report). Every
-one of the 96 delay and slew items of sky130 and 104 of SG13G2 passed. The kit median covers the
-kit's cells only, because the kit has no tables of ppmos. The SG13G2 ppmos_boost's worst item was
-its rise transition between points, 1.26 % (2.26 ps) over ngspice.
+come from the test command's run on a clean clone of commit @FINAL@ (2026-12-21,
+`reports/liberty-KIT.md`, written by `scripts/liberty_figures.py` from signoff's report). Every
+one of the 96 delay and slew items of each kit passed. The libraries' values equal those of the
+seven-cell run of 2026-12-20, whose SG13G2 ppmos_boost is now left out.
 
 | kit | worst arc error (%) | worst arc error (ps) | median error against the kit's tables | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|---|
@@ -557,34 +578,38 @@ Before each edge started from DC (commit 3b2b72f), the SG13G2 nor3_1 rise from A
 was the worst item, 6.0 % under the slower of the two ngspice values that signoff gave for it
 (190.5 ps against 192.4 and 202.6 ps).
 
-Signoff compares capacitance, leakage and energy within a factor of 1.35. In the same run every
-written pin capacitance lay within 1.1 % of the largest charge over swing that signoff found for
-the pin (its smaller values come from side states in which the output does not switch), every
-leakage state within 0.3 %, and every energy within 3.5 % (sky130 nand4_1, 13.51 fJ against
-13.05 fJ).
+Signoff compares capacitance, leakage and energy within a factor of 1.35. In the run of commit
+bef6595 every written pin capacitance lay within 1.1 % of the largest charge over swing that
+signoff found for the pin (its smaller values come from side states in which the output does not
+switch), every leakage state within 0.3 %, and every energy within 3.5 % (sky130 nand4_1, 13.51 fJ
+against 13.05 fJ).
 
-The cost of the library was measured with every deck run afresh, on 8 cores with `--jobs 8` and
-with one job, and on SG13G2 also as one ngspice process a point, the way a per-point
-characteriser runs. The overhead is the wall time times the jobs over the sum of the ngspice run
-times, so 1 means the pool kept every worker busy.
+The cost of the library was measured by `scripts/liberty-timing.sh` with every deck run afresh and
+eight jobs, by the binary of commit b58160f (before: every cell's round waited for every other
+cell's, and no deck was split) and by this tree's (after), on the same cells, and on SG13G2 also
+as one ngspice process a point, the way a per-point characteriser runs (`reports/liberty-timing.md`).
+The overhead is the wall time times the jobs over the sum of the ngspice run times, so 1 means the
+pool kept every worker busy.
 
 | kit | way | decks | runs | wall (s) | ngspice (s) | overhead |
 |---|---|---|---|---|---|---|
-| sky130 | 8 jobs | 34 | 12386 | 191.1 | 1147.1 | 1.333 |
-| sky130 | 1 job | 34 | 12386 | 972.1 | 965.2 | 1.007 |
-| sg13g2 | 8 jobs | 31 | 9782 | 85.5 | 519.4 | 1.317 |
-| sg13g2 | 1 job | 31 | 9782 | 451.2 | 446.2 | 1.011 |
-| sg13g2 | 8 jobs, a process a point | 4880 | 9782 | 144.2 | 1087.5 | 1.060 |
+| sky130 | before | 41 | 15306 | 254.4 | 1702.0 | 1.196 |
+| sky130 | after | 41 | 15306 | 230.6 | 1644.6 | 1.122 |
+| sg13g2 | before | 38 | 11718 | 105.9 | 668.1 | 1.268 |
+| sg13g2 | after | 46 | 11718 | 82.2 | 575.4 | 1.143 |
+| sg13g2 | after, a process a point | 5847 | 11718 | 232.8 | 1804.1 | 1.032 |
 
-A run is one analysis, either an input edge from DC (two a table point) or a leakage state. Eight jobs finished
-sky130 5.1 times and SG13G2 5.3 times sooner than one. The overhead above 1 comes from the
-refinement rounds, whose later rounds hold fewer decks than workers. The ngspice runs themselves
-also took longer with eight at once than alone, 1.19 times on sky130 and 1.16 times on SG13G2.
-Run one process a point, the same SG13G2 tables took 1.69 times the wall time and 2.09 times the
-ngspice time of one process a table, because each point loaded the models again. All three ways
-wrote the same library, number for number. A per-point run was not made on sky130, where loading
-the models took about 9 s a process in a trial deck, and a per-point run would pay that for each
-of its 6193 points.
+A run is one analysis, either an input edge from DC (two a table point) or a leakage state. The
+study ran while two or three 161-stage rings ran beside it on the same 8 cores, so every ngspice run
+was slower than alone and the figures are not a benchmark of an idle machine. Per-cell rounds and
+split decks took the overhead from 1.196 to 1.122 on sky130 and from 1.268 to 1.143 on SG13G2, and
+the wall time by 9 % and 22 %, without more ngspice time. The aim of 1.10 was not reached here. In
+the test command's run on a clean clone of commit 556e002, also beside ring runs, the same libraries
+had overheads of 1.081 (sky130) and 1.033 (SG13G2). What is left on sky130 is mostly its last
+decks, which it cannot split because a sky130 process pays about 5 s of model loading, and on both
+kits the first round of a cell, which is never split because no time of it has been measured yet.
+Every way wrote the same library, number for number. One process a point took 3.1 times the
+ngspice time of the split decks on SG13G2, because each point loads the models again.
 
 ## Sign-off
 

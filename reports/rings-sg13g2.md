@@ -19,6 +19,7 @@ Each ring of length N holds N - 1 monitor cells and the kit's nand2_1 as the ena
 | nnmos_boost | 21 | 1019.709 | 1013.815 | +5.894 | +0.581 | 28 | 8014 |
 | nnmos_boost | 41 | 1996.095 | 1987.824 | +8.271 | +0.416 | 152 | 15514 |
 | nnmos_boost | 81 | 3940.499 | 3935.842 | +4.658 | +0.118 | 886 | 30514 |
+| nnmos_boost | 161 | 7812.615 | 7831.878 | -19.263 | -0.246 | 5972 | 60514 |
 | nor2_1 | 21 | 1065.248 | 1069.544 | -4.296 | -0.402 | 16 | 8414 |
 | nor2_1 | 41 | 2096.631 | 2099.282 | -2.651 | -0.126 | 78 | 16414 |
 | nor2_1 | 81 | 4163.444 | 4158.759 | +4.685 | +0.113 | 450 | 32214 |
@@ -29,5 +30,6 @@ Each ring of length N holds N - 1 monitor cells and the kit's nand2_1 as the ena
 | ppmos_boost | 21 | 2507.428 | 2514.136 | -6.708 | -0.267 | 53 | 19614 |
 | ppmos_boost | 41 | 4985.870 | 4988.466 | -2.596 | -0.052 | 270 | 38614 |
 | ppmos_boost | 81 | 9937.835 | 9937.127 | +0.708 | +0.007 | 1157 | 76714 |
+| ppmos_boost | 161 | 19834.735 | 19834.448 | +0.287 | +0.001 | 6472 | 152914 |
 
 Each ring ran on one thread, with 2 runs at once. A cached run keeps the time of the run that made it.

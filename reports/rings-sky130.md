@@ -19,6 +19,7 @@ Each ring of length N holds N - 1 monitor cells and the kit's nand2_1 as the ena
 | nnmos_boost | 21 | 3875.908 | 3881.502 | -5.594 | -0.144 | 59 | 30114 |
 | nnmos_boost | 41 | 7739.420 | 7727.628 | +11.792 | +0.153 | 322 | 59714 |
 | nnmos_boost | 81 | 15463.140 | 15419.879 | +43.261 | +0.281 | 2415 | 118914 |
+| nnmos_boost | 161 | 30907.310 | 30804.382 | +102.928 | +0.334 | 8929 | 237414 |
 | nor2_1 | 21 | 1136.863 | 1139.820 | -2.957 | -0.259 | 11 | 9014 |
 | nor2_1 | 41 | 2243.748 | 2244.264 | -0.516 | -0.023 | 46 | 17514 |
 | nor2_1 | 81 | 4460.415 | 4453.152 | +7.263 | +0.163 | 159 | 34514 |
@@ -29,5 +30,6 @@ Each ring of length N holds N - 1 monitor cells and the kit's nand2_1 as the ena
 | ppmos_boost | 21 | 4460.169 | 4400.421 | +59.748 | +1.358 | 77 | 34114 |
 | ppmos_boost | 41 | 8851.910 | 8765.465 | +86.445 | +0.986 | 341 | 67714 |
 | ppmos_boost | 81 | 17634.090 | 17495.554 | +138.536 | +0.792 | 2770 | 134914 |
+| ppmos_boost | 161 | 35196.945 | 34955.732 | +241.213 | +0.690 | 11206 | 269414 |
 
 Each ring ran on one thread, with 2 runs at once. A cached run keeps the time of the run that made it.
