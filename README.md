@@ -28,7 +28,8 @@ OpenSSL), all of which Debian serves under the names the design gives.
 
 Run the main job, which characterises the reference's seven cells (inv_1, nand2_1, nand4_1, nor2_1,
 nor3_1, nnmos and ppmos) on both kits, ranks their pairs, writes each kit's monitor library as
-Liberty, simulates the zero-shift rings of length 21 of both gated pairs, simulates a die on each
+Liberty, simulates the zero-shift rings of length 21 of both gated pairs and a (nand4_1, nor3_1) die
+of such rings at (30, -20) mV, which `shift-lens estimate` reads to accept that length, simulates a die on each
 kit at dVtn = +17 mV and dVtp = -23 mV as 160-stage chains of each pair and as rings of length 21 of
 (nand4_1, nor3_1) read out as frequencies, and estimates its shifts from each:
 
@@ -38,8 +39,9 @@ Run the tests, the accuracy gates and sign-off:
 
     bash scripts/test.sh
 
-The main job leaves its tables, ring reports, rankings and estimates in `build/main`. On 2026-12-20
-it took 163 s on 8 cores with the cache of the day's earlier runs, so most of its decks were read
+The main job leaves its tables, ring reports, rankings and estimates in `build/main`. Its rings now
+run at the reference setting and it gained the ring estimate step, and it was not run again after
+those changes. The figures below are those of its run of 2026-12-20, which took 163 s on 8 cores with the cache of the day's earlier runs, so most of its decks were read
 from the cache, and it wrote chain tables equal to the committed ones in every row. Before nnmos and
 ppmos were added it took 269 s with an empty cache. From the (nand4_1, nor3_1) chains it estimated
 (16.85, -22.84) mV on sky130 and (16.84, -22.76) mV on SG13G2, from the (nnmos, ppmos) chains
@@ -421,11 +423,10 @@ zero-shift rings of another run than the ring table's.
 
 ### Rings
 
-The zero-shift rings of nand4_1 and nor3_1 at lengths 21, 41, 81 and 161, and of inv_1, nand2_1,
-nor2_1, nnmos and ppmos at 21, 41 and 81, are committed in `results/KIT/tt/rings.csv` with the key
-of every ring deck, all at the reference setting (run "zero-shift ring run at the reference setting
-of 2026-12-20 (ngspice-45)"). The 161-stage rings of nnmos and ppmos at that setting take one to two
-hours of one core each and are not in the tables yet (`plan:rings:boost-161`). The table below
+The zero-shift rings of the gated pairs' cells (nand4_1, nor3_1, nnmos and ppmos) at lengths 21,
+41, 81 and 161, and of inv_1, nand2_1 and nor2_1 at 21, 41 and 81, are committed in
+`results/KIT/tt/rings.csv` with the key of every ring deck, all at the reference setting (run
+"zero-shift ring run at the reference setting of 2026-12-20 (ngspice-45)"). The table below
 compares each ring's lap with its chain model, N - 1 zero-shift stage delays of the cell's chain
 table plus one of the nand2_1 chain table, both at the kept setting (`reports/rings-KIT.md`, where
 the other cells' rows are).
@@ -436,10 +437,10 @@ the other cells' rows are).
 | sky130 | nor3_1 | -4.463 ps (-0.246 %) | +13.456 ps (+0.374 %) | +61.299 ps (+0.856 %) | +176.809 ps (+1.237 %) |
 | sg13g2 | nand4_1 | -0.531 ps (-0.036 %) | -0.743 ps (-0.025 %) | -1.167 ps (-0.020 %) | -2.013 ps (-0.017 %) |
 | sg13g2 | nor3_1 | -5.474 ps (-0.327 %) | +6.926 ps (+0.209 %) | +43.966 ps (+0.668 %) | +142.188 ps (+1.083 %) |
-| sky130 | nnmos_boost | -5.594 ps (-0.144 %) | +11.792 ps (+0.153 %) | +43.261 ps (+0.281 %) | not yet |
-| sky130 | ppmos_boost | +59.748 ps (+1.358 %) | +86.445 ps (+0.986 %) | +138.536 ps (+0.792 %) | not yet |
-| sg13g2 | nnmos_boost | +5.894 ps (+0.581 %) | +8.271 ps (+0.416 %) | +4.658 ps (+0.118 %) | not yet |
-| sg13g2 | ppmos_boost | -6.708 ps (-0.267 %) | -2.596 ps (-0.052 %) | +0.708 ps (+0.007 %) | not yet |
+| sky130 | nnmos_boost | -5.594 ps (-0.144 %) | +11.792 ps (+0.153 %) | +43.261 ps (+0.281 %) | +102.928 ps (+0.334 %) |
+| sky130 | ppmos_boost | +59.748 ps (+1.358 %) | +86.445 ps (+0.986 %) | +138.536 ps (+0.792 %) | +241.213 ps (+0.690 %) |
+| sg13g2 | nnmos_boost | +5.894 ps (+0.581 %) | +8.271 ps (+0.416 %) | +4.658 ps (+0.118 %) | -19.263 ps (-0.246 %) |
+| sg13g2 | ppmos_boost | -6.708 ps (-0.267 %) | -2.596 ps (-0.052 %) | +0.708 ps (+0.007 %) | +0.287 ps (+0.001 %) |
 
 The differences hold the kept step's bias as well, because the chain tables run at the kept
 setting. It is small against the nor3_1 trend: the SG13G2 inv_1 ring of 81 stages moved from
@@ -493,10 +494,10 @@ run above, and the gate's output says so.
 A ring costs about N squared, and more at the reference setting, whose 1 ps step takes twice the
 time points of the kept setting on sky130 (68614 against 34314 for the nand4_1 ring of 161) and five
 times on SG13G2 (89514 against 17914). The 161-stage rings at the reference setting took 2457 s
-(nand4_1) and 2589 s (nor3_1) of ngspice time on sky130 and 4138 s and 3413 s on SG13G2, and those of the boost cells 8929 s (nnmos_boost) and 11206 s
-(ppmos_boost) on sky130 and 5972 s and 6472 s on SG13G2, with two to eleven runs at once on 8
-cores. Run the 161-stage rings
-first, and give each about 1 GB of memory at most: a ring deck keeps only the enable stage's output.
+(nand4_1) and 2589 s (nor3_1) of ngspice time on sky130 and 4138 s and 3413 s on SG13G2, and those of the boost cells 8929 s (nnmos_boost) and
+11206 s (ppmos_boost) on sky130 and 5972 s and 6472 s on SG13G2, with two to eleven runs at once on
+8 cores. Run the 161-stage rings first. A ring deck keeps only the enable stage's output, so such a
+run no longer holds gigabytes of waveforms.
 
 ### Ranking
 
