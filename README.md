@@ -399,7 +399,7 @@ setting was chosen by on (nand4_1, nor3_1), because the ppmos_boost surface fits
 (an off-grid residual of 0.144 ps a stage, against 0.027 ps for nnmos_boost and 0.022 ps for
 nand4_1). A setting for that
 pair is not studied yet (`plan:tolerance:nnmos-pair` in `signoff/pending`). Figures of the test command's run on a clean
-clone of commit @FINAL@ (2026-12-21), whose ring gates ran at the reference setting:
+clone of commit 556e002 (2026-12-21), whose ring gates ran at the reference setting:
 
 | kit | pair | condition number (160 stages each) | noise bound (mV) | worst chain error (mV) | ring gate error (mV) |
 |---|---|---|---|---|---|
@@ -481,7 +481,7 @@ dVtp = -20 mV, a shift that no table holds, at the reference setting, writes the
 file together with the fresh 21-stage zero-shift rings as a second die, and estimates both with the
 committed zero-shift rings as td_typ. It must recover both shifts of the first die within 2 mV, and
 the zero-shift die must read within the noise bound of zero, as must the fresh zero-shift laps
-against the committed ones, taken through the ring pair's S. In the test command's run on a clean clone of commit @FINAL@ the
+against the committed ones, taken through the ring pair's S. In the test command's run on a clean clone of commit 556e002 the
 gate read (29.993, -19.991) mV on sky130, 0.009 mV off, and (29.847, -19.830) mV on SG13G2,
 0.170 mV off. The (nnmos, ppmos) rings read (28.756, -18.927) mV on sky130, 1.244 mV off, and
 (28.499, -18.804) mV on SG13G2, 1.501 mV off. Every zero-shift die read (0.000, 0.000) mV, because
@@ -563,7 +563,7 @@ their boosted gate. They are characterised, ranked, gated and fault-tested all t
 
 Signoff's arcs check simulates each table again at a grid point and between points, and its
 reference check compares every entry with the kit's own tables of the corner. The figures below
-come from the test command's run on a clean clone of commit @FINAL@ (2026-12-21,
+come from the test command's run on a clean clone of commit 556e002 (2026-12-21,
 `reports/liberty-KIT.md`, written by `scripts/liberty_figures.py` from signoff's report). Every
 one of the 96 delay and slew items of each kit passed. The libraries' values equal those of the
 seven-cell run of 2026-12-20, whose SG13G2 ppmos_boost is now left out.
@@ -652,18 +652,21 @@ the library again (`tests/faults/build_liberty.sh`), so signoff's arcs check mus
 of commit 731ac05 it failed first on inv_1's falling slew from A, 44.8 % over ngspice on sky130
 (115.7 ps against 79.89 ps) and 42.6 % on SG13G2 (500.5 ps against 350.9 ps).
 
-CI runs `.ci/run`, which installs the packages and calls `bash scripts/test.sh`. On 2026-12-20 a
-clean clone of commit bef6595, with the seven cells and both gated pairs, passed it in 17 min 43 s
+CI runs `.ci/run`, which installs the packages and calls `bash scripts/test.sh`, which prints each
+step's time. On 2026-12-21 a clean clone of commit 556e002, with the sanitizer step and the ring
+gates at the reference setting, passed it in 29 min 40 s on 8 cores with an empty HOME, while two to
+four 161-stage ring runs shared the cores, so that figure is not one of an idle machine. Its
+libraries had overheads of 1.081 (sky130) and 1.033 (SG13G2). On 2026-12-20 a clean clone of commit bef6595, with the seven cells and both gated pairs, passed it in 17 min 43 s
 on 8 cores with an empty HOME. Its libraries took 168 s (sky130) and 181 s (SG13G2), where the
 ppmos_boost grid's fourth round ran nearly alone, and each kit's faults check took 275 s and 274 s
-for its four faulted copies. It was not run pinned to 2 cores. Before nnmos and ppmos, a
+for its four faulted copies. Neither was run pinned to 2 cores. Before nnmos and ppmos, a
 clean clone of main (commit 731ac05) passed it in 14 min 38 s on 8 cores with an empty HOME, and
 commit 2c91c4f in 14 min 39 s. The two libraries took 170 s (sky130) and 76 s (SG13G2) of it, and
 each kit's faults check 292 s and 195 s for its three faulted copies, of which the one with the
 10-90 % fault characterises its library again because its decks differ. Pinned to 2 cores
-(`taskset -c 0,1`), another clean clone of 2c91c4f passed in 45 min 52 s. The pool counts the
-machine's cores and not the cores the process may use, so it still ran eight ngspice processes at
-once there, and the two libraries took 687 s and 270 s. Before the library was written, commit f22a4bc passed in
+(`taskset -c 0,1`), another clean clone of 2c91c4f passed in 45 min 52 s. The pool then counted
+the machine's cores and not the cores the process may use, so it still ran eight ngspice processes
+at once there, and the two libraries took 687 s and 270 s. It now runs two. Before the library was written, commit f22a4bc passed in
 5 min 51 s on 8 cores and in 10 min 39 s pinned to 2 cores (`taskset -c 0,1`). The two other
 faulted copies rebuild only the patched file and the file that holds the source path through
 ccache. The benches and the faulted copies read the results that the gates had simulated, so no
