@@ -17,7 +17,7 @@ for kit in sky130 sg13g2; do
         --results "$out/results" --run "main job"
     echo "== ranking every pair of the seven cells on $kit on scaled paths"
     build/shift-lens rank --kit "$kit" --results "$out/results" --report "$out/rank-$kit.md" | tail -n 1
-    echo "== writing the $kit monitor library of the seven cells at tt as Liberty"
+    echo "== writing the $kit monitor library at tt as Liberty"
     build/shift-lens liberty --kit "$kit" --run "main job" -o "$out/lib" --work "$out/liberty-runs/$kit"
     echo "== simulating the zero-shift rings of length 21 of both gated pairs on $kit"
     build/shift-lens rings --kit "$kit" --cells nand4_1,nor3_1,nnmos,ppmos --lengths 21 --results "$out/results" \

@@ -39,14 +39,13 @@ Run the tests, the accuracy gates and sign-off:
 
     bash scripts/test.sh
 
-The main job leaves its tables, ring reports, rankings and estimates in `build/main`. Its rings now
-run at the reference setting and it gained the ring estimate step, and it was not run again after
-those changes. The figures below are those of its run of 2026-12-20, which took 163 s on 8 cores with the cache of the day's earlier runs, so most of its decks were read
-from the cache, and it wrote chain tables equal to the committed ones in every row. Before nnmos and
-ppmos were added it took 269 s with an empty cache. From the (nand4_1, nor3_1) chains it estimated
-(16.85, -22.84) mV on sky130 and (16.84, -22.76) mV on SG13G2, from the (nnmos, ppmos) chains
-(16.91, -23.05) mV and (16.91, -22.62) mV, and from the ring frequencies (17.14, -23.16) mV and
-(16.91, -22.92) mV.
+The main job leaves its tables, ring reports, rankings and estimates in `build/main`. On commit
+6a3a148 (2026-12-21) it took 144 s on 8 cores with the cache of the day's earlier runs, so most of
+its decks were read from the cache. Before nnmos and ppmos were added it took 269 s with an empty
+cache. From the (nand4_1, nor3_1) chains it estimated (16.85, -22.84) mV on sky130 and
+(16.84, -22.76) mV on SG13G2, from the (nnmos, ppmos) chains (16.91, -23.05) mV and
+(16.91, -22.62) mV, and from the ring frequencies, simulated at the reference setting,
+(17.14, -23.16) mV and (16.90, -22.90) mV.
 
 The test command installs the packages, builds the project, runs the unit tests, builds them again
 with AddressSanitizer and UBSan in `build/sanitize` and runs them there (any sanitizer report fails
