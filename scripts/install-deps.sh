@@ -3,7 +3,7 @@
 set -euo pipefail
 
 packages=(build-essential cmake pkg-config ccache libeigen3-dev libtomlplusplus-dev libcli11-dev
-          nlohmann-json3-dev libfmt-dev catch2 libssl-dev)
+          nlohmann-json3-dev libfmt-dev catch2 libssl-dev gnuplot-nox)
 
 missing=()
 for package in "${packages[@]}"; do

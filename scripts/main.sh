@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Main job: characterise the reference's seven cells on both kits, rank their pairs, write the monitor libraries, simulate a die on each as chains and as rings, and estimate its shifts
+# Main job: characterise the reference's seven cells on both kits, rank and sweep their pairs, write the monitor libraries, simulate a die on each as chains and as rings, and estimate its shifts
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -15,8 +15,9 @@ for kit in sky130 sg13g2; do
     echo "== characterising inv_1, nand2_1, nand4_1, nor2_1, nor3_1, nnmos and ppmos on $kit"
     build/shift-lens characterise --kit "$kit" --cells inv_1,nand2_1,nand4_1,nor2_1,nor3_1,nnmos,ppmos \
         --results "$out/results" --run "main job"
-    echo "== ranking every pair of the seven cells on $kit on scaled paths"
-    build/shift-lens rank --kit "$kit" --results "$out/results" --report "$out/rank-$kit.md" | tail -n 1
+    echo "== ranking every pair of the seven cells on $kit on scaled paths, with the sweep with tester error"
+    build/shift-lens rank --kit "$kit" --results "$out/results" --report "$out/rank-$kit.md" --sweep "$out" |
+        grep -E '^(best_|sweep_correlation|sweep_extended)'
     echo "== writing the $kit monitor library at tt as Liberty"
     build/shift-lens liberty --kit "$kit" --run "main job" -o "$out/lib" --work "$out/liberty-runs/$kit"
     echo "== simulating the zero-shift rings of length 21 of both gated pairs on $kit"

@@ -68,9 +68,22 @@ for kit in sky130 sg13g2; do
     step "recovery gate on $kit: both gated pairs with a fresh sample, every chain table's zero-shift point and each pair's 21-stage ring gate" \
         build/shift-lens recovery --kit "$kit" --sample --gate
 done
+# Rank and sweep every pair afresh, compare with the committed reports and data, and hold
+# signoff/pending to the pairs that miss the sweep's bound
+rank_and_sweep() {
+    local kit=$1 out=build/rank-sweep
+    mkdir -p "$out"
+    build/shift-lens rank --kit "$kit" --report "$out/rank-$kit.md" --sweep "$out" --pending signoff/pending |
+        grep -E '^(sweep_|pending)' || return 1
+    local status=0
+    for file in "rank-$kit.md" "sweep-$kit.md" "sweep/$kit-pairs.csv" "sweep/$kit-histograms.csv"; do
+        diff -u "reports/$file" "$out/$file" || status=1
+    done
+    return "$status"
+}
 for kit in sky130 sg13g2; do
-    step "ranking of the $kit pairs on scaled paths, written afresh and compared with reports/rank-$kit.md" \
-        bash -c "build/shift-lens rank --kit $kit --report build/rank-$kit.md >/dev/null && diff -u reports/rank-$kit.md build/rank-$kit.md"
+    step "ranking and sweep with tester error of the $kit pairs, written afresh and compared with reports/, and the sweep's misses in signoff/pending" \
+        rank_and_sweep "$kit"
 done
 for kit in sky130 sg13g2; do
     step "Liberty of the $kit monitor cells at tt, characterised afresh into build/lib" \

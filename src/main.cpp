@@ -165,6 +165,9 @@ int main(int argc, char** argv) {
     auto rank = app.add_subcommand("rank", "scale the paths' stage counts and rank every pair by condition number");
     add_common(rank, common);
     rank->add_option("--report", report, "report (default: reports/rank-KIT.md)");
+    std::string sweep_folder, pending;
+    rank->add_option("--sweep", sweep_folder, "folder of the sweep report sweep-KIT.md and its sweep/ data (default: reports/)");
+    rank->add_option("--pending", pending, "exit 1 unless this pending list holds a row for exactly the pairs that miss the sweep's bound");
 
     auto headroom = app.add_subcommand("headroom", "measure each nnmos and ppmos candidate's headroom within the edge");
     add_common(headroom, common);
@@ -200,10 +203,11 @@ int main(int argc, char** argv) {
             return liberty_command(common.kit, common.corner, make_pool_options(common), cells, run, output, report,
                                    per_point, std::cout);
         if (*rank)
-            return rank_command(common.kit, common.corner, results_dir(common),
-                                report.empty() ? (source_dir() / "reports" / ("rank-" + common.kit + ".md")).string()
-                                               : report,
-                                std::cout);
+            return rank_command(
+                common.kit, common.corner, results_dir(common),
+                {report.empty() ? (source_dir() / "reports" / ("rank-" + common.kit + ".md")).string() : report,
+                 sweep_folder.empty() ? source_dir() / "reports" : std::filesystem::path(sweep_folder), pending},
+                std::cout);
         if (*headroom)
             return headroom_command(common.kit, common.jobs, common.cache, common.work, !common.no_cache,
                                     report.empty()

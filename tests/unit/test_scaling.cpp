@@ -266,7 +266,7 @@ TEST_CASE("rank ranks the five standard cells while nnmos and ppmos are not chos
 
     std::ostringstream out;
     fs::path report = results / "rank.md";
-    CHECK(rank_command("sky130", "tt", results, report.string(), out) == 0);
+    CHECK(rank_command("sky130", "tt", results, RankFiles{report.string(), {}, {}}, out) == 0);
     std::cout << out.str();
     CHECK_THAT(out.str(), ContainsSubstring("nnmos and ppmos are not chosen yet on sky130"));
     CHECK_THAT(out.str(), ContainsSubstring("best_pair = "));
@@ -283,9 +283,9 @@ TEST_CASE("rank ranks the five standard cells while nnmos and ppmos are not chos
 
     // a missing standard table is an error naming the file
     fs::remove(table_path(results, "sky130", "tt", "nor2_1"));
-    CHECK_THROWS_WITH(rank_command("sky130", "tt", results, "", out),
+    CHECK_THROWS_WITH(rank_command("sky130", "tt", results, RankFiles{}, out),
                       ContainsSubstring(table_path(results, "sky130", "tt", "nor2_1").string()));
-    CHECK_THROWS_AS(rank_command("nokit", "tt", results, "", out), KitError);
+    CHECK_THROWS_AS(rank_command("nokit", "tt", results, RankFiles{}, out), KitError);
     unsetenv("SHIFTLENS_KITS");
 }
 

@@ -10,8 +10,8 @@ from its own ngspice runs.
 
 This release covers the reference's seven cells on both kits at the typical corner: inv_1, nand2_1,
 nand4_1, nor2_1 and nor3_1 of the kit, and the project's own nnmos and ppmos, whose delay is set
-mainly by one device type. It ranks every pair of them on scaled paths, as the reference does, and
-gates two pairs, (nand4_1, nor3_1) and (nnmos, ppmos), as chains and as full rings closed through the
+mainly by one device type. It ranks every pair of them on scaled paths and sweeps each pair with the
+reference's tester error, as the reference does, and gates two pairs, (nand4_1, nor3_1) and (nnmos, ppmos), as chains and as full rings closed through the
 kit's nand2_1 enable stage. It reads path delays of either form and ring frequencies. It also writes
 each kit's monitor library at the typical corner as NLDM Liberty, which OpenSTA and Yosys read and
 signoff holds to ngspice and to the kit's own tables. The library holds the kit's five cells. nnmos
@@ -23,11 +23,12 @@ ngspice between grid points (below). What the architecture plans beyond it is li
 
 You need Debian 13 with ngspice 45, Yosys and OpenSTA (`sta`) on the PATH, `$PDK_ROOT` holding
 `sky130A` and `ihp-sg13g2`, and the `signoff` command, which is the project's sign-off tool. Both commands below install the
-Debian packages they use (CMake, ccache, Eigen, toml++, CLI11, nlohmann-json, fmt, Catch2 and
-OpenSSL), all of which Debian serves under the names the design gives.
+Debian packages they use (CMake, ccache, Eigen, toml++, CLI11, nlohmann-json, fmt, Catch2, OpenSSL
+and gnuplot), all of which Debian serves under the names the design gives. gnuplot comes as
+`gnuplot-nox`, the build without a display.
 
 Run the main job, which characterises the reference's seven cells (inv_1, nand2_1, nand4_1, nor2_1,
-nor3_1, nnmos and ppmos) on both kits, ranks their pairs, writes each kit's monitor library as
+nor3_1, nnmos and ppmos) on both kits, ranks and sweeps their pairs, writes each kit's monitor library as
 Liberty, simulates the zero-shift rings of length 21 of both gated pairs and a (nand4_1, nor3_1) die
 of such rings at (30, -20) mV, which `shift-lens estimate` reads to accept that length, simulates a die on each
 kit at dVtn = +17 mV and dVtp = -23 mV as 160-stage chains of each pair and as rings of length 21 of
@@ -51,8 +52,9 @@ The test command installs the packages, builds the project, runs the unit tests,
 with AddressSanitizer and UBSan in `build/sanitize` and runs them there (any sanitizer report fails
 the step, even from a test that expects a failure), checks that the
 committed tables still come from the present decks, runs the recovery gate of both gated pairs on
-both kits with a fresh sample and each pair's ring gate, ranks every pair again and compares the
-result with `reports/rank-KIT.md`, characterises both kits' monitor libraries afresh into `build/lib`,
+both kits with a fresh sample and each pair's ring gate, ranks and sweeps every pair again and
+compares the result with `reports/rank-KIT.md`, `reports/sweep-KIT.md` and `reports/sweep/`, fails
+unless `signoff/pending` lists exactly the pairs that miss the sweep's bound, characterises both kits' monitor libraries afresh into `build/lib`,
 runs `signoff run` on both kits' configurations and prints `signoff/pending`. Among the unit tests,
 `tests/cli/map_and_time.sh` maps a 4-bit adder (`tests/designs/adder4.v`) with Yosys onto each
 committed library alone, proves the mapped netlist equal to the RTL, fails on any cell outside the
@@ -230,6 +232,28 @@ from the simulated rows of each table, not from the fitted surface. Each row of 
 N - 1 times the gradient of the cell's stage surface at zero shift, and pairs are ranked by its
 infinity-norm condition number.
 
+## How pairs are swept with tester error
+
+`shift-lens rank` then sweeps every pair at its scaled lengths with the tester error of section
+II-B of the reference and writes `reports/sweep-KIT.md` with its data in `reports/sweep/`. The delay
+of a path at each of the 25 grid points is N - 1 times the simulated stage delay there, and
++/-31.25 ps is added to each path before the quadratic solve. The worst case takes every sign
+combination, and the random case takes 200 uniform draws a point from the seed 20261221, the same
+draws for every pair. A point's error is the larger of its two threshold errors. It misses above
+10 mV or without an estimate, and an estimate outside the fitted range of +/-50 mV is no estimate.
+Each pair gets its worst case, the mean and nearest-rank 95th percentile of its 5000 draws, and its
+misses.
+
+Many pairs have no estimate at some point, so the report also gives each worst case counting the
+solve's converged estimates outside the fitted range. That figure extrapolates the surfaces and is
+used only for the plot and a second rank correlation, never for a miss. The best pair,
+(nnmos, ppmos) and (nand4_1, nor3_1) are swept once more with both lengths multiplied until the
+longer reaches 161. `bash scripts/sweep-plots.sh KIT` draws the error against condition number and
+the draws' histograms with gnuplot from the CSV files, and each plot names its script and data. The
+test command sweeps again, compares the reports and CSV files with the committed ones, and fails
+unless `signoff/pending` holds a `plan:sweep:KIT:FIRST+SECOND` row that states the figure of each
+pair that misses, and no row for a pair that meets the bound.
+
 ## How a library is characterised
 
 `shift-lens liberty` writes the monitor library of a kit at a corner as NLDM Liberty: the cells
@@ -308,7 +332,7 @@ splits the same way and reads every piece from the cache.
 | `shift-lens tolerance --kit K` | runs the tolerance study and writes the chosen tables, settings and report |
 | `shift-lens recovery --kit K [--sample] [--gate]` | the recovery gate of (nand4_1, nor3_1) and (nnmos, ppmos) on the committed tables, with a fresh CI sample, every chain table's zero-shift point and each pair's ring gate |
 | `shift-lens headroom --kit K` | runs every nnmos and ppmos candidate of the kit at the slow corner and +50 mV and writes `reports/headroom-KIT.md` |
-| `shift-lens rank --kit K` | scales every path of the kit's seven cells, ranks all their pairs and the candidates' pairs by condition number, and writes `reports/rank-KIT.md` |
+| `shift-lens rank --kit K [--sweep DIR] [--pending FILE]` | scales every path of the kit's seven cells, ranks all their pairs and the candidates' pairs by condition number, sweeps every pair with tester error, and writes `reports/rank-KIT.md`, `DIR/sweep-KIT.md` and `DIR/sweep/KIT-*.csv` (default DIR `reports`); with `--pending` it exits 1 unless FILE lists exactly the pairs that miss the sweep's bound |
 | `shift-lens tables --kit K` | renders the decks of the committed chain and ring tables and compares their keys |
 | `shift-lens liberty --kit K [--corner tt] [-o DIR] [--per-point]` | characterises the kit's monitor library and writes `DIR/KIT/CORNER/shift_lens_KIT_CORNER.lib` (default `build/lib`); `--per-point` runs one ngspice process a point, as a per-point characteriser does |
 
@@ -529,6 +553,38 @@ Among the standard cells alone (nand4_1, nor3_1) ranks first on both kits, as in
 and (nor2_1, nor3_1), both most sensitive to the pMOS, last. Scaling matters most for pairs with
 inv_1: on sky130 (inv_1, nor3_1) falls from 49.09 to 19.81.
 
+### Sweep with tester error
+
+The sweep (`reports/sweep-KIT.md`) was made by `shift-lens rank` on 2026-12-21 from the committed
+tables, and the test command makes it again on every run and compares. The best-ranked pair is
+(nnmos, ppmos) on both kits, and it meets the 10 mV bound at its scaled lengths.
+
+| kit | best pair at N | condition | worst case (mV) | draw mean (mV) | draw 95th percentile (mV) | pairs that miss |
+|---|---|---|---|---|---|---|
+| sky130 | (nnmos_boost, ppmos_boost) at 21, 21 | 1.762 | 4.12 | 1.87 | 3.10 | 20 of 21 |
+| sg13g2 | (nnmos_boost, ppmos_boost) at 87, 31 | 1.115 | 5.00 | 2.26 | 3.66 | 18 of 21 |
+
+Every other sky130 pair misses. The standard cells' paths change by only 245 ps over the sweep
+(inv_1 at 161 stages sets the target), so the tester's 31.25 ps is an eighth of the range, and
+(nand4_1, nor3_1) has no estimate at any point under the worst case, 68.22 mV counting the estimates
+outside the range. The SG13G2 target is 436 ps, and (nand4_1, ppmos_boost) at 8.47 mV and
+(nand2_1, ppmos_boost) at 9.17 mV meet the bound as well. Lengthened until the longer path has
+161 stages, (nnmos, ppmos) falls to 0.66 mV on sky130 and 2.73 mV on SG13G2, and (nand4_1, nor3_1)
+meets the bound on SG13G2 (6.84 mV at 155, 161) but not on sky130 (no estimate at 16 points at
+161, 99). Each pair that misses stands in `signoff/pending` with its figure.
+
+As in the reference, the error follows the condition number. Spearman's rank correlation between
+the two is 0.857 on sky130 and 0.996 on SG13G2 counting the estimates outside the range. With a
+point without an estimate ranking above every error, where most sky130 pairs tie, it is 0.369 and
+0.609. (nnmos, ppmos) places first by both, and among the ten pairs of standard cells alone
+(nand4_1, nor3_1) has the least error on both kits. These were the reference's two best pairs.
+
+![sky130: worst-case error against condition number](reports/sweep/sky130-condition.png)
+
+![SG13G2: worst-case error against condition number](reports/sweep/sg13g2-condition.png)
+
+The histograms of the draws of every pair are in `reports/sweep/KIT-histograms.png`.
+
 ### Liberty
 
 The committed libraries `lib/sky130/tt/shift_lens_sky130_tt.lib` and
@@ -694,5 +750,5 @@ A new room is therefore added to the table before its first file.
 | `deck` | deck templates, chain decks and ring decks |
 | `surface` | quadratic response surfaces, the sensitivity matrix and the shift solvers |
 | `liberty` | Liberty and LEF reading, the arc decks, library characterisation, the Liberty writer and the `liberty` command |
-| `study` | delay tables, characterisation, estimates, recovery, tolerances, rings, ranking, headroom and the other commands |
+| `study` | delay tables, characterisation, estimates, recovery, tolerances, rings, ranking, the sweep with tester error, headroom and the other commands |
 | `main` | the command line, which parses the options and calls a command |
