@@ -89,6 +89,32 @@ TEST_CASE("the worst case at the origin follows the first-order hand calculation
     CHECK(origin.worst_mv == Approx(hand).epsilon(0.05));
 }
 
+TEST_CASE("the draws' errors at the origin follow a first-order computation with the same draws", "[sweep]") {
+    SweepPath first{committed("sky130", "nnmos_boost"), 20}, second{committed("sky130", "ppmos_boost"), 20};
+    PointSolver solver({first, second});
+    Eigen::MatrixXd inverse = sensitivity(solver.models(), Eigen::VectorXd::Zero(2)).inverse();
+
+    // Replay the pair's draws up to the origin, the 13th grid point
+    PairSweep pair = sweep_pair(first, second, sweep_seed, 50);
+    TesterDraws draws(sweep_seed);
+    for (int skipped = 0; skipped < 12 * 50; ++skipped) draws.next(2);
+    const PointSweep& origin = pair.points.at(12);
+    double swept = 0, linear = 0;
+    for (int d = 0; d < 50; ++d) {
+        auto errors = draws.next(2);
+        Eigen::Vector2d tester(errors[0], errors[1]);
+        linear += 40.0 * (inverse * tester).cwiseAbs().maxCoeff();
+        swept += origin.draw_errors_mv.at(d);
+    }
+    std::cout << "sky130 (nnmos, ppmos) at 21 stages: mean draw error at the origin " << swept / 50
+              << " mV, first-order " << linear / 50 << " mV\n";
+    CHECK(swept / 50 == Approx(linear / 50).epsilon(0.05));
+    CHECK(pair.draws == 25 * 50);
+    int binned = 0;
+    for (int count : pair.histogram.counts) binned += count;
+    CHECK(binned + pair.draw_no_estimate == pair.draws);
+}
+
 TEST_CASE("an estimate just outside the fitted range has no estimate but keeps its extended error", "[sweep]") {
     // At the origin one sign combination lands 0.07 mV past -50 mV in dVtn
     PointSolver solver({{committed("sky130", "nand4_1"), 68}, {committed("sky130", "nor3_1"), 42}});
