@@ -18,7 +18,7 @@ set lmargin at screen margin_left
 set rmargin at screen margin_right
 set bmargin at screen margin_bottom
 set tmargin at screen margin_top
-set title sprintf("%s: worst-case estimation error against condition number, tester error +/-31.25 ps", kit) font ",12"
+set title sprintf("%s: worst-case estimation error against condition number, tester error +/-31.25 ps at equal change", kit) font ",12"
 set logscale xy
 set xrange [x_min:x_max]
 set yrange [y_min:y_max]
@@ -27,7 +27,7 @@ eval "set ytics ".y_tics
 set grid xtics ytics lc rgb "#e0e0e0" lw 1
 set border lc rgb "#404040"
 set xlabel "condition number of the scaled S"
-set ylabel "worst-case error over the 25 grid points (mV)"
+set ylabel "worst case at equal change over the 25 grid points (mV)"
 set key at screen 0.5, 0.065 center center horizontal maxrows 1 samplen 2.5 width 1
 set label 1 "scripts/sweep-plots.sh from ".pairs_name at screen 0.99, 0.02 right font ",8" tc rgb "#707070"
 set label 2 "no convergence" at graph 0.008, first no_estimate_mv left offset 0, 0.75 font ",9" tc rgb red

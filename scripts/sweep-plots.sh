@@ -103,8 +103,9 @@ function axis_tics(low, high) {
 }
 
 BEGIN {
-    header = "pair,first,second,first_length,second_length,condition,rank,worst_mv,worst_no_estimate," \
-             "worst_misses,draw_mean_mv,draw_p95_mv,draw_misses,draw_no_estimate,draws,worst_extended_mv"
+    header = "pair,first,second,first_length,second_length,condition,rank,worst_estimated_mv,worst_no_estimate," \
+             "worst_misses,draw_mean_mv,draw_p95_mv,draw_misses,draw_no_estimate,draws,equal_no_estimate," \
+             "equal_extended_mv"
     bound_mv = 10
 
     # Canvas of the condition plot, shared with sweep-plots.gp
@@ -124,8 +125,8 @@ BEGIN {
     next
 }
 {
-    if (NF != 16)
-        bad("expected 16 fields, found " NF)
+    if (NF != 17)
+        bad("expected 17 fields, found " NF)
     n++
     if ($1 != $2 "+" $3)
         bad("pair " $1 " is not first+second (" $2 "+" $3 ")")
@@ -136,15 +137,17 @@ BEGIN {
     if ($7 != n)
         bad("rank " $7 " where rank " n " was expected (rows are ordered by rank)")
     if ($8 != "" && (!is_number($8) || $8 + 0 <= 0))
-        bad("worst_mv " $8 " is not a positive number, so it cannot go on a logarithmic axis")
+        bad("worst_estimated_mv " $8 " is not a positive number")
     if (!is_count($9) || $9 + 0 > 25)
         bad("worst_no_estimate " $9 " is not a count of the 25 points")
     if ($9 == 0 && $8 == "")
-        bad("worst_mv is empty although every point had an estimate")
-    if ($16 != "" && (!is_number($16) || $16 + 0 <= 0))
-        bad("worst_extended_mv " $16 " is not a positive number, so it cannot go on a logarithmic axis")
-    if ($9 == 0 && $16 != $8)
-        bad("worst_extended_mv differs from worst_mv although every point had an estimate")
+        bad("worst_estimated_mv is empty although every point had an estimate")
+    if (!is_count($16) || $16 + 0 > 25)
+        bad("equal_no_estimate " $16 " is not a count of the 25 points")
+    if ($17 != "" && (!is_number($17) || $17 + 0 <= 0))
+        bad("equal_extended_mv " $17 " is not a positive number, so it cannot go on a logarithmic axis")
+    if ($16 == 0 && $17 == "")
+        bad("equal_extended_mv is empty although every point had an estimate")
     if (!is_count($10) || !is_count($13) || !is_count($14) || !is_count($15) || $15 + 0 == 0)
         bad("a count field is not a count")
     if ($11 != "" && !is_number($11) || $12 != "" && !is_number($12))
@@ -156,10 +159,10 @@ BEGIN {
 
     rank_of[$1] = n
     pair[n] = $1; first[n] = $2; second[n] = $3
-    # Plot the worst case counting estimates outside the fitted range; kind 0 is within it, 1 outside,
-    # 2 without convergence at some point
-    condition[n] = $6 + 0; worst[n] = $16; worst_no_estimate[n] = $9 + 0
-    kind[n] = $9 == 0 ? 0 : ($16 == "" ? 2 : 1)
+    # Plot the equal-change worst case counting estimates outside the fitted range; kind 0 is within
+    # it, 1 outside, 2 without convergence at some point
+    condition[n] = $6 + 0; worst[n] = $17; worst_no_estimate[n] = $16 + 0
+    kind[n] = $16 == 0 ? 0 : ($17 == "" ? 2 : 1)
     draw_no_estimate[n] = $14 + 0; draws[n] = $15 + 0
     cells[$2] = 1; cells[$3] = 1
 }

@@ -155,48 +155,60 @@ std::string pending_phrase(const PairSweep& pair) {
     if (std::isfinite(pair.worst_mv))
         return fmt::format("worst-case error {:.2f} mV at N = {}, {}", pair.worst_mv, pair.first_length,
                            pair.second_length);
-    std::string extended = std::isfinite(pair.worst_extended_mv)
-                               ? fmt::format("{:.2f} mV counting estimates outside the fitted range",
-                                             pair.worst_extended_mv)
-                               : std::string("no convergence at some point even outside the fitted range");
-    return fmt::format("no estimate at {} of {} points under the worst case at N = {}, {} ({})",
-                       pair.worst_no_estimate, pair.points.size(), pair.first_length, pair.second_length, extended);
+    return fmt::format("no estimate at {} of {} points under the worst case at N = {}, {}", pair.worst_no_estimate,
+                       pair.points.size(), pair.first_length, pair.second_length);
 }
 
-std::string worst_cell(const PairSweep& pair) {
-    if (pair.singular) return "singular";
-    if (std::isfinite(pair.worst_mv)) return fmt::format("{:.2f}", pair.worst_mv);
-    return fmt::format("no estimate at {} points", pair.worst_no_estimate);
+std::string no_estimate_cell(double value, int points) {
+    return std::isfinite(value) ? fmt::format("{:.2f}", value) : fmt::format("no estimate at {} points", points);
+}
+
+std::string ratio_cell(const PairSweep& pair) {
+    return fmt::format("{:.2f}, {:.2f}", pair.change_ratios.at(0), pair.change_ratios.at(1));
+}
+
+std::string spread_cell(const PairSweep& pair) {
+    std::string low = format_mv(pair.percentile_low_mv, "no estimate", "");
+    std::string high = format_mv(pair.percentile_high_mv, "no estimate", "");
+    return low == high ? low : low + " to " + high;
 }
 
 void write_sweep_row(std::ostream& out, const PairSweep& pair) {
     if (pair.singular) {
-        out << fmt::format("| {} | ({}, {}) | {}, {} | singular | {} | | | | | |\n", pair.rank, pair.first, pair.second,
-                           pair.first_length, pair.second_length, pair.message);
+        out << fmt::format("| {} | ({}, {}) | {}, {} | singular | | {} | | | | | |\n", pair.rank, pair.first,
+                           pair.second, pair.first_length, pair.second_length, pair.message);
         return;
     }
-    out << fmt::format("| {} | ({}, {}) | {}, {} | {:.3f} | {} | {} | {} | {} | {} | {} |\n", pair.rank, pair.first,
-                       pair.second, pair.first_length, pair.second_length, pair.condition, worst_cell(pair),
-                       format_mv(pair.worst_extended_mv, "no convergence", ""), pair.worst_misses,
+    out << fmt::format("| {} | ({}, {}) | {}, {} | {:.3f} | {} | {} | {} | {} | {} | {} | {} |\n", pair.rank,
+                       pair.first, pair.second, pair.first_length, pair.second_length, pair.condition,
+                       ratio_cell(pair), no_estimate_cell(pair.worst_mv, pair.worst_no_estimate), pair.worst_misses,
+                       no_estimate_cell(pair.equal_mv, pair.equal_no_estimate),
                        format_mv(pair.draw_mean_mv, "", fmt::format("none ({} without an estimate)", pair.draw_no_estimate)),
-                       format_mv(pair.draw_percentile_mv, "no estimate", ""), pair.draw_misses);
+                       format_mv(pair.draw_percentile_mv, "no estimate", ""), spread_cell(pair));
 }
 
 const char* sweep_header =
-    "| rank | pair | N | condition | worst case (mV) | worst case with estimates outside the range (mV) | "
-    "worst-case misses of 25 | draw mean (mV) | draw 95th percentile (mV) | draw misses of 5000 |\n"
-    "|---|---|---|---|---|---|---|---|---|---|\n";
+    "| rank | pair | N | condition | change over target | worst case (mV) | worst-case misses of 25 | worst case "
+    "at equal change (mV) | draw mean (mV) | draw 95th percentile (mV) | 95th percentile over five seeds (mV) |\n"
+    "|---|---|---|---|---|---|---|---|---|---|---|\n";
 
-// Place of a pair by an error, 1 for the least, with the count of other pairs that tie with it
-std::string error_place(const std::vector<PairSweep>& pairs, const PairSweep& pair, double PairSweep::*error) {
+// Place of a pair by a figure, 1 for the least, with the count of other pairs that tie with it
+std::string place(const std::vector<PairSweep>& pairs, const PairSweep& pair, double (*figure)(const PairSweep&)) {
     if (pair.singular) return "singular";
     int place = 1, tied = 0;
     for (const auto& other : pairs) {
         if (other.singular || &other == &pair) continue;
-        if (other.*error < pair.*error) ++place;
-        if (other.*error == pair.*error) ++tied;
+        if (figure(other) < figure(pair)) ++place;
+        if (figure(other) == figure(pair)) ++tied;
     }
     return tied ? fmt::format("{}, tied with {} more", place, tied) : std::to_string(place);
+}
+
+double draw_misses_of(const PairSweep& pair) { return pair.draw_misses; }
+double equal_extended_of(const PairSweep& pair) { return pair.equal_extended_mv; }
+
+std::string format_correlation(double value) {
+    return std::isnan(value) ? std::string("undefined") : fmt::format("{:.3f}", value);
 }
 
 std::string sweep_report(const Kit& kit, const std::string& corner, const std::vector<PathCell>& set,
@@ -216,9 +228,12 @@ std::string sweep_report(const Kit& kit, const std::string& corner, const std::v
            "same draws for every pair. A point's error is the larger of its two threshold errors. It misses when that "
            "error exceeds 10 mV or the solve gives no estimate, which includes an estimate outside the fitted range "
            "of +/-50 mV. The 95th percentile is the nearest rank, a draw without an estimate ranking above every "
-           "error, and the mean is given only when every draw has an estimate. The second worst-case column counts "
-           "the solve's converged estimates outside the fitted range as well, extrapolating the surfaces, so that "
-           "pairs whose worst case has no estimate can still be compared. It is not used for misses.\n\n";
+           "error, and the mean is given only when every draw has an estimate. The spread of the 95th percentile "
+           "over the seed and the next four is a score, not a gate.\n\n";
+    out << "A path whose scaled length misses the target change (the ranking's misses, for instance at the floor of "
+           "21 stages) carries more signal than the others. The worst case at equal change therefore multiplies each "
+           "path's tester error by its change over the target, as if every path had the target change, and it is "
+           "the figure that the plot and the rank correlation compare. Misses are judged at the scaled lengths.\n\n";
 
     out << "| cell | run |\n|---|---|\n";
     for (const auto& cell : set) out << fmt::format("| {} | {} |\n", cell.table.cell, cell.table.run);
@@ -228,62 +243,56 @@ std::string sweep_report(const Kit& kit, const std::string& corner, const std::v
     for (const auto& pair : sweep.pairs) write_sweep_row(out, pair);
 
     // Sum up the misses
-    std::vector<const PairSweep*> misses;
-    for (const auto& pair : sweep.pairs)
-        if (pair.miss()) misses.push_back(&pair);
-    out << fmt::format("\n{} of {} pairs miss the 10 mV bound at their scaled lengths.\n", misses.size(),
-                       sweep.pairs.size());
+    size_t misses = 0;
+    for (const auto& pair : sweep.pairs) misses += pair.miss() ? 1 : 0;
+    out << fmt::format("\n{} of {} pairs miss the 10 mV bound at their scaled lengths.\n", misses, sweep.pairs.size());
 
     out << "\n## Condition number and error\n\n";
     out << fmt::format("![Worst-case error against condition number on {}](sweep/{}-condition.png)\n\n", kit.name,
                        kit.name);
     size_t correlated = 0;
     for (const auto& pair : sweep.pairs) correlated += pair.singular ? 0 : 1;
-    auto format_correlation = [](double value) {
-        return std::isnan(value) ? std::string("undefined") : fmt::format("{:.3f}", value);
-    };
-    out << fmt::format("Spearman's rank correlation between the condition number and the worst-case error over the "
-                       "{} pairs that are not singular is {}. A worst case without an estimate ranks above every "
-                       "error, and ties share their average rank. Counting the estimates outside the fitted range, "
-                       "as the plot does, it is {}. Neither is gated.\n\n",
+    out << fmt::format("Spearman's rank correlation between the condition number and the worst case at equal change "
+                       "over the {} pairs that are not singular is {}. A worst case without an estimate ranks above "
+                       "every error, more points without an estimate ranking higher, and ties share their average "
+                       "rank. Counting the solve's converged estimates outside the fitted range instead, as the plot "
+                       "does, it is {}. Those estimates extrapolate the fitted surfaces, and no simulation backs "
+                       "them. Neither figure is gated.\n\n",
                        correlated, format_correlation(sweep.correlation),
                        format_correlation(sweep.extended_correlation));
     out << fmt::format("The reference found (nand4, nor3) and (nnmos, ppmos) the best pairs. Here they place as "
-                       "follows of the {} pairs, 1 being the least error.\n\n",
+                       "follows of the {} pairs, 1 being the least error or the fewest misses.\n\n",
                        sweep.pairs.size());
-    out << "| pair | rank by condition | place by worst case | place counting estimates outside the range |\n"
-           "|---|---|---|---|\n";
+    out << "| pair | rank by condition | place by draw misses | place by equal-change worst case counting estimates "
+           "outside the range |\n|---|---|---|---|\n";
     for (const auto& pair : sweep.pairs)
         if (std::find_if(gated.begin(), gated.end(), [&](const auto& names) {
                 return names.first == pair.first && names.second == pair.second;
             }) != gated.end())
             out << fmt::format("| ({}, {}) | {} | {} | {} |\n", pair.first, pair.second, pair.rank,
-                               error_place(sweep.pairs, pair, &PairSweep::worst_mv),
-                               error_place(sweep.pairs, pair, &PairSweep::worst_extended_mv));
+                               place(sweep.pairs, pair, draw_misses_of), place(sweep.pairs, pair, equal_extended_of));
 
     // Place the pairs of standard cells among themselves
-    std::vector<PairSweep> standard;
+    std::vector<const PairSweep*> standard;
     auto is_standard = [](const std::string& cell) {
         const auto& cells = standard_rank_cells();
         return std::find(cells.begin(), cells.end(), cell) != cells.end();
     };
     for (const auto& pair : sweep.pairs)
-        if (!pair.singular && is_standard(pair.first) && is_standard(pair.second)) standard.push_back(pair);
+        if (!pair.singular && is_standard(pair.first) && is_standard(pair.second)) standard.push_back(&pair);
     if (!standard.empty()) {
-        std::vector<double> extended;
-        for (const auto& pair : standard) extended.push_back(pair.worst_extended_mv);
-        const PairSweep& least = standard[least_index(extended)];
-        out << fmt::format("\nAmong the {} pairs of the kit's standard cells alone, ({}, {}) has the least worst case "
-                           "counting estimates outside the range, {}.\n",
-                           standard.size(), least.first, least.second,
-                           std::isfinite(least.worst_extended_mv) ? fmt::format("{:.2f} mV", least.worst_extended_mv)
-                                                                  : std::string("without convergence"));
+        std::vector<double> counts;
+        for (const auto* pair : standard) counts.push_back(pair->draw_misses);
+        const PairSweep& least = *standard[least_index(counts)];
+        out << fmt::format("\nAmong the {} pairs of the kit's standard cells alone, ({}, {}) has the fewest draw "
+                           "misses, {} of {}.\n",
+                           standard.size(), least.first, least.second, least.draw_misses, least.draws);
     }
 
     out << "\n## Gated pairs on longer paths\n\n";
-    out << "The best-ranked pair, (nnmos, ppmos) and (nand4_1, nor3_1) are swept again with both lengths multiplied "
-           "by the factor that makes the longer one 161, the longest ring of the test chip, each rounded to its "
-           "cell's parity.\n\n";
+    out << "The best-ranked pair, (nnmos, ppmos) and (nand4_1, nor3_1) are swept again with both stage counts (N - 1) "
+           "multiplied by the factor that makes the longer one 160, the longest ring of the test chip, each length "
+           "rounded to its cell's parity. Their change over the target grows by the same factor.\n\n";
     out << sweep_header;
     for (const auto& pair : sweep.longest) write_sweep_row(out, pair);
 
@@ -299,15 +308,16 @@ std::string sweep_report(const Kit& kit, const std::string& corner, const std::v
 std::string sweep_pairs_csv(const Kit& kit, const Sweep& sweep) {
     std::ostringstream out;
     out << fmt::format("# Sweep with tester error on {}, written by shift-lens rank, seed {}\n", kit.name, sweep_seed);
-    out << "pair,first,second,first_length,second_length,condition,rank,worst_mv,worst_no_estimate,worst_misses,"
-           "draw_mean_mv,draw_p95_mv,draw_misses,draw_no_estimate,draws,worst_extended_mv\n";
+    out << "pair,first,second,first_length,second_length,condition,rank,worst_estimated_mv,worst_no_estimate,"
+           "worst_misses,draw_mean_mv,draw_p95_mv,draw_misses,draw_no_estimate,draws,equal_no_estimate,"
+           "equal_extended_mv\n";
     for (const auto& pair : sweep.pairs) {
         if (pair.singular) continue;
-        out << fmt::format("{},{},{},{},{},{:.4f},{},{},{},{},{},{},{},{},{},{}\n", pair.name(), pair.first,
+        out << fmt::format("{},{},{},{},{},{:.4f},{},{},{},{},{},{},{},{},{},{},{}\n", pair.name(), pair.first,
                            pair.second, pair.first_length, pair.second_length, pair.condition, pair.rank,
                            csv_mv(pair.worst_estimated_mv), pair.worst_no_estimate, pair.worst_misses,
                            csv_mv(pair.draw_mean_mv), csv_mv(pair.draw_percentile_mv), pair.draw_misses,
-                           pair.draw_no_estimate, pair.draws, csv_mv(pair.worst_extended_mv));
+                           pair.draw_no_estimate, pair.draws, pair.equal_no_estimate, csv_mv(pair.equal_extended_mv));
     }
     return out.str();
 }
@@ -430,6 +440,22 @@ RankOutput rank_kit(const Kit& kit, const std::string& corner, const fs::path& r
     return output;
 }
 
+namespace {
+
+// The phrase stands in the text, not followed by a digit or a decimal point that would change its figure
+bool states(const std::string& text, const std::string& phrase) {
+    for (size_t at = text.find(phrase); at != std::string::npos; at = text.find(phrase, at + 1)) {
+        size_t after = at + phrase.size();
+        bool number_goes_on = after < text.size() && (std::isdigit(static_cast<unsigned char>(text[after])) ||
+                                                      (text[after] == '.' && after + 1 < text.size() &&
+                                                       std::isdigit(static_cast<unsigned char>(text[after + 1]))));
+        if (!number_goes_on) return true;
+    }
+    return false;
+}
+
+}  // namespace
+
 std::vector<std::string> sweep_pending_mismatches(const std::string& kit, const RankOutput& ranked,
                                                   const fs::path& pending) {
     std::ifstream in(pending);
@@ -467,7 +493,7 @@ std::vector<std::string> sweep_pending_mismatches(const std::string& kit, const 
         if (row == rows.end())
             mismatches.push_back(fmt::format("{} misses the sweep's bound ({}) but has no row {}{}", pair,
                                              ranked.pending_phrases[k], prefix, pair));
-        else if (row->second.find(ranked.pending_phrases[k]) == std::string::npos)
+        else if (!states(row->second, ranked.pending_phrases[k]))
             mismatches.push_back(fmt::format("the row {}{} does not state '{}'", prefix, pair, ranked.pending_phrases[k]));
     }
     for (const auto& pair : found)

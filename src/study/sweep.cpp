@@ -195,7 +195,31 @@ double spearman(const std::vector<double>& x, const std::vector<double>& y) {
     return sxy / std::sqrt(sxx * syy);
 }
 
-PairSweep sweep_pair(const SweepPath& first, const SweepPath& second, std::uint64_t seed, int draws) {
+namespace {
+
+// The draws' 95th percentile and miss count of a set under one seed
+std::pair<double, int> draw_figures(const PointSolver& solver, size_t paths, std::uint64_t seed, int draws) {
+    TesterDraws tester(seed);
+    std::vector<double> errors;
+    int misses = 0;
+    for (const auto& truth : sweep_grid())
+        for (int d = 0; d < draws; ++d) {
+            errors.push_back(solver.error_mv(truth, tester.next(paths)));
+            misses += errors.back() > sweep_limit_mv ? 1 : 0;
+        }
+    return {nearest_rank_percentile(errors, sweep_percentile), misses};
+}
+
+}  // namespace
+
+double ranked_equal_error(const PairSweep& pair) {
+    if (pair.singular) throw std::invalid_argument(pair.message);
+    if (std::isfinite(pair.equal_mv)) return pair.equal_mv;
+    return 1e9 + pair.equal_no_estimate;
+}
+
+PairSweep sweep_pair(const SweepPath& first, const SweepPath& second, std::uint64_t seed, int draws,
+                     double target_ps) {
     if (draws < 1) throw std::invalid_argument("a sweep needs at least one draw a point");
     PairSweep pair;
     pair.first = first.table.cell;
@@ -213,20 +237,31 @@ PairSweep sweep_pair(const SweepPath& first, const SweepPath& second, std::uint6
     pair.message = check.message;
     if (pair.singular) return pair;
 
+    // Scale the equal-change errors by each path's change over the target
+    for (const auto& path : paths)
+        pair.change_ratios.push_back(target_ps > 0 ? path.stages * stage_change_ps(path.table) / target_ps : 1.0);
+    auto equal_combinations = sign_combinations(paths.size());
+    for (auto& errors : equal_combinations)
+        for (size_t k = 0; k < errors.size(); ++k) errors[k] *= pair.change_ratios[k];
+
     // Solve each grid point under every sign combination and the draws
     const auto combinations = sign_combinations(paths.size());
     TesterDraws tester(seed);
-    std::vector<double> all_draws, worst_of_points, extended_of_points;
+    std::vector<double> all_draws, worst_of_points, equal_of_points, extended_of_points;
     for (const auto& truth : sweep_grid()) {
         PointSweep point;
         point.truth = truth;
-        for (const auto& errors : combinations) {
-            auto found = solver.errors(truth, errors);
-            point.sign_errors_mv.push_back(found.within_mv);
-            point.sign_extended_mv.push_back(found.extended_mv);
-        }
+        for (const auto& errors : combinations) point.sign_errors_mv.push_back(solver.error_mv(truth, errors));
         point.worst_combination = greatest_index(point.sign_errors_mv);
         point.worst_mv = point.sign_errors_mv[point.worst_combination];
+        std::vector<double> equal, extended;
+        for (const auto& errors : equal_combinations) {
+            auto found = solver.errors(truth, errors);
+            equal.push_back(found.within_mv);
+            extended.push_back(found.extended_mv);
+        }
+        point.equal_mv = equal[greatest_index(equal)];
+        point.equal_extended_mv = extended[greatest_index(extended)];
         for (int d = 0; d < draws; ++d) point.draw_errors_mv.push_back(solver.error_mv(truth, tester.next(paths.size())));
 
         // Count the point's misses
@@ -238,18 +273,32 @@ PairSweep sweep_pair(const SweepPath& first, const SweepPath& second, std::uint6
         }
         all_draws.insert(all_draws.end(), point.draw_errors_mv.begin(), point.draw_errors_mv.end());
         worst_of_points.push_back(point.worst_mv);
-        extended_of_points.push_back(point.sign_extended_mv[greatest_index(point.sign_extended_mv)]);
+        equal_of_points.push_back(point.equal_mv);
+        extended_of_points.push_back(point.equal_extended_mv);
+        if (!std::isfinite(point.equal_mv)) ++pair.equal_no_estimate;
         pair.points.push_back(point);
     }
 
     // Sum up the pair
     pair.worst_mv = worst_of_points[greatest_index(worst_of_points)];
     pair.worst_estimated_mv = worst_finite(worst_of_points);
-    pair.worst_extended_mv = extended_of_points[greatest_index(extended_of_points)];
+    pair.equal_mv = equal_of_points[greatest_index(equal_of_points)];
+    pair.equal_extended_mv = extended_of_points[greatest_index(extended_of_points)];
     pair.draws = static_cast<int>(all_draws.size());
     pair.draw_mean_mv = mean_or_nan(all_draws);
     pair.draw_percentile_mv = nearest_rank_percentile(all_draws, sweep_percentile);
     pair.histogram = histogram_of(all_draws);
+
+    // Spread the draws' figures over further seeds
+    pair.percentile_low_mv = pair.percentile_high_mv = pair.draw_percentile_mv;
+    pair.misses_low = pair.misses_high = pair.draw_misses;
+    for (int extra = 1; extra <= spread_seeds; ++extra) {
+        auto [percentile, misses] = draw_figures(solver, paths.size(), seed + extra, draws);
+        pair.percentile_low_mv = std::min(pair.percentile_low_mv, percentile);
+        pair.percentile_high_mv = std::max(pair.percentile_high_mv, percentile);
+        pair.misses_low = std::min(pair.misses_low, misses);
+        pair.misses_high = std::max(pair.misses_high, misses);
+    }
     return pair;
 }
 
@@ -273,16 +322,17 @@ Sweep sweep_set(const std::vector<PathCell>& cells, const std::vector<std::pair<
 
     // Sweep each ranked pair at its scaled lengths
     std::vector<double> conditions, worst, extended;
+    const double target = sweep.ranking.scaling.target_ps;
     for (const auto& ranked : sweep.ranking.pairs) {
         const PathCell& first = cells[index_of(ranked.first)];
         const PathCell& second = cells[index_of(ranked.second)];
         PairSweep pair = sweep_pair({first.table, ranked.first_length - 1}, {second.table, ranked.second_length - 1},
-                                    seed, draws);
+                                    seed, draws, target);
         pair.rank = ranked.rank;
         if (!pair.singular) {
             conditions.push_back(pair.condition);
-            worst.push_back(pair.worst_mv);
-            extended.push_back(pair.worst_extended_mv);
+            worst.push_back(ranked_equal_error(pair));
+            extended.push_back(pair.equal_extended_mv);
         }
         sweep.pairs.push_back(pair);
     }
@@ -301,7 +351,8 @@ Sweep sweep_set(const std::vector<PathCell>& cells, const std::vector<std::pair<
         const PathCell& second = cells[index_of(found->second)];
         auto [first_length, second_length] =
             lengthened(found->first_length, first.inverting, found->second_length, second.inverting);
-        PairSweep pair = sweep_pair({first.table, first_length - 1}, {second.table, second_length - 1}, seed, draws);
+        PairSweep pair =
+            sweep_pair({first.table, first_length - 1}, {second.table, second_length - 1}, seed, draws, target);
         pair.rank = found->rank;
         sweep.longest.push_back(pair);
     }

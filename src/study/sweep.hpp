@@ -21,6 +21,8 @@ constexpr std::uint64_t sweep_seed = 20261221;
 // Share of draws under the reported percentile
 constexpr double sweep_percentile = 0.95;
 constexpr int histogram_bins = 20;
+// Further seeds whose draws give the spread of the draws' figures, which is a score and not a gate
+constexpr int spread_seeds = 4;
 
 // One path of a swept set: a chain of stages of a cell, as in a ring of stages + 1
 struct SweepPath {
@@ -70,9 +72,12 @@ private:
 struct PointSweep {
     ShiftPoint truth;
     std::vector<double> sign_errors_mv;  // one a sign combination
-    std::vector<double> sign_extended_mv;  // the same, counting converged estimates outside the fitted range
     size_t worst_combination = 0;
     double worst_mv = 0.0;               // infinite when a combination has no estimate
+    // Worst case with each path's error scaled by its change over the target, as if every path had
+    // the target change; the extended one counts converged estimates outside the fitted range
+    double equal_mv = 0.0;
+    double equal_extended_mv = 0.0;
     std::vector<double> draw_errors_mv;
 };
 
@@ -94,23 +99,33 @@ struct PairSweep {
 
     double worst_mv = 0.0;               // infinite when a point has no estimate
     double worst_estimated_mv = 0.0;     // the worst of the points with an estimate, NaN for none
-    double worst_extended_mv = 0.0;      // the worst case counting estimates outside the fitted range
     int worst_no_estimate = 0;           // points where a sign combination gives none
     int worst_misses = 0;
+    std::vector<double> change_ratios;   // each path's delay change over the target, 1 without a target
+    double equal_mv = 0.0;               // worst case at equal change, infinite when a point has none
+    int equal_no_estimate = 0;
+    double equal_extended_mv = 0.0;      // infinite only when a solve does not converge
     double draw_mean_mv = 0.0;           // NaN when a draw has no estimate
     double draw_percentile_mv = 0.0;     // infinite when more than 5 % have none
     int draw_misses = 0;
     int draw_no_estimate = 0;
     int draws = 0;
     Histogram histogram;
+    // Least and greatest of the draws' figures over the seed and the further seeds
+    double percentile_low_mv = 0.0;
+    double percentile_high_mv = 0.0;
+    int misses_low = 0;
+    int misses_high = 0;
 
     bool miss() const { return singular || worst_mv > sweep_limit_mv; }
     std::string name() const { return first + "+" + second; }
 };
 
-// Worst case and draws of one set at its lengths; a singular set is returned unswept with its message
+// Worst case and draws of one set at its lengths; a singular set is returned unswept with its message.
+// target_ps, when positive, is the scaling's target change, against which the equal-change worst case
+// scales each path's tester error.
 PairSweep sweep_pair(const SweepPath& first, const SweepPath& second, std::uint64_t seed = sweep_seed,
-                     int draws = sweep_draws);
+                     int draws = sweep_draws, double target_ps = 0.0);
 
 // Index of the greatest value, an infinite one winning; a NaN or no value is a std::invalid_argument
 size_t greatest_index(const std::vector<double>& values);
@@ -131,11 +146,15 @@ Histogram histogram_of(const std::vector<double>& values, int bins = histogram_b
 // NaN are a std::invalid_argument.
 double spearman(const std::vector<double>& x, const std::vector<double>& y);
 
+// The equal-change worst case as a value to rank: the error, or above every error when a point has
+// no estimate, more such points ranking higher
+double ranked_equal_error(const PairSweep& pair);
+
 struct Sweep {
     Ranking ranking;
     std::vector<PairSweep> pairs;        // in the ranking's order
-    double correlation = 0.0;            // Spearman, condition against worst-case error
-    double extended_correlation = 0.0;   // the same against the worst case outside the range too
+    double correlation = 0.0;            // Spearman, condition against ranked_equal_error
+    double extended_correlation = 0.0;   // the same against the extended equal-change worst case
     std::vector<PairSweep> longest;      // the best pair and nnmos with ppmos, lengthened to 161 at most
 };
 

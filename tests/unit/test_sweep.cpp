@@ -8,6 +8,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <iostream>
@@ -71,22 +72,44 @@ TEST_CASE("the sign search finds the worst of a brute-force scan of the tester's
     CHECK(scanned == Approx(signs).epsilon(1e-9));
 }
 
-TEST_CASE("the worst case at the origin follows the first-order hand calculation", "[sweep]") {
-    // The error of a first-order solve is 40 mV * S^-1 * e, so its worst is 31.25 ps times the larger
-    // row sum of |S^-1| in mV per ps
-    SweepPath first{committed("sky130", "nnmos_boost"), 20}, second{committed("sky130", "ppmos_boost"), 20};
-    PointSolver solver({first, second});
-    Eigen::MatrixXd s = sensitivity(solver.models(), Eigen::VectorXd::Zero(2));
-    Eigen::MatrixXd inverse = s.inverse();
+TEST_CASE("the worst case at the origin follows a hand calculation from the simulated rows", "[sweep]") {
+    // Sweep inv_1, nnmos and ppmos of sky130, where the boost cells fall to 21 stages
+    std::vector<PathCell> cells = {{committed("sky130", "inv_1"), true},
+                                   {committed("sky130", "nnmos_boost"), true},
+                                   {committed("sky130", "ppmos_boost"), true}};
+    Sweep sweep = sweep_set(cells, {}, sweep_seed, 1);
+    auto found = std::find_if(sweep.pairs.begin(), sweep.pairs.end(),
+                              [](const PairSweep& pair) { return pair.name() == "nnmos_boost+ppmos_boost"; });
+    REQUIRE(found != sweep.pairs.end());
+    REQUIRE(found->first_length == 21);
+    REQUIRE(found->second_length == 21);
+
+    // Take S from central differences of the simulated rows at +/-20 mV, in ps per 40 mV, over 20 stages
+    Eigen::Matrix2d s;
+    for (int k = 0; k < 2; ++k) {
+        const DelayTable& table = cells[k + 1].table;
+        s(k, 0) = 20 * (table.at(20, 0).stage_ps - table.at(-20, 0).stage_ps);
+        s(k, 1) = 20 * (table.at(0, 20).stage_ps - table.at(0, -20).stage_ps);
+    }
+    Eigen::Matrix2d inverse = s.inverse();
     double hand = 40.0 * 31.25 * inverse.cwiseAbs().rowwise().sum().maxCoeff();
 
-    PairSweep pair = sweep_pair(first, second, sweep_seed, 1);
-    const PointSweep& origin = pair.points.at(12);
+    // Scale each path's error by its change over the target for the equal-change figure
+    Eigen::Vector2d ratios(found->change_ratios[0], found->change_ratios[1]);
+    double equal_hand = 40.0 * 31.25 * (inverse.cwiseAbs() * ratios).maxCoeff();
+
+    const PointSweep& origin = found->points.at(12);
     REQUIRE(origin.truth.n_mv == 0);
     REQUIRE(origin.truth.p_mv == 0);
     std::cout << "sky130 (nnmos, ppmos) at 21 stages: worst case at the origin " << origin.worst_mv
-              << " mV, first-order hand calculation " << hand << " mV\n";
-    CHECK(origin.worst_mv == Approx(hand).epsilon(0.05));
+              << " mV against " << hand << " mV by hand, at equal change " << origin.equal_mv << " mV against "
+              << equal_hand << " mV, change over target " << ratios.transpose() << "\n";
+    CHECK(origin.worst_mv == Approx(hand).epsilon(0.02));
+    CHECK(origin.equal_mv == Approx(equal_hand).epsilon(0.02));
+
+    // The ranking's misses: +106.12 % and +198.79 % over the target
+    CHECK(ratios(0) == Approx(2.0612).margin(1e-3));
+    CHECK(ratios(1) == Approx(2.9879).margin(1e-3));
 }
 
 TEST_CASE("the draws' errors at the origin follow a first-order computation with the same draws", "[sweep]") {
@@ -314,6 +337,14 @@ TEST_CASE("the pending list must hold exactly the sweep's misses with their figu
     auto old = sweep_pending_mismatches("nokit", ranked, write(stale));
     REQUIRE(old.size() == 1);
     CHECK_THAT(old[0], ContainsSubstring("does not state"));
+
+    // a figure that only begins with the stated one
+    std::string longer = good;
+    longer.replace(longer.find("N = 21, 21"), 10, "N = 21, 211");
+    CHECK(sweep_pending_mismatches("nokit", ranked, write(longer)).size() == 1);
+    longer = good;
+    longer.replace(longer.find("N = 21, 21"), 10, "N = 21, 21.5");
+    CHECK(sweep_pending_mismatches("nokit", ranked, write(longer)).size() == 1);
 
     // garbled and missing lists
     CHECK_THROWS_WITH(sweep_pending_mismatches("nokit", ranked, write(good + "plan:sweep:nokit:d+e\n")),

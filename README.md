@@ -244,11 +244,15 @@ draws for every pair. A point's error is the larger of its two threshold errors.
 Each pair gets its worst case, the mean and nearest-rank 95th percentile of its 5000 draws, and its
 misses.
 
-Many pairs have no estimate at some point, so the report also gives each worst case counting the
-solve's converged estimates outside the fitted range. That figure extrapolates the surfaces and is
-used only for the plot and a second rank correlation, never for a miss. The best pair,
-(nnmos, ppmos) and (nand4_1, nor3_1) are swept once more with both lengths multiplied until the
-longer reaches 161. `bash scripts/sweep-plots.sh KIT` draws the error against condition number and
+A path that the scaling could not bring to the target change (the sky130 boost cells, held at the
+floor of 21) carries more signal than the others. The report therefore also gives each pair's worst
+case at equal change, with each path's tester error multiplied by its change over the target, and
+the plot and the rank correlation compare that figure. Misses are judged at the scaled lengths.
+Many pairs have no estimate at some point, so the plot and a second correlation count the solve's
+converged estimates outside the fitted range too. Those extrapolate the surfaces, and no
+simulation backs them. The draws' 95th percentile is also given over the seed and the next four,
+as a score. The best pair, (nnmos, ppmos) and (nand4_1, nor3_1) are swept once more with both stage
+counts multiplied until the longer path has 160 stages. `bash scripts/sweep-plots.sh KIT` draws the error against condition number and
 the draws' histograms with gnuplot from the CSV files, and each plot names its script and data. The
 test command sweeps again, compares the reports and CSV files with the committed ones, and fails
 unless `signoff/pending` holds a `plan:sweep:KIT:FIRST+SECOND` row that states the figure of each
@@ -559,25 +563,28 @@ The sweep (`reports/sweep-KIT.md`) was made by `shift-lens rank` on 2026-12-21 f
 tables, and the test command makes it again on every run and compares. The best-ranked pair is
 (nnmos, ppmos) on both kits, and it meets the 10 mV bound at its scaled lengths.
 
-| kit | best pair at N | condition | worst case (mV) | draw mean (mV) | draw 95th percentile (mV) | pairs that miss |
-|---|---|---|---|---|---|---|
-| sky130 | (nnmos_boost, ppmos_boost) at 21, 21 | 1.762 | 4.12 | 1.87 | 3.10 | 20 of 21 |
-| sg13g2 | (nnmos_boost, ppmos_boost) at 87, 31 | 1.115 | 5.00 | 2.26 | 3.66 | 18 of 21 |
+| kit | best pair at N | condition | worst case (mV) | at equal change (mV) | draw mean (mV) | draw 95th percentile (mV) | pairs that miss |
+|---|---|---|---|---|---|---|---|
+| sky130 | (nnmos_boost, ppmos_boost) at 21, 21 | 1.762 | 4.12 | 10.00 | 1.87 | 3.10 | 20 of 21 |
+| sg13g2 | (nnmos_boost, ppmos_boost) at 87, 31 | 1.115 | 5.00 | 5.00 | 2.26 | 3.66 | 18 of 21 |
 
-Every other sky130 pair misses. The standard cells' paths change by only 245 ps over the sweep
-(inv_1 at 161 stages sets the target), so the tester's 31.25 ps is an eighth of the range, and
-(nand4_1, nor3_1) has no estimate at any point under the worst case, 68.22 mV counting the estimates
-outside the range. The SG13G2 target is 436 ps, and (nand4_1, ppmos_boost) at 8.47 mV and
+The sky130 pair meets the bound because its 21-stage paths change 2.06 and 2.99 times as much as
+the target. At equal change its worst case is 9.999 mV, just within it. Every other sky130 pair
+misses. The standard cells' paths change by only 245 ps over the sweep (inv_1 at 161 stages sets
+the target), so the tester's 31.25 ps is an eighth of the range, and (nand4_1, nor3_1) has no
+estimate at any point under the worst case. The SG13G2 target is 436 ps, and (nand4_1, ppmos_boost) at 8.47 mV and
 (nand2_1, ppmos_boost) at 9.17 mV meet the bound as well. Lengthened until the longer path has
 161 stages, (nnmos, ppmos) falls to 0.66 mV on sky130 and 2.73 mV on SG13G2, and (nand4_1, nor3_1)
 meets the bound on SG13G2 (6.84 mV at 155, 161) but not on sky130 (no estimate at 16 points at
 161, 99). Each pair that misses stands in `signoff/pending` with its figure.
 
 As in the reference, the error follows the condition number. Spearman's rank correlation between
-the two is 0.857 on sky130 and 0.996 on SG13G2 counting the estimates outside the range. With a
-point without an estimate ranking above every error, where most sky130 pairs tie, it is 0.369 and
-0.609. (nnmos, ppmos) places first by both, and among the ten pairs of standard cells alone
-(nand4_1, nor3_1) has the least error on both kits. These were the reference's two best pairs.
+the condition number and the worst case at equal change is 0.771 on sky130 and 0.989 on SG13G2,
+where a worst case without an estimate ranks above every error and ten sky130 pairs tie there.
+Counting the estimates outside the range it is 0.922 and 0.996. (nnmos, ppmos) places first by
+condition, by draw misses and by error on both kits, and among the ten pairs of standard cells alone
+(nand4_1, nor3_1) has the fewest draw misses on both kits (3425 and 770 of 5000). These were the
+reference's two best pairs.
 
 ![sky130: worst-case error against condition number](reports/sweep/sky130-condition.png)
 
