@@ -19,8 +19,17 @@ std::string deck_name(const Kit& kit, const MonitorCell& cell, const std::string
     return kit.name + "/" + corner + "/" + cell.name + "/" + tolerance.name + "/" + chunk;
 }
 
+std::vector<std::string> grid_chunks() {
+    std::vector<std::string> chunks;
+    for (double p : fit_levels()) chunks.push_back(fmt::format("grid-p{:g}", p));
+    return chunks;
+}
+
+}  // namespace
+
 std::vector<ShiftPoint> chunk_points(const std::string& chunk) {
-    if (chunk == "offgrid") return offgrid_points();
+    if (chunk == "offgrid") return inner_offgrid_points();
+    if (chunk == "edge") return edge_offgrid_points();
     if (chunk == "sample") return sample_points();
     if (chunk == "zero") return {{0, 0}};
     if (chunk.rfind("grid-p", 0) == 0) {
@@ -33,19 +42,12 @@ std::vector<ShiftPoint> chunk_points(const std::string& chunk) {
     throw std::invalid_argument("unknown deck chunk '" + chunk + "'");
 }
 
-std::vector<std::string> grid_chunks() {
-    std::vector<std::string> chunks;
-    for (double p : fit_levels()) chunks.push_back(fmt::format("grid-p{:g}", p));
-    return chunks;
-}
-
-}  // namespace
-
 std::vector<Job> table_jobs(const Kit& kit, const MonitorCell& cell, const std::string& corner,
                             const Tolerance& tolerance) {
     std::vector<Job> jobs;
     auto chunks = grid_chunks();
     chunks.push_back("offgrid");
+    chunks.push_back("edge");
     for (const auto& chunk : chunks)
         jobs.push_back(chain_job(kit, cell, corner, chunk_points(chunk), tolerance,
                                  deck_name(kit, cell, corner, tolerance, chunk)));
@@ -64,7 +66,7 @@ Job job_by_name(const Kit& kit, const std::string& name) {
 
 std::vector<DelayTable> characterise(const Kit& kit, const std::vector<std::string>& cells, const std::string& corner,
                                      const Tolerance& tolerance, const std::string& run, Pool& pool,
-                                     double* seconds, long* time_points) {
+                                     RunCost* cost) {
     std::vector<Job> jobs;
     std::vector<size_t> first;
     for (const auto& name : cells) {
@@ -72,10 +74,13 @@ std::vector<DelayTable> characterise(const Kit& kit, const std::vector<std::stri
         for (auto& job : table_jobs(kit, kit.cell(name), corner, tolerance)) jobs.push_back(std::move(job));
     }
     auto results = pool.run(jobs);
-    for (const auto& result : results) {
-        if (seconds) *seconds += result.seconds;
-        if (time_points) *time_points += result.time_points;
-    }
+    if (cost)
+        for (const auto& result : results) {
+            cost->seconds += result.seconds;
+            cost->time_points += result.time_points;
+            cost->decks += 1;
+            cost->cached += result.cached ? 1 : 0;
+        }
 
     std::vector<DelayTable> tables;
     std::string failures;
@@ -102,7 +107,7 @@ std::vector<DelayTable> characterise(const Kit& kit, const std::vector<std::stri
             for (size_t i = 0; i < points.size(); ++i) {
                 const auto& values = result.points[i];
                 TableRow row;
-                row.kind = chunk == "offgrid" ? "offgrid" : "grid";
+                row.kind = chunk == "offgrid" || chunk == "edge" ? "offgrid" : "grid";
                 row.n_mv = points[i].n_mv;
                 row.p_mv = points[i].p_mv;
                 row.span_rise_ps = values.at("span_rise") * 1e12;

@@ -11,17 +11,30 @@
 
 namespace shiftlens {
 
-// Decks of one cell's table: one a grid row of fixed dVtp, and one for the off-grid points.
-// Names read kit/corner/cell/tolerance/chunk, so a table's decks can be rendered again.
+// Decks of one cell's table: one a grid row of fixed dVtp, one for the inner off-grid points
+// (offgrid) and one for the edge points (edge). The edge points have a deck of their own, so the
+// offgrid deck keeps the text and cache key it had before they were added. Names read
+// kit/corner/cell/tolerance/chunk, so a table's decks can be rendered again.
 std::vector<Job> table_jobs(const Kit& kit, const MonitorCell& cell, const std::string& corner,
                             const Tolerance& tolerance);
 Job job_by_name(const Kit& kit, const std::string& name);
+// Points of a deck chunk (grid-pP, offgrid, edge, sample or zero); std::invalid_argument for another
+std::vector<ShiftPoint> chunk_points(const std::string& chunk);
+
+// Cost of a characterisation. A deck read from the cache counts the seconds and time points of the
+// run that simulated it.
+struct RunCost {
+    double seconds = 0.0;
+    long time_points = 0;
+    int decks = 0;
+    int cached = 0;
+};
 
 // Runs the decks of every cell and assembles their tables. A failed deck fails the cell, naming
 // the deck and the tail of its log.
 std::vector<DelayTable> characterise(const Kit& kit, const std::vector<std::string>& cells, const std::string& corner,
                                      const Tolerance& tolerance, const std::string& run, Pool& pool,
-                                     double* seconds = nullptr, long* time_points = nullptr);
+                                     RunCost* cost = nullptr);
 
 // The decks of the CI sample for one cell, and their stage delays
 Job sample_job(const Kit& kit, const MonitorCell& cell, const std::string& corner, const Tolerance& tolerance);

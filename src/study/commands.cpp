@@ -146,10 +146,8 @@ int tolerance_command(const CommonOptions& common, const std::string& run, std::
     std::vector<ToleranceFigures> rows;
     std::vector<std::vector<DelayTable>> all;
     for (const auto& setting : tolerance_names()) {
-        double seconds = 0;
-        long time_points = 0;
-        auto simulated =
-            characterise(kit, first_pair(), common.corner, tolerance(setting), name, pool, &seconds, &time_points);
+        RunCost cost;
+        auto simulated = characterise(kit, first_pair(), common.corner, tolerance(setting), name, pool, &cost);
 
         // judge the tables as they are written, so that the gate's recomputed bound matches exactly
         fs::path written = common.pool.work_dir / "tolerance" / setting;
@@ -158,10 +156,14 @@ int tolerance_command(const CommonOptions& common, const std::string& run, std::
             write_table(table_path(written, kit.name, common.corner, table.cell), table);
             tables.push_back(read_committed(written, kit, common.corner, table.cell));
         }
-        rows.push_back(tolerance_figures(tables, time_points, seconds));
+        rows.push_back(tolerance_figures(tables, cost.time_points, cost.seconds));
+        rows.back().decks = cost.decks;
+        rows.back().cached_decks = cost.cached;
         all.push_back(tables);
-        std::cerr << fmt::format("{}: condition {:.3f}, bound {:.4f} mV, {} time points, {:.0f} s\n", setting,
-                                 rows.back().condition, rows.back().bound_mv, time_points, seconds);
+        std::cerr << fmt::format("{}: condition {:.3f}, bound {:.4f} mV, {} time points, {:.0f} s, {} of {} decks "
+                                 "from the cache\n",
+                                 setting, rows.back().condition, rows.back().bound_mv, cost.time_points, cost.seconds,
+                                 cost.cached, cost.decks);
     }
     size_t chosen = cheapest_within(rows);
     fs::path results = common.results;

@@ -118,4 +118,16 @@ double offgrid_residual_ps(const DelayTable& table, int stages) {
     return stages * surface.max_residual(points, table.stage_delays("offgrid"));
 }
 
+double edge_residual_ps(const DelayTable& table, int stages) {
+    Surface surface = table.fit();
+    auto edge = edge_offgrid_points();
+    Eigen::MatrixXd points(edge.size(), 2);
+    Eigen::VectorXd delays(edge.size());
+    for (size_t k = 0; k < edge.size(); ++k) {
+        points.row(k) << edge[k].n_mv, edge[k].p_mv;
+        delays(k) = table.at(edge[k].n_mv, edge[k].p_mv).stage_ps;
+    }
+    return stages * surface.max_residual(points, delays);
+}
+
 }  // namespace shiftlens

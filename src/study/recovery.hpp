@@ -77,5 +77,7 @@ double difference_in_mv(double stage_difference_ps, double condition, double s_n
 // The recovery-noise bound: cond * off-grid fit residual (path ps) / ||S||inf, in mV
 double noise_bound_mv(double condition, double residual_path_ps, double s_norm);
 double offgrid_residual_ps(const DelayTable& table, int stages = path_stages);
+// The same over the edge points alone; a TableError when the table lacks one
+double edge_residual_ps(const DelayTable& table, int stages = path_stages);
 
 }  // namespace shiftlens

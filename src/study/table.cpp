@@ -40,15 +40,23 @@ std::vector<ShiftPoint> sweep_grid() {
     return points;
 }
 
-std::vector<ShiftPoint> offgrid_points() {
+std::vector<ShiftPoint> inner_offgrid_points() {
     return {{-30, 10}, {10, 30}, {30, -30}, {-10, -30}, {25, 15}, {-15, 25}, {35, 35}, {-35, -5}};
+}
+
+std::vector<ShiftPoint> edge_offgrid_points() { return {{45, 45}, {-45, -45}, {45, -45}, {-45, 45}}; }
+
+std::vector<ShiftPoint> offgrid_points() {
+    auto points = inner_offgrid_points();
+    for (const auto& point : edge_offgrid_points()) points.push_back(point);
+    return points;
 }
 
 std::vector<ShiftPoint> sample_points() {
     std::vector<ShiftPoint> points;
     for (int p = -40; p <= 40; p += 40)
         for (int n = -40; n <= 40; n += 40) points.push_back({double(n), double(p)});
-    auto off = offgrid_points();
+    auto off = inner_offgrid_points();
     points.push_back(off[0]);
     points.push_back(off[1]);
     return points;

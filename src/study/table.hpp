@@ -21,11 +21,13 @@ constexpr double half_range_mv = 40.0;
 // fitted to 40 mV.
 constexpr double fitted_range_mv = 50.0;
 
-std::vector<double> fit_levels();          // -50, -40, -20, 0, 20, 40, 50 mV in each threshold
-std::vector<ShiftPoint> fit_grid();        // 7 x 7 of those levels, holding the 5 x 5 sweep grid
-std::vector<ShiftPoint> sweep_grid();      // 5 x 5, -40 to 40 mV in 20 mV steps
-std::vector<ShiftPoint> offgrid_points();  // 8 fixed points that no fit sees
-std::vector<ShiftPoint> sample_points();   // CI sample: 3 x 3 grid and two off-grid points
+std::vector<double> fit_levels();                // -50, -40, -20, 0, 20, 40, 50 mV in each threshold
+std::vector<ShiftPoint> fit_grid();              // 7 x 7 of those levels, holding the 5 x 5 sweep grid
+std::vector<ShiftPoint> sweep_grid();            // 5 x 5, -40 to 40 mV in 20 mV steps
+std::vector<ShiftPoint> inner_offgrid_points();  // 8 fixed points within 35 mV that no fit sees
+std::vector<ShiftPoint> edge_offgrid_points();   // (+-45, +-45) mV, near the corners of the fitted range
+std::vector<ShiftPoint> offgrid_points();        // the inner points, then the edge points
+std::vector<ShiftPoint> sample_points();         // CI sample: 3 x 3 grid and two inner off-grid points
 
 struct TableRow {
     std::string kind;  // grid, offgrid

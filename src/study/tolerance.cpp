@@ -7,6 +7,7 @@
 #include <fmt/format.h>
 #include <toml++/toml.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 
@@ -22,6 +23,7 @@ ToleranceFigures tolerance_figures(const std::vector<DelayTable>& pair, long tim
     for (const auto& table : pair) {
         paths.push_back(path_model(table));
         double residual = offgrid_residual_ps(table);
+        row.edge_residual_ps = std::max(row.edge_residual_ps, edge_residual_ps(table));
         if (row.residual_cell.empty() || residual > row.residual_ps) {
             row.residual_ps = residual;
             row.residual_cell = table.cell;
@@ -83,18 +85,23 @@ std::string tolerance_report(const std::string& kit, const std::vector<Tolerance
         << " stages. Each setting is a set of solver tolerances (default: ngspice's own; tight: reltol 1e-5, "
            "vntol 1e-7, abstol 1e-14) and the largest time step of the transient. The bound is the condition "
            "number of S times the largest off-grid fit residual of the two paths, divided by the infinity norm of "
-           "S and scaled by the 40 mV half-range. The setting used is the cheapest one whose bound is under "
+           "S and scaled by the 40 mV half-range. The off-grid points include the four edge points at 45 mV, whose "
+           "largest residual is also given alone. The setting used is the cheapest one whose bound is under "
         << noise_limit_mv
         << " mV, counting cost in the time points that ngspice accepted over all the pair's decks, and keeping the "
-           "setting listed first where the counts are equal. The wall time of the same decks, run "
-        << jobs << " at a time, is given for reference.\n\n";
-    out << "| setting | condition number | norm of S (ps) | off-grid residual (ps) | larger residual | bound (mV) | "
-           "time points | ngspice time (s) |\n";
-    out << "|---|---|---|---|---|---|---|---|\n";
+           "setting listed first where the counts are equal. The ngspice wall time of the same decks is given for "
+           "reference. The decks that this run simulated ran "
+        << jobs
+        << " at a time. A deck read from the cache counts the time points and wall time of the run that simulated "
+           "it, under that run's load, so the times of decks simulated in different runs are not comparable.\n\n";
+    out << "| setting | condition number | norm of S (ps) | off-grid residual (ps) | larger residual | edge residual (ps) "
+           "| bound (mV) | time points | ngspice time (s) | decks from the cache |\n";
+    out << "|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& row : rows)
-        out << fmt::format("| {} | {:.3f} | {:.3f} | {:.4f} | {} | {:.4f} | {} | {:.0f} |\n", row.tolerance,
-                           row.condition, row.s_norm, row.residual_ps, row.residual_cell, row.bound_mv,
-                           row.time_points, row.seconds);
+        out << fmt::format("| {} | {:.3f} | {:.3f} | {:.4f} | {} | {:.4f} | {:.4f} | {} | {:.0f} | {} of {} |\n",
+                           row.tolerance, row.condition, row.s_norm, row.residual_ps, row.residual_cell,
+                           row.edge_residual_ps, row.bound_mv, row.time_points, row.seconds, row.cached_decks,
+                           row.decks);
     out << "\nChosen: " << rows[chosen].tolerance << ".\n";
     return out.str();
 }

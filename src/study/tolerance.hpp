@@ -21,6 +21,9 @@ struct ToleranceFigures {
     double bound_mv = 0.0;
     long time_points = 0;       // accepted time points of all the pair's decks, the cost
     double seconds = 0.0;       // ngspice wall time of those decks, which varies with the load
+    int decks = 0;
+    int cached_decks = 0;       // decks read from the cache, whose cost is that of the run that simulated them
+    double edge_residual_ps = 0.0;  // largest fit residual of the pair's paths at the edge points alone
 };
 
 ToleranceFigures tolerance_figures(const std::vector<DelayTable>& pair, long time_points, double seconds);

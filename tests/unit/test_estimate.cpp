@@ -89,7 +89,7 @@ TEST_CASE("a table whose deck has changed is found stale", "[estimate][tables]")
 TEST_CASE("recovery picks the worst estimated point apart from points with no estimate", "[estimate]") {
     std::vector<DelayTable> tables = {synthetic("nand4_1", nand_stage), synthetic("nor3_1", nor_stage)};
     auto chips = table_chips(tables);
-    REQUIRE(chips.size() == 33);
+    REQUIRE(chips.size() == 37);
 
     // a chip 0.3 mV off its label, and one far past the fitted range
     Chip off{{10, 30}, "offgrid", {nand_stage(10.3, 30), nor_stage(10.3, 30)}};

@@ -9,6 +9,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <limits>
@@ -24,9 +25,9 @@ namespace {
 fs::path scratch(const std::string& name) { return scratch_folder("gate", name); }
 
 // Moves one off-grid point of a table off its surface, spans and stage delay together
-DelayTable with_offgrid_error(DelayTable table, double error_ps) {
+DelayTable with_offgrid_error(DelayTable table, double error_ps, ShiftPoint point = {-30, 10}) {
     for (auto& row : table.rows)
-        if (row.kind == "offgrid" && row.n_mv == -30 && row.p_mv == 10) {
+        if (row.kind == "offgrid" && row.n_mv == point.n_mv && row.p_mv == point.p_mv) {
             row.stage_ps += error_ps;
             row.span_rise_ps += 4 * error_ps;
             row.span_fall_ps += 4 * error_ps;
@@ -67,6 +68,43 @@ TEST_CASE("the noise bound takes the greater off-grid residual of the pair in ei
     Eigen::MatrixXd s = sensitivity(paths, Eigen::VectorXd::Zero(2));
     CHECK(figures.bound_mv ==
           Catch::Approx(condition_number(s) * figures.residual_ps / infinity_norm(s) * 40.0).epsilon(1e-12));
+}
+
+TEST_CASE("the noise bound takes an edge point's residual when it is the greater", "[gate]") {
+    // an inner and an edge point of one table, each off its surface, the larger either way round
+    auto pair_with = [](double inner_ps, double edge_ps) {
+        DelayTable nor = with_offgrid_error(synthetic("nor3_1", nor_stage), inner_ps, {35, 35});
+        nor = with_offgrid_error(nor, edge_ps, {-45, 45});
+        return std::vector<DelayTable>{synthetic("nand4_1", nand_stage), nor};
+    };
+    auto edge_greater = pair_with(0.01, 0.04);
+    auto inner_greater = pair_with(0.04, 0.01);
+    auto edge_figures = tolerance_figures(edge_greater, 0, 0.0);
+    auto inner_figures = tolerance_figures(inner_greater, 0, 0.0);
+    CHECK(edge_figures.residual_cell == "nor3_1");
+    CHECK(edge_figures.residual_ps == Catch::Approx(160 * 0.04).epsilon(0.02));
+    CHECK(inner_figures.residual_ps == Catch::Approx(160 * 0.04).epsilon(0.02));
+    CHECK(offgrid_residual_ps(edge_greater[1], 1) == Catch::Approx(0.04).epsilon(0.02));
+    CHECK(edge_figures.edge_residual_ps == Catch::Approx(160 * 0.04).epsilon(0.02));
+    CHECK(inner_figures.edge_residual_ps == Catch::Approx(160 * 0.01).epsilon(0.1));
+
+    // with the edge points left out, the inner one alone sets it
+    DelayTable inner_only = edge_greater[1];
+    inner_only.rows.erase(std::remove_if(inner_only.rows.begin(), inner_only.rows.end(),
+                                         [](const TableRow& row) { return std::abs(row.n_mv) == 45; }),
+                          inner_only.rows.end());
+    CHECK(offgrid_residual_ps(inner_only, 1) == Catch::Approx(0.01).epsilon(0.1));
+    CHECK_THROWS_WITH(edge_residual_ps(inner_only), ContainsSubstring("no point at dVtn 45 mV, dVtp 45 mV"));
+
+    // the pair in the other order, and the edge error on the other table
+    CHECK(tolerance_figures({edge_greater[1], edge_greater[0]}, 0, 0.0).bound_mv ==
+          Catch::Approx(edge_figures.bound_mv).epsilon(1e-9));
+    std::vector<DelayTable> nand_edge = {with_offgrid_error(synthetic("nand4_1", nand_stage), 0.05, {45, -45}),
+                                         inner_greater[1]};
+    auto nand_figures = tolerance_figures(nand_edge, 0, 0.0);
+    CHECK(nand_figures.residual_cell == "nand4_1");
+    CHECK(nand_figures.residual_ps == Catch::Approx(160 * 0.05).epsilon(0.02));
+    CHECK(tolerance_figures({nand_edge[1], nand_edge[0]}, 0, 0.0).residual_cell == "nand4_1");
 }
 
 TEST_CASE("the settings' noise bound must match the committed tables", "[gate]") {

@@ -59,11 +59,11 @@ std::string at_line(const std::string& name, size_t index) { return name + ":" +
 
 std::vector<std::string> nor_lines() { return written_lines(synthetic("nor3_1", nor_stage)); }
 
-// The nor3_1 table with the eight decks of its sweep, each under a made-up key
+// The nor3_1 table with the nine decks of its sweep, each under a made-up key
 std::vector<std::string> nor_lines_with_decks() {
     DelayTable table = synthetic("nor3_1", nor_stage);
     for (const std::string chunk : {"grid-p-50", "grid-p-40", "grid-p-20", "grid-p0", "grid-p20", "grid-p40",
-                                    "grid-p50", "offgrid"})
+                                    "grid-p50", "offgrid", "edge"})
         table.decks.emplace_back("sky130/tt/nor3_1/" + table.tolerance + "/" + chunk, std::string(64, 'a'));
     return written_lines(table);
 }
@@ -213,6 +213,64 @@ TEST_CASE("a table lacking a point names the first missing one", "[tables]") {
                       ContainsSubstring("lacks the off-grid point (-30, 10) mV"));
 }
 
+TEST_CASE("a table lacking one edge point is refused, naming it", "[tables]") {
+    auto lines = nor_lines();
+    for (const auto& point : edge_offgrid_points()) {
+        INFO("edge point " << point.n_mv << ", " << point.p_mv);
+        auto changed = lines;
+        changed.erase(changed.begin() + static_cast<long>(row_index(changed, point.n_mv, point.p_mv)));
+        CHECK_THROWS_WITH(read_table(write_lines("missing_edge.csv", changed)),
+                          ContainsSubstring(fmt::format("missing_edge.csv lacks the off-grid point ({:g}, {:g}) mV",
+                                                        point.n_mv, point.p_mv)));
+    }
+
+    // an edge row labelled grid is off the fit grid
+    auto as_grid = lines;
+    size_t edge = row_index(lines, 45, -45);
+    as_grid[edge].replace(0, 7, "grid");
+    CHECK_THROWS_WITH(read_table(write_lines("edge_as_grid.csv", as_grid)),
+                      ContainsSubstring(at_line("edge_as_grid.csv", edge)) &&
+                          ContainsSubstring("(45, -45) mV is not a point of the fit grid"));
+}
+
+TEST_CASE("the edge deck holds the four edge points and the offgrid deck the eight inner ones", "[tables]") {
+    auto same_points = [](const std::vector<ShiftPoint>& found, const std::vector<std::pair<double, double>>& expected) {
+        REQUIRE(found.size() == expected.size());
+        for (size_t k = 0; k < found.size(); ++k) {
+            CHECK(found[k].n_mv == expected[k].first);
+            CHECK(found[k].p_mv == expected[k].second);
+        }
+    };
+    same_points(chunk_points("edge"), {{45, 45}, {-45, -45}, {45, -45}, {-45, 45}});
+    same_points(chunk_points("offgrid"),
+                {{-30, 10}, {10, 30}, {30, -30}, {-10, -30}, {25, 15}, {-15, 25}, {35, 35}, {-35, -5}});
+    CHECK_THROWS_WITH(chunk_points("edges"), ContainsSubstring("unknown deck chunk 'edges'"));
+
+    // the table reader wants all twelve, the inner ones first; the CI sample keeps the first two
+    auto all = offgrid_points();
+    REQUIRE(all.size() == 12);
+    CHECK(all[8].n_mv == 45);
+    CHECK(all[11].p_mv == 45);
+    auto sample = sample_points();
+    REQUIRE(sample.size() == 11);
+    CHECK(sample[9].n_mv == -30);
+    CHECK(sample[10].p_mv == 30);
+
+    // the last two decks of a table, with their own shifts
+    Kit kit = load_kit("sky130", default_kits_dir());
+    auto jobs = table_jobs(kit, kit.cell("nor3_1"), "tt", tolerance("default-2p"));
+    REQUIRE(jobs.size() == 9);
+    const Job& inner = jobs[7];
+    const Job& edge = jobs[8];
+    CHECK(inner.name == "sky130/tt/nor3_1/default-2p/offgrid");
+    CHECK(edge.name == "sky130/tt/nor3_1/default-2p/edge");
+    CHECK(inner.points == 8);
+    CHECK(edge.points == 4);
+    CHECK(edge.deck.find("alterparam dvtn = -0.045\nalterparam dvtp = 0.045\n") != std::string::npos);
+    CHECK(inner.deck.find("0.045") == std::string::npos);
+    CHECK(job_by_name(kit, edge.name).deck == edge.deck);
+}
+
 TEST_CASE("an empty kind, kit, corner or cell is refused", "[tables]") {
     auto lines = nor_lines();
 
@@ -295,7 +353,7 @@ TEST_CASE("an estimate refuses an SG13G2 table placed under sky130", "[tables][e
 
 TEST_CASE("an unknown header field is refused, naming its line", "[tables]") {
     auto lines = nor_lines_with_decks();
-    CHECK(read_table(write_lines("known.csv", lines), "sky130", "tt", "nor3_1").decks.size() == 8);
+    CHECK(read_table(write_lines("known.csv", lines), "sky130", "tt", "nor3_1").decks.size() == 9);
 
     // free comment lines without a key still read
     auto comment = lines;
@@ -325,7 +383,7 @@ TEST_CASE("a deck of another kit, corner, setting or cell is refused, naming its
     };
     const std::string setting = synthetic("nor3_1", nor_stage).tolerance;
     const std::string other = setting == "default-2p" ? "default-5p" : "default-2p";
-    CHECK(read_table(with_deck("sky130/tt/nor3_1/" + setting + "/grid-p0")).decks.size() == 8);
+    CHECK(read_table(with_deck("sky130/tt/nor3_1/" + setting + "/grid-p0")).decks.size() == 9);
 
     std::vector<std::pair<std::string, std::string>> others = {
         {"sg13g2/tt/nor3_1/" + setting + "/grid-p0", "is of kit sg13g2, but the table is of kit sky130"},
