@@ -236,9 +236,16 @@ tables of 2026-12-20 and raised six findings.
        from the sweep points' residual is 0.75 mV against 0.66 mV on sky130, and 0.60 against
        0.57 mV on SG13G2.
      - low
-     - Not changed: both kits stay under the 1 mV limit with the larger residual. Off-grid points
-       nearer the corners would tighten the bound's measurement.
-     - Still open; named here and in the closing note of the first build.
+     - Four off-grid points at (45, 45), (-45, -45), (45, -45) and (-45, 45) mV, near the corners
+       of the fitted range, simulated by a deck of their own (``edge``) so that the inner points'
+       deck keeps its key. Every chain table holds them, and the noise bound and the recovery set
+       take them in. The sweep points' residual stays out of the bound, because both kits stay
+       under the 1 mV limit with it.
+     - The tolerance study's rerun "tolerance study with edge points of 2026-12-21 (ngspice-45)":
+       the largest edge residual is about a third of the inner points' at the kept setting, so the
+       bound is unchanged at 0.629 mV on sky130 and 0.546 mV on SG13G2, as at every other setting.
+       ``test_tables``: "a table lacking one edge point is refused, naming it"; ``test_gate``: "the
+       noise bound takes an edge point's residual when it is the greater".
    * - F5
      - A key without ngspice's own start-up script misses a change in it.
      - low

@@ -78,14 +78,17 @@ the ones after it load the output. The stage delay is the mean of the rising and
 divided by four, which is the stage's share of a ring's lap. The input carries two pulses and the
 second one is measured, because the first edge after the operating point finds the inner nodes of a
 series stack at their DC levels (it was 4 % slow on sky130 nor3_1). One deck sweeps one row of the grid in
-a single ngspice process with `alterparam` and `reset`.
+a single ngspice process with `alterparam` and `reset`. The inner off-grid points form one deck
+(`offgrid`) and the edge points another (`edge`), so the inner deck kept its text and cache key when
+the edge points were added.
 
 | points | dVtn and dVtp (mV) | use |
 |---|---|---|
 | fit grid | every pair of -50, -40, -20, 0, 20, 40, 50 (49 points) | the surface fit |
 | sweep grid | every pair of -40, -20, 0, 20, 40 (25 points, part of the fit grid) | recovery |
-| off-grid | (-30, 10), (10, 30), (30, -30), (-10, -30), (25, 15), (-15, 25), (35, 35), (-35, -5) | recovery and the fit residual; no fit sees them |
-| CI sample | every pair of -40, 0, 40, and the first two off-grid points | re-simulated in CI |
+| off-grid, inner | (-30, 10), (10, 30), (30, -30), (-10, -30), (25, 15), (-15, 25), (35, 35), (-35, -5) | recovery and the fit residual; no fit sees them |
+| off-grid, edge | (45, 45), (-45, -45), (45, -45), (-45, 45), near the corners of the fitted range | as the inner off-grid points |
+| CI sample | every pair of -40, 0, 40, and the first two inner off-grid points | re-simulated in CI |
 
 The surface is td = c0 + cn n + cp p + cnn n² + cnp n p + cpp p², fitted by column-pivoting QR with
 the shifts divided by the 40 mV sweep half-range, so each column of S is in picoseconds per
@@ -178,8 +181,9 @@ restoring devices removed, so its own-type edge is carried by the own-type devic
 headroom is how far that output has passed the whole candidate's DC switching point Vm one stage
 delay after it crossed Vm. A candidate needs 0.2 V. The figures come from the run "headroom run of
 2026-12-20 (ngspice-45)" (`reports/headroom-KIT.md`). The ratio is the own type's sensitivity over
-the other type's, |cn/cp| or |cp/cn| of the stage surface's gradient at zero shift, from the tables
-of the run "candidate run of 2026-12-20 (ngspice-45)" (`reports/rank-KIT.md`).
+the other type's, |cn/cp| or |cp/cn| of the stage surface's gradient at zero shift, from the grid rows
+of the run "candidate run of 2026-12-20 (ngspice-45)" (`reports/rank-KIT.md`), which the tables
+keep unchanged (see Results).
 
 | kit | candidate | headroom (V) | ratio | tt stage delay (ps) |
 |---|---|---|---|---|
@@ -370,8 +374,8 @@ are relative to that average, the output says so, and a file of one die is refus
 The committed tables in `results/KIT/tt/` name the run that made them, the simulator setting and
 the key of every deck behind them. `results/settings.toml` holds the setting that the tolerance
 study chose and its measured noise bound. The figures of the first table below come from the run
-"tolerance and step study of 2026-12-20 (ngspice-45)" on (nand4_1, nor3_1), and the worst recovery
-error from the gate runs of the same day.
+"tolerance study with edge points of 2026-12-21 (ngspice-45)" on (nand4_1, nor3_1), and the worst
+recovery error from `shift-lens recovery --kit KIT --sample --gate` on the same tables that day.
 
 | kit | condition number of S | noise bound (mV) | setting | worst recovery error (mV) |
 |---|---|---|---|---|
@@ -379,7 +383,16 @@ error from the gate runs of the same day.
 | sg13g2 | 5.11 | 0.546 | default tolerances, 5 ps step | 0.284 |
 
 The noise bound is the condition number times the largest off-grid fit residual of the pair,
-divided by the infinity norm of S, and must be under 1 mV. The study compares ngspice's default
+divided by the infinity norm of S, and must be under 1 mV. The edge points count among the off-grid
+points. At the kept setting their largest residual is about a third of the inner points' (0.392
+against 1.150 ps a path on sky130, both nor3_1, and 1.204 against 3.440 ps on SG13G2, both
+nand4_1), and at every setting of both kits it stays below the inner one (at most 1.071 against
+1.832 ps, sky130 tight-5p). Adding them therefore left the bound of every setting on both kits as it
+was in the study of 2026-12-20. The study's first run simulated the decks of the five other
+settings afresh and read those of the kept setting from the cache. The reports were then written
+again from the cache to add the edge residual column, so they count every deck as cached and give
+the times of the runs that simulated them. The fit residual at the sweep points, which is larger
+still (design review, finding F4), is not part of the bound. The study compares ngspice's default
 tolerances and tight ones (reltol 1e-5) at a maximum time step of 1, 2 and 5 ps, and keeps the
 setting with the fewest accepted time points whose bound is under the limit
 (`reports/tolerance-*.md`). Tight tolerances moved the bound by less than 10 % on either kit,
@@ -390,9 +403,12 @@ points of 1 ps. The gate recomputes the bound from the committed tables and fail
 `results/settings.toml` gives the same figure.
 
 The recovery gate holds two pairs on each kit, (nand4_1, nor3_1) and (nnmos, ppmos), as 160-stage
-chains. The tables of inv_1 and nor2_1 come from the run "reference cell set run of 2026-12-20
-(ngspice-45)" and those of the nnmos and ppmos candidates from "candidate run of 2026-12-20
-(ngspice-45)", both at the kept setting. The (nnmos, ppmos) pair's noise bound is measured on its own
+chains. The tables of the other cells come from the run "edge-point run of 2026-12-21
+(ngspice-45)" at the kept setting. It simulated only the edge decks and read every other deck from
+the cache under its recorded key, so their grid and inner off-grid rows are those of the runs
+"reference cell set run of 2026-12-20 (ngspice-45)" (inv_1 and nor2_1), "enable-stage run of
+2026-12-20 (ngspice-45)" (nand2_1) and "candidate run of 2026-12-20 (ngspice-45)" (the nnmos and
+ppmos candidates), byte for byte. The (nnmos, ppmos) pair's noise bound is measured on its own
 tables at that setting. On sky130 it is 0.287 mV. On SG13G2 it is 1.308 mV, over the 1 mV that the
 setting was chosen by on (nand4_1, nor3_1), because the ppmos_boost surface fits less closely there
 (an off-grid residual of 0.144 ps a stage, against 0.027 ps for nnmos_boost and 0.022 ps for
@@ -406,6 +422,12 @@ clone of commit 556e002 (2026-12-21), whose ring gates ran at the reference sett
 | sky130 | (nnmos_boost, ppmos_boost) | 1.76 | 0.287 | 0.284 | 1.244 |
 | sg13g2 | (nand4_1, nor3_1) | 5.11 | 0.546 | 0.284 | 0.170 |
 | sg13g2 | (nnmos_boost, ppmos_boost) | 2.90 | 1.308 | 0.536 | 1.501 |
+
+The edge points were added after that run. `shift-lens recovery --kit KIT --sample --gate` on the
+tables with them (2026-12-21) gave the same figures, except that the worst chain error of the
+SG13G2 (nnmos_boost, ppmos_boost) pair is now 0.598 mV, at the edge point (45, -45) mV. The worst
+edge point of the other pairs was 0.100 mV (sky130 (nand4_1, nor3_1)), 0.228 mV (sky130
+(nnmos_boost, ppmos_boost)) and 0.119 mV (SG13G2 (nand4_1, nor3_1)), all at (-45, -45) mV.
 
 The recovery gate requires every threshold shift of every sweep and off-grid point, of the fresh
 CI sample and of each pair's ring gate's die (below) to be recovered within 2 mV. `--gate` needs `--sample`,
