@@ -561,3 +561,100 @@ below is repaired at its cause, and no bound is looser than before.
        naming the file and line. Pending rows cite each step by its name.
      - ``test_tables`` and ``test_rings``: unknown keys, decks of another kit, corner (ss and ff),
        setting or cell, and every committed table read with the strict readers.
+
+Review of the sweep plan
+------------------------
+
+The sweep with tester error and the edge points of finding F4 were planned together. A reviewer who
+got only the requirements and the plan read the sweep's code, ran ``shift-lens rank`` on both kits
+and measured the cases below with small programs linked against the core library. The reviewer
+also confirmed that the four sign combinations gave the maximum of a 41 by 41 scan of the tester's
+error box at all 525 pair-points of each kit, and that no solve without an estimate had a root
+inside +/-50 mV from an 11 by 11 grid of starting points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - The sky130 boost cells stay at the floor of 21 stages, 106 % and 199 % over the target
+       change, so (nnmos, ppmos) passes at 4.12 mV on two to three times the others' signal. With
+       each path's error scaled to equal change its worst case is 9.999 mV.
+     - high
+     - Each pair also gets its worst case at equal change, each path's tester error multiplied by
+       its change over the target. The report gives both ratios, and the plot and the rank
+       correlation compare the equal-change figure. Misses stay judged at the scaled lengths.
+     - ``test_sweep``: "the worst case at the origin follows a hand calculation from the simulated
+       rows" (8.097 mV against 8.010 mV by hand at equal change, ratios 2.061 and 2.988).
+   * - U2
+     - The edge points could raise the noise bound through fit error rather than noise, and the
+       same bound is the tolerance of the fresh sample and of the ring gate's zero-shift die, so
+       those gates would widen.
+     - high
+     - Not needed as it turned out: the edge residuals are a third of the inner ones at the kept
+       setting, and every bound is unchanged (sky130 0.6293 mV, SG13G2 0.5464 mV, (nnmos, ppmos)
+       0.287 and 1.308 mV). No gate widened. A bound that separates noise from fit error is not
+       built.
+     - The tolerance study's rerun "tolerance study with edge points of 2026-12-21
+       (ngspice-45)".
+   * - U3
+     - The bound takes S at the origin. At (+/-45, +/-45) mV the local condition number is 14.80
+       against 12.16 (sky130 (nand4_1, nor3_1)), so the bound at the edge points reads up to 1.84
+       times low.
+     - medium
+     - Not changed: the architecture defines the bound with S at the origin. A local S at each
+       off-grid point is left open.
+     - Open.
+   * - U4
+     - The figure counting estimates outside the fitted range extrapolates the surfaces up to
+       735 mV, yet it carried a ranking claim, and the correlation without it tied 20 of 21 sky130
+       pairs at infinity.
+     - medium
+     - The claim on the standard pairs rests on draw misses, which count estimates inside the
+       range only. The bounded correlation ranks a worst case with more points without an estimate
+       higher. The extrapolated figure stays for the plot and a second correlation, and the report
+       says that no simulation backs it.
+     - ``test_sweep``: Spearman's hand cases with ties and infinities; the sweep reports.
+   * - U5
+     - A changed seed was never reported: over six seeds the 95th percentile of sky130
+       (nor2_1, nnmos_boost) ran from 9.87 to 10.16 mV.
+     - medium
+     - The report gives the 95th percentile's range over the seed and the next four, as a score.
+     - ``test_sweep``: "the draws repeat under their seed, lie within the tester's error, and
+       change with the seed".
+   * - U6
+     - The hand check took S from the same path models as the sweep, so a stage count off by one
+       (5 % at 21 stages) would pass its 5 % margin.
+     - medium
+     - S comes from central differences of the simulated rows at +/-20 mV times 20 stages, through
+       ``sweep_set``, within 2 %.
+     - ``test_sweep``: 3.340 mV against 3.338 mV by hand at the origin.
+   * - U7
+     - The sweep's true points are all fit points, so the fit residual that enters is in-sample.
+     - low
+     - Not done: the off-grid points are not swept.
+     - Open.
+   * - U8
+     - The pending check matched its figure as a substring, so "N = 21, 21" passed a stale
+       "N = 21, 211".
+     - low
+     - The figure must not run on into a digit or a decimal.
+     - ``test_sweep``: "the pending list must hold exactly the sweep's misses with their figures".
+   * - U9
+     - The CSV column ``worst_mv`` held the worst of the points with an estimate, 18.31 mV for a
+       SG13G2 pair without an estimate at 16 points.
+     - low
+     - Renamed ``worst_estimated_mv``.
+     - ``tests/cli/sweep_plots.sh``, which reads the header.
+   * - U10
+     - The lengthened gated pairs multiply stage counts, not lengths, and sky130 (nnmos, ppmos)
+       then carries about eight times the target change.
+     - low
+     - The report says that stage counts are multiplied and gives each lengthened path's change
+       over the target.
+     - The sweep reports' "Gated pairs on longer paths".

@@ -8,13 +8,13 @@ A path whose scaled length misses the target change (the ranking's misses, for i
 
 | cell | run |
 |---|---|
-| inv_1 | reference cell set run of 2026-12-20 (ngspice-45) |
-| nand2_1 | enable-stage run of 2026-12-20 (ngspice-45) |
-| nand4_1 | tolerance and step study of 2026-12-20 (ngspice-45) |
-| nor2_1 | reference cell set run of 2026-12-20 (ngspice-45) |
-| nor3_1 | tolerance and step study of 2026-12-20 (ngspice-45) |
-| nnmos_boost | candidate run of 2026-12-20 (ngspice-45) |
-| ppmos_boost | candidate run of 2026-12-20 (ngspice-45) |
+| inv_1 | edge-point run of 2026-12-21 (ngspice-45) |
+| nand2_1 | edge-point run of 2026-12-21 (ngspice-45) |
+| nand4_1 | tolerance study with edge points of 2026-12-21 (ngspice-45) |
+| nor2_1 | edge-point run of 2026-12-21 (ngspice-45) |
+| nor3_1 | tolerance study with edge points of 2026-12-21 (ngspice-45) |
+| nnmos_boost | edge-point run of 2026-12-21 (ngspice-45) |
+| ppmos_boost | edge-point run of 2026-12-21 (ngspice-45) |
 
 ## Pairs
 
