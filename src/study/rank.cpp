@@ -340,7 +340,7 @@ std::string sweep_histograms_csv(const Kit& kit, const Sweep& sweep) {
 
 }  // namespace
 
-RankOutput rank_kit(const Kit& kit, const std::string& corner, const fs::path& results) {
+RankOutput rank_kit(const Kit& kit, const std::string& corner, const fs::path& results, int draws) {
     kit.corner(corner);
 
     // Read the five standard cells, whose tables must all exist
@@ -379,7 +379,7 @@ RankOutput rank_kit(const Kit& kit, const std::string& corner, const fs::path& r
         add_gated(kit.cell(nnmos).name, kit.cell(ppmos).name);
     }
     add_gated("nand4_1", "nor3_1");
-    Sweep sweep = sweep_set(set, gated);
+    Sweep sweep = sweep_set(set, gated, sweep_seed, draws);
     const Ranking& ranking = sweep.ranking;
 
     // Write the report
@@ -504,7 +504,7 @@ std::vector<std::string> sweep_pending_mismatches(const std::string& kit, const 
 
 int rank_command(const std::string& kit_name, const std::string& corner, const fs::path& results,
                  const RankFiles& files, std::ostream& out) {
-    RankOutput ranked = rank_kit(load_kit(kit_name, default_kits_dir()), corner, results);
+    RankOutput ranked = rank_kit(load_kit(kit_name, default_kits_dir()), corner, results, files.draws);
     if (!files.report.empty()) write_text(files.report, ranked.report);
     if (!files.sweep.empty()) {
         fs::create_directories(files.sweep / "sweep");

@@ -2,6 +2,7 @@
 #pragma once
 
 #include "kit/kit.hpp"
+#include "study/sweep.hpp"
 
 #include <filesystem>
 #include <ostream>
@@ -25,7 +26,9 @@ struct RankOutput {
 
 // Scales and ranks the reference's set and the nnmos and ppmos candidates of a kit from its committed
 // tables. nnmos and ppmos join the five standard cells once the kit has chosen them.
-RankOutput rank_kit(const Kit& kit, const std::string& corner, const std::filesystem::path& results);
+// draws is the sweep's count a grid point.
+RankOutput rank_kit(const Kit& kit, const std::string& corner, const std::filesystem::path& results,
+                    int draws = sweep_draws);
 
 // Rows of a pending file under plan:sweep:KIT: that do not match the sweep's misses: a miss without
 // a row, a row of a pair that does not miss, or a row whose reason lacks the miss's figure. A file
@@ -37,6 +40,7 @@ struct RankFiles {
     std::string report;           // rank report, not written when empty
     std::filesystem::path sweep;  // folder of sweep-KIT.md and sweep/, not written when empty
     std::filesystem::path pending;  // checked against the sweep's misses when not empty
+    int draws = sweep_draws;
 };
 
 // rank_kit on a kit of kits/, printing the report and its figures and writing the files named.

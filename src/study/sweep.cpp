@@ -50,12 +50,11 @@ std::vector<double> TesterDraws::next(size_t paths, double error_ps) {
 
 PointSolver::PointSolver(const std::vector<SweepPath>& paths) {
     if (paths.size() < 2) throw std::invalid_argument("a sweep needs at least two paths");
+    paths_ = paths;
     typical_.resize(static_cast<Eigen::Index>(paths.size()));
     for (size_t k = 0; k < paths.size(); ++k) {
         if (paths[k].stages < 1)
             throw std::invalid_argument(fmt::format("the path of {} has {} stages", paths[k].table.cell, paths[k].stages));
-        tables_.push_back(&paths[k].table);
-        stages_.push_back(paths[k].stages);
         models_.push_back(path_model(paths[k].table, paths[k].stages));
         typical_(k) = paths[k].stages * paths[k].table.at(0, 0).stage_ps;
     }
@@ -67,12 +66,12 @@ double PointSolver::error_mv(const ShiftPoint& truth, const std::vector<double>&
 }
 
 PointSolver::Errors PointSolver::errors(const ShiftPoint& truth, const std::vector<double>& tester_ps) const {
-    if (tester_ps.size() != tables_.size()) throw std::invalid_argument("one tester error a path is needed");
+    if (tester_ps.size() != paths_.size()) throw std::invalid_argument("one tester error a path is needed");
 
     // Add the tester's error to each simulated path delay
     Eigen::VectorXd delays(typical_.size());
-    for (size_t k = 0; k < tables_.size(); ++k)
-        delays(k) = stages_[k] * tables_[k]->at(truth.n_mv, truth.p_mv).stage_ps + tester_ps[k];
+    for (size_t k = 0; k < paths_.size(); ++k)
+        delays(k) = paths_[k].stages * paths_[k].table.at(truth.n_mv, truth.p_mv).stage_ps + tester_ps[k];
 
     // Solve without the range limit, then apply the solve's own rule to the result
     SolveOptions unlimited = options_;

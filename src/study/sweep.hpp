@@ -62,8 +62,7 @@ public:
     const std::vector<PathModel>& models() const { return models_; }
 
 private:
-    std::vector<const DelayTable*> tables_;
-    std::vector<int> stages_;
+    std::vector<SweepPath> paths_;
     std::vector<PathModel> models_;
     Eigen::VectorXd typical_;
     SolveOptions options_;

@@ -266,7 +266,7 @@ TEST_CASE("rank ranks the five standard cells while nnmos and ppmos are not chos
 
     std::ostringstream out;
     fs::path report = results / "rank.md";
-    CHECK(rank_command("sky130", "tt", results, RankFiles{report.string(), {}, {}}, out) == 0);
+    CHECK(rank_command("sky130", "tt", results, RankFiles{report.string(), {}, {}, 2}, out) == 0);
     std::cout << out.str();
     CHECK_THAT(out.str(), ContainsSubstring("nnmos and ppmos are not chosen yet on sky130"));
     CHECK_THAT(out.str(), ContainsSubstring("best_pair = "));
@@ -308,7 +308,7 @@ TEST_CASE("rank places the chosen nnmos and ppmos in the set and ranks every can
     }
     kit.chosen = {{"nnmos", "nn_a"}, {"ppmos", "pp_a"}};
 
-    RankOutput ranked = rank_kit(kit, "tt", results);
+    RankOutput ranked = rank_kit(kit, "tt", results, 2);
     std::cout << ranked.report << ranked.figures;
     CHECK_THAT(ranked.report, ContainsSubstring("| nn_a (nnmos) |"));
     CHECK_THAT(ranked.report, ContainsSubstring("| nn_a | nnmos |  | 10.000 |"));
@@ -321,7 +321,7 @@ TEST_CASE("rank places the chosen nnmos and ppmos in the set and ranks every can
 
     // with ppmos alone chosen, the set holds six cells
     kit.chosen.erase("nnmos");
-    RankOutput six = rank_kit(kit, "tt", results);
+    RankOutput six = rank_kit(kit, "tt", results, 2);
     CHECK_THAT(six.report, ContainsSubstring("nnmos is not chosen yet on sky130, so the set holds 6 cells"));
     CHECK_THAT(six.report, ContainsSubstring("| pp_a (ppmos) |"));
 }
