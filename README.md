@@ -737,7 +737,10 @@ of commit 731ac05 it failed first on inv_1's falling slew from A, 44.8 % over ng
 (115.7 ps against 79.89 ps) and 42.6 % on SG13G2 (500.5 ps against 350.9 ps).
 
 CI runs `.ci/run`, which installs the packages and calls `bash scripts/test.sh`, which prints each
-step's time. On 2026-12-21 a clean clone of commit 556e002, with the sanitizer step and the ring
+step's time. On 2026-12-21 a clean clone of commit 5ab7af5, with the sweep, passed it in 21 min 22 s
+on 8 cores with an empty HOME and nothing else running. Its sanitizer step took 202 s, the ranking
+and sweep 7 s and 5 s, the libraries 167 s (sky130) and 80 s (SG13G2), and signoff 303 s and 204 s.
+It was not run pinned to 2 cores. Earlier that day a clean clone of commit 556e002, with the sanitizer step and the ring
 gates at the reference setting, passed it in 29 min 40 s on 8 cores with an empty HOME, while two to
 four 161-stage ring runs shared the cores, so that figure is not one of an idle machine. Its
 libraries had overheads of 1.081 (sky130) and 1.033 (SG13G2). On 2026-12-20 a clean clone of commit bef6595, with the seven cells and both gated pairs, passed it in 17 min 43 s
