@@ -175,22 +175,26 @@ std::string spread_cell(const PairSweep& pair) {
 
 void write_sweep_row(std::ostream& out, const PairSweep& pair) {
     if (pair.singular) {
-        out << fmt::format("| {} | ({}, {}) | {}, {} | singular | | {} | | | | | |\n", pair.rank, pair.first,
+        out << fmt::format("| {} | ({}, {}) | {}, {} | singular | | {} | | | | | | |\n", pair.rank, pair.first,
                            pair.second, pair.first_length, pair.second_length, pair.message);
         return;
     }
-    out << fmt::format("| {} | ({}, {}) | {}, {} | {:.3f} | {} | {} | {} | {} | {} | {} | {} |\n", pair.rank,
+    out << fmt::format("| {} | ({}, {}) | {}, {} | {:.3f} | {} | {} | {} | {} | {} | {} | {} | {} |\n", pair.rank,
                        pair.first, pair.second, pair.first_length, pair.second_length, pair.condition,
                        ratio_cell(pair), no_estimate_cell(pair.worst_mv, pair.worst_no_estimate), pair.worst_misses,
                        no_estimate_cell(pair.equal_mv, pair.equal_no_estimate),
                        format_mv(pair.draw_mean_mv, "", fmt::format("none ({} without an estimate)", pair.draw_no_estimate)),
-                       format_mv(pair.draw_percentile_mv, "no estimate", ""), spread_cell(pair));
+                       format_mv(pair.draw_percentile_mv, "no estimate", ""), spread_cell(pair),
+                       pair.misses_low == pair.misses_high
+                           ? std::to_string(pair.draw_misses)
+                           : fmt::format("{} ({} to {})", pair.draw_misses, pair.misses_low, pair.misses_high));
 }
 
 const char* sweep_header =
     "| rank | pair | N | condition | change over target | worst case (mV) | worst-case misses of 25 | worst case "
-    "at equal change (mV) | draw mean (mV) | draw 95th percentile (mV) | 95th percentile over five seeds (mV) |\n"
-    "|---|---|---|---|---|---|---|---|---|---|---|\n";
+    "at equal change (mV) | draw mean (mV) | draw 95th percentile (mV) | 95th percentile over five seeds (mV) | "
+    "draw misses of 5000 (over five seeds) |\n"
+    "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
 
 // Place of a pair by a figure, 1 for the least, with the count of other pairs that tie with it
 std::string place(const std::vector<PairSweep>& pairs, const PairSweep& pair, double (*figure)(const PairSweep&)) {

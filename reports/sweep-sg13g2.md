@@ -18,29 +18,29 @@ A path whose scaled length misses the target change (the ranking's misses, for i
 
 ## Pairs
 
-| rank | pair | N | condition | change over target | worst case (mV) | worst-case misses of 25 | worst case at equal change (mV) | draw mean (mV) | draw 95th percentile (mV) | 95th percentile over five seeds (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | (nnmos_boost, ppmos_boost) | 87, 31 | 1.115 | 1.01, 1.03 | 5.00 | 0 | 5.13 | 2.26 | 3.66 | 3.65 to 3.69 |
-| 2 | (nand4_1, ppmos_boost) | 51, 31 | 2.147 | 1.00, 1.03 | 8.47 | 0 | 8.55 | 3.00 | 5.52 | 5.39 to 5.59 |
-| 3 | (nand2_1, ppmos_boost) | 101, 31 | 2.390 | 1.00, 1.03 | 9.17 | 0 | 9.26 | 3.18 | 6.05 | 5.89 to 6.09 |
-| 4 | (nor3_1, nnmos_boost) | 53, 87 | 2.667 | 1.01, 1.01 | no estimate at 1 points | 1 | no estimate at 1 points | 3.36 | 6.55 | 6.37 to 6.64 |
-| 5 | (nor2_1, nnmos_boost) | 85, 87 | 2.864 | 1.01, 1.01 | no estimate at 2 points | 3 | no estimate at 2 points | none (1 without an estimate) | 7.00 | 6.84 to 7.07 |
-| 6 | (inv_1, ppmos_boost) | 161, 31 | 2.900 | 1.00, 1.03 | no estimate at 2 points | 6 | no estimate at 2 points | none (1 without an estimate) | 7.25 | 7.09 to 7.29 |
-| 7 | (inv_1, nnmos_boost) | 161, 87 | 3.444 | 1.00, 1.01 | no estimate at 7 points | 19 | no estimate at 7 points | none (8 without an estimate) | 8.55 | 8.26 to 8.59 |
-| 8 | (nor2_1, ppmos_boost) | 85, 31 | 3.472 | 1.01, 1.03 | no estimate at 6 points | 19 | no estimate at 7 points | none (6 without an estimate) | 8.49 | 8.24 to 8.52 |
-| 9 | (nor3_1, ppmos_boost) | 53, 31 | 3.751 | 1.01, 1.03 | no estimate at 10 points | 25 | no estimate at 10 points | none (21 without an estimate) | 9.21 | 8.91 to 9.21 |
-| 10 | (nand2_1, nnmos_boost) | 101, 87 | 4.420 | 1.00, 1.01 | no estimate at 10 points | 25 | no estimate at 10 points | none (75 without an estimate) | 10.98 | 10.69 to 11.12 |
-| 11 | (nand4_1, nor3_1) | 51, 53 | 5.110 | 1.00, 1.01 | no estimate at 16 points | 25 | no estimate at 16 points | none (239 without an estimate) | 15.88 | 14.15 to no estimate |
-| 12 | (nand4_1, nnmos_boost) | 51, 87 | 5.228 | 1.00, 1.01 | no estimate at 10 points | 25 | no estimate at 10 points | none (157 without an estimate) | 13.93 | 13.56 to 14.30 |
-| 13 | (nand4_1, nor2_1) | 51, 85 | 5.984 | 1.00, 1.01 | no estimate at 16 points | 25 | no estimate at 16 points | none (359 without an estimate) | no estimate | no estimate |
-| 14 | (nand2_1, nor3_1) | 101, 53 | 6.203 | 1.00, 1.01 | no estimate at 16 points | 25 | no estimate at 16 points | none (453 without an estimate) | no estimate | no estimate |
-| 15 | (nand2_1, nor2_1) | 101, 85 | 7.561 | 1.00, 1.01 | no estimate at 16 points | 25 | no estimate at 16 points | none (599 without an estimate) | no estimate | no estimate |
-| 16 | (inv_1, nand4_1) | 161, 51 | 9.573 | 1.00, 1.00 | no estimate at 19 points | 25 | no estimate at 19 points | none (704 without an estimate) | no estimate | no estimate |
-| 17 | (inv_1, nor3_1) | 161, 53 | 11.800 | 1.00, 1.01 | no estimate at 23 points | 25 | no estimate at 23 points | none (975 without an estimate) | no estimate | no estimate |
-| 18 | (inv_1, nand2_1) | 161, 101 | 14.551 | 1.00, 1.00 | no estimate at 24 points | 25 | no estimate at 24 points | none (1126 without an estimate) | no estimate | no estimate |
-| 19 | (inv_1, nor2_1) | 161, 85 | 16.279 | 1.00, 1.01 | no estimate at 25 points | 25 | no estimate at 25 points | none (1382 without an estimate) | no estimate | no estimate |
-| 20 | (nand2_1, nand4_1) | 101, 51 | 27.653 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (1927 without an estimate) | no estimate | no estimate |
-| 21 | (nor2_1, nor3_1) | 85, 53 | 42.222 | 1.01, 1.01 | no estimate at 25 points | 25 | no estimate at 25 points | none (2738 without an estimate) | no estimate | no estimate |
+| rank | pair | N | condition | change over target | worst case (mV) | worst-case misses of 25 | worst case at equal change (mV) | draw mean (mV) | draw 95th percentile (mV) | 95th percentile over five seeds (mV) | draw misses of 5000 (over five seeds) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | (nnmos_boost, ppmos_boost) | 87, 31 | 1.115 | 1.01, 1.03 | 5.00 | 0 | 5.13 | 2.26 | 3.66 | 3.65 to 3.69 | 0 |
+| 2 | (nand4_1, ppmos_boost) | 51, 31 | 2.147 | 1.00, 1.03 | 8.47 | 0 | 8.55 | 3.00 | 5.52 | 5.39 to 5.59 | 0 |
+| 3 | (nand2_1, ppmos_boost) | 101, 31 | 2.390 | 1.00, 1.03 | 9.17 | 0 | 9.26 | 3.18 | 6.05 | 5.89 to 6.09 | 0 |
+| 4 | (nor3_1, nnmos_boost) | 53, 87 | 2.667 | 1.01, 1.01 | no estimate at 1 points | 1 | no estimate at 1 points | 3.36 | 6.55 | 6.37 to 6.64 | 0 |
+| 5 | (nor2_1, nnmos_boost) | 85, 87 | 2.864 | 1.01, 1.01 | no estimate at 2 points | 3 | no estimate at 2 points | none (1 without an estimate) | 7.00 | 6.84 to 7.07 | 1 (1 to 4) |
+| 6 | (inv_1, ppmos_boost) | 161, 31 | 2.900 | 1.00, 1.03 | no estimate at 2 points | 6 | no estimate at 2 points | none (1 without an estimate) | 7.25 | 7.09 to 7.29 | 2 (2 to 4) |
+| 7 | (inv_1, nnmos_boost) | 161, 87 | 3.444 | 1.00, 1.01 | no estimate at 7 points | 19 | no estimate at 7 points | none (8 without an estimate) | 8.55 | 8.26 to 8.59 | 46 (46 to 66) |
+| 8 | (nor2_1, ppmos_boost) | 85, 31 | 3.472 | 1.01, 1.03 | no estimate at 6 points | 19 | no estimate at 7 points | none (6 without an estimate) | 8.49 | 8.24 to 8.52 | 39 (39 to 61) |
+| 9 | (nor3_1, ppmos_boost) | 53, 31 | 3.751 | 1.01, 1.03 | no estimate at 10 points | 25 | no estimate at 10 points | none (21 without an estimate) | 9.21 | 8.91 to 9.21 | 120 (96 to 140) |
+| 10 | (nand2_1, nnmos_boost) | 101, 87 | 4.420 | 1.00, 1.01 | no estimate at 10 points | 25 | no estimate at 10 points | none (75 without an estimate) | 10.98 | 10.69 to 11.12 | 389 (348 to 423) |
+| 11 | (nand4_1, nor3_1) | 51, 53 | 5.110 | 1.00, 1.01 | no estimate at 16 points | 25 | no estimate at 16 points | none (239 without an estimate) | 15.88 | 14.15 to no estimate | 770 (750 to 792) |
+| 12 | (nand4_1, nnmos_boost) | 51, 87 | 5.228 | 1.00, 1.01 | no estimate at 10 points | 25 | no estimate at 10 points | none (157 without an estimate) | 13.93 | 13.56 to 14.30 | 772 (731 to 813) |
+| 13 | (nand4_1, nor2_1) | 51, 85 | 5.984 | 1.00, 1.01 | no estimate at 16 points | 25 | no estimate at 16 points | none (359 without an estimate) | no estimate | no estimate | 1154 (1128 to 1162) |
+| 14 | (nand2_1, nor3_1) | 101, 53 | 6.203 | 1.00, 1.01 | no estimate at 16 points | 25 | no estimate at 16 points | none (453 without an estimate) | no estimate | no estimate | 1345 (1303 to 1382) |
+| 15 | (nand2_1, nor2_1) | 101, 85 | 7.561 | 1.00, 1.01 | no estimate at 16 points | 25 | no estimate at 16 points | none (599 without an estimate) | no estimate | no estimate | 1808 (1739 to 1868) |
+| 16 | (inv_1, nand4_1) | 161, 51 | 9.573 | 1.00, 1.00 | no estimate at 19 points | 25 | no estimate at 19 points | none (704 without an estimate) | no estimate | no estimate | 2289 (2196 to 2336) |
+| 17 | (inv_1, nor3_1) | 161, 53 | 11.800 | 1.00, 1.01 | no estimate at 23 points | 25 | no estimate at 23 points | none (975 without an estimate) | no estimate | no estimate | 2813 (2709 to 2835) |
+| 18 | (inv_1, nand2_1) | 161, 101 | 14.551 | 1.00, 1.00 | no estimate at 24 points | 25 | no estimate at 24 points | none (1126 without an estimate) | no estimate | no estimate | 3136 (3063 to 3171) |
+| 19 | (inv_1, nor2_1) | 161, 85 | 16.279 | 1.00, 1.01 | no estimate at 25 points | 25 | no estimate at 25 points | none (1382 without an estimate) | no estimate | no estimate | 3384 (3364 to 3424) |
+| 20 | (nand2_1, nand4_1) | 101, 51 | 27.653 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (1927 without an estimate) | no estimate | no estimate | 3933 (3920 to 3955) |
+| 21 | (nor2_1, nor3_1) | 85, 53 | 42.222 | 1.01, 1.01 | no estimate at 25 points | 25 | no estimate at 25 points | none (2738 without an estimate) | no estimate | no estimate | 4296 (4295 to 4317) |
 
 18 of 21 pairs miss the 10 mV bound at their scaled lengths.
 
@@ -63,10 +63,10 @@ Among the 10 pairs of the kit's standard cells alone, (nand4_1, nor3_1) has the 
 
 The best-ranked pair, (nnmos, ppmos) and (nand4_1, nor3_1) are swept again with both stage counts (N - 1) multiplied by the factor that makes the longer one 160, the longest ring of the test chip, each length rounded to its cell's parity. Their change over the target grows by the same factor.
 
-| rank | pair | N | condition | change over target | worst case (mV) | worst-case misses of 25 | worst case at equal change (mV) | draw mean (mV) | draw 95th percentile (mV) | 95th percentile over five seeds (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | (nnmos_boost, ppmos_boost) | 161, 57 | 1.115 | 1.88, 1.92 | 2.73 | 0 | 5.13 | 1.23 | 2.03 | 2.03 to 2.05 |
-| 11 | (nand4_1, nor3_1) | 155, 161 | 5.108 | 3.09, 3.11 | 6.84 | 0 | no estimate at 16 points | 2.00 | 4.15 | 4.06 to 4.18 |
+| rank | pair | N | condition | change over target | worst case (mV) | worst-case misses of 25 | worst case at equal change (mV) | draw mean (mV) | draw 95th percentile (mV) | 95th percentile over five seeds (mV) | draw misses of 5000 (over five seeds) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | (nnmos_boost, ppmos_boost) | 161, 57 | 1.115 | 1.88, 1.92 | 2.73 | 0 | 5.13 | 1.23 | 2.03 | 2.03 to 2.05 | 0 |
+| 11 | (nand4_1, nor3_1) | 155, 161 | 5.108 | 3.09, 3.11 | 6.84 | 0 | no estimate at 16 points | 2.00 | 4.15 | 4.06 to 4.18 | 0 |
 
 ## Histograms
 

@@ -18,29 +18,29 @@ A path whose scaled length misses the target change (the ranking's misses, for i
 
 ## Pairs
 
-| rank | pair | N | condition | change over target | worst case (mV) | worst-case misses of 25 | worst case at equal change (mV) | draw mean (mV) | draw 95th percentile (mV) | 95th percentile over five seeds (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | (nnmos_boost, ppmos_boost) | 21, 21 | 1.762 | 2.06, 2.99 | 4.12 | 0 | 10.00 | 1.87 | 3.10 | 3.08 to 3.12 |
-| 2 | (nor3_1, nnmos_boost) | 43, 21 | 4.191 | 1.00, 2.06 | no estimate at 9 points | 25 | no estimate at 13 points | none (47 without an estimate) | 9.65 | 9.52 to 9.75 |
-| 3 | (nor2_1, nnmos_boost) | 73, 21 | 4.366 | 1.00, 2.06 | no estimate at 10 points | 25 | no estimate at 13 points | none (58 without an estimate) | 10.02 | 9.87 to 10.16 |
-| 4 | (inv_1, nnmos_boost) | 161, 21 | 4.902 | 1.00, 2.06 | no estimate at 10 points | 25 | no estimate at 13 points | none (107 without an estimate) | 11.52 | 11.32 to 11.72 |
-| 5 | (nand2_1, nnmos_boost) | 117, 21 | 5.519 | 1.00, 2.06 | no estimate at 10 points | 25 | no estimate at 13 points | none (178 without an estimate) | 13.63 | 13.42 to 13.88 |
-| 6 | (nand4_1, ppmos_boost) | 69, 21 | 5.694 | 1.00, 2.99 | no estimate at 9 points | 24 | no estimate at 10 points | none (19 without an estimate) | 8.94 | 8.85 to 9.00 |
-| 7 | (nand2_1, ppmos_boost) | 117, 21 | 5.900 | 1.00, 2.99 | no estimate at 10 points | 25 | no estimate at 10 points | none (32 without an estimate) | 9.21 | 9.13 to 9.29 |
-| 8 | (nand4_1, nnmos_boost) | 69, 21 | 5.930 | 1.00, 2.06 | no estimate at 10 points | 25 | no estimate at 13 points | none (227 without an estimate) | 15.65 | 15.13 to 16.05 |
-| 9 | (inv_1, ppmos_boost) | 161, 21 | 6.322 | 1.00, 2.99 | no estimate at 10 points | 25 | no estimate at 10 points | none (50 without an estimate) | 9.81 | 9.71 to 9.91 |
-| 10 | (nor2_1, ppmos_boost) | 73, 21 | 6.821 | 1.00, 2.99 | no estimate at 10 points | 25 | no estimate at 10 points | none (96 without an estimate) | 10.71 | 10.50 to 10.89 |
-| 11 | (nor3_1, ppmos_boost) | 43, 21 | 7.027 | 1.00, 2.99 | no estimate at 10 points | 25 | no estimate at 10 points | none (108 without an estimate) | 11.12 | 10.87 to 11.38 |
-| 12 | (nand4_1, nor3_1) | 69, 43 | 9.039 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (1266 without an estimate) | no estimate | no estimate |
-| 13 | (nand4_1, nor2_1) | 69, 73 | 10.247 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (1457 without an estimate) | no estimate | no estimate |
-| 14 | (nand2_1, nor3_1) | 117, 43 | 11.303 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (1536 without an estimate) | no estimate | no estimate |
-| 15 | (nand2_1, nor2_1) | 117, 73 | 13.274 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (1786 without an estimate) | no estimate | no estimate |
-| 16 | (inv_1, nand4_1) | 161, 69 | 16.458 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (2190 without an estimate) | no estimate | no estimate |
-| 17 | (inv_1, nor3_1) | 161, 43 | 19.813 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (2345 without an estimate) | no estimate | no estimate |
-| 18 | (inv_1, nand2_1) | 161, 117 | 26.116 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (2991 without an estimate) | no estimate | no estimate |
-| 19 | (inv_1, nor2_1) | 161, 73 | 26.845 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (2882 without an estimate) | no estimate | no estimate |
-| 20 | (nand2_1, nand4_1) | 117, 69 | 44.219 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (3791 without an estimate) | no estimate | no estimate |
-| 21 | (nor2_1, nor3_1) | 73, 43 | 75.348 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (4095 without an estimate) | no estimate | no estimate |
+| rank | pair | N | condition | change over target | worst case (mV) | worst-case misses of 25 | worst case at equal change (mV) | draw mean (mV) | draw 95th percentile (mV) | 95th percentile over five seeds (mV) | draw misses of 5000 (over five seeds) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | (nnmos_boost, ppmos_boost) | 21, 21 | 1.762 | 2.06, 2.99 | 4.12 | 0 | 10.00 | 1.87 | 3.10 | 3.08 to 3.12 | 0 |
+| 2 | (nor3_1, nnmos_boost) | 43, 21 | 4.191 | 1.00, 2.06 | no estimate at 9 points | 25 | no estimate at 13 points | none (47 without an estimate) | 9.65 | 9.52 to 9.75 | 178 (165 to 202) |
+| 3 | (nor2_1, nnmos_boost) | 73, 21 | 4.366 | 1.00, 2.06 | no estimate at 10 points | 25 | no estimate at 13 points | none (58 without an estimate) | 10.02 | 9.87 to 10.16 | 255 (226 to 277) |
+| 4 | (inv_1, nnmos_boost) | 161, 21 | 4.902 | 1.00, 2.06 | no estimate at 10 points | 25 | no estimate at 13 points | none (107 without an estimate) | 11.52 | 11.32 to 11.72 | 529 (470 to 572) |
+| 5 | (nand2_1, nnmos_boost) | 117, 21 | 5.519 | 1.00, 2.06 | no estimate at 10 points | 25 | no estimate at 13 points | none (178 without an estimate) | 13.63 | 13.42 to 13.88 | 875 (807 to 910) |
+| 6 | (nand4_1, ppmos_boost) | 69, 21 | 5.694 | 1.00, 2.99 | no estimate at 9 points | 24 | no estimate at 10 points | none (19 without an estimate) | 8.94 | 8.85 to 9.00 | 56 (52 to 74) |
+| 7 | (nand2_1, ppmos_boost) | 117, 21 | 5.900 | 1.00, 2.99 | no estimate at 10 points | 25 | no estimate at 10 points | none (32 without an estimate) | 9.21 | 9.13 to 9.29 | 97 (70 to 119) |
+| 8 | (nand4_1, nnmos_boost) | 69, 21 | 5.930 | 1.00, 2.06 | no estimate at 10 points | 25 | no estimate at 13 points | none (227 without an estimate) | 15.65 | 15.13 to 16.05 | 1075 (1013 to 1125) |
+| 9 | (inv_1, ppmos_boost) | 161, 21 | 6.322 | 1.00, 2.99 | no estimate at 10 points | 25 | no estimate at 10 points | none (50 without an estimate) | 9.81 | 9.71 to 9.91 | 203 (188 to 230) |
+| 10 | (nor2_1, ppmos_boost) | 73, 21 | 6.821 | 1.00, 2.99 | no estimate at 10 points | 25 | no estimate at 10 points | none (96 without an estimate) | 10.71 | 10.50 to 10.89 | 380 (336 to 404) |
+| 11 | (nor3_1, ppmos_boost) | 43, 21 | 7.027 | 1.00, 2.99 | no estimate at 10 points | 25 | no estimate at 10 points | none (108 without an estimate) | 11.12 | 10.87 to 11.38 | 463 (402 to 490) |
+| 12 | (nand4_1, nor3_1) | 69, 43 | 9.039 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (1266 without an estimate) | no estimate | no estimate | 3425 (3378 to 3441) |
+| 13 | (nand4_1, nor2_1) | 69, 73 | 10.247 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (1457 without an estimate) | no estimate | no estimate | 3616 (3605 to 3636) |
+| 14 | (nand2_1, nor3_1) | 117, 43 | 11.303 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (1536 without an estimate) | no estimate | no estimate | 3693 (3677 to 3727) |
+| 15 | (nand2_1, nor2_1) | 117, 73 | 13.274 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (1786 without an estimate) | no estimate | no estimate | 3902 (3895 to 3920) |
+| 16 | (inv_1, nand4_1) | 161, 69 | 16.458 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (2190 without an estimate) | no estimate | no estimate | 4166 (4147 to 4175) |
+| 17 | (inv_1, nor3_1) | 161, 43 | 19.813 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (2345 without an estimate) | no estimate | no estimate | 4235 (4207 to 4244) |
+| 18 | (inv_1, nand2_1) | 161, 117 | 26.116 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (2991 without an estimate) | no estimate | no estimate | 4460 (4430 to 4487) |
+| 19 | (inv_1, nor2_1) | 161, 73 | 26.845 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (2882 without an estimate) | no estimate | no estimate | 4442 (4416 to 4469) |
+| 20 | (nand2_1, nand4_1) | 117, 69 | 44.219 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (3791 without an estimate) | no estimate | no estimate | 4688 (4677 to 4713) |
+| 21 | (nor2_1, nor3_1) | 73, 43 | 75.348 | 1.00, 1.00 | no estimate at 25 points | 25 | no estimate at 25 points | none (4095 without an estimate) | no estimate | no estimate | 4774 (4774 to 4798) |
 
 20 of 21 pairs miss the 10 mV bound at their scaled lengths.
 
@@ -63,10 +63,10 @@ Among the 10 pairs of the kit's standard cells alone, (nand4_1, nor3_1) has the 
 
 The best-ranked pair, (nnmos, ppmos) and (nand4_1, nor3_1) are swept again with both stage counts (N - 1) multiplied by the factor that makes the longer one 160, the longest ring of the test chip, each length rounded to its cell's parity. Their change over the target grows by the same factor.
 
-| rank | pair | N | condition | change over target | worst case (mV) | worst-case misses of 25 | worst case at equal change (mV) | draw mean (mV) | draw 95th percentile (mV) | 95th percentile over five seeds (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | (nnmos_boost, ppmos_boost) | 161, 161 | 1.762 | 16.49, 23.90 | 0.66 | 0 | 10.00 | 0.27 | 0.48 | 0.48 to 0.49 |
-| 12 | (nand4_1, nor3_1) | 161, 99 | 8.999 | 2.34, 2.34 | no estimate at 16 points | 25 | no estimate at 25 points | none (449 without an estimate) | no estimate | no estimate |
+| rank | pair | N | condition | change over target | worst case (mV) | worst-case misses of 25 | worst case at equal change (mV) | draw mean (mV) | draw 95th percentile (mV) | 95th percentile over five seeds (mV) | draw misses of 5000 (over five seeds) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | (nnmos_boost, ppmos_boost) | 161, 161 | 1.762 | 16.49, 23.90 | 0.66 | 0 | 10.00 | 0.27 | 0.48 | 0.48 to 0.49 | 0 |
+| 12 | (nand4_1, nor3_1) | 161, 99 | 8.999 | 2.34, 2.34 | no estimate at 16 points | 25 | no estimate at 25 points | none (449 without an estimate) | no estimate | no estimate | 1411 (1377 to 1446) |
 
 ## Histograms
 
