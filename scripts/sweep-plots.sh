@@ -38,11 +38,8 @@ else
     trap 'rm -rf "$work"' EXIT
 fi
 
-# Read the pairs and place their labels
-echo "sweep-plots: reading $pairs_csv"
-awk -F, -v out="$work" -v kit="$kit" -v pairs_name="$(basename "$pairs_csv")" \
-    -v histograms_name="$(basename "$histograms_csv")" \
-    -f - "$pairs_csv" <<'AWK' || fail "$pairs_csv was not plotted"
+# Write the functions that both readers share
+cat >"$work/common.awk" <<'AWK'
 function bad(message) {
     printf "sweep-plots: %s line %d: %s\n", FILENAME, FNR, message > "/dev/stderr"
     failed = 1
@@ -51,6 +48,13 @@ function bad(message) {
 function is_number(text) {
     return text ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/
 }
+AWK
+
+# Read the pairs and place their labels
+echo "sweep-plots: reading $pairs_csv"
+awk -F, -v out="$work" -v kit="$kit" -v pairs_name="$(basename "$pairs_csv")" \
+    -v histograms_name="$(basename "$histograms_csv")" \
+    -f "$work/common.awk" -f - "$pairs_csv" <<'AWK' || fail "$pairs_csv was not plotted"
 function is_count(text) {
     return text ~ /^[0-9]+$/
 }
@@ -277,15 +281,7 @@ AWK
 
 # Read the histograms in rank order
 echo "sweep-plots: reading $histograms_csv"
-awk -F, -v out="$work" -f - "$work/pairs.txt" "$histograms_csv" <<'AWK' || fail "$histograms_csv was not plotted"
-function bad(message) {
-    printf "sweep-plots: %s line %d: %s\n", FILENAME, FNR, message > "/dev/stderr"
-    failed = 1
-    exit 1
-}
-function is_number(text) {
-    return text ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/
-}
+awk -F, -v out="$work" -f "$work/common.awk" -f - "$work/pairs.txt" "$histograms_csv" <<'AWK' || fail "$histograms_csv was not plotted"
 function count_step(largest,    step) {
     for (step = 1; step * 4 < largest; step *= 10)
         if (step * 2 * 4 >= largest) return step * 2

@@ -12,7 +12,6 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
-#include <set>
 #include <map>
 #include <optional>
 #include <sstream>
@@ -139,7 +138,6 @@ void write_candidates(std::ostream& out, const Kit& kit, const fs::path& results
                                pair->rank == 1 ? "yes" : "no");
         }
 }
-
 
 // A figure in mV, or the words for an infinite or undefined one
 std::string format_mv(double value, const std::string& infinite, const std::string& undefined) {

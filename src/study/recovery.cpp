@@ -111,23 +111,27 @@ double noise_bound_mv(double condition, double residual_path_ps, double s_norm) 
     return condition * residual_path_ps / s_norm * half_range_mv;
 }
 
-double offgrid_residual_ps(const DelayTable& table, int stages) {
-    Surface surface = table.fit();
-    Eigen::MatrixXd points = table.points("offgrid");
-    if (points.rows() == 0) throw TableError("the table of " + table.cell + " has no off-grid points");
-    return stages * surface.max_residual(points, table.stage_delays("offgrid"));
+namespace {
+
+// Largest residual of the stage surface at some of the table's rows, over a path of stages
+double residual_at(const DelayTable& table, const std::vector<ShiftPoint>& chosen, int stages) {
+    Eigen::MatrixXd points(chosen.size(), 2);
+    Eigen::VectorXd delays(chosen.size());
+    for (size_t k = 0; k < chosen.size(); ++k) {
+        points.row(k) << chosen[k].n_mv, chosen[k].p_mv;
+        delays(k) = table.at(chosen[k].n_mv, chosen[k].p_mv).stage_ps;
+    }
+    return stages * table.fit().max_residual(points, delays);
 }
 
-double edge_residual_ps(const DelayTable& table, int stages) {
-    Surface surface = table.fit();
-    auto edge = edge_offgrid_points();
-    Eigen::MatrixXd points(edge.size(), 2);
-    Eigen::VectorXd delays(edge.size());
-    for (size_t k = 0; k < edge.size(); ++k) {
-        points.row(k) << edge[k].n_mv, edge[k].p_mv;
-        delays(k) = table.at(edge[k].n_mv, edge[k].p_mv).stage_ps;
-    }
-    return stages * surface.max_residual(points, delays);
+}  // namespace
+
+double offgrid_residual_ps(const DelayTable& table, int stages) {
+    Eigen::MatrixXd points = table.points("offgrid");
+    if (points.rows() == 0) throw TableError("the table of " + table.cell + " has no off-grid points");
+    return stages * table.fit().max_residual(points, table.stage_delays("offgrid"));
 }
+
+double edge_residual_ps(const DelayTable& table, int stages) { return residual_at(table, edge_offgrid_points(), stages); }
 
 }  // namespace shiftlens

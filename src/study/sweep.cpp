@@ -196,17 +196,25 @@ double spearman(const std::vector<double>& x, const std::vector<double>& y) {
 
 namespace {
 
-// The draws' 95th percentile and miss count of a set under one seed
-std::pair<double, int> draw_figures(const PointSolver& solver, size_t paths, std::uint64_t seed, int draws) {
+// The draws' errors of a set under one seed, point by point in the sweep grid's order
+std::vector<std::vector<double>> draw_errors(const PointSolver& solver, size_t paths, std::uint64_t seed, int draws) {
     TesterDraws tester(seed);
-    std::vector<double> errors;
-    int misses = 0;
-    for (const auto& truth : sweep_grid())
-        for (int d = 0; d < draws; ++d) {
-            errors.push_back(solver.error_mv(truth, tester.next(paths)));
-            misses += errors.back() > sweep_limit_mv ? 1 : 0;
-        }
-    return {nearest_rank_percentile(errors, sweep_percentile), misses};
+    std::vector<std::vector<double>> errors;
+    for (const auto& truth : sweep_grid()) {
+        errors.emplace_back();
+        for (int d = 0; d < draws; ++d) errors.back().push_back(solver.error_mv(truth, tester.next(paths)));
+    }
+    return errors;
+}
+
+std::vector<double> joined(const std::vector<std::vector<double>>& parts) {
+    std::vector<double> all;
+    for (const auto& part : parts) all.insert(all.end(), part.begin(), part.end());
+    return all;
+}
+
+int count_misses(const std::vector<double>& errors) {
+    return static_cast<int>(std::count_if(errors.begin(), errors.end(), [](double error) { return error > sweep_limit_mv; }));
 }
 
 }  // namespace
@@ -245,9 +253,11 @@ PairSweep sweep_pair(const SweepPath& first, const SweepPath& second, std::uint6
 
     // Solve each grid point under every sign combination and the draws
     const auto combinations = sign_combinations(paths.size());
-    TesterDraws tester(seed);
-    std::vector<double> all_draws, worst_of_points, equal_of_points, extended_of_points;
-    for (const auto& truth : sweep_grid()) {
+    const auto grid = sweep_grid();
+    auto drawn = draw_errors(solver, paths.size(), seed, draws);
+    std::vector<double> worst_of_points, equal_of_points, extended_of_points;
+    for (size_t g = 0; g < grid.size(); ++g) {
+        const ShiftPoint& truth = grid[g];
         PointSweep point;
         point.truth = truth;
         for (const auto& errors : combinations) point.sign_errors_mv.push_back(solver.error_mv(truth, errors));
@@ -261,16 +271,12 @@ PairSweep sweep_pair(const SweepPath& first, const SweepPath& second, std::uint6
         }
         point.equal_mv = equal[greatest_index(equal)];
         point.equal_extended_mv = extended[greatest_index(extended)];
-        for (int d = 0; d < draws; ++d) point.draw_errors_mv.push_back(solver.error_mv(truth, tester.next(paths.size())));
+        point.draw_errors_mv = drawn[g];
 
         // Count the point's misses
         if (!std::isfinite(point.worst_mv)) ++pair.worst_no_estimate;
         if (point.worst_mv > sweep_limit_mv) ++pair.worst_misses;
-        for (double error : point.draw_errors_mv) {
-            if (!std::isfinite(error)) ++pair.draw_no_estimate;
-            if (error > sweep_limit_mv) ++pair.draw_misses;
-        }
-        all_draws.insert(all_draws.end(), point.draw_errors_mv.begin(), point.draw_errors_mv.end());
+        for (double error : point.draw_errors_mv) pair.draw_no_estimate += std::isfinite(error) ? 0 : 1;
         worst_of_points.push_back(point.worst_mv);
         equal_of_points.push_back(point.equal_mv);
         extended_of_points.push_back(point.equal_extended_mv);
@@ -283,7 +289,9 @@ PairSweep sweep_pair(const SweepPath& first, const SweepPath& second, std::uint6
     pair.worst_estimated_mv = worst_finite(worst_of_points);
     pair.equal_mv = equal_of_points[greatest_index(equal_of_points)];
     pair.equal_extended_mv = extended_of_points[greatest_index(extended_of_points)];
+    const std::vector<double> all_draws = joined(drawn);
     pair.draws = static_cast<int>(all_draws.size());
+    pair.draw_misses = count_misses(all_draws);
     pair.draw_mean_mv = mean_or_nan(all_draws);
     pair.draw_percentile_mv = nearest_rank_percentile(all_draws, sweep_percentile);
     pair.histogram = histogram_of(all_draws);
@@ -292,7 +300,9 @@ PairSweep sweep_pair(const SweepPath& first, const SweepPath& second, std::uint6
     pair.percentile_low_mv = pair.percentile_high_mv = pair.draw_percentile_mv;
     pair.misses_low = pair.misses_high = pair.draw_misses;
     for (int extra = 1; extra <= spread_seeds; ++extra) {
-        auto [percentile, misses] = draw_figures(solver, paths.size(), seed + extra, draws);
+        const std::vector<double> errors = joined(draw_errors(solver, paths.size(), seed + extra, draws));
+        double percentile = nearest_rank_percentile(errors, sweep_percentile);
+        int misses = count_misses(errors);
         pair.percentile_low_mv = std::min(pair.percentile_low_mv, percentile);
         pair.percentile_high_mv = std::max(pair.percentile_high_mv, percentile);
         pair.misses_low = std::min(pair.misses_low, misses);
