@@ -6,22 +6,44 @@ cd "$(dirname "$0")/.."
 export CCACHE_DIR=$PWD/build/ccache
 passed=0
 failed=0
+
+# Set cpu to the CPU seconds of every finished child of this shell, user and system. The builtin
+# must run in this shell, not in a pipe or a command substitution, which would report a subshell's.
+times_file=$(mktemp)
+trap 'rm -f "$times_file"' EXIT
+cpu=0
+cpu_seconds() {
+    times > "$times_file"
+    cpu=$(awk 'NR == 2 { split($1, user, /[ms]/); split($2, system, /[ms]/)
+                         printf "%d", user[1] * 60 + user[2] + system[1] * 60 + system[2] }' "$times_file")
+}
+
+# Run a step and print its wall and CPU time
 step() {
     local name=$1
     shift
     echo "== $name"
     local start=$SECONDS
+    cpu_seconds
+    local cpu_start=$cpu
     if "$@"; then
         passed=$((passed + 1))
-        echo "== $name: passed ($((SECONDS - start)) s)"
+        cpu_seconds
+        echo "== $name: passed ($((SECONDS - start)) s, CPU $((cpu - cpu_start)) s)"
     else
         failed=$((failed + 1))
-        echo "== $name: FAILED ($((SECONDS - start)) s)"
+        cpu_seconds
+        echo "== $name: FAILED ($((SECONDS - start)) s, CPU $((cpu - cpu_start)) s)"
     fi
 }
 
-bash scripts/install-deps.sh || { echo "installing the packages failed"; echo "steps: 0 passed, 1 failed"; exit 1; }
-bash scripts/build.sh || { echo "build failed"; echo "steps: 0 passed, 1 failed"; exit 1; }
+stop_unless_passed() {
+    [ "$failed" -eq 0 ] || { echo "steps: $passed passed, $failed failed"; exit 1; }
+}
+step "installing the packages" bash scripts/install-deps.sh
+stop_unless_passed
+step "build" bash scripts/build.sh
+stop_unless_passed
 
 # Every result of this run is simulated in it. The cache starts empty, the gates fill it, and the
 # signoff benches and fault copies read it, so each deck runs once.
@@ -86,8 +108,8 @@ for kit in sky130 sg13g2; do
         rank_and_sweep "$kit"
 done
 for kit in sky130 sg13g2; do
-    step "Liberty of the $kit monitor cells at tt, characterised afresh into build/lib" \
-        build/shift-lens liberty --kit "$kit" --run "test command" --work "build/liberty-runs/$kit"
+    step "Liberty of the $kit monitor cells at tt, written into build/lib from the committed arc tables, whose sample is simulated afresh" \
+        build/shift-lens liberty --kit "$kit" --from-tables --sample --work "build/liberty-runs/$kit"
 done
 for kit in sky130 sg13g2; do
     step "signoff on $kit" signoff run "signoff/$kit.toml"

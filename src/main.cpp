@@ -154,6 +154,9 @@ int main(int argc, char** argv) {
     ring_estimates->add_option("--report", report, "report (default: reports/ring-estimates-KIT.md)");
 
     bool per_point = false;
+    bool from_tables = false;
+    bool liberty_sample = false;
+    std::string tables_folder;
     auto liberty = app.add_subcommand("liberty", "characterise the kit's monitor library and write it as Liberty");
     add_common(liberty, common);
     liberty->add_option("--cells", cells, "comma-separated cells (default: every cell of the kit file)");
@@ -161,6 +164,12 @@ int main(int argc, char** argv) {
     liberty->add_option("-o,--output", output, "folder of libraries, as FOLDER/KIT/CORNER/ (default: build/lib)");
     liberty->add_option("--report", report, "also write the grid and cost summary here");
     liberty->add_flag("--per-point", per_point, "run one ngspice process a point, as a per-point characteriser does");
+    liberty->add_option("--tables", tables_folder,
+                        "folder of the arc tables a characterisation writes, as FOLDER/KIT/CORNER/liberty/ (default: the output folder)");
+    liberty->add_flag("--from-tables", from_tables,
+                      "write the library from the arc tables in --results instead of characterising, and compare their sample decks' keys");
+    liberty->add_flag("--sample", liberty_sample,
+                      "with --from-tables, simulate each table's sample again and compare every value");
 
     auto rank = app.add_subcommand("rank", "scale the paths' stage counts and rank every pair by condition number");
     add_common(rank, common);
@@ -199,9 +208,22 @@ int main(int argc, char** argv) {
             return ring_estimates_command(common_options(common), cells, lengths, points, run, output, report,
                                           std::cout);
         if (*tables) return tables_command(common_options(common), std::cout);
-        if (*liberty)
-            return liberty_command(common.kit, common.corner, make_pool_options(common), cells, run, output, report,
-                                   per_point, std::cout);
+        if (*liberty) {
+            LibertyRequest request;
+            request.kit = common.kit;
+            request.corner = common.corner;
+            request.pool = make_pool_options(common);
+            request.cells = cells;
+            request.run = run;
+            if (!output.empty()) request.output = output;
+            request.tables = tables_folder;
+            request.results = results_dir(common);
+            request.report = report;
+            request.per_point = per_point;
+            request.from_tables = from_tables;
+            request.sample = liberty_sample;
+            return liberty_command(request, std::cout);
+        }
         if (*rank)
             return rank_command(
                 common.kit, common.corner, results_dir(common),

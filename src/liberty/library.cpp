@@ -1,6 +1,8 @@
 // Characterisation of a monitor library
 #include "liberty/library.hpp"
 
+#include "liberty/arc_table.hpp"
+
 #include "deck/chain.hpp"
 #include "netlist/netlist.hpp"
 
@@ -470,7 +472,7 @@ std::vector<double> grown_axis(const std::vector<double>& axis, const std::map<i
 void leave_out_missing(LibraryModel& library) {
     std::vector<CellModel> kept;
     for (auto& cell : library.cells)
-        (cell.misses.empty() ? kept : library.left_out).push_back(std::move(cell));
+        (cell.misses.empty() && cell.missing == 0 ? kept : library.left_out).push_back(std::move(cell));
     library.cells = std::move(kept);
 }
 
@@ -511,29 +513,33 @@ bool starts_before(int round_a, double cost_a, int round_b, double cost_b) {
     return round_a < round_b || (round_a == round_b && cost_a > cost_b);
 }
 
-LibraryModel characterise_library(const Kit& kit, const std::string& corner_name, const std::vector<std::string>& cells,
-                                  Pool& pool, const std::string& run, const LibraryOptions& options, LibraryCost* cost) {
+namespace {
+
+// The value as the tables write it, to seven digits
+double as_written(double value) { return std::stod(fmt::format("{:.7g}", value)); }
+
+ArcValues as_written(ArcValues values) {
+    for (double* value : {&values.cell_rise, &values.cell_fall, &values.rise_transition, &values.fall_transition,
+                          &values.rise_energy, &values.fall_energy, &values.rise_capacitance, &values.fall_capacitance})
+        *value = as_written(*value);
+    return values;
+}
+
+}  // namespace
+
+std::vector<ArcTable> characterise_tables(const Kit& kit, const std::string& corner_name,
+                                          const std::vector<std::string>& cells, Pool& pool, const std::string& run,
+                                          const LibraryOptions& options, LibraryCost* cost) {
     const Corner& corner = kit.corner(corner_name);
-    LibraryModel library;
-    library.kit = kit.name;
-    library.corner = corner_name;
-    library.vdd = corner.vdd;
-    library.temp = corner.temp;
-    library.header = read_liberty_header(corner.liberty);
-    library.run = run;
-    library.name = fmt::format("shift_lens_{}_{}", kit.name, corner_name);
+    const LibertyHeader header = read_liberty_header(corner.liberty);
     Measure measure;
     measure.kit = &kit;
     measure.corner_name = corner_name;
     measure.corner = &corner;
-    measure.levels = thresholds(library.header);
-    measure.time_scale = unit_scale(library.header.time_unit, "time");
-    measure.load_scale = unit_scale(library.header.capacitive_load_unit, "capacitance");
-    const double volt_scale = unit_scale(library.header.voltage_unit, "voltage");
-    const double energy_scale = measure.load_scale * volt_scale * volt_scale;
+    measure.levels = thresholds(header);
+    measure.time_scale = unit_scale(header.time_unit, "time");
+    measure.load_scale = unit_scale(header.capacitive_load_unit, "capacitance");
     measure.absolute = options.miss_absolute_s / measure.time_scale;
-    const double time_scale = measure.time_scale;
-    const double load_scale = measure.load_scale;
 
     // Start each cell's grid over the span of the kit's own tables
     std::vector<CellState> states;
@@ -545,7 +551,7 @@ LibraryModel characterise_library(const Kit& kit, const std::string& corner_name
         const std::string& spanned = state.cell->own ? kit.cell(kit.inverter).subckt : state.cell->subckt;
         IndexSpan span = read_index_span(corner.liberty, spanned);
         if (state.cell->load_max_ff > 0) {
-            span.load_max = state.cell->load_max_ff * 1e-15 / load_scale;
+            span.load_max = state.cell->load_max_ff * 1e-15 / measure.load_scale;
             if (!(span.load_max > span.load_min))
                 throw LibertyError(fmt::format("the largest load of {} lies below the smallest of {}", state.cell->name,
                                                spanned));
@@ -561,48 +567,113 @@ LibraryModel characterise_library(const Kit& kit, const std::string& corner_name
     spent.jobs = pool.options().jobs;  // the pool resolves 0 to the cores
     Refinement(measure, options, pool, spent).run(states);
 
-    // Assemble the cells from the final grids
+    // Keep each cell's final grid, its states and the keys of its sample's decks
+    std::vector<ArcTable> tables;
     for (auto& state : states) {
         const MonitorCell& cell = *state.cell;
+        ArcTable table;
+        table.kit = kit.name;
+        table.corner = corner_name;
+        table.cell = cell.name;
+        table.run = run;
+        table.rounds = state.rounds;
+        table.test_points = static_cast<int>(state.simulated.size()) -
+                            static_cast<int>(state.transitions.size() * state.loads.size());
+        table.misses = static_cast<int>(state.misses.size());
+        table.written = state.misses.empty();
+        table.missed = state.misses;
+        for (const auto& pin : cell.inputs)
+            for (double transition : state.transitions)
+                for (double load : state.loads)
+                    table.rows.push_back({pin, transition, load, as_written(state.simulated.at({transition, load}).at(pin))});
+        for (auto leakage : state.leakage) {
+            leakage.power = as_written(leakage.power);
+            leakage.output_level = as_written(leakage.output_level);
+            table.leakage.push_back(leakage);
+        }
+        for (const auto& job : sample_jobs(kit, corner_name, table)) table.decks.emplace_back(job.name, pool.key(job));
+        tables.push_back(std::move(table));
+    }
+
+    spent.wall_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    if (cost) *cost = spent;
+    return tables;
+}
+
+LibraryModel library_from_tables(const Kit& kit, const std::string& corner_name, const std::vector<ArcTable>& tables) {
+    const Corner& corner = kit.corner(corner_name);
+    LibraryModel library;
+    library.kit = kit.name;
+    library.corner = corner_name;
+    library.vdd = corner.vdd;
+    library.temp = corner.temp;
+    library.header = read_liberty_header(corner.liberty);
+    library.name = fmt::format("shift_lens_{}_{}", kit.name, corner_name);
+    const double time_scale = unit_scale(library.header.time_unit, "time");
+    const double load_scale = unit_scale(library.header.capacitive_load_unit, "capacitance");
+    const double volt_scale = unit_scale(library.header.voltage_unit, "voltage");
+    const double energy_scale = load_scale * volt_scale * volt_scale;
+
+    // Name every run that the tables come from, once each
+    for (const auto& table : tables) {
+        if (table.kit != kit.name || table.corner != corner_name)
+            throw TableError(fmt::format("the arc table of {} is of {} at {}, not of {} at {}", table.cell, table.kit,
+                                         table.corner, kit.name, corner_name));
+        if (library.run.find(table.run) == std::string::npos)
+            library.run += (library.run.empty() ? "" : "; ") + table.run;
+    }
+
+    for (const auto& table : tables) {
+        const MonitorCell& cell = kit.cell(table.cell);
         CellModel model;
         model.name = cell.subckt;
         model.short_name = cell.name;
         model.function = cell.function;
         model.output = cell.output_pin;
         model.area = cell.own ? cell.area : read_macro_area(kit.cell_lef, cell.subckt);
-        model.transitions = state.transitions;
-        model.loads = state.loads;
-        model.leakage = state.leakage;
-        model.rounds = state.rounds;
-        model.misses = state.misses;
-        model.test_points = static_cast<int>(state.simulated.size()) -
-                            static_cast<int>(state.transitions.size() * state.loads.size());
+        model.transitions = table.transitions();
+        model.loads = table.loads();
+        model.leakage = table.leakage;
+        model.rounds = table.rounds;
+        model.test_points = table.test_points;
+        model.missing = table.misses;
+        model.misses = table.missed;
         const BoolFunction function = BoolFunction::parse(cell.function);
         for (const auto& pin : cell.inputs) {
+            auto grid_table = [&](const std::function<double(const ArcValues&)>& value) {
+                Table2 grid;
+                grid.index_1 = model.transitions;
+                grid.index_2 = model.loads;
+                for (double transition : model.transitions) {
+                    std::vector<double> row;
+                    for (double load : model.loads) row.push_back(value(table.at(pin, transition, load).values));
+                    grid.values.push_back(row);
+                }
+                return grid;
+            };
             ArcModel arc;
             arc.pin = pin;
             arc.sense = timing_sense(function, cell.inputs, pin);
             auto in_time = [&](double ArcValues::*member) {
-                return grid_table(state, pin, [&](const ArcValues& values) { return values.*member / time_scale; });
+                return grid_table([&](const ArcValues& values) { return values.*member / time_scale; });
             };
             arc.cell_rise = in_time(&ArcValues::cell_rise);
             arc.cell_fall = in_time(&ArcValues::cell_fall);
             arc.rise_transition = in_time(&ArcValues::rise_transition);
             arc.fall_transition = in_time(&ArcValues::fall_transition);
-            arc.rise_power =
-                grid_table(state, pin, [&](const ArcValues& values) { return values.rise_energy / energy_scale; });
-            arc.fall_power =
-                grid_table(state, pin, [&](const ArcValues& values) { return values.fall_energy / energy_scale; });
+            arc.rise_power = grid_table([&](const ArcValues& values) { return values.rise_energy / energy_scale; });
+            arc.fall_power = grid_table([&](const ArcValues& values) { return values.fall_energy / energy_scale; });
             model.arcs.push_back(arc);
 
             // Take the pin's capacitance as the median over the grid: charge over a full swing
             // does not depend on the load or the ramp once the output has settled
             std::vector<double> rising;
             std::vector<double> falling;
-            for (const auto& point : grid_points(state)) {
-                rising.push_back(state.simulated.at(point).at(pin).rise_capacitance / load_scale);
-                falling.push_back(state.simulated.at(point).at(pin).fall_capacitance / load_scale);
-            }
+            for (double transition : model.transitions)
+                for (double load : model.loads) {
+                    rising.push_back(table.at(pin, transition, load).values.rise_capacitance / load_scale);
+                    falling.push_back(table.at(pin, transition, load).values.fall_capacitance / load_scale);
+                }
             model.pins.push_back({pin, median(rising), median(falling)});
         }
         library.cells.push_back(std::move(model));
@@ -610,11 +681,12 @@ LibraryModel characterise_library(const Kit& kit, const std::string& corner_name
 
     // Leave out every cell whose grid still misses, since its tables do not hold to the bound
     leave_out_missing(library);
-
-    spent.wall_seconds =
-        std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-    if (cost) *cost = spent;
     return library;
+}
+
+LibraryModel characterise_library(const Kit& kit, const std::string& corner, const std::vector<std::string>& cells,
+                                  Pool& pool, const std::string& run, const LibraryOptions& options, LibraryCost* cost) {
+    return library_from_tables(kit, corner, characterise_tables(kit, corner, cells, pool, run, options, cost));
 }
 
 }  // namespace shiftlens

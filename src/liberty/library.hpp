@@ -59,7 +59,8 @@ struct CellModel {
     std::vector<ArcModel> arcs;
     std::vector<LeakageState> leakage;  // power in W
     int rounds = 0;
-    std::vector<GridMiss> misses;       // left after the last round
+    std::vector<GridMiss> misses;       // left after the last round, where this run judged them
+    int missing = 0;                    // their count, also when read from a table
     int test_points = 0;                // midpoints simulated over every round
 };
 

@@ -8,7 +8,7 @@
 #include "study/characterise.hpp"
 #include "study/delays.hpp"
 #include "study/estimate.hpp"
-#include "study/fields.hpp"
+#include "table/fields.hpp"
 #include "study/recovery.hpp"
 #include "study/recovery_gate.hpp"
 #include "study/ring_estimates.hpp"

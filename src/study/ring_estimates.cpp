@@ -2,7 +2,7 @@
 #include "study/ring_estimates.hpp"
 
 #include "study/estimate.hpp"
-#include "study/fields.hpp"
+#include "table/fields.hpp"
 #include "study/recovery.hpp"
 
 #include <fmt/format.h>

@@ -2,7 +2,7 @@
 #include "study/rings.hpp"
 
 #include "study/characterise.hpp"
-#include "study/fields.hpp"
+#include "table/fields.hpp"
 #include "study/recovery.hpp"
 
 #include <fmt/format.h>

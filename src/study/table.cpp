@@ -1,7 +1,7 @@
 // Committed tables of simulated stage delays
 #include "source_dir.hpp"
 #include "study/table.hpp"
-#include "study/fields.hpp"
+#include "table/fields.hpp"
 
 #include <fmt/format.h>
 

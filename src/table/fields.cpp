@@ -1,7 +1,7 @@
 // Fields of the committed CSV tables
-#include "study/fields.hpp"
+#include "table/fields.hpp"
 
-#include "study/table.hpp"
+#include "table/error.hpp"
 
 #include <fmt/format.h>
 

@@ -773,7 +773,7 @@ A new room is therefore added to the table before its first file.
 | room | holds |
 |---|---|
 | `source_dir` | the source tree's folder, under which decks, kits and results are found |
-| `table` | the error of a table that is malformed or lacks a point |
+| `table` | the fields and header reader of committed tables, and the error of a table that is malformed or lacks a point |
 | `report` | output files |
 | `logic` | the parser and evaluator of the cells' Boolean functions |
 | `netlist` | the SPICE subcircuit reader and the gate-shift rewrite |
