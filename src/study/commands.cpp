@@ -101,16 +101,16 @@ int chip_command(const CommonOptions& common, const std::string& cells_text, dou
         const PointValues& values = done[k].values().at(0);
         double delay = form == PathForm::Ring ? ring_lap_ps(values, ring_shape(stages))
                                               : stages * stage_delay_ps(values);
-        delays.push_back({die, kit.cell(cells[k]).name, form, stages, delay, ""});
+        delays.push_back({die, kit.cell(cells[k]).name, form, stages, delay, "", tolerance_name});
     }
     std::vector<std::string> comments = {
-        fmt::format("simulated die on {} at {}: dVtn {:g} mV, dVtp {:g} mV, tolerance {}, {} paths of {}", kit.name,
-                    common.corner, dvtn, dvtp, tolerance_name, form_text, stages),
+        fmt::format("simulated die on {} at {}: dVtn {:g} mV, dVtp {:g} mV, {} paths of {}", kit.name, common.corner,
+                    dvtn, dvtp, form_text, stages),
         "written by shift-lens chip"};
     if (frequencies)
-        write_frequencies(output, delays, comments);
+        write_frequencies(output, delays, tolerance_name, comments);
     else
-        write_delays(output, delays, comments);
+        write_delays(output, delays, tolerance_name, comments);
     out << "wrote " << output << "\n";
     return 0;
 }

@@ -1,6 +1,9 @@
 // Path delays of dies, as CSV, and ring frequencies
 #include "study/delays.hpp"
 
+#include "study/fields.hpp"
+#include "table/error.hpp"
+
 #include <fmt/format.h>
 
 #include <cmath>
@@ -51,13 +54,24 @@ std::vector<PathDelay> read_delays(const fs::path& file) {
     std::vector<PathDelay> delays;
     std::set<std::pair<std::string, std::string>> seen;
     const Layout* layout = nullptr;
+    std::string setting;
+    TableHeader head;
+    head.fields = {{"setting", &setting}};
     std::string line;
     int number = 0;
     while (std::getline(in, line)) {
         ++number;
         std::string where = file.string() + ":" + std::to_string(number);
         if (!line.empty() && line.back() == '\r') line.pop_back();
-        if (line.empty() || line[0] == '#') continue;
+        if (line.empty()) continue;
+        if (line[0] == '#') {
+            try {
+                head.read(line, where, number);
+            } catch (const TableError& problem) {
+                throw DelayFileError(problem.what());
+            }
+            continue;
+        }
 
         // read the header
         if (!layout) {
@@ -117,22 +131,38 @@ std::vector<PathDelay> read_delays(const fs::path& file) {
     }
     if (!layout) throw DelayFileError(file.string() + " has no header line");
     if (delays.empty()) throw DelayFileError(file.string() + " holds no delays");
+    if (setting.empty())
+        throw DelayFileError(file.string() + " names no simulator setting: a line '# setting: NAME' says which "
+                                             "setting its dies ran at, so that they are read against a td_typ of the "
+                                             "same setting");
+    for (auto& row : delays) row.setting = setting;
     return delays;
 }
 
-void write_delays(const fs::path& file, const std::vector<PathDelay>& delays, const std::vector<std::string>& comments) {
+namespace {
+
+std::ofstream open_die_file(const fs::path& file, const std::string& setting, const std::vector<std::string>& comments) {
+    if (setting.empty()) throw DelayFileError("the dies of " + file.string() + " name no simulator setting");
     std::ofstream out(file, std::ios::trunc);
     for (const auto& comment : comments) out << "# " << comment << "\n";
+    out << "# setting: " << setting << "\n";
+    return out;
+}
+
+}  // namespace
+
+void write_delays(const fs::path& file, const std::vector<PathDelay>& delays, const std::string& setting,
+                  const std::vector<std::string>& comments) {
+    std::ofstream out = open_die_file(file, setting, comments);
     out << "die,path,form,stages,delay_ps\n";
     for (const auto& row : delays)
         out << fmt::format("{},{},{},{},{:.6f}\n", row.die, row.path, form_name(row.form), row.stages, row.delay_ps);
     if (!out) throw DelayFileError("cannot write " + file.string());
 }
 
-void write_frequencies(const fs::path& file, const std::vector<PathDelay>& rings,
+void write_frequencies(const fs::path& file, const std::vector<PathDelay>& rings, const std::string& setting,
                        const std::vector<std::string>& comments) {
-    std::ofstream out(file, std::ios::trunc);
-    for (const auto& comment : comments) out << "# " << comment << "\n";
+    std::ofstream out = open_die_file(file, setting, comments);
     out << "die,path,stages,frequency_mhz\n";
     for (const auto& row : rings) {
         if (row.form != PathForm::Ring)

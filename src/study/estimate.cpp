@@ -20,6 +20,25 @@ Typical typical_from_name(const std::string& name) {
     throw std::invalid_argument("the zero-shift delay is 'simulated' or 'die-average', not '" + name + "'");
 }
 
+namespace {
+
+// A DelayFileError unless every die of the path ran at the setting of its td_typ
+void check_setting(const std::vector<const PathDelay*>& rows, const std::string& setting, const std::string& source) {
+    const std::string named = setting.empty() ? "no named setting" : setting;
+    for (const PathDelay* row : rows) {
+        if (row->setting.empty())
+            throw DelayFileError(fmt::format("{}: die {} names no simulator setting, so it cannot be read against {}, "
+                                             "which is at {}",
+                                             row->where, row->die, source, named));
+        if (row->setting != setting)
+            throw DelayFileError(fmt::format("{}: die {} ran at the setting {}, but its td_typ, {}, is at {}: read it "
+                                             "against a td_typ of its own setting",
+                                             row->where, row->die, row->setting, source, named));
+    }
+}
+
+}  // namespace
+
 EstimateSet estimate_dies(const Kit& kit, const std::string& corner, const std::filesystem::path& results,
                           const std::vector<PathDelay>& delays, Typical typical, const SolveOptions& options) {
     EstimateSet set;
@@ -49,8 +68,10 @@ EstimateSet estimate_dies(const Kit& kit, const std::string& corner, const std::
         const std::string& cell = kit.cell(path).name;
         DelayTable table = read_committed_table(results, kit.name, corner, cell);
         double sum = 0;
+        std::vector<const PathDelay*> rows;
         for (const auto& die : dies) {
             const PathDelay& row = by_die[die][path];
+            rows.push_back(&row);
             if (row.stages != first.stages || row.form != first.form)
                 throw DelayFileError(row.where + ": path " + path + " is a " + form_name(row.form) + " of " +
                                      std::to_string(row.stages) + " here but a " + form_name(first.form) + " of " +
@@ -60,6 +81,9 @@ EstimateSet estimate_dies(const Kit& kit, const std::string& corner, const std::
         std::string source;
         if (first.form == PathForm::Chain) {
             models.push_back(path_model(table, first.stages));
+            if (typical == Typical::Simulated)
+                check_setting(rows, table.tolerance,
+                              "the chain table " + table_path(results, kit.name, corner, cell).string());
             typical_ps(k) = first.stages * table.at(0, 0).stage_ps;
             source = fmt::format("{} chain stages at zero shift, {:.6f} ps, from {} (run {})", first.stages,
                                  typical_ps(k), table_path(results, kit.name, corner, cell).string(), table.run);
@@ -77,6 +101,8 @@ EstimateSet estimate_dies(const Kit& kit, const std::string& corner, const std::
                     throw DelayFileError(fmt::format("{}: no zero-shift ring of {} at length {} in {}", first.where,
                                                      cell, first.stages,
                                                      ring_table_path(results, kit.name, corner).string()));
+                check_setting(rows, rings->tolerance,
+                              "the zero-shift rings of " + ring_table_path(results, kit.name, corner).string());
                 typical_ps(k) = rings->at(cell, first.stages).lap_ps;
                 source = fmt::format("the zero-shift ring of length {}, {:.6f} ps, from {} (run {})", first.stages,
                                      typical_ps(k), ring_table_path(results, kit.name, corner).string(), rings->run);

@@ -31,6 +31,9 @@ struct EstimateSet {
     int missing = 0;  // dies with no estimate
 };
 
+// With simulated zero-shift delays, a DelayFileError refuses a die whose setting is not that of the
+// chain table or the zero-shift rings its path is read against, naming both settings, or a die
+// that names no setting.
 EstimateSet estimate_dies(const Kit& kit, const std::string& corner, const std::filesystem::path& results,
                           const std::vector<PathDelay>& delays, Typical typical, const SolveOptions& options);
 

@@ -51,31 +51,35 @@ int whole_field(const std::string& text, const std::string& where) {
 }
 
 void TableHeader::read(const std::string& line, const std::string& where, int number) {
-    std::istringstream words(line.substr(1));
-    std::string key, rest;
-    words >> key;
-    std::getline(words, rest);
-    rest = trimmed(rest);
-    if (key.empty() || key.back() != ':') return;
-    std::string name = key.substr(0, key.size() - 1);
+    // the key: the text before the first colon. Where comments are kept, a line is one unless that
+    // text is one word or a field's name.
+    std::string rest = trimmed(line.substr(1));
+    auto colon = rest.find(':');
+    std::string name = colon == std::string::npos ? "" : trimmed(rest.substr(0, colon));
+    bool deck = name == "deck" && decks;
+    bool known = deck || fields.count(name);
+    bool one_word = !name.empty() && name.find_first_of(" \t") == std::string::npos;
+    if (!known && !one_word && comments) return;
+    if (name.empty()) throw TableError(where + ": a header line is '# key: value'");
+    if (!known) throw TableError(where + ": unknown header field '" + name + "'");
+    rest = trimmed(rest.substr(colon + 1));
 
     // one deck and its key
-    if (name == "deck" && decks) {
-        auto deck = split_fields(rest, ' ');
-        if (deck.size() != 2 || deck[1].size() != 64)
+    if (deck) {
+        auto parts = split_fields(rest, ' ');
+        if (parts.size() != 2 || parts[1].size() != 64)
             throw TableError(where + ": a deck line needs a name and a SHA-256 key");
-        for (const auto& [known, hash] : *decks)
-            if (known == deck[0]) throw TableError(where + ": the deck " + known + " is named twice");
-        decks->emplace_back(deck[0], deck[1]);
+        for (const auto& [seen, hash] : *decks)
+            if (seen == parts[0]) throw TableError(where + ": the deck " + seen + " is named twice");
+        decks->emplace_back(parts[0], parts[1]);
+        deck_lines.push_back(number);
         return;
     }
 
     // one named field
-    auto field = fields.find(name);
-    if (field == fields.end()) return;
     if (rest.empty() && !may_be_empty.count(name)) throw TableError(where + ": the " + name + " field is empty");
     if (lines.count(name)) throw TableError(fmt::format("{}: a second {} field, after line {}", where, name, lines[name]));
-    *field->second = rest;
+    *fields.at(name) = rest;
     lines[name] = number;
 }
 

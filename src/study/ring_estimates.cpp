@@ -43,13 +43,12 @@ RingEstimateTable read_ring_estimates(const fs::path& file, const std::string& k
     std::ifstream in(file);
     if (!in) throw TableError("cannot read " + file.string());
     RingEstimateTable table;
+    std::string generator;
     TableHeader header;
-    header.fields = {{"kit", &table.kit},
-                     {"corner", &table.corner},
-                     {"tolerance", &table.tolerance},
-                     {"run", &table.run},
-                     {"rings run", &table.rings_run}};
+    header.fields = {{"generator", &generator}, {"kit", &table.kit}, {"corner", &table.corner},
+                     {"tolerance", &table.tolerance}, {"run", &table.run}, {"rings run", &table.rings_run}};
     header.decks = &table.decks;
+    header.comments = false;
 
     // header fields, then one row a die
     std::string line;
@@ -59,26 +58,10 @@ RingEstimateTable read_ring_estimates(const fs::path& file, const std::string& k
     while (std::getline(in, line)) {
         ++number;
         const std::string where = fmt::format("{}:{}", file.string(), number);
+        if (!line.empty() && line.back() == '\r') line.pop_back();
         if (line.empty()) continue;
         if (line[0] == '#') {
             if (columns) throw TableError(where + ": a header line after the column names");
-            std::string rest = trimmed(line.substr(1));
-            const auto colon = rest.find(':');
-            if (colon == std::string::npos) throw TableError(where + ": a header line is '# key: value'");
-
-            // keys of more than one word, which the shared header reader does not split
-            const std::string key = rest.substr(0, colon);
-            if (key == "rings run") {
-                if (header.lines.count(key))
-                    throw TableError(fmt::format("{}: a second rings run field, after line {}", where, header.lines[key]));
-                table.rings_run = trimmed(rest.substr(colon + 1));
-                if (table.rings_run.empty()) throw TableError(where + ": the rings run field is empty");
-                header.lines[key] = number;
-                continue;
-            }
-            if (key != "deck" && key != "generator" && !header.fields.count(key))
-                throw TableError(where + ": unknown header field '" + key + "'");
-            if (key == "generator") continue;
             header.read(line, where, number);
             continue;
         }
@@ -114,9 +97,8 @@ RingEstimateTable read_ring_estimates(const fs::path& file, const std::string& k
     }
 
     // every field, of this kit and corner
-    for (const auto& [name, value] : header.fields)
+    for (const char* name : {"kit", "corner", "tolerance", "run", "rings run"})
         if (!header.lines.count(name)) throw TableError(file.string() + ": no " + name + " field");
-    if (!header.lines.count("rings run")) throw TableError(file.string() + ": no rings run field");
     if (!columns) throw TableError(file.string() + ": no column names");
     if (table.kit != kit)
         throw TableError(fmt::format("{}:{}: the table is of kit {}, not {}", file.string(), header.lines["kit"],
@@ -225,7 +207,8 @@ RingEstimateTable simulate_ring_estimates(const Kit& kit, const fs::path& result
                 if (costs) costs->push_back({name, length, result.seconds, result.time_points});
                 table.decks.emplace_back(jobs.at(next).name, result.key);
                 die.push_back({"die", cell, PathForm::Ring, length,
-                               ring_lap_ps(result.points.at(0), ring_shape(length)), jobs.at(next).name});
+                               ring_lap_ps(result.points.at(0), ring_shape(length)), jobs.at(next).name,
+                               setting.name});
                 row.cells.push_back(name);
                 ++next;
             }

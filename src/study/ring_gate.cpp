@@ -42,10 +42,12 @@ RingGate ring_gate(const Kit& kit, const fs::path& results, const std::string& c
         gate.committed_ps.push_back(rings.at(cell, gate_ring_length).lap_ps);
         gate.fresh_ps.push_back(ring_lap_ps(done[2 * c].values().at(0), ring_shape(gate_ring_length)));
         gate.shifted_ps.push_back(ring_lap_ps(done[2 * c + 1].values().at(0), ring_shape(gate_ring_length)));
-        die.push_back({"ring-gate", cell, PathForm::Ring, gate_ring_length, gate.shifted_ps.back(), ""});
+        die.push_back(
+            {"ring-gate", cell, PathForm::Ring, gate_ring_length, gate.shifted_ps.back(), "", tolerance.name});
     }
     for (size_t c = 0; c < pair.size(); ++c)
-        die.push_back({"zero-shift", models[c].name, PathForm::Ring, gate_ring_length, gate.fresh_ps[c], ""});
+        die.push_back(
+            {"zero-shift", models[c].name, PathForm::Ring, gate_ring_length, gate.fresh_ps[c], "", tolerance.name});
     Eigen::MatrixXd s = sensitivity(models, Eigen::VectorXd::Zero(2));
     gate.condition = condition_number(s);
     gate.s_norm = infinity_norm(s);
@@ -56,11 +58,10 @@ RingGate ring_gate(const Kit& kit, const fs::path& results, const std::string& c
     gate.fresh_mv = differences[worst_index(differences)];
 
     // enter the die as frequencies, as a tester reports it
-    write_frequencies(frequency_file, die,
-                      {fmt::format("dies of the ring gate on {} at {}, rings of length {} at {}: ring-gate at dVtn "
+    write_frequencies(frequency_file, die, tolerance.name,
+                      {fmt::format("dies of the ring gate on {} at {}, rings of length {}: ring-gate at dVtn "
                                    "{:g} mV, dVtp {:g} mV, and zero-shift at no shift",
-                                   kit.name, corner, gate_ring_length, tolerance.name, gate.truth.n_mv,
-                                   gate.truth.p_mv),
+                                   kit.name, corner, gate_ring_length, gate.truth.n_mv, gate.truth.p_mv),
                        "written by shift-lens recovery"});
     gate.estimate = estimate_dies(kit, corner, results, read_delays(frequency_file), Typical::Simulated,
                                   default_solve_options());

@@ -71,7 +71,6 @@ ReadRings read_rings(const fs::path& file, const std::string& kit, const std::st
     head.decks = &table.decks;
     std::map<std::string, int>& header_lines = head.lines;
     std::vector<int> row_lines;
-    std::vector<int> deck_lines;
     bool header = false;
     std::string line;
     int number_of_line = 0;
@@ -81,7 +80,7 @@ ReadRings read_rings(const fs::path& file, const std::string& kit, const std::st
         if (!line.empty() && line.back() == '\r') line.pop_back();
         if (line.empty()) continue;
         if (line[0] == '#') {
-            read_header_line(head, deck_lines, line, where, number_of_line);
+            head.read(line, where, number_of_line);
             continue;
         }
         if (!header) {
@@ -130,7 +129,7 @@ ReadRings read_rings(const fs::path& file, const std::string& kit, const std::st
         if (found != expected)
             throw TableError(fmt::format("{}:{}: expected a ring table of {} {}, but the file says {}", file.string(),
                                          header_lines.at(name), name, expected, found));
-    check_deck_names(file, table.decks, deck_lines, table.kit, table.corner, table.tolerance);
+    check_deck_names(file, table.decks, head.deck_lines, table.kit, table.corner, table.tolerance);
     return {table, row_lines};
 }
 

@@ -137,7 +137,6 @@ ReadTable read_lines(const fs::path& file) {
     std::string line;
     int number_of_line = 0;
     bool header = false;
-    std::vector<int> deck_lines;
     TableHeader head;
     head.fields = {{"kit", &table.kit}, {"corner", &table.corner}, {"cell", &table.cell},
                    {"tolerance", &table.tolerance}, {"run", &table.run}};
@@ -149,7 +148,7 @@ ReadTable read_lines(const fs::path& file) {
         if (!line.empty() && line.back() == '\r') line.pop_back();
         if (line.empty()) continue;
         if (line[0] == '#') {
-            read_header_line(head, deck_lines, line, where, number_of_line);
+            head.read(line, where, number_of_line);
             continue;
         }
         if (!header) {
@@ -189,7 +188,7 @@ ReadTable read_lines(const fs::path& file) {
     if (table.rows.empty()) throw TableError(file.string() + " has no rows");
     if (table.kit.empty() || table.cell.empty() || table.corner.empty() || table.run.empty())
         throw TableError(file.string() + " does not name its kit, corner, cell and run");
-    check_deck_names(file, table.decks, deck_lines, table.kit, table.corner, table.tolerance, table.cell);
+    check_deck_names(file, table.decks, head.deck_lines, table.kit, table.corner, table.tolerance, table.cell);
 
     // check that each row is a known point, given once
     for (size_t k = 0; k < table.rows.size(); ++k) {
@@ -215,25 +214,6 @@ ReadTable read_lines(const fs::path& file) {
 }
 
 }  // namespace
-
-void read_header_line(TableHeader& head, std::vector<int>& deck_lines, const std::string& line,
-                      const std::string& where, int number) {
-    // refuse a key the table does not have
-    std::istringstream words(line.substr(1));
-    std::string key;
-    words >> key;
-    if (!key.empty() && key.back() == ':') {
-        std::string name = key.substr(0, key.size() - 1);
-        bool deck = name == "deck" && head.decks;
-        if (!deck && !head.fields.count(name))
-            throw TableError(where + ": unknown header field '" + name + "'");
-    }
-
-    // read it, keeping the line of a deck
-    size_t decks = head.decks ? head.decks->size() : 0;
-    head.read(line, where, number);
-    if (head.decks && head.decks->size() > decks) deck_lines.push_back(number);
-}
 
 void check_deck_names(const fs::path& file, const std::vector<std::pair<std::string, std::string>>& decks,
                       const std::vector<int>& deck_lines, const std::string& kit, const std::string& corner,

@@ -70,12 +70,6 @@ DelayTable read_committed_table(const std::filesystem::path& results, const std:
                                 const std::string& corner, const std::string& cell);
 void write_table(const std::filesystem::path& file, const DelayTable& table);
 
-// Header lines shared by the chain and ring table readers
-struct TableHeader;
-// Reads one "#" line into head and keeps the line of each deck. A TableError naming where it
-// stands refuses a "# key:" line whose key the table does not have.
-void read_header_line(TableHeader& head, std::vector<int>& deck_lines, const std::string& line,
-                      const std::string& where, int number);
 // A TableError naming the deck's line refuses a deck name that is not KIT/CORNER/CELL/SETTING/NAME,
 // or one of another kit, corner or setting than the table, or of another cell when cell is given.
 // An empty setting is not compared.

@@ -42,13 +42,17 @@ inline double enable_stage(double n, double p) { return 35 + 0.04 * n + 0.045 * 
 // Offsets of the made-up full rings from their chain model, unequal and of both signs
 inline double ring_offset(const std::string& cell) { return cell == "nand4_1" ? 3.0 : -5.0; }
 
+// The settings of the synthetic chain tables and zero-shift rings, which a die must name to be read against them
+inline const std::string synthetic_chain_setting = "default-1p";
+inline const std::string synthetic_ring_setting = "tight-1p";
+
 // A complete table (fit grid and off-grid points) of a stage function, with consistent spans
 inline DelayTable synthetic(const std::string& cell, double (*stage)(double, double), const std::string& kit = "sky130") {
     DelayTable table;
     table.kit = kit;
     table.corner = "tt";
     table.cell = cell;
-    table.tolerance = "default-1p";
+    table.tolerance = synthetic_chain_setting;
     table.run = "synthetic surfaces";
     auto add = [&](const std::vector<ShiftPoint>& points, const std::string& kind) {
         for (const auto& point : points) {
@@ -73,7 +77,7 @@ inline std::filesystem::path synthetic_results(const std::string& name = "synthe
     RingTable rings;
     rings.kit = "sky130";
     rings.corner = "tt";
-    rings.tolerance = "tight-1p";
+    rings.tolerance = synthetic_ring_setting;
     rings.run = "synthetic rings";
     rings.settle = ring_settle_periods;
     rings.measured = ring_measured_periods;
@@ -86,16 +90,18 @@ inline std::filesystem::path synthetic_results(const std::string& name = "synthe
     return folder;
 }
 
-// The two paths of a die at a true shift, as rings of length 21
+// The two paths of a die at a true shift, as rings of length 21 at the synthetic rings' setting
 inline std::vector<PathDelay> ring_die_at(const std::string& die, double n, double p) {
-    return {{die, "nand4_1", PathForm::Ring, 21, 20 * nand_stage(n, p) + enable_stage(n, p) + ring_offset("nand4_1"), ""},
-            {die, "nor3_1", PathForm::Ring, 21, 20 * nor_stage(n, p) + enable_stage(n, p) + ring_offset("nor3_1"), ""}};
+    return {{die, "nand4_1", PathForm::Ring, 21, 20 * nand_stage(n, p) + enable_stage(n, p) + ring_offset("nand4_1"), "",
+             synthetic_ring_setting},
+            {die, "nor3_1", PathForm::Ring, 21, 20 * nor_stage(n, p) + enable_stage(n, p) + ring_offset("nor3_1"), "",
+             synthetic_ring_setting}};
 }
 
-// The two paths of a die at a true shift, as 160-stage chains
+// The two paths of a die at a true shift, as 160-stage chains at the synthetic tables' setting
 inline std::vector<PathDelay> die_at(const std::string& die, double n, double p) {
-    return {{die, "nand4_1", PathForm::Chain, 160, 160 * nand_stage(n, p), ""},
-            {die, "nor3_1", PathForm::Chain, 160, 160 * nor_stage(n, p), ""}};
+    return {{die, "nand4_1", PathForm::Chain, 160, 160 * nand_stage(n, p), "", synthetic_chain_setting},
+            {die, "nor3_1", PathForm::Chain, 160, 160 * nor_stage(n, p), "", synthetic_chain_setting}};
 }
 
 }  // namespace shiftlens::testing

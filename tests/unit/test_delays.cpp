@@ -39,9 +39,11 @@ TEST_CASE("a delay file is read in ps or ns", "[delays]") {
     CHECK(rows[0].form == PathForm::Chain);
     CHECK(rows[0].stages == 160);
     CHECK(rows[0].delay_ps == Catch::Approx(8840.25));
-    CHECK_THAT(rows[3].where, ContainsSubstring("delays_two_dies.csv:6"));
+    CHECK_THAT(rows[3].where, ContainsSubstring("delays_two_dies.csv:7"));
+    CHECK(rows[3].setting == "default-2p");
 
-    auto in_ns = read_delays(write_case("ns.csv", "die,path,form,stages,delay_ns\nd,nand4_1,chain,160,8.84025\n"));
+    auto in_ns = read_delays(
+        write_case("ns.csv", "# setting: default-2p\ndie,path,form,stages,delay_ns\nd,nand4_1,chain,160,8.84025\n"));
     CHECK(in_ns[0].delay_ps == Catch::Approx(8840.25));
 }
 
@@ -53,7 +55,7 @@ TEST_CASE("a file of each form is read, and one without the form fails", "[delay
     CHECK(rings[1].delay_ps == Catch::Approx(1812.8));
     CHECK(read_delays(case_file("delays_two_dies.csv"))[0].form == PathForm::Chain);
     CHECK_THROWS_WITH(read_delays(case_file("delays_no_form.csv")),
-                      ContainsSubstring("delays_no_form.csv:2") && ContainsSubstring("form"));
+                      ContainsSubstring("delays_no_form.csv:3") && ContainsSubstring("form"));
     CHECK_THROWS_WITH(read_delays(write_case("ns_no_form.csv", "die,path,stages,delay_ns\nd,nand4_1,160,8.8\n")),
                       ContainsSubstring("form"));
     CHECK_THROWS_WITH(read_delays(write_case("odd_form.csv", "die,path,form,stages,delay_ps\nd,nand4_1,loop,21,5\n")),
@@ -72,18 +74,20 @@ TEST_CASE("a frequency gives a lap of 1/(2f), as a hand calculation does", "[del
     CHECK(rows[1].delay_ps == Catch::Approx(1814.882032667877).epsilon(1e-12));
 
     // each unit, and a file written by the tool read back
-    auto in_ghz = read_delays(write_case("ghz.csv", "die,path,stages,frequency_ghz\nd,nand4_1,21,0.4\n"));
-    auto in_khz = read_delays(write_case("khz.csv", "die,path,stages,frequency_khz\nd,nand4_1,21,400000\n"));
-    auto in_hz = read_delays(write_case("hz.csv", "die,path,stages,frequency_hz\nd,nand4_1,21,4e8\n"));
+    const std::string setting = "# setting: tight-1p\n";
+    auto in_ghz = read_delays(write_case("ghz.csv", setting + "die,path,stages,frequency_ghz\nd,nand4_1,21,0.4\n"));
+    auto in_khz = read_delays(write_case("khz.csv", setting + "die,path,stages,frequency_khz\nd,nand4_1,21,400000\n"));
+    auto in_hz = read_delays(write_case("hz.csv", setting + "die,path,stages,frequency_hz\nd,nand4_1,21,4e8\n"));
     CHECK(in_ghz[0].delay_ps == Catch::Approx(1250.0).epsilon(1e-12));
     CHECK(in_khz[0].delay_ps == Catch::Approx(1250.0).epsilon(1e-12));
     CHECK(in_hz[0].delay_ps == Catch::Approx(1250.0).epsilon(1e-12));
     fs::path written = write_case("written.csv", "");
-    write_frequencies(written, {{"d", "nor3_1", PathForm::Ring, 41, 3637.123456, ""}}, {"test"});
+    write_frequencies(written, {{"d", "nor3_1", PathForm::Ring, 41, 3637.123456, "", "tight-1p"}}, "tight-1p", {"test"});
     auto back = read_delays(written);
     CHECK(back[0].stages == 41);
     CHECK(back[0].delay_ps == Catch::Approx(3637.123456).epsilon(1e-11));
-    CHECK_THROWS(write_frequencies(written, {{"d", "nor3_1", PathForm::Chain, 40, 3637.0, ""}}, {"test"}));
+    CHECK_THROWS(write_frequencies(written, {{"d", "nor3_1", PathForm::Chain, 40, 3637.0, "", "tight-1p"}}, "tight-1p",
+                                   {"test"}));
 }
 
 TEST_CASE("a frequency that is not positive, or one without its unit, fails naming the line", "[delays][rings]") {
@@ -100,7 +104,7 @@ TEST_CASE("a frequency that is not positive, or one without its unit, fails nami
 TEST_CASE("a missing or garbled delay file fails", "[delays]") {
     const std::string header = "die,path,form,stages,delay_ps\n";
     CHECK_THROWS_WITH(read_delays("/nonexistent/nokit.csv"), ContainsSubstring("nokit.csv"));
-    CHECK_THROWS_WITH(read_delays(case_file("delays_garbled.csv")), ContainsSubstring("delays_garbled.csv:3"));
+    CHECK_THROWS_WITH(read_delays(case_file("delays_garbled.csv")), ContainsSubstring("delays_garbled.csv:4"));
     CHECK_THROWS(read_delays(write_case("header.csv", "die,path,delay\nd,nand4_1,100\n")));
     CHECK_THROWS_WITH(read_delays(write_case("empty.csv", header)), ContainsSubstring("no delays"));
     CHECK_THROWS_WITH(read_delays(write_case("negative.csv", header + "d,nand4_1,chain,160,-5\n")),
@@ -115,7 +119,7 @@ TEST_CASE("a missing or garbled delay file fails", "[delays]") {
 TEST_CASE("a row of no stages or of a delay that is not finite is refused, naming its line", "[delays]") {
     const std::string header = "die,path,form,stages,delay_ps\n";
     const std::string good = "d,nand4_1,chain,1,8840.25\n";
-    CHECK(read_delays(write_case("one_stage.csv", header + good))[0].stages == 1);
+    CHECK(read_delays(write_case("one_stage.csv", header + good + "# setting: default-2p\n"))[0].stages == 1);
     for (const std::string row : {"d,nor3_1,chain,0,8840.25", "d,nor3_1,chain,-1,8840.25", "d,nor3_1,chain,160,nan",
                                   "d,nor3_1,chain,160,inf", "d,nor3_1,ring,21,NAN", "d,nor3_1,ring,21,infinity"}) {
         INFO("row " << row);
@@ -129,6 +133,38 @@ TEST_CASE("a row of no stages or of a delay that is not finite is refused, namin
         INFO("row " << row);
         CHECK_THROWS_WITH(read_delays(write_case("bad_frequency.csv", frequencies + row + "\n")),
                           ContainsSubstring("bad_frequency.csv:3") && ContainsSubstring("must be positive"));
+    }
+}
+
+TEST_CASE("a die file names its setting, and one without it or with a misspelt key is refused", "[delays]") {
+    // chip's header: a comment with a colon, the setting, and the columns
+    const std::vector<PathDelay> die = {{"d", "nand4_1", PathForm::Chain, 160, 8840.25, "", "default-2p"},
+                                        {"d", "nor3_1", PathForm::Chain, 160, 12000.5, "", "default-2p"}};
+    fs::path written = write_case("setting.csv", "");
+    write_delays(written, die, "default-2p", {"simulated die on sky130 at tt: dVtn 20 mV", "written by hand"});
+    auto back = read_delays(written);
+    REQUIRE(back.size() == 2);
+    CHECK(back[1].setting == "default-2p");
+    CHECK(read_delays(case_file("delays_rings.csv"))[0].setting == "tight-1p");
+    CHECK(read_delays(case_file("frequencies_two_dies.csv"))[3].setting == "tight-1p");
+    CHECK_THROWS_WITH(write_delays(written, die, "", {"case"}), ContainsSubstring("no simulator setting"));
+    CHECK_THROWS_WITH(write_frequencies(written, {{"d", "nand4_1", PathForm::Ring, 21, 1000, "", ""}}, "", {"case"}),
+                      ContainsSubstring("no simulator setting"));
+
+    // a file without the key, naming the file
+    const std::string rows = "die,path,form,stages,delay_ps\nd,nand4_1,chain,160,8840.25\n";
+    CHECK_THROWS_WITH(read_delays(write_case("no_setting.csv", "# a die of no named setting\n" + rows)),
+                      ContainsSubstring("no_setting.csv names no simulator setting"));
+
+    // a misspelt, unknown, empty or second key, naming its line
+    for (const auto& [header, message] : std::vector<std::pair<std::string, std::string>>{
+             {"# settin: default-2p\n", ":1: unknown header field 'settin'"},
+             {"# setting: default-2p\n# runn: chip run\n", ":2: unknown header field 'runn'"},
+             {"# setting: default-2p\n# tolerance: default-2p\n", ":2: unknown header field 'tolerance'"},
+             {"# setting:\n", ":1: the setting field is empty"},
+             {"# setting: default-2p\n# setting: tight-1p\n", ":2: a second setting field, after line 1"}}) {
+        INFO("header " << header);
+        CHECK_THROWS_WITH(read_delays(write_case("keys.csv", header + rows)), ContainsSubstring("keys.csv" + message));
     }
 }
 

@@ -57,10 +57,76 @@ TEST_CASE("a die average gives shifts relative to the dies and refuses one die",
     CHECK_THROWS(typical_from_name("nokit"));
 }
 
+namespace {
+
+// A die file of the ring die at (25, -15) mV, entered as frequencies at a setting, and read back
+std::vector<PathDelay> ring_die_file(const std::string& name, const std::string& setting) {
+    fs::path file = scratch_folder("estimate-setting", name) / "die.csv";
+    write_frequencies(file, ring_die_at("r", 25, -15), setting, {"case"});
+    return read_delays(file);
+}
+
+}  // namespace
+
+TEST_CASE("a ring die is read only against zero-shift rings of its own setting", "[estimate][rings]") {
+    Kit kit = load_kit("sky130", default_kits_dir());
+    fs::path results = synthetic_results("estimate-ring-setting");
+
+    // at the reference setting of the rings it reads
+    auto set = estimate_dies(kit, "tt", results, ring_die_file("reference", "tight-1p"), Typical::Simulated,
+                             default_solve_options());
+    REQUIRE(set.missing == 0);
+    CHECK(set.dies[0].estimate.shift(0) == Catch::Approx(25).margin(1e-6));
+    CHECK(set.dies[0].estimate.shift(1) == Catch::Approx(-15).margin(1e-6));
+
+    // a die at the kept setting against rings at the reference one
+    CHECK_THROWS_WITH(estimate_dies(kit, "tt", results, ring_die_file("kept", "default-2p"), Typical::Simulated,
+                                    default_solve_options()),
+                      ContainsSubstring("die.csv:4: die r ran at the setting default-2p") &&
+                          ContainsSubstring("rings.csv, is at tight-1p"));
+
+    // a die at the reference setting against rings at the kept one, and the die of their setting
+    fs::path rings_file = ring_table_path(results, "sky130", "tt");
+    RingTable rings = read_ring_table(rings_file, "sky130", "tt");
+    rings.tolerance = "default-2p";
+    write_ring_table(rings_file, rings);
+    CHECK_THROWS_WITH(estimate_dies(kit, "tt", results, ring_die_file("reference", "tight-1p"), Typical::Simulated,
+                                    default_solve_options()),
+                      ContainsSubstring("ran at the setting tight-1p") && ContainsSubstring("is at default-2p"));
+    CHECK(estimate_dies(kit, "tt", results, ring_die_file("kept", "default-2p"), Typical::Simulated,
+                        default_solve_options())
+              .missing == 0);
+
+    // a die of no setting, which no file gives, is refused too
+    auto unnamed = ring_die_at("r", 25, -15);
+    for (auto& row : unnamed) row.setting.clear();
+    CHECK_THROWS_WITH(estimate_dies(kit, "tt", results, unnamed, Typical::Simulated, default_solve_options()),
+                      ContainsSubstring("die r names no simulator setting"));
+
+    // a die average has no simulated td_typ to compare
+    auto dies = ring_die_file("average-a", "tight-1p");
+    for (auto row : ring_die_file("average-b", "tight-1p")) {
+        row.die = "s";
+        dies.push_back(row);
+    }
+    CHECK_NOTHROW(estimate_dies(kit, "tt", results, dies, Typical::DieAverage, default_solve_options()));
+}
+
+TEST_CASE("a chain die is read only against chain tables of its own setting", "[estimate]") {
+    Kit kit = load_kit("sky130", default_kits_dir());
+    fs::path results = synthetic_results("estimate-chain-setting");
+    auto die = die_at("c", 20, 0);
+    CHECK(estimate_dies(kit, "tt", results, die, Typical::Simulated, default_solve_options()).missing == 0);
+    for (auto& row : die) row.setting = "default-2p";
+    CHECK_THROWS_WITH(estimate_dies(kit, "tt", results, die, Typical::Simulated, default_solve_options()),
+                      ContainsSubstring("die c ran at the setting default-2p") &&
+                          ContainsSubstring("nand4_1.csv, is at default-1p"));
+}
+
 TEST_CASE("a die lacking a path fails", "[estimate]") {
     Kit kit = load_kit("sky130", default_kits_dir());
     auto delays = die_at("a", 0, 0);
-    delays.push_back({"b", "nand4_1", PathForm::Chain, 160, 8000, ""});
+    delays.push_back({"b", "nand4_1", PathForm::Chain, 160, 8000, "", synthetic_chain_setting});
     CHECK_THROWS_WITH(estimate_dies(kit, "tt", synthetic_results(), delays, Typical::Simulated, default_solve_options()),
                       ContainsSubstring("die b lacks path nor3_1"));
 }

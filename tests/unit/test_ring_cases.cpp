@@ -279,18 +279,21 @@ TEST_CASE("td_typ is the zero-shift ring of the path's own length, and each form
     for (int length : {21, 41}) {
         std::cout << "estimating rings of length " << length << "\n";
         std::vector<PathDelay> die = {
-            {"d", "nand4_1", PathForm::Ring, length, ring_model(nand_stage, length, 25, -15) + offset[{"nand4_1", length}], ""},
-            {"d", "nor3_1", PathForm::Ring, length, ring_model(nor_stage, length, 25, -15) + offset[{"nor3_1", length}], ""}};
+            {"d", "nand4_1", PathForm::Ring, length, ring_model(nand_stage, length, 25, -15) + offset[{"nand4_1", length}], "",
+             synthetic_ring_setting},
+            {"d", "nor3_1", PathForm::Ring, length, ring_model(nor_stage, length, 25, -15) + offset[{"nor3_1", length}], "",
+             synthetic_ring_setting}};
         auto set = estimate_dies(kit, "tt", results, die, Typical::Simulated, default_solve_options());
         REQUIRE(set.dies.at(0).estimate.ok);
         CHECK(set.dies[0].estimate.shift(0) == Catch::Approx(25).margin(1e-6));
         CHECK(set.dies[0].estimate.shift(1) == Catch::Approx(-15).margin(1e-6));
     }
 
-    // a ring of nand4_1 beside a chain of nor3_1 on the same die
+    // a ring of nand4_1 beside a chain of nor3_1 on the same die, each at the setting of its td_typ
     std::vector<PathDelay> mixed = {
-        {"m", "nand4_1", PathForm::Ring, 21, ring_model(nand_stage, 21, -10, 30) + offset[{"nand4_1", 21}], ""},
-        {"m", "nor3_1", PathForm::Chain, 160, 160 * nor_stage(-10, 30), ""}};
+        {"m", "nand4_1", PathForm::Ring, 21, ring_model(nand_stage, 21, -10, 30) + offset[{"nand4_1", 21}], "",
+         synthetic_ring_setting},
+        {"m", "nor3_1", PathForm::Chain, 160, 160 * nor_stage(-10, 30), "", synthetic_chain_setting}};
     auto set = estimate_dies(kit, "tt", results, mixed, Typical::Simulated, default_solve_options());
     REQUIRE(set.dies.at(0).estimate.ok);
     CHECK(set.dies[0].estimate.shift(0) == Catch::Approx(-10).margin(1e-6));
@@ -398,16 +401,17 @@ TEST_CASE("the ring gate takes its figures from the frequency file and the table
 
 TEST_CASE("frequencies are written to 12 digits over six decades", "[rings][delays]") {
     fs::path file = scratch("frequencies") / "f.csv";
-    std::vector<PathDelay> rings = {{"d", "nand4_1", PathForm::Ring, 3, 43.210987, ""},
-                                    {"d", "nor3_1", PathForm::Ring, 161, 14425.123457, ""},
-                                    {"e", "nand4_1", PathForm::Ring, 21, 1234567.891234, ""}};
-    write_frequencies(file, rings, {"case"});
+    std::vector<PathDelay> rings = {{"d", "nand4_1", PathForm::Ring, 3, 43.210987, "", "tight-1p"},
+                                    {"d", "nor3_1", PathForm::Ring, 161, 14425.123457, "", "tight-1p"},
+                                    {"e", "nand4_1", PathForm::Ring, 21, 1234567.891234, "", "tight-1p"}};
+    write_frequencies(file, rings, "tight-1p", {"case"});
     auto back = read_delays(file);
     REQUIRE(back.size() == 3);
     for (size_t k = 0; k < 3; ++k) {
         CHECK(back[k].form == PathForm::Ring);
         CHECK(back[k].stages == rings[k].stages);
         CHECK(back[k].delay_ps == Catch::Approx(rings[k].delay_ps).epsilon(1e-11));
+        CHECK(back[k].setting == "tight-1p");
     }
 }
 
@@ -474,22 +478,22 @@ TEST_CASE("a die average of rings that would latch fails naming the line", "[rin
     Kit kit = load_kit("sky130", default_kits_dir());
     fs::path results = synthetic_results("ring-case-latch");
     fs::path even = scratch("latch") / "even.csv";
-    std::ofstream(even) << "die,path,form,stages,delay_ps\na,nand4_1,ring,20,1000\na,nor3_1,ring,20,1600\n"
+    std::ofstream(even) << "# setting: tight-1p\ndie,path,form,stages,delay_ps\na,nand4_1,ring,20,1000\na,nor3_1,ring,20,1600\n"
                            "b,nand4_1,ring,20,1001\nb,nor3_1,ring,20,1602\n";
     CHECK_THROWS_WITH(estimate_dies(kit, "tt", results, read_delays(even), Typical::DieAverage, default_solve_options()),
-                      ContainsSubstring("even.csv:2"));
+                      ContainsSubstring("even.csv:3"));
     fs::path one = scratch("latch") / "one.csv";
-    std::ofstream(one) << "die,path,form,stages,delay_ps\na,nand4_1,ring,1,100\na,nor3_1,ring,1,100\n"
+    std::ofstream(one) << "# setting: tight-1p\ndie,path,form,stages,delay_ps\na,nand4_1,ring,1,100\na,nor3_1,ring,1,100\n"
                           "b,nand4_1,ring,1,101\nb,nor3_1,ring,1,102\n";
     CHECK_THROWS_WITH(estimate_dies(kit, "tt", results, read_delays(one), Typical::DieAverage, default_solve_options()),
-                      ContainsSubstring("one.csv:2"));
+                      ContainsSubstring("one.csv:3"));
 }
 
 TEST_CASE("a lap that is not positive is not written as a frequency", "[rings][delays]") {
     fs::path file = scratch("nonpositive") / "f.csv";
-    CHECK_THROWS(write_frequencies(file, {{"d", "nand4_1", PathForm::Ring, 21, 0.0, ""}}, {"case"}));
-    CHECK_THROWS(write_frequencies(file, {{"d", "nand4_1", PathForm::Ring, 21, -5.0, ""}}, {"case"}));
-    CHECK_THROWS(write_frequencies(file, {{"d", "nand4_1", PathForm::Ring, 21, std::nan(""), ""}}, {"case"}));
+    for (double lap : {0.0, -5.0, std::nan("")})
+        CHECK_THROWS(write_frequencies(file, {{"d", "nand4_1", PathForm::Ring, 21, lap, "", "tight-1p"}}, "tight-1p",
+                                       {"case"}));
 }
 
 TEST_CASE("a table made at another setting or with other period counts is named", "[rings][tables]") {

@@ -106,6 +106,27 @@ TEST_CASE("a garbled or foreign ring estimate table is refused, naming its line"
                       ContainsSubstring("cannot read"));
 }
 
+TEST_CASE("a ring estimate table with a misspelt key is refused, and its known keys read", "[rings][ring-estimates]") {
+    const std::string text = written(table_of({row(161, 30.5, -20.25)}));
+    const auto known = read_ring_estimates(file_with("known.csv", text), "sky130", "tt");
+    CHECK(known.run == "case run");
+    CHECK(known.rings_run == "case rings");
+    CHECK(known.tolerance == "tight-1p");
+
+    const std::vector<std::pair<std::string, std::string>> cases = {
+        {replaced(text, "# run: case run", "# runn: case run"), ":5: unknown header field 'runn'"},
+        {replaced(text, "# rings run: case rings", "# rings runn: case rings"),
+         ":6: unknown header field 'rings runn'"},
+        {replaced(text, "# generator:", "# generater:"), ":1: unknown header field 'generater'"},
+        {replaced(text, "# kit: sky130\n", "# kit: sky130\n# made by hand\n"), ":3: a header line is '# key: value'"},
+    };
+    for (const auto& [garbled, message] : cases) {
+        INFO("expected: " << message);
+        CHECK_THROWS_WITH(read_ring_estimates(file_with("misspelt.csv", garbled), "sky130", "tt"),
+                          ContainsSubstring("misspelt.csv" + message));
+    }
+}
+
 TEST_CASE("a ring length is refused from the first length that missed, by its worst miss", "[rings][ring-estimates]") {
     const double limit = recovery_limit_mv;
 
@@ -140,10 +161,10 @@ TEST_CASE("a ring length is refused from the first length that missed, by its wo
 
 TEST_CASE("estimate refuses a ring length that missed, naming the length and its error", "[rings][ring-estimates]") {
     auto table = table_of({row(21, 30.1, -20), row(161, 32.75, -20)});
-    std::vector<PathDelay> rings = {{"d", "nand4_1", PathForm::Ring, 21, 1000, "die.csv:2"},
-                                    {"d", "nor3_1", PathForm::Ring, 21, 1700, "die.csv:3"}};
+    std::vector<PathDelay> rings = {{"d", "nand4_1", PathForm::Ring, 21, 1000, "die.csv:2", "tight-1p"},
+                                    {"d", "nor3_1", PathForm::Ring, 21, 1700, "die.csv:3", "tight-1p"}};
     CHECK_NOTHROW(check_ring_lengths(table, rings, recovery_limit_mv));
-    std::vector<PathDelay> chains = {{"d", "nand4_1", PathForm::Chain, 161, 1000, "die.csv:2"}};
+    std::vector<PathDelay> chains = {{"d", "nand4_1", PathForm::Chain, 161, 1000, "die.csv:2", "default-2p"}};
     CHECK_NOTHROW(check_ring_lengths(table, chains, recovery_limit_mv));
     rings[1].stages = 161;
     CHECK_THROWS_WITH(check_ring_lengths(table, rings, recovery_limit_mv),

@@ -183,7 +183,10 @@ TEST_CASE("a ring die is recovered with the ring's td_typ, and the source of eac
 
     // the same laps taken for chains of 21 stages miss, because a chain's td_typ lacks the offset and the enable
     auto as_chains = ring_die_at("c", 25, -15);
-    for (auto& row : as_chains) row.form = PathForm::Chain;
+    for (auto& row : as_chains) {
+        row.form = PathForm::Chain;
+        row.setting = synthetic_chain_setting;
+    }
     auto missed = estimate_dies(kit, "tt", results, as_chains, Typical::Simulated, default_solve_options());
     bool far = !missed.dies[0].estimate.ok || std::abs(missed.dies[0].estimate.shift(0) - 25) > 5;
     CHECK(far);
@@ -194,16 +197,16 @@ TEST_CASE("a ring length without a zero-shift ring fails naming the line", "[rin
     Kit kit = load_kit("sky130", default_kits_dir());
     fs::path results = synthetic_results("ring-missing");
     fs::path file = scratch("missing") / "f.csv";
-    std::ofstream(file) << "die,path,stages,frequency_mhz\nd,nand4_1,21,440\nd,nor3_1,41,140\n";
+    std::ofstream(file) << "# setting: tight-1p\ndie,path,stages,frequency_mhz\nd,nand4_1,21,440\nd,nor3_1,41,140\n";
     CHECK_THROWS_WITH(estimate_dies(kit, "tt", results, read_delays(file), Typical::Simulated, default_solve_options()),
-                      ContainsSubstring("f.csv:3") && ContainsSubstring("length 41"));
+                      ContainsSubstring("f.csv:4") && ContainsSubstring("length 41"));
 
     // a path whose form differs between dies
     fs::path mixed = scratch("missing") / "mixed.csv";
-    std::ofstream(mixed) << "die,path,form,stages,delay_ps\na,nand4_1,ring,21,1000\na,nor3_1,ring,21,1700\n"
+    std::ofstream(mixed) << "# setting: tight-1p\ndie,path,form,stages,delay_ps\na,nand4_1,ring,21,1000\na,nor3_1,ring,21,1700\n"
                             "b,nand4_1,chain,21,1000\nb,nor3_1,ring,21,1700\n";
     CHECK_THROWS_WITH(estimate_dies(kit, "tt", results, read_delays(mixed), Typical::Simulated, default_solve_options()),
-                      ContainsSubstring("mixed.csv:4"));
+                      ContainsSubstring("mixed.csv:5"));
 }
 
 TEST_CASE("the ring gate fails just past each of its limits", "[rings][gate]") {
@@ -331,6 +334,20 @@ TEST_CASE("a ring table with an unknown header field is refused, naming its line
         CHECK_THROWS_WITH(read_ring_table(write_ring_lines("unknown.csv", changed), "sky130", "tt"),
                           ContainsSubstring("unknown.csv:5") && ContainsSubstring("unknown header field"));
     }
+}
+
+TEST_CASE("a ring table with a misspelt key is refused, and its known keys read", "[rings][tables]") {
+    auto lines = ring_lines_with_decks("ring-runn");
+    size_t run = ring_line_starting(lines, "# run:");
+    RingTable known = read_ring_table(write_ring_lines("known_run.csv", lines), "sky130", "tt");
+    CHECK(known.run == "synthetic rings");
+    CHECK(known.tolerance == synthetic_ring_setting);
+
+    auto misspelt = lines;
+    misspelt[run] = "# runn: synthetic rings";
+    CHECK_THROWS_WITH(read_ring_table(write_ring_lines("runn.csv", misspelt), "sky130", "tt"),
+                      ContainsSubstring("runn.csv:" + std::to_string(run + 1)) &&
+                          ContainsSubstring("unknown header field 'runn'"));
 }
 
 TEST_CASE("a ring table naming a deck of another kit, corner or setting is refused, naming its line",

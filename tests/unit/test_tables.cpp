@@ -2,6 +2,7 @@
 #include "kit/kit.hpp"
 #include "study/characterise.hpp"
 #include "study/estimate.hpp"
+#include "study/fields.hpp"
 #include "study/recovery.hpp"
 #include "study/rings.hpp"
 #include "study/table.hpp"
@@ -370,6 +371,66 @@ TEST_CASE("an unknown header field is refused, naming its line", "[tables]") {
                           ContainsSubstring(at_line("unknown_field.csv", 5)) &&
                               ContainsSubstring("unknown header field"));
     }
+}
+
+TEST_CASE("the shared header reader refuses an unknown key and reads a known one", "[tables]") {
+    std::string run, rings_run, note;
+    std::vector<std::pair<std::string, std::string>> decks;
+    TableHeader head;
+    head.fields = {{"run", &run}, {"rings run", &rings_run}};
+    head.decks = &decks;
+
+    // known keys, of one word and of two, a deck, and free comments
+    head.read("# run: case run", "case.csv:1", 1);
+    head.read("#rings run:case rings ", "case.csv:2", 2);
+    head.read("# deck: sky130/tt/nor3_1/default-1p/grid-p0 " + std::string(64, 'a'), "case.csv:3", 3);
+    head.read("# made by hand: nothing more", "case.csv:4", 4);
+    head.read("# Stage delays written by hand", "case.csv:5", 5);
+    head.read("#", "case.csv:6", 6);
+    CHECK(run == "case run");
+    CHECK(rings_run == "case rings");
+    CHECK(head.lines.at("rings run") == 2);
+    REQUIRE(decks.size() == 1);
+    CHECK(head.deck_lines == std::vector<int>{3});
+
+    // a misspelt or unknown key of one word, a second field and a deck line where the table has none
+    for (const auto& [line, key] : std::vector<std::pair<std::string, std::string>>{{"# runn: case run", "runn"},
+                                                                                     {"#runn:case run", "runn"},
+                                                                                     {"# Run: case run", "Run"},
+                                                                                     {"# note: by hand", "note"}}) {
+        INFO("line " << line);
+        CHECK_THROWS_WITH(head.read(line, "case.csv:7", 7),
+                          ContainsSubstring("case.csv:7: unknown header field '" + key + "'"));
+    }
+    CHECK_THROWS_WITH(head.read("# run: again", "case.csv:8", 8), ContainsSubstring("case.csv:8: a second run field"));
+    TableHeader no_decks;
+    no_decks.fields = {{"run", &note}};
+    CHECK_THROWS_WITH(no_decks.read("# deck: a " + std::string(64, 'a'), "case.csv:9", 9),
+                      ContainsSubstring("case.csv:9: unknown header field 'deck'"));
+
+    // where every line is a key, a comment or a misspelt key of two words is refused too
+    TableHeader strict;
+    strict.fields = {{"rings run", &note}};
+    strict.comments = false;
+    CHECK_THROWS_WITH(strict.read("# made by hand", "case.csv:10", 10), ContainsSubstring("case.csv:10"));
+    CHECK_THROWS_WITH(strict.read("# rings runn: case", "case.csv:11", 11),
+                      ContainsSubstring("case.csv:11: unknown header field 'rings runn'"));
+    strict.read("# rings run: case", "case.csv:12", 12);
+    CHECK(note == "case");
+}
+
+TEST_CASE("a chain table with a misspelt key is refused, and its known keys read", "[tables]") {
+    auto lines = nor_lines_with_decks();
+    size_t run = first_line_starting(lines, "# run:");
+    DelayTable known = read_table(write_lines("known_run.csv", lines), "sky130", "tt", "nor3_1");
+    CHECK(known.run == "synthetic surfaces");
+    CHECK(known.tolerance == synthetic_chain_setting);
+
+    auto misspelt = lines;
+    misspelt[run] = "# runn: synthetic surfaces";
+    CHECK_THROWS_WITH(read_table(write_lines("runn.csv", misspelt), "sky130", "tt", "nor3_1"),
+                      ContainsSubstring(at_line("runn.csv", run)) &&
+                          ContainsSubstring("unknown header field 'runn'"));
 }
 
 TEST_CASE("a deck of another kit, corner, setting or cell is refused, naming its line", "[tables]") {

@@ -332,7 +332,7 @@ splits the same way and reads every piece from the cache.
 | command | does |
 |---|---|
 | `shift-lens characterise --kit K [--cells a,b] [--results DIR]` | runs the fit-grid and off-grid decks and writes one table a cell |
-| `shift-lens chip --kit K --dvtn N --dvtp P -o FILE [--form ring] [--stages N] [--frequencies]` | simulates a die at those shifts as chains (160 stages by default, at the kept setting) or rings (length 21 by default, at the reference setting) and writes its path delays, or its ring frequencies |
+| `shift-lens chip --kit K --dvtn N --dvtp P -o FILE [--form ring] [--stages N] [--frequencies]` | simulates a die at those shifts as chains (160 stages by default, at the kept setting) or rings (length 21 by default, at the reference setting) and writes its path delays, or its ring frequencies, under the header line `# setting: NAME` |
 | `shift-lens rings --kit K [--cells a,b --lengths 21,41 --long-cells c,d -o FILE]` | simulates zero-shift rings at the reference setting (21, 41 and 81 stages, and 161 for the gated pairs' cells or the `--long-cells`) and writes `results/KIT/CORNER/rings.csv` and `reports/rings-KIT.md`; a part of the rings needs `-o`, so the committed table never loses rows by accident |
 | `shift-lens ring-estimates --kit K --cells a,b --lengths 21,161 [--points 30,-20]` | simulates rings of those lengths at each shift at the reference setting, estimates them with the committed zero-shift rings, and writes `results/KIT/CORNER/ring-estimates.csv` and `reports/ring-estimates-KIT.md` |
 | `shift-lens rings --study --kit K` | compares settling and measured periods and writes `reports/ring-study-KIT.md` |
@@ -361,16 +361,23 @@ its log. A cache entry whose points or measures differ from its deck's is an err
 Every output file is checked, and a failed write names its path.
 
 Path delays are CSV with the unit in the header, and each row names the path's form, a `chain` of
-N stages or a `ring` of length N with its enable:
+N stages or a `ring` of length N with its enable. The header line `# setting: NAME` names the
+simulator setting the dies ran at:
 
+    # setting: default-2p
     die,path,form,stages,delay_ps
     die-n20,nand4_1,chain,160,8986.290000
     die-n20,nor3_1,chain,160,14424.948000
 
-These two lines are what `shift-lens chip --kit sky130 --dvtn 20 --dvtp 0` wrote with the committed
+These two rows are what `shift-lens chip --kit sky130 --dvtn 20 --dvtp 0` wrote with the committed
 settings on 2026-12-20, and `shift-lens estimate` read them back as dVtn = 19.89 mV and
-dVtp = 0.04 mV. A file without the form column is refused, because a chain of 160 stages and a ring
-of 161 hold the same monitor cells but have different zero-shift delays. Ring frequencies are read
+dVtp = 0.04 mV; on 2026-12-21 it wrote the same rows under the setting line and read the same. A
+file without the form column is refused, because a chain of 160 stages and a ring of 161 hold the
+same monitor cells but have different zero-shift delays. A file without its setting is refused
+too, as is any other `# key:` line. `estimate` refuses a die whose setting is not that of its
+td_typ, the chain table's for a chain path and the zero-shift rings' for a ring path, and names
+both, because the step's bias cancels only within one setting (above). A die of both forms at one
+setting is therefore refused with simulated td_typ; `--typical die-average` compares no setting. Ring frequencies are read
 as well, with their unit (`frequency_hz`, `_khz`, `_mhz` or `_ghz`) in the header, and each becomes a
 lap of 1/(2f):
 
