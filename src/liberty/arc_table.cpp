@@ -59,7 +59,7 @@ std::vector<double> axis(const std::vector<ArcRow>& rows, double ArcRow::*member
 
 // Reads the comment and column lines of a table file and hands each data line to row
 template <typename Row>
-void read_file(const fs::path& file, const char* columns, TableHeader& head, std::vector<int>& deck_lines, Row row) {
+void read_file(const fs::path& file, const char* columns, TableHeader& head, Row row) {
     std::ifstream in(file);
     if (!in) throw TableError("cannot read the arc table " + file.string());
     std::string line;
@@ -71,9 +71,7 @@ void read_file(const fs::path& file, const char* columns, TableHeader& head, std
         if (!line.empty() && line.back() == '\r') line.pop_back();
         if (line.empty()) continue;
         if (line[0] == '#') {
-            const size_t decks = head.decks ? head.decks->size() : 0;
             head.read(line, where, number);
-            if (head.decks && head.decks->size() > decks) deck_lines.push_back(number);
             continue;
         }
         if (!header) {
@@ -155,10 +153,9 @@ ArcTable read_arc_table(const fs::path& results, const Kit& kit, const std::stri
                    {"run", &table.run},     {"library", &library},           {"rounds", &rounds},
                    {"midpoints", &midpoints}, {"missing", &missing}};
     head.decks = &table.decks;
-    std::vector<int> deck_lines;
     std::vector<int> row_lines;
     const std::set<std::string> pins(cell.inputs.begin(), cell.inputs.end());
-    read_file(arcs, arc_columns, head, deck_lines, [&](const std::vector<std::string>& fields, const std::string& where, int number) {
+    read_file(arcs, arc_columns, head, [&](const std::vector<std::string>& fields, const std::string& where, int number) {
         if (fields.size() != 3 + quantities.size())
             throw TableError(fmt::format("{}: expected {} fields, found {}", where, 3 + quantities.size(), fields.size()));
         ArcRow row;
@@ -205,7 +202,7 @@ ArcTable read_arc_table(const fs::path& results, const Kit& kit, const std::stri
         const auto parts = split_fields(table.decks[k].first, '/');
         if (parts.size() < 4 || parts[0] != kit.name || parts[1] != corner || parts[2] != cell.subckt)
             throw TableError(fmt::format("{}:{}: the deck {} is not a deck of {} on {} at {}", arcs.string(),
-                                         deck_lines.at(k), table.decks[k].first, cell.subckt, kit.name, corner));
+                                         head.deck_lines.at(k), table.decks[k].first, cell.subckt, kit.name, corner));
     }
 
     // Every pin at every point of the grid, once
@@ -235,10 +232,9 @@ ArcTable read_arc_table(const fs::path& results, const Kit& kit, const std::stri
     TableHeader states_head;
     states_head.fields = {{"kit", &leakage_head.kit}, {"corner", &leakage_head.corner}, {"cell", &leakage_head.cell},
                           {"run", &leakage_head.run}};
-    std::vector<int> no_decks;
     std::map<std::string, LeakageState> read_states;
     std::map<std::string, std::string> state_lines;
-    read_file(leakage, leakage_columns, states_head, no_decks,
+    read_file(leakage, leakage_columns, states_head,
               [&](const std::vector<std::string>& fields, const std::string& where, int) {
                   if (fields.size() != 3) throw TableError(fmt::format("{}: expected 3 fields, found {}", where, fields.size()));
                   if (read_states.count(fields[0]))

@@ -1,7 +1,7 @@
 // Path delays of dies, as CSV, and ring frequencies
 #include "study/delays.hpp"
 
-#include "study/fields.hpp"
+#include "table/fields.hpp"
 #include "table/error.hpp"
 
 #include <fmt/format.h>

@@ -2,7 +2,7 @@
 #include "kit/kit.hpp"
 #include "study/characterise.hpp"
 #include "study/estimate.hpp"
-#include "study/fields.hpp"
+#include "table/fields.hpp"
 #include "study/recovery.hpp"
 #include "study/rings.hpp"
 #include "study/table.hpp"
