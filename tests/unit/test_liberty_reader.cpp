@@ -3,16 +3,20 @@
 #include "liberty/reader.hpp"
 
 #include "failures.hpp"
+#include "synthetic.hpp"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
 #include <chrono>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <string>
+#include <vector>
 
 using namespace shiftlens;
 using namespace shiftlens::testing;
@@ -54,6 +58,51 @@ std::string area_error(const fs::path& lef, const std::string& macro) {
 void check_unit(const LibertyUnit& unit, double scale, const std::string& symbol) {
     CHECK(unit.scale == scale);
     CHECK(unit.unit == symbol);
+}
+
+// A complete header inside an open library group, on lines 1 to 19, so that a tail begins on line 20
+const std::string open_header = "library (ends_in_tail) {\n"
+                                "  delay_model : table_lookup;\n"
+                                "  time_unit : 1ns;\n"
+                                "  voltage_unit : 1V;\n"
+                                "  current_unit : 1mA;\n"
+                                "  capacitive_load_unit (1, pf);\n"
+                                "  leakage_power_unit : 1nW;\n"
+                                "  pulling_resistance_unit : 1kohm;\n"
+                                "  input_threshold_pct_rise : 50;\n"
+                                "  input_threshold_pct_fall : 50;\n"
+                                "  output_threshold_pct_rise : 50;\n"
+                                "  output_threshold_pct_fall : 50;\n"
+                                "  slew_lower_threshold_pct_rise : 20;\n"
+                                "  slew_lower_threshold_pct_fall : 20;\n"
+                                "  slew_upper_threshold_pct_rise : 80;\n"
+                                "  slew_upper_threshold_pct_fall : 80;\n"
+                                "  slew_derate_from_library : 1;\n"
+                                "  nom_process : 1;\n"
+                                "  nom_temperature : 25;\n";
+
+// A text that the file ends with, exactly as written, and the error it must give
+struct Ending {
+    std::string what;
+    std::string tail;     // follows open_header, with no newline added
+    int line;             // of the error
+    std::string message;  // after "file:line: "
+};
+
+// Writes each ending after the open header and requires both readers to fail with its message
+void check_endings(const std::string& group, const std::vector<Ending>& endings) {
+    const fs::path folder = scratch_folder("liberty-reader", group);
+    REQUIRE(std::count(open_header.begin(), open_header.end(), '\n') == 19);
+    for (size_t k = 0; k < endings.size(); ++k) {
+        const Ending& ending = endings[k];
+        INFO("the file ends " << ending.what);
+        const fs::path file = folder / ("ending-" + std::to_string(k) + ".lib");
+        std::ofstream(file, std::ios::binary) << open_header << ending.tail;
+        REQUIRE(fs::file_size(file) == open_header.size() + ending.tail.size());
+        const std::string expected = file.string() + ":" + std::to_string(ending.line) + ": " + ending.message;
+        CHECK_THAT(header_error(file), ContainsSubstring(expected));
+        CHECK_THAT(span_error(file, "nokit_inv"), ContainsSubstring(expected));
+    }
 }
 
 }  // namespace
@@ -214,6 +263,72 @@ TEST_CASE("liberty reader: a backslash before a colon on the same line fails nam
     const std::string expected = file.string() + ":21: a backslash before ':', which does not end the line";
     CHECK_THAT(header_error(file), ContainsSubstring(expected));
     CHECK_THAT(span_error(file, "nokit_inv"), ContainsSubstring(expected));
+}
+
+// Each text below ends the file exactly, with no newline after it, so that a read past the last
+// character shows under the sanitizers and the libstdc++ assertions
+
+TEST_CASE("liberty reader: a file that ends inside a quoted string fails naming the string's line",
+          "[liberty_reader]") {
+    const std::string unclosed = "a string that is never closed";
+    check_endings("quoted", {
+        {"right after an opening quote", "  nom_voltage : \"", 20, unclosed},
+        {"inside a string", "  nom_voltage : \"1.8", 20, unclosed},
+        {"right after a backslash in a string", "  nom_voltage : \"1.8\\", 20, unclosed},
+        {"right after a string's only character, a backslash", "  nom_voltage : \"\\", 20, unclosed},
+        {"after a quote escaped by a backslash", "  nom_voltage : \"1.8\\\"", 20, unclosed},
+        {"after an escaped backslash", "  nom_voltage : \"1.8\\\\", 20, unclosed},
+        {"on the line after a backslash and newline in a string", "  nom_voltage : \"1.8\\\n", 20, unclosed},
+        {"in a string of two lines", "  nom_voltage : \"1.8\n  2.0", 20, unclosed},
+        {"in a string after the library group", "}\n\"note\\", 21, unclosed},
+        {"after a closed string without its ';'", "  nom_voltage : \"1.8\"", 20,
+         "nom_voltage of line 20 should end with ';', not the end of the file"},
+        {"after a closed string after the library group", "}\n\"note\"", 21,
+         "\"note\" follows the library group of line 1, which must end the file"},
+    });
+}
+
+TEST_CASE("liberty reader: a file that ends at or inside a comment fails naming its line", "[liberty_reader]") {
+    const std::string unclosed = "a comment that is never closed";
+    check_endings("comment", {
+        {"after a slash that might open a comment", "  /", 20,
+         "/ should be followed by ':' or '(', not the end of the file"},
+        {"after a slash in a value", "  nom_voltage : 1.8 /", 20,
+         "nom_voltage of line 20 should end with ';', not the end of the file"},
+        {"right after a comment's opening", "  /*", 20, unclosed},
+        {"inside a comment", "  /* note", 20, unclosed},
+        {"after a comment's star", "  /* note *", 20, unclosed},
+        {"inside a comment of two lines", "  /* note\n  more", 20, unclosed},
+        {"in a comment after a value", "  nom_voltage : 1.8; /* note", 20, unclosed},
+        {"in a comment after the library group", "}\n/* note", 21, unclosed},
+        {"in a comment after a string of two lines", "  nom_voltage : \"1.8\n  2.0\";\n  /* note", 22,
+         unclosed},
+        {"in a comment after a string continued by a backslash", "  nom_voltage : \"1.8\\\n  2.0\";\n  /* note", 22,
+         unclosed},
+        {"after a closed comment inside the library group", "  /* note */", 20,
+         "the file ends inside the library group of line 1"},
+        {"after a closed comment of two lines", "  /* note\n  more */", 21,
+         "the file ends inside the library group of line 1"},
+    });
+}
+
+TEST_CASE("liberty reader: a file that ends after a backslash or in a statement fails naming what is missing",
+          "[liberty_reader]") {
+    const std::string backslash = "a backslash at the end of the file, with no line after it";
+    check_endings("statement", {
+        {"right after a backslash", "  nom_voltage : 1.8;\\", 20, backslash},
+        {"after a backslash and blanks", "  nom_voltage : 1.8;\\ \t\r", 20, backslash},
+        {"on the line after a backslash and newline", "  nom_voltage : 1.8;\\\n", 21,
+         "the file ends inside the library group of line 1"},
+        {"after an attribute's name", "  nom_voltage", 20,
+         "nom_voltage should be followed by ':' or '(', not the end of the file"},
+        {"after an attribute's colon", "  nom_voltage :", 20,
+         "nom_voltage of line 20 should end with ';', not the end of the file"},
+        {"inside a complex attribute's arguments", "  unit_pair (1, pf", 20,
+         "the arguments of unit_pair should end with ')', not the end of the file"},
+        {"after a complex attribute's arguments", "  unit_pair (1, pf)", 20,
+         "unit_pair (...) should be followed by ';' or '{', not the end of the file"},
+    });
 }
 
 TEST_CASE("liberty reader: a missing file fails naming it", "[liberty_reader]") {

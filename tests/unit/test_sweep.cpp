@@ -310,6 +310,16 @@ TEST_CASE("lengthened pairs reach 161 on the longer path and keep an inverting c
     CHECK_THROWS_AS(lengthened(1, true, 21, true), std::invalid_argument);
 }
 
+TEST_CASE("lengthened takes a ring of 2 on either side and refuses one of 1", "[sweep]") {
+    // 2 is the shortest length with a stage: beside 5, the factor 160 / (5 - 1) = 40 makes it 1 + 40
+    CHECK(lengthened(2, false, 5, true) == std::make_pair(41, 161));
+    CHECK(lengthened(5, true, 2, false) == std::make_pair(161, 41));
+    CHECK(lengthened(2, false, 2, false) == std::make_pair(161, 161));
+    CHECK_THROWS_AS(lengthened(1, false, 21, true), std::invalid_argument);
+    CHECK_THROWS_AS(lengthened(21, true, 1, false), std::invalid_argument);
+    CHECK_THROWS_AS(lengthened(1, false, 1, false), std::invalid_argument);
+}
+
 TEST_CASE("the pending list must hold exactly the sweep's misses with their figures", "[sweep]") {
     fs::path folder = scratch_folder("sweep", "pending");
     RankOutput ranked;
