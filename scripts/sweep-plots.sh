@@ -34,7 +34,7 @@ if [ -n "${SWEEP_PLOTS_WORK:-}" ]; then
     work=$SWEEP_PLOTS_WORK
     mkdir -p "$work"
 else
-    work=$(mktemp -d /tmp/sweep-plots.XXXXXX)
+    work=$(mktemp -d "${TMPDIR:-/tmp}/sweep-plots.XXXXXX")
     trap 'rm -rf "$work"' EXIT
 fi
 

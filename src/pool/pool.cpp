@@ -167,12 +167,22 @@ long count_time_points(const std::string& log) {
 }
 
 std::string ngspice_version(const std::string& ngspice) {
-    fs::path folder = fs::temp_directory_path() / ("shift-lens-version-" + std::to_string(getpid()));
-    fs::create_directories(folder);
+    // a folder of this call alone, removed on every way out
+    std::string pattern = (fs::temp_directory_path() / "shift-lens-version-XXXXXX").string();
+    if (!mkdtemp(pattern.data()))
+        throw JobError("cannot make a folder for 'ngspice -v' in the temporary folder: " +
+                       std::string(std::strerror(errno)));
+    struct Removed {
+        fs::path folder;
+        ~Removed() {
+            std::error_code ignored;
+            fs::remove_all(folder, ignored);
+        }
+    } removed{pattern};
+    const fs::path& folder = removed.folder;
     fs::path log = folder / "version.log";
     int status = spawn({ngspice, "-v"}, folder, log, {});
     std::string text = read_file(log);
-    fs::remove_all(folder);
     if (status != 0 || text.find("ngspice") == std::string::npos)
         throw JobError("cannot run '" + ngspice + " -v' (exit " + std::to_string(status) + "): " + tail(text, 5));
     return text;

@@ -59,6 +59,8 @@ fi
 
 scratch=$(mktemp -d "${TMPDIR:-/tmp}/map_and_time.XXXXXX") || fail tools "cannot make a scratch folder"
 trap 'rm -rf "$scratch"' EXIT
+# Yosys keeps its merged-library cache (yosys-liberty-scl-cache) in the temporary folder; keep it here
+export TMPDIR=$scratch
 
 # Read the library in Yosys as the proof does
 echo "step library: reading $liberty for kit $kit"

@@ -2,6 +2,7 @@
 #pragma once
 
 #include "pool/pool.hpp"
+#include "scratch.hpp"
 #include "study/delays.hpp"
 #include "study/rings.hpp"
 #include "study/table.hpp"
@@ -9,19 +10,9 @@
 #include <filesystem>
 #include <iostream>
 #include <string>
-#include <unistd.h>
 #include <vector>
 
 namespace shiftlens::testing {
-
-// An empty folder of this test process under the system's temporary folder
-inline std::filesystem::path scratch_folder(const std::string& group, const std::string& name) {
-    std::filesystem::path folder =
-        std::filesystem::temp_directory_path() / ("shift-lens-" + group + "-" + std::to_string(getpid())) / name;
-    std::filesystem::remove_all(folder);
-    std::filesystem::create_directories(folder);
-    return folder;
-}
 
 // A pool of two workers with its run folders and cache in folder, reporting to standard output
 inline Pool scratch_pool(const std::filesystem::path& folder) {
@@ -63,8 +54,7 @@ inline DelayTable synthetic(const std::string& cell, double (*stage)(double, dou
 
 // A results folder of its own for each test process, holding the two synthetic sky130 tables
 inline std::filesystem::path synthetic_results(const std::string& name = "synthetic") {
-    std::filesystem::path folder =
-        std::filesystem::temp_directory_path() / ("shift-lens-" + name + "-" + std::to_string(getpid()));
+    std::filesystem::path folder = process_folder() / name;
     write_table(table_path(folder, "sky130", "tt", "nand4_1"), synthetic("nand4_1", nand_stage));
     write_table(table_path(folder, "sky130", "tt", "nor3_1"), synthetic("nor3_1", nor_stage));
     write_table(table_path(folder, "sky130", "tt", "nand2_1"), synthetic("nand2_1", enable_stage));

@@ -7,7 +7,9 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <cstdlib>
 #include <fstream>
+#include <thread>
 #include <unistd.h>
 
 using namespace shiftlens;
@@ -247,4 +249,39 @@ TEST_CASE("a cache entry that does not answer its job is an error", "[cache][ngs
 TEST_CASE("time points are summed over a run's analyses", "[cache]") {
     CHECK(count_time_points("No. of Data Rows : 4366\nmore\nNo. of Data Rows : 34\n") == 4400);
     CHECK(count_time_points("no analysis ran\n") == 0);
+}
+
+TEST_CASE("the ngspice version probe removes its folder, run or failed", "[cache][ngspice]") {
+    const fs::path folder = scratch("version-probe");
+    const char* saved = std::getenv("TMPDIR");
+    const std::string before = saved ? saved : "";
+    setenv("TMPDIR", folder.c_str(), 1);
+    std::string text, failure;
+    try {
+        text = ngspice_version();
+        ngspice_version("false");
+    } catch (const JobError& problem) {
+        failure = problem.what();
+    }
+    // two probes at once each have a folder of their own
+    std::vector<std::string> answers(4);
+    std::vector<std::thread> probes;
+    for (auto& answer : answers)
+        probes.emplace_back([&answer] {
+            try {
+                answer = ngspice_version();
+            } catch (const JobError& problem) {
+                answer = problem.what();
+            }
+        });
+    for (auto& probe : probes) probe.join();
+    if (saved)
+        setenv("TMPDIR", before.c_str(), 1);
+    else
+        unsetenv("TMPDIR");
+
+    CHECK_THAT(text, ContainsSubstring("ngspice"));
+    CHECK_THAT(failure, ContainsSubstring("cannot run 'false -v'"));
+    for (const auto& answer : answers) CHECK(answer == text);
+    CHECK(fs::is_empty(folder));
 }

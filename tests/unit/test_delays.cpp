@@ -4,6 +4,7 @@
 #include "study/recovery.hpp"
 #include "study/table.hpp"
 #include "study/tolerance.hpp"
+#include "scratch.hpp"
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
@@ -12,7 +13,6 @@
 #include <cmath>
 #include <fstream>
 #include <limits>
-#include <unistd.h>
 
 using namespace shiftlens;
 namespace fs = std::filesystem;
@@ -21,7 +21,7 @@ using Catch::Matchers::ContainsSubstring;
 namespace {
 
 fs::path write_case(const std::string& name, const std::string& text) {
-    fs::path folder = fs::temp_directory_path() / ("shift-lens-test-" + std::to_string(getpid()));
+    fs::path folder = testing::process_folder() / "delays";
     fs::create_directories(folder);
     fs::path file = folder / name;
     std::ofstream(file) << text;

@@ -3,6 +3,7 @@
 #include "kit/kit.hpp"
 #include "netlist/netlist.hpp"
 #include "pool/pool.hpp"
+#include "scratch.hpp"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/generators/catch_generators.hpp>
@@ -17,8 +18,6 @@
 #include <regex>
 #include <sstream>
 #include <stdexcept>
-#include <system_error>
-#include <unistd.h>
 
 using namespace shiftlens;
 namespace fs = std::filesystem;
@@ -234,7 +233,7 @@ TEST_CASE("shift size: at dVtn = 20 mV and dVtp = -30 mV an inv_1 operating poin
     job.points = 1;
 
     // run it without the cache
-    fs::path folder = fs::temp_directory_path() / ("shift-lens-shift-size-" + std::to_string(getpid())) / kit_name;
+    fs::path folder = testing::process_folder() / "shift-size" / kit_name;
     PoolOptions options;
     options.jobs = 1;
     options.use_cache = false;
@@ -254,11 +253,4 @@ TEST_CASE("shift size: at dVtn = 20 mV and dVtp = -30 mV an inv_1 operating poin
     const double n_error = std::abs(n_drop - 0.020), p_error = std::abs(p_rise + 0.030);
     CHECK(n_error < 1e-6);
     CHECK(p_error < 1e-6);
-
-    // keep the run folder of a failure
-    if (n_error < 1e-6 && p_error < 1e-6) {
-        fs::remove_all(folder);
-        std::error_code busy;
-        fs::remove(folder.parent_path(), busy);
-    }
 }

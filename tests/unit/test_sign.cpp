@@ -2,13 +2,13 @@
 #include "deck/chain.hpp"
 #include "kit/kit.hpp"
 #include "pool/pool.hpp"
+#include "scratch.hpp"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/generators/catch_generators.hpp>
 
 #include <cmath>
 #include <iostream>
-#include <unistd.h>
 
 using namespace shiftlens;
 namespace fs = std::filesystem;
@@ -18,7 +18,7 @@ TEST_CASE("a positive dVtn slows the falling output edge, a positive dVtp the ri
     Kit kit = load_kit(kit_name, default_kits_dir());
     const MonitorCell& inverter = kit.cell(kit.inverter);
 
-    fs::path folder = fs::temp_directory_path() / ("shift-lens-sign-" + std::to_string(getpid())) / kit_name;
+    fs::path folder = testing::process_folder() / "sign" / kit_name;
     PoolOptions options;
     options.jobs = 1;
     options.use_cache = false;

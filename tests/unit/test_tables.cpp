@@ -15,7 +15,6 @@
 
 #include <fstream>
 #include <iterator>
-#include <unistd.h>
 
 using namespace shiftlens;
 using namespace shiftlens::testing;
@@ -25,7 +24,7 @@ using Catch::Matchers::ContainsSubstring;
 namespace {
 
 fs::path case_folder() {
-    fs::path folder = fs::temp_directory_path() / ("shift-lens-tables-" + std::to_string(getpid()));
+    fs::path folder = process_folder() / "tables";
     fs::create_directories(folder);
     return folder;
 }
