@@ -52,7 +52,8 @@ rm -rf "$SHIFTLENS_CACHE"
 mkdir -p "$SHIFTLENS_CACHE"
 echo "test-cache: $SHIFTLENS_CACHE, emptied"
 
-step "unit tests" ctest --test-dir build --output-on-failure -j "$(nproc)"
+step "unit tests, each removing its own folders" \
+    bash tests/cli/left_folders.sh build/test-tmp ctest --test-dir build --output-on-failure -j "$(nproc)"
 
 # Build the unit tests with ASan and UBSan in build/sanitize and run them all. The libstdc++
 # assertions are on because ASan cannot see a read of a string's terminating zero. Reports go
@@ -71,7 +72,7 @@ sanitized_unit_tests() {
     mkdir -p "$reports"
     ASAN_OPTIONS="detect_leaks=1:log_path=$reports/asan" \
         UBSAN_OPTIONS="halt_on_error=1:print_stacktrace=1:log_path=$reports/ubsan" \
-        ctest --test-dir "$folder" --output-on-failure -j "$(nproc)"
+        bash tests/cli/left_folders.sh "$folder/test-tmp" ctest --test-dir "$folder" --output-on-failure -j "$(nproc)"
     local status=$?
 
     # Fail on any report

@@ -197,12 +197,12 @@ ArcTable read_arc_table(const fs::path& results, const Kit& kit, const std::stri
     if (!table.written && table.misses == 0)
         throw TableError(fmt::format("{}: a cell left out of the library has no midpoint missing", arcs.string()));
 
-    // Every deck is one of this cell's, by KIT/CORNER/SUBCKT/NAME
+    // Every deck is one of this cell's, by KIT/CORNER/CELL/NAME
     for (size_t k = 0; k < table.decks.size(); ++k) {
         const auto parts = split_fields(table.decks[k].first, '/');
-        if (parts.size() < 4 || parts[0] != kit.name || parts[1] != corner || parts[2] != cell.subckt)
+        if (parts.size() < 4 || parts[0] != kit.name || parts[1] != corner || parts[2] != cell.name)
             throw TableError(fmt::format("{}:{}: the deck {} is not a deck of {} on {} at {}", arcs.string(),
-                                         head.deck_lines.at(k), table.decks[k].first, cell.subckt, kit.name, corner));
+                                         head.deck_lines.at(k), table.decks[k].first, cell.name, kit.name, corner));
     }
 
     // Every pin at every point of the grid, once
@@ -307,7 +307,7 @@ Scales scales(const Kit& kit, const std::string& corner) {
 }
 
 std::string sample_name(const Kit& kit, const std::string& corner, const MonitorCell& cell, const std::string& pin) {
-    return fmt::format("{}/{}/{}/{}/sample", kit.name, corner, cell.subckt, pin);
+    return fmt::format("{}/{}/{}/{}/sample", kit.name, corner, cell.name, pin);
 }
 
 }  // namespace
@@ -321,7 +321,7 @@ std::vector<Job> sample_jobs(const Kit& kit, const std::string& corner, const Ar
     std::vector<Job> jobs;
     for (const auto& pin : cell.inputs)
         jobs.push_back(arc_job(kit, cell, pin, corner, scale.levels, points, sample_name(kit, corner, cell, pin)));
-    jobs.push_back(leakage_job(kit, cell, corner, fmt::format("{}/{}/{}/leakage", kit.name, corner, cell.subckt)));
+    jobs.push_back(leakage_job(kit, cell, corner, fmt::format("{}/{}/{}/leakage", kit.name, corner, cell.name)));
     return jobs;
 }
 

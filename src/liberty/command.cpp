@@ -54,6 +54,12 @@ std::vector<std::string> stale_decks(const Kit& kit, const std::string& corner, 
 
 std::string value_text(double value, const std::string& unit) { return fmt::format("{:.7g} {}", value, unit); }
 
+// Where a sample value lies: a pin and its grid point, or a leakage state
+std::string place(const SampleValue& value) {
+    if (value.quantity == "leakage_power" || value.quantity == "output_level") return "state " + value.pin;
+    return fmt::format("pin {} at ({:.6g}, {:.6g})", value.pin, value.transition, value.load);
+}
+
 }  // namespace
 
 int liberty_command(const LibertyRequest& request, std::ostream& out) {
@@ -171,26 +177,24 @@ int liberty_command(const LibertyRequest& request, std::ostream& out) {
         const std::vector<JobResult> own(results.begin() + first[t], results.begin() + first[t] + count);
         const auto compared = compare_sample(kit, request.corner, tables[t], own);
         const SampleValue* worst = worst_value(compared);
-        out << fmt::format("sample: {} {}: {} values, worst {:.4f} % ({} of {} at ({:.6g}, {:.6g}))\n", kit.name,
-                           tables[t].cell, compared.size(), 100 * worst->relative(), worst->quantity, worst->pin,
-                           worst->transition, worst->load);
+        out << fmt::format("sample: {} {}: {} values, the worst {:.2g} % off ({} of {})\n", kit.name, tables[t].cell,
+                           compared.size(), 100 * worst->relative(), worst->quantity, place(*worst));
         for (const auto& value : compared) {
             ++values;
             if (value.error() <= 1) continue;
             ++missed;
-            out << fmt::format("FAIL: a fresh arc value of {} {} at ({:.6g}, {:.6g}) misses its table: {} {} against {} "
-                               "committed ({:.3f} %, bound {:g} %)\n",
-                               value.cell, value.pin, value.transition, value.load, value.quantity,
-                               value_text(value.fresh, value.unit), value_text(value.committed, value.unit),
-                               100 * value.relative(), 100 * sample_relative);
+            out << fmt::format("FAIL: a fresh arc value of {} {} misses its table: {} {} against {} committed ({:.3f} %, "
+                               "bound {:g} %)\n",
+                               value.cell, place(value), value.quantity, value_text(value.fresh, value.unit),
+                               value_text(value.committed, value.unit), 100 * value.relative(), 100 * sample_relative);
         }
         every.insert(every.end(), compared.begin(), compared.end());
     }
     const SampleValue* worst = worst_value(every);
     out << cost_line(kit.name, spent, false);
-    out << fmt::format("liberty_sample: kit={} cells={} decks={} values={} misses={} worst_pct={:.4f} worst={}/{}/{}\n",
+    out << fmt::format("liberty_sample: kit={} cells={} decks={} values={} misses={} worst_pct={:.2g} worst=\"{} {} {}\"\n",
                        kit.name, tables.size(), jobs.size(), values, missed, worst ? 100 * worst->relative() : 0.0,
-                       worst ? worst->cell : "-", worst ? worst->pin : "-", worst ? worst->quantity : "-");
+                       worst ? worst->cell : "-", worst ? worst->quantity : "-", worst ? place(*worst) : "-");
     return missed > 0 ? 1 : status;
 }
 

@@ -193,6 +193,7 @@ public:
         std::vector<std::thread> workers;
         for (auto& lane : lanes_) workers.emplace_back([this, &lane] { work(*lane); });
         for (auto& worker : workers) worker.join();
+        spent_.most_in_flight = most_overlapping(spans_);
         if (failure_) std::rethrow_exception(failure_);
     }
 
@@ -216,19 +217,24 @@ private:
             Deck* deck = *next;
             ready_.erase(next);
             ++running_;
-            spent_.most_in_flight = std::max(spent_.most_in_flight, running_);
             guard.unlock();
 
             JobResult result;
             std::exception_ptr problem;
+            const auto started = std::chrono::steady_clock::now();
             try {
                 result = lane.run({deck->job}).front();
             } catch (...) {
                 problem = std::current_exception();
             }
+            const auto ended = std::chrono::steady_clock::now();
 
             guard.lock();
             --running_;
+            // a deck read from the cache started no run
+            if (!problem && !result.cached)
+                spans_.emplace_back(std::chrono::duration<double>(started - origin_).count(),
+                                    std::chrono::duration<double>(ended - origin_).count());
             try {
                 if (problem) std::rethrow_exception(problem);
                 account(*deck, result);
@@ -245,10 +251,7 @@ private:
     }
 
     void account(const Deck& deck, const JobResult& result) {
-        spent_.decks += 1;
-        spent_.runs += deck.job.points;
-        spent_.cached += result.cached ? 1 : 0;
-        spent_.ngspice_seconds += result.cached ? 0.0 : result.seconds;
+        count_deck(spent_, deck.job, result);
         failed_ += result.ok ? 0 : 1;
         say(fmt::format("{}/{} decks done, {} cached, {} failed ({}{})", spent_.decks, issued_, spent_.cached, failed_,
                         result.name, result.ok ? "" : ", FAILED"));
@@ -292,17 +295,17 @@ private:
         if (wanted.empty()) throw std::logic_error(fmt::format("round {} of {} has no new points", round, state.cell->name));
         if (options_.per_point || round == 1) {
             for (const auto& pin : state.cell->inputs) {
-                const double point_cost = round == 1 ? 2.0 * state.devices
-                                                     : state.load_seconds + 2 * state.run_seconds.at(pin);
+                const double load = round == 1 ? 0.0 : state.load_seconds;
+                const double run = round == 1 ? state.devices : state.run_seconds.at(pin);
                 if (options_.per_point)
                     for (size_t k = 0; k < wanted.size(); ++k) {
                         Job job = arc_deck(state, pin, {wanted[k]}, fmt::format("{}/point{}", base(pin), k));
-                        job.cost = point_cost;
+                        job.cost = deck_cost(1, load, run);
                         added.push_back(&add(state, pin, {wanted[k]}, std::move(job)));
                     }
                 else {
                     Job job = arc_deck(state, pin, wanted, base(pin));
-                    job.cost = runs * point_cost / 2;
+                    job.cost = deck_cost(static_cast<int>(wanted.size()), load, run);
                     added.push_back(&add(state, pin, wanted, std::move(job)));
                 }
             }
@@ -322,7 +325,7 @@ private:
                     const std::string name =
                         pieces == 1 ? base(pin) : fmt::format("{}/part{}of{}", base(pin), ++part, pieces);
                     Job job = arc_deck(state, pin, points, name);
-                    job.cost = state.load_seconds + 2 * (last - first) * state.run_seconds.at(pin);
+                    job.cost = deck_cost(last - first, state.load_seconds, state.run_seconds.at(pin));
                     added.push_back(&add(state, pin, std::move(points), std::move(job)));
                 }
             }
@@ -330,7 +333,7 @@ private:
         if (round == 1) {
             Job job = leakage_job(kit, *state.cell, measure_.corner_name,
                                   fmt::format("{}/{}/{}/leakage", kit.name, measure_.corner_name, state.cell->name));
-            job.cost = static_cast<double>(job.points) * state.devices;
+            job.cost = leakage_cost(job.points, state.devices);
             added.push_back(&add(state, "", {}, std::move(job)));
         }
         state.outstanding = static_cast<int>(added.size());
@@ -408,6 +411,8 @@ private:
     std::vector<Deck*> ready_;
     long issued_ = 0;
     int running_ = 0;
+    const std::chrono::steady_clock::time_point origin_ = std::chrono::steady_clock::now();
+    std::vector<std::pair<double, double>> spans_;  // start and end of every deck that ran ngspice
     int failed_ = 0;
     std::exception_ptr failure_;
 };
@@ -507,6 +512,53 @@ std::vector<std::pair<int, int>> piece_ranges(int points, int pieces) {
         first += size;
     }
     return ranges;
+}
+
+bool centre_splits_transition(double low_load_edge, double high_load_edge, double low_transition_edge,
+                              double high_transition_edge) {
+    for (double error : {low_load_edge, high_load_edge, low_transition_edge, high_transition_edge})
+        if (std::isnan(error)) throw std::invalid_argument("an edge midpoint has no error to compare");
+    return std::max(low_load_edge, high_load_edge) >= std::max(low_transition_edge, high_transition_edge);
+}
+
+double deck_cost(int points, double load_seconds, double run_seconds) {
+    if (points < 1 || !(load_seconds >= 0) || !(run_seconds >= 0) || !std::isfinite(load_seconds) ||
+        !std::isfinite(run_seconds))
+        throw std::invalid_argument(fmt::format("no cost of a deck of {} points with a {} load and {} a run", points,
+                                                load_seconds, run_seconds));
+    return load_seconds + 2 * points * run_seconds;
+}
+
+double leakage_cost(int states, int devices) {
+    if (states < 1 || devices < 1)
+        throw std::invalid_argument(fmt::format("no cost of a leakage deck of {} states and {} devices", states, devices));
+    return static_cast<double>(states) * devices;
+}
+
+void count_deck(LibraryCost& cost, const Job& job, const JobResult& result) {
+    cost.decks += 1;
+    cost.runs += job.points;
+    cost.cached += result.cached ? 1 : 0;
+    cost.ngspice_seconds += result.cached ? 0.0 : result.seconds;
+}
+
+int most_overlapping(std::vector<std::pair<double, double>> spans) {
+    for (const auto& [start, end] : spans)
+        if (!(end >= start)) throw std::invalid_argument(fmt::format("a span from {} s to {} s", start, end));
+    std::vector<std::pair<double, int>> edges;
+    for (const auto& [start, end] : spans) {
+        edges.emplace_back(start, +1);
+        edges.emplace_back(end, -1);
+    }
+    // an end before a start at the same time, so that spans that only touch do not overlap
+    std::sort(edges.begin(), edges.end());
+    int open = 0;
+    int most = 0;
+    for (const auto& [time, step] : edges) {
+        open += step;
+        most = std::max(most, open);
+    }
+    return most;
 }
 
 bool starts_before(int round_a, double cost_a, int round_b, double cost_b) {

@@ -92,7 +92,7 @@ struct LibraryCost {
     int cached = 0;
     double wall_seconds = 0;
     double ngspice_seconds = 0;  // sum over every deck, as each run reported it
-    int most_in_flight = 0;      // most decks running at once
+    int most_in_flight = 0;      // most ngspice runs at once; a deck read from the cache starts none
 };
 
 // The first grid: count points spread evenly in log over [low, high]
@@ -126,6 +126,27 @@ int deck_pieces(double runs_seconds, double load_seconds, double share_seconds, 
 // The points of each piece as [first, last) ranges of consecutive points, their sizes differing by
 // at most one
 std::vector<std::pair<int, int>> piece_ranges(int points, int pieces);
+
+// Whether a cell centre that missed splits the transition axis rather than the load axis: it does
+// when the worse of its two edge midpoints on the load grid lines (the transition's midpoint at the
+// lower and the higher load) misses by at least as much as the worse of the two on the transition
+// grid lines. A std::invalid_argument for an error that is not a number.
+bool centre_splits_transition(double low_load_edge, double high_load_edge, double low_transition_edge,
+                              double high_transition_edge);
+
+// The cost that orders a deck of points of one pin among others: its model load and two runs a
+// point. A first round has no measured time, so it passes no load and the cell's devices as a
+// run's time, which grows with them. A std::invalid_argument for no points or a garbled time.
+double deck_cost(int points, double load_seconds, double run_seconds);
+// A leakage deck's cost in the first round's units: one operating point a state
+double leakage_cost(int states, int devices);
+
+// Adds a finished deck to the cost: one deck, its runs, and its ngspice time unless it was cached
+void count_deck(LibraryCost& cost, const Job& job, const JobResult& result);
+
+// The most spans (start, end) open at once; spans that only touch do not overlap. A
+// std::invalid_argument for a span that ends before it starts.
+int most_overlapping(std::vector<std::pair<double, double>> spans);
 
 // Whether a deck of round_a and cost_a starts before one of round_b and cost_b: the earlier
 // round first, then the costlier. Costs are compared only within a round.

@@ -1,13 +1,12 @@
 #!/usr/bin/env bash
-# Run a command with TMPDIR at a fresh empty folder, and fail, listing them, when it leaves anything there
+# Files a command leaves in its temporary folder
 # usage: left_folders.sh FOLDER COMMAND [ARGUMENTS...]
-# The folder is made or emptied first and given to the command as an absolute path, since ctest runs
-# each test in the build folder. The exit status is the command's, or 1 when it passed but left files.
 set -uo pipefail
 
 [ $# -ge 2 ] || { echo "usage: left_folders.sh FOLDER COMMAND [ARGUMENTS...]" >&2; exit 2; }
 folder=$1
 shift
+# Give the command an absolute TMPDIR, since ctest runs each test in the build folder
 mkdir -p "$folder" && folder=$(cd "$folder" && pwd -P) || { echo "left_folders: cannot make $1" >&2; exit 2; }
 case $folder in
     / | "$(cd ~ && pwd -P)" | "$(pwd -P)") echo "left_folders: will not empty $folder" >&2; exit 2 ;;
@@ -17,6 +16,7 @@ find "$folder" -mindepth 1 -maxdepth 1 -exec rm -rf {} + || { echo "left_folders
 TMPDIR=$folder "$@"
 status=$?
 
+# Fail a command that passed but left anything behind
 mapfile -t left < <(find "$folder" -mindepth 1 -maxdepth 1 | sort)
 if [ "${#left[@]}" -gt 0 ]; then
     echo "left_folders: ${#left[@]} left in the temporary folder $folder:"

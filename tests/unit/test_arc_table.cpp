@@ -227,9 +227,8 @@ TEST_CASE("arc tables: a header of another kit, corner or cell fails", "[arc-tab
     CHECK_THAT(read_error(folder), ContainsSubstring("its run is 'other arc values'"));
 
     folder = written("other-deck");
-    edit(arc_table_path(folder, "sky130", "tt", "nand2_1"), "sky130_fd_sc_hd__nand2_1/A/sample",
-         "sky130_fd_sc_hd__nor2_1/A/sample");
-    CHECK_THAT(read_error(folder), ContainsSubstring("is not a deck of sky130_fd_sc_hd__nand2_1"));
+    edit(arc_table_path(folder, "sky130", "tt", "nand2_1"), "tt/nand2_1/A/sample", "tt/nor2_1/A/sample");
+    CHECK_THAT(read_error(folder), ContainsSubstring("is not a deck of nand2_1 on sky130 at tt"));
 }
 
 TEST_CASE("arc tables: a missing, repeated or foreign state fails", "[arc-table]") {
@@ -370,4 +369,52 @@ TEST_CASE("worst_value: the value that misses by the most, in either order, and 
     CHECK(worst_value({large, same})->quantity == "rise_transition");
     CHECK(worst_value({same, large})->quantity == "cell_fall");
     CHECK(worst_value({}) == nullptr);
+}
+
+TEST_CASE("the sample of SG13G2 inv_1 simulated again equals its committed table, and a swapped or doubled value "
+          "misses",
+          "[arc-table][ngspice]") {
+    const Kit kit = load_kit("sg13g2", default_kits_dir());
+    const ArcTable committed = read_arc_table(source_dir() / "results", kit, "tt", "inv_1");
+    Pool pool = scratch_pool(scratch_folder("arc-table", "sample"));
+    const auto results = pool.run(sample_jobs(kit, "tt", committed));
+
+    // A second simulation of every sample value: equal to the table's seven digits
+    const auto fresh = compare_sample(kit, "tt", committed, results);
+    REQUIRE(fresh.size() == 3 * 8 + 2 * 2);
+    for (const auto& value : fresh) CHECK(value.relative() < 1e-6);
+
+    // The first point's rise and fall delays swapped, and its rise transition doubled
+    ArcTable planted = committed;
+    const auto first = arc_sample_points(committed).front();
+    for (auto& row : planted.rows)
+        if (row.transition == first.first && row.load == first.second) {
+            std::swap(row.values.cell_rise, row.values.cell_fall);
+            row.values.rise_transition *= 2;
+        }
+    std::vector<std::string> missed;
+    for (const auto& value : compare_sample(kit, "tt", planted, results))
+        if (value.error() > 1) {
+            missed.push_back(value.quantity);
+            std::cout << fmt::format("planted miss: {} {:.4g} against {:.4g}\n", value.quantity, value.fresh,
+                                     value.committed);
+        }
+    CHECK(missed == std::vector<std::string>{"cell_rise", "cell_fall", "rise_transition"});
+    for (const auto& value : compare_sample(kit, "tt", planted, results))
+        if (value.quantity == "rise_transition" && value.transition == first.first && value.load == first.second)
+            CHECK_THAT(value.relative(), WithinRel(0.5, 1e-6));
+}
+
+TEST_CASE("the sample fails on a deck of another cell's count or a failed deck", "[arc-table][ngspice]") {
+    const Kit kit = load_kit("sg13g2", default_kits_dir());
+    const ArcTable committed = read_arc_table(source_dir() / "results", kit, "tt", "inv_1");
+    Pool pool = scratch_pool(scratch_folder("arc-table", "sample-count"));
+    auto results = pool.run(sample_jobs(kit, "tt", committed));
+    auto shorter = results;
+    shorter.pop_back();
+    CHECK_THAT(error_of<TableError>([&] { compare_sample(kit, "tt", committed, shorter); }),
+               ContainsSubstring("gave 1 decks, not 2"));
+    results.front().ok = false;
+    results.front().error = "deck sg13g2/tt/inv_1/A/sample failed: planted";
+    CHECK_THAT(error_of<JobError>([&] { compare_sample(kit, "tt", committed, results); }), ContainsSubstring("planted"));
 }

@@ -1259,3 +1259,58 @@ TEST_CASE("starts_before: the earlier round first, then the costlier deck", "[li
     CHECK_FALSE(starts_before(3, 12.5, 3, 40.0));
     CHECK_FALSE(starts_before(2, 7.0, 2, 7.0));
 }
+
+TEST_CASE("centre_splits_transition: the axis whose worse edge midpoint misses more, in either order", "[liberty]") {
+    // the worse load-line edge, 3, beats the transition-line edges at 2, whichever load it lies on
+    CHECK(centre_splits_transition(1, 3, 2, 2));
+    CHECK(centre_splits_transition(3, 1, 2, 2));
+    // and loses to a worse transition-line edge, whichever transition it lies on
+    CHECK_FALSE(centre_splits_transition(2, 2, 1, 3));
+    CHECK_FALSE(centre_splits_transition(2, 2, 3, 1));
+    // equal: the transition axis
+    CHECK(centre_splits_transition(2, 1, 1, 2));
+    CHECK_THROWS_AS(centre_splits_transition(std::nan(""), 1, 1, 1), std::invalid_argument);
+}
+
+TEST_CASE("deck_cost: the model load and two runs a point, by hand", "[liberty]") {
+    CHECK(deck_cost(5, 3.0, 0.25) == 5.5);
+    // a first round: 5 points of two runs, each costing the cell's 12 devices
+    CHECK(deck_cost(5, 0, 12) == 120);
+    // more points, a dearer load or a dearer run start earlier
+    CHECK(deck_cost(6, 3.0, 0.25) > deck_cost(5, 3.0, 0.25));
+    CHECK(deck_cost(5, 3.5, 0.25) > deck_cost(5, 3.0, 0.25));
+    CHECK(deck_cost(5, 3.0, 0.3) > deck_cost(5, 3.0, 0.25));
+    CHECK_THROWS_AS(deck_cost(0, 1, 1), std::invalid_argument);
+    CHECK_THROWS_AS(deck_cost(1, -1, 1), std::invalid_argument);
+    CHECK_THROWS_AS(deck_cost(1, 1, std::nan("")), std::invalid_argument);
+    CHECK(leakage_cost(4, 8) == 32);
+    CHECK_THROWS_AS(leakage_cost(0, 8), std::invalid_argument);
+}
+
+TEST_CASE("count_deck: one deck, its runs, and ngspice time only for a deck that ran", "[liberty]") {
+    LibraryCost cost;
+    Job job;
+    job.points = 14;
+    JobResult ran;
+    ran.seconds = 2.5;
+    JobResult cached;
+    cached.cached = true;
+    cached.seconds = 7.0;
+    count_deck(cost, job, ran);
+    count_deck(cost, job, cached);
+    count_deck(cost, job, ran);
+    CHECK(cost.decks == 3);
+    CHECK(cost.runs == 42);
+    CHECK(cost.cached == 1);
+    CHECK(cost.ngspice_seconds == 5.0);
+}
+
+TEST_CASE("most_overlapping: the most spans open at once, touching spans apart", "[liberty]") {
+    CHECK(most_overlapping({}) == 0);
+    CHECK(most_overlapping({{0, 1}}) == 1);
+    CHECK(most_overlapping({{0, 1}, {1, 2}}) == 1);
+    CHECK(most_overlapping({{1, 2}, {0, 1}}) == 1);
+    CHECK(most_overlapping({{0, 3}, {1, 2}, {2.5, 4}}) == 2);
+    CHECK(most_overlapping({{2.5, 4}, {1, 2}, {0, 3}, {0.5, 1.5}}) == 3);
+    CHECK_THROWS_AS(most_overlapping({{2, 1}}), std::invalid_argument);
+}
