@@ -658,3 +658,151 @@ inside +/-50 mV from an 11 by 11 grid of starting points.
      - The report says that stage counts are multiplied and gives each lengthened path's change
        over the target.
      - The sweep reports' "Gated pairs on longer paths".
+
+Third review
+------------
+
+The landed main (90e86aa) was run on a clean clone with an empty HOME, the closing notes of the
+last three issues were read, and a random mutation draw (seed 20261222) ran over the code they
+added. The wire plan was revised and read by one reviewer, whose findings are W1 to W5. Each case
+below has its test or run, and no bound is looser than before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T8
+     - CI had not been run pinned to 2 cores since it took 14 min on 8. The clean-clone run of
+       90e86aa used 229 CPU-minutes, at least 119 min on 2 cores against CI's hard limit of 120
+       and the architecture's 60. The planted 10-90 % fault characterised its whole library again,
+       and each kit's library was characterised afresh (3290 and 1746 ngspice-seconds).
+     - high
+     - The libraries are written from committed arc tables (``results/KIT/tt/liberty/``), each
+       naming its run and its sample's decks with their keys. CI writes each library from them,
+       which ``[[rebuilt]]`` compares with the committed one, and simulates a fixed sample of each
+       table again (three points a pin and every leakage state, 17 decks a kit), every value
+       within 0.1 % of the table's. The 10-90 % fault is caught by that sample on its copy. Each
+       step of the test command prints its wall and CPU time.
+     - CLEAN_CLONE_RUNS
+   * - T9
+     - ``TableHeader::read`` skipped unknown keys for a caller that did not check them, and the
+       ring-estimate reader parsed its own header, so a misspelt key was read as absent.
+     - medium
+     - ``TableHeader::read``, now in the ``table`` room, refuses an unknown key itself, naming the
+       file and line, and every table reads its header through it: chain, ring and ring-estimate
+       tables, die files and the arc and leakage tables.
+     - ``test_tables``: "the shared header reader refuses an unknown key and reads a known one"
+       and "a chain table with a misspelt key is refused, and its known keys read";
+       ``test_rings``, ``test_ring_estimates`` and ``test_delays`` the same for theirs;
+       ``test_arc_table``: "arc tables: an unknown header field fails naming its line".
+   * - T10
+     - A ring die simulated at the kept setting was read against td_typ simulated at the reference
+       setting without a word, and ``chip`` wrote the setting only in a comment.
+     - medium
+     - Every die file names its setting (``# setting: NAME``). ``estimate`` refuses a ring die
+       whose setting differs from the zero-shift rings' and a chain die whose setting differs from
+       its chain table's, naming both, and a die file without the key. A die measured on silicon
+       names the setting ``silicon`` and is read only against td_typ at the reference setting.
+     - ``test_estimate``: "a ring die is read only against zero-shift rings of its own setting"
+       (both directions, a silicon die, and a die without a setting) and "a chain die is read only against chain
+       tables of its own setting"; ``test_delays``: "a die file names its setting, and one without
+       it or with a misspelt key is refused".
+   * - T11
+     - Nothing showed that a killed run loses no finished result.
+     - medium
+     - None was needed in the pool: a temporary entry is never read and a cut entry is refused
+       naming its file. The test proves it.
+     - ``test_resume``: "a pool run killed midway keeps what it finished, and a rerun equals an
+       uninterrupted run" (six RC decks, SIGKILL once three are cached and two wait on a gate file,
+       a planted half-written and an unrenamed entry, results equal to a fresh cache's) and "a
+       truncated cache entry is refused naming the file, never taken as a result or run again".
+   * - T12
+     - Every unit-test run left about 90 ``shift-lens-*`` folders in the temporary folder.
+     - low
+     - Each test process keeps its folders under one folder, which a Catch2 listener removes when
+       its tests end, failed or passed. The ngspice version probe makes and removes its own
+       folder. The test command runs the unit tests, plain and sanitized, with ``TMPDIR`` at an
+       empty folder and fails on anything left there (``tests/cli/left_folders.sh``).
+     - The test command's two unit-test steps; ``test_pool``: "the ngspice version probe removes
+       its folder, run or failed".
+   * - T13
+     - ``quoted()`` had no test of a string ending in a backslash at the end of the file.
+     - low
+     - Tests of every end of text inside a string, a comment or a statement. The reader needed no
+       change.
+     - ``test_liberty_reader``: "a file that ends inside a quoted string fails naming the string's
+       line" (11 cases), "a file that ends at or inside a comment fails naming its line" (12) and
+       "a file that ends after a backslash or in a statement fails naming what is missing" (7).
+   * - T14
+     - Five survivors of the draw: ``lengthened()`` with ``< 2`` made ``<= 2``; the refinement's
+       axis choice at a cell centre with ``std::max`` made ``std::min``; the dearest-first deck
+       cost with its sign changed or divided; the cost line's deck count run backwards.
+     - medium
+     - The axis choice, the deck costs and the deck count are free functions
+       (``centre_splits_transition``, ``deck_cost``, ``leakage_cost``, ``count_deck``) that the
+       refinement calls, each with a test.
+     - ``test_sweep``: "lengthened takes a ring of 2 on either side and refuses one of 1";
+       ``test_liberty``: "centre_splits_transition: the axis whose worse edge midpoint misses
+       more, in either order", "deck_cost: the model load and two runs a point, by hand" and
+       "count_deck: one deck, its runs, and ngspice time only for a deck that ran"; ``test_pool``:
+       "the costliest runs start first and results keep the jobs' order", which failed on seven
+       sign and divide mutants of the pool's order.
+   * - in flight
+     - ``LibraryCost::most_in_flight`` counted decks read from the cache as in flight
+       (``in_flight=2`` for a fully cached run).
+     - low
+     - The refinement keeps the start and end of every deck that ran ngspice, and the most of them
+       open at once is the figure. A deck read from the cache counts for nothing.
+     - ``test_liberty``: "most_overlapping: the most spans open at once, touching spans apart"; a
+       fully cached characterisation of both kits printed ``in_flight=0``.
+
+Findings of the reviewer of the revised wire plan. The wires are not built yet (``plan:wires``,
+``plan:magic``), so each finding waits for its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The pi model cannot meet 3 % under resistive shielding: sky130 met1, 0.14 um by 2 mm, 2 fF,
+       300 ohm driver, 20 ps ramp gives 8.38 ps at the driver's output into the ladder and 9.40 ps
+       into the pi (+12.2 %).
+     - high
+     - The pi is the load only where the wire's resistance is at most the driver's, the written
+       ladder elsewhere.
+     - Not built yet (wires, ``plan:wires``): gate segments on both sides of the domain.
+   * - W2
+     - A ladder sized at one driver fails at a stronger one (N = 2 at 5 kohm, 4.9 % slew miss at
+       100 ohm).
+     - high
+     - Size at a step with no driver resistance and no load; gate at the strongest and weakest
+       drivers.
+     - Not built yet (wires, ``plan:wires``): the ladder row at both drivers.
+   * - W3
+     - Pade fits of three or more poles break when the driver resistance dwarfs the wire's.
+     - high
+     - Two poles, one when a pole is not real and negative, the order reported per segment.
+     - Not built yet (wires, ``plan:wires``): a gate segment whose driver dwarfs its wire.
+   * - W4
+     - SG13G2's tech LEF holds the high-resistance sheet values, so a typical die would read -14 to
+       -24 % of resistance shift.
+     - high
+     - Typical sheet resistance from the typical ITF on SG13G2, capacitance from the tech LEF.
+     - Not built yet (wires, ``plan:wires``): the reader's test on SG13G2.
+   * - W5
+     - Every wire comparison shares the tech-file reader, and the 1000-times capacitance fault
+       changes both ladders alike.
+     - high
+     - Hand values from the files' numbers in unit tests per kit, a planted edge-counted-once
+       fault, and the wire fault named for the delay row.
+     - Not built yet (wires, ``plan:wires``, ``plan:faults:wire-capacitance``).

@@ -14,8 +14,8 @@ trap 'rm -f "$times_file"' EXIT
 cpu=0
 cpu_seconds() {
     times > "$times_file"
-    cpu=$(awk 'NR == 2 { split($1, user, /[ms]/); split($2, system, /[ms]/)
-                         printf "%d", user[1] * 60 + user[2] + system[1] * 60 + system[2] }' "$times_file")
+    cpu=$(awk 'NR == 2 { split($1, user, /[ms]/); split($2, kernel, /[ms]/)
+                         printf "%d", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' "$times_file")
 }
 
 # Run a step and print its wall and CPU time

@@ -35,6 +35,9 @@ struct PathDelay {
 // its setting one naming the file.
 std::vector<PathDelay> read_delays(const std::filesystem::path& file);
 
+// The setting a die file names when its delays were measured on silicon
+constexpr const char* measured_setting = "silicon";
+
 // The lap of a ring in ps from its frequency in Hz: half the period
 double lap_from_frequency_ps(double frequency_hz);
 

@@ -22,7 +22,8 @@ Typical typical_from_name(const std::string& name) {
 
 namespace {
 
-// A DelayFileError unless every die of the path ran at the setting of its td_typ
+// A DelayFileError unless every die of the path ran at the setting of its td_typ. A die measured
+// on silicon is read only against td_typ at the reference setting, which stands in for silicon.
 void check_setting(const std::vector<const PathDelay*>& rows, const std::string& setting, const std::string& source) {
     const std::string named = setting.empty() ? "no named setting" : setting;
     for (const PathDelay* row : rows) {
@@ -30,6 +31,7 @@ void check_setting(const std::vector<const PathDelay*>& rows, const std::string&
             throw DelayFileError(fmt::format("{}: die {} names no simulator setting, so it cannot be read against {}, "
                                              "which is at {}",
                                              row->where, row->die, source, named));
+        if (row->setting == measured_setting && setting == reference_tolerance().name) continue;
         if (row->setting != setting)
             throw DelayFileError(fmt::format("{}: die {} ran at the setting {}, but its td_typ, {}, is at {}: read it "
                                              "against a td_typ of its own setting",

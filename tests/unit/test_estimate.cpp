@@ -85,6 +85,12 @@ TEST_CASE("a ring die is read only against zero-shift rings of its own setting",
                       ContainsSubstring("die.csv:4: die r ran at the setting default-2p") &&
                           ContainsSubstring("rings.csv, is at tight-1p"));
 
+    // a die measured on silicon against rings at the reference setting, which stand in for silicon
+    auto silicon = estimate_dies(kit, "tt", results, ring_die_file("silicon", "silicon"), Typical::Simulated,
+                                 default_solve_options());
+    REQUIRE(silicon.missing == 0);
+    CHECK(silicon.dies[0].estimate.shift(0) == Catch::Approx(25).margin(1e-6));
+
     // a die at the reference setting against rings at the kept one, and the die of their setting
     fs::path rings_file = ring_table_path(results, "sky130", "tt");
     RingTable rings = read_ring_table(rings_file, "sky130", "tt");
@@ -96,6 +102,10 @@ TEST_CASE("a ring die is read only against zero-shift rings of its own setting",
     CHECK(estimate_dies(kit, "tt", results, ring_die_file("kept", "default-2p"), Typical::Simulated,
                         default_solve_options())
               .missing == 0);
+    // and a silicon die, which only the reference setting stands in for
+    CHECK_THROWS_WITH(estimate_dies(kit, "tt", results, ring_die_file("silicon-kept", "silicon"), Typical::Simulated,
+                                    default_solve_options()),
+                      ContainsSubstring("ran at the setting silicon") && ContainsSubstring("is at default-2p"));
 
     // a die of no setting, which no file gives, is refused too
     auto unnamed = ring_die_at("r", 25, -15);
@@ -121,6 +131,10 @@ TEST_CASE("a chain die is read only against chain tables of its own setting", "[
     CHECK_THROWS_WITH(estimate_dies(kit, "tt", results, die, Typical::Simulated, default_solve_options()),
                       ContainsSubstring("die c ran at the setting default-2p") &&
                           ContainsSubstring("nand4_1.csv, is at default-1p"));
+    // a silicon die is not read against chain tables of a kept setting
+    for (auto& row : die) row.setting = "silicon";
+    CHECK_THROWS_WITH(estimate_dies(kit, "tt", results, die, Typical::Simulated, default_solve_options()),
+                      ContainsSubstring("die c ran at the setting silicon"));
 }
 
 TEST_CASE("a die lacking a path fails", "[estimate]") {

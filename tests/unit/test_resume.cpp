@@ -1,4 +1,4 @@
-// A pool run killed midway: what it finished is served from the cache, and nothing half-written is
+// A pool run killed midway and run again
 #include "pool/pool.hpp"
 #include "scratch.hpp"
 

@@ -54,8 +54,13 @@ the step, even from a test that expects a failure), checks that the
 committed tables still come from the present decks, runs the recovery gate of both gated pairs on
 both kits with a fresh sample and each pair's ring gate, ranks and sweeps every pair again and
 compares the result with `reports/rank-KIT.md`, `reports/sweep-KIT.md` and `reports/sweep/`, fails
-unless `signoff/pending` lists exactly the pairs that miss the sweep's bound, characterises both kits' monitor libraries afresh into `build/lib`,
-runs `signoff run` on both kits' configurations and prints `signoff/pending`. Among the unit tests,
+unless `signoff/pending` lists exactly the pairs that miss the sweep's bound, writes both kits'
+monitor libraries into `build/lib` from the committed arc tables and simulates each table's sample
+afresh (below), runs `signoff run` on both kits' configurations and prints `signoff/pending`. Each
+step prints its wall time and the CPU time of its processes. The unit tests run with `TMPDIR` at an
+empty folder (`build/test-tmp`, and `build/sanitize/test-tmp` for the sanitizer run), and the step
+fails when they leave anything there: each test process keeps its folders in one folder of its own,
+which a Catch2 listener removes when the process's tests end, failed or passed. Among the unit tests,
 `tests/cli/map_and_time.sh` maps a 4-bit adder (`tests/designs/adder4.v`) with Yosys onto each
 committed library alone, proves the mapped netlist equal to the RTL, fails on any cell outside the
 library, and times it in OpenSTA with `sta/read_library.tcl`, failing on any warning or error line.
@@ -327,6 +332,34 @@ SG13G2's decks split. A split gives bit-identical values (the test "an SG13G2 no
 pieces measures every point as the whole deck does", and its sky130 nand2_1 twin), and because it is decided from the cached times, a rerun
 splits the same way and reads every piece from the cache.
 
+### Arc tables and their sample
+
+A characterisation writes, beside the library, one arc table a cell
+(`FOLDER/KIT/CORNER/liberty/CELL.csv`): every pin's delays, transitions, energies and pin charges
+at every point of its final grid, in seconds, joules and farads to seven digits, with the grid's
+rounds and midpoints and whether the cell was written or left out. Its leakage states go to
+`CELL-leakage.csv`. The library is always written from these tables as they read back, so a
+library written from committed tables equals the one its characterisation wrote. The committed
+tables in `results/KIT/tt/liberty/` come from the run "Liberty arc-table run of 2026-12-21" of
+`shift-lens liberty` (every deck afresh, four jobs), which took 3764 ngspice-seconds on sky130 and
+685 on SG13G2. To renew them, run the main job and copy `build/main/lib/KIT/tt/liberty/` and the
+library into `results/` and `lib/`.
+
+The test command does not characterise. `shift-lens liberty --from-tables --sample` writes each
+library from the committed tables and simulates a fixed sample of each table again: on every pin
+the grid's first point, its middle point and its last, and every leakage state. Each table names
+its sample's decks with their cache keys, so a table made by other decks fails by name, as a chain
+table does. Every fresh value must equal the committed one within 0.1 %, or within a floor for
+values near zero (1 fs, 0.1 aJ, 0.1 aF, 0.01 fW, 0.1 mV). ngspice gives the same values for the
+same deck, so in the run that made the tables the fresh sample differed from them only by their
+rounding to seven digits (the worst 4.8e-5 % on both kits). A change that moves a value by more
+than 0.1 % therefore fails the step, while signoff's arcs check still simulates the written
+library on its own. The sample is 17 decks of 106 runs a kit: 140 ngspice-seconds on sky130, where
+every deck loads the models, and 8 on SG13G2. The test "the sample of SG13G2 inv_1 simulated again
+equals its committed table, and a swapped or doubled value misses" holds one table to a second
+simulation and plants a swapped rise and fall and a doubled transition.
+
+
 ## Commands
 
 | command | does |
@@ -342,7 +375,8 @@ splits the same way and reads every piece from the cache.
 | `shift-lens headroom --kit K` | runs every nnmos and ppmos candidate of the kit at the slow corner and +50 mV and writes `reports/headroom-KIT.md` |
 | `shift-lens rank --kit K [--sweep DIR] [--pending FILE]` | scales every path of the kit's seven cells, ranks all their pairs and the candidates' pairs by condition number, sweeps every pair with tester error, and writes `reports/rank-KIT.md`, `DIR/sweep-KIT.md` and `DIR/sweep/KIT-*.csv` (default DIR `reports`); with `--pending` it exits 1 unless FILE lists exactly the pairs that miss the sweep's bound |
 | `shift-lens tables --kit K` | renders the decks of the committed chain and ring tables and compares their keys |
-| `shift-lens liberty --kit K [--corner tt] [-o DIR] [--per-point]` | characterises the kit's monitor library and writes `DIR/KIT/CORNER/shift_lens_KIT_CORNER.lib` (default `build/lib`); `--per-point` runs one ngspice process a point, as a per-point characteriser does |
+| `shift-lens liberty --kit K [--corner tt] [-o DIR] [--tables DIR] [--per-point]` | characterises the kit's monitor library and writes `DIR/KIT/CORNER/shift_lens_KIT_CORNER.lib` (default `build/lib`) and its arc tables under `--tables` (default the same folder); `--per-point` runs one ngspice process a point, as a per-point characteriser does |
+| `shift-lens liberty --kit K --from-tables [--sample] [--results DIR]` | writes the library from the committed arc tables and compares their sample decks' keys with the present decks; `--sample` also simulates each table's sample and fails on a value that misses |
 
 Every command that simulates takes `--jobs N`, and each ngspice run gets its own run folder and one
 thread. By default the pool runs as many at once as the process may use CPUs: its CPU affinity,
@@ -376,7 +410,9 @@ file without the form column is refused, because a chain of 160 stages and a rin
 same monitor cells but have different zero-shift delays. A file without its setting is refused
 too, as is any other `# key:` line. `estimate` refuses a die whose setting is not that of its
 td_typ, the chain table's for a chain path and the zero-shift rings' for a ring path, and names
-both, because the step's bias cancels only within one setting (above). A die of both forms at one
+both, because the step's bias cancels only within one setting (above). A die measured on silicon
+names the setting `silicon`, and with simulated td_typ it is read only against td_typ at the
+reference setting, which stands in for silicon. A die of both forms at one
 setting is therefore refused with simulated td_typ; `--typical die-average` compares no setting. Ring frequencies are read
 as well, with their unit (`frequency_hz`, `_khz`, `_mhz` or `_ghz`) in the header, and each becomes a
 lap of 1/(2f):
@@ -624,8 +660,10 @@ The histograms of the draws of every pair are in `reports/sweep/KIT-histograms.p
 ### Liberty
 
 The committed libraries `lib/sky130/tt/shift_lens_sky130_tt.lib` and
-`lib/sg13g2/tt/shift_lens_sg13g2_tt.lib` come from the run "Liberty cost study of 2026-12-21" of
-`scripts/liberty-timing.sh` (the "after" way). The grids grew from 7 by 7 as below. A round splits
+`lib/sg13g2/tt/shift_lens_sg13g2_tt.lib` are written from the arc tables of the run "Liberty
+arc-table run of 2026-12-21". That run gave the grids and values of the earlier run "Liberty cost
+study of 2026-12-21", number for number, except seven last digits of pin capacitances and mean
+leakages, which are now taken from the seven-digit table values. The grids grew from 7 by 7 as below. A round splits
 every interval whose midpoint missed, and when an axis has no room for all of them, the ones that
 missed by most, up to 20 points an axis.
 
@@ -709,7 +747,7 @@ ngspice time of the split decks on SG13G2, because each point loads the models a
 signed off. `signoff/sky130.toml` and `signoff/sg13g2.toml` judge the models at the typical corner.
 Each includes its kit's `signoff/KIT.limits.toml`, the specification's locked part (kind, kit,
 corner and the recovery rows), which `signoff run` compares with the specification's copy. Each
-gives the tt corner the library that the test command has just characterised into `build/lib`, and
+gives the tt corner the library that the test command has just written into `build/lib`, and
 lists its cells, so signoff's logic, liberty, arcs and reference checks judge it. nnmos and ppmos
 are listed as well, by `[[cell]]` entries whose `netlist` key gives signoff the project's own
 netlist. All four boost cells are left out of the libraries and stand in `signoff/pending` as
@@ -738,10 +776,14 @@ It is caught by the fresh chain sample and not only by a deck key. In the test c
 clone of commit bef6595 the zero-shift point moved by 157.2 mV through the pair's S on sky130
 (bound 0.287 mV) and 228.6 mV on SG13G2 (bound 1.308 mV), and on both kits the copy's 21-stage nnmos
 rings then ran past the time sized for them and failed. The planted fault `tests/faults/transition_10_90.patch`
-measures every output transition between 10 % and 90 % of the swing, and its copy characterises
-the library again (`tests/faults/build_liberty.sh`), so signoff's arcs check must fail. In the run
-of commit 731ac05 it failed first on inv_1's falling slew from A, 44.8 % over ngspice on sky130
-(115.7 ps against 79.89 ps) and 42.6 % on SG13G2 (500.5 ps against 350.9 ps).
+measures every output transition between 10 % and 90 % of the swing. Its copy writes the library
+from the committed tables and simulates their sample (a `[[fault]]` with `command` and `says`), which
+must print that a fresh arc value misses its table. Run by hand on SG13G2 on commit 123a809, 72 of
+the 356 sample values missed, every transition and nothing else, the worst 57 % (nand4_1 rise
+transition from D at 2.5074 ns and 0.3 pF), and each sample deck's key differed from its table's.
+Until that commit the copy characterised the whole library again and signoff's arcs check failed
+it (in the run of commit 731ac05 on inv_1's falling slew from A, 44.8 % over ngspice on sky130 and
+42.6 % on SG13G2).
 
 CI runs `.ci/run`, which installs the packages and calls `bash scripts/test.sh`, which prints each
 step's time. On 2026-12-21 a clean clone of commit 5ab7af5, with the sweep, passed it in 21 min 22 s
