@@ -692,10 +692,12 @@ their boosted gate. They are characterised, ranked, gated and fault-tested all t
 
 Signoff's arcs check simulates each table again at a grid point and between points, and its
 reference check compares every entry with the kit's own tables of the corner. The figures below
-come from the test command's run on a clean clone of commit 556e002 (2026-12-21,
-`reports/liberty-KIT.md`, written by `scripts/liberty_figures.py` from signoff's report). Every
-one of the 96 delay and slew items of each kit passed. The libraries' values equal those of the
-seven-cell run of 2026-12-20, whose SG13G2 ppmos_boost is now left out.
+come from the test command's run on a clean clone of commit b692563 pinned to 2 cores (2026-12-21,
+`reports/liberty-KIT.md`, written by `scripts/liberty_figures.py` from signoff's report), whose
+libraries were written from the arc tables. They equal those of the run of commit 556e002, which
+characterised the libraries afresh. Every one of the 96 delay and slew items of each kit passed.
+The libraries' tables equal those of the seven-cell run of 2026-12-20, whose SG13G2 ppmos_boost is
+now left out.
 
 | kit | worst arc error (%) | worst arc error (ps) | median error against the kit's tables | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|---|
@@ -786,7 +788,42 @@ it (in the run of commit 731ac05 on inv_1's falling slew from A, 44.8 % over ngs
 42.6 % on SG13G2).
 
 CI runs `.ci/run`, which installs the packages and calls `bash scripts/test.sh`, which prints each
-step's time. On 2026-12-21 a clean clone of commit 5ab7af5, with the sweep, passed it in 21 min 22 s
+step's wall time and the CPU time of its processes. The table gives them for clean clones run with
+an empty HOME and nothing else on the machine, on 8 cores and pinned to 2 (`taskset -c 0,1`).
+
+The figures are of commit b692563 on 2026-12-21, wall time then CPU time in seconds.
+
+| step | 8 cores, wall | 8 cores, CPU | 2 cores, wall | 2 cores, CPU |
+|---|---|---|---|---|
+| installing the packages | 0 | 0 | 0 | 0 |
+| build | 58 | 384 | 171 | 336 |
+| unit tests | 44 | 252 | 124 | 247 |
+| unit tests under AddressSanitizer and UBSan, with their build | 218 | 1354 | 564 | 1102 |
+| decks of the committed sky130 tables | 4 | 4 | 4 | 5 |
+| recovery gate on sky130 | 95 | 447 | 180 | 353 |
+| decks of the committed SG13G2 tables | 0 | 1 | 0 | 1 |
+| recovery gate on SG13G2 | 62 | 299 | 126 | 249 |
+| ranking and sweep, sky130 | 5 | 6 | 5 | 4 |
+| ranking and sweep, SG13G2 | 4 | 3 | 3 | 3 |
+| Liberty of sky130 from its arc tables, with the fresh sample | 15 | 91 | 45 | 86 |
+| Liberty of SG13G2 from its arc tables, with the fresh sample | 1 | 5 | 3 | 4 |
+| signoff on sky130, faults included | 109 | 208 | 138 | 220 |
+| signoff on SG13G2, faults included | 56 | 101 | 87 | 114 |
+| whole run (`time`) | 672 | 3155 | 1450 | 2725 |
+
+The whole run took 11 min 12 s on 8 cores and 24 min 10 s on 2, within the budget of 60 min on
+2 cores. The CPU column counts every process of a step, so on 8 cores it holds the time that
+parallel ngspice runs and compilations lost to each other.
+
+Since commit 123a809 the test command writes the libraries from the committed arc tables and
+simulates only their sample, and the planted 10-90 % fault simulates that sample on its copy
+instead of characterising its library again. Before it, the clean-clone run of 90e86aa used
+229 CPU-minutes, at least 119 min on 2 cores (third review, T8). A clean clone of 90e86aa run here
+on 8 cores, while other work shared the machine, used 108 CPU-minutes, of which the two libraries
+took 1826 CPU-seconds and the two signoff runs 2026, most of them in the 10-90 % fault's copies.
+The same steps took 96 and 309 CPU-seconds in the run of b692563 on 8 cores.
+
+On 2026-12-21 a clean clone of commit 5ab7af5, with the sweep, passed it in 21 min 22 s
 on 8 cores with an empty HOME and nothing else running. Its sanitizer step took 202 s, the ranking
 and sweep 7 s and 5 s, the libraries 167 s (sky130) and 80 s (SG13G2), and signoff 303 s and 204 s.
 It was not run pinned to 2 cores. Earlier that day a clean clone of commit 556e002, with the sanitizer step and the ring
@@ -830,6 +867,6 @@ A new room is therefore added to the table before its first file.
 | `pool` | the ngspice job pool, its result cache and the cache keys |
 | `deck` | deck templates, chain decks and ring decks |
 | `surface` | quadratic response surfaces, the sensitivity matrix and the shift solvers |
-| `liberty` | Liberty and LEF reading, the arc decks, library characterisation, the Liberty writer and the `liberty` command |
+| `liberty` | Liberty and LEF reading, the arc decks, library characterisation, the arc tables and their sample, the Liberty writer and the `liberty` command |
 | `study` | delay tables, characterisation, estimates, recovery, tolerances, rings, ranking, the sweep with tester error, headroom and the other commands |
 | `main` | the command line, which parses the options and calls a command |
