@@ -86,6 +86,10 @@ void read_file(const fs::path& file, const char* columns, TableHeader& head, Row
 
 }  // namespace
 
+std::string written_value(double value) { return fmt::format("{:.7g}", value); }
+
+double as_written(double value) { return std::stod(written_value(value)); }
+
 std::vector<double> ArcTable::transitions() const { return axis(rows, &ArcRow::transition); }
 
 std::vector<double> ArcTable::loads() const { return axis(rows, &ArcRow::load); }
@@ -127,7 +131,7 @@ void write_arc_table(const fs::path& results, const ArcTable& table) {
     out << arc_columns << "\n";
     for (const auto& row : table.rows) {
         out << fmt::format("{},{},{}", row.pin, row.transition, row.load);
-        for (const auto& quantity : quantities) out << fmt::format(",{:.7g}", row.values.*quantity.member);
+        for (const auto& quantity : quantities) out << "," << written_value(row.values.*quantity.member);
         out << "\n";
     }
     if (!out) throw TableError("cannot write " + arcs.string());
@@ -137,7 +141,8 @@ void write_arc_table(const fs::path& results, const ArcTable& table) {
     head(states, "Leakage of every input state from an ngspice operating-point deck at a gmin of 1e-15 S");
     states << leakage_columns << "\n";
     for (const auto& state : table.leakage)
-        states << fmt::format("{},{:.7g},{:.7g}\n", state_text(state.inputs), state.power, state.output_level);
+        states << state_text(state.inputs) << "," << written_value(state.power) << ","
+               << written_value(state.output_level) << "\n";
     if (!states) throw TableError("cannot write " + leakage.string());
 }
 

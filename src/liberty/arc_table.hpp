@@ -47,7 +47,11 @@ std::filesystem::path arc_table_path(const std::filesystem::path& results, const
 std::filesystem::path leakage_table_path(const std::filesystem::path& results, const std::string& kit,
                                          const std::string& corner, const std::string& cell);
 
-// Values are written to seven digits and grid points exactly
+// A value as the tables write it, to seven digits, and as it reads back
+std::string written_value(double value);
+double as_written(double value);
+
+// Values are written by written_value and grid points exactly
 void write_arc_table(const std::filesystem::path& results, const ArcTable& table);
 
 // Reads the table of a cell of the kit. A TableError naming the file and line refuses a missing or

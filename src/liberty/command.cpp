@@ -28,27 +28,22 @@ std::string cost_line(const std::string& kit, const LibraryCost& cost, bool per_
                        cost.ngspice_seconds, overhead, cost.most_in_flight);
 }
 
-// Compares the sample decks that each table names with the present ones, a line for each that differs
-std::vector<std::string> stale_decks(const Kit& kit, const std::string& corner, const std::vector<ArcTable>& tables,
-                                     Pool& pool) {
+// Compares the sample decks that a table names with the present ones, a line for each that differs
+std::vector<std::string> stale_decks(const ArcTable& table, const std::vector<Job>& jobs, Pool& pool) {
     std::vector<std::string> lines;
-    for (const auto& table : tables) {
-        const auto jobs = sample_jobs(kit, corner, table);
-        for (const auto& job : jobs) {
-            const std::string key = pool.key(job);
-            std::string committed;
-            for (const auto& [name, recorded] : table.decks)
-                if (name == job.name) committed = recorded;
-            if (committed != key)
-                lines.push_back(fmt::format("FAIL: the arc table of {} was made by other decks: {} is {} now, {} in the "
-                                            "table",
-                                            table.cell, job.name, key.substr(0, 12),
-                                            committed.empty() ? "not named" : committed.substr(0, 12)));
-        }
-        if (table.decks.size() != jobs.size())
-            lines.push_back(fmt::format("FAIL: the arc table of {} names {} sample decks, the sample has {}", table.cell,
-                                        table.decks.size(), jobs.size()));
+    for (const auto& job : jobs) {
+        const std::string key = pool.key(job);
+        std::string committed;
+        for (const auto& [name, recorded] : table.decks)
+            if (name == job.name) committed = recorded;
+        if (committed != key)
+            lines.push_back(fmt::format("FAIL: the arc table of {} was made by other decks: {} is {} now, {} in the table",
+                                        table.cell, job.name, key.substr(0, 12),
+                                        committed.empty() ? "not named" : committed.substr(0, 12)));
     }
+    if (table.decks.size() != jobs.size())
+        lines.push_back(fmt::format("FAIL: the arc table of {} names {} sample decks, the sample has {}", table.cell,
+                                    table.decks.size(), jobs.size()));
     return lines;
 }
 
@@ -140,31 +135,28 @@ int liberty_command(const LibertyRequest& request, std::ostream& out) {
 
     // Hold each table to the present decks of its sample
     int status = 0;
-    for (const auto& line : stale_decks(kit, request.corner, tables, pool)) {
-        out << line << "\n";
-        status = 1;
-    }
-    if (!request.sample) return status;
-
-    // Simulate every table's sample again in one batch
     std::vector<Job> jobs;
     std::vector<size_t> first;
     for (const auto& table : tables) {
+        const auto own = sample_jobs(kit, request.corner, table);
+        for (const auto& line : stale_decks(table, own, pool)) {
+            out << line << "\n";
+            status = 1;
+        }
         first.push_back(jobs.size());
-        for (auto& job : sample_jobs(kit, request.corner, table)) jobs.push_back(std::move(job));
+        jobs.insert(jobs.end(), own.begin(), own.end());
     }
+    first.push_back(jobs.size());
+    if (!request.sample) return status;
+
+    // Simulate every table's sample again in one batch
     const auto started = std::chrono::steady_clock::now();
     const auto results = pool.run(jobs);
     LibraryCost spent;
     spent.jobs = pool.options().jobs;
     spent.wall_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     spent.most_in_flight = pool.most_in_flight();
-    for (size_t k = 0; k < jobs.size(); ++k) {
-        spent.decks += 1;
-        spent.runs += jobs[k].points;
-        spent.cached += results[k].cached ? 1 : 0;
-        spent.ngspice_seconds += results[k].cached ? 0.0 : results[k].seconds;
-    }
+    for (size_t k = 0; k < jobs.size(); ++k) count_deck(spent, jobs[k], results[k]);
     for (const auto& result : results)
         if (!result.ok) throw JobError(result.error);
 
@@ -173,8 +165,7 @@ int liberty_command(const LibertyRequest& request, std::ostream& out) {
     int missed = 0;
     std::vector<SampleValue> every;
     for (size_t t = 0; t < tables.size(); ++t) {
-        const size_t count = sample_jobs(kit, request.corner, tables[t]).size();
-        const std::vector<JobResult> own(results.begin() + first[t], results.begin() + first[t] + count);
+        const std::vector<JobResult> own(results.begin() + first[t], results.begin() + first[t + 1]);
         const auto compared = compare_sample(kit, request.corner, tables[t], own);
         const SampleValue* worst = worst_value(compared);
         out << fmt::format("sample: {} {}: {} values, the worst {:.2g} % off ({} of {})\n", kit.name, tables[t].cell,

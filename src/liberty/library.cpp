@@ -567,10 +567,7 @@ bool starts_before(int round_a, double cost_a, int round_b, double cost_b) {
 
 namespace {
 
-// The value as the tables write it, to seven digits
-double as_written(double value) { return std::stod(fmt::format("{:.7g}", value)); }
-
-ArcValues as_written(ArcValues values) {
+ArcValues values_as_written(ArcValues values) {
     for (double* value : {&values.cell_rise, &values.cell_fall, &values.rise_transition, &values.fall_transition,
                           &values.rise_energy, &values.fall_energy, &values.rise_capacitance, &values.fall_capacitance})
         *value = as_written(*value);
@@ -637,7 +634,8 @@ std::vector<ArcTable> characterise_tables(const Kit& kit, const std::string& cor
         for (const auto& pin : cell.inputs)
             for (double transition : state.transitions)
                 for (double load : state.loads)
-                    table.rows.push_back({pin, transition, load, as_written(state.simulated.at({transition, load}).at(pin))});
+                    table.rows.push_back(
+                        {pin, transition, load, values_as_written(state.simulated.at({transition, load}).at(pin))});
         for (auto leakage : state.leakage) {
             leakage.power = as_written(leakage.power);
             leakage.output_level = as_written(leakage.output_level);
