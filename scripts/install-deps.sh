@@ -20,10 +20,10 @@ else
     echo "install-deps: every package is installed"
 fi
 
-# ngspice, signoff, Yosys, OpenSTA and the kits come with the machine, not from Debian
-for tool in ngspice signoff yosys sta; do
+# ngspice, signoff, Yosys, OpenSTA, Magic and the kits come with the machine, not from Debian
+for tool in ngspice signoff yosys sta magic; do
     command -v "$tool" >/dev/null || { echo "install-deps: $tool is not on PATH" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] ||
     { echo "install-deps: \$PDK_ROOT must hold sky130A and ihp-sg13g2" >&2; exit 1; }
-echo "install-deps: $(ngspice -v 2>&1 | grep -o 'ngspice-[0-9]*' | head -1), signoff, yosys, sta and both kits found"
+echo "install-deps: $(ngspice -v 2>&1 | grep -o 'ngspice-[0-9]*' | head -1), signoff, yosys, sta, magic $(magic --version 2>/dev/null | head -1) and both kits found"

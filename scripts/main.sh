@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Main job: characterise the reference's seven cells on both kits, rank and sweep their pairs, write the monitor libraries and the wire models, simulate a die on each as chains and as rings, and estimate its shifts
+# Main job: characterise the reference's seven cells on both kits, rank and sweep their pairs, write the monitor libraries and the wire models, extract wired stages with Magic, simulate a die on each as chains and as rings, and estimate its shifts
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -22,6 +22,9 @@ for kit in sky130 sg13g2; do
     build/shift-lens liberty --kit "$kit" --run "main job" -o "$out/lib" --work "$out/liberty-runs/$kit"
     echo "== sizing and reducing the $kit wire segments, and writing their report and SPEF"
     build/shift-lens wires --kit "$kit" --run "main job" -o "$out/wires" --work "$out/wire-runs/$kit"
+    echo "== drawing and extracting the $kit wired stages with Magic, fitting their per-unit R and C, and comparing the stages at unseen lengths"
+    build/shift-lens extracted --kit "$kit" --run "main job" -o "$out/extracted" --work "$out/extract-runs/$kit"
+    bash scripts/extraction-plot.sh "$kit" "$out/extracted/$kit/extraction-$kit.csv" "$out/extracted/$kit/extraction-$kit.png"
     echo "== simulating the zero-shift rings of length 21 of both gated pairs on $kit"
     build/shift-lens rings --kit "$kit" --cells nand4_1,nor3_1,nnmos,ppmos --lengths 21 --results "$out/results" \
         -o "$out/results/$kit/tt/rings.csv" --report "$out/rings-$kit.md" --run "main job" >/dev/null
@@ -50,4 +53,4 @@ for kit in sky130 sg13g2; do
         -o "$out/$kit-ring-estimate.csv"
     cat "$out/$kit-ring-estimate.csv"
 done
-echo "main job done: tables in $out/results, libraries in $out/lib, wire models in $out/wires, estimates in $out"
+echo "main job done: tables in $out/results, libraries in $out/lib, wire models in $out/wires, extracted stages in $out/extracted, estimates in $out"

@@ -136,6 +136,21 @@ for kit in sky130 sg13g2; do
     step "wire gate of $kit: ladders sized and run, reduced models against the 1000-section ladder, written afresh and compared with the committed report, table and SPEF, and each SPEF read in OpenSTA for its capacitance and Elmore delay" \
         wire_gate "$kit"
 done
+# Draw and extract the wired stages with Magic into the run's cache, fit and compare them, and hold
+# the report and the table to the committed ones but for the lines that name the run
+extraction() {
+    local kit=$1 out=build/extracted/$1
+    build/shift-lens extracted --kit "$kit" --work "build/extract-runs/$kit" -o build/extracted --pending signoff/pending || return 1
+    local status=0
+    diff -u -I '^Run: ' "reports/extraction-$kit.md" "$out/extraction-$kit.md" || status=1
+    diff -u -I '^# run: ' "reports/wires/extraction-$kit.csv" "$out/extraction-$kit.csv" || status=1
+    bash scripts/extraction-plot.sh "$kit" "$out/extraction-$kit.csv" "$out/extraction-$kit.png" || status=1
+    return "$status"
+}
+for kit in sky130 sg13g2; do
+    step "Magic extraction of the $kit wired stages: per-unit R and C fitted, the stages at unseen lengths run as extracted and with the fitted ladder, written afresh and compared with the committed report and table" \
+        extraction "$kit"
+done
 for kit in sky130 sg13g2; do
     step "signoff on $kit" signoff run "signoff/$kit.toml"
 done

@@ -194,6 +194,16 @@ int main(int argc, char** argv) {
     wires->add_option("--run", run, "names the run in the report and SPEF");
     wires->add_option("-o,--output", output, "folder of the outputs, as FOLDER/KIT/ (default: build/wires)");
 
+    std::string stage_file;
+    auto extracted = app.add_subcommand("extracted", "extract wired stages with Magic, fit the per-unit figures and compare the stages at unseen lengths");
+    add_common(extracted, common);
+    extracted->add_option("--stages", stage_file, "stage file (default: wires/KIT.extracted.toml)");
+    extracted->add_option("--run", run, "names the run in the report");
+    extracted->add_option("-o,--output", output, "folder of the outputs, as FOLDER/KIT/ (default: build/extracted)");
+    std::string extracted_pending, extracted_limits;
+    extracted->add_option("--pending", extracted_pending, "exit 1 unless this pending list holds a row for exactly the listed stages that miss");
+    extracted->add_option("--limits", extracted_limits, "limits of the listed stages (default: signoff/KIT.extracted.limits.toml)");
+
     try {
         app.parse(argc, argv);
     } catch (const CLI::ParseError& problem) {
@@ -240,6 +250,17 @@ int main(int argc, char** argv) {
             request.segments = segments;
             if (!output.empty()) request.output = output;
             return wires_command(request, std::cout);
+        }
+        if (*extracted) {
+            ExtractedRequest request;
+            request.kit = common.kit;
+            request.pool = make_pool_options(common);
+            request.run = run;
+            request.stages = stage_file;
+            request.pending = extracted_pending;
+            request.limits = extracted_limits;
+            if (!output.empty()) request.output = output;
+            return extracted_command(request, std::cout);
         }
         if (*rank)
             return rank_command(

@@ -101,6 +101,11 @@ int spawn(const std::vector<std::string>& arguments, const fs::path& folder, con
 
 }  // namespace
 
+int run_program(const std::vector<std::string>& arguments, const fs::path& folder, const fs::path& log,
+                const std::vector<std::string>& environment_overrides) {
+    return spawn(arguments, folder, log, environment_overrides);
+}
+
 const std::vector<PointValues>& JobResult::values() const {
     if (!ok) throw JobError(error);
     return points;

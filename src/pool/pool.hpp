@@ -59,6 +59,11 @@ bool parse_output(const Job& job, const std::string& log, std::vector<PointValue
 long count_time_points(const std::string& log);
 
 std::string ngspice_version(const std::string& ngspice = "ngspice");
+
+// Runs a program in a folder with stdout and stderr in the log; returns its exit status, 128 plus
+// the signal for a program that was killed, or -1 when it could not be started
+int run_program(const std::vector<std::string>& arguments, const std::filesystem::path& folder,
+                const std::filesystem::path& log, const std::vector<std::string>& environment_overrides = {});
 // The simulator program as posix_spawnp finds it, canonical; a JobError when it is nowhere
 std::filesystem::path resolve_program(const std::string& ngspice = "ngspice");
 // The spinit that ngspice reads before every deck: $SPICE_SCRIPTS/spinit, else

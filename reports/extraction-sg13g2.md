@@ -1,0 +1,69 @@
+# Wired stages on sg13g2 against Magic's extraction
+
+Run: extraction run of 2026-12-21 (ngspice-45), written by `shift-lens extracted --kit sg13g2` from the stages of `wires/sg13g2.extracted.toml`.
+
+Each stage has inv_1 as its driver and inv_1 as its receiver, with a straight wire between them, drawn by `magic/stage.tcl` and `magic/sg13g2.tcl` and extracted with resistance by Magic 8.3.629 from `ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc` with the tech file `ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech`. Magic's extresist puts the net's whole capacitance on the node of the wire's one label, which sits at the wire's midpoint, so the extracted wire is a T of its two halves. The per-unit figures are fitted by least squares over the fit lengths, and the tech-file figures come from `ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef` (capacitance) and `ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf` (sheet resistance).
+
+| figure | value | where |
+|---|---|---|
+| largest 50 % delay error | 4.450 % | Metal3_w0.2_2000 fall |
+| largest 20-80 % slew error | 2.509 % | Metal3_w0.2_2000 fall |
+| stages without a result | 0 | |
+
+## Per-unit figures
+
+| layer | width (um) | fit lengths (um) | R fitted (ohm/um) | R tech file (ohm/um) | ratio | R at zero length (ohm) | C fitted (aF/um) | C tech file (aF/um) | ratio | C at zero length (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Metal1 | 0.16 | 100, 400, 1600 | 0.6875 | 0.6875 | 1.000 | 14.9 | 84.76 | 68.78 | 1.232 | 1.037 |
+| Metal3 | 0.2 | 100, 400, 1600 | 0.4400 | 0.4400 | 1.000 | 51.0 | 65.06 | 92.00 | 0.707 | 1.272 |
+
+## Extracted wires
+
+The resistance is the two resistors at the wire's label, with the vias and the pins' paths to the nodes where the cells' devices join. The capacitance is every capacitor at the label.
+
+| stage | use | R (ohm) | C (fF) |
+|---|---|---|---|
+| Metal1_w0.16_100 | fit | 83.62 | 9.515 |
+| Metal1_w0.16_400 | fit | 289.87 | 34.942 |
+| Metal1_w0.16_1600 | fit | 1114.87 | 136.661 |
+| Metal3_w0.2_100 | fit | 94.96 | 7.794 |
+| Metal3_w0.2_400 | fit | 226.96 | 27.276 |
+| Metal3_w0.2_1600 | fit | 754.96 | 105.371 |
+| Metal1_w0.16_250 | unseen | 186.74 | 22.228 |
+| Metal1_w0.16_1000 | unseen | 702.37 | 85.802 |
+| Metal3_w0.2_250 | unseen | 160.96 | 17.528 |
+| Metal3_w0.2_1000 | unseen | 490.96 | 66.314 |
+| Metal3_w0.2_2000 | unseen | 930.96 | 131.411 |
+| Metal1_w0.16_2000 | listed | 1389.87 | 170.571 |
+
+## Stages at unseen lengths
+
+Delay runs from the driver's input at 50 % to the receiver's nMOS gate at 50 %, and slew is that gate's 20-80 % time. The edge named is the receiver input's. Errors are the reduced stage's against the extracted one. A listed stage misses a limit, is left out of the figures and stands in `signoff/pending` with its error.
+
+| stage | use | edge | sections | delay extracted (ps) | delay reduced (ps) | error | slew extracted (ps) | slew reduced (ps) | error |
+|---|---|---|---|---|---|---|---|---|---|
+| Metal1_w0.16_250 | unseen | fall | 8 | 109.88 | 110.15 | +0.250 % | 88.30 | 87.76 | -0.609 % |
+| Metal1_w0.16_250 | unseen | rise | 8 | 123.66 | 123.86 | +0.164 % | 118.45 | 117.64 | -0.688 % |
+| Metal1_w0.16_1000 | unseen | fall | 8 | 255.68 | 263.46 | +3.045 % | 290.53 | 285.38 | -1.772 % |
+| Metal1_w0.16_1000 | unseen | rise | 8 | 307.37 | 314.48 | +2.313 % | 391.48 | 384.58 | -1.763 % |
+| Metal3_w0.2_250 | unseen | fall | 8 | 99.14 | 99.26 | +0.121 % | 74.71 | 74.35 | -0.483 % |
+| Metal3_w0.2_250 | unseen | rise | 8 | 110.16 | 110.23 | +0.061 % | 100.53 | 99.82 | -0.703 % |
+| Metal3_w0.2_1000 | unseen | fall | 8 | 210.06 | 214.16 | +1.951 % | 224.96 | 222.28 | -1.188 % |
+| Metal3_w0.2_1000 | unseen | rise | 8 | 249.80 | 253.54 | +1.494 % | 303.23 | 299.57 | -1.209 % |
+| Metal3_w0.2_2000 | unseen | fall | 8 | 361.55 | 377.64 | +4.450 % | 443.63 | 432.50 | -2.509 % |
+| Metal3_w0.2_2000 | unseen | rise | 8 | 441.05 | 455.77 | +3.338 % | 597.14 | 582.60 | -2.434 % |
+| Metal1_w0.16_2000 | listed | fall | 8 | 459.07 | 490.07 | +6.752 % | 597.10 | 573.43 | -3.963 % |
+| Metal1_w0.16_2000 | listed | rise | 8 | 564.63 | 593.01 | +5.026 % | 800.23 | 770.68 | -3.693 % |
+
+## The fit and Magic's lumping at unseen lengths
+
+The fitted R and C at each unseen length must meet the extracted ones within 1 %. Magic's wire is then set against the same R and C spread over a ladder of 64 sections in the same deck, which shows how much of each error above comes from the lumping of Magic's netlist.
+
+| stage | use | R fitted (ohm) | R extracted (ohm) | error | C fitted (fF) | C extracted (fF) | error | fall delay, Magic against its ladder | rise delay, Magic against its ladder |
+|---|---|---|---|---|---|---|---|---|---|
+| Metal1_w0.16_250 | unseen | 186.74 | 186.74 | +0.001 % | 22.228 | 22.228 | +0.003 % | -0.244 % | -0.160 % |
+| Metal1_w0.16_1000 | unseen | 702.37 | 702.37 | +0.000 % | 85.802 | 85.802 | -0.000 % | -2.933 % | -2.243 % |
+| Metal3_w0.2_250 | unseen | 160.96 | 160.96 | +0.000 % | 17.537 | 17.528 | +0.055 % | -0.097 % | -0.034 % |
+| Metal3_w0.2_1000 | unseen | 490.96 | 490.96 | +0.000 % | 66.331 | 66.314 | +0.026 % | -1.881 % | -1.441 % |
+| Metal3_w0.2_2000 | unseen | 930.96 | 930.96 | +0.000 % | 131.390 | 131.411 | -0.015 % | -4.242 % | -3.219 % |
+| Metal1_w0.16_2000 | listed | 1389.87 | 1389.87 | +0.000 % | 170.567 | 170.571 | -0.003 % | -6.282 % | -4.753 % |
