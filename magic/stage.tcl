@@ -2,7 +2,6 @@
 
 proc stage_fail {message} {
     puts stderr "stage $::stage(name): $message"
-    quit -noprompt
     exit 1
 }
 

@@ -3,6 +3,7 @@
 
 #include "deck/chain.hpp"
 #include "deck/template.hpp"
+#include "netlist/netlist.hpp"
 #include "pool/hash.hpp"
 #include "report/output.hpp"
 #include "source_dir.hpp"
