@@ -23,8 +23,9 @@ First review
        as one section is 8.7 % low in 50 % delay and 22 % high in slew.
      - high
      - Size N on the far end's 50 % delay and 20-80 % slew within 0.5 % of a 1000-section ladder.
-     - Not built yet (wires, ``plan:wires``). The test of the 2 mm met1 wire comes with the ladder
-       generator.
+     - ``test_wire``: "2 mm of 0.14 um met1 on sky130 takes more than one section" (8, with 7 at
+       +0.518 % on the slew), and the comparison with Magic's extraction, whose stages take the
+       8-section ladder of the fitted figures (``reports/extraction-KIT.md``).
    * - R2
      - A chain-stage model never held to a real ring; at 161 stages a 0.1 % offset is about 2 mV.
      - high
@@ -897,3 +898,80 @@ it), that a LEF unit factor other than 1 be refused (``test_tech``: "a unit fact
 refused"), and that the two-pole fit fall back where the 2 by 2 system is nearly singular (the
 fallback on a singular system is tested; the gate's most nearly singular segment, 50 um of wide
 sky130 met5 behind 5 kohm, kept two real poles within 0.001 % of ngspice).
+
+Review of the Magic extraction plan
+-----------------------------------
+
+Before the wired stages were extracted, one reviewer got the requirements and the plan, with what
+the first Magic runs had shown, and checked its findings with ngspice runs of an inv_1 stage and
+Magic runs of a bare met1 wire. It stopped at five.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - Magic's extracted wire is one T, because extresist puts the net's whole capacitance on the
+       label's node, so the 5 % of the comparison is partly spent on the reference's own lumping.
+       Against a 16-section ladder of the same R and C, the T's delay was 0.7 % off at 250 um, 4.0 %
+       at 1000 um and 15.8 % at 4000 um behind inv_1, and 13.6 % at 1000 um behind inv_8.
+     - high
+     - Each stage deck also runs Magic's netlist with its own R and C spread over 64 sections, and
+       the report gives that copy against Magic's as the lumping of each stage. Finer extractions
+       were tried and failed (eight labels shorted the wire, resistor-marked joints crashed
+       extresist on both kits). The two stages that miss the delay limit, 2 mm of the first metal,
+       are listed, kept out of the figures and stand in ``signoff/pending`` with their errors and
+       their lumping (-7.157 % and -6.282 %).
+     - The lumping column of ``reports/extraction-KIT.md`` (run "extraction run of 2026-12-21
+       (ngspice-45)"), and ``test_extract``: "the pending list holds exactly the listed stages that
+       miss a limit" (cases 0.01 % past and within each limit), run by the test command with
+       ``--pending``.
+   * - M2
+     - Behind inv_1 the delay hardly sees the per-unit R: half the R moved the delay by at most
+       0.95 % at 1000 um, and twice the R by 1.95 % at 250 um, so a wrong R passes the 5 %.
+     - high
+     - The fitted R and C must meet the extracted ones within 1 % at every unseen length, the
+       written ladder's bound in the wire gate, and the bench fails otherwise. The planted fault
+       ``fit_resistance_doubled`` must be caught at the first unseen stage on both kits. A stage
+       behind a stronger driver was not added, because its lumping (M1) grows with the drive.
+     - ``test_extract``: "a fitted wire 1 % off the extracted one at an unseen length fails, either
+       way" (1.01 % and 0.99 % each way, on R and on C), and the ``fit_resistance_doubled`` fault of
+       both configurations (+100 % on R at 250 um).
+   * - M3
+     - The fit and the reduced deck share one reader of the capacitors at ``WIRE``, so a capacitor
+       the reader misses (on an alias of the node, or in another case) stays in the reduced deck and
+       leaves out of the fit, and the comparison cannot see it.
+     - medium
+     - Node names are read in lower case, as SPICE compares them, and the reduced netlist is refused
+       when a device or an element other than the replaced ones stays on the label's node. The hand
+       calculation of the fitted C from the committed netlists stands beside that of R.
+     - ``test_extract``: "a capacitor on the label written in another case counts, and none stays
+       beside the ladder", and "the fitted per-unit R and C of sky130 met1 against a hand calculation
+       from Magic's netlists" (84.70 aF/um from the 100 and 1600 um netlists).
+   * - M4
+     - Magic names the substrate outside every label (``VSUBS`` on sky130), so a deck that ties only
+       the labelled ports leaves the wire's capacitance and the nMOS bulks on a floating node,
+       which ngspice's gmin may hide.
+     - high
+     - The stage file names the substrate, which every copy ties to ground, and a node without a
+       DC path through resistors and channels to the input, a supply or the substrate fails the
+       stage by name. On SG13G2 the substrate joins the cells' VSS through their taps.
+     - ``test_extract``: "a node without a DC path to a tied one fails the stage by name" (the
+       committed sky130 netlist passes with ``VSUBS`` tied and fails naming ``vsubs`` without).
+   * - M5
+     - A content-hash cache that outlives the run could hide a Magic crash or a new kit, and a key
+       without the cells' layouts and the files that the tech file includes would keep stale
+       netlists.
+     - medium
+     - The key holds the stage's parameters, Magic's version, the project's Tcl, every file of the
+       kit's Magic folder (the tech file includes its extraction rules from there) and the cells'
+       layouts. The test command empties its cache first, so each run extracts every stage once and
+       prints how many Magic ran and for how long.
+     - ``test_extract``: "a stage's cache key follows the cells' layouts and the kit's Magic files"
+       (a copy of the kit gives the same key; a changed layout or included file, length or version
+       a new one).

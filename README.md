@@ -21,8 +21,8 @@ ngspice between grid points (below). What the architecture plans beyond it is li
 
 ## Setting up a machine
 
-You need Debian 13 with ngspice 45, Yosys and OpenSTA (`sta`) on the PATH, `$PDK_ROOT` holding
-`sky130A` and `ihp-sg13g2`, and the `signoff` command, which is the project's sign-off tool. Both commands below install the
+You need Debian 13 with ngspice 45, Yosys, OpenSTA (`sta`) and Magic 8.3 on the PATH, `$PDK_ROOT`
+holding `sky130A` and `ihp-sg13g2`, and the `signoff` command, which is the project's sign-off tool. Both commands below install the
 Debian packages they use (CMake, ccache, Eigen, toml++, CLI11, nlohmann-json, fmt, Catch2, OpenSSL
 and gnuplot), all of which Debian serves under the names the design gives. gnuplot comes as
 `gnuplot-nox`, the build without a display.
@@ -56,7 +56,9 @@ both kits with a fresh sample and each pair's ring gate, ranks and sweeps every 
 compares the result with `reports/rank-KIT.md`, `reports/sweep-KIT.md` and `reports/sweep/`, fails
 unless `signoff/pending` lists exactly the pairs that miss the sweep's bound, writes both kits'
 monitor libraries into `build/lib` from the committed arc tables and simulates each table's sample
-afresh (below), runs `signoff run` on both kits' configurations and prints `signoff/pending`. Each
+afresh (below), runs both kits' wire gates and Magic extractions and compares their reports and
+tables with the committed ones, runs `signoff run` on both kits' configurations and prints
+`signoff/pending`. Each
 step prints its wall time and the CPU time of its processes. The unit tests run with `TMPDIR` at an
 empty folder (`build/test-tmp`, and `build/sanitize/test-tmp` for the sanitizer run), and the step
 fails when they leave anything there: each test process keeps its folders in one folder of its own,
@@ -406,6 +408,52 @@ pi, with the receiver's Liberty pin capacitance as Cpin. So a wrong `*R_UNIT` or
 whole wire resistance fails. The calculator's own wire arc delay is a one-pole response to the
 driver's waveform and falls short of the Elmore delay; it is printed, not checked.
 
+## How a wired stage is checked against layout
+
+The wire models are only as good as the tech files' per-unit figures, so wired stages are drawn,
+extracted by Magic and fitted. `wires/KIT.extracted.toml` names the driver and the receiver cell
+(inv_1 on both kits), the input transition, and per layer and width the fit lengths, the unseen
+lengths and any listed lengths. Magic draws each stage as it sits in a ring (`magic/stage.tcl`
+with the kit's `magic/KIT.tcl`): the driver cell, a straight wire on the layer with the via stack
+that its pins need, and the receiver cell, with the wire's length between the two via centres. On
+sky130 the cells come from the kit's `.mag` views, and on SG13G2 Magic reads the kit's cell GDS with
+the kit's Magic tech file. Magic runs in batch mode from the kit's own magicrc, in a run folder of
+its own for each stage, as many at once as the pool runs decks. The script flattens the stage,
+replaces the cells' labels by its own (input, output, the rails and wells of each cell, and one
+label `WIRE` at the wire's midpoint), extracts it with resistance on the wire's net and writes a
+SPICE netlist. A crash or a non-zero exit, a missing or empty netlist, a line the reader cannot
+parse, a node without a DC path to the input, a supply or the substrate, and a wire label without
+exactly two resistors each fail the stage by name. Nothing is retried. Netlists are cached under
+the SHA-256 of the stage's parameters, Magic's version, the project's Tcl, every file of the kit's
+Magic folder and the cells' layouts, and the test command starts from an empty cache, so it
+extracts every stage once a run.
+
+Three behaviours of Magic 8.3.629 shape the script. The cells' own pin labels survive flattening as
+names of the wire's net, and ext2spice then wrote several resistor nodes under one name, which put
+a 6.7 ohm contact in parallel with a 903 ohm wire, so the script replaces them. extresist does not
+spread a net's capacitance over its resistors: it puts all of it on the node of the net's label and
+breaks the wire there, so the extracted wire is a T of its two halves. Eight labels along the wire
+shorted all but about one eighth of it, and cutting the wire into eight nets with resistor-marked joints
+crashed extresist on both kits. On SG13G2, extresist over every net crashed (signal 11) whatever
+the label, so it is limited to the wire's net on both kits.
+
+The wire's extracted R is the sum of the two resistors at `WIRE`, vias and the pins' own paths
+included, and its C is every capacitor at `WIRE`. Both are fitted by least squares as straight
+lines in the length over the fit lengths, and the slopes are reported beside the typical tech
+files' figures. At each unseen length one deck at tt holds three copies of the stage side by side:
+Magic's netlist as written, the same with the wire's resistors and capacitors replaced by the ladder
+of the fitted lines at that length (sized as in the wire gate and written by the same ladder
+writer), and Magic's netlist with its own R and C spread over a ladder of 64 sections. Delay runs
+from the driver input's 50 % to the receiver nMOS gate's 50 %, and slew is that gate's 20-80 %
+time, on both edges. The bench's figures are the largest errors of the second copy against the
+first. The third copy shows how much of each error is the lumping of Magic's netlist, which reached
+6 to 8 % at 2 mm of the first metal. The fitted R and C must also meet the extracted ones within
+1 %, the written ladder's bound in the wire gate, at every unseen length. That check sees a wrong
+per-unit R where the delay hardly does, because an inverter's output resistance dwarfs a short
+wire's. A listed length is run and reported but left out of the figures. It must miss a limit of
+`signoff/KIT.extracted.limits.toml` and stand in `signoff/pending` as `plan:magic:KIT:STAGE`, and
+the test command fails when either is untrue.
+
 ## Commands
 
 | command | does |
@@ -423,6 +471,7 @@ driver's waveform and falls short of the Elmore delay; it is printed, not checke
 | `shift-lens tables --kit K` | renders the decks of the committed chain and ring tables and compares their keys |
 | `shift-lens liberty --kit K [--corner tt] [-o DIR] [--tables DIR] [--per-point]` | characterises the kit's monitor library and writes `DIR/KIT/CORNER/shift_lens_KIT_CORNER.lib` (default `build/lib`) and its arc tables under `--tables` (default the same folder); `--per-point` runs one ngspice process a point, as a per-point characteriser does |
 | `shift-lens liberty --kit K --from-tables [--sample] [--results DIR]` | writes the library from the committed arc tables and compares their sample decks' keys with the present decks; `--sample` also simulates each table's sample and fails on a value that misses |
+| `shift-lens extracted --kit K [--stages FILE] [-o DIR] [--pending FILE] [--run NAME]` | draws and extracts every stage of `wires/KIT.extracted.toml` with Magic, fits the per-unit R and C, runs the stages at the unseen lengths, prints the figures and writes `DIR/KIT/extraction-KIT.md` and `extraction-KIT.csv` (default `build/extracted`); it exits 1 when a stage has no result, a fitted wire misses the extracted one, or `--pending` FILE does not hold exactly the listed stages |
 | `shift-lens wires --kit K [--segments FILE] [-o DIR] [--run NAME]` | sizes the ladder of every segment of `wires/KIT.toml`, runs the wire gate, prints its figures and writes `DIR/KIT/wires-KIT.md`, `wires-KIT.csv`, `wires_KIT_ladder.spef`, `wires_KIT_pi.spef` and `wires_KIT.v` (default `build/wires`); it exits 1 and writes no SPEF when a segment has no result |
 
 Every command that simulates takes `--jobs N`, and each ngspice run gets its own run folder and one
@@ -814,6 +863,40 @@ Every segment took 8 sections and a two-pole model. Without the cache, while oth
 machine, the gate took 4.5 s on 8 cores for sky130 and 6.2 s for SG13G2 (26 and 37 CPU-seconds, 64
 and 88 ngspice runs: a sizing deck a wire and a deck a segment).
 
+### Extracted stages
+
+`reports/extraction-KIT.md` and `reports/wires/extraction-KIT.csv` hold the run "extraction run of
+2026-12-21 (ngspice-45)", and `reports/wires/extraction-KIT.png` plots each stage's delay against
+its length, extracted and reduced. Each kit has an inv_1 driving inv_1 over its first metal at its
+minimum width and over its third metal (sky130 met1 at 0.14 um and met3 at 0.30 um, SG13G2 Metal1
+at 0.16 um and Metal3 at 0.20 um), fitted at 100, 400 and 1600 um and compared at 250, 1000 and
+2000 um, with 2 mm of the first metal listed. The limits are those of
+`signoff/KIT.extracted.limits.toml`.
+
+| figure | limit | sky130 | SG13G2 |
+|---|---|---|---|
+| largest 50 % delay error at the unseen lengths (%) | 5 | 3.989 (met1, 1 mm, fall) | 4.450 (Metal3, 2 mm, fall) |
+| largest 20-80 % slew error (%) | 5 | 1.107 (met1, 1 mm, fall) | 2.509 (Metal3, 2 mm, fall) |
+| stages without a result | 0 | 0 | 0 |
+| first metal: R fitted and in the tech file (ohm/um) | | 0.8929 and 0.8929 | 0.6875 and 0.6875 |
+| first metal: C fitted and in the tech LEF (aF/um) | | 84.71 and 84.74 | 84.76 and 68.78 |
+| third metal: R fitted and in the tech file (ohm/um) | | 0.1567 and 0.1567 | 0.4400 and 0.4400 |
+| third metal: C fitted and in the tech LEF (aF/um) | | 85.62 and 85.69 | 65.06 and 92.00 |
+| largest fitted R and C against the extracted ones (%) | 1 | 0.000 and 0.020 | 0.001 and 0.055 |
+
+On sky130 Magic's extraction and the tech LEF agree within 0.1 %. On SG13G2 they agree on
+resistance, but Magic's extraction gives Metal1 23 % more capacitance than the tech LEF and Metal3
+29 % less. The wire gate and its SPEF take the tech LEF's figures, so on SG13G2 they stand or fall
+with that file, and which of the two is closer to silicon was not studied. The two listed stages,
+2 mm of the first metal, miss the delay limit: sky130 met1 by +7.761 % on the fall, and SG13G2
+Metal1 by +6.752 % on the fall and +5.026 % on the rise. Magic's own wire against its 64-section
+ladder is -7.157 % and -6.282 % there, so the miss is the lumping of the extracted netlist and not
+the fit, which meets the extracted R and C within 0.01 %.
+
+Without a cache, while nothing else ran, the sky130 stages took 14.6 s on 8 cores (79 CPU-seconds:
+12 Magic runs of 10.0 s in all, 6 sizing decks and 6 stage decks) and the SG13G2 stages 6.0 s (32
+CPU-seconds, Magic 16.3 s in all).
+
 ## Sign-off
 
 `signoff` is the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is
@@ -867,6 +950,15 @@ computed from the segment's own values, not from the deck. The planted fault
 `tests/faults/edge_once.patch` counts the edge capacitance once in the tech-file reader, which
 every wire comparison shares, so the copy's hand-value tests of both kits' files (`[tech-hand]`, a
 `[[fault]]` of the sky130 configuration with `command` and `says`) must print FAILED.
+
+The configurations hold the extracted stages by the rows of `signoff/KIT.extracted.limits.toml` over
+the `extracted` bench. The `wire_capacitance` fault is a second `[[fault]]` of both configurations
+whose `fails` names the `wire_extracted_delay` row, since the reduced stage's ladder takes the
+writer's values and Magic's netlist does not. Run by hand on commit b9f567e, its sky130 copy missed
+by 94998 % with every stage measured. The planted fault `tests/faults/fit_resistance_doubled.patch`
+makes the fit take twice each extracted wire resistance, and the copy's bench (a `[[fault]]` with
+`command` and `says`) must fail the fitted wire at the first unseen length, 250 um of the first
+metal, whose delay the doubled resistance moves by 1.8 % on sky130 and 1.1 % on SG13G2.
 
 CI runs `.ci/run`, which installs the packages and calls `bash scripts/test.sh`, which prints each
 step's wall time and the CPU time of its processes. The table gives them for clean clones run with
@@ -958,5 +1050,5 @@ A new room is therefore added to the table before its first file.
 | `surface` | quadratic response surfaces, the sensitivity matrix and the shift solvers |
 | `liberty` | Liberty and LEF reading, the arc decks, library characterisation, the arc tables and their sample, the Liberty writer and the `liberty` command |
 | `study` | delay tables, characterisation, estimates, recovery, tolerances, rings, ranking, the sweep with tester error, headroom and the other commands |
-| `wire` | the tech-file reader of wire layers, segment files, RC ladders and their decks, the reduced models, the wire gate, SPEF and the `wires` command |
+| `wire` | the tech-file reader of wire layers, segment files, RC ladders and their decks, the reduced models, the wire gate, SPEF, Magic's extraction of wired stages with its fit and comparison, and the `wires` and `extracted` commands |
 | `main` | the command line, which parses the options and calls a command |
