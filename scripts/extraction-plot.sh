@@ -4,12 +4,8 @@
 set -euo pipefail
 
 script_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
-max_bytes=102400
-
-fail() {
-    echo "extraction-plot: $*" >&2
-    exit 1
-}
+PLOT_NAME=extraction-plot
+source "$script_dir/plot-common.sh"
 
 [ $# -eq 3 ] || { echo "usage: bash scripts/extraction-plot.sh KIT CSV PNG" >&2; exit 2; }
 kit=$1
@@ -17,9 +13,7 @@ csv=$2
 png=$3
 
 # Check the tools and the input
-command -v gnuplot >/dev/null || fail "gnuplot is not on PATH (bash scripts/install-deps.sh installs gnuplot-nox)"
-[ -f "$script_dir/extraction-plot.gp" ] || fail "missing $script_dir/extraction-plot.gp"
-[ -f "$csv" ] || fail "missing $csv"
+check_plot_inputs "$script_dir/extraction-plot.gp" "$csv"
 work=$(mktemp -d "${TMPDIR:-/tmp}/extraction-plot.XXXXXX")
 trap 'rm -rf "$work"' EXIT
 
@@ -81,10 +75,4 @@ AWK
 
 # Draw
 gnuplot -c "$script_dir/extraction-plot.gp" "$work" "$kit" "$png" || fail "gnuplot failed on $png"
-[ -s "$png" ] || fail "gnuplot wrote no $png"
-bytes=$(stat -c %s "$png")
-if [ "$bytes" -gt $max_bytes ]; then
-    rm -f "$png"
-    fail "$png was $bytes bytes, above the limit of $max_bytes, and is removed"
-fi
-echo "extraction-plot: wrote $png ($bytes bytes)"
+finish_plot "$png"

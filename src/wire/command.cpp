@@ -120,7 +120,7 @@ int extracted_command(const ExtractedRequest& request, std::ostream& out) {
     fs::create_directories(folder);
     write_text(folder / fmt::format("extraction-{}.md", kit.name), extracted_report(run, figures));
     write_text(folder / fmt::format("extraction-{}.csv", kit.name), extracted_csv(run));
-    ExtractedWorst fit_ohm, fit_farad;
+    Worst fit_ohm, fit_farad;
     for (const auto& comparison : run.comparisons)
         if (comparison.ok) {
             fit_ohm.take(comparison.fit_ohm_pct(), comparison.extraction.stage.name);

@@ -9,6 +9,7 @@
 #include "source_dir.hpp"
 #include "wire/decks.hpp"
 #include "wire/ladder.hpp"
+#include "wire/reader.hpp"
 
 #include <fmt/format.h>
 #include <toml++/toml.hpp>
@@ -35,53 +36,24 @@ namespace fs = std::filesystem;
 
 namespace {
 
-class StageReader {
-public:
-    explicit StageReader(fs::path file) : file_(std::move(file)) {}
+using StageReader = FileReader<StageError>;
 
-    [[noreturn]] void fail(const std::string& where, const std::string& message) const {
-        throw StageError(fmt::format("{}: {}: {}", file_.string(), where, message));
+// Positive lengths in um, none given twice
+std::vector<double> lengths(const StageReader& reader, const toml::table& table, const std::string& key,
+                            const std::string& where) {
+    const auto* array = table[key].as_array();
+    if (!array) reader.fail(where, fmt::format("missing key '{}', an array of lengths in um", key));
+    std::vector<double> values;
+    for (const auto& item : *array) {
+        const auto value = item.value<double>();
+        if (!value || !std::isfinite(*value) || !(*value > 0))
+            reader.fail(where, fmt::format("key '{}' holds an entry that is not a positive length", key));
+        if (std::find(values.begin(), values.end(), *value) != values.end())
+            reader.fail(where, fmt::format("key '{}' gives {:g} um twice", key, *value));
+        values.push_back(*value);
     }
-
-    void only_keys(const toml::table& table, const std::set<std::string>& known, const std::string& where) const {
-        for (const auto& [key, node] : table)
-            if (known.count(std::string(key.str())) == 0) fail(where, fmt::format("unknown key '{}'", key.str()));
-    }
-
-    std::string string(const toml::table& table, const std::string& key, const std::string& where) const {
-        const auto node = table[key];
-        if (!node) fail(where, fmt::format("missing key '{}'", key));
-        if (!node.is_string()) fail(where, fmt::format("key '{}' must be a string", key));
-        return *node.value<std::string>();
-    }
-
-    double positive(const toml::table& table, const std::string& key, const std::string& where) const {
-        const auto node = table[key];
-        if (!node) fail(where, fmt::format("missing key '{}'", key));
-        if (!node.is_number()) fail(where, fmt::format("key '{}' must be a number", key));
-        const double value = *node.value<double>();
-        if (!std::isfinite(value) || !(value > 0)) fail(where, fmt::format("key '{}' must be positive, not {}", key, value));
-        return value;
-    }
-
-    std::vector<double> lengths(const toml::table& table, const std::string& key, const std::string& where) const {
-        const auto* array = table[key].as_array();
-        if (!array) fail(where, fmt::format("missing key '{}', an array of lengths in um", key));
-        std::vector<double> values;
-        for (const auto& item : *array) {
-            const auto value = item.value<double>();
-            if (!value || !std::isfinite(*value) || !(*value > 0))
-                fail(where, fmt::format("key '{}' holds an entry that is not a positive length", key));
-            if (std::find(values.begin(), values.end(), *value) != values.end())
-                fail(where, fmt::format("key '{}' gives {:g} um twice", key, *value));
-            values.push_back(*value);
-        }
-        return values;
-    }
-
-private:
-    fs::path file_;
-};
+    return values;
+}
 
 std::string trim(const std::string& text) {
     const auto first = text.find_first_not_of(" \t\r");
@@ -157,13 +129,7 @@ private:
 
 StageFile read_stage_file(const fs::path& file, const WireTech& tech, const Kit& kit) {
     if (!fs::is_regular_file(file)) throw StageError(fmt::format("{}: the stage file does not exist", file.string()));
-    toml::table root;
-    try {
-        root = toml::parse_file(file.string());
-    } catch (const toml::parse_error& error) {
-        throw StageError(fmt::format("{}:{}:{}: {}", file.string(), error.source().begin.line,
-                                     error.source().begin.column, error.description()));
-    }
+    const toml::table root = StageReader::parse(file);
     const StageReader reader(file);
     reader.only_keys(root, {"kit", "magicrc", "magic_tech", "layouts", "driver", "receiver", "transition_ps",
                             "substrate", "layer"},
@@ -224,11 +190,11 @@ StageFile read_stage_file(const fs::path& file, const WireTech& tech, const Kit&
                                            known->min_width_um));
         where = fmt::format("layer {} at {:g} um", layer.layer, layer.width_um);
         if (!seen.insert(where).second) reader.fail(where, "is given twice");
-        layer.fit_um = reader.lengths(*table, "fit_um", where);
-        layer.unseen_um = reader.lengths(*table, "unseen_um", where);
+        layer.fit_um = lengths(reader, *table, "fit_um", where);
+        layer.unseen_um = lengths(reader, *table, "unseen_um", where);
         if (layer.fit_um.size() < 2) reader.fail(where, "key 'fit_um' must give at least two lengths");
         if (layer.unseen_um.empty()) reader.fail(where, "key 'unseen_um' must give at least one length");
-        if ((*table)["listed_um"]) layer.listed_um = reader.lengths(*table, "listed_um", where);
+        if ((*table)["listed_um"]) layer.listed_um = lengths(reader, *table, "listed_um", where);
         auto in = [](const std::vector<double>& list, double length) {
             return std::find(list.begin(), list.end(), length) != list.end();
         };
@@ -702,16 +668,6 @@ double Comparison::fall_delay_pct() const { return error_pct(reduced.fall_delay,
 double Comparison::rise_delay_pct() const { return error_pct(reduced.rise_delay, extracted.rise_delay); }
 double Comparison::fall_slew_pct() const { return error_pct(reduced.fall_slew, extracted.fall_slew); }
 double Comparison::rise_slew_pct() const { return error_pct(reduced.rise_slew, extracted.rise_slew); }
-
-void ExtractedWorst::take(double error_pct, const std::string& name) {
-    const double size = std::abs(error_pct);
-    if (!std::isfinite(size)) throw std::runtime_error(fmt::format("{}: an error figure is not finite", name));
-    if (!any || size > pct) {
-        any = true;
-        pct = size;
-        where = name;
-    }
-}
 
 ExtractedFigures extracted_figures(const ExtractedRun& run) {
     ExtractedFigures figures;

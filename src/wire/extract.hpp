@@ -3,6 +3,7 @@
 
 #include "kit/kit.hpp"
 #include "pool/pool.hpp"
+#include "wire/gate.hpp"
 #include "wire/tech.hpp"
 
 #include <filesystem>
@@ -205,16 +206,9 @@ constexpr int distributed_sections = 64;
 // bound in the wire gate
 constexpr double fit_limit_pct = 1.0;
 
-struct ExtractedWorst {
-    bool any = false;
-    double pct = 0.0;  // absolute
-    std::string where;  // stage and edge
-
-    void take(double error_pct, const std::string& name);
-};
 
 struct ExtractedFigures {
-    ExtractedWorst delay, slew;
+    Worst delay, slew;
     int without_result = 0;  // stages of the fit and of the comparison
 };
 

@@ -29,11 +29,11 @@ double SegmentResult::pi_near_pct() const { return error_pct(simulated.pi_near, 
 
 void Worst::take(double error_pct, const std::string& name) {
     const double size = std::abs(error_pct);
-    if (!std::isfinite(size)) throw std::runtime_error(fmt::format("segment {}: an error figure is not finite", name));
+    if (!std::isfinite(size)) throw std::runtime_error(fmt::format("{}: an error figure is not finite", name));
     if (!any || size > pct) {
         any = true;
         pct = size;
-        segment = name;
+        where = name;
     }
 }
 
@@ -173,7 +173,7 @@ std::string gate_report(const GateRun& run) {
     // Figures
     const GateFigures figures = gate_figures(run.results);
     auto row = [](const char* name, const Worst& worst) {
-        return worst.any ? fmt::format("| {} | {:.3f} | {} |\n", name, worst.pct, worst.segment)
+        return worst.any ? fmt::format("| {} | {:.3f} | {} |\n", name, worst.pct, worst.where)
                          : fmt::format("| {} | no segment | |\n", name);
     };
     text += "\n## Figures\n\nThe reference is ngspice on the 1000-section ladder of the same segment behind the "

@@ -44,7 +44,7 @@ struct SegmentResult {
 struct Worst {
     bool any = false;
     double pct = 0.0;  // absolute
-    std::string segment;
+    std::string where;  // the segment or stage, and its edge where it has one
 
     void take(double error_pct, const std::string& name);
 };

@@ -2,6 +2,7 @@
 #include "wire/segments.hpp"
 
 #include "source_dir.hpp"
+#include "wire/reader.hpp"
 
 #include <fmt/format.h>
 #include <toml++/toml.hpp>
@@ -18,44 +19,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-class SegmentReader {
-public:
-    explicit SegmentReader(fs::path file) : file_(std::move(file)) {}
-
-    [[noreturn]] void fail(const std::string& where, const std::string& message) const {
-        throw SegmentError(fmt::format("{}: {}: {}", file_.string(), where, message));
-    }
-
-    void only_keys(const toml::table& table, const std::set<std::string>& known, const std::string& where) const {
-        for (const auto& [key, node] : table)
-            if (known.count(std::string(key.str())) == 0) fail(where, fmt::format("unknown key '{}'", key.str()));
-    }
-
-    std::string string(const toml::table& table, const std::string& key, const std::string& where) const {
-        const auto node = table[key];
-        if (!node) fail(where, fmt::format("missing key '{}'", key));
-        if (!node.is_string()) fail(where, fmt::format("key '{}' must be a string", key));
-        return *node.value<std::string>();
-    }
-
-    double number(const toml::table& table, const std::string& key, const std::string& where) const {
-        const auto node = table[key];
-        if (!node) fail(where, fmt::format("missing key '{}'", key));
-        if (!node.is_number()) fail(where, fmt::format("key '{}' must be a number", key));
-        const double value = *node.value<double>();
-        if (!std::isfinite(value)) fail(where, fmt::format("key '{}' must be finite", key));
-        return value;
-    }
-
-    double positive(const toml::table& table, const std::string& key, const std::string& where) const {
-        const double value = number(table, key, where);
-        if (!(value > 0)) fail(where, fmt::format("key '{}' must be positive, not {}", key, value));
-        return value;
-    }
-
-private:
-    fs::path file_;
-};
+using SegmentReader = FileReader<SegmentError>;
 
 bool is_identifier(const std::string& name) {
     static const std::regex identifier(R"([A-Za-z_][A-Za-z0-9_]*)");
@@ -72,13 +36,7 @@ SegmentFile read_segments(const fs::path& file, const WireTech& tech) {
     if (!fs::is_regular_file(file)) throw SegmentError(fmt::format("{}: the segment file does not exist", file.string()));
 
     // Parse the file
-    toml::table root;
-    try {
-        root = toml::parse_file(file.string());
-    } catch (const toml::parse_error& error) {
-        throw SegmentError(fmt::format("{}:{}:{}: {}", file.string(), error.source().begin.line,
-                                       error.source().begin.column, error.description()));
-    }
+    const toml::table root = SegmentReader::parse(file);
     const SegmentReader reader(file);
     reader.only_keys(root, {"kit", "drivers", "segment"}, "top level");
 

@@ -181,19 +181,19 @@ TEST_CASE("the gate keeps the largest error of each row and its segment", "[wire
     worst.take(-1.5, "first");
     worst.take(0.9, "second");
     CHECK(worst.pct == 1.5);
-    CHECK(worst.segment == "first");
+    CHECK(worst.where == "first");
 
     Worst other;
     other.take(0.9, "second");
     other.take(-1.5, "first");
     CHECK(other.pct == 1.5);
-    CHECK(other.segment == "first");
+    CHECK(other.where == "first");
 
     Worst equal;
     equal.take(1.0, "first");
     equal.take(-1.0, "second");
-    CHECK(equal.segment == "first");
-    CHECK_THROWS_WITH(equal.take(std::nan(""), "third"), ContainsSubstring("segment third"));
+    CHECK(equal.where == "first");
+    CHECK_THROWS_WITH(equal.take(std::nan(""), "third"), ContainsSubstring("third: an error figure is not finite"));
 }
 
 TEST_CASE("a segment without a result is counted and leaves the rows", "[wire]") {
@@ -210,9 +210,9 @@ TEST_CASE("a segment without a result is counted and leaves the rows", "[wire]")
                                        result("c", 2e-10, true, false)});
     CHECK(figures.without_result == 1);
     CHECK(figures.delay.pct == Approx(3.0));
-    CHECK(figures.delay.segment == "b");
+    CHECK(figures.delay.where == "b");
     CHECK(figures.pi.pct == Approx(2.0));
-    CHECK(figures.pi.segment == "a");
+    CHECK(figures.pi.where == "a");
     CHECK_THAT(gate_lines(figures), ContainsSubstring("delay_error_pct = 3.0") &&
                                         ContainsSubstring("segments_without_result = 1"));
 
