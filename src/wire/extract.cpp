@@ -439,7 +439,8 @@ Extraction extract_stage(const MagicSetup& setup, const Stage& stage, const std:
             if (!fs::is_regular_file(tcl)) throw StageError(fmt::format("missing {}", tcl.string()));
 
         // Look the stage up in the cache
-        const fs::path entry = setup.cache_dir / "magic" / (stage_cache_key(setup, parameters, version) + ".spice");
+        result.key = stage_cache_key(setup, parameters, version);
+        const fs::path entry = setup.cache_dir / "magic" / (result.key + ".spice");
         if (setup.use_cache && fs::is_regular_file(entry)) {
             result.netlist = read_file(entry);
             result.cached = true;
@@ -863,16 +864,18 @@ std::string extracted_report(const ExtractedRun& run, const ExtractedFigures& fi
 
     // Extractions
     text += "\n## Extracted wires\n\nThe resistance is the two resistors at the wire's label, with the vias and the pins' "
-            "paths to the nodes where the cells' devices join. The capacitance is every capacitor at the label.\n\n";
-    text += "| stage | use | R (ohm) | C (fF) |\n|---|---|---|---|\n";
+            "paths to the nodes where the cells' devices join. The capacitance is every capacitor at the label. Magic "
+            "writes each stage's netlist as `stage.spice` in the stage's run folder (`WORK/magic/STAGE/`), and the cache "
+            "keeps it as `magic/KEY.spice`, whose key begins as given.\n\n";
+    text += "| stage | use | R (ohm) | C (fF) | netlist |\n|---|---|---|---|---|\n";
     for (const auto& extraction : run.extractions) {
         if (!extraction.ok) {
-            text += fmt::format("| {} | {} | no result: {} | |\n", extraction.stage.name, extraction.stage.use(),
+            text += fmt::format("| {} | {} | no result: {} | | |\n", extraction.stage.name, extraction.stage.use(),
                                 extraction.error);
             continue;
         }
-        text += fmt::format("| {} | {} | {:.2f} | {:.3f} |\n", extraction.stage.name, extraction.stage.use(),
-                            extraction.wire.ohm, extraction.wire.farad * 1e15);
+        text += fmt::format("| {} | {} | {:.2f} | {:.3f} | {} |\n", extraction.stage.name, extraction.stage.use(),
+                            extraction.wire.ohm, extraction.wire.farad * 1e15, extraction.key.substr(0, 12));
     }
 
     // Comparisons

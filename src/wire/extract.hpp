@@ -119,6 +119,7 @@ struct Extraction {
     bool cached = false;
     std::string error;
     std::string netlist;     // the text Magic wrote
+    std::string key;         // its cache entry, magic/KEY.spice
     double seconds = 0.0;    // Magic's wall time, kept with a cached entry
     StageNetlist parsed;
     StageWire wire;

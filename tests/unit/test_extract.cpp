@@ -406,7 +406,7 @@ TEST_CASE("the figures keep the largest error in either order and leave listed s
     }
 }
 
-TEST_CASE("the extracted stage's fall delay against the kit's inv_1 into the wire's capacitance", "[extract][ngspice]") {
+TEST_CASE("the extracted stage's fall delay and slew against the kit's inv_1 into the wire's capacitance", "[extract][ngspice]") {
     // 250 um of met1: 394.7 ohm is too little to shield the driver, so the kit's netlist of inv_1 into
     // a lumped load of the wire's capacitance and the receiver's gate must give nearly the same delay
     const Kit& kit = sky130();
@@ -434,10 +434,11 @@ TEST_CASE("the extracted stage's fall delay against the kit's inv_1 into the wir
         "* inv_1 into the wire's capacitance\n.lib \"{}\" tt\n.temp 25\n.include \"{}\"\nVdd vdd 0 1.8\n"
         "Vin in 0 PWL(0 0 100p 0 266.667p 1.8)\n{} {}\nCload out 0 {:.6g}\n.tran 1p 2n 0 1p\n"
         ".meas tran fall_delay trig v(in) val=0.9 rise=1 targ v(out) val=0.9 fall=1\n"
+        ".meas tran fall_slew trig v(out) val=1.44 fall=1 targ v(out) val=0.36 fall=1\n"
         ".control\necho @@point 0\nrun\nquit\n.endc\n.end\n",
         kit.model_lib.string(), inverter.spice.string(), call, inverter.subckt, extraction.wire.farad + input_farad);
     lumped.spiceinit = kit_spiceinit(kit);
-    lumped.measures = {"fall_delay"};
+    lumped.measures = {"fall_delay", "fall_slew"};
 
     PoolOptions options;
     options.jobs = 2;
@@ -449,11 +450,16 @@ TEST_CASE("the extracted stage's fall delay against the kit's inv_1 into the wir
     REQUIRE(runs[1].ok);
     const auto times = stage_times(runs[0].points[0], "extracted");
     const double lumped_fall = runs[1].points[0].at("fall_delay");
+    const double lumped_slew = runs[1].points[0].at("fall_slew");
+    INFO("fall delay " << times.fall_delay << " against " << lumped_fall << ", slew " << times.fall_slew << " against "
+                       << lumped_slew);
 
-    // 124.9 against 123.3 ps; the receiver input's fall is about half its rise on inv_1, so a swapped
-    // edge misses by far
+    // Delay 124.9 against 123.3 ps and slew 112.5 against 107.7 ps, which the wire's resistance
+    // slows; the receiver input's fall is about half its rise on inv_1, so a swapped edge misses by far
     CHECK(times.fall_delay == Approx(lumped_fall).epsilon(0.05));
+    CHECK(times.fall_slew == Approx(lumped_slew).epsilon(0.10));
     CHECK(times.rise_delay > 1.5 * times.fall_delay);
+    CHECK(times.rise_slew > 1.5 * times.fall_slew);
 }
 
 TEST_CASE("the pending list holds exactly the listed stages that miss a limit", "[extract]") {

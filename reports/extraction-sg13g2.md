@@ -19,22 +19,22 @@ Each stage has inv_1 as its driver and inv_1 as its receiver, with a straight wi
 
 ## Extracted wires
 
-The resistance is the two resistors at the wire's label, with the vias and the pins' paths to the nodes where the cells' devices join. The capacitance is every capacitor at the label.
+The resistance is the two resistors at the wire's label, with the vias and the pins' paths to the nodes where the cells' devices join. The capacitance is every capacitor at the label. Magic writes each stage's netlist as `stage.spice` in the stage's run folder (`WORK/magic/STAGE/`), and the cache keeps it as `magic/KEY.spice`, whose key begins as given.
 
-| stage | use | R (ohm) | C (fF) |
-|---|---|---|---|
-| Metal1_w0.16_100 | fit | 83.62 | 9.515 |
-| Metal1_w0.16_400 | fit | 289.87 | 34.942 |
-| Metal1_w0.16_1600 | fit | 1114.87 | 136.661 |
-| Metal3_w0.2_100 | fit | 94.96 | 7.794 |
-| Metal3_w0.2_400 | fit | 226.96 | 27.276 |
-| Metal3_w0.2_1600 | fit | 754.96 | 105.371 |
-| Metal1_w0.16_250 | unseen | 186.74 | 22.228 |
-| Metal1_w0.16_1000 | unseen | 702.37 | 85.802 |
-| Metal3_w0.2_250 | unseen | 160.96 | 17.528 |
-| Metal3_w0.2_1000 | unseen | 490.96 | 66.314 |
-| Metal3_w0.2_2000 | unseen | 930.96 | 131.411 |
-| Metal1_w0.16_2000 | listed | 1389.87 | 170.571 |
+| stage | use | R (ohm) | C (fF) | netlist |
+|---|---|---|---|---|
+| Metal1_w0.16_100 | fit | 83.62 | 9.515 | 62e7df935c97 |
+| Metal1_w0.16_400 | fit | 289.87 | 34.942 | 937a7ecacdf3 |
+| Metal1_w0.16_1600 | fit | 1114.87 | 136.661 | a31e143ab299 |
+| Metal3_w0.2_100 | fit | 94.96 | 7.794 | 38427568cf5e |
+| Metal3_w0.2_400 | fit | 226.96 | 27.276 | 73b9e3943ec3 |
+| Metal3_w0.2_1600 | fit | 754.96 | 105.371 | 7070f17c5d14 |
+| Metal1_w0.16_250 | unseen | 186.74 | 22.228 | ba9f248902e7 |
+| Metal1_w0.16_1000 | unseen | 702.37 | 85.802 | 157432806489 |
+| Metal3_w0.2_250 | unseen | 160.96 | 17.528 | 962b77082ac1 |
+| Metal3_w0.2_1000 | unseen | 490.96 | 66.314 | d22070969c47 |
+| Metal3_w0.2_2000 | unseen | 930.96 | 131.411 | 2b91c4023467 |
+| Metal1_w0.16_2000 | listed | 1389.87 | 170.571 | b2944a691de3 |
 
 ## Stages at unseen lengths
 

@@ -19,22 +19,22 @@ Each stage has inv_1 as its driver and inv_1 as its receiver, with a straight wi
 
 ## Extracted wires
 
-The resistance is the two resistors at the wire's label, with the vias and the pins' paths to the nodes where the cells' devices join. The capacitance is every capacitor at the label.
+The resistance is the two resistors at the wire's label, with the vias and the pins' paths to the nodes where the cells' devices join. The capacitance is every capacitor at the label. Magic writes each stage's netlist as `stage.spice` in the stage's run folder (`WORK/magic/STAGE/`), and the cache keeps it as `magic/KEY.spice`, whose key begins as given.
 
-| stage | use | R (ohm) | C (fF) |
-|---|---|---|---|
-| met1_w0.14_100 | fit | 260.78 | 9.640 |
-| met1_w0.14_400 | fit | 528.63 | 35.034 |
-| met1_w0.14_1600 | fit | 1600.06 | 136.695 |
-| met3_w0.3_100 | fit | 203.04 | 10.094 |
-| met3_w0.3_400 | fit | 250.04 | 35.754 |
-| met3_w0.3_1600 | fit | 438.04 | 138.513 |
-| met1_w0.14_250 | unseen | 394.70 | 22.336 |
-| met1_w0.14_1000 | unseen | 1064.35 | 85.854 |
-| met3_w0.3_250 | unseen | 226.54 | 22.922 |
-| met3_w0.3_1000 | unseen | 344.04 | 87.122 |
-| met3_w0.3_2000 | unseen | 500.71 | 172.773 |
-| met1_w0.14_2000 | listed | 1957.21 | 170.585 |
+| stage | use | R (ohm) | C (fF) | netlist |
+|---|---|---|---|---|
+| met1_w0.14_100 | fit | 260.78 | 9.640 | 8dbe18ee873f |
+| met1_w0.14_400 | fit | 528.63 | 35.034 | 0f0f80d4b0c5 |
+| met1_w0.14_1600 | fit | 1600.06 | 136.695 | 892a4976799c |
+| met3_w0.3_100 | fit | 203.04 | 10.094 | 4d0ea1d92367 |
+| met3_w0.3_400 | fit | 250.04 | 35.754 | 35dfc0c59b13 |
+| met3_w0.3_1600 | fit | 438.04 | 138.513 | 137f969e78ad |
+| met1_w0.14_250 | unseen | 394.70 | 22.336 | a197d62bb4c1 |
+| met1_w0.14_1000 | unseen | 1064.35 | 85.854 | ec125daa19b4 |
+| met3_w0.3_250 | unseen | 226.54 | 22.922 | 22d384c91de9 |
+| met3_w0.3_1000 | unseen | 344.04 | 87.122 | 9f5a584ff97b |
+| met3_w0.3_2000 | unseen | 500.71 | 172.773 | f0a920bdbdef |
+| met1_w0.14_2000 | listed | 1957.21 | 170.585 | 7f4cd5511e9b |
 
 ## Stages at unseen lengths
 
