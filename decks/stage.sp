@@ -1,4 +1,4 @@
-* shift-lens wired stage @STAGE@ on @KIT@ at tt, as extracted and with the fitted ladder
+* shift-lens wired stages (@NAME@) on @KIT@ at tt, as extracted and with the fitted ladder
 @MODELS@
 .temp @TEMP@
 

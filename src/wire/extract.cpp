@@ -564,10 +564,15 @@ std::string reduced_netlist(const Extraction& extraction, double wire_ohm, doubl
     return text;
 }
 
-Job stage_job(const Kit& kit, const StageFile& file, const Extraction& extraction,
-              const std::vector<std::pair<std::string, std::string>>& circuits, double wire_farad) {
-    const Corner& corner = kit.corner("tt");
+namespace {
 
+// The ports of a stage's circuits and what they connect to, after the DC-path check
+struct StagePorts {
+    std::string ports;        // of the subcircuit: the input, the probe, supplies and substrate
+    std::string connections;  // of its instance, after the input and the probe
+};
+
+StagePorts stage_ports(const Kit& kit, const StageFile& file, const Extraction& extraction) {
     // Take the labelled supplies and the substrate as ports
     const StageNetlist& netlist = extraction.parsed;
     std::set<std::string> nodes;
@@ -576,20 +581,20 @@ Job stage_job(const Kit& kit, const StageFile& file, const Extraction& extractio
     for (const auto& element : netlist.capacitors) nodes.insert({element.a, element.b});
     for (const char* port : {"in", "out"})
         if (!nodes.count(port)) throw StageError(fmt::format("stage {}: the netlist has no node {}", extraction.stage.name, port));
-    std::string ports = "in " + extraction.wire.probe, connections;
+    StagePorts result{"in " + extraction.wire.probe, ""};
     std::set<std::string> tied = {"in"};
     for (const auto& [pin, tie] : kit.supplies)
         for (const char* side : {"_d", "_r"}) {
             const std::string name = lower_case(pin) + side;
             if (!nodes.count(name)) continue;
-            ports += " " + name;
-            connections += tie == Tie::Vdd ? " vdd" : " 0";
+            result.ports += " " + name;
+            result.connections += tie == Tie::Vdd ? " vdd" : " 0";
             tied.insert(name);
         }
     const std::string substrate = lower_case(file.substrate);
     if (!substrate.empty() && nodes.count(substrate)) {
-        ports += " " + substrate;
-        connections += " 0";
+        result.ports += " " + substrate;
+        result.connections += " 0";
         tied.insert(substrate);
     }
 
@@ -603,37 +608,52 @@ Job stage_job(const Kit& kit, const StageFile& file, const Extraction& extractio
         if (node != "0" && !reached.count(groups.root(node)))
             throw StageError(fmt::format("stage {}: node {} has no DC path to the input, a supply or the substrate",
                                          extraction.stage.name, node));
+    return result;
+}
 
-    // Wrap each circuit and measure at its receiver's input
+}  // namespace
+
+Job stages_job(const Kit& kit, const StageFile& file, const std::vector<StageDeck>& stages, const std::string& name) {
+    const Corner& corner = kit.corner("tt");
+    const std::string vdd = fmt::format("{:g}", corner.vdd);
+
+    // Wrap each circuit of each stage and measure at its receiver's input
     std::string text, measures;
     std::vector<std::string> names;
-    for (const auto& [circuit, circuit_text] : circuits) {
-        const std::string probe = "probe_" + circuit;
-        text += fmt::format(".subckt stage_{} {}\n{}.ends\nX{} in {}{} stage_{}\n\n", circuit, ports, circuit_text, circuit,
-                            probe, connections, circuit);
-        measures += fmt::format(".meas tran fall_delay_{0} trig v(in) val={{{2}/2}} rise=1 targ v({1}) val={{{2}/2}} fall=1\n"
-                                ".meas tran rise_delay_{0} trig v(in) val={{{2}/2}} fall=1 targ v({1}) val={{{2}/2}} rise=1\n"
-                                ".meas tran fall_slew_{0} trig v({1}) val={{0.8*{2}}} fall=1 targ v({1}) val={{0.2*{2}}} fall=1\n"
-                                ".meas tran rise_slew_{0} trig v({1}) val={{0.2*{2}}} rise=1 targ v({1}) val={{0.8*{2}}} rise=1\n",
-                                circuit, probe, fmt::format("{:g}", corner.vdd));
-        for (const char* name : {"fall_delay_", "rise_delay_", "fall_slew_", "rise_slew_"}) names.push_back(name + circuit);
+    double farad = 0;
+    for (std::size_t k = 0; k < stages.size(); ++k) {
+        const StagePorts ports = stage_ports(kit, file, *stages[k].extraction);
+        text += fmt::format("* stage {}\n", stages[k].extraction->stage.name);
+        for (const auto& [circuit, circuit_text] : stages[k].circuits) {
+            const std::string suffix = fmt::format("{}_{}", circuit, k);
+            text += fmt::format(".subckt stage_{0} {1}\n{2}.ends\nX{0} in probe_{0}{3} stage_{0}\n\n", suffix, ports.ports,
+                                circuit_text, ports.connections);
+            measures += fmt::format(
+                ".meas tran fall_delay_{0} trig v(in) val={{{1}/2}} rise=1 targ v(probe_{0}) val={{{1}/2}} fall=1\n"
+                ".meas tran rise_delay_{0} trig v(in) val={{{1}/2}} fall=1 targ v(probe_{0}) val={{{1}/2}} rise=1\n"
+                ".meas tran fall_slew_{0} trig v(probe_{0}) val={{0.8*{1}}} fall=1 targ v(probe_{0}) val={{0.2*{1}}} fall=1\n"
+                ".meas tran rise_slew_{0} trig v(probe_{0}) val={{0.2*{1}}} rise=1 targ v(probe_{0}) val={{0.8*{1}}} rise=1\n",
+                suffix, vdd);
+            for (const char* measure : {"fall_delay_", "rise_delay_", "fall_slew_", "rise_slew_"}) names.push_back(measure + suffix);
+        }
+        farad = std::max(farad, stages[k].farad);
     }
 
-    // Size the window by the stage's wire behind a weak driver
+    // Size the window by the largest capacitance behind a weak driver
     const double ramp = file.transition_ps * 1e-12 / 0.6;
-    const double settle = std::max(2e-9, 4 * 20e3 * wire_farad);
+    const double settle = std::max(2e-9, 4 * 20e3 * farad);
     const double first = 100e-12;
     const double second = first + ramp + settle;
     const double stop = second + ramp + settle;
-    const double step = stop / 4000;
+    const double step = stop / 8000;
 
     std::map<std::string, std::string> values = {
-        {"STAGE", extraction.stage.name},
+        {"NAME", name},
         {"KIT", kit.name},
         {"MODELS", ".lib \"" + kit.model_lib.string() + "\" " + corner.section},
         {"TEMP", fmt::format("{:g}", corner.temp)},
         {"CIRCUITS", text},
-        {"VDD", fmt::format("{:g}", corner.vdd)},
+        {"VDD", vdd},
         {"FIRST", fmt::format("{:.6g}", first)},
         {"SECOND", fmt::format("{:.6g}", second)},
         {"RAMP", fmt::format("{:.6g}", ramp)},
@@ -642,11 +662,11 @@ Job stage_job(const Kit& kit, const StageFile& file, const Extraction& extractio
         {"MEASURES", measures},
     };
     Job job;
-    job.name = fmt::format("{} stage", extraction.stage.name);
+    job.name = name;
     job.deck = render(load_template("stage.sp"), values, "decks/stage.sp");
     job.spiceinit = kit_spiceinit(kit);
     job.measures = names;
-    job.cost = stop / step;
+    job.cost = stop / step * static_cast<double>(names.size());
     return job;
 }
 
@@ -777,14 +797,16 @@ ExtractedRun run_extracted(const Kit& kit, const WireTech& tech, const StageFile
         }
     }
 
-    // Run each unseen stage as extracted and with the ladder
-    std::vector<Job> jobs;
-    std::vector<std::size_t> job_of;
+    // Run every unseen stage as extracted, with the fitted ladder and with its own wire spread, in one
+    // deck, because loading the kit's models costs more than a stage's run
+    std::vector<StageDeck> decks;
+    std::vector<std::size_t> deck_of;
     for (std::size_t k = 0; k < run.comparisons.size(); ++k) {
         Comparison& comparison = run.comparisons[k];
         if (!comparison.ok) continue;
         try {
             const Extraction& extraction = comparison.extraction;
+
             // Size the window by the largest capacitance of the circuits, as the ladder writer gave it
             double largest_farad = extraction.wire.farad;
             for (const auto& [ohm, farad, sections] :
@@ -795,26 +817,30 @@ ExtractedRun run_extracted(const Kit& kit, const WireTech& tech, const StageFile
                 for (int node = 0; node <= written.sections; ++node) total += written.node_farad(node);
                 largest_farad = std::max(largest_farad, total);
             }
-            jobs.push_back(stage_job(
-                kit, file, extraction,
-                {{"extracted", deck_netlist(extraction.parsed)},
-                 {"reduced", reduced_netlist(extraction, comparison.wire_ohm, comparison.wire_farad, comparison.sections)},
-                 {"distributed",
-                  reduced_netlist(extraction, extraction.wire.ohm, extraction.wire.farad, distributed_sections)}},
-                largest_farad));
-            job_of.push_back(k);
+            StageDeck deck{&extraction,
+                           {{"extracted", deck_netlist(extraction.parsed)},
+                            {"reduced", reduced_netlist(extraction, comparison.wire_ohm, comparison.wire_farad, comparison.sections)},
+                            {"distributed",
+                             reduced_netlist(extraction, extraction.wire.ohm, extraction.wire.farad, distributed_sections)}},
+                           largest_farad};
+            // Check the stage's ports alone, so that a faulty stage leaves the others their deck
+            stage_ports(kit, file, extraction);
+            decks.push_back(deck);
+            deck_of.push_back(k);
         } catch (const std::exception& error) {
             comparison.ok = false;
             comparison.error = error.what();
         }
     }
-    const auto results = pool.run(jobs);
-    for (std::size_t k = 0; k < job_of.size(); ++k) {
-        Comparison& comparison = run.comparisons[job_of[k]];
+    if (decks.empty()) return run;
+    const auto results = pool.run({stages_job(kit, file, decks, fmt::format("{} unseen stages", kit.name))});
+    for (std::size_t k = 0; k < deck_of.size(); ++k) {
+        Comparison& comparison = run.comparisons[deck_of[k]];
         try {
-            comparison.extracted = stage_times(results[k].values().at(0), "extracted");
-            comparison.reduced = stage_times(results[k].values().at(0), "reduced");
-            comparison.distributed = stage_times(results[k].values().at(0), "distributed");
+            const auto& values = results[0].values().at(0);
+            comparison.extracted = stage_times(values, fmt::format("extracted_{}", k));
+            comparison.reduced = stage_times(values, fmt::format("reduced_{}", k));
+            comparison.distributed = stage_times(values, fmt::format("distributed_{}", k));
         } catch (const std::exception& error) {
             comparison.ok = false;
             comparison.error = fmt::format("stage {}: {}", comparison.extraction.stage.name, error.what());

@@ -165,11 +165,19 @@ LayerFit fit_layer(const StageLayer& layer, const std::vector<Extraction>& extra
 double fitted_ohm(const LayerFit& fit, double length_um);
 double fitted_farad(const LayerFit& fit, double length_um);
 
-// One deck of an unseen stage holding its circuits side by side (Magic's netlist as written, and the
-// same with the wire's resistors and capacitors replaced by a ladder of the fitted figures), each
-// wrapped with the input, the receiver's input, the labelled supplies and the substrate as ports
-Job stage_job(const Kit& kit, const StageFile& file, const Extraction& extraction,
-              const std::vector<std::pair<std::string, std::string>>& circuits, double wire_farad);
+// One stage's circuits in a deck: Magic's netlist as written, the same with the wire's resistors and
+// capacitors replaced by a ladder of the fitted figures, and the like
+struct StageDeck {
+    const Extraction* extraction = nullptr;
+    std::vector<std::pair<std::string, std::string>> circuits;  // name and netlist
+    double farad = 0.0;  // the largest capacitance of its circuits, which sizes the window
+};
+
+// One deck of stages side by side, each circuit wrapped with the input, the receiver's input, the
+// labelled supplies and the substrate as ports. Its measurements end in _CIRCUIT_K for the stage's
+// index K. A StageError names a stage whose netlist lacks its input or output, or holds a node
+// without a DC path to the input, a supply or the substrate.
+Job stages_job(const Kit& kit, const StageFile& file, const std::vector<StageDeck>& stages, const std::string& name);
 // Magic's netlist as the deck takes it, its .subckt wrapper commented out
 std::string deck_netlist(const StageNetlist& netlist);
 std::string reduced_netlist(const Extraction& extraction, double wire_ohm, double wire_farad, int sections);

@@ -314,11 +314,12 @@ TEST_CASE("a node without a DC path to a tied one fails the stage by name", "[ex
     file.kit = "sky130";
     file.transition_ps = 100;
     file.substrate = "VSUBS";
-    CHECK_NOTHROW(stage_job(sky130(), file, extraction, {{"extracted", deck_netlist(extraction.parsed)}}, 22e-15));
+    const StageDeck deck{&extraction, {{"extracted", deck_netlist(extraction.parsed)}}, 22e-15};
+    CHECK_NOTHROW(stages_job(sky130(), file, {deck}, "stage"));
 
     // Without the substrate tied, the nMOS bulks and the wire's capacitance float
     file.substrate.clear();
-    CHECK_THROWS_WITH(stage_job(sky130(), file, extraction, {{"extracted", deck_netlist(extraction.parsed)}}, 22e-15),
+    CHECK_THROWS_WITH(stages_job(sky130(), file, {deck}, "stage"),
                       ContainsSubstring("stage met1_w0.14_250: node vsubs has no DC path"));
 }
 
@@ -415,7 +416,8 @@ TEST_CASE("the extracted stage's fall delay and slew against the kit's inv_1 int
     file.kit = "sky130";
     file.transition_ps = 100;
     file.substrate = "VSUBS";
-    const Job stage = stage_job(kit, file, extraction, {{"extracted", deck_netlist(extraction.parsed)}}, extraction.wire.farad);
+    const Job stage = stages_job(kit, file, {StageDeck{&extraction, {{"extracted", deck_netlist(extraction.parsed)}}, extraction.wire.farad}},
+                                 "met1_w0.14_250");
 
     // Drive the kit's own inv_1 netlist into the lumped load
     const MonitorCell& inverter = kit.cell("inv_1");
@@ -448,7 +450,7 @@ TEST_CASE("the extracted stage's fall delay and slew against the kit's inv_1 int
     const auto runs = pool.run({stage, lumped});
     REQUIRE(runs[0].ok);
     REQUIRE(runs[1].ok);
-    const auto times = stage_times(runs[0].points[0], "extracted");
+    const auto times = stage_times(runs[0].points[0], "extracted_0");
     const double lumped_fall = runs[1].points[0].at("fall_delay");
     const double lumped_slew = runs[1].points[0].at("fall_slew");
     INFO("fall delay " << times.fall_delay << " against " << lumped_fall << ", slew " << times.fall_slew << " against "

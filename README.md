@@ -876,7 +876,7 @@ at 0.16 um and Metal3 at 0.20 um), fitted at 100, 400 and 1600 um and compared a
 | figure | limit | sky130 | SG13G2 |
 |---|---|---|---|
 | largest 50 % delay error at the unseen lengths (%) | 5 | 3.989 (met1, 1 mm, fall) | 4.450 (Metal3, 2 mm, fall) |
-| largest 20-80 % slew error (%) | 5 | 1.107 (met1, 1 mm, fall) | 2.509 (Metal3, 2 mm, fall) |
+| largest 20-80 % slew error (%) | 5 | 1.106 (met1, 1 mm, fall) | 2.509 (Metal3, 2 mm, fall) |
 | stages without a result | 0 | 0 | 0 |
 | first metal: R fitted and in the tech file (ohm/um) | | 0.8929 and 0.8929 | 0.6875 and 0.6875 |
 | first metal: C fitted and in the tech LEF (aF/um) | | 84.71 and 84.74 | 84.76 and 68.78 |
@@ -888,14 +888,16 @@ On sky130 Magic's extraction and the tech LEF agree within 0.1 %. On SG13G2 they
 resistance, but Magic's extraction gives Metal1 23 % more capacitance than the tech LEF and Metal3
 29 % less. The wire gate and its SPEF take the tech LEF's figures, so on SG13G2 they stand or fall
 with that file, and which of the two is closer to silicon was not studied. The two listed stages,
-2 mm of the first metal, miss the delay limit: sky130 met1 by +7.761 % on the fall, and SG13G2
-Metal1 by +6.752 % on the fall and +5.026 % on the rise. Magic's own wire against its 64-section
+2 mm of the first metal, miss the delay limit: sky130 met1 by +7.760 % on the fall, and SG13G2
+Metal1 by +6.751 % on the fall and +5.027 % on the rise. Magic's own wire against its 64-section
 ladder is -7.157 % and -6.282 % there, so the miss is the lumping of the extracted netlist and not
 the fit, which meets the extracted R and C within 0.01 %.
 
-Without a cache, while nothing else ran, the sky130 stages took 14.6 s on 8 cores (79 CPU-seconds:
-12 Magic runs of 10.0 s in all, 6 sizing decks and 6 stage decks) and the SG13G2 stages 6.0 s (32
-CPU-seconds, Magic 16.3 s in all).
+Without a cache, the sky130 stages took 26 s on 8 cores (35 CPU-seconds: 12 Magic runs of 20.3 s
+in all, 6 sizing decks and one deck of the 18 stage circuits) and the SG13G2 stages 16 s (30
+CPU-seconds, Magic 21.4 s in all), while the test command ran on the same machine. Each stage once
+had a deck of its own, and loading the kit's models made up most of the 10 s that each sky130 deck
+took, so the stages now share one deck a kit.
 
 ## Sign-off
 
