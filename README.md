@@ -440,7 +440,7 @@ the label, so it is limited to the wire's net on both kits.
 The wire's extracted R is the sum of the two resistors at `WIRE`, vias and the pins' own paths
 included, and its C is every capacitor at `WIRE`. Both are fitted by least squares as straight
 lines in the length over the fit lengths, and the slopes are reported beside the typical tech
-files' figures. At each unseen length one deck at tt holds three copies of the stage side by side:
+files' figures. One deck at tt holds every stage of an unseen length in three copies side by side:
 Magic's netlist as written, the same with the wire's resistors and capacitors replaced by the ladder
 of the fitted lines at that length (sized as in the wire gate and written by the same ladder
 writer), and Magic's netlist with its own R and C spread over a ladder of 64 sections. Delay runs
