@@ -711,9 +711,9 @@ ExtractedFigures extracted_figures(const ExtractedRun& run) {
 
 std::string extracted_lines(const ExtractedFigures& figures) {
     std::string text;
-    if (figures.delay.any) text += fmt::format("extracted.delay_error_pct = {:.4f}\n", figures.delay.pct);
-    if (figures.slew.any) text += fmt::format("extracted.slew_error_pct = {:.4f}\n", figures.slew.pct);
-    text += fmt::format("extracted.stages_without_result = {}\n", figures.without_result);
+    if (figures.delay.any) text += fmt::format("delay_error_pct = {:.4f}\n", figures.delay.pct);
+    if (figures.slew.any) text += fmt::format("slew_error_pct = {:.4f}\n", figures.slew.pct);
+    text += fmt::format("stages_without_result = {}\n", figures.without_result);
     return text;
 }
 

@@ -234,6 +234,7 @@ struct ExtractedRun {
 };
 
 ExtractedFigures extracted_figures(const ExtractedRun& run);
+// The figures as the bench prints them, named as the extracted rows' figures without the bench's name
 std::string extracted_lines(const ExtractedFigures& figures);
 std::string extracted_report(const ExtractedRun& run, const ExtractedFigures& figures);
 std::string extracted_csv(const ExtractedRun& run);

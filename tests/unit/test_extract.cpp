@@ -402,8 +402,8 @@ TEST_CASE("the figures keep the largest error in either order and leave listed s
         CHECK(figures.delay.where == "stage_1 fall");
         CHECK(figures.slew.pct == Approx(0.0));
         CHECK(figures.without_result == 2);
-        CHECK_THAT(extracted_lines(figures), ContainsSubstring("extracted.delay_error_pct = 4.0000\n"));
-        CHECK_THAT(extracted_lines(figures), ContainsSubstring("extracted.stages_without_result = 2\n"));
+        CHECK_THAT(extracted_lines(figures), ContainsSubstring("delay_error_pct = 4.0000\n"));
+        CHECK_THAT(extracted_lines(figures), ContainsSubstring("stages_without_result = 2\n"));
     }
 }
 
