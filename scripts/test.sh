@@ -37,6 +37,25 @@ step() {
     fi
 }
 
+# Run a function once a kit, both at once, each into its own log, and print the logs in kit order.
+# One kit alone leaves cores idle in its serial tails, such as the slowest faulted copy.
+side_by_side() {
+    local name=$1 logs=build/side-by-side
+    mkdir -p "$logs"
+    local pids=() status=0 kit k=0
+    for kit in sky130 sg13g2; do
+        "$name" "$kit" >"$logs/$name-$kit.log" 2>&1 &
+        pids+=($!)
+    done
+    for kit in sky130 sg13g2; do
+        echo "-- $name $kit"
+        wait "${pids[k]}" || { echo "-- $name $kit: FAILED"; status=1; }
+        cat "$logs/$name-$kit.log"
+        k=$((k + 1))
+    done
+    return "$status"
+}
+
 stop_unless_passed() {
     [ "$failed" -eq 0 ] || { echo "steps: $passed passed, $failed failed"; exit 1; }
 }
@@ -88,9 +107,10 @@ step "unit tests under AddressSanitizer and UBSan" sanitized_unit_tests
 
 for kit in sky130 sg13g2; do
     step "decks of the committed $kit tables" build/shift-lens tables --kit "$kit"
-    step "recovery gate on $kit: both gated pairs with a fresh sample, every chain table's zero-shift point and each pair's 21-stage ring gate" \
-        build/shift-lens recovery --kit "$kit" --sample --gate
 done
+recovery_gate() { build/shift-lens recovery --kit "$1" --sample --gate; }
+step "recovery gates of both kits side by side: both gated pairs with a fresh sample, every chain table's zero-shift point and each pair's 21-stage ring gate" \
+    side_by_side recovery_gate
 # Rank and sweep every pair afresh, compare with the committed reports and data, and hold
 # signoff/pending to the pairs that miss the sweep's bound
 rank_and_sweep() {
@@ -151,9 +171,8 @@ for kit in sky130 sg13g2; do
     step "Magic extraction of the $kit wired stages: per-unit R and C fitted, the stages at unseen lengths run as extracted and with the fitted ladder, written afresh and compared with the committed report and table" \
         extraction "$kit"
 done
-for kit in sky130 sg13g2; do
-    step "signoff on $kit" signoff run "signoff/$kit.toml"
-done
+signoff_kit() { signoff run "signoff/$1.toml"; }
+step "signoff on both kits side by side" side_by_side signoff_kit
 
 echo "== open items (signoff/pending)"
 cat signoff/pending
