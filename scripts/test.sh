@@ -108,7 +108,7 @@ step "unit tests under AddressSanitizer and UBSan" sanitized_unit_tests
 for kit in sky130 sg13g2; do
     step "decks of the committed $kit tables" build/shift-lens tables --kit "$kit"
 done
-recovery_gate() { build/shift-lens recovery --kit "$1" --sample --gate; }
+recovery_gate() { build/shift-lens recovery --kit "$1" --sample --gate --work "build/recovery-runs/$1"; }
 step "recovery gates of both kits side by side: both gated pairs with a fresh sample, every chain table's zero-shift point and each pair's 21-stage ring gate" \
     side_by_side recovery_gate
 # Rank and sweep every pair afresh, compare with the committed reports and data, and hold

@@ -7,6 +7,7 @@
 #include <fcntl.h>
 #include <sched.h>
 #include <spawn.h>
+#include <sys/file.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -104,6 +105,37 @@ int spawn(const std::vector<std::string>& arguments, const fs::path& folder, con
 int run_program(const std::vector<std::string>& arguments, const fs::path& folder, const fs::path& log,
                 const std::vector<std::string>& environment_overrides) {
     return spawn(arguments, folder, log, environment_overrides);
+}
+
+FolderLock::FolderLock(const fs::path& folder) {
+    fs::create_directories(folder);
+    const fs::path file = folder / "pool.lock";
+    descriptor_ = ::open(file.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+    if (descriptor_ < 0) throw JobError("cannot open " + file.string() + ": " + std::strerror(errno));
+    if (::flock(descriptor_, LOCK_EX | LOCK_NB) != 0) {
+        const int problem = errno;
+        ::close(descriptor_);
+        descriptor_ = -1;
+        if (problem == EWOULDBLOCK)
+            throw JobError("the run folder " + folder.string() +
+                           " is in use by another run; give each run that goes on at once its own --work");
+        throw JobError("cannot lock " + file.string() + ": " + std::strerror(problem));
+    }
+}
+
+FolderLock::FolderLock(FolderLock&& other) noexcept : descriptor_(other.descriptor_) { other.descriptor_ = -1; }
+
+FolderLock& FolderLock::operator=(FolderLock&& other) noexcept {
+    if (this != &other) {
+        if (descriptor_ >= 0) ::close(descriptor_);
+        descriptor_ = other.descriptor_;
+        other.descriptor_ = -1;
+    }
+    return *this;
+}
+
+FolderLock::~FolderLock() {
+    if (descriptor_ >= 0) ::close(descriptor_);
 }
 
 const std::vector<PointValues>& JobResult::values() const {
@@ -620,6 +652,11 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
             queue.push_back(k);
         }
     }
+
+    // Hold the run folders for this pool alone: two processes in one folder would run their decks in
+    // each other's worker folders and cache each other's results under their own keys
+    FolderLock folder_lock;
+    if (!queue.empty()) folder_lock = FolderLock(options_.work_dir);
 
     // start the costliest runs first, so that a long one does not end the batch alone
     std::stable_sort(queue.begin(), queue.end(), [&](size_t a, size_t b) { return jobs[a].cost > jobs[b].cost; });

@@ -91,6 +91,22 @@ int usable_cores(int affinity, std::optional<double> quota);
 // usable_cores of this process
 int available_cores();
 
+// An exclusive lock on a run folder (its file pool.lock), held from construction until destruction;
+// a JobError naming the folder when another process holds it
+class FolderLock {
+public:
+    FolderLock() = default;
+    explicit FolderLock(const std::filesystem::path& folder);
+    FolderLock(FolderLock&& other) noexcept;
+    FolderLock& operator=(FolderLock&& other) noexcept;
+    FolderLock(const FolderLock&) = delete;
+    FolderLock& operator=(const FolderLock&) = delete;
+    ~FolderLock();
+
+private:
+    int descriptor_ = -1;
+};
+
 class Pool {
 public:
     explicit Pool(PoolOptions options);

@@ -725,8 +725,9 @@ ExtractedRun run_extracted(const Kit& kit, const WireTech& tech, const StageFile
     run.tech = &tech;
     run.magic_version = magic_version(setup.magic);
 
-    // Extract every stage, as many at once as the pool runs decks
+    // Extract every stage, as many at once as the pool runs decks, in run folders of this run alone
     const auto stages = stages_of(file);
+    const FolderLock magic_folders(setup.work_dir);
     run.extractions.resize(stages.size());
     const int workers = std::min<int>(static_cast<int>(stages.size()),
                                       std::max(1, pool.options().jobs > 0 ? pool.options().jobs : available_cores()));

@@ -344,3 +344,16 @@ TEST_CASE("a cost that is negative or not finite fails before any deck runs", "[
     // a zero cost is the least allowed
     CHECK(pool.run({rc_job("free", 1000, 0.0)})[0].ok);
 }
+
+TEST_CASE("a run folder held by another run is refused, and free again when that run ends", "[pool][ngspice]") {
+    const PoolOptions options = fresh_runs(scratch("folder-lock"), 1);
+    {
+        const FolderLock held(options.work_dir);
+        CHECK_THROWS_WITH(FolderLock(options.work_dir), ContainsSubstring("is in use by another run"));
+        Pool pool(options);
+        CHECK_THROWS_WITH(pool.run({rc_job("rc-locked", 1000)}), ContainsSubstring(options.work_dir.string()));
+    }
+    Pool pool(options);
+    for (const auto& result : pool.run({rc_job("rc-free", 1000)})) CHECK(result.ok);
+    CHECK_NOTHROW(FolderLock(options.work_dir));
+}

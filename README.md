@@ -52,13 +52,14 @@ The test command installs the packages, builds the project, runs the unit tests,
 with AddressSanitizer and UBSan in `build/sanitize` and runs them there (any sanitizer report fails
 the step, even from a test that expects a failure), checks that the
 committed tables still come from the present decks, runs the recovery gate of both gated pairs on
-both kits with a fresh sample and each pair's ring gate, ranks and sweeps every pair again and
+both kits, side by side, with a fresh sample and each pair's ring gate, ranks and sweeps every pair again and
 compares the result with `reports/rank-KIT.md`, `reports/sweep-KIT.md` and `reports/sweep/`, fails
 unless `signoff/pending` lists exactly the pairs that miss the sweep's bound, writes both kits'
 monitor libraries into `build/lib` from the committed arc tables and simulates each table's sample
 afresh (below), runs both kits' wire gates and Magic extractions and compares their reports and
-tables with the committed ones, runs `signoff run` on both kits' configurations and prints
-`signoff/pending`. Each
+tables with the committed ones, runs `signoff run` on both kits' configurations side by side and
+prints `signoff/pending`. Each command run side by side writes its own log, which the step prints
+in kit order when both have ended. Each
 step prints its wall time and the CPU time of its processes. The unit tests run with `TMPDIR` at an
 empty folder (`build/test-tmp`, and `build/sanitize/test-tmp` for the sanitizer run), and the step
 fails when they leave anything there: each test process keeps its folders in one folder of its own,
@@ -475,7 +476,10 @@ the test command fails when either is untrue.
 | `shift-lens wires --kit K [--segments FILE] [-o DIR] [--run NAME]` | sizes the ladder of every segment of `wires/KIT.toml`, runs the wire gate, prints its figures and writes `DIR/KIT/wires-KIT.md`, `wires-KIT.csv`, `wires_KIT_ladder.spef`, `wires_KIT_pi.spef` and `wires_KIT.v` (default `build/wires`); it exits 1 and writes no SPEF when a segment has no result |
 
 Every command that simulates takes `--jobs N`, and each ngspice run gets its own run folder and one
-thread. By default the pool runs as many at once as the process may use CPUs: its CPU affinity,
+thread. A run holds its folder of run folders (`--work`, by default `build/runs`) with a lock while
+its decks run, and a second run in the same folder at the same time is refused: in the first
+clean-clone run that put the two kits' recovery gates side by side, both used `build/runs`, ran
+their decks in each other's folders and cached an SG13G2 ring's period under a sky130 key. By default the pool runs as many at once as the process may use CPUs: its CPU affinity,
 lowered to the whole CPUs of a cgroup quota where one is set (cgroup v2 `cpu.max` or v1
 `cpu.cfs_quota_us`), and never fewer than one. Under `taskset -c 0,1` it therefore runs two. A
 quota file that cannot be read as one is an error that asks for `--jobs`. Uncached decks start in
@@ -956,11 +960,12 @@ every wire comparison shares, so the copy's hand-value tests of both kits' files
 The configurations hold the extracted stages by the rows of `signoff/KIT.extracted.limits.toml` over
 the `extracted` bench. The `wire_capacitance` fault is a second `[[fault]]` of both configurations
 whose `fails` names the `wire_extracted_delay` row, since the reduced stage's ladder takes the
-writer's values and Magic's netlist does not. Run by hand on commit b9f567e, its sky130 copy missed
-by 94998 % with every stage measured. The planted fault `tests/faults/fit_resistance_doubled.patch`
+writer's values and Magic's netlist does not. In the clean-clone run of commit 037de73 its copies
+missed by 94860.5 % on sky130 and 89154.18 % on SG13G2. The planted fault `tests/faults/fit_resistance_doubled.patch`
 makes the fit take twice each extracted wire resistance, and the copy's bench (a `[[fault]]` with
 `command` and `says`) must fail the fitted wire at the first unseen length, 250 um of the first
-metal, whose delay the doubled resistance moves by 1.8 % on sky130 and 1.1 % on SG13G2.
+metal, whose delay the doubled resistance moves by 1.8 % on sky130 and 1.1 % on SG13G2. Both
+copies printed that line in the same run.
 
 CI runs `.ci/run`, which installs the packages and calls `bash scripts/test.sh`, which prints each
 step's wall time and the CPU time of its processes. The table gives them for clean clones run with
