@@ -478,8 +478,9 @@ the test command fails when either is untrue.
 Every command that simulates takes `--jobs N`, and each ngspice run gets its own run folder and one
 thread. A run holds its folder of run folders (`--work`, by default `build/runs`) with a lock while
 its decks run, and a second run in the same folder at the same time is refused: in the first
-clean-clone run that put the two kits' recovery gates side by side, both used `build/runs`, ran
-their decks in each other's folders and cached an SG13G2 ring's period under a sky130 key. By default the pool runs as many at once as the process may use CPUs: its CPU affinity,
+clean-clone run that put the two kits' recovery gates side by side, both used `build/runs` and ran
+decks in each other's folders, and the sky130 ppmos ring of 21 stages came out at 2400.7 ps
+against its committed 4460.2 ps and was cached under its own key. By default the pool runs as many at once as the process may use CPUs: its CPU affinity,
 lowered to the whole CPUs of a cgroup quota where one is set (cgroup v2 `cpu.max` or v1
 `cpu.cfs_quota_us`), and never fewer than one. Under `taskset -c 0,1` it therefore runs two. A
 quota file that cannot be read as one is an error that asks for `--jobs`. Uncached decks start in
