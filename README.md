@@ -898,11 +898,11 @@ Metal1 by +6.751 % on the fall and +5.027 % on the rise. Magic's own wire agains
 ladder is -7.157 % and -6.282 % there, so the miss is the lumping of the extracted netlist and not
 the fit, which meets the extracted R and C within 0.01 %.
 
-Without a cache, the sky130 stages took 26 s on 8 cores (35 CPU-seconds: 12 Magic runs of 20.3 s
-in all, 6 sizing decks and one deck of the 18 stage circuits) and the SG13G2 stages 16 s (30
-CPU-seconds, Magic 21.4 s in all), while the test command ran on the same machine. Each stage once
-had a deck of its own, and loading the kit's models made up most of the 10 s that each sky130 deck
-took, so the stages now share one deck a kit.
+In the clean-clone run of commit 47af47a, which starts from an empty cache, the sky130 stages took
+23 s on 8 cores (35 CPU-seconds) and the SG13G2 stages 18 s (36 CPU-seconds). Each kit took 12
+Magic runs (9.6 s and 15.8 s in all), 6 sizing decks and one deck of its 18 stage circuits. Each
+stage once had a deck of its own, and loading the kit's models made up most of the 10 s that each
+sky130 deck took, so the stages now share one deck a kit.
 
 ## Sign-off
 
@@ -1011,6 +1011,15 @@ sanitizer step 293 s, the recovery gates 163 s (sky130) and 93 s (SG13G2), the l
 included), and signoff 193 s and 104 s, faults included. Its signoff runs read the same wire figures
 as the committed report, and the `wire_capacitance` fault's copies missed the `wire_delay` row by
 99.899 % on both kits. It was not run pinned to 2 cores; its steps used 86 CPU-minutes in all.
+
+On 2026-12-21 a clean clone of commit 47af47a, with the Magic extraction, passed it in 23 min 32 s
+on 8 cores with an empty HOME and nothing else running. Its build took 125 s, the unit tests 75 s,
+the sanitizer step 440 s, the two recovery gates side by side 241 s (1470 CPU-seconds), the
+libraries 28 s and 3 s, the wire gates 11 s and 38 s, the extractions 23 s and 18 s, and the two
+sign-offs side by side 386 s (1275 CPU-seconds), of which sky130's faulted copies took 376 s. Its
+steps used 122 CPU-minutes, so it cannot end within 25 min on 2 cores, and it was not run pinned
+to them. With every step one after another, a clean clone of commit 037de73 had passed in
+27 min 18 s, its recovery gates taking 210 s and 126 s and its sign-offs 296 s and 175 s.
 
 On 2026-12-21 a clean clone of commit 5ab7af5, with the sweep, passed it in 21 min 22 s
 on 8 cores with an empty HOME and nothing else running. Its sanitizer step took 202 s, the ranking
