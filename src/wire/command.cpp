@@ -88,6 +88,16 @@ int extracted_command(const ExtractedRequest& request, std::ostream& out) {
     const WireTech tech = read_tech(tech_files(kit));
     const fs::path stage_file = request.stages.empty() ? default_wires_dir() / (kit.name + ".extracted.toml") : request.stages;
     const StageFile stages = read_stage_file(stage_file, tech, kit);
+    std::string pending;
+    ExtractedLimits limits;
+    if (!request.pending.empty()) {
+        std::ifstream in(request.pending);
+        if (!in) throw StageError("cannot read the pending list " + request.pending.string());
+        pending.assign(std::istreambuf_iterator<char>(in), {});
+        limits = read_extracted_limits(request.limits.empty()
+                                           ? source_dir() / "signoff" / (kit.name + ".extracted.limits.toml")
+                                           : request.limits);
+    }
 
     // Extract, fit and compare
     Pool pool(request.pool);
@@ -137,12 +147,7 @@ int extracted_command(const ExtractedRequest& request, std::ostream& out) {
     out << fmt::format("extracted: wrote the report and the table into {}\n", folder.string());
     int status = 0;
     if (!request.pending.empty()) {
-        const fs::path limits_file =
-            request.limits.empty() ? source_dir() / "signoff" / (kit.name + ".extracted.limits.toml") : request.limits;
-        std::ifstream in(request.pending);
-        if (!in) throw StageError("cannot read the pending list " + request.pending.string());
-        const std::string pending((std::istreambuf_iterator<char>(in)), {});
-        const auto mismatches = listed_mismatches(run, pending, read_extracted_limits(limits_file));
+        const auto mismatches = listed_mismatches(run, pending, limits);
         for (const auto& mismatch : mismatches) out << "pending: " << mismatch << "\n";
         out << fmt::format("pending: {} listed stages, {} mismatches with {}\n",
                            std::count_if(run.comparisons.begin(), run.comparisons.end(),
