@@ -103,7 +103,27 @@ sanitized_unit_tests() {
     fi
     return "$status"
 }
-step "unit tests under AddressSanitizer and UBSan" sanitized_unit_tests
+
+# Start the sanitized unit tests beside the gates and sign-off, all bound by CPU, because each alone
+# leaves cores idle in its serial stretches. Their log is printed by the step that waits for them.
+mkdir -p build/side-by-side
+sanitizer_log=build/side-by-side/sanitized-unit-tests.log
+(
+    start=$SECONDS
+    sanitized_unit_tests
+    status=$?
+    echo "sanitized unit tests: ended with status $status after $((SECONDS - start)) s"
+    exit "$status"
+) >"$sanitizer_log" 2>&1 &
+sanitizer_pid=$!
+trap 'kill "$sanitizer_pid" 2>/dev/null; rm -f "$times_file"' EXIT
+echo "unit tests under AddressSanitizer and UBSan: started beside the gates and sign-off, log in $sanitizer_log"
+wait_for_sanitizer() {
+    wait "$sanitizer_pid"
+    local status=$?
+    cat "$sanitizer_log"
+    return "$status"
+}
 
 for kit in sky130 sg13g2; do
     step "decks of the committed $kit tables" build/shift-lens tables --kit "$kit"
@@ -173,6 +193,7 @@ for kit in sky130 sg13g2; do
 done
 signoff_kit() { signoff run "signoff/$1.toml"; }
 step "signoff on both kits side by side" side_by_side signoff_kit
+step "unit tests under AddressSanitizer and UBSan, with their build, run beside the gates and sign-off" wait_for_sanitizer
 
 echo "== open items (signoff/pending)"
 cat signoff/pending

@@ -49,8 +49,9 @@ cache. From the (nand4_1, nor3_1) chains it estimated (16.85, -22.84) mV on sky1
 (17.14, -23.16) mV and (16.90, -22.90) mV.
 
 The test command installs the packages, builds the project, runs the unit tests, builds them again
-with AddressSanitizer and UBSan in `build/sanitize` and runs them there (any sanitizer report fails
-the step, even from a test that expects a failure), checks that the
+with AddressSanitizer and UBSan in `build/sanitize` and runs them there, beside the gates and the
+sign-off, printing their log in a last step (any sanitizer report fails that step, even from a test
+that expects a failure), checks that the
 committed tables still come from the present decks, runs the recovery gate of both gated pairs on
 both kits, side by side, with a fresh sample and each pair's ring gate, ranks and sweeps every pair again and
 compares the result with `reports/rank-KIT.md`, `reports/sweep-KIT.md` and `reports/sweep/`, fails
