@@ -1013,14 +1013,16 @@ included), and signoff 193 s and 104 s, faults included. Its signoff runs read t
 as the committed report, and the `wire_capacitance` fault's copies missed the `wire_delay` row by
 99.899 % on both kits. It was not run pinned to 2 cores; its steps used 86 CPU-minutes in all.
 
-On 2026-12-21 a clean clone of commit 47af47a, with the Magic extraction, passed it in 23 min 32 s
-on 8 cores with an empty HOME and nothing else running. Its build took 125 s, the unit tests 75 s,
-the sanitizer step 440 s, the two recovery gates side by side 241 s (1470 CPU-seconds), the
-libraries 28 s and 3 s, the wire gates 11 s and 38 s, the extractions 23 s and 18 s, and the two
-sign-offs side by side 386 s (1275 CPU-seconds), of which sky130's faulted copies took 376 s. Its
-steps used 122 CPU-minutes, so it cannot end within 25 min on 2 cores, and it was not run pinned
-to them. With every step one after another, a clean clone of commit 037de73 had passed in
-27 min 18 s, its recovery gates taking 210 s and 126 s and its sign-offs 296 s and 175 s.
+On 2026-12-21 a clean clone of commit 909b136, with the Magic extraction, passed it in 20 min 52 s
+on 8 cores with an empty HOME and nothing else running. Its build took 125 s and the unit tests
+91 s. The sanitized unit tests, with their build, then ran in the background and ended after 842 s,
+while the two recovery gates side by side took 490 s, the libraries 63 s and 4 s, the wire gates
+22 s and 20 s, the extractions 23 s and 25 s, and the two sign-offs side by side 350 s. Bash reaps
+the background run when it ends, so its CPU time is counted in the step that was running then (the
+sign-offs' 4290 CPU-seconds). Its steps used 137 CPU-minutes, so it cannot end within 25 min on 2
+cores, and it was not run pinned to them. With the sanitized unit tests in their own step before
+the gates, commit 066499d took 25 min 5 s and commit 47af47a 23 min 32 s, and with the kits one
+after another as well, commit 037de73 took 27 min 18 s.
 
 On 2026-12-21 a clean clone of commit 5ab7af5, with the sweep, passed it in 21 min 22 s
 on 8 cores with an empty HOME and nothing else running. Its sanitizer step took 202 s, the ranking
