@@ -18,8 +18,6 @@ std::string lower_case(std::string text) {
     return text;
 }
 
-namespace {
-
 std::string trim(const std::string& text) {
     const auto first = text.find_first_not_of(" \t\r\n");
     if (first == std::string::npos) return "";
@@ -36,6 +34,8 @@ std::string strip_trailing_comment(const std::string& line) {
     }
     return line;
 }
+
+namespace {
 
 // Splits on blank space and joins "key = value" written with spaces into one token
 std::vector<std::string> tokenize(const std::string& line) {

@@ -60,6 +60,12 @@ std::string write_gate_shift(const Subckt& cell, const std::string& new_name,
 // A name as SPICE compares it
 std::string lower_case(std::string text);
 
+// A line without its leading and trailing blank space
+std::string trim(const std::string& text);
+// A line without its trailing '$' or ';' comment, which starts only at the line start or after blank
+// space, because both characters can also appear inside node names and expressions
+std::string strip_trailing_comment(const std::string& line);
+
 // Writes a subcircuit back as SPICE text
 std::string write_subckt(const Subckt& cell);
 

@@ -62,9 +62,42 @@ std::string tail(const std::string& log, int lines) {
     return log;
 }
 
-// Runs a program in a folder with its output in a log; returns the exit status, or -1
-int spawn(const std::vector<std::string>& arguments, const fs::path& folder, const fs::path& log,
-          const std::vector<std::string>& environment_overrides) {
+
+}  // namespace
+
+FolderLock::FolderLock(const fs::path& folder) {
+    fs::create_directories(folder);
+    const fs::path file = folder / "pool.lock";
+    descriptor_ = ::open(file.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+    if (descriptor_ < 0) throw JobError("cannot open " + file.string() + ": " + std::strerror(errno));
+    if (::flock(descriptor_, LOCK_EX | LOCK_NB) != 0) {
+        const int problem = errno;
+        ::close(descriptor_);
+        descriptor_ = -1;
+        if (problem == EWOULDBLOCK)
+            throw JobError("the run folder " + folder.string() +
+                           " is in use by another run; give each run that goes on at once its own --work");
+        throw JobError("cannot lock " + file.string() + ": " + std::strerror(problem));
+    }
+}
+
+FolderLock::FolderLock(FolderLock&& other) noexcept : descriptor_(other.descriptor_) { other.descriptor_ = -1; }
+
+FolderLock& FolderLock::operator=(FolderLock&& other) noexcept {
+    if (this != &other) {
+        if (descriptor_ >= 0) ::close(descriptor_);
+        descriptor_ = other.descriptor_;
+        other.descriptor_ = -1;
+    }
+    return *this;
+}
+
+FolderLock::~FolderLock() {
+    if (descriptor_ >= 0) ::close(descriptor_);
+}
+
+int run_program(const std::vector<std::string>& arguments, const fs::path& folder, const fs::path& log,
+                const std::vector<std::string>& environment_overrides) {
     std::vector<std::string> environment;
     for (char** entry = environ; *entry; ++entry) {
         std::string item(*entry);
@@ -98,44 +131,6 @@ int spawn(const std::vector<std::string>& arguments, const fs::path& folder, con
         if (errno != EINTR) return -1;
     if (WIFEXITED(status)) return WEXITSTATUS(status);
     return 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
-}
-
-}  // namespace
-
-int run_program(const std::vector<std::string>& arguments, const fs::path& folder, const fs::path& log,
-                const std::vector<std::string>& environment_overrides) {
-    return spawn(arguments, folder, log, environment_overrides);
-}
-
-FolderLock::FolderLock(const fs::path& folder) {
-    fs::create_directories(folder);
-    const fs::path file = folder / "pool.lock";
-    descriptor_ = ::open(file.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
-    if (descriptor_ < 0) throw JobError("cannot open " + file.string() + ": " + std::strerror(errno));
-    if (::flock(descriptor_, LOCK_EX | LOCK_NB) != 0) {
-        const int problem = errno;
-        ::close(descriptor_);
-        descriptor_ = -1;
-        if (problem == EWOULDBLOCK)
-            throw JobError("the run folder " + folder.string() +
-                           " is in use by another run; give each run that goes on at once its own --work");
-        throw JobError("cannot lock " + file.string() + ": " + std::strerror(problem));
-    }
-}
-
-FolderLock::FolderLock(FolderLock&& other) noexcept : descriptor_(other.descriptor_) { other.descriptor_ = -1; }
-
-FolderLock& FolderLock::operator=(FolderLock&& other) noexcept {
-    if (this != &other) {
-        if (descriptor_ >= 0) ::close(descriptor_);
-        descriptor_ = other.descriptor_;
-        other.descriptor_ = -1;
-    }
-    return *this;
-}
-
-FolderLock::~FolderLock() {
-    if (descriptor_ >= 0) ::close(descriptor_);
 }
 
 const std::vector<PointValues>& JobResult::values() const {
@@ -218,7 +213,7 @@ std::string ngspice_version(const std::string& ngspice) {
     } removed{pattern};
     const fs::path& folder = removed.folder;
     fs::path log = folder / "version.log";
-    int status = spawn({ngspice, "-v"}, folder, log, {});
+    int status = run_program({ngspice, "-v"}, folder, log, {});
     std::string text = read_file(log);
     if (status != 0 || text.find("ngspice") == std::string::npos)
         throw JobError("cannot run '" + ngspice + " -v' (exit " + std::to_string(status) + "): " + tail(text, 5));
@@ -565,7 +560,7 @@ JobResult Pool::run_one(const Job& job, const std::string& key, const fs::path& 
     fs::path log = folder / "run.log";
 
     auto start = std::chrono::steady_clock::now();
-    int status = spawn({program_.string(), "-b", "deck.sp"}, folder, log,
+    int status = run_program({program_.string(), "-b", "deck.sp"}, folder, log,
                        {"SPICE_USERINIT_DIR=" + folder.string(), "OMP_NUM_THREADS=1"});
     result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     std::string text = read_file(log);

@@ -55,12 +55,6 @@ std::vector<double> lengths(const StageReader& reader, const toml::table& table,
     return values;
 }
 
-std::string trim(const std::string& text) {
-    const auto first = text.find_first_not_of(" \t\r");
-    if (first == std::string::npos) return "";
-    return text.substr(first, text.find_last_not_of(" \t\r") - first + 1);
-}
-
 std::vector<std::string> tokens(const std::string& line) {
     std::vector<std::string> result;
     std::istringstream stream(line);
@@ -252,10 +246,7 @@ StageNetlist parse_stage_netlist(const std::string& text, const std::string& sta
         ++number;
         if (!line.empty() && line.back() == '\r') line.pop_back();
         netlist.lines.push_back(line);
-        std::string body = line;
-        const auto comment = body.find('$');
-        if (comment != std::string::npos) body = body.substr(0, comment);
-        body = trim(body);
+        const std::string body = trim(strip_trailing_comment(line));
         if (body.empty() || body[0] == '*') continue;
         if (body[0] == '.') {
             const auto parts = tokens(body);
@@ -263,7 +254,6 @@ StageNetlist parse_stage_netlist(const std::string& text, const std::string& sta
             if (card == ".end") continue;
             if (card == ".subckt" && !opened && netlist.devices.empty()) {
                 opened = true;
-                netlist.ports.assign(parts.begin() + 2, parts.end());
                 continue;
             }
             if (card == ".ends" && opened && !closed) {

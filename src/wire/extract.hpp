@@ -73,7 +73,6 @@ struct StageElement {
 };
 struct StageNetlist {
     std::vector<std::string> lines;
-    std::vector<std::string> ports;  // of Magic's .subckt wrapper, where it wrote one
     std::vector<StageDevice> devices;
     std::vector<StageElement> resistors;
     std::vector<StageElement> capacitors;

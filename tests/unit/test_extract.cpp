@@ -5,6 +5,7 @@
 #include "wire/extract.hpp"
 
 #include "scratch.hpp"
+#include "wire_tech_fixture.hpp"
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
@@ -28,18 +29,7 @@ const Kit& sky130() {
     return kit;
 }
 
-WireTech met1_tech() {
-    WireTech tech;
-    tech.tech_lef = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef";
-    WireLayer met1;
-    met1.name = "met1";
-    met1.min_width_um = 0.14;
-    met1.sheet_ohm = 0.125;
-    met1.cpersq_pf_um2 = 25.7784e-6;
-    met1.edge_pf_um = 40.567e-6;
-    tech.layers = {met1};
-    return tech;
-}
+WireTech met1_tech() { return testing::sky130_small_tech(); }
 
 std::string read(const fs::path& file) {
     std::ifstream in(file);
