@@ -38,6 +38,7 @@ struct GatedPair {
     std::vector<size_t> fresh_cells;  // tables simulated afresh at the pair's sample points
     std::vector<ShiftPoint> points;
     std::vector<std::vector<double>> fresh;  // one list a fresh cell, one value a point
+    std::vector<ShiftPoint> ring_points;     // shifts of the ring gate's dies
     std::optional<RingGate> ring;
     Recovery recovery;
     std::vector<FreshPoint> compared;
@@ -57,6 +58,10 @@ std::string estimate_line(const std::string& kind, const ShiftPoint& truth, cons
 
 std::vector<std::vector<std::string>> gated_pairs() { return {{"nand4_1", "nor3_1"}, {"nnmos", "ppmos"}}; }
 
+std::vector<std::vector<ShiftPoint>> ring_gate_points() {
+    return {{ring_gate_point()}, {ring_gate_point(), {-40, 40}, {40, -40}}};
+}
+
 int recovery_command(const RecoveryOptions& options, std::ostream& out) {
     Kit kit = load_kit(options.kit, default_kits_dir());
     if (const char* corner = std::getenv("SIGNOFF_CORNER"); corner && std::string(corner) != options.corner)
@@ -72,6 +77,7 @@ int recovery_command(const RecoveryOptions& options, std::ostream& out) {
     std::vector<GatedPair> pairs;
     for (const auto& names : gated_pairs()) {
         GatedPair pair;
+        pair.ring_points = ring_gate_points().at(pairs.size());
         for (const auto& name : names) {
             pair.cells.push_back(kit.cell(name).name);
             pair.tables.push_back(read_committed_table(results, kit.name, options.corner, pair.cells.back()));
@@ -112,7 +118,8 @@ int recovery_command(const RecoveryOptions& options, std::ostream& out) {
         }
         const size_t chain_jobs = jobs.size();
         for (const auto& pair : pairs)
-            for (auto& job : ring_gate_jobs(kit, results, options.corner, pair.cells, reference_tolerance()))
+            for (auto& job :
+                 ring_gate_jobs(kit, results, options.corner, pair.cells, reference_tolerance(), pair.ring_points))
                 jobs.push_back(std::move(job));
         PoolOptions pool_options = options.pool;
         Pool pool(pool_options);
@@ -169,12 +176,12 @@ int recovery_command(const RecoveryOptions& options, std::ostream& out) {
         size_t next = 0;
         for (size_t p = 0; p < pairs.size(); ++p) {
             auto& pair = pairs[p];
-            const size_t count = 2 * pair.cells.size();
+            const size_t count = (1 + pair.ring_points.size()) * pair.cells.size();
             std::vector<JobResult> runs(ring_done.begin() + static_cast<long>(next),
                                         ring_done.begin() + static_cast<long>(next + count));
             next += count;
-            pair.ring = ring_gate(kit, results, options.corner, pair.cells, reference_tolerance(), runs,
-                                  options.work / fmt::format("ring-gate-{}-{}.csv", kit.name, p + 1));
+            pair.ring = ring_gate(kit, results, options.corner, pair.cells, reference_tolerance(), pair.ring_points,
+                                  runs, options.work / fmt::format("ring-gate-{}-{}.csv", kit.name, p + 1));
         }
     }
 
@@ -193,9 +200,9 @@ int recovery_command(const RecoveryOptions& options, std::ostream& out) {
                 out << fmt::format("fresh {} ring of {} at (0, 0) mV: {:.6f} ps, committed {:.6f} ps\n",
                                    pair.ring->cells[c], gate_ring_length, pair.ring->fresh_ps[c],
                                    pair.ring->committed_ps[c]);
-            lines += estimate_line("rings", pair.ring->truth, pair.ring->estimate.dies.at(0).estimate,
-                                   pair.ring->error_mv) +
-                     "\n";
+            for (size_t k = 0; k < pair.ring->truths.size(); ++k)
+                lines += estimate_line("rings", pair.ring->truths[k], pair.ring->die(k), pair.ring->errors_mv[k]) +
+                         "\n";
         }
     }
     out << lines;
@@ -213,7 +220,9 @@ int recovery_command(const RecoveryOptions& options, std::ostream& out) {
                            "noise bound {:.4f} mV\n",
                            kit.name, pair.label(), path_stages, settings.tolerance, pair.tables[0].run,
                            recovery.condition, pair.bound);
-        without += recovery.failed + (pair.ring && !pair.ring->ok ? 1 : 0);
+        without += recovery.failed;
+        if (pair.ring)
+            for (size_t k = 0; k < pair.ring->truths.size(); ++k) without += pair.ring->die(k).ok ? 0 : 1;
         if (recovery.worst_estimated) {
             const auto& worst = recovery.points[*recovery.worst_estimated];
             worst_mv = worst_mv ? std::max(*worst_mv, worst.error_mv) : worst.error_mv;
@@ -229,22 +238,29 @@ int recovery_command(const RecoveryOptions& options, std::ostream& out) {
         pass = recovery_passes(recovery, fresh_mv, pair.bound) && pass;
         if (pair.ring) {
             const RingGate& ring = *pair.ring;
-            out << fmt::format("ring gate of {}: rings of length {} at ({:g}, {:g}) mV and setting {} entered as "
-                               "frequencies, td_typ from the zero-shift rings; ring S condition {:.4f}, error {:.4f} "
-                               "mV\n",
-                               pair.label(), gate_ring_length, ring.truth.n_mv, ring.truth.p_mv,
-                               reference_tolerance().name, ring.condition, ring.error_mv);
-            if (ring.ok) worst_mv = worst_mv ? std::max(*worst_mv, ring.error_mv) : ring.error_mv;
-            if (!ring.ok) out << "FAIL: the ring gate's die of " << pair.label() << " has no estimate\n";
-            if (ring.ok && ring.error_mv > recovery_limit_mv)
-                out << fmt::format("FAIL: the ring gate's error of {} is {:.4f} mV, over {:g} mV\n", pair.label(),
-                                   ring.error_mv, recovery_limit_mv);
+            std::string shifts;
+            for (const auto& truth : ring.truths)
+                shifts += fmt::format("{}({:g}, {:g})", shifts.empty() ? "" : ", ", truth.n_mv, truth.p_mv);
+            out << fmt::format("ring gate of {}: rings of length {} at {} mV and setting {} entered as frequencies, "
+                               "td_typ from the zero-shift rings; ring S condition {:.4f}, largest error {:.4f} mV\n",
+                               pair.label(), gate_ring_length, shifts, reference_tolerance().name, ring.condition,
+                               ring.error_mv);
+            for (size_t k = 0; k < ring.truths.size(); ++k) {
+                if (!ring.die(k).ok)
+                    out << fmt::format("FAIL: the ring gate's die of {} at ({:g}, {:g}) mV has no estimate\n",
+                                       pair.label(), ring.truths[k].n_mv, ring.truths[k].p_mv);
+                else if (ring.errors_mv[k] > recovery_limit_mv)
+                    out << fmt::format("FAIL: the ring gate's die of {} at ({:g}, {:g}) mV reads {:.4f} mV off, over "
+                                       "{:g} mV\n",
+                                       pair.label(), ring.truths[k].n_mv, ring.truths[k].p_mv, ring.errors_mv[k],
+                                       recovery_limit_mv);
+                if (ring.die(k).ok) worst_mv = worst_mv ? std::max(*worst_mv, ring.errors_mv[k]) : ring.errors_mv[k];
+            }
             out << fmt::format("zero-shift die of {}: its fresh {}-stage rings at {} read ({}) mV, {:.4f} mV off "
                                "zero against the noise bound of {:.4f} mV\n",
                                pair.label(), gate_ring_length, reference_tolerance().name,
-                               ring.zero_ok ? fmt::format("{:.4f}, {:.4f}",
-                                                          ring.estimate.dies.at(1).estimate.shift(0),
-                                                          ring.estimate.dies.at(1).estimate.shift(1))
+                               ring.zero_ok ? fmt::format("{:.4f}, {:.4f}", ring.zero_die().shift(0),
+                                                          ring.zero_die().shift(1))
                                             : std::string("no estimate"),
                                ring.zero_mv, pair.bound);
             if (!(ring.zero_mv <= pair.bound))

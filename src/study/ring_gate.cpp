@@ -13,21 +13,29 @@ namespace shiftlens {
 namespace fs = std::filesystem;
 
 std::vector<Job> ring_gate_jobs(const Kit& kit, const fs::path& results, const std::string& corner,
-                                const std::vector<std::string>& pair, const Tolerance& tolerance) {
+                                const std::vector<std::string>& pair, const Tolerance& tolerance,
+                                const std::vector<ShiftPoint>& points) {
     std::vector<Job> jobs;
-    for (const auto& cell : pair)
-        for (const auto& point : {ShiftPoint{0, 0}, ring_gate_point()})
+    for (const auto& cell : pair) {
+        jobs.push_back(ring_deck(kit, results, corner, cell, tolerance, gate_ring_length, {0, 0},
+                                 ring_shape(gate_ring_length)));
+        for (const auto& point : points)
             jobs.push_back(ring_deck(kit, results, corner, cell, tolerance, gate_ring_length, point,
                                      ring_shape(gate_ring_length)));
+    }
     return jobs;
 }
 
 RingGate ring_gate(const Kit& kit, const fs::path& results, const std::string& corner,
                    const std::vector<std::string>& pair, const Tolerance& tolerance,
-                   const std::vector<JobResult>& done, const fs::path& frequency_file) {
-    if (done.size() != 2 * pair.size()) throw std::invalid_argument("the ring gate needs two runs a cell");
+                   const std::vector<ShiftPoint>& points, const std::vector<JobResult>& done,
+                   const fs::path& frequency_file) {
+    if (points.empty()) throw std::invalid_argument("the ring gate needs at least one shifted die");
+    const size_t runs = 1 + points.size();
+    if (done.size() != runs * pair.size())
+        throw std::invalid_argument(fmt::format("the ring gate needs {} runs a cell", runs));
     RingGate gate;
-    gate.truth = ring_gate_point();
+    gate.truths = points;
     RingTable rings = read_ring_table(ring_table_path(results, kit.name, corner), kit, corner);
     auto problems = ring_setting_mismatches(tolerance.name, rings);
     if (!problems.empty())
@@ -35,19 +43,23 @@ RingGate ring_gate(const Kit& kit, const fs::path& results, const std::string& c
 
     // laps, and the ring pair's S
     std::vector<PathModel> models = ring_models(kit, results, corner, pair, gate_ring_length);
-    std::vector<PathDelay> die;
+    gate.shifted_ps.assign(points.size(), {});
     for (size_t c = 0; c < pair.size(); ++c) {
-        const std::string& cell = models[c].name;
-        gate.cells.push_back(cell);
-        gate.committed_ps.push_back(rings.at(cell, gate_ring_length).lap_ps);
-        gate.fresh_ps.push_back(ring_lap_ps(done[2 * c].values().at(0), ring_shape(gate_ring_length)));
-        gate.shifted_ps.push_back(ring_lap_ps(done[2 * c + 1].values().at(0), ring_shape(gate_ring_length)));
-        die.push_back(
-            {"ring-gate", cell, PathForm::Ring, gate_ring_length, gate.shifted_ps.back(), "", tolerance.name});
+        gate.cells.push_back(models[c].name);
+        gate.committed_ps.push_back(rings.at(models[c].name, gate_ring_length).lap_ps);
+        gate.fresh_ps.push_back(ring_lap_ps(done[runs * c].values().at(0), ring_shape(gate_ring_length)));
+        for (size_t k = 0; k < points.size(); ++k)
+            gate.shifted_ps[k].push_back(
+                ring_lap_ps(done[runs * c + 1 + k].values().at(0), ring_shape(gate_ring_length)));
     }
+    std::vector<PathDelay> dies;
+    for (size_t k = 0; k < points.size(); ++k)
+        for (size_t c = 0; c < pair.size(); ++c)
+            dies.push_back({fmt::format("ring-gate-{}", k + 1), gate.cells[c], PathForm::Ring, gate_ring_length,
+                            gate.shifted_ps[k][c], "", tolerance.name});
     for (size_t c = 0; c < pair.size(); ++c)
-        die.push_back(
-            {"zero-shift", models[c].name, PathForm::Ring, gate_ring_length, gate.fresh_ps[c], "", tolerance.name});
+        dies.push_back(
+            {"zero-shift", gate.cells[c], PathForm::Ring, gate_ring_length, gate.fresh_ps[c], "", tolerance.name});
     Eigen::MatrixXd s = sensitivity(models, Eigen::VectorXd::Zero(2));
     gate.condition = condition_number(s);
     gate.s_norm = infinity_norm(s);
@@ -57,22 +69,29 @@ RingGate ring_gate(const Kit& kit, const fs::path& results, const std::string& c
             difference_in_mv(gate.fresh_ps[c] - gate.committed_ps[c], gate.condition, gate.s_norm, 1));
     gate.fresh_mv = differences[worst_index(differences)];
 
-    // enter the die as frequencies, as a tester reports it
-    write_frequencies(frequency_file, die, tolerance.name,
-                      {fmt::format("dies of the ring gate on {} at {}, rings of length {}: ring-gate at dVtn "
-                                   "{:g} mV, dVtp {:g} mV, and zero-shift at no shift",
-                                   kit.name, corner, gate_ring_length, gate.truth.n_mv, gate.truth.p_mv),
+    // enter the dies as frequencies, as a tester reports them
+    std::string shifts;
+    for (size_t k = 0; k < points.size(); ++k)
+        shifts += fmt::format("ring-gate-{} at dVtn {:g} mV, dVtp {:g} mV, ", k + 1, points[k].n_mv, points[k].p_mv);
+    write_frequencies(frequency_file, dies, tolerance.name,
+                      {fmt::format("dies of the ring gate on {} at {}, rings of length {}: {}and zero-shift at no "
+                                   "shift",
+                                   kit.name, corner, gate_ring_length, shifts),
                        "written by shift-lens recovery"});
     gate.estimate = estimate_dies(kit, corner, results, read_delays(frequency_file), Typical::Simulated,
                                   default_solve_options());
-    const Estimate& estimate = gate.estimate.dies.at(0).estimate;
-    gate.ok = estimate.ok;
-    gate.error_mv = estimate.ok ? std::max(std::abs(estimate.shift(0) - gate.truth.n_mv),
-                                           std::abs(estimate.shift(1) - gate.truth.p_mv))
-                                : std::numeric_limits<double>::infinity();
+    gate.ok = true;
+    for (size_t k = 0; k < points.size(); ++k) {
+        const Estimate& estimate = gate.die(k);
+        gate.ok = gate.ok && estimate.ok;
+        gate.errors_mv.push_back(estimate.ok ? std::max(std::abs(estimate.shift(0) - points[k].n_mv),
+                                                        std::abs(estimate.shift(1) - points[k].p_mv))
+                                             : std::numeric_limits<double>::infinity());
+    }
+    gate.error_mv = gate.errors_mv[worst_index(gate.errors_mv)];
 
     // the fresh zero-shift rings, read as a die, must read zero
-    const Estimate& zero = gate.estimate.dies.at(1).estimate;
+    const Estimate& zero = gate.zero_die();
     gate.zero_ok = zero.ok;
     gate.zero_mv = zero.ok ? std::max(std::abs(zero.shift(0)), std::abs(zero.shift(1)))
                            : std::numeric_limits<double>::infinity();

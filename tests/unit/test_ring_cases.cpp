@@ -349,12 +349,13 @@ TEST_CASE("the ring gate takes its figures from the frequency file and the table
         std::vector<JobResult> done = {ring_result(committed_nand + nand_delta, 0.4), ring_result(shifted_nand, -0.2),
                                        ring_result(committed_nor + nor_delta, -0.3), ring_result(shifted_nor, 0.5)};
         fs::path frequencies = scratch("gate") / "frequencies.csv";
-        RingGate gate = ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("tight-1p"), done, frequencies);
+        RingGate gate =
+            ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("tight-1p"), {truth}, done, frequencies);
 
         CHECK(gate.committed_ps.at(0) == Catch::Approx(committed_nand).margin(1e-6));
         CHECK(gate.committed_ps.at(1) == Catch::Approx(committed_nor).margin(1e-6));
         CHECK(gate.fresh_ps.at(0) == Catch::Approx(committed_nand + nand_delta).margin(1e-9));
-        CHECK(gate.shifted_ps.at(1) == Catch::Approx(shifted_nor).margin(1e-9));
+        CHECK(gate.shifted_ps.at(0).at(1) == Catch::Approx(shifted_nor).margin(1e-9));
         CHECK(gate.fresh_mv == Catch::Approx(mv_per_ps * 0.03).epsilon(1e-6));
         REQUIRE(gate.ok);
         CHECK(gate.error_mv < 1e-6);
@@ -380,7 +381,7 @@ TEST_CASE("the ring gate takes its figures from the frequency file and the table
     // a pair whose shifted rings read as zero shift fails on its error
     std::vector<JobResult> unshifted = {ring_result(committed_nand, 0), ring_result(committed_nand, 0),
                                         ring_result(committed_nor, 0), ring_result(committed_nor, 0)};
-    RingGate flat = ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("tight-1p"), unshifted,
+    RingGate flat = ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("tight-1p"), {truth}, unshifted,
                               scratch("gate") / "flat.csv");
     CHECK(flat.fresh_mv == Catch::Approx(0).margin(1e-9));
     CHECK(flat.zero_mv == Catch::Approx(0).margin(1e-6));
@@ -390,13 +391,51 @@ TEST_CASE("the ring gate takes its figures from the frequency file and the table
     std::vector<JobResult> failed = {ring_result(committed_nand, 0), JobResult{}, ring_result(committed_nor, 0),
                                      ring_result(shifted_nor, 0)};
     failed[1].error = "deck ring21 failed";
-    CHECK_THROWS(ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("tight-1p"), failed,
+    CHECK_THROWS(ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("tight-1p"), {truth}, failed,
                            scratch("gate") / "failed.csv"));
 
+    // runs that do not match the dies' count
+    CHECK_THROWS_AS(ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("tight-1p"), {truth, {-40, 40}},
+                              unshifted, scratch("gate") / "count.csv"),
+                    std::invalid_argument);
+
     // a ring table made at another setting than the gate's runs
-    CHECK_THROWS_AS(ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("default-2p"), unshifted,
+    CHECK_THROWS_AS(ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("default-2p"), {truth}, unshifted,
                               scratch("gate") / "setting.csv"),
                     TableError);
+}
+
+TEST_CASE("the ring gate's error is its worst die's, whichever comes first", "[rings][gate]") {
+    Kit kit = load_kit("sky130", default_kits_dir());
+    fs::path results = synthetic_results("ring-case-gate-dies");
+    const std::vector<ShiftPoint> truths = {{-40, 40}, {40, -40}};
+    auto lap = [](double (*stage)(double, double), const std::string& cell, const ShiftPoint& at) {
+        return ring_model(stage, 21, at.n_mv, at.p_mv) + ring_offset(cell);
+    };
+
+    // each die read at a point 1 mV or 3 mV off its truth in dVtn, in both orders
+    for (const auto& [first_off, second_off] : {std::make_pair(1.0, 3.0), std::make_pair(3.0, 1.0)}) {
+        std::cout << "ring gate with dies " << first_off << " and " << second_off << " mV off\n";
+        const std::vector<ShiftPoint> read = {{truths[0].n_mv + first_off, truths[0].p_mv},
+                                              {truths[1].n_mv + second_off, truths[1].p_mv}};
+        std::vector<JobResult> done;
+        for (const auto& [stage, cell] : {std::make_pair(&nand_stage, std::string("nand4_1")),
+                                          std::make_pair(&nor_stage, std::string("nor3_1"))}) {
+            done.push_back(ring_result(lap(stage, cell, {0, 0}), 0.1));
+            for (const auto& point : read) done.push_back(ring_result(lap(stage, cell, point), -0.2));
+        }
+        RingGate gate = ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("tight-1p"), truths, done,
+                                  scratch("gate-dies") / "frequencies.csv");
+
+        REQUIRE(gate.ok);
+        REQUIRE(gate.errors_mv.size() == 2);
+        CHECK(gate.errors_mv[0] == Catch::Approx(first_off).margin(1e-5));
+        CHECK(gate.errors_mv[1] == Catch::Approx(second_off).margin(1e-5));
+        CHECK(gate.error_mv == Catch::Approx(3.0).margin(1e-5));
+        CHECK(gate.estimate.dies.at(2).die == "zero-shift");
+        CHECK(gate.zero_mv < 1e-6);
+        CHECK_FALSE(ring_gate_passes(gate, 1.0));
+    }
 }
 
 TEST_CASE("frequencies are written to 12 digits over six decades", "[rings][delays]") {
