@@ -142,6 +142,8 @@ int main(int argc, char** argv) {
     rings->add_option("--report", report, "report (default: reports/rings-KIT.md, or ring-study-KIT.md)");
     bool study = false;
     rings->add_flag("--study", study, "compare settling and measured periods on the gated pair's 21-stage rings");
+    bool grid = false;
+    rings->add_flag("--grid", grid, "simulate the rings of --cells over the ring grid and write the ring grid (default length 21)");
 
     std::string points = "30,-20";
     auto ring_estimates =
@@ -153,6 +155,8 @@ int main(int argc, char** argv) {
     ring_estimates->add_option("--run", run, "names the run in the table and report");
     ring_estimates->add_option("-o,--output", output, "table (default: results/KIT/CORNER/ring-estimates.csv)");
     ring_estimates->add_option("--report", report, "report (default: reports/ring-estimates-KIT.md)");
+    bool append = false;
+    ring_estimates->add_flag("--append", append, "add the dies to the table's rows instead of replacing them");
 
     bool per_point = false;
     bool from_tables = false;
@@ -221,9 +225,9 @@ int main(int argc, char** argv) {
         if (*recovery) return recovery_command(recovery_options(common, sample, gate, output), std::cout);
         if (*rings)
             return rings_command(common_options(common), cells, lengths, long_cells, tolerance_name, run, output, report, study,
-                                 std::cout);
+                                 grid, std::cout);
         if (*ring_estimates)
-            return ring_estimates_command(common_options(common), cells, lengths, points, run, output, report,
+            return ring_estimates_command(common_options(common), cells, lengths, points, run, output, report, append,
                                           std::cout);
         if (*tables) return tables_command(common_options(common), std::cout);
         if (*liberty) {

@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <set>
 #include <sstream>
 
 namespace shiftlens {
@@ -160,10 +161,11 @@ std::vector<TableCheck> check_table_decks(const Kit& kit, const DelayTable& tabl
 std::vector<std::string> committed_cells(const fs::path& results, const std::string& kit, const std::string& corner) {
     fs::path folder = results / kit / corner;
     if (!fs::is_directory(folder)) throw TableError("no committed tables in " + folder.string());
+    // the ring tables beside them
+    const std::set<std::string> rings = {"rings", "ring-grid", "ring-estimates"};
     std::vector<std::string> cells;
     for (const auto& entry : fs::directory_iterator(folder))
-        if (entry.is_regular_file() && entry.path().extension() == ".csv" && entry.path().stem() != "rings" &&
-            entry.path().stem() != "ring-estimates")
+        if (entry.is_regular_file() && entry.path().extension() == ".csv" && !rings.count(entry.path().stem()))
             cells.push_back(entry.path().stem().string());
     if (cells.empty()) throw TableError("no committed tables in " + folder.string());
     std::sort(cells.begin(), cells.end());

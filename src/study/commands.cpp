@@ -177,9 +177,53 @@ int tolerance_command(const CommonOptions& common, const std::string& run, std::
     return 0;
 }
 
+namespace {
+
+// Rings of some cells over the ring grid, at the zero-shift rings' setting and from the same decks
+int ring_grid_command(const Kit& kit, const CommonOptions& common, const std::string& cells_text,
+                      const std::string& lengths_text, const std::string& tolerance_name, const std::string& run,
+                      std::string output, std::string report, Pool& pool, std::ostream& out) {
+    if (cells_text.empty()) throw std::invalid_argument("--grid needs --cells");
+    if (tolerance_name != reference_tolerance().name)
+        throw std::invalid_argument("the ring grid runs at " + reference_tolerance().name + ", as the zero-shift rings do");
+    const fs::path& results = common.results;
+    std::vector<int> lengths = {gate_ring_length};
+    if (!lengths_text.empty()) {
+        lengths.clear();
+        for (const auto& item : split_list(lengths_text)) lengths.push_back(whole_field(item, "--lengths"));
+    }
+    std::vector<std::pair<std::string, int>> rings;
+    for (const auto& cell : split_list(cells_text))
+        for (int length : lengths) rings.emplace_back(kit.cell(cell).name, length);
+
+    std::vector<RingCost> costs;
+    RingTable simulated = simulate_rings(kit, results, common.corner, rings, tolerance(tolerance_name),
+                                         run_name(run, pool), pool, &costs, ring_grid_points());
+    if (output.empty()) output = ring_grid_path(results, kit.name, common.corner).string();
+    write_ring_grid(output, simulated);
+    RingTable written = read_ring_grid(output, kit, common.corner);
+
+    // the grid's zero-shift rings are the ring table's decks
+    RingTable zero = read_ring_table(ring_table_path(results, kit.name, common.corner), kit, common.corner);
+    for (const auto& [cell, length] : rings)
+        if (zero.has(cell, length) && zero.at(cell, length).lap_ps != written.at(cell, length).lap_ps)
+            throw TableError(fmt::format("the zero-shift ring of {} at length {} is {:.6f} ps in the grid but {:.6f} ps "
+                                         "in the ring table",
+                                         cell, length, written.at(cell, length).lap_ps, zero.at(cell, length).lap_ps));
+
+    std::string text = ring_grid_report(kit.name, written, ring_grid_figures(written, results, kit.enable), costs,
+                                        pool.options().jobs);
+    if (report.empty()) report = (source_dir() / "reports" / ("ring-grid-" + kit.name + ".md")).string();
+    write_text(report, text);
+    out << text;
+    return 0;
+}
+
+}  // namespace
+
 int rings_command(const CommonOptions& common, const std::string& cells_text, const std::string& lengths_text,
                   const std::string& long_cells_text, std::string tolerance_name, const std::string& run, std::string output, std::string report,
-                  bool study, std::ostream& out) {
+                  bool study, bool grid, std::ostream& out) {
     Kit kit = load_kit(common.kit, default_kits_dir());
     fs::path results = common.results;
     KitSettings settings = read_settings(default_results_dir(), kit.name);
@@ -202,6 +246,7 @@ int rings_command(const CommonOptions& common, const std::string& cells_text, co
         }
         return 0;
     }
+    if (grid) return ring_grid_command(kit, common, cells_text, lengths_text, tolerance_name, run, output, report, pool, out);
     std::set<std::string> gated_cells;
     for (const auto& pair : gated_pairs())
         for (const auto& name : pair)
@@ -249,7 +294,7 @@ int rings_command(const CommonOptions& common, const std::string& cells_text, co
 
 int ring_estimates_command(const CommonOptions& common, const std::string& cells_text,
                            const std::string& lengths_text, const std::string& points_text, const std::string& run,
-                           std::string output, std::string report, std::ostream& out) {
+                           std::string output, std::string report, bool append, std::ostream& out) {
     Kit kit = load_kit(common.kit, default_kits_dir());
     fs::path results = common.results;
     Pool pool(common.pool);
@@ -267,9 +312,12 @@ int ring_estimates_command(const CommonOptions& common, const std::string& cells
     const auto table =
         simulate_ring_estimates(kit, results, common.corner, cells, lengths, points, run_name(run, pool), pool, &costs);
     if (output.empty()) output = ring_estimates_path(results, kit.name, common.corner).string();
-    write_ring_estimates(output, table);
+    const RingEstimateTable written =
+        append ? appended(read_ring_estimates(output, kit.name, common.corner), table) : table;
+    write_ring_estimates(output, written);
     read_ring_estimates(output, kit.name, common.corner);
-    const std::string text = ring_estimates_report(table, costs, pool.options().jobs, recovery_limit_mv);
+    const RingTable grid = read_ring_grid(ring_grid_path(results, kit.name, common.corner), kit, common.corner);
+    const std::string text = ring_estimates_report(written, grid, costs, pool.options().jobs, recovery_limit_mv);
     if (report.empty()) report = (source_dir() / "reports" / ("ring-estimates-" + kit.name + ".md")).string();
     write_text(report, text);
     out << text;
@@ -297,6 +345,18 @@ int tables_command(const CommonOptions& common, std::ostream& out) {
     }
     for (const auto& line : setting_mismatches(settings, chains, rings)) {
         out << "STALE " << line << "\n";
+        ++stale;
+    }
+
+    // Rings over the ring grid, at the zero-shift rings' setting and counts
+    const fs::path grid_file = ring_grid_path(results, kit.name, common.corner);
+    RingTable grid = read_ring_grid(grid_file, kit, common.corner);
+    for (const auto& check : check_ring_decks(kit, results, grid, pool)) {
+        out << (check.same() ? "same  " : "STALE ") << check.deck << "\n";
+        if (!check.same()) ++stale;
+    }
+    for (const auto& line : ring_setting_mismatches(rings.tolerance, grid)) {
+        out << "STALE " << grid_file.string() << ": " << line << "\n";
         ++stale;
     }
 

@@ -37,11 +37,11 @@ int tolerance_command(const CommonOptions& common, const std::string& run, std::
 
 int rings_command(const CommonOptions& common, const std::string& cells_text, const std::string& lengths_text,
                   const std::string& long_cells_text, std::string tolerance_name, const std::string& run, std::string output, std::string report,
-                  bool study, std::ostream& out);
+                  bool study, bool grid, std::ostream& out);
 
 int ring_estimates_command(const CommonOptions& common, const std::string& cells_text,
                            const std::string& lengths_text, const std::string& points_text, const std::string& run,
-                           std::string output, std::string report, std::ostream& out);
+                           std::string output, std::string report, bool append, std::ostream& out);
 
 int tables_command(const CommonOptions& common, std::ostream& out);
 

@@ -63,6 +63,7 @@ EstimateSet estimate_dies(const Kit& kit, const std::string& corner, const std::
     std::vector<PathModel> models;
     Eigen::VectorXd typical_ps(set.paths.size());
     std::optional<RingTable> rings;
+    std::optional<RingTable> grid;
     std::optional<DelayTable> enable;
     for (size_t k = 0; k < set.paths.size(); ++k) {
         const std::string& path = set.paths[k];
@@ -81,6 +82,7 @@ EstimateSet estimate_dies(const Kit& kit, const std::string& corner, const std::
             sum += row.delay_ps;
         }
         std::string source;
+        std::string source_of_surface = "surface from the chain table";
         if (first.form == PathForm::Chain) {
             models.push_back(path_model(table, first.stages));
             if (typical == Typical::Simulated)
@@ -96,7 +98,13 @@ EstimateSet estimate_dies(const Kit& kit, const std::string& corner, const std::
                 throw DelayFileError(first.where + ": " + problem.what());
             }
             if (!enable) enable = read_committed_table(results, kit.name, corner, kit.cell(kit.enable).name);
-            models.push_back({cell, ring_surface(table, *enable, first.stages)});
+            if (!grid) grid = read_ring_grid(ring_grid_path(results, kit.name, corner), kit, corner);
+            models.push_back({cell, ring_model_surface(*grid, table, *enable, first.stages)});
+            source_of_surface =
+                grid->has(cell, first.stages)
+                    ? fmt::format("surface from the ring grid {} (run {})",
+                                  ring_grid_path(results, kit.name, corner).string(), grid->run)
+                    : std::string("surface from the chain tables");
             if (typical == Typical::Simulated) {
                 if (!rings) rings = read_ring_table(ring_table_path(results, kit.name, corner), kit, corner);
                 if (!rings->has(cell, first.stages))
@@ -105,6 +113,12 @@ EstimateSet estimate_dies(const Kit& kit, const std::string& corner, const std::
                                                      ring_table_path(results, kit.name, corner).string()));
                 check_setting(rows, rings->tolerance,
                               "the zero-shift rings of " + ring_table_path(results, kit.name, corner).string());
+                if (grid->has(cell, first.stages) &&
+                    grid->at(cell, first.stages).lap_ps != rings->at(cell, first.stages).lap_ps)
+                    throw TableError(fmt::format("the ring grid's zero-shift lap of {} at length {}, {:.6f} ps, is not "
+                                                 "the ring table's {:.6f} ps: both must come from the same decks",
+                                                 cell, first.stages, grid->at(cell, first.stages).lap_ps,
+                                                 rings->at(cell, first.stages).lap_ps));
                 typical_ps(k) = rings->at(cell, first.stages).lap_ps;
                 source = fmt::format("the zero-shift ring of length {}, {:.6f} ps, from {} (run {})", first.stages,
                                      typical_ps(k), ring_table_path(results, kit.name, corner).string(), rings->run);
@@ -114,7 +128,8 @@ EstimateSet estimate_dies(const Kit& kit, const std::string& corner, const std::
             typical_ps(k) = sum / dies.size();
             source = fmt::format("the average of {} dies, {:.6f} ps", dies.size(), typical_ps(k));
         }
-        set.typical_sources.push_back(fmt::format("{} ({} of {}): {}", path, form_name(first.form), first.stages, source));
+        set.typical_sources.push_back(
+            fmt::format("{} ({} of {}): {}; {}", path, form_name(first.form), first.stages, source, source_of_surface));
     }
 
     for (const auto& die : dies) {

@@ -39,6 +39,7 @@ struct GatedPair {
     std::vector<ShiftPoint> points;
     std::vector<std::vector<double>> fresh;  // one list a fresh cell, one value a point
     std::vector<ShiftPoint> ring_points;     // shifts of the ring gate's dies
+    size_t ring_runs = 0;                    // decks of its ring gate
     std::optional<RingGate> ring;
     Recovery recovery;
     std::vector<FreshPoint> compared;
@@ -117,10 +118,12 @@ int recovery_command(const RecoveryOptions& options, std::ostream& out) {
             jobs.push_back(zero_job(kit, kit.cell(name), options.corner, setting));
         }
         const size_t chain_jobs = jobs.size();
-        for (const auto& pair : pairs)
-            for (auto& job :
-                 ring_gate_jobs(kit, results, options.corner, pair.cells, reference_tolerance(), pair.ring_points))
-                jobs.push_back(std::move(job));
+        for (auto& pair : pairs) {
+            auto ring_jobs =
+                ring_gate_jobs(kit, results, options.corner, pair.cells, reference_tolerance(), pair.ring_points);
+            pair.ring_runs = ring_jobs.size();
+            for (auto& job : ring_jobs) jobs.push_back(std::move(job));
+        }
         PoolOptions pool_options = options.pool;
         Pool pool(pool_options);
         auto done = pool.run(jobs);
@@ -176,7 +179,7 @@ int recovery_command(const RecoveryOptions& options, std::ostream& out) {
         size_t next = 0;
         for (size_t p = 0; p < pairs.size(); ++p) {
             auto& pair = pairs[p];
-            const size_t count = (1 + pair.ring_points.size()) * pair.cells.size();
+            const size_t count = pair.ring_runs;
             std::vector<JobResult> runs(ring_done.begin() + static_cast<long>(next),
                                         ring_done.begin() + static_cast<long>(next + count));
             next += count;
@@ -200,6 +203,11 @@ int recovery_command(const RecoveryOptions& options, std::ostream& out) {
                 out << fmt::format("fresh {} ring of {} at (0, 0) mV: {:.6f} ps, committed {:.6f} ps\n",
                                    pair.ring->cells[c], gate_ring_length, pair.ring->fresh_ps[c],
                                    pair.ring->committed_ps[c]);
+            for (const auto& lap : pair.ring->grid_fresh)
+                out << fmt::format("fresh {} ring of {} at ({:g}, {:g}) mV: {:.6f} ps, committed in the ring grid "
+                                   "{:.6f} ps\n",
+                                   lap.cell, gate_ring_length, lap.point.n_mv, lap.point.p_mv, lap.fresh_ps,
+                                   lap.committed_ps);
             for (size_t k = 0; k < pair.ring->truths.size(); ++k)
                 lines += estimate_line("rings", pair.ring->truths[k], pair.ring->die(k), pair.ring->errors_mv[k]) +
                          "\n";
@@ -232,7 +240,7 @@ int recovery_command(const RecoveryOptions& options, std::ostream& out) {
         double fresh_mv = 0.0;
         if (options.sample) {
             fresh_mv = std::max(largest_difference_mv(pair.compared), pair.ring->fresh_mv);
-            fresh_count += pair.compared.size() + pair.ring->cells.size();
+            fresh_count += pair.compared.size() + pair.ring->cells.size() + pair.ring->grid_fresh.size();
             worst_fresh_mv = std::max(worst_fresh_mv, fresh_mv);
         }
         pass = recovery_passes(recovery, fresh_mv, pair.bound) && pass;
@@ -268,17 +276,21 @@ int recovery_command(const RecoveryOptions& options, std::ostream& out) {
                                    "{:.4f} mV\n",
                                    pair.label(), ring.zero_mv, pair.bound);
             if (ring.fresh_mv > pair.bound)
-                out << fmt::format("FAIL: a fresh zero-shift ring of {} differs from its committed lap by {:.4f} mV, "
-                                   "over the noise bound of {:.4f} mV\n",
+                out << fmt::format("FAIL: a fresh ring of {} differs from its committed lap by {:.4f} mV, over the "
+                                   "noise bound of {:.4f} mV\n",
                                    pair.label(), ring.fresh_mv, pair.bound);
             pass = ring_gate_passes(ring, pair.bound) && pass;
         }
     }
     if (options.sample) {
         RingTable rings = read_ring_table(ring_table_path(results, kit.name, options.corner), kit, options.corner);
+        RingTable grid = read_ring_grid(ring_grid_path(results, kit.name, options.corner), kit, options.corner);
         out << fmt::format("rings: the {}-stage zero-shift rows of the gated pairs were simulated afresh here; the "
                            "other rows of the ring table were not, and come from the full run \"{}\"\n",
                            gate_ring_length, rings.run);
+        out << fmt::format("ring grid: its zero-shift rows and the sample printed above were simulated afresh here; "
+                           "its other rows were not, and come from the run \"{}\"\n",
+                           grid.run);
     }
 
     // Figures, the first pair's under their first names

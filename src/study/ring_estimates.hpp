@@ -62,7 +62,13 @@ RingEstimateTable simulate_ring_estimates(const Kit& kit, const std::filesystem:
                                           const std::vector<int>& lengths, const std::vector<ShiftPoint>& points,
                                           const std::string& run, Pool& pool, std::vector<RingCost>* costs = nullptr);
 
-std::string ring_estimates_report(const RingEstimateTable& table, const std::vector<RingCost>& costs, int jobs,
-                                  double limit_mv);
+// grid marks the rows whose rings all have a ring grid holding the die's shift, which their fit saw
+std::string ring_estimates_report(const RingEstimateTable& table, const RingTable& grid,
+                                  const std::vector<RingCost>& costs, int jobs, double limit_mv);
+
+// The rows and decks of added appended to table, whose kit, corner, setting and zero-shift rings
+// they must share. A TableError for a row that table holds already, or a deck named with another
+// key; the run becomes both runs' names.
+RingEstimateTable appended(const RingEstimateTable& table, const RingEstimateTable& added);
 
 }  // namespace shiftlens

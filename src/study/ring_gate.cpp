@@ -12,14 +12,27 @@ namespace shiftlens {
 
 namespace fs = std::filesystem;
 
+std::vector<ShiftPoint> ring_grid_sample() { return {{50, -50}}; }
+
+namespace {
+
+// The grid points of a cell's ring that the gate simulates afresh; none where the grid lacks it
+std::vector<ShiftPoint> grid_sample_of(const RingTable& grid, const std::string& cell) {
+    return grid.has(cell, gate_ring_length) ? ring_grid_sample() : std::vector<ShiftPoint>{};
+}
+
+}  // namespace
+
 std::vector<Job> ring_gate_jobs(const Kit& kit, const fs::path& results, const std::string& corner,
                                 const std::vector<std::string>& pair, const Tolerance& tolerance,
                                 const std::vector<ShiftPoint>& points) {
+    const RingTable grid = read_ring_grid(ring_grid_path(results, kit.name, corner), kit, corner);
     std::vector<Job> jobs;
     for (const auto& cell : pair) {
-        jobs.push_back(ring_deck(kit, results, corner, cell, tolerance, gate_ring_length, {0, 0},
-                                 ring_shape(gate_ring_length)));
-        for (const auto& point : points)
+        std::vector<ShiftPoint> shifts = {{0, 0}};
+        shifts.insert(shifts.end(), points.begin(), points.end());
+        for (const auto& point : grid_sample_of(grid, kit.cell(cell).name)) shifts.push_back(point);
+        for (const auto& point : shifts)
             jobs.push_back(ring_deck(kit, results, corner, cell, tolerance, gate_ring_length, point,
                                      ring_shape(gate_ring_length)));
     }
@@ -31,15 +44,25 @@ RingGate ring_gate(const Kit& kit, const fs::path& results, const std::string& c
                    const std::vector<ShiftPoint>& points, const std::vector<JobResult>& done,
                    const fs::path& frequency_file) {
     if (points.empty()) throw std::invalid_argument("the ring gate needs at least one shifted die");
-    const size_t runs = 1 + points.size();
-    if (done.size() != runs * pair.size())
-        throw std::invalid_argument(fmt::format("the ring gate needs {} runs a cell", runs));
     RingGate gate;
     gate.truths = points;
     RingTable rings = read_ring_table(ring_table_path(results, kit.name, corner), kit, corner);
+    const RingTable grid = read_ring_grid(ring_grid_path(results, kit.name, corner), kit, corner);
     auto problems = ring_setting_mismatches(tolerance.name, rings);
+    if (problems.empty()) problems = ring_setting_mismatches(tolerance.name, grid);
     if (!problems.empty())
         throw TableError("the ring gate of " + kit.name + " runs at " + tolerance.name + ", but " + problems.front());
+
+    // each cell's runs: zero shift, the dies' shifts, then its grid sample
+    std::vector<size_t> first_run;
+    size_t runs = 0;
+    for (const auto& cell : pair) {
+        first_run.push_back(runs);
+        runs += 1 + points.size() + grid_sample_of(grid, kit.cell(cell).name).size();
+    }
+    if (done.size() != runs)
+        throw std::invalid_argument(fmt::format("the ring gate of {} cells and {} dies needs {} runs, not {}",
+                                                pair.size(), points.size(), runs, done.size()));
 
     // laps, and the ring pair's S
     std::vector<PathModel> models = ring_models(kit, results, corner, pair, gate_ring_length);
@@ -47,10 +70,17 @@ RingGate ring_gate(const Kit& kit, const fs::path& results, const std::string& c
     for (size_t c = 0; c < pair.size(); ++c) {
         gate.cells.push_back(models[c].name);
         gate.committed_ps.push_back(rings.at(models[c].name, gate_ring_length).lap_ps);
-        gate.fresh_ps.push_back(ring_lap_ps(done[runs * c].values().at(0), ring_shape(gate_ring_length)));
+        const size_t first = first_run[c];
+        gate.fresh_ps.push_back(ring_lap_ps(done[first].values().at(0), ring_shape(gate_ring_length)));
         for (size_t k = 0; k < points.size(); ++k)
             gate.shifted_ps[k].push_back(
-                ring_lap_ps(done[runs * c + 1 + k].values().at(0), ring_shape(gate_ring_length)));
+                ring_lap_ps(done[first + 1 + k].values().at(0), ring_shape(gate_ring_length)));
+        const auto sample = grid_sample_of(grid, models[c].name);
+        for (size_t k = 0; k < sample.size(); ++k)
+            gate.grid_fresh.push_back(
+                {models[c].name, sample[k],
+                 ring_lap_ps(done[first + 1 + points.size() + k].values().at(0), ring_shape(gate_ring_length)),
+                 grid.find(models[c].name, gate_ring_length, sample[k])->lap_ps});
     }
     std::vector<PathDelay> dies;
     for (size_t k = 0; k < points.size(); ++k)
@@ -67,6 +97,8 @@ RingGate ring_gate(const Kit& kit, const fs::path& results, const std::string& c
     for (size_t c = 0; c < pair.size(); ++c)
         differences.push_back(
             difference_in_mv(gate.fresh_ps[c] - gate.committed_ps[c], gate.condition, gate.s_norm, 1));
+    for (const auto& lap : gate.grid_fresh)
+        differences.push_back(difference_in_mv(lap.fresh_ps - lap.committed_ps, gate.condition, gate.s_norm, 1));
     gate.fresh_mv = differences[worst_index(differences)];
 
     // enter the dies as frequencies, as a tester reports them

@@ -13,6 +13,7 @@
 #include <fstream>
 #include <map>
 #include <sstream>
+#include <tuple>
 
 namespace shiftlens {
 
@@ -43,14 +44,32 @@ bool RingTable::has(const std::string& cell, int length) const {
 }
 
 const RingRow& RingTable::at(const std::string& cell, int length) const {
-    for (const auto& row : rows)
-        if (row.cell == cell && row.length == length) return row;
+    if (const RingRow* row = find(cell, length, {0, 0})) return *row;
     throw TableError(fmt::format("the ring table of {} at {} has no zero-shift ring of {} at length {}", kit, corner,
                                  cell, length));
 }
 
+const RingRow* RingTable::find(const std::string& cell, int length, const ShiftPoint& point) const {
+    for (const auto& row : rows)
+        if (row.cell == cell && row.length == length && row.n_mv == point.n_mv && row.p_mv == point.p_mv) return &row;
+    return nullptr;
+}
+
 fs::path ring_table_path(const fs::path& results, const std::string& kit, const std::string& corner) {
     return results / kit / corner / "rings.csv";
+}
+
+std::vector<double> ring_grid_levels() { return {-50, -25, 0, 25, 50}; }
+
+std::vector<ShiftPoint> ring_grid_points() {
+    std::vector<ShiftPoint> points;
+    for (double p : ring_grid_levels())
+        for (double n : ring_grid_levels()) points.push_back({n, p});
+    return points;
+}
+
+fs::path ring_grid_path(const fs::path& results, const std::string& kit, const std::string& corner) {
+    return results / kit / corner / "ring-grid.csv";
 }
 
 namespace {
@@ -60,9 +79,16 @@ struct ReadRings {
     std::vector<int> row_lines;
 };
 
-ReadRings read_rings(const fs::path& file, const std::string& kit, const std::string& corner) {
+bool on_ring_grid(const RingRow& row) {
+    for (const auto& point : ring_grid_points())
+        if (row.n_mv == point.n_mv && row.p_mv == point.p_mv) return true;
+    return false;
+}
+
+// Zero-shift rings alone, or the ring grid's points
+ReadRings read_rings(const fs::path& file, const std::string& kit, const std::string& corner, bool grid) {
     std::ifstream in(file);
-    if (!in) throw TableError("no ring table at " + file.string());
+    if (!in) throw TableError(std::string(grid ? "no ring grid at " : "no ring table at ") + file.string());
     RingTable table;
     std::string settle, measured;
     TableHeader head;
@@ -108,7 +134,11 @@ ReadRings read_rings(const fs::path& file, const std::string& kit, const std::st
         row.periods_fall_ps = number_field(values[5], where);
         row.lap_ps = number_field(values[6], where);
         if (row.length < 3) throw TableError(where + ": a ring needs a length of at least 3");
-        if (row.n_mv != 0 || row.p_mv != 0) throw TableError(where + ": the ring table holds zero-shift rings only");
+        if (!grid && (row.n_mv != 0 || row.p_mv != 0))
+            throw TableError(where + ": the ring table holds zero-shift rings only");
+        if (grid && !on_ring_grid(row))
+            throw TableError(fmt::format("{}: ({:g}, {:g}) mV is not a point of the ring grid", where, row.n_mv,
+                                         row.p_mv));
         if (row.lap_ps <= 0) throw TableError(where + ": a lap must be positive");
         double from_periods = (row.periods_rise_ps + row.periods_fall_ps) / (4.0 * table.measured);
         if (std::abs(row.lap_ps - from_periods) > lap_rounding_ps(table.measured))
@@ -116,9 +146,11 @@ ReadRings read_rings(const fs::path& file, const std::string& kit, const std::st
                                          "rounding",
                                          where, values[6], from_periods));
         for (size_t k = 0; k < table.rows.size(); ++k)
-            if (table.rows[k].cell == row.cell && table.rows[k].length == row.length)
-                throw TableError(fmt::format("{}: the ring of {} at length {} is given twice, first on line {}", where,
-                                             row.cell, row.length, row_lines[k]));
+            if (table.rows[k].cell == row.cell && table.rows[k].length == row.length &&
+                table.rows[k].n_mv == row.n_mv && table.rows[k].p_mv == row.p_mv)
+                throw TableError(fmt::format("{}: the ring of {} at length {} and ({:g}, {:g}) mV is given twice, "
+                                             "first on line {}",
+                                             where, row.cell, row.length, row.n_mv, row.p_mv, row_lines[k]));
         table.rows.push_back(row);
         row_lines.push_back(number_of_line);
     }
@@ -130,17 +162,18 @@ ReadRings read_rings(const fs::path& file, const std::string& kit, const std::st
             throw TableError(fmt::format("{}:{}: expected a ring table of {} {}, but the file says {}", file.string(),
                                          header_lines.at(name), name, expected, found));
     check_deck_names(file, table.decks, head.deck_lines, table.kit, table.corner, table.tolerance);
+    if (grid)
+        for (const auto& row : table.rows)
+            for (const auto& point : ring_grid_points())
+                if (!table.find(row.cell, row.length, point))
+                    throw TableError(fmt::format("{}: the ring grid of {} at length {} lacks ({:g}, {:g}) mV",
+                                                 file.string(), row.cell, row.length, point.n_mv, point.p_mv));
     return {table, row_lines};
 }
 
-}  // namespace
-
-RingTable read_ring_table(const fs::path& file, const std::string& kit, const std::string& corner) {
-    return read_rings(file, kit, corner).table;
-}
-
-RingTable read_ring_table(const fs::path& file, const Kit& kit, const std::string& corner) {
-    ReadRings read = read_rings(file, kit.name, corner);
+// Also refuses a row of a cell the kit lacks, or of a length whose ring would latch
+RingTable read_checked(const fs::path& file, const Kit& kit, const std::string& corner, bool grid) {
+    ReadRings read = read_rings(file, kit.name, corner, grid);
     for (size_t k = 0; k < read.table.rows.size(); ++k) {
         const RingRow& row = read.table.rows[k];
         std::string where = file.string() + ":" + std::to_string(read.row_lines[k]);
@@ -153,10 +186,10 @@ RingTable read_ring_table(const fs::path& file, const Kit& kit, const std::strin
     return read.table;
 }
 
-void write_ring_table(const fs::path& file, const RingTable& table) {
+void write_rings(const fs::path& file, const RingTable& table, const std::string& title) {
     fs::create_directories(file.parent_path());
     std::ofstream out(file, std::ios::trunc);
-    out << "# Laps of zero-shift rings from ngspice ring decks, written by shift-lens rings\n";
+    out << "# " << title << "\n";
     out << "# kit: " << table.kit << "\n# corner: " << table.corner << "\n# tolerance: " << table.tolerance << "\n";
     out << "# settle: " << table.settle << "\n# measured: " << table.measured << "\n# run: " << table.run << "\n";
     for (const auto& [name, key] : table.decks) out << "# deck: " << name << " " << key << "\n";
@@ -167,17 +200,63 @@ void write_ring_table(const fs::path& file, const RingTable& table) {
     if (!out) throw TableError("cannot write " + file.string());
 }
 
+}  // namespace
+
+RingTable read_ring_table(const fs::path& file, const std::string& kit, const std::string& corner) {
+    return read_rings(file, kit, corner, false).table;
+}
+
+RingTable read_ring_table(const fs::path& file, const Kit& kit, const std::string& corner) {
+    return read_checked(file, kit, corner, false);
+}
+
+RingTable read_ring_grid(const fs::path& file, const Kit& kit, const std::string& corner) {
+    return read_checked(file, kit, corner, true);
+}
+
+void write_ring_table(const fs::path& file, const RingTable& table) {
+    write_rings(file, table, "Laps of zero-shift rings from ngspice ring decks, written by shift-lens rings");
+}
+
+void write_ring_grid(const fs::path& file, const RingTable& grid) {
+    write_rings(file, grid, "Laps of rings over the ring grid from ngspice ring decks, written by shift-lens rings --grid");
+}
+
+Surface ring_grid_surface(const RingTable& grid, const std::string& cell, int length) {
+    const auto points = ring_grid_points();
+    Eigen::MatrixXd at(points.size(), 2);
+    Eigen::VectorXd laps(points.size());
+    for (size_t k = 0; k < points.size(); ++k) {
+        const RingRow* row = grid.find(cell, length, points[k]);
+        if (!row)
+            throw TableError(fmt::format("the ring grid of {} holds no ring of {} at length {} and ({:g}, {:g}) mV",
+                                         grid.kit, cell, length, points[k].n_mv, points[k].p_mv));
+        at.row(static_cast<Eigen::Index>(k)) << points[k].n_mv, points[k].p_mv;
+        laps(static_cast<Eigen::Index>(k)) = row->lap_ps;
+    }
+    Eigen::VectorXd half(2);
+    half << half_range_mv, half_range_mv;
+    return Surface::fit(at, laps, half);
+}
+
 Surface ring_surface(const DelayTable& cell, const DelayTable& enable, int length) {
     return cell.fit().scaled(length - 1).plus(enable.fit());
+}
+
+Surface ring_model_surface(const RingTable& grid, const DelayTable& cell, const DelayTable& enable, int length) {
+    if (grid.has(cell.cell, length)) return ring_grid_surface(grid, cell.cell, length);
+    return ring_surface(cell, enable, length);
 }
 
 std::vector<PathModel> ring_models(const Kit& kit, const fs::path& results, const std::string& corner,
                                    const std::vector<std::string>& cells, int length) {
     DelayTable enable = read_committed_table(results, kit.name, corner, kit.cell(kit.enable).name);
+    RingTable grid = read_ring_grid(ring_grid_path(results, kit.name, corner), kit, corner);
     std::vector<PathModel> models;
     for (const auto& cell : cells) {
         const std::string& name = kit.cell(cell).name;
-        models.push_back({name, ring_surface(read_committed_table(results, kit.name, corner, name), enable, length)});
+        models.push_back(
+            {name, ring_model_surface(grid, read_committed_table(results, kit.name, corner, name), enable, length)});
     }
     return models;
 }
@@ -215,13 +294,20 @@ Job ring_deck_by_name(const Kit& kit, const fs::path& results, const std::string
 
 RingTable simulate_rings(const Kit& kit, const fs::path& results, const std::string& corner,
                          const std::vector<std::pair<std::string, int>>& rings, const Tolerance& tolerance,
-                         const std::string& run, Pool& pool, std::vector<RingCost>* costs) {
+                         const std::string& run, Pool& pool, std::vector<RingCost>* costs,
+                         const std::vector<ShiftPoint>& points) {
     // the longest rings first, so that they do not finish last on one core
-    auto order = rings;
-    std::stable_sort(order.begin(), order.end(), [](const auto& a, const auto& b) { return a.second > b.second; });
+    auto lengths = rings;
+    std::stable_sort(lengths.begin(), lengths.end(), [](const auto& a, const auto& b) { return a.second > b.second; });
+    std::vector<std::pair<std::string, int>> order;
+    std::vector<ShiftPoint> shifts;
     std::vector<Job> jobs;
-    for (const auto& [cell, length] : order)
-        jobs.push_back(ring_deck(kit, results, corner, cell, tolerance, length, {0, 0}, ring_shape(length)));
+    for (const auto& [cell, length] : lengths)
+        for (const auto& point : points) {
+            order.emplace_back(cell, length);
+            shifts.push_back(point);
+            jobs.push_back(ring_deck(kit, results, corner, cell, tolerance, length, point, ring_shape(length)));
+        }
     auto done = pool.run(jobs);
 
     RingTable table;
@@ -243,6 +329,8 @@ RingTable simulate_rings(const Kit& kit, const fs::path& results, const std::str
         RingRow row;
         row.cell = kit.cell(order[k].first).name;
         row.length = order[k].second;
+        row.n_mv = shifts[k].n_mv;
+        row.p_mv = shifts[k].p_mv;
         row.periods_rise_ps = values.at("periods_rise") * 1e12;
         row.periods_fall_ps = values.at("periods_fall") * 1e12;
         row.lap_ps = ring_lap_ps(values, ring_shape(row.length));
@@ -251,12 +339,13 @@ RingTable simulate_rings(const Kit& kit, const fs::path& results, const std::str
     }
     if (!failures.empty()) throw JobError("rings of " + kit.name + " failed:\n" + failures);
 
-    // rows by cell, then length
+    // rows by cell, length, dVtp and dVtn
     std::vector<size_t> index(table.rows.size());
     for (size_t k = 0; k < index.size(); ++k) index[k] = k;
     std::sort(index.begin(), index.end(), [&](size_t a, size_t b) {
-        return std::make_pair(table.rows[a].cell, table.rows[a].length) <
-               std::make_pair(table.rows[b].cell, table.rows[b].length);
+        const RingRow& x = table.rows[a];
+        const RingRow& y = table.rows[b];
+        return std::make_tuple(x.cell, x.length, x.p_mv, x.n_mv) < std::make_tuple(y.cell, y.length, y.p_mv, y.n_mv);
     });
     RingTable sorted = table;
     for (size_t k = 0; k < index.size(); ++k) {
@@ -309,6 +398,70 @@ std::string ring_report(const std::string& kit, const RingTable& rings, const st
     if (!costs.empty())
         out << "\nEach ring ran on one thread, with " << jobs << " runs at once. A cached run keeps the time of the "
                "run that made it.\n";
+    return out.str();
+}
+
+std::vector<RingGridFigure> ring_grid_figures(const RingTable& grid, const fs::path& results, const std::string& enable) {
+    DelayTable enable_table = read_committed_table(results, grid.kit, grid.corner, enable);
+    std::vector<RingGridFigure> figures;
+    const Eigen::VectorXd zero = Eigen::VectorXd::Zero(2);
+    for (const auto& row : grid.rows) {
+        if (row.n_mv != 0 || row.p_mv != 0) continue;
+        RingGridFigure figure;
+        figure.cell = row.cell;
+        figure.length = row.length;
+        const Surface surface = ring_grid_surface(grid, row.cell, row.length);
+        const auto points = ring_grid_points();
+        Eigen::MatrixXd at(points.size(), 2);
+        Eigen::VectorXd laps(points.size());
+        for (size_t k = 0; k < points.size(); ++k) {
+            at.row(static_cast<Eigen::Index>(k)) << points[k].n_mv, points[k].p_mv;
+            laps(static_cast<Eigen::Index>(k)) = grid.find(row.cell, row.length, points[k])->lap_ps;
+        }
+        figure.grid_residual_ps = surface.max_residual(at, laps);
+        figure.origin_residual_ps = surface.value(zero) - row.lap_ps;
+        figure.ring_gradient = surface.gradient(zero);
+        const DelayTable cell = read_committed_table(results, grid.kit, grid.corner, row.cell);
+        figure.chain_gradient = ring_surface(cell, enable_table, row.length).gradient(zero);
+        figures.push_back(figure);
+    }
+    return figures;
+}
+
+std::string ring_grid_report(const std::string& kit, const RingTable& grid, const std::vector<RingGridFigure>& figures,
+                             const std::vector<RingCost>& costs, int jobs) {
+    std::ostringstream out;
+    out << "# Ring grid on " << kit << "\n\n";
+    out << "Generated by `shift-lens rings --grid --kit " << kit << "` from the run \"" << grid.run << "\" at "
+        << grid.corner << ", setting " << grid.tolerance << ", with " << grid.settle << " settling and " << grid.measured
+        << " measured period" << (grid.measured == 1 ? "" : "s") << " a ring.\n\n";
+    out << "Each ring is simulated whole, with its enable stage and every gate shifted, at the 25 points of the ring "
+           "grid (-50, -25, 0, 25 and 50 mV in each threshold). The quadratic fitted over its laps is the ring's "
+           "surface in every estimate of that cell and length. The gradients are those of that surface and of the "
+           "chain model ((N - 1) chain stages plus the enable stage) at zero shift, in ps per 40 mV, and the last "
+           "two columns give how much larger the chain model's are.\n\n";
+    out << "| cell | length | largest grid residual (ps) | fit at zero less the zero-shift lap (ps) | ring dVtn "
+           "(ps) | chain dVtn (ps) | ring dVtp (ps) | chain dVtp (ps) | chain over ring, dVtn (%) | chain over ring, "
+           "dVtp (%) |\n";
+    out << "|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& figure : figures)
+        out << fmt::format("| {} | {} | {:.4f} | {:+.4f} | {:.3f} | {:.3f} | {:.3f} | {:.3f} | {:+.2f} | {:+.2f} |\n",
+                           figure.cell, figure.length, figure.grid_residual_ps, figure.origin_residual_ps,
+                           figure.ring_gradient(0), figure.chain_gradient(0), figure.ring_gradient(1),
+                           figure.chain_gradient(1), figure.percent(0), figure.percent(1));
+    if (!costs.empty()) {
+        std::map<std::pair<std::string, int>, std::pair<double, int>> spent;
+        for (const auto& cost : costs) {
+            auto& item = spent[{cost.cell, cost.length}];
+            item.first += cost.seconds;
+            item.second += 1;
+        }
+        out << "\n| cell | length | rings | ngspice time (s) |\n|---|---|---|---|\n";
+        for (const auto& [ring, item] : spent)
+            out << fmt::format("| {} | {} | {} | {:.0f} |\n", ring.first, ring.second, item.second, item.first);
+        out << "\nEach ring ran on one thread, with " << jobs << " runs at once. A cached run keeps the time of the run "
+               "that made it.\n";
+    }
     return out.str();
 }
 
@@ -483,13 +636,14 @@ std::vector<RingCheck> check_ring_decks(const Kit& kit, const fs::path& results,
     for (const auto& [name, key] : table.decks) checks.push_back({name, key, pool.key(ring_deck_by_name(kit, results, name, shape))});
     // every row's deck must be named
     for (const auto& row : table.rows) {
-        std::string name = ring_deck_name(kit.name, table.corner, row.cell, table.tolerance, row.length, {0, 0});
+        std::string name =
+            ring_deck_name(kit.name, table.corner, row.cell, table.tolerance, row.length, {row.n_mv, row.p_mv});
         bool named = false;
         for (const auto& [deck, key] : table.decks) named = named || deck == name;
         if (!named)
-            checks.push_back({name, "(not recorded)", pool.key(ring_deck(kit, results, table.corner, row.cell,
-                                                                          tolerance(table.tolerance), row.length,
-                                                                          {0, 0}, shape))});
+            checks.push_back({name, "(not recorded)",
+                              pool.key(ring_deck(kit, results, table.corner, row.cell, tolerance(table.tolerance),
+                                                 row.length, {row.n_mv, row.p_mv}, shape))});
     }
     return checks;
 }

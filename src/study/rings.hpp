@@ -47,8 +47,9 @@ struct RingTable {
     std::vector<std::pair<std::string, std::string>> decks;  // deck name, cache key
     std::vector<RingRow> rows;
 
-    bool has(const std::string& cell, int length) const;
+    bool has(const std::string& cell, int length) const;            // at any shift
     const RingRow& at(const std::string& cell, int length) const;  // zero shift; a TableError when absent
+    const RingRow* find(const std::string& cell, int length, const ShiftPoint& point) const;
 };
 
 std::filesystem::path ring_table_path(const std::filesystem::path& results, const std::string& kit,
@@ -61,9 +62,28 @@ RingTable read_ring_table(const std::filesystem::path& file, const std::string& 
 RingTable read_ring_table(const std::filesystem::path& file, const Kit& kit, const std::string& corner);
 void write_ring_table(const std::filesystem::path& file, const RingTable& table);
 
+// Levels of the ring grid in each threshold. They miss every sweep level but zero, so the sweep
+// points test a ring's own surface at shifts that its fit never saw.
+std::vector<double> ring_grid_levels();      // -50, -25, 0, 25 and 50 mV
+std::vector<ShiftPoint> ring_grid_points();  // 5 x 5 of those levels
+
+// Laps of full rings over the ring grid, in the ring table's columns. A cell and length that the
+// grid holds take the quadratic fitted over their laps as their ring surface.
+std::filesystem::path ring_grid_path(const std::filesystem::path& results, const std::string& kit,
+                                     const std::string& corner);
+// Reads like the ring table, and also refuses a point off the ring grid, and a cell and length
+// that lack one of its points
+RingTable read_ring_grid(const std::filesystem::path& file, const Kit& kit, const std::string& corner);
+void write_ring_grid(const std::filesystem::path& file, const RingTable& grid);
+// The quadratic over the grid's laps of a cell and length; a TableError when the grid lacks them
+Surface ring_grid_surface(const RingTable& grid, const std::string& cell, int length);
+
 // A ring's surface from chain tables: (N - 1) monitor stages plus the enable stage
 Surface ring_surface(const DelayTable& cell, const DelayTable& enable, int length);
-// The ring paths of cells at one length, from the committed chain tables
+// The surface that estimates read a ring by: the ring grid's own where it holds the cell and
+// length, else the chain tables'
+Surface ring_model_surface(const RingTable& grid, const DelayTable& cell, const DelayTable& enable, int length);
+// The ring paths of cells at one length, from the committed ring grid and chain tables
 std::vector<PathModel> ring_models(const Kit& kit, const std::filesystem::path& results, const std::string& corner,
                                    const std::vector<std::string>& cells, int length);
 
@@ -85,11 +105,28 @@ struct RingCost {
     long time_points = 0;
 };
 
-// Runs zero-shift rings; the decks are ordered longest first. A failed deck fails the call,
-// naming the deck and the tail of its log.
+// Runs rings at each point, zero shift unless points are given; the decks are ordered longest
+// first. A failed deck fails the call, naming the deck and the tail of its log.
 RingTable simulate_rings(const Kit& kit, const std::filesystem::path& results, const std::string& corner,
                          const std::vector<std::pair<std::string, int>>& rings, const Tolerance& tolerance,
-                         const std::string& run, Pool& pool, std::vector<RingCost>* costs = nullptr);
+                         const std::string& run, Pool& pool, std::vector<RingCost>* costs = nullptr,
+                         const std::vector<ShiftPoint>& points = {{0, 0}});
+
+// A ring grid's own surface against the chain model, for each cell and length it holds
+struct RingGridFigure {
+    std::string cell;
+    int length = 0;
+    double grid_residual_ps = 0.0;    // largest residual of the fit over the grid
+    double origin_residual_ps = 0.0;  // the fit at zero shift less the zero-shift lap
+    Eigen::Vector2d ring_gradient;    // ps per 40 mV at zero shift, nMOS then pMOS
+    Eigen::Vector2d chain_gradient;   // of (N - 1) chain stages plus the enable stage
+    double percent(int k) const { return 100.0 * (chain_gradient(k) - ring_gradient(k)) / ring_gradient(k); }
+};
+// A TableError when a chain table, the enable stage's among them, is missing
+std::vector<RingGridFigure> ring_grid_figures(const RingTable& grid, const std::filesystem::path& results,
+                                              const std::string& enable);
+std::string ring_grid_report(const std::string& kit, const RingTable& grid, const std::vector<RingGridFigure>& figures,
+                             const std::vector<RingCost>& costs, int jobs);
 
 // The ring against the chain model at zero shift
 struct RingFigure {

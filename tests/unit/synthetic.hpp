@@ -56,7 +56,30 @@ inline DelayTable synthetic(const std::string& cell, double (*stage)(double, dou
     return table;
 }
 
-// A results folder of its own for each test process, holding the two synthetic sky130 tables
+// The lap of the made-up nor3_1 ring of length 21, its chain model plus its offset
+inline double synthetic_nor_ring(double n, double p) {
+    return 20 * nor_stage(n, p) + enable_stage(n, p) + ring_offset("nor3_1");
+}
+
+// A ring grid of one cell's rings of length 21, with the zero-shift rings' setting and counts
+inline RingTable synthetic_grid(const std::string& cell, double (*lap)(double, double)) {
+    RingTable grid;
+    grid.kit = "sky130";
+    grid.corner = "tt";
+    grid.tolerance = synthetic_ring_setting;
+    grid.run = "synthetic ring grid";
+    grid.settle = ring_settle_periods;
+    grid.measured = ring_measured_periods;
+    for (const auto& point : ring_grid_points()) {
+        double at = lap(point.n_mv, point.p_mv);
+        double periods = 2 * grid.measured * at;
+        grid.rows.push_back({cell, 21, point.n_mv, point.p_mv, periods, periods, at});
+    }
+    return grid;
+}
+
+// A results folder of its own for each test process, holding the two synthetic sky130 tables, their
+// zero-shift rings, and a ring grid of nor3_1 that agrees with its chain model
 inline std::filesystem::path synthetic_results(const std::string& name = "synthetic") {
     std::filesystem::path folder = process_folder() / name;
     write_table(table_path(folder, "sky130", "tt", "nand4_1"), synthetic("nand4_1", nand_stage));
@@ -77,6 +100,7 @@ inline std::filesystem::path synthetic_results(const std::string& name = "synthe
         rings.rows.push_back({cell, 21, 0, 0, periods, periods, lap});
     }
     write_ring_table(ring_table_path(folder, "sky130", "tt"), rings);
+    write_ring_grid(ring_grid_path(folder, "sky130", "tt"), synthetic_grid("nor3_1", synthetic_nor_ring));
     return folder;
 }
 

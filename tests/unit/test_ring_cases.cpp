@@ -85,6 +85,13 @@ JobResult ring_result(double lap_ps, double skew_ps) {
     return result;
 }
 
+// The gate's runs of a pair of one die: each cell at zero shift and at the die, and nor3_1's grid sample
+std::vector<JobResult> done_with_grid_lap(double nand_zero, double nand_die, double nor_zero, double nor_die,
+                                          double nor_grid) {
+    return {ring_result(nand_zero, 0), ring_result(nand_die, 0), ring_result(nor_zero, 0), ring_result(nor_die, 0),
+            ring_result(nor_grid, 0)};
+}
+
 }  // namespace
 
 TEST_CASE("each period span opens at its documented edge when every lap differs", "[rings][ngspice]") {
@@ -343,11 +350,16 @@ TEST_CASE("the ring gate takes its figures from the frequency file and the table
     gradient << 20 * 0.05 + 0.04, 20 * 0.03 + 0.045, 20 * 0.02 + 0.04, 20 * 0.07 + 0.045;
     double mv_per_ps = gradient.inverse().cwiseAbs().rowwise().sum().maxCoeff();
 
+    // the nor3_1 ring of the synthetic ring grid at its sample point
+    const ShiftPoint sample = ring_grid_sample().at(0);
+    const double grid_nor = synthetic_nor_ring(sample.n_mv, sample.p_mv);
+
     // unequal fresh differences of both signs, in both orders
     for (const auto& [nand_delta, nor_delta] : {std::make_pair(0.01, -0.03), std::make_pair(-0.03, 0.01)}) {
         std::cout << "ring gate with fresh differences " << nand_delta << " and " << nor_delta << " ps\n";
         std::vector<JobResult> done = {ring_result(committed_nand + nand_delta, 0.4), ring_result(shifted_nand, -0.2),
-                                       ring_result(committed_nor + nor_delta, -0.3), ring_result(shifted_nor, 0.5)};
+                                       ring_result(committed_nor + nor_delta, -0.3), ring_result(shifted_nor, 0.5),
+                                       ring_result(grid_nor + 0.02, 0.1)};
         fs::path frequencies = scratch("gate") / "frequencies.csv";
         RingGate gate =
             ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("tight-1p"), {truth}, done, frequencies);
@@ -357,6 +369,10 @@ TEST_CASE("the ring gate takes its figures from the frequency file and the table
         CHECK(gate.fresh_ps.at(0) == Catch::Approx(committed_nand + nand_delta).margin(1e-9));
         CHECK(gate.shifted_ps.at(0).at(1) == Catch::Approx(shifted_nor).margin(1e-9));
         CHECK(gate.fresh_mv == Catch::Approx(mv_per_ps * 0.03).epsilon(1e-6));
+        REQUIRE(gate.grid_fresh.size() == 1);
+        CHECK(gate.grid_fresh[0].cell == "nor3_1");
+        CHECK(gate.grid_fresh[0].committed_ps == Catch::Approx(grid_nor).margin(1e-6));
+        CHECK(gate.grid_fresh[0].fresh_ps == Catch::Approx(grid_nor + 0.02).margin(1e-9));
         REQUIRE(gate.ok);
         CHECK(gate.error_mv < 1e-6);
 
@@ -380,7 +396,8 @@ TEST_CASE("the ring gate takes its figures from the frequency file and the table
 
     // a pair whose shifted rings read as zero shift fails on its error
     std::vector<JobResult> unshifted = {ring_result(committed_nand, 0), ring_result(committed_nand, 0),
-                                        ring_result(committed_nor, 0), ring_result(committed_nor, 0)};
+                                        ring_result(committed_nor, 0), ring_result(committed_nor, 0),
+                                        ring_result(grid_nor, 0)};
     RingGate flat = ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("tight-1p"), {truth}, unshifted,
                               scratch("gate") / "flat.csv");
     CHECK(flat.fresh_mv == Catch::Approx(0).margin(1e-9));
@@ -389,7 +406,16 @@ TEST_CASE("the ring gate takes its figures from the frequency file and the table
 
     // a run that failed fails the gate's call
     std::vector<JobResult> failed = {ring_result(committed_nand, 0), JobResult{}, ring_result(committed_nor, 0),
-                                     ring_result(shifted_nor, 0)};
+                                     ring_result(shifted_nor, 0), ring_result(grid_nor, 0)};
+
+    // a grid sample off its committed lap is the largest fresh difference, read through S
+    std::vector<JobResult> off_grid = done_with_grid_lap(committed_nand, shifted_nand, committed_nor, shifted_nor,
+                                                         grid_nor + 0.05);
+    RingGate drifted = ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("tight-1p"), {truth}, off_grid,
+                                 scratch("gate") / "drifted.csv");
+    CHECK(drifted.fresh_mv == Catch::Approx(mv_per_ps * 0.05).epsilon(1e-6));
+    CHECK_FALSE(ring_gate_passes(drifted, mv_per_ps * 0.05 * (1 - 1e-3)));
+    CHECK(ring_gate_passes(drifted, mv_per_ps * 0.05 * (1 + 1e-3)));
     failed[1].error = "deck ring21 failed";
     CHECK_THROWS(ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("tight-1p"), {truth}, failed,
                            scratch("gate") / "failed.csv"));
@@ -424,6 +450,8 @@ TEST_CASE("the ring gate's error is its worst die's, whichever comes first", "[r
             done.push_back(ring_result(lap(stage, cell, {0, 0}), 0.1));
             for (const auto& point : read) done.push_back(ring_result(lap(stage, cell, point), -0.2));
         }
+        const ShiftPoint sample = ring_grid_sample().at(0);
+        done.push_back(ring_result(synthetic_nor_ring(sample.n_mv, sample.p_mv), 0));
         RingGate gate = ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("tight-1p"), truths, done,
                                   scratch("gate-dies") / "frequencies.csv");
 

@@ -192,7 +192,7 @@ TEST_CASE("a ring estimate table of another setting or zero-shift run is named",
 TEST_CASE("the ring tables beside the chain tables are not taken for cells", "[rings][ring-estimates]") {
     fs::path results = scratch("cells");
     fs::create_directories(results / "sky130" / "tt");
-    for (const auto* name : {"nand4_1.csv", "rings.csv", "ring-estimates.csv", "nor3_1.csv"})
+    for (const auto* name : {"nand4_1.csv", "rings.csv", "ring-grid.csv", "ring-estimates.csv", "nor3_1.csv"})
         std::ofstream(results / "sky130" / "tt" / name) << "# made up\n";
     CHECK(committed_cells(results, "sky130", "tt") == std::vector<std::string>{"nand4_1", "nor3_1"});
 }

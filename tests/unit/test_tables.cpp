@@ -483,5 +483,7 @@ TEST_CASE("every committed table reads", "[tables]") {
         }
         RingTable rings = read_ring_table(ring_table_path(default_results_dir(), name, "tt"), kit, "tt");
         CHECK(rings.decks.size() == rings.rows.size());
+        RingTable grid = read_ring_grid(ring_grid_path(default_results_dir(), name, "tt"), kit, "tt");
+        CHECK(grid.decks.size() == grid.rows.size());
     }
 }
