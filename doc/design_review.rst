@@ -975,3 +975,21 @@ Magic runs of a bare met1 wire. It stopped at five.
      - ``test_extract``: "a stage's cache key follows the cells' layouts and the kit's Magic files"
        (a copy of the kit gives the same key; a changed layout or included file, length or version
        a new one).
+
+Review of the ring grid plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - Boost rings of 21, read by the chain model, missed 2 mV at (-40, 40): 2.29 (sky130), 2.99 (SG13G2).
+     - high
+     - A 5 x 5 ring grid of their own.
+     - Ring gate dies at (-40, 40), (40, -40); fault ``ring_surface_from_chain``.

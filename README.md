@@ -156,9 +156,19 @@ held 2 to 5 GB when every node was kept, and eight such runs at once exhausted t
 and were killed; the laps are the same either way (1140.938000 ps for the sky130 nand4_1 ring of
 21 at the reference setting).
 
-The ring's surface is N - 1 times the monitor cell's chain stage surface plus the nand2_1 stage
-surface. Its zero-shift delay td_typ is not that sum's constant but the lap of the zero-shift ring
-of the same cell and length, so a constant offset between the chain model and the ring cancels.
+A ring's surface is N - 1 times the monitor cell's chain stage surface plus the nand2_1 stage
+surface, unless the ring grid (`results/KIT/tt/ring-grid.csv`) holds the cell at that length. The
+grid holds the rings of 21 of nnmos and ppmos on both kits, each simulated whole at the reference
+setting at 25 points (-50, -25, 0, 25 and 50 mV in each threshold), and the quadratic fitted over
+their laps is their surface. The chain model gave these rings a larger sensitivity than their own,
+because the stages next to the enable see edges and loads that no chain gives them, and a boost
+cell's delay depends on how long its input rested (2 ns in the chain deck, about 4 ns in the ring
+of 21). Read by the chain model, their rings of 21 missed 2 mV at sweep points on both kits. The
+grid's levels miss every sweep level but zero, so the sweep points test the fit at shifts that it
+never saw. Every ring estimate needs the grid file, a missing one is an error, and the grid's
+zero-shift laps must be the ring table's. Either way td_typ is not the surface's constant but the
+lap of the zero-shift ring of the same cell and length, so a constant offset between the model and
+the ring cancels.
 
 ## How nnmos and ppmos are chosen
 
@@ -463,14 +473,15 @@ the test command fails when either is untrue.
 | `shift-lens characterise --kit K [--cells a,b] [--results DIR]` | runs the fit-grid and off-grid decks and writes one table a cell |
 | `shift-lens chip --kit K --dvtn N --dvtp P -o FILE [--form ring] [--stages N] [--frequencies]` | simulates a die at those shifts as chains (160 stages by default, at the kept setting) or rings (length 21 by default, at the reference setting) and writes its path delays, or its ring frequencies, under the header line `# setting: NAME` |
 | `shift-lens rings --kit K [--cells a,b --lengths 21,41 --long-cells c,d -o FILE]` | simulates zero-shift rings at the reference setting (21, 41 and 81 stages, and 161 for the gated pairs' cells or the `--long-cells`) and writes `results/KIT/CORNER/rings.csv` and `reports/rings-KIT.md`; a part of the rings needs `-o`, so the committed table never loses rows by accident |
-| `shift-lens ring-estimates --kit K --cells a,b --lengths 21,161 [--points 30,-20]` | simulates rings of those lengths at each shift at the reference setting, estimates them with the committed zero-shift rings, and writes `results/KIT/CORNER/ring-estimates.csv` and `reports/ring-estimates-KIT.md` |
+| `shift-lens rings --grid --kit K --cells a,b [--lengths 21]` | simulates the rings of those cells over the ring grid at the reference setting and writes `results/KIT/CORNER/ring-grid.csv` and `reports/ring-grid-KIT.md`, with each fit's residuals and its gradient against the chain model's |
+| `shift-lens ring-estimates --kit K --cells a,b --lengths 21,161 [--points 30,-20] [--append]` | simulates rings of those lengths at each shift at the reference setting, estimates them with the committed zero-shift rings, and writes `results/KIT/CORNER/ring-estimates.csv` and `reports/ring-estimates-KIT.md`; `--append` adds the dies to the table's rows, refusing a die it holds already |
 | `shift-lens rings --study --kit K` | compares settling and measured periods and writes `reports/ring-study-KIT.md` |
 | `shift-lens estimate --kit K FILE [--typical simulated\|die-average]` | writes each die's shifts, first-order shifts, residuals and condition number, and names each path's zero-shift delay |
 | `shift-lens tolerance --kit K` | runs the tolerance study and writes the chosen tables, settings and report |
 | `shift-lens recovery --kit K [--sample] [--gate]` | the recovery gate of (nand4_1, nor3_1) and (nnmos, ppmos) on the committed tables, with a fresh CI sample, every chain table's zero-shift point and each pair's ring gate |
 | `shift-lens headroom --kit K` | runs every nnmos and ppmos candidate of the kit at the slow corner and +50 mV and writes `reports/headroom-KIT.md` |
 | `shift-lens rank --kit K [--sweep DIR] [--pending FILE]` | scales every path of the kit's seven cells, ranks all their pairs and the candidates' pairs by condition number, sweeps every pair with tester error, and writes `reports/rank-KIT.md`, `DIR/sweep-KIT.md` and `DIR/sweep/KIT-*.csv` (default DIR `reports`); with `--pending` it exits 1 unless FILE lists exactly the pairs that miss the sweep's bound |
-| `shift-lens tables --kit K` | renders the decks of the committed chain and ring tables and compares their keys |
+| `shift-lens tables --kit K` | renders the decks of the committed chain tables, ring table, ring grid and ring estimates and compares their keys |
 | `shift-lens liberty --kit K [--corner tt] [-o DIR] [--tables DIR] [--per-point]` | characterises the kit's monitor library and writes `DIR/KIT/CORNER/shift_lens_KIT_CORNER.lib` (default `build/lib`) and its arc tables under `--tables` (default the same folder); `--per-point` runs one ngspice process a point, as a per-point characteriser does |
 | `shift-lens liberty --kit K --from-tables [--sample] [--results DIR]` | writes the library from the committed arc tables and compares their sample decks' keys with the present decks; `--sample` also simulates each table's sample and fails on a value that misses |
 | `shift-lens extracted --kit K [--stages FILE] [-o DIR] [--pending FILE] [--run NAME]` | draws and extracts every stage of `wires/KIT.extracted.toml` with Magic, fits the per-unit R and C, runs the stages at the unseen lengths, prints the figures and writes `DIR/KIT/extraction-KIT.md` and `extraction-KIT.csv` (default `build/extracted`); it exits 1 when a stage has no result, a fitted wire misses the extracted one, or `--pending` FILE does not hold exactly the listed stages |
@@ -520,21 +531,22 @@ as well, with their unit (`frequency_hz`, `_khz`, `_mhz` or `_ghz`) in the heade
 lap of 1/(2f):
 
     die,path,stages,frequency_mhz
-    ring-gate,nand4_1,21,434.400713807
-    ring-gate,nor3_1,21,275.988490728
+    ring-gate-1,nand4_1,21,434.400713807
+    ring-gate-1,nor3_1,21,275.988490728
     zero-shift,nand4_1,21,438.235907648
     zero-shift,nor3_1,21,275.83049113
 
-These are the sky130 ring gate's rings at dVtn = +30 mV and dVtp = -20 mV and at zero shift, as the
-test command wrote them on a clean clone of commit 556e002 (2026-12-21), and they read back as
-(29.993, -19.991) mV and (0.000, 0.000) mV.
+These are the sky130 ring gate's rings of (nand4_1, nor3_1) at dVtn = +30 mV and dVtp = -20 mV and
+at zero shift, as `shift-lens recovery --kit sky130 --sample --gate` wrote them at commit e0ea2f7,
+and they read back as (29.993, -19.991) mV and (0.000, 0.000) mV.
 
 A ring path's zero-shift delay comes from the committed zero-shift ring of its cell and length,
 and a chain path's from its chain table. A file of rings is read only with
-`results/KIT/CORNER/ring-estimates.csv` beside the ring table, and a ring length is refused when a
+`results/KIT/CORNER/ring-estimates.csv` and `ring-grid.csv` beside the ring table, and a ring length is refused when a
 die of that length or a shorter one, simulated there at a known shift, was read more than 2 mV off,
 because a longer ring holds each level for longer still. The error names the length, the die and
-its error. The estimate names each one in its header. A ring length
+its error. The estimate names each path's zero-shift delay and the source of its surface in its
+header. A ring length
 with no zero-shift ring, a frequency that is not positive, a header without its unit and a path
 whose form or count differs between dies are errors that name the file and line.
 
@@ -587,23 +599,24 @@ setting was chosen by on (nand4_1, nor3_1), because the ppmos_boost surface fits
 (an off-grid residual of 0.144 ps a stage, against 0.027 ps for nnmos_boost and 0.022 ps for
 nand4_1). A setting for that
 pair is not studied yet (`plan:tolerance:nnmos-pair` in `signoff/pending`). Figures of the test command's run on a clean
-clone of commit 556e002 (2026-12-21), whose ring gates ran at the reference setting:
+clone of commit e0ea2f7 (2026-12-21), whose ring gates ran at the reference setting (the ring gate
+error is the worst of the pair's ring dies, below):
 
 | kit | pair | condition number (160 stages each) | noise bound (mV) | worst chain error (mV) | ring gate error (mV) |
 |---|---|---|---|---|---|
 | sky130 | (nand4_1, nor3_1) | 12.16 | 0.629 | 0.242 | 0.009 |
-| sky130 | (nnmos_boost, ppmos_boost) | 1.76 | 0.287 | 0.284 | 1.244 |
+| sky130 | (nnmos_boost, ppmos_boost) | 1.76 | 0.287 | 0.284 | 0.149 |
 | sg13g2 | (nand4_1, nor3_1) | 5.11 | 0.546 | 0.284 | 0.170 |
-| sg13g2 | (nnmos_boost, ppmos_boost) | 2.90 | 1.308 | 0.536 | 1.501 |
+| sg13g2 | (nnmos_boost, ppmos_boost) | 2.90 | 1.308 | 0.598 | 0.461 |
 
-The edge points were added after that run. `shift-lens recovery --kit KIT --sample --gate` on the
-tables with them (2026-12-21) gave the same figures, except that the worst chain error of the
-SG13G2 (nnmos_boost, ppmos_boost) pair is now 0.598 mV, at the edge point (45, -45) mV. The worst
-edge point of the other pairs was 0.100 mV (sky130 (nand4_1, nor3_1)), 0.228 mV (sky130
-(nnmos_boost, ppmos_boost)) and 0.119 mV (SG13G2 (nand4_1, nor3_1)), all at (-45, -45) mV.
+The worst chain error of the SG13G2 (nnmos_boost, ppmos_boost) pair is at the edge point
+(45, -45) mV. In a run of `shift-lens recovery --kit KIT --sample --gate` on the same tables
+(2026-12-21) the worst edge point of the other pairs was 0.100 mV (sky130 (nand4_1, nor3_1)),
+0.228 mV (sky130 (nnmos_boost, ppmos_boost)) and 0.119 mV (SG13G2 (nand4_1, nor3_1)), all at
+(-45, -45) mV.
 
 The recovery gate requires every threshold shift of every sweep and off-grid point, of the fresh
-CI sample and of each pair's ring gate's die (below) to be recovered within 2 mV. `--gate` needs `--sample`,
+CI sample and of each pair's ring gate's dies (below) to be recovered within 2 mV. `--gate` needs `--sample`,
 which also simulates nnmos and ppmos at zero shift and at (30, -30) mV and the zero-shift point of
 every other committed chain table of the kit afresh (nand2_1 and the candidates among them), and
 every fresh value must lie within the noise bound of its committed row, taken through its pair's S
@@ -667,23 +680,63 @@ simulated at a shift (`plan:rings:idle-time`).
 
 The boost cells' rings differ from their chain model by up to 1.36 % (sky130 ppmos_boost at 21
 stages), more than the standard cells at short lengths. Their internal nodes rest for half a ring
-period instead of the chain's 2 ns, as nor3_1's do, and the constant part of this offset cancels
-through td_typ from the ring.
+period instead of the chain's 2 ns, as nor3_1's do. The constant part of this offset cancels
+through td_typ from the ring, and their rings of 21 are read by the ring grid (below).
 
 The ring gate simulates the 21-stage rings of each gated pair at dVtn = +30 mV and
-dVtp = -20 mV, a shift that no table holds, at the reference setting, writes their frequencies to a
-file together with the fresh 21-stage zero-shift rings as a second die, and estimates both with the
-committed zero-shift rings as td_typ. It must recover both shifts of the first die within 2 mV, and
-the zero-shift die must read within the noise bound of zero, as must the fresh zero-shift laps
-against the committed ones, taken through the ring pair's S. In the test command's run on a clean clone of commit 556e002 the
-gate read (29.993, -19.991) mV on sky130, 0.009 mV off, and (29.847, -19.830) mV on SG13G2,
-0.170 mV off. The (nnmos, ppmos) rings read (28.756, -18.927) mV on sky130, 1.244 mV off, and
-(28.499, -18.804) mV on SG13G2, 1.501 mV off. Every zero-shift die read (0.000, 0.000) mV, because
-its decks are those of the committed rings. At the kept setting, in the runs of 2026-12-20, the
-same gates had been 0.013, 1.242, 0.151 and 1.517 mV off. The same rings read with
-the chain model's constant as td_typ were 6.68 mV (sky130) and 3.74 mV (SG13G2) off in the runs of
-the kept setting. The 41, 81 and 161-stage rows are not simulated in CI. They come from the full
-run above, and the gate's output says so.
+dVtp = -20 mV, a shift that no table holds, at the reference setting, and those of (nnmos, ppmos)
+also at (-40, 40) and (40, -40) mV, which the ring grid's fit never saw. It writes their frequencies
+to a file, each shift a die, together with the fresh 21-stage zero-shift rings as a last die, and
+estimates them all with the committed zero-shift rings as td_typ. It must recover both shifts of
+every shifted die within 2 mV, and the zero-shift die must read within the noise bound of zero, as
+must the fresh zero-shift laps against the committed ones and the fresh laps of nnmos and ppmos at
+the ring grid's point (50, -50) mV against the grid's, taken through the ring pair's S. At commit
+e0ea2f7 the gate read these dies:
+
+| kit | pair | shift (mV) | estimate (mV) | error (mV) |
+|---|---|---|---|---|
+| sky130 | (nand4_1, nor3_1) | (30, -20) | (29.993, -19.991) | 0.009 |
+| sky130 | (nnmos_boost, ppmos_boost) | (30, -20) | (29.859, -20.149) | 0.149 |
+| sky130 | (nnmos_boost, ppmos_boost) | (-40, 40) | (-39.957, 40.078) | 0.078 |
+| sky130 | (nnmos_boost, ppmos_boost) | (40, -40) | (39.941, -39.906) | 0.094 |
+| sg13g2 | (nand4_1, nor3_1) | (30, -20) | (29.847, -19.830) | 0.170 |
+| sg13g2 | (nnmos_boost, ppmos_boost) | (30, -20) | (29.545, -19.539) | 0.461 |
+| sg13g2 | (nnmos_boost, ppmos_boost) | (-40, 40) | (-40.066, 39.882) | 0.118 |
+| sg13g2 | (nnmos_boost, ppmos_boost) | (40, -40) | (39.881, -40.122) | 0.122 |
+
+Every zero-shift die read (0.000, 0.000) mV and every fresh lap equalled its committed one, because
+their decks are those of the committed rings. The 41, 81 and 161-stage rows and the rest of the
+ring grid are not simulated in CI. They come from the full runs above, and the gate's output says
+so.
+
+### Ring grid
+
+The rings of 21 of nnmos and ppmos were simulated at the 25 points of the ring grid on both kits
+(run "ring grid run of 2026-12-21 (ngspice-45)", `reports/ring-grid-KIT.md`). The fitted quadratic's
+largest residual over the grid is 3.79 ps (nnmos_boost) and 5.09 ps (ppmos_boost) on sky130 and
+1.62 ps and 5.49 ps on SG13G2, on zero-shift laps of 3876, 4460, 1020 and 2507 ps. At zero shift
+the chain model's gradient exceeds the ring's own in each cell's own column:
+
+| kit | cell | column | ring (ps per 40 mV) | chain model (ps per 40 mV) | chain over ring |
+|---|---|---|---|---|---|
+| sky130 | nnmos_boost | dVtn | 392.467 | 403.466 | +2.80 % |
+| sky130 | ppmos_boost | dVtp | 537.536 | 548.706 | +2.08 % |
+| sg13g2 | nnmos_boost | dVtn | 90.546 | 92.207 | +1.83 % |
+| sg13g2 | ppmos_boost | dVtp | 255.354 | 257.198 | +0.72 % |
+
+The other column differs by more in proportion (from -62 % to +16 % of columns of 2 to 116 ps). The
+pair's rings of 21 were simulated at the 25 sweep points and the 12 off-grid points and estimated
+(run "boost ring estimate run of 2026-12-21 (ngspice-45)", appended to
+`results/KIT/tt/ring-estimates.csv`). Only the sweep point (0, 0) is a point of the ring grid.
+
+| kit | worst at the sweep points (mV) | worst at the off-grid points (mV) | dies over 2 mV |
+|---|---|---|---|
+| sky130 | 0.306 at (-40, 0) | 0.293 at (-35, -5) | 0 of 37 |
+| sg13g2 | 0.544 at (-40, 20) | 0.588 at (45, -45) | 0 of 37 |
+
+The 50 grid rings took 1407 ngspice-seconds on sky130 and 1044 on SG13G2, one thread each with
+eight runs at once on 8 cores (five of sky130 and three of SG13G2). Rings of 41, 81 and 161 of the pair are still read by the
+chain model, and their error at a shift was not measured (`plan:rings:idle-time`).
 
 A ring costs about N squared, and more at the reference setting, whose 1 ps step takes twice the
 time points of the kept setting on sky130 (68614 against 34314 for the nand4_1 ring of 161) and five
@@ -926,14 +979,18 @@ digits), and the rise energy of sky130 inv_1 into 0.1 pF against the supply's en
 
 The configurations hold the recovery figures by `[[spec]]` rows
 over the `recovery` bench, which runs the CI sample and the ring gate with one job. Its
-`max_error_mv` is the largest error of the chain points and the ring gate's die. The planted fault
+`max_error_mv` is the largest error of the chain points and the ring gates' dies. The planted fault
 `tests/faults/swap_s_columns.patch` swaps the nMOS and pMOS columns of S in a copy, which is also
 the Jacobian of the quadratic solve, and the `estimates` row, which counts recovery points without
 an estimate, must then fail. In the test command's run of 2026-12-20 the faulted copies left 44 of the
 45 points without an estimate on sky130 and 43 of 45 on SG13G2. The planted fault
-`tests/faults/ring_typical_from_chain.patch` takes a ring path's td_typ from its chain model instead
-of its zero-shift ring, and the `recovery` row must then fail. It read the ring gate's die 6.68 mV
-off on sky130 and 3.74 mV off on SG13G2. The planted fault `tests/faults/nnmos_length_KIT.patch` makes the pull-down nMOS of the kept nnmos
+`tests/faults/ring_typical_from_chain.patch` takes a ring path's td_typ from the constant of its
+surface instead of its zero-shift ring, which for (nand4_1, nor3_1) is the chain model's, and the
+`recovery` row must then fail. The planted fault `tests/faults/ring_surface_from_chain.patch` reads
+every ring by its chain model again, ignoring the ring grid, and the `recovery` row must then fail
+too. In the test command's run on a clean clone of commit e0ea2f7 their copies read 6.674 and
+2.286 mV on sky130 and 4.044 and 2.992 mV on SG13G2, the second at the (nnmos, ppmos) die of
+(-40, 40) mV. The planted fault `tests/faults/nnmos_length_KIT.patch` makes the pull-down nMOS of the kept nnmos
 twice as long, and the copy's own recovery gate (a `[[fault]]` with `command` and `says`) must then
 print that a fresh nnmos value differs from its committed one by more than the pair's noise bound.
 It is caught by the fresh chain sample and not only by a deck key. In the test command's run on a clean
@@ -1004,6 +1061,13 @@ instead of characterising its library again. Before it, the clean-clone run of 9
 on 8 cores, while other work shared the machine, used 108 CPU-minutes, of which the two libraries
 took 1826 CPU-seconds and the two signoff runs 2026, most of them in the 10-90 % fault's copies.
 The same steps took 96 and 309 CPU-seconds in the run of b692563 on 8 cores.
+
+On 2026-12-21 a clean clone of commit e0ea2f7, with the ring grid and the (nnmos, ppmos) ring gate
+at three shifts, passed it in 5 min 32 s on 8 cores with an empty HOME and no other simulation
+running, using 1828 CPU-seconds of user time and 99 of system time. Its build took 26 s, the unit
+tests 14 s, the two recovery gates side by side 118 s, the two sign-offs side by side 136 s (faults
+9 of 9 on sky130 and 8 of 8 on SG13G2), and the sanitized unit tests ended in the background after
+178 s. It was not run pinned to 2 cores.
 
 On 2026-12-21 a clean clone of commit a25f251, with the wire gate, passed it in 17 min 52 s on 8
 cores with an empty HOME and nothing else running. Its build took 105 s, the unit tests 60 s, the
