@@ -61,15 +61,21 @@ inline double synthetic_nor_ring(double n, double p) {
     return 20 * nor_stage(n, p) + enable_stage(n, p) + ring_offset("nor3_1");
 }
 
-// A ring grid of one cell's rings of length 21, with the zero-shift rings' setting and counts
+// An empty sky130 ring table of a run at the synthetic rings' setting and the ring decks' counts
+inline RingTable synthetic_ring_table(const std::string& run) {
+    RingTable table;
+    table.kit = "sky130";
+    table.corner = "tt";
+    table.tolerance = synthetic_ring_setting;
+    table.run = run;
+    table.settle = ring_settle_periods;
+    table.measured = ring_measured_periods;
+    return table;
+}
+
+// A ring grid of one cell's rings of length 21
 inline RingTable synthetic_grid(const std::string& cell, double (*lap)(double, double)) {
-    RingTable grid;
-    grid.kit = "sky130";
-    grid.corner = "tt";
-    grid.tolerance = synthetic_ring_setting;
-    grid.run = "synthetic ring grid";
-    grid.settle = ring_settle_periods;
-    grid.measured = ring_measured_periods;
+    RingTable grid = synthetic_ring_table("synthetic ring grid");
     for (const auto& point : ring_grid_points()) {
         double at = lap(point.n_mv, point.p_mv);
         double periods = 2 * grid.measured * at;
@@ -87,13 +93,7 @@ inline std::filesystem::path synthetic_results(const std::string& name = "synthe
     write_table(table_path(folder, "sky130", "tt", "nand2_1"), synthetic("nand2_1", enable_stage));
 
     // zero-shift rings of length 21 that differ from their chain model by ring_offset
-    RingTable rings;
-    rings.kit = "sky130";
-    rings.corner = "tt";
-    rings.tolerance = synthetic_ring_setting;
-    rings.run = "synthetic rings";
-    rings.settle = ring_settle_periods;
-    rings.measured = ring_measured_periods;
+    RingTable rings = synthetic_ring_table("synthetic rings");
     for (const auto& [cell, stage] : {std::make_pair("nand4_1", nand_stage), std::make_pair("nor3_1", nor_stage)}) {
         double lap = 20 * stage(0, 0) + enable_stage(0, 0) + ring_offset(cell);
         double periods = 2 * rings.measured * lap;

@@ -6,6 +6,7 @@
 #include "study/headroom.hpp"
 #include "failures.hpp"
 #include "synthetic.hpp"
+#include "text_edit.hpp"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
@@ -93,13 +94,6 @@ private:
     bool had_ = false;
     std::string before_;
 };
-
-std::string read_text(const fs::path& file) {
-    std::ifstream in(file);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 }  // namespace
 

@@ -9,6 +9,7 @@
 #include "study/ring_gate.hpp"
 #include "study/rings.hpp"
 #include "synthetic.hpp"
+#include "text_edit.hpp"
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
@@ -31,19 +32,6 @@ using Catch::Matchers::ContainsSubstring;
 namespace {
 
 fs::path scratch(const std::string& name) { return scratch_folder("ring-cases", name); }
-
-std::string read_text(const fs::path& file) {
-    std::ifstream in(file);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-    auto at = text.find(from);
-    REQUIRE(at != std::string::npos);
-    return text.replace(at, from.size(), to);
-}
 
 // Port-to-net map of one instance line of a rendered deck
 std::map<std::string, std::string> instance_nets(const std::string& deck, const std::string& instance,

@@ -3,6 +3,7 @@
 #include "study/recovery.hpp"
 #include "study/ring_estimates.hpp"
 #include "synthetic.hpp"
+#include "text_edit.hpp"
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
@@ -54,12 +55,6 @@ fs::path file_with(const std::string& name, const std::string& text) {
     fs::path file = scratch("texts") / name;
     std::ofstream(file) << text;
     return file;
-}
-
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-    auto at = text.find(from);
-    REQUIRE(at != std::string::npos);
-    return text.replace(at, from.size(), to);
 }
 
 }  // namespace

@@ -5,6 +5,7 @@
 #include "study/recovery.hpp"
 #include "study/rings.hpp"
 #include "synthetic.hpp"
+#include "text_edit.hpp"
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
@@ -29,19 +30,6 @@ using Catch::Matchers::ContainsSubstring;
 namespace {
 
 fs::path scratch(const std::string& name) { return scratch_folder("ring-grid", name); }
-
-std::string read_text(const fs::path& file) {
-    std::ifstream in(file);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-    auto at = text.find(from);
-    REQUIRE(at != std::string::npos);
-    return text.replace(at, from.size(), to);
-}
 
 // A row as the grid's writer puts it
 std::string row_line(const RingRow& row) {
