@@ -222,21 +222,35 @@ void write_ring_grid(const fs::path& file, const RingTable& grid) {
     write_rings(file, grid, "Laps of rings over the ring grid from ngspice ring decks, written by shift-lens rings --grid");
 }
 
-Surface ring_grid_surface(const RingTable& grid, const std::string& cell, int length) {
+namespace {
+
+// The grid's shifts of a cell and length, one row a point, and their laps
+struct GridLaps {
+    Eigen::MatrixXd at;
+    Eigen::VectorXd laps;
+};
+
+GridLaps grid_laps(const RingTable& grid, const std::string& cell, int length) {
     const auto points = ring_grid_points();
-    Eigen::MatrixXd at(points.size(), 2);
-    Eigen::VectorXd laps(points.size());
+    GridLaps found{Eigen::MatrixXd(points.size(), 2), Eigen::VectorXd(points.size())};
     for (size_t k = 0; k < points.size(); ++k) {
         const RingRow* row = grid.find(cell, length, points[k]);
         if (!row)
             throw TableError(fmt::format("the ring grid of {} holds no ring of {} at length {} and ({:g}, {:g}) mV",
                                          grid.kit, cell, length, points[k].n_mv, points[k].p_mv));
-        at.row(static_cast<Eigen::Index>(k)) << points[k].n_mv, points[k].p_mv;
-        laps(static_cast<Eigen::Index>(k)) = row->lap_ps;
+        found.at.row(static_cast<Eigen::Index>(k)) << points[k].n_mv, points[k].p_mv;
+        found.laps(static_cast<Eigen::Index>(k)) = row->lap_ps;
     }
+    return found;
+}
+
+}  // namespace
+
+Surface ring_grid_surface(const RingTable& grid, const std::string& cell, int length) {
+    const GridLaps found = grid_laps(grid, cell, length);
     Eigen::VectorXd half(2);
     half << half_range_mv, half_range_mv;
-    return Surface::fit(at, laps, half);
+    return Surface::fit(found.at, found.laps, half);
 }
 
 Surface ring_surface(const DelayTable& cell, const DelayTable& enable, int length) {
@@ -411,14 +425,8 @@ std::vector<RingGridFigure> ring_grid_figures(const RingTable& grid, const fs::p
         figure.cell = row.cell;
         figure.length = row.length;
         const Surface surface = ring_grid_surface(grid, row.cell, row.length);
-        const auto points = ring_grid_points();
-        Eigen::MatrixXd at(points.size(), 2);
-        Eigen::VectorXd laps(points.size());
-        for (size_t k = 0; k < points.size(); ++k) {
-            at.row(static_cast<Eigen::Index>(k)) << points[k].n_mv, points[k].p_mv;
-            laps(static_cast<Eigen::Index>(k)) = grid.find(row.cell, row.length, points[k])->lap_ps;
-        }
-        figure.grid_residual_ps = surface.max_residual(at, laps);
+        const GridLaps found = grid_laps(grid, row.cell, row.length);
+        figure.grid_residual_ps = surface.max_residual(found.at, found.laps);
         figure.origin_residual_ps = surface.value(zero) - row.lap_ps;
         figure.ring_gradient = surface.gradient(zero);
         const DelayTable cell = read_committed_table(results, grid.kit, grid.corner, row.cell);
