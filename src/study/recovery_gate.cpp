@@ -55,13 +55,15 @@ std::string estimate_line(const std::string& kind, const ShiftPoint& truth, cons
     return line + "no estimate: " + estimate.reason;
 }
 
-}  // namespace
-
-std::vector<std::vector<std::string>> gated_pairs() { return {{"nand4_1", "nor3_1"}, {"nnmos", "ppmos"}}; }
-
+// Shifts of each gated pair's ring dies, in the order of gated_pairs(): (30, -20) mV, and for the boost
+// pair also the sweep corners where the chain model of its rings had read farthest off
 std::vector<std::vector<ShiftPoint>> ring_gate_points() {
     return {{ring_gate_point()}, {ring_gate_point(), {-40, 40}, {40, -40}}};
 }
+
+}  // namespace
+
+std::vector<std::vector<std::string>> gated_pairs() { return {{"nand4_1", "nor3_1"}, {"nnmos", "ppmos"}}; }
 
 int recovery_command(const RecoveryOptions& options, std::ostream& out) {
     Kit kit = load_kit(options.kit, default_kits_dir());

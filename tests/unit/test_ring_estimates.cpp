@@ -191,3 +191,42 @@ TEST_CASE("the ring tables beside the chain tables are not taken for cells", "[r
         std::ofstream(results / "sky130" / "tt" / name) << "# made up\n";
     CHECK(committed_cells(results, "sky130", "tt") == std::vector<std::string>{"nand4_1", "nor3_1"});
 }
+
+TEST_CASE("dies are appended to a ring estimate table of the same rings, and a repeat or a foreign run is refused", "[rings][ring-estimates]") {
+    RingEstimateTable table = table_of({row(21, 30.1, -20.2)});
+    table.decks = {{"sky130/tt/nand4_1/tight-1p/ring21-n30-p-20", std::string(64, 'a')}};
+    RingEstimateTable added = table_of({row(161, 30.5, -20.0)});
+    added.run = "added run";
+    added.decks = {{"sky130/tt/nand4_1/tight-1p/ring21-n30-p-20", std::string(64, 'a')},
+                   {"sky130/tt/nand4_1/tight-1p/ring161-n30-p-20", std::string(64, 'b')}};
+
+    // rows and new decks follow the table's own, and the run names both
+    std::cout << "appending a die of length 161\n";
+    RingEstimateTable joined = appended(table, added);
+    REQUIRE(joined.rows.size() == 2);
+    CHECK(joined.rows[0].length == 21);
+    CHECK(joined.rows[1].length == 161);
+    CHECK(joined.decks.size() == 2);
+    CHECK(joined.run == "case run; added run");
+    CHECK(appended(table, table_of({row(161, 30, -20)})).run == "case run");
+
+    // a die the table holds already
+    CHECK_THROWS_WITH(appended(table, table_of({row(21, 30, -20)})), ContainsSubstring("length 21") &&
+                                                                         ContainsSubstring("already"));
+
+    // a deck named with another key
+    RingEstimateTable rekeyed = added;
+    rekeyed.decks[0].second = std::string(64, 'c');
+    CHECK_THROWS_WITH(appended(table, rekeyed), ContainsSubstring("ring21-n30-p-20"));
+
+    // another kit, setting or zero-shift run
+    for (const auto& [field, value] : {std::make_pair("kit", "sg13g2"), std::make_pair("setting", "default-2p"),
+                                       std::make_pair("zero-shift rings' run", "other rings")}) {
+        std::cout << "appending dies of another " << field << "\n";
+        RingEstimateTable foreign = added;
+        if (std::string(field) == "kit") foreign.kit = value;
+        if (std::string(field) == "setting") foreign.tolerance = value;
+        if (std::string(field) == "zero-shift rings' run") foreign.rings_run = value;
+        CHECK_THROWS_WITH(appended(table, foreign), ContainsSubstring(field) && ContainsSubstring(value));
+    }
+}

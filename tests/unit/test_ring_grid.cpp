@@ -248,3 +248,29 @@ TEST_CASE("the ring grid's surface holds a quadratic off the grid and bounds a c
     CHECK(std::abs(error_ps) < bound_ps);
     CHECK(error_ps == Catch::Approx(cubic_ps * (2125 * 35 - 35 * 35 * 35)).margin(1e-9));
 }
+
+TEST_CASE("the ring grid's figures give its residuals and its gradient against the chain model's by hand", "[ring-grid]") {
+    fs::path results = made_up_results("figures");
+    Kit kit = load_kit("sky130", default_kits_dir());
+    RingTable grid = read_ring_grid(ring_grid_path(results, "sky130", "tt"), kit, "tt");
+    auto figures = ring_grid_figures(grid, results, "nand2_1");
+    REQUIRE(figures.size() == 1);
+    const RingGridFigure& figure = figures[0];
+
+    // the chain model's gradient at zero per 40 mV: 20 nor3_1 stages and the enable stage
+    const double chain_n = (20 * 0.02 + 0.04) * 40;
+    const double chain_p = (20 * 0.07 + 0.045) * 40;
+    std::cout << "ring grid figures: chain gradient " << figure.chain_gradient.transpose() << ", ring "
+              << figure.ring_gradient.transpose() << ", chain over ring " << figure.percent(0) << " %\n";
+    CHECK(figure.cell == "nor3_1");
+    CHECK(figure.chain_gradient(0) == Catch::Approx(chain_n).epsilon(1e-9));
+    CHECK(figure.chain_gradient(1) == Catch::Approx(chain_p).epsilon(1e-9));
+    CHECK(figure.ring_gradient(0) == Catch::Approx((1 - slope_change) * chain_n).epsilon(1e-9));
+    CHECK(figure.ring_gradient(1) == Catch::Approx((1 - slope_change) * chain_p).epsilon(1e-9));
+
+    // the chain model is 0.15 / 0.85 larger in both columns, and the quadratic fits exactly
+    CHECK(figure.percent(0) == Catch::Approx(100 * slope_change / (1 - slope_change)).epsilon(1e-9));
+    CHECK(figure.percent(1) == Catch::Approx(100 * slope_change / (1 - slope_change)).epsilon(1e-9));
+    CHECK(figure.grid_residual_ps < 1e-6);
+    CHECK(std::abs(figure.origin_residual_ps) < 1e-6);
+}
