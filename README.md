@@ -227,21 +227,26 @@ lowest of all 21 pairs of the kit's seven cells. On both kits that is (nnmos_boo
 kept in `kits/KIT.toml` as `[chosen]`, and it ranks first (below).
 
 The boost cells work as follows. In the sky130 nnmos_boost the pull-up's gate is charged to VPWR
-through two pMOS devices while A is high, and a slow internal inverter cuts it off after A falls,
-so the rising output lifts the gate above VPWR through the pull-up's own gate capacitance. The
-SG13G2 nnmos_boost holds the gate at VDD through a pMOS while A is high, and when A falls the
-internal inverter kicks it above VDD through a MOS capacitor, and a second one couples it further
-as the output rises. Each ppmos_boost is the dual. Their high ratios rest partly on cancellation:
-in the SG13G2 cells the internal inverter slows the cell and the device that holds the gate speeds
-it, so the other type's two terms nearly cancel, and in the sky130 ppmos_boost the nMOS
-sensitivity is negative. The boosted node goes beyond the rails (up to about 0.5 V above VPWR at
-ff on sky130, and 0.66 V below VSS at tt on SG13G2) and forward-biases the junctions on it. The
-models include that current, but a layout must deal with it, and substrate injection and latch-up
-were not studied. In the SG13G2 boost cells the load device stays on while the other device holds the output, so
-the levels are ratioed: the nnmos_boost low level sits 75.6 mV above VSS and the ppmos_boost high
-level 88.9 mV below VDD at tt, within the 10 % that the leakage deck and signoff's logic check
-allow (the test "every cell of both kits gives its function's levels at DC"). The restorers finish each edge
-slowly, so the arc deck gives these cells four times the usual settling time.
+through two pMOS devices while A is high, and a slow internal inverter cuts it off after A falls, so
+the rising output lifts the gate above VPWR through the pull-up's own gate capacitance. The SG13G2
+nnmos_boost holds the gate at VDD through a pMOS while A is high, and when A falls the internal
+inverter kicks it above VDD through a MOS capacitor, and a second one couples it further as the
+output rises. Each ppmos_boost is the dual. Their high ratios rest partly on cancellation: in the
+SG13G2 cells the internal inverter slows the cell and the device that holds the gate speeds it, so
+the other type's two terms nearly cancel, and in the sky130 ppmos_boost the nMOS sensitivity is
+negative. The boosted node goes beyond the rails at every corner and forward-biases the junctions on
+it. The models include that current, but a layout must deal with it, and substrate injection and
+latch-up were not studied. On sky130 the device that discharges the boosted node (XD0) then holds
+more than 1.95 V from drain to source and from drain to gate on every lap, at every corner, tt
+included, and at a 1.95 V supply other devices of both cells exceed it too. The kit rates its 1.8 V
+devices, and states their models valid, up to 1.95 V (SkyWater SKY130 PDK documentation, Device
+Details, "1.8V NMOS FET"). Their reliability under this stress was not studied. On SG13G2 the
+devices' voltages were not compared with the kit's ratings. In the SG13G2 boost cells the load
+device stays on while the other device holds the output, so the levels are ratioed: the nnmos_boost
+low level sits 75.6 mV above VSS and the ppmos_boost high level 88.9 mV below VDD at tt, within the
+10 % that the leakage deck and signoff's logic check allow (the test "every cell of both kits gives
+its function's levels at DC"). The restorers finish each edge slowly, so the arc deck gives these
+cells four times the usual settling time.
 
 ## How pairs are ranked
 
@@ -517,18 +522,22 @@ simulator setting the dies ran at:
     die-n20,nor3_1,chain,160,14424.948000
 
 These two rows are what `shift-lens chip --kit sky130 --dvtn 20 --dvtp 0` wrote with the committed
-settings on 2026-12-20, and `shift-lens estimate` read them back as dVtn = 19.89 mV and
-dVtp = 0.04 mV; on 2026-12-21 it wrote the same rows under the setting line and read the same. A
-file without the form column is refused, because a chain of 160 stages and a ring of 161 hold the
-same monitor cells but have different zero-shift delays. A file without its setting is refused
-too, as is any other `# key:` line. `estimate` refuses a die whose setting is not that of its
-td_typ, the chain table's for a chain path and the zero-shift rings' for a ring path, and names
-both, because the step's bias cancels only within one setting (above). A die measured on silicon
-names the setting `silicon`, and with simulated td_typ it is read only against td_typ at the
-reference setting, which stands in for silicon. A die of both forms at one
-setting is therefore refused with simulated td_typ; `--typical die-average` compares no setting. Ring frequencies are read
-as well, with their unit (`frequency_hz`, `_khz`, `_mhz` or `_ghz`) in the header, and each becomes a
-lap of 1/(2f):
+settings on 2026-12-20, and `shift-lens estimate` read them back as dVtn = 19.89 mV and dVtp =
+0.04 mV; on 2026-12-21 it wrote the same rows under the setting line and read the same. A file
+without the form column is refused, because a chain of 160 stages and a ring of 161 hold the same
+monitor cells but have different zero-shift delays. A file without its setting is refused too, as is
+any other `# key:` line. `estimate` refuses a die whose setting is not that of its td_typ, the chain
+table's for a chain path and the zero-shift rings' for a ring path, and names both, because the
+step's bias cancels only within one setting (above). A die measured on silicon names the setting
+`silicon`, and with simulated td_typ it is read only against td_typ at the reference setting, which
+stands in for silicon. A die of both forms at one setting is therefore refused with simulated
+td_typ; `--typical die-average` compares no setting. The chain tables and the zero-shift rings hold
+no wiring and nothing on a measured node but the next stage, and are simulated at tt and the kit's
+typical supply and temperature (1.80 V and 25 C on sky130, 1.20 V and 25 C on SG13G2), so a silicon
+path's own wiring and readout load, and a supply or temperature away from those, are read as
+threshold shift unless td_typ is taken from the die average (`--typical die-average`). Ring
+frequencies are read as well, with their unit (`frequency_hz`, `_khz`, `_mhz` or `_ghz`) in the
+header, and each becomes a lap of 1/(2f):
 
     die,path,stages,frequency_mhz
     ring-gate-1,nand4_1,21,434.400713807
