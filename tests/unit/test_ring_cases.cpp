@@ -383,18 +383,13 @@ TEST_CASE("the ring gate takes its figures from the frequency file and the table
     }
 
     // a pair whose shifted rings read as zero shift fails on its error
-    std::vector<JobResult> unshifted = {ring_result(committed_nand, 0), ring_result(committed_nand, 0),
-                                        ring_result(committed_nor, 0), ring_result(committed_nor, 0),
-                                        ring_result(grid_nor, 0)};
+    std::vector<JobResult> unshifted =
+        done_with_grid_lap(committed_nand, committed_nand, committed_nor, committed_nor, grid_nor);
     RingGate flat = ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("tight-1p"), {truth}, unshifted,
                               scratch("gate") / "flat.csv");
     CHECK(flat.fresh_mv == Catch::Approx(0).margin(1e-9));
     CHECK(flat.zero_mv == Catch::Approx(0).margin(1e-6));
     CHECK_FALSE(ring_gate_passes(flat, 1.0));
-
-    // a run that failed fails the gate's call
-    std::vector<JobResult> failed = {ring_result(committed_nand, 0), JobResult{}, ring_result(committed_nor, 0),
-                                     ring_result(shifted_nor, 0), ring_result(grid_nor, 0)};
 
     // a grid sample off its committed lap is the largest fresh difference, read through S
     std::vector<JobResult> off_grid = done_with_grid_lap(committed_nand, shifted_nand, committed_nor, shifted_nor,
@@ -404,6 +399,10 @@ TEST_CASE("the ring gate takes its figures from the frequency file and the table
     CHECK(drifted.fresh_mv == Catch::Approx(mv_per_ps * 0.05).epsilon(1e-6));
     CHECK_FALSE(ring_gate_passes(drifted, mv_per_ps * 0.05 * (1 - 1e-3)));
     CHECK(ring_gate_passes(drifted, mv_per_ps * 0.05 * (1 + 1e-3)));
+
+    // a run that failed fails the gate's call
+    std::vector<JobResult> failed = done_with_grid_lap(committed_nand, 0, committed_nor, shifted_nor, grid_nor);
+    failed[1] = JobResult{};
     failed[1].error = "deck ring21 failed";
     CHECK_THROWS(ring_gate(kit, results, "tt", {"nand4_1", "nor3_1"}, tolerance("tight-1p"), {truth}, failed,
                            scratch("gate") / "failed.csv"));

@@ -9,6 +9,7 @@
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_exception.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <fmt/format.h>
@@ -26,6 +27,7 @@ using namespace shiftlens;
 using namespace shiftlens::testing;
 namespace fs = std::filesystem;
 using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::MessageMatches;
 
 namespace {
 
@@ -202,13 +204,11 @@ TEST_CASE("a grid whose zero-shift lap is not the ring table's is refused, namin
         write_ring_grid(ring_grid_path(results, "sky130", "tt"), grid);
 
         std::cout << fmt::format("grid lap {:.6f} ps against the table's {:.6f} ps\n", zero->lap_ps, table_lap);
-        CHECK_THROWS_AS(estimate_dies(kit, "tt", results, ring_die_at("d", 10, -5), Typical::Simulated,
-                                      default_solve_options()),
-                        TableError);
-        CHECK_THROWS_WITH(estimate_dies(kit, "tt", results, ring_die_at("d", 10, -5), Typical::Simulated,
-                                        default_solve_options()),
-                          ContainsSubstring(fmt::format("{:.6f} ps", zero->lap_ps)) &&
-                              ContainsSubstring(fmt::format("{:.6f} ps", table_lap)));
+        CHECK_THROWS_MATCHES(
+            estimate_dies(kit, "tt", results, ring_die_at("d", 10, -5), Typical::Simulated, default_solve_options()),
+            TableError,
+            MessageMatches(ContainsSubstring(fmt::format("{:.6f} ps", zero->lap_ps)) &&
+                           ContainsSubstring(fmt::format("{:.6f} ps", table_lap))));
     }
 }
 
